@@ -90,7 +90,8 @@ def run(deck, run_dir, end_marker="SIM_END", timeout=None):
         raise SimulationError(f"ngspice exited {proc.returncode} on {deck}, see {log}")
     if end_marker not in text:
         raise SimulationError(f"{deck} stopped before its end, see {log}")
-    for bad in ("timestep too small", "simulation(s) aborted", "Error on line"):
+    for bad in ("timestep too small", "simulation(s) aborted", "Error on line",
+                "Error during"):
         if bad.lower() in text.lower():
             raise SimulationError(f"{deck}: '{bad}' in {log}")
     return text

@@ -1,0 +1,27 @@
+* PLL core: DCO, divider, detector and spine driver
+.subckt pll_core vdd vss ref en band5 band4 band3 band2 band1 band0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 p3 p2 p1 p0 s1 s0 spine fb early
+
+* oscillator and spine
+Xdco vdd vss en band5 band4 band3 band2 band1 band0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn dco
+Xspine vdd vss outp spine spine_driver
+
+* outn sees the spine driver's first stage as well as the prescaler
+Nndummy dummy outn vss vss nmos_rvt l=20n nfin=2   $ copy of the spine driver's input stage
+Npdummy dummy outn vdd vdd pmos_rvt l=20n nfin=2
+Cwdummy dummy vss {0.15f*wire*cscale}
+
+* divider, N = 2P + S
+Xpre vdd vss outn mc pclk prescaler23
+Xswallow vdd vss pclk load s1 s0 mc swallow_counter
+Xprogram vdd vss pclk p3 p2 p1 p0 load fb program_counter
+Cwoutp outp vss {0.15f*wire*cscale}
+Cwoutn outn vss {0.15f*wire*cscale}
+Cwmc mc vss {0.15f*wire*cscale}
+Cwpclk pclk vss {0.15f*wire*cscale}
+Cwload load vss {0.15f*wire*cscale}
+
+* detector
+Xbbpd vdd vss ref fb early bbpd
+.ends pll_core
