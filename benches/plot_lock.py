@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Lock transient of a loop run as a small PNG: phase error and fine code per reference cycle."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+import spicerun  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+from measure.loop import phase_errors  # noqa: E402
+from measure.rawfile import read_raw, require  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run_dir")
+    parser.add_argument("png")
+    parser.add_argument("--title", default="Closed loop at 4.0 GHz, typical corner (schematic)")
+    args = parser.parse_args()
+
+    run_dir = Path(args.run_dir)
+    vdd = spicerun.header_params(run_dir / "header.spice" if (run_dir / "header.spice").exists()
+                                 else run_dir / "header.sp")["vdd"]
+    _, data = read_raw(run_dir / "loop_closed.raw")
+    require(data, ["time", "v(ref)", "v(fb)"])
+    ref = crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    fb = crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    errors = phase_errors(ref, fb) * 1e12
+    codes = loop.code_at(data, ref + loop.T_REF / 2, vdd)
+    cycles = np.arange(len(ref))
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    top.plot(cycles, errors, "o-", markersize=3)
+    top.axhline(0, color="grey", linewidth=0.5)
+    top.axhspan(-10, 10, color="tab:green", alpha=0.08)
+    top.set_ylabel("phase error (ps)")
+    top.set_title(args.title, fontsize=9)
+    bottom.step(cycles, codes, where="post")
+    bottom.set_ylabel("fine code")
+    bottom.set_xlabel("reference cycle")
+    figure.tight_layout()
+    figure.savefig(args.png, dpi=90)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

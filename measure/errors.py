@@ -1,0 +1,2 @@
+class MeasurementError(RuntimeError):
+    """A waveform or raw file that cannot give a trustworthy figure."""
