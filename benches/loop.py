@@ -30,14 +30,19 @@ T_REF = 4e-9
 N_RATIO = 16
 P_CODE, S_CODE = 8, 0
 INITIAL_ERROR = 20e-12          # feedback late at the first counted decision
-GEAR_CYCLES = 20                # third gear before tracking
-TRACK_CYCLES = 28               # reversals first, then the 16 measured cycles
+GEAR_CYCLES = 30                # third gear, long enough to pull in 20 ps
+TRACK_CYCLES = 30               # reversals first, then the 16 measured cycles
 WINDOW = 16
 MIN_REVERSALS = 3
+T_RAMP = 0.2e-9
+T_LEAD = 0.6e-9                 # ring start before the first open-loop setting
 T_RESET = 0.1e-9
 T_FIRST_REF = 0.2e-9            # the preset is loaded on the first reference edge
-T_ENABLE = 4.5e-9               # after that edge, wherever the reference phase puts it
+T_ENABLE = 0.6e-9
+# The preset runs must use the loop's own step: trap integration shifts a
+# ring's frequency with the step by more than a fine LSB.
 MAX_STEP = "1p"
+LOOP_STEP = MAX_STEP
 
 
 # deck pieces
@@ -48,19 +53,21 @@ def deck_head(title, header, netlist):
         views = [f".include {BEHAVIOURAL_CORE}"]
     else:
         views = [f".include {netlist}", f".include {ROOT / 'circuits' / 'pll_core.sp'}"]
-    return [title, f".include {header}"] + views + [".options method=trap", "Vdd vdd 0 {vdd}"]
+    # supply ramp and no initial conditions, as at power-up
+    return [title, f".include {header}"] + views + [
+        ".options method=trap", f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})"]
 
 
-def bit_sources(name, bits, waveform_values, dwell, edge=20e-12):
-    """PWL sources for a code bus stepping through values, through 1k each."""
+def bit_sources(name, bits, values, starts, edge=20e-12):
+    """PWL sources for a code bus taking values[k] from starts[k], through 1k each."""
     lines = []
     for bit in range(bits):
-        points = [(0.0, (waveform_values[0] >> bit) & 1)]
-        for step, value in enumerate(waveform_values[1:], start=1):
+        points = [(0.0, (values[0] >> bit) & 1)]
+        for start, value in zip(starts[1:], values[1:]):
             level = (value >> bit) & 1
             if level != points[-1][1]:
-                points.append((step * dwell, points[-1][1]))
-                points.append((step * dwell + edge, level))
+                points.append((start, points[-1][1]))
+                points.append((start + edge, level))
         pwl = " ".join(f"{t:.6g} {'{vdd}' if v else '0'}" for t, v in points)
         lines.append(f"V{name}{bit} {name}{bit}_src 0 pwl({pwl})")
         lines.append(f"R{name}{bit} {name}{bit}_src {name}{bit} {{1k*rscale}}")
@@ -100,19 +107,23 @@ def reference_source(delay, stop_low=False):
 
 # open-loop staircase runs
 
-def staircase(run_dir, header, netlist, name, settings, dwell, vdd):
-    """DCO period at each (band, fine) setting of one transient, on the core."""
+def staircase(run_dir, header, netlist, name, settings, dwells, vdd):
+    """DCO period at each (band, fine) setting of one transient, on the core.
+
+    Each setting is held for its dwell and timed over its last two thirds.
+    """
     bands = [band for band, _ in settings]
     fines = [fine for _, fine in settings]
-    stop = dwell * len(settings)
+    starts = T_LEAD + np.concatenate([[0.0], np.cumsum(dwells)[:-1]])
+    stop = T_LEAD + float(np.sum(dwells))
     lines = deck_head(f"Open-loop DCO periods ({name})", header, netlist)
-    lines += enable_source(50e-12)
+    lines += enable_source(T_RAMP + 100e-12)
     lines += reference_source(0, stop_low=True)
     lines += divider_sources()
-    lines += bit_sources("band", 6, bands, dwell)
-    lines += bit_sources("fine", 8, fines, dwell)
+    lines += bit_sources("band", 6, bands, starts)
+    lines += bit_sources("fine", 8, fines, starts)
     lines += [core_instance(),
-              f".tran 0.5p {stop:.6g} 0 {MAX_STEP}",
+              f".tran 0.5p {stop:.6g} 0 {MAX_STEP} uic",
               ".control", "set filetype=binary", "run",
               f"write {name}.raw v(xcore.outp)", "echo SIM_END", ".endc", ".end"]
     deck = Path(run_dir) / f"{name}.sp"
@@ -123,11 +134,11 @@ def staircase(run_dir, header, netlist, name, settings, dwell, vdd):
     require(data, ["time", "v(xcore.outp)"])
     edges = crossings(data["time"], data["v(xcore.outp)"], vdd / 2, "rise")
     periods = []
-    for index in range(len(settings)):
-        start = index * dwell + max(0.35 * dwell, 100e-12)
-        inside = edges[(edges >= start) & (edges < (index + 1) * dwell - 10e-12)]
+    for setting, start, dwell in zip(settings, starts, dwells):
+        inside = edges[(edges >= start + dwell / 3) & (edges < start + dwell - 10e-12)]
         if inside.size < 3:
-            raise MeasurementError(f"{name}: setting {settings[index]} gave {inside.size} edges")
+            raise MeasurementError(f"{name}: setting {setting} gave {inside.size} edges "
+                                   f"in {dwell * 2e9 / 3:.2f} ns")
         periods.append((inside[-1] - inside[0]) / (inside.size - 1))
     return np.array(periods)
 
@@ -136,15 +147,15 @@ def find_preset(run_dir, header, netlist, vdd):
     target = T_REF / N_RATIO
 
     # band at mid-scale fine
-    bands = list(range(0, 64, 7)) + [63]
+    bands = list(range(0, 64, 9))
     periods = staircase(run_dir, header, netlist, "preset_band", [(b, 128) for b in bands],
-                        1.6e-9, vdd)
+                        [1.2e-9 + 0.04e-9 * b for b in bands], vdd)
     band = int(np.clip(round(np.interp(target, periods, bands)), 0, 63))
 
     # fine curve in that band
     coarse = list(range(0, 256, 32)) + [255]
     periods = staircase(run_dir, header, netlist, "preset_fine", [(band, c) for c in coarse],
-                        1.0e-9, vdd)
+                        [1.2e-9] * len(coarse), vdd)
     if not periods[-1] < target < periods[0]:
         raise MeasurementError(f"band {band} does not reach {1 / target / 1e9:.3f} GHz "
                                f"({1 / periods[0] / 1e9:.3f} to {1 / periods[-1] / 1e9:.3f} GHz)")
@@ -154,7 +165,7 @@ def find_preset(run_dir, header, netlist, vdd):
     first = int(np.clip(math.floor(estimate) - 3, 0, 248))
     codes = list(range(first, first + 8))
     periods = staircase(run_dir, header, netlist, "preset_exact", [(band, c) for c in codes],
-                        2.4e-9, vdd)
+                        [2.4e-9] * len(codes), vdd)
     for index in range(len(codes) - 1):
         if periods[index] >= target >= periods[index + 1]:
             step = periods[index] - periods[index + 1]
@@ -178,17 +189,18 @@ def cosim_nodes():
     return din, dout
 
 
-def closed_loop_deck(path, header, netlist, band, preset_code, ref_delay, stop, compare_at):
+def closed_loop_deck(path, header, netlist, band, preset_code, t_enable, stop, compare_at):
     """The whole core with the logic, released from its preset just after compare_at.
 
-    With compare_at None the preset stays loaded for the whole run, which holds
-    the codes and gives the feedback edges of the start.
+    The preset is loaded on the first reference edge, well before the DCO is
+    enabled. With compare_at None the preset stays loaded for the whole run,
+    which holds the codes and gives the feedback edges of the start.
     """
     preset = int(round(preset_code * 65536))
     preset = max(0, min(preset, (1 << 24) - 1))
     lines = deck_head("Closed loop at N = 16 with the logic in d_cosim", header, netlist)
-    lines += enable_source(T_ENABLE)
-    lines += reference_source(ref_delay)
+    lines += enable_source(t_enable)
+    lines += reference_source(T_FIRST_REF)
     lines += divider_sources()
     lines.append(core_instance(netlist is None))
 
@@ -237,7 +249,7 @@ def closed_loop_deck(path, header, netlist, band, preset_code, ref_delay, stop, 
 
     saved = ["v(ref)", "v(fb)", "v(spine)", "v(xcore.outp)", "v(early)", "v(decision)",
              "i(vdd)"] + [f"v(fine{bit})" for bit in range(8)]
-    lines += [f".tran 0.5p {stop:.6g} 0 {MAX_STEP}",
+    lines += [f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
               ".control", "set filetype=binary", "run",
               f"write {Path(path).stem}.raw {' '.join(saved)}",
               "echo SIM_END", ".endc", ".end"]
@@ -262,29 +274,34 @@ def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period):
 
     # feedback edges with the codes held
     hold_deck = run_dir / "loop_hold.sp"
-    closed_loop_deck(hold_deck, header, netlist, band, preset_code, T_FIRST_REF,
-                     T_ENABLE + 3 * T_REF, None)
+    closed_loop_deck(hold_deck, header, netlist, band, preset_code, T_ENABLE,
+                     T_ENABLE + 4 * T_REF, None)
     spicerun.run(hold_deck, run_dir)
     _, hold = read_raw(run_dir / "loop_hold.raw")
-    require(hold, ["time", "v(fb)"])
+    require(hold, ["time", "v(fb)", "v(ref)"])
     fb_edges = edge_times(hold, "v(fb)", vdd)
+    ref_edges = edge_times(hold, "v(ref)", vdd)
     usable = fb_edges[fb_edges > T_ENABLE + 1.2 * T_REF]
     if usable.size == 0:
         raise MeasurementError("no feedback edge after the start with the codes held")
     first_edge = usable[0]
-    require(hold, ["v(ref)"])
-    ref_lag = edge_times(hold, "v(ref)", vdd)[0] - T_FIRST_REF
 
-    # reference placed so that the first counted comparison sees fb late
-    compare_at = first_edge - INITIAL_ERROR
-    ref_delay = (compare_at - ref_lag - T_FIRST_REF) % T_REF + T_FIRST_REF
+    # The DCO is enabled later by the shift that puts that feedback edge 20 ps
+    # behind a reference edge. The codes were loaded long before, so the start
+    # itself is the same in both runs.
+    later = ref_edges[ref_edges >= first_edge - INITIAL_ERROR]
+    if later.size == 0:
+        raise MeasurementError("the hold run ended before a reference edge after the start")
+    shift = later[0] + INITIAL_ERROR - first_edge
+    compare_at = later[0]
     cycles = GEAR_CYCLES + TRACK_CYCLES
     stop = compare_at + (cycles + 0.6) * T_REF
     t_track = compare_at + (GEAR_CYCLES + 0.5) * T_REF
 
     # closed loop
     loop_deck = run_dir / "loop_closed.sp"
-    closed_loop_deck(loop_deck, header, netlist, band, preset_code, ref_delay, stop, compare_at)
+    closed_loop_deck(loop_deck, header, netlist, band, preset_code, T_ENABLE + shift, stop,
+                     compare_at)
     spicerun.run(loop_deck, run_dir)
     _, data = read_raw(run_dir / "loop_closed.raw")
     require(data, ["time", "v(ref)", "v(fb)", "v(spine)", "v(xcore.outp)", "v(early)",

@@ -6,10 +6,11 @@
 Xdco vdd vss en band5 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn dco
 Xspine vdd vss outp spine spine_driver
+Cspine spine vss {100f*cscale}                    $ the fabric clock spine
 
 * outn sees the spine driver's first stage as well as the prescaler
-Nndummy dummy outn vss vss nmos_rvt l=20n nfin=2   $ copy of the spine driver's input stage
-Npdummy dummy outn vdd vdd pmos_rvt l=20n nfin=2
+Nndummy dummy outn vss vss nmos_rvt l=20n nfin=4   $ copy of the spine driver's input stage
+Npdummy dummy outn vdd vdd pmos_rvt l=20n nfin=4
 Cwdummy dummy vss {0.15f*wire*cscale}
 
 * divider, N = 2P + S
@@ -21,6 +22,7 @@ Cwoutn outn vss {0.15f*wire*cscale}
 Cwmc mc vss {0.15f*wire*cscale}
 Cwpclk pclk vss {0.15f*wire*cscale}
 Cwload load vss {0.15f*wire*cscale}
+Cwfb fb vss {0.15f*wire*cscale}
 
 * detector
 Xbbpd vdd vss ref fb early bbpd

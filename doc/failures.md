@@ -1,0 +1,64 @@
+# Design failures
+
+Each note gives the cause, the fix and the run that shows it. Runs named
+`spicerun` are block decks at one corner (`python3 benches/spicerun.py DECK --corner C`).
+
+## DCO
+
+**Ring too fast for the fine step.** With 16-fin, l = 40 nm inverters and no
+starving, band 0 ran at 8.6 GHz with a 9.6% fine range, because the ring's own
+capacitance was small against its drive. We put the fine LSB on a single node,
+starved the ring lightly with an 80-fin header and footer, made the coupling
+inverters 11/16 of the main ones and used 4-fin band switches, whose off
+capacitance adds load. Band 0 now spans 5.53 to 5.93 GHz at typical with a
+largest fine step of 0.026% (`python3 benches/blocks/dco_sweep.py --corner typical`).
+
+**Fine step from 127 to 128 was negative (-0.04%).** The PMOS fine loads pump
+charge into their code line at twice the ring frequency, so a weak line driver
+(4 fins for the 128-fin bit) let the line move and shrank that bit's step. Each
+line driver is now a quarter of its load's fins, and bit 7 has one extra fin on
+b1. The 127 to 128 step is now +0.023% in band 0 at typical.
+
+**Band carries would have doubled the step.** With a switch off, its drain
+capacitance and wire load sit in series with the band capacitor and shrink the
+small bits by up to 18%. The capacitor values are trimmed so that the measured
+bit weights are 1 : 2.01 : 4.03 : 8.07 : 16.18 : 32.42 at typical.
+
+**Enable does not hold stage 1 at the rails.** With the odd inversion the held
+stage fights its own main inverters, so `en` low leaves a1 and b1 at 0.59 V and
+0.06 V at typical. The differential state is clear and the ring starts in
+opposition within 0.4 ns at every corner (`benches/blocks/dco_startup.sp` at
+typical, slow, fast and slow with doubled wires), so the 24-fin hold devices
+were kept.
+
+**Band range misses the corners (open).** At slow, band 0 tops out at 4.11 GHz
+against the 4.4 GHz target, and at fast band 63 bottoms out at 2.37 GHz against
+1.8 GHz. The ring's fast-to-slow speed ratio is 1.93 in band 0 and 3.0 in band
+63, against 1.6 in the budget, because the ideal band capacitors move by ±20%
+on top of the device spread. Covering both ends with 6 bits would need band
+steps of about 7.6%, over the 6% budget. This stays open under
+`factors_reachable` until the corners are designed.
+
+## Logic and co-simulation
+
+**ngspice's d_cosim shim corrupts vector bits from 31 up.** The installed shim
+shifts a plain `int`, which is undefined from bit 31, so I and the fine code
+came out as garbage. `make cosim` builds from a copy of the shim under
+`build/cosim/` with 64-bit shifts, and checks the build log that the copy was
+used. The installed ngspice is not touched (`make cosim-smoke` prints
+`cosim_ok = 1`).
+
+**d_cosim outputs arrived 1 ns late.** The model's own `delay` parameter
+defaults to 1 ns, like XSPICE gates and bridges. Every deck sets it (10 ps in
+the smoke deck, 5 ps in the loop).
+
+**No reset state before the first clock edge.** Verilator is two-state, so a
+reset held low from time zero was never seen as a falling edge. The library is
+built with `--x-initial-edge`.
+
+## Loop bench
+
+**The operating point of the whole core did not converge.** The cross-coupled
+ring stages and the divider's latches gave a singular matrix and failed gmin
+and source stepping. Every loop deck now ramps the supply from 0 V in 200 ps and
+starts with `uic`, as the chip powers up, and the DCO is enabled after the ramp.
