@@ -27,14 +27,18 @@ lock: all
 	signoff sim signoff/bbpll.toml loop --corner $(CORNER)
 	$(PYTHON) benches/plot_lock.py build/signoff/bbpll.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
 
-# behavioural DCO and divider around the same logic
+# behavioural DCO, divider and detector around the same logic
 loop-behavioural: all
 	$(PYTHON) benches/loop_behavioural.py --out build/loop_behavioural
+	$(PYTHON) benches/plot_lock.py build/loop_behavioural build/loop_behavioural/lock.png \
+	  --title "Settling run, behavioural blocks (model)"
 
-# preset moved by 8 fine LSB, typical only
+# preset moved by 8 fine LSB, typical only; the gears stand in for the lock detector
+OFFSET8_GEARS ?= 0:32,1:64,2:64,3:40
 loop-offset8: all
 	mkdir -p build/loop_offset8
-	PRESET_OFFSET_LSB=8 SIGNOFF_DIR=$(CURDIR)/build/loop_offset8 $(PYTHON) benches/loop.py --corner typical | tee build/loop_offset8/result.txt
+	PRESET_OFFSET_LSB=8 LOOP_GEARS=$(OFFSET8_GEARS) SIGNOFF_DIR=$(CURDIR)/build/loop_offset8 \
+	  $(PYTHON) benches/loop.py --corner typical | tee build/loop_offset8/result.txt
 
 clean:
 	rm -rf build

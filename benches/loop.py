@@ -30,8 +30,9 @@ T_REF = 4e-9
 N_RATIO = 16
 P_CODE, S_CODE = 8, 0
 INITIAL_ERROR = 20e-12          # feedback late at the first counted decision
-GEAR_CYCLES = 30                # third gear, long enough to pull in 20 ps
-TRACK_CYCLES = 30               # reversals first, then the 16 measured cycles
+# (gear, reference cycles): the third gear long enough to pull in 20 ps, then
+# tracking long enough to reverse before the 16 measured cycles
+SCHEDULE = [(2, 30), (3, 30)]
 WINDOW = 16
 MIN_REVERSALS = 3
 T_RAMP = 0.2e-9
@@ -189,7 +190,8 @@ def cosim_nodes():
     return din, dout
 
 
-def closed_loop_deck(path, header, netlist, band, preset_code, t_enable, stop, compare_at):
+def closed_loop_deck(path, header, netlist, band, preset_code, t_enable, stop, compare_at,
+                     schedule=SCHEDULE):
     """The whole core with the logic, released from its preset just after compare_at.
 
     The preset is loaded on the first reference edge, well before the DCO is
@@ -217,14 +219,23 @@ def closed_loop_deck(path, header, netlist, band, preset_code, t_enable, stop, c
     lines.append(f"Vrst rst_src 0 pwl(0 0 {T_RESET:.6g} 0 {T_RESET + 20e-12:.6g} {{vdd}})")
     if compare_at is None:
         lines.append("Vload load_src 0 {vdd}")
-        lines.append("Vgear0 gear0_src 0 0")
+        changes = [(0.0, schedule[0][0])]
     else:
         release = compare_at + T_REF / 2
-        track = compare_at + (GEAR_CYCLES + 0.5) * T_REF
         lines.append(f"Vload load_src 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} "
                      f"{release + 20e-12:.6g} 0)")
-        lines.append(f"Vgear0 gear0_src 0 pwl(0 0 {track:.6g} 0 {track + 20e-12:.6g} {{vdd}})")
-    lines.append("Vgear1 gear1_src 0 {vdd}")
+        changes, elapsed = [(0.0, schedule[0][0])], 0
+        for gear, cycles in schedule[:-1]:
+            elapsed += cycles
+            changes.append((compare_at + (elapsed + 0.5) * T_REF, schedule[len(changes)][0]))
+    for bit in range(2):
+        points = [(0.0, (changes[0][1] >> bit) & 1)]
+        for when, gear in changes[1:]:
+            level = (gear >> bit) & 1
+            if level != points[-1][1]:
+                points += [(when, points[-1][1]), (when + 20e-12, level)]
+        pwl = " ".join(f"{t:.6g} {'{vdd}' if v else '0'}" for t, v in points)
+        lines.append(f"Vgear{bit} gear{bit}_src 0 pwl({pwl})")
     lines.append("Arst [rst_src] [d_rst_n] to_digital")
     lines.append("Aload [load_src] [d_preset_load] to_digital")
     lines.append("Agear [gear0_src gear1_src] [d_gear0 d_gear1] to_digital")
@@ -268,14 +279,14 @@ def code_at(data, instants, vdd):
     return code
 
 
-def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period):
-    """Hold run, closed run and the lock figures, as name -> value."""
+def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period, schedule=SCHEDULE):
+    """Hold run, closed run and the lock figures, as printed lines."""
     figures = []
 
     # feedback edges with the codes held
     hold_deck = run_dir / "loop_hold.sp"
     closed_loop_deck(hold_deck, header, netlist, band, preset_code, T_ENABLE,
-                     T_ENABLE + 4 * T_REF, None)
+                     T_ENABLE + 4 * T_REF, None, schedule)
     spicerun.run(hold_deck, run_dir)
     _, hold = read_raw(run_dir / "loop_hold.raw")
     require(hold, ["time", "v(fb)", "v(ref)"])
@@ -294,14 +305,14 @@ def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period):
         raise MeasurementError("the hold run ended before a reference edge after the start")
     shift = later[0] + INITIAL_ERROR - first_edge
     compare_at = later[0]
-    cycles = GEAR_CYCLES + TRACK_CYCLES
+    cycles = sum(count for _, count in schedule)
     stop = compare_at + (cycles + 0.6) * T_REF
-    t_track = compare_at + (GEAR_CYCLES + 0.5) * T_REF
+    t_track = compare_at + (cycles - schedule[-1][1] + 0.5) * T_REF
 
     # closed loop
     loop_deck = run_dir / "loop_closed.sp"
     closed_loop_deck(loop_deck, header, netlist, band, preset_code, T_ENABLE + shift, stop,
-                     compare_at)
+                     compare_at, schedule)
     spicerun.run(loop_deck, run_dir)
     _, data = read_raw(run_dir / "loop_closed.raw")
     require(data, ["time", "v(ref)", "v(fb)", "v(spine)", "v(xcore.outp)", "v(early)",
@@ -343,6 +354,21 @@ def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period):
     return figures
 
 
+def parse_schedule(text):
+    """'0:16,1:32,2:32,3:30' as [(gear, cycles)]; empty gives the default."""
+    if not text.strip():
+        return SCHEDULE
+    schedule = []
+    for item in text.split(","):
+        gear, cycles = (int(part) for part in item.split(":"))
+        if not 0 <= gear <= 3 or cycles < 1:
+            raise ValueError(f"bad gear schedule item {item!r}")
+        schedule.append((gear, cycles))
+    if schedule[-1][0] != 3:
+        raise ValueError("the schedule must end in the tracking gear")
+    return schedule
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
@@ -372,7 +398,8 @@ def main():
     print(f"preset_fine = {preset_code:.4f}")
     print(f"fine_lsb_ps = {lsb_period * 1e12:.5f}")
 
-    for line in run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period):
+    schedule = parse_schedule(os.environ.get("LOOP_GEARS", ""))
+    for line in run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period, schedule):
         print(line)
     return 0
 

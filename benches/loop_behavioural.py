@@ -34,6 +34,7 @@ def main():
     parser.add_argument("--kband", type=float, default=0.045)
     parser.add_argument("--kfine", type=float, default=2.5e-4)
     parser.add_argument("--offset-lsb", type=float, default=0.0)
+    parser.add_argument("--gears", default="", help="schedule such as 0:16,1:32,2:32,3:30")
     args = parser.parse_args()
 
     run_dir = spicerun.prepare(Path(args.out))
@@ -56,7 +57,7 @@ def main():
     print(f"preset_band = {band}")
     print(f"preset_fine = {code + args.offset_lsb:.4f}")
     for line in loop.run_loop(run_dir, header, None, vdd, band, code + args.offset_lsb,
-                              lsb_period):
+                              lsb_period, loop.parse_schedule(args.gears)):
         print(line)
     return 0
 

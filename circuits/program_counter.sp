@@ -1,0 +1,158 @@
+* Program counter, P from 2 to 9
+.subckt program_counter vdd vss clk p3 p2 p1 p0 load fb
+
+* We count each half of the fb period separately. A 3-bit counter is loaded with
+* K = P/2 (p3 p2 p1) and counts down to 1, and fbq toggles at that terminal count.
+* For odd P the fb-low half runs on to 0 for one extra period. The counter is
+* stored inverted (c = NOT count, cb = count), and only K up to 4 is decoded,
+* which covers P from 2 to 9.
+
+* bit 2, count 4 only right after a load
+Nx2pa x2u term vdd vdd pmos_rvt l=20n nfin=2         $ 2 fins, NAND stage with the clock in series
+Nx2pb x2u p3 vdd vdd pmos_rvt l=20n nfin=2
+Nx2pk x2 clk x2u vdd pmos_rvt l=20n nfin=2
+Nx2na x2 term x2s vss nmos_rvt l=20n nfin=1          $ 1 fin, x2 has the clock-high phase to fall
+Nx2nb x2s p3 vss vss nmos_rvt l=20n nfin=1
+Nf2pk f2y clk vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, the count flops run at 4 GHz at most
+Nf2na f2y x2 f2b vss nmos_rvt l=20n nfin=2
+Nf2nk f2b clk vss vss nmos_rvt l=20n nfin=2
+Nf2pq c2 f2y vdd vdd pmos_rvt l=20n nfin=2
+Nf2nq c2 f2y f2c vss nmos_rvt l=20n nfin=2
+Nf2nk2 f2c clk vss vss nmos_rvt l=20n nfin=2
+
+* bit 1, next count = cb2 + cb1 cb0 + term p2
+Nx1pa x1a cb2 vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, four PMOS deep including the clock
+Nx1pb x1b cb1 x1a vdd pmos_rvt l=20n nfin=2
+Nx1pc x1b cb0 x1a vdd pmos_rvt l=20n nfin=2
+Nx1pd x1c term x1b vdd pmos_rvt l=20n nfin=2
+Nx1pe x1c p2 x1b vdd pmos_rvt l=20n nfin=2
+Nx1pk x1 clk x1c vdd pmos_rvt l=20n nfin=2
+Nx1na x1 cb2 vss vss nmos_rvt l=20n nfin=1           $ 1 fin, pull-downs are at most two deep
+Nx1nb x1 cb1 x1m vss nmos_rvt l=20n nfin=1
+Nx1nc x1m cb0 vss vss nmos_rvt l=20n nfin=1
+Nx1nd x1 term x1k vss nmos_rvt l=20n nfin=1
+Nx1ne x1k p2 vss vss nmos_rvt l=20n nfin=1
+Nf1pk f1y clk vdd vdd pmos_rvt l=20n nfin=2
+Nf1na f1y x1 f1b vss nmos_rvt l=20n nfin=2
+Nf1nk f1b clk vss vss nmos_rvt l=20n nfin=2
+Nf1pq c1 f1y vdd vdd pmos_rvt l=20n nfin=2
+Nf1nq c1 f1y f1c vss nmos_rvt l=20n nfin=2
+Nf1nk2 f1c clk vss vss nmos_rvt l=20n nfin=2
+
+* bit 0, next count = cb2 + cb1 c0 + term p1
+Nx0pa x0a cb2 vdd vdd pmos_rvt l=20n nfin=2          $ same stack as bit 1
+Nx0pb x0b cb1 x0a vdd pmos_rvt l=20n nfin=2
+Nx0pc x0b c0 x0a vdd pmos_rvt l=20n nfin=2
+Nx0pd x0c term x0b vdd pmos_rvt l=20n nfin=2
+Nx0pe x0c p1 x0b vdd pmos_rvt l=20n nfin=2
+Nx0pk x0 clk x0c vdd pmos_rvt l=20n nfin=2
+Nx0na x0 cb2 vss vss nmos_rvt l=20n nfin=1
+Nx0nb x0 cb1 x0m vss nmos_rvt l=20n nfin=1
+Nx0nc x0m c0 vss vss nmos_rvt l=20n nfin=1           $ c0 only moves after f0y has fallen, so no hold race
+Nx0nd x0 term x0k vss nmos_rvt l=20n nfin=1
+Nx0ne x0k p1 vss vss nmos_rvt l=20n nfin=1
+Nf0pk f0y clk vdd vdd pmos_rvt l=20n nfin=2
+Nf0na f0y x0 f0b vss nmos_rvt l=20n nfin=2
+Nf0nk f0b clk vss vss nmos_rvt l=20n nfin=2
+Nf0pq c0 f0y vdd vdd pmos_rvt l=20n nfin=2
+Nf0nq c0 f0y f0c vss nmos_rvt l=20n nfin=2
+Nf0nk2 f0c clk vss vss nmos_rvt l=20n nfin=2
+
+* count
+Ncb2p cb2 c2 vdd vdd pmos_rvt l=20n nfin=1           $ 1 fin to keep the dynamic c2 lightly loaded
+Ncb2n cb2 c2 vss vss nmos_rvt l=20n nfin=1
+Ncb1p cb1 c1 vdd vdd pmos_rvt l=20n nfin=1           $ 1 fin to keep the dynamic c1 lightly loaded
+Ncb1n cb1 c1 vss vss nmos_rvt l=20n nfin=1
+Ncb0p cb0 c0 vdd vdd pmos_rvt l=20n nfin=1           $ 1 fin to keep the dynamic c0 lightly loaded
+Ncb0n cb0 c0 vss vss nmos_rvt l=20n nfin=1
+
+* terminal count, 1, or 0 in the fb-low half of an odd P
+Ntmpa tma cb2 vdd vdd pmos_rvt l=20n nfin=3          $ 3 fins, three PMOS in series and term feeds five gates
+Ntmpb tmb cb1 tma vdd pmos_rvt l=20n nfin=3
+Ntmpc term cb0 tmb vdd pmos_rvt l=20n nfin=3
+Ntmpd term p0 tmb vdd pmos_rvt l=20n nfin=3
+Ntmpe term fbn tmb vdd pmos_rvt l=20n nfin=3
+Ntmna term cb2 vss vss nmos_rvt l=20n nfin=1         $ 1 fin, single pull-downs
+Ntmnb term cb1 vss vss nmos_rvt l=20n nfin=1
+Ntmnc term cb0 tmm vss nmos_rvt l=20n nfin=2         $ 2 fins, three NMOS in series
+Ntmnd tmm p0 tmk vss nmos_rvt l=20n nfin=2
+Ntmne tmk fbn vss vss nmos_rvt l=20n nfin=2
+Ntbp termb term vdd vdd pmos_rvt l=20n nfin=1        $ 1 fin, feeds the fb flop and the load gate only
+Ntbn termb term vss vss nmos_rvt l=20n nfin=1
+
+* fb flop, toggles at the terminal count
+Nxfpa xfa fb vdd vdd pmos_rvt l=20n nfin=2           $ 2 fins, three PMOS deep including the clock
+Nxfpb xfa term vdd vdd pmos_rvt l=20n nfin=2
+Nxfpc xfb fbn xfa vdd pmos_rvt l=20n nfin=2
+Nxfpd xfb termb xfa vdd pmos_rvt l=20n nfin=2
+Nxfpk xf clk xfb vdd pmos_rvt l=20n nfin=2
+Nxfna xf fb xfm vss nmos_rvt l=20n nfin=1            $ 1 fin, two deep
+Nxfnb xfm term vss vss nmos_rvt l=20n nfin=1
+Nxfnc xf fbn xfk vss nmos_rvt l=20n nfin=1
+Nxfnd xfk termb vss vss nmos_rvt l=20n nfin=1
+Nffpk ffy clk vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, fbq sets the fb edge
+Nffna ffy xf ffb vss nmos_rvt l=20n nfin=2
+Nffnk ffb clk vss vss nmos_rvt l=20n nfin=2
+Nffpq fbq ffy vdd vdd pmos_rvt l=20n nfin=2
+Nffnq fbq ffy ffc vss nmos_rvt l=20n nfin=2
+Nffnk2 ffc clk vss vss nmos_rvt l=20n nfin=2
+Nfbnp fbn fbq vdd vdd pmos_rvt l=20n nfin=1          $ 1 fin to keep the dynamic fbq lightly loaded
+Nfbnn fbn fbq vss vss nmos_rvt l=20n nfin=1
+Nfbp fb fbn vdd vdd pmos_rvt l=20n nfin=3            $ 3 fins, drives the detector and the feedback gates
+Nfbn fb fbn vss vss nmos_rvt l=20n nfin=3
+
+* swallow load, at the end of the fb-low half
+Nldpa lds termb vdd vdd pmos_rvt l=20n nfin=3        $ 3 fins, two PMOS in series, load goes to the swallow counter
+Nldpb load fb lds vdd pmos_rvt l=20n nfin=3
+Nldna load termb vss vss nmos_rvt l=20n nfin=2       $ 2 fins, single pull-downs
+Nldnb load fb vss vss nmos_rvt l=20n nfin=2
+
+* wire loads
+Cwx2u x2u vss {0.15f*wire*cscale}
+Cwx2 x2 vss {0.15f*wire*cscale}
+Cwx2s x2s vss {0.15f*wire*cscale}
+Cwf2y f2y vss {0.15f*wire*cscale}
+Cwf2b f2b vss {0.15f*wire*cscale}
+Cwf2c f2c vss {0.15f*wire*cscale}
+Cwc2 c2 vss {0.15f*wire*cscale}
+Cwx1a x1a vss {0.15f*wire*cscale}
+Cwx1b x1b vss {0.15f*wire*cscale}
+Cwx1c x1c vss {0.15f*wire*cscale}
+Cwx1 x1 vss {0.15f*wire*cscale}
+Cwx1m x1m vss {0.15f*wire*cscale}
+Cwx1k x1k vss {0.15f*wire*cscale}
+Cwf1y f1y vss {0.15f*wire*cscale}
+Cwf1b f1b vss {0.15f*wire*cscale}
+Cwf1c f1c vss {0.15f*wire*cscale}
+Cwc1 c1 vss {0.15f*wire*cscale}
+Cwx0a x0a vss {0.15f*wire*cscale}
+Cwx0b x0b vss {0.15f*wire*cscale}
+Cwx0c x0c vss {0.15f*wire*cscale}
+Cwx0 x0 vss {0.15f*wire*cscale}
+Cwx0m x0m vss {0.15f*wire*cscale}
+Cwx0k x0k vss {0.15f*wire*cscale}
+Cwf0y f0y vss {0.15f*wire*cscale}
+Cwf0b f0b vss {0.15f*wire*cscale}
+Cwf0c f0c vss {0.15f*wire*cscale}
+Cwc0 c0 vss {0.15f*wire*cscale}
+Cwcb2 cb2 vss {0.15f*wire*cscale}
+Cwcb1 cb1 vss {0.15f*wire*cscale}
+Cwcb0 cb0 vss {0.15f*wire*cscale}
+Cwtma tma vss {0.15f*wire*cscale}
+Cwtmb tmb vss {0.15f*wire*cscale}
+Cwterm term vss {0.15f*wire*cscale}
+Cwtmm tmm vss {0.15f*wire*cscale}
+Cwtmk tmk vss {0.15f*wire*cscale}
+Cwtermb termb vss {0.15f*wire*cscale}
+Cwxfa xfa vss {0.15f*wire*cscale}
+Cwxfb xfb vss {0.15f*wire*cscale}
+Cwxf xf vss {0.15f*wire*cscale}
+Cwxfm xfm vss {0.15f*wire*cscale}
+Cwxfk xfk vss {0.15f*wire*cscale}
+Cwffy ffy vss {0.15f*wire*cscale}
+Cwffb ffb vss {0.15f*wire*cscale}
+Cwffc ffc vss {0.15f*wire*cscale}
+Cwfbq fbq vss {0.15f*wire*cscale}
+Cwfbn fbn vss {0.15f*wire*cscale}
+Cwlds lds vss {0.15f*wire*cscale}
+.ends program_counter

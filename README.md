@@ -1,0 +1,103 @@
+# Fabric clock generator
+
+A bang-bang digital PLL on ASAP7 at 0.7 V that multiplies a 250 MHz reference by
+N = 8, 9, 10, 12, 14 or 16, giving 2.0 to 4.0 GHz on the network-on-chip clock
+spine of a switch ASIC. A four-stage pseudo-differential ring DCO is tuned by a
+6-bit switched-capacitor band bank and an 8-bit switched-load fine bank. A TSPC
+divide-by-2/3 prescaler with swallow and program counters feeds a StrongARM
+bang-bang detector, and logic at 250 MHz filters the decisions and drives the
+codes through a first-order delta-sigma modulator.
+
+```
+ ref 250 MHz ──► bbpd ──early──► logic (250 MHz) ──band[5:0], fine[7:0]──► dco ──► spine_driver ──► spine (100 fF)
+                  ▲                  │  P[3:0], S[1:0]                       │
+                  └──── fb ◄── program_counter ◄── swallow_counter ◄── prescaler23 ◄┘
+```
+
+The circuits are hand-written SPICE in `circuits/`, one leaf block a file, with
+`circuits/pll_core.sp` wiring them together. The loop filter and modulator are
+SystemVerilog in `rtl/`, and run inside ngspice through d_cosim during
+transistor runs. `benches/` holds the benches, `measure/` the measurement code,
+and `doc/` the review table and the design-failure notes.
+
+## Results
+
+Every figure is from the schematic (ASAP7 BSIM-CMG transistors in ngspice 45)
+unless marked otherwise. Nothing is drawn yet, so no figure is from an extracted
+layout.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| locked at 4.0 GHz, typical | RESULT_LOCKED | 1 | `loop` bench, typical (schematic) |
+| static phase error at the detector inputs | RESULT_SPE | ≤ 10 ps | `loop` bench, typical (schematic) |
+| limit-cycle DJ of the spine, peak-to-peak | RESULT_DJ | ≤ 10 ps | `loop` bench, typical (schematic) |
+| power at 4.0 GHz (DCO, divider, detector, spine) | RESULT_POWER | ≤ 30 mW | `loop` bench, typical (schematic) |
+| preset error | RESULT_PRESET | < 0.2 LSB | `loop` bench, typical (schematic) |
+| DCO band 0, fine 0 to 255 | 5.53 to 5.93 GHz | | `dco_sweep.py --corner typical` (schematic) |
+| DCO band 63, fine 0 to 255 | 1.389 to 1.413 GHz | | `dco_sweep.py --corner typical` (schematic) |
+| largest band step | 4.61% | ≤ 6% (budget) | `dco_sweep.py --corner typical` (schematic) |
+| smallest band overlap | 29.3% | ≥ 20% | `dco_sweep.py --corner typical` (schematic) |
+| largest fine step | 0.026% | ≤ 0.05% | `dco_sweep.py --corner typical` (schematic) |
+| detector offset at its pins, no mismatch | -2.3 ps | | `bbpd_offset.py --corner typical` (schematic) |
+| spine edges 20 to 80% at 4 GHz | 14.8 / 14.2 ps | | `spine_driver.sp` at typical (schematic) |
+| settling run, behavioural DCO, divider and detector | RESULT_BEHAVIOURAL | | `make loop-behavioural` (behavioural) |
+| preset moved by 8 LSB | RESULT_OFFSET8 | | `make loop-offset8`, typical (schematic) |
+| whole CI run on 8 cores | RESULT_CI | 120 min | `.ci/run` |
+
+The loop is designed at the typical corner only so far. What is not met or not
+built yet is listed, with its reason, in `signoff/pending`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design
+machines. It runs the benches at the typical, slow and fast corners and holds
+each figure to the specification. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
+the pending list.
+
+## Running it
+
+On a fresh machine with ngspice 45, Verilator, Icarus Verilog, `signoff` and
+ASAP7 under `$PDK_ROOT`, two commands do everything:
+
+```
+make lock     # locks the transistor loop at typical and writes doc/lock_transient.png
+make check    # the tests: pytest, the RTL testbench, the d_cosim smoke deck and signoff run
+```
+
+`.ci/run` installs the packages it needs and runs `make check` on a clean build.
+Other targets: `make loop-behavioural` (the settling run on behavioural blocks),
+`make loop-offset8` (the loop with its preset moved by 8 fine LSB) and
+`make rtl-test` (the loop-filter testbench in Icarus and Verilator).
+
+## The loop bench
+
+The loop bench first finds its preset on its own netlist. Three short open-loop
+runs of the whole core, at the loop's own 1 ps step with the codes stepped
+through a staircase, give the band at mid-scale fine, the fine curve in that
+band, and the exact periods of the eight codes around the target. The fractional
+code is interpolated between the two codes that bracket 250 ps. The step must be
+the loop's own, because trap integration moves a ring's frequency with the step
+by more than a fine LSB.
+
+A fourth run holds the preset codes and gives the feedback edges after the DCO
+starts. In the closed run the DCO is enabled later by the shift that puts one of
+those edges 20 ps behind a reference edge, so the loop starts from a known 20 ps
+error with the feedback late.
+
+The closed run then releases the preset in the third gear (beta = 1 LSB,
+alpha = 1/256 LSB) and shifts to tracking (beta = 1/8, alpha = 1/16384) after 30
+reference cycles, then runs 30 more. The loop counts as locked when every one of
+the last 16 cycles holds exactly 16 DCO cycles, every phase error at the detector
+inputs is within ±10 ps, and the decisions reversed at least three times in
+tracking before those 16 cycles. A loop that never reversed has not reached its
+balance, so its static error and limit cycle would mean nothing. One fine LSB
+moves the phase by only about 0.75 ps a reference cycle at 4.0 GHz, so the third
+gear needs about 27 cycles to remove 20 ps. That is why the gears run longer than
+the 20 and 20 cycles first planned.
+
+The bench prints the preset error as the gap between the preset and the code the
+loop settles on. That code is the mean fine code over the last 16 cycles,
+corrected for the phase drift over them.
+
+![Lock transient](doc/lock_transient.png)
