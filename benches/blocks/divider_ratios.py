@@ -22,10 +22,10 @@ TOP_GHZ = {"typical": 6.0, "slow": 5.0, "fast": 7.5}
 # The fb flop output is named fbq and the prescaler state q1, q2.
 STARTS = {
     "zero": {},
-    "high": {"xpgm.c3": 1, "xpgm.c2": 1, "xpgm.c1": 1, "xpgm.c0": 1,
+    "high": {"xpgm.c2": 1, "xpgm.c1": 1, "xpgm.c0": 1,
              "xswc.c1": 1, "xswc.c0": 1, "xpre.q1": 1, "xpre.q2": 1, "xpgm.fbq": 1},
-    "above": {"xpgm.c3": 1, "xpgm.c2": 0, "xpgm.c1": 1, "xpgm.c0": 1,
-              "xswc.c1": 1, "xswc.c0": 0, "xpre.q1": 0, "xpre.q2": 1, "xpgm.fbq": 0},
+    "above": {"xpgm.c2": 0, "xpgm.c1": 1, "xpgm.c0": 0,
+              "xswc.c1": 0, "xswc.c0": 1, "xpre.q1": 0, "xpre.q2": 1, "xpgm.fbq": 0},
 }
 
 

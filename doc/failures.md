@@ -39,6 +39,49 @@ on top of the device spread. Covering both ends with 6 bits would need band
 steps of about 7.6%, over the 6% budget. This stays open under
 `factors_reachable` until the corners are designed.
 
+## Divider
+
+**No operating point for the divider.** The TSPC storage and stack nodes have no
+DC path, so the operating point failed with NaN on every node. The divider decks
+ramp the supply from 0 V and start with `uic`.
+
+**Power-up edges counted as periods.** Counting from the second fb edge caught
+spurious edges of the supply ramp and read 10 instead of 16. The block deck now
+counts only after 50 input cycles (`benches/blocks/divider_ratios.py --ghz 4`,
+6 of 6 at typical).
+
+**The first counters were too large to simulate.** The program counter had 171
+transistors, which cost closed-loop time. It was rewritten as a 3-bit counter
+that counts each half of the fb period from P/2, with fb from a TSPC toggle flop,
+in 86 transistors. The swallow counter went from 48 to 38. All ratios stay
+correct at 4 and 8 GHz typical, 5 GHz slow and 7.5 GHz fast, and from forced
+power-up states (`divider_ratios.py --ghz 6 --start high above`). The program
+counter now covers P from 2 to 9, which holds every factor.
+
+## Detector
+
+**Pass gates miswired.** The always-on pass gates in the complement paths had
+their gate and source pins swapped, so the complement nets never switched. The
+pin order is now drain, gate, source, bulk.
+
+**Sampler hung half-way.** Near the flip point fb swaps while the StrongARM
+integrates, leaving one side with its input device off and floating, so the
+latch could sit between states for the whole 2 ns phase. One-fin bleed devices
+from the left and right nodes to the tail fixed it. A 0.2 ps input now resolves
+in 38 ps at typical (`benches/blocks/bbpd_offset.py --corner typical`).
+
+**Static offset of +10.9 ps.** The sampler decides about 8 ps after its clock
+crosses mid-rail. A two-inverter delay in the fb path brought the source-referred
+offset to +0.1 to +0.9 ps over the three corners.
+
+**Hysteresis of 1.5 ps.** The sampler outputs drove the top devices of the NAND
+latch stacks, whose gate load changed with the latch state. They now drive the
+bottom devices.
+
+**Mismatch of 3.4 ps at 3 sigma.** The 2-fin first stages of the buffers were too
+small. At 4 fins a 16-seed run at typical gave 2.4 ps. This was a one-off run,
+and the detector bench with fixed seeds is still to be built.
+
 ## Logic and co-simulation
 
 **ngspice's d_cosim shim corrupts vector bits from 31 up.** The installed shim
@@ -57,6 +100,23 @@ reset held low from time zero was never seen as a falling edge. The library is
 built with `--x-initial-edge`.
 
 ## Loop bench
+
+**The loop did not pull in within the planned 20 cycles.** The first typical
+run started 26 ps late instead of 20 ps and ended 17 ps late, with no decision
+reversal in tracking. One fine LSB moves the phase only 0.75 ps a reference
+cycle, so the third gear needs about 27 cycles for 20 ps, and the tracking gear
+(0.1 ps a cycle) cannot remove what is left. The bench's own reversal check
+reported the run as not locked. The third gear now runs 30 cycles and tracking 30.
+
+**Preset error of 0.33 LSB.** The preset runs used a 1 ps step and the loop
+1.25 ps. Trap integration moves the ring's frequency with the step by more than
+that. Both now use the same step.
+
+**The start phase moved between the hold run and the closed run.** The preset
+was loaded on the first reference edge, whose time depended on the reference
+phase, and the floating bottom plates of the band capacitors then started the
+ring 4 ps later. The reference now has a fixed phase in both runs and the DCO
+enable is shifted instead.
 
 **The operating point of the whole core did not converge.** The cross-coupled
 ring stages and the divider's latches gave a singular matrix and failed gmin
