@@ -4,14 +4,17 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check pytest signoff lock loop-behavioural loop-offset8 clean
+.PHONY: all deps check pytest signoff lock loop-behavioural loop-offset8 clean
 
 all: cosim
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 include $(wildcard mk/*.mk)
 
 # tests and sign-off
-check: all pytest rtl-test cosim-smoke signoff
+check: deps all pytest rtl-test cosim-smoke signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -23,7 +26,7 @@ signoff: all
 	done
 
 # closed loop at one corner, lock transient as a PNG
-lock: all
+lock: deps all
 	signoff sim signoff/bbpll.toml loop --corner $(CORNER)
 	$(PYTHON) benches/plot_lock.py build/signoff/bbpll.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
 

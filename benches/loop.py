@@ -32,7 +32,7 @@ P_CODE, S_CODE = 8, 0
 INITIAL_ERROR = 20e-12          # feedback late at the first counted decision
 # (gear, reference cycles): the third gear long enough to pull in 20 ps, then
 # tracking long enough to reverse before the 16 measured cycles
-SCHEDULE = [(2, 30), (3, 30)]
+SCHEDULE = [(2, 36), (3, 30)]
 WINDOW = 16
 MIN_REVERSALS = 3
 T_RAMP = 0.2e-9

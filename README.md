@@ -86,15 +86,16 @@ those edges 20 ps behind a reference edge, so the loop starts from a known 20 ps
 error with the feedback late.
 
 The closed run then releases the preset in the third gear (beta = 1 LSB,
-alpha = 1/256 LSB) and shifts to tracking (beta = 1/8, alpha = 1/16384) after 30
+alpha = 1/256 LSB) and shifts to tracking (beta = 1/8, alpha = 1/16384) after 36
 reference cycles, then runs 30 more. The loop counts as locked when every one of
 the last 16 cycles holds exactly 16 DCO cycles, every phase error at the detector
 inputs is within ±10 ps, and the decisions reversed at least three times in
 tracking before those 16 cycles. A loop that never reversed has not reached its
 balance, so its static error and limit cycle would mean nothing. One fine LSB
-moves the phase by only about 0.75 ps a reference cycle at 4.0 GHz, so the third
-gear needs about 27 cycles to remove 20 ps. That is why the gears run longer than
-the 20 and 20 cycles first planned.
+moves the phase by only about 0.7 ps a reference cycle at 4.0 GHz, and the
+detector balances with the feedback about 2 ps early, so the third gear needs
+about 32 cycles to reach balance from a 20 ps start. That is why the gears run
+longer than the 20 and 20 cycles first planned.
 
 The bench prints the preset error as the gap between the preset and the code the
 loop settles on. That code is the mean fine code over the last 16 cycles,

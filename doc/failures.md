@@ -106,7 +106,10 @@ run started 26 ps late instead of 20 ps and ended 17 ps late, with no decision
 reversal in tracking. One fine LSB moves the phase only 0.75 ps a reference
 cycle, so the third gear needs about 27 cycles for 20 ps, and the tracking gear
 (0.1 ps a cycle) cannot remove what is left. The bench's own reversal check
-reported the run as not locked. The third gear now runs 30 cycles and tracking 30.
+reported the run as not locked. With 30 cycles in each gear the next run reached
+balance only at cycle 33, since the detector balances 2.2 ps early, and tracking
+reversed twice before the measured cycles, one short of the three required. The
+third gear now runs 36 cycles and tracking 30.
 
 **Preset error of 0.33 LSB.** The preset runs used a 1 ps step and the loop
 1.25 ps. Trap integration moves the ring's frequency with the step by more than
