@@ -29,10 +29,11 @@ BEHAVIOURAL_CORE = ROOT / "benches" / "models" / "pll_core_behavioural.sp"
 T_REF = 4e-9
 N_RATIO = 16
 P_CODE, S_CODE = 8, 0
-INITIAL_ERROR = 20e-12          # feedback late at the first counted decision
-# (gear, reference cycles): the third gear long enough to pull in 20 ps, then
-# tracking long enough to reverse before the 16 measured cycles
-SCHEDULE = [(2, 36), (3, 30)]
+INITIAL_ERROR = 10e-12          # feedback late at the first counted decision
+# (gear, reference cycles). In preset mode the logic takes a new gear at the
+# next decision reversal, so tracking starts where the third gear first crosses
+# balance, and has room to reverse before the 16 measured cycles.
+SCHEDULE = [(2, 20), (3, 44)]
 WINDOW = 16
 MIN_REVERSALS = 3
 T_RAMP = 0.2e-9
@@ -40,9 +41,10 @@ T_LEAD = 0.6e-9                 # ring start before the first open-loop setting
 T_RESET = 0.1e-9
 T_FIRST_REF = 0.2e-9            # the preset is loaded on the first reference edge
 T_ENABLE = 0.6e-9
-# The preset runs must use the loop's own step: trap integration shifts a
-# ring's frequency with the step by more than a fine LSB.
-MAX_STEP = "1p"
+# 200 steps a DCO cycle at 4.0 GHz. The preset runs must use the loop's own
+# step, because trap integration shifts a ring's frequency with the step by
+# more than a fine LSB.
+MAX_STEP = "1.25p"
 LOOP_STEP = MAX_STEP
 
 
@@ -54,9 +56,11 @@ def deck_head(title, header, netlist):
         views = [f".include {BEHAVIOURAL_CORE}"]
     else:
         views = [f".include {netlist}", f".include {ROOT / 'circuits' / 'pll_core.sp'}"]
-    # supply ramp and no initial conditions, as at power-up
+    # Supply ramp and no initial conditions, as at power-up. The 1 Tohm shunt
+    # gives the floating band-capacitor plates and dynamic nodes a DC path,
+    # after a closed run at slow stopped on a time step too small.
     return [title, f".include {header}"] + views + [
-        ".options method=trap", f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})"]
+        ".options method=trap rshunt=1e12", f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})"]
 
 
 def bit_sources(name, bits, values, starts, edge=20e-12):
@@ -108,7 +112,7 @@ def reference_source(delay, stop_low=False):
 
 # open-loop staircase runs
 
-def staircase(run_dir, header, netlist, name, settings, dwells, vdd):
+def staircase(run_dir, header, netlist, name, settings, dwells, vdd, min_edges=3):
     """DCO period at each (band, fine) setting of one transient, on the core.
 
     Each setting is held for its dwell and timed over its last two thirds.
@@ -137,7 +141,7 @@ def staircase(run_dir, header, netlist, name, settings, dwells, vdd):
     periods = []
     for setting, start, dwell in zip(settings, starts, dwells):
         inside = edges[(edges >= start + dwell / 3) & (edges < start + dwell - 10e-12)]
-        if inside.size < 3:
+        if inside.size < min_edges:
             raise MeasurementError(f"{name}: setting {setting} gave {inside.size} edges "
                                    f"in {dwell * 2e9 / 3:.2f} ns")
         periods.append((inside[-1] - inside[0]) / (inside.size - 1))
@@ -149,8 +153,9 @@ def find_preset(run_dir, header, netlist, vdd):
 
     # band at mid-scale fine
     bands = list(range(0, 64, 9))
+    # dwell for two periods at the slow corner's low bands
     periods = staircase(run_dir, header, netlist, "preset_band", [(b, 128) for b in bands],
-                        [1.2e-9 + 0.04e-9 * b for b in bands], vdd)
+                        [1.2e-9 + 0.06e-9 * b for b in bands], vdd, min_edges=2)
     band = int(np.clip(round(np.interp(target, periods, bands)), 0, 63))
 
     # fine curve in that band
@@ -257,9 +262,10 @@ def closed_loop_deck(path, header, netlist, band, preset_code, t_enable, stop, c
         lines.append(f"Afine{bit} [d_fine{bit}] [fine{bit}_drv] to_analog")
         lines.append(f"Rfine{bit} fine{bit}_drv fine{bit} {{1k*rscale}}")
     lines.append("Adecision [d_decision] [decision] to_analog")
+    lines.append("Agearout [d_gear_out0 d_gear_out1] [gear_out0 gear_out1] to_analog")
 
     saved = ["v(ref)", "v(fb)", "v(spine)", "v(xcore.outp)", "v(early)", "v(decision)",
-             "i(vdd)"] + [f"v(fine{bit})" for bit in range(8)]
+             "v(gear_out0)", "v(gear_out1)", "i(vdd)"] + [f"v(fine{bit})" for bit in range(8)]
     lines += [f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
               ".control", "set filetype=binary", "run",
               f"write {Path(path).stem}.raw {' '.join(saved)}",
@@ -307,7 +313,6 @@ def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period, sched
     compare_at = later[0]
     cycles = sum(count for _, count in schedule)
     stop = compare_at + (cycles + 0.6) * T_REF
-    t_track = compare_at + (cycles - schedule[-1][1] + 0.5) * T_REF
 
     # closed loop
     loop_deck = run_dir / "loop_closed.sp"
@@ -324,6 +329,12 @@ def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period, sched
     spine = edge_times(data, "v(spine)", vdd)
     dco = edge_times(data, "v(xcore.outp)", vdd)
     decisions = np.interp(ref - 0.1e-9, data["time"], data["v(early)"]) > vdd / 2
+    # tracking from the first edge at which the logic reports gear 3
+    tracking = ((np.interp(ref + 1e-9, data["time"], data["v(gear_out0)"]) > vdd / 2)
+                & (np.interp(ref + 1e-9, data["time"], data["v(gear_out1)"]) > vdd / 2))
+    if not tracking.any():
+        raise MeasurementError("the logic never entered the tracking gear")
+    t_track = ref[np.argmax(tracking)] + 0.5 * T_REF
     report = lock_report(ref, fb, spine, dco, N_RATIO, t_stop=stop, window=WINDOW,
                          tolerance_ps=10.0, decisions=decisions.astype(int),
                          settle_from=t_track, min_reversals=MIN_REVERSALS)
@@ -342,6 +353,7 @@ def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period, sched
     start_index = int(np.argmin(np.abs(ref - compare_at)))
     figures.append(f"initial_phase_error_ps = {first[start_index] * 1e12:.3f}")
     figures.append(f"preset_error_lsb = {abs(preset_error):.4f}")
+    figures.append(f"tracking_from_cycle = {int(np.argmax(tracking)) - start_index}")
     figures.append(f"reversals_tracking = {report.reversals_before_window}")
     figures.append(f"locked = {report.locked}")
     figures.append(f"static_phase_error_ps = {report.static_phase_error_abs_ps:.3f}")

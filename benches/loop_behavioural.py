@@ -35,8 +35,10 @@ def main():
     parser.add_argument("--kfine", type=float, default=2.5e-4)
     parser.add_argument("--offset-lsb", type=float, default=0.0)
     parser.add_argument("--gears", default="", help="schedule such as 0:16,1:32,2:32,3:30")
+    parser.add_argument("--initial-ps", type=float, default=loop.INITIAL_ERROR * 1e12)
     args = parser.parse_args()
 
+    loop.INITIAL_ERROR = args.initial_ps * 1e-12
     run_dir = spicerun.prepare(Path(args.out))
     header = run_dir / "header.sp"
     spicerun.write_header(header, args.corner)

@@ -73,11 +73,17 @@ module loop_filter #(
 
   // Gear sequencing
   // The update at the advancing edge still uses the old gear, so comparing the
-  // dwell with MIN_DWELL - 1 gives every gear at least MIN_DWELL updates.
+  // dwell with MIN_DWELL - 1 gives every gear at least MIN_DWELL updates. In
+  // preset mode a new gear waits for a decision reversal, so the shift lands
+  // where the phase crosses balance, not at the far end of a limit cycle.
   always_comb begin
     gear_next = gear;
-    if (preset_load || preset_mode)
+    if (preset_load)
       gear_next = preset_gear;
+    else if (preset_mode) begin
+      if (early != decision)
+        gear_next = preset_gear;
+    end
     else if (enable && advance && gear != TRACKING && dwell >= DWELL_BITS'(MIN_DWELL - 1))
       gear_next = gear + 2'd1;
 

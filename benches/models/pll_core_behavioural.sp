@@ -16,11 +16,11 @@ Bratio ratio vss V = 2*(u(v(p0)-vdd/2) + 2*u(v(p1)-vdd/2) + 4*u(v(p2)-vdd/2) + 8
 Cphase theta vss 1
 Rphase theta vss 1e12
 Bphase vss theta I = u(v(en)-vdd/2) / (t0*(1+kband*v(band))*(1-kfine*(v(fine)-fine_mid)))
-Boutp outp vss V = vdd/2*(1 + tanh(300*sin(2*pi*v(theta))))
+Boutp outp vss V = vdd/2*(1 + tanh(100*sin(2*pi*v(theta))))
 Bspine spine vss V = v(outp)
 
 * divider, rising edge when the phase passes a multiple of N
-Bfb fb vss V = vdd/2*(1 + tanh(300*sin(2*pi*v(theta)/max(v(ratio), 1))))
+Bfb fb vss V = vdd/2*(1 + tanh(100*sin(2*pi*v(theta)/max(v(ratio), 1))))
 
 * detector: sample on the rising reference edge, retime on the falling one
 .model bh_in adc_bridge in_low={vdd*0.45} in_high={vdd*0.55} rise_delay=1p fall_delay=1p

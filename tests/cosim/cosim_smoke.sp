@@ -65,13 +65,14 @@ tran 10p 34n
 * Each slot is sampled 1 ns after its rising edge and again 0.5 ns before the
 * next one, after the decision input has moved, so every value must have
 * changed at that edge and held for the whole cycle. The first slot is reset,
-* before and after the edge at 2 ns. Then gear 2 from preset mode at 6 ns, the
-* load at 10 ns, and from 14 ns fine 102 / 99 with I 100.50390625 / 100.5 from
-* the decision taken at the same edge.
+* before and after the edge at 2 ns. At 6 ns preset mode still holds gear 0,
+* because a new gear waits for a decision reversal. The load at 10 ns sets
+* gear 2, and from 14 ns fine is 102 / 99 with I 100.50390625 / 100.5 from the
+* decision taken at the same edge.
 compose t_slot   values 0 6n 10n 14n 18n 22n 26n 30n
 compose en_exp   values 0 1 1 1 1 1 1 1
 compose band_exp values 32 32 45 45 45 45 45 45
-compose gear_exp values 0 2 2 2 2 2 2 2
+compose gear_exp values 0 0 2 2 2 2 2 2
 compose fine_exp values 128 128 100 102 99 102 99 102
 compose i_exp    values 8388608 8388608 6586368 6586624 6586368 6586624 6586368 6586624
 compose dec_exp  values 0 0 0 0 1 0 1 0

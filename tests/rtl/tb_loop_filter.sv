@@ -308,14 +308,20 @@ module tb_loop_filter;
     expect_eq(fine, 8'd100, "fine at the load edge");
     preset_gear = 2'd3;
     step_clock();
-    expect_eq(gear, 2'd3, "gear follows preset_gear");
-    expect_eq(integ, 24'h64_8100, "last update still in gear 2");
+    expect_eq(gear, 2'd2, "preset gear waits for a reversal");
+    expect_eq(integ, 24'h64_8100, "update in gear 2 before the reversal");
+    early = 1'b1;
+    step_clock();
+    expect_eq(gear, 2'd3, "gear follows preset_gear at a reversal");
+    expect_eq(integ, 24'h64_8000, "last update still in gear 2");
     expect_eq(band, 6'd45, "band held without a load");
     step_clock();
-    expect_eq(integ, 24'h64_8104, "first update in tracking");
+    expect_eq(integ, 24'h64_7FFC, "first update in tracking");
 
     preset_gear = 2'd1;
     advance = 1'b1;
+    early = 1'b0;
+    step_clock();
     count = 0;
     repeat (TIMEOUT + 64) begin
       step_clock();
