@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps check pytest signoff lock loop-behavioural loop-offset8 clean
+.PHONY: all deps check pytest signoff lock loop-behavioural loop-offset8 loop-offset8-behavioural clean
 
 all: cosim
 
@@ -36,8 +36,13 @@ loop-behavioural: all
 	$(PYTHON) benches/plot_lock.py build/loop_behavioural build/loop_behavioural/lock.png \
 	  --title "Settling run, behavioural blocks (model)"
 
-# preset moved by 8 fine LSB, typical only; the gears stand in for the lock detector
-OFFSET8_GEARS ?= 0:32,1:64,2:64,3:40
+# preset moved by 8 fine LSB, typical only; fixed gear lengths stand in for the
+# lock detector, and each gear's integrator needs about beta/alpha cycles
+OFFSET8_GEARS ?= 0:64,1:64,2:128,3:60
+loop-offset8-behavioural: all
+	$(PYTHON) benches/loop_behavioural.py --offset-lsb 8 --gears $(OFFSET8_GEARS) \
+	  --out build/loop_offset8_behavioural | tee build/loop_offset8_behavioural.txt
+
 loop-offset8: all
 	mkdir -p build/loop_offset8
 	PRESET_OFFSET_LSB=8 LOOP_GEARS=$(OFFSET8_GEARS) SIGNOFF_DIR=$(CURDIR)/build/loop_offset8 \

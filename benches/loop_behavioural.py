@@ -30,16 +30,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(loop.ROOT / "build" / "loop_behavioural"))
     parser.add_argument("--corner", default="typical")
-    parser.add_argument("--t0", type=float, default=172.4e-12)
-    parser.add_argument("--kband", type=float, default=0.045)
-    parser.add_argument("--kfine", type=float, default=2.5e-4)
+    # defaults fitted to the transistor DCO at typical: band 0 at 5.72 GHz with
+    # fine 128, 4.0 GHz in band 9, and a fine LSB of 0.047 ps there
+    parser.add_argument("--t0", type=float, default=174.8e-12)
+    parser.add_argument("--kband", type=float, default=0.0493)
+    parser.add_argument("--kfine", type=float, default=1.89e-4)
     parser.add_argument("--offset-lsb", type=float, default=0.0)
     parser.add_argument("--gears", default="", help="schedule such as 0:16,1:32,2:32,3:30")
     parser.add_argument("--initial-ps", type=float, default=loop.INITIAL_ERROR * 1e12)
     args = parser.parse_args()
 
     loop.INITIAL_ERROR = args.initial_ps * 1e-12
-    run_dir = spicerun.prepare(Path(args.out))
+    run_dir = spicerun.prepare(Path(args.out).resolve())
     header = run_dir / "header.sp"
     spicerun.write_header(header, args.corner)
     with open(header, "a") as handle:

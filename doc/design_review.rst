@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn. Each row below is a fault
-that a reviewer showed with a worked case, the fix that went into the plan, and
-the test or run that covers it today. "Pending" means the part is not built yet;
+shown in the plan with a worked case, the fix that went into the plan, and the
+test or run that covers it today. "Pending" means the part is not built yet;
 every pending row also stands in ``signoff/pending``.
 
 Review of the architecture
@@ -78,9 +78,12 @@ Review of the architecture
      - blocks every loop row
      - The loop bench finds its preset on its own netlist at 1 ps steps and
        prints the error. The run starts in the third gear.
-     - ``loop`` bench at typical prints ``preset_error_lsb``. The run with the
-       preset moved by 8 LSB is the make target ``loop-offset8``, recorded in
-       the README. The model comparison is pending.
+     - ``loop`` bench at typical prints ``preset_error_lsb``. With the preset
+       moved by 8 LSB, the transistor run (``make loop-offset8``) needs about
+       two CPU hours and has not been run. Its behavioural counterpart
+       (``make loop-offset8-behavioural``) does not lock within its fixed gear
+       lengths (one reversal in tracking). Pending, with the lock detector that
+       should advance the gears. The model comparison is pending.
    * - R9
      - The ring's common-mode state is a DC solution, so a bench starting from
        initial conditions would pass a ring that never starts.
@@ -131,10 +134,14 @@ for the plan as written.
        offset of -15 ps started from +20 ps would still read as locked, with
        no limit cycle behind its jitter figure.
      - hides static_phase_error, limit_cycle_jitter
-     - Fixed. The tracking span is now 28 cycles, and ``locked`` is 0 unless
-       the decisions reversed at least three times in tracking before the 16
-       measured cycles. The count is printed as ``reversals_tracking`` and held
-       by the project's own row ``tracking_reversals``.
+     - Fixed. ``locked`` is 0 unless the decisions reversed at least three
+       times in tracking before the 16 measured cycles. The count is printed as
+       ``reversals_tracking`` and held by the project's own row
+       ``tracking_reversals``. The first transistor run, 20 cycles in the third
+       gear and 28 in tracking from 20 ps, ended 17 ps late with no reversal,
+       and the check reported it as not locked. The run now starts 10 ps from
+       balance, the logic shifts gear only at a reversal, and the run lasts 64
+       cycles.
    * - S4
      - Lock windows bounded by the rising reference edge see the locked feedback
        edge dither across them, so good lock gives 127 or 129 counts.

@@ -73,7 +73,8 @@ Other targets: `make loop-behavioural` (the settling run on behavioural blocks),
 ## The loop bench
 
 The loop bench first finds its preset on its own netlist. Three short open-loop
-runs of the whole core, at the loop's own 1 ps step with the codes stepped
+runs of the whole core, at the loop's own 1.25 ps step (200 steps a DCO cycle)
+with the codes stepped
 through a staircase, give the band at mid-scale fine, the fine curve in that
 band, and the exact periods of the eight codes around the target. The fractional
 code is interpolated between the two codes that bracket 250 ps. The step must be
@@ -82,20 +83,27 @@ by more than a fine LSB.
 
 A fourth run holds the preset codes and gives the feedback edges after the DCO
 starts. In the closed run the DCO is enabled later by the shift that puts one of
-those edges 20 ps behind a reference edge, so the loop starts from a known 20 ps
+those edges 10 ps behind a reference edge, so the loop starts from a known 10 ps
 error with the feedback late.
 
-The closed run then releases the preset in the third gear (beta = 1 LSB,
-alpha = 1/256 LSB) and shifts to tracking (beta = 1/8, alpha = 1/16384) after 36
-reference cycles, then runs 30 more. The loop counts as locked when every one of
-the last 16 cycles holds exactly 16 DCO cycles, every phase error at the detector
-inputs is within ±10 ps, and the decisions reversed at least three times in
-tracking before those 16 cycles. A loop that never reversed has not reached its
-balance, so its static error and limit cycle would mean nothing. One fine LSB
-moves the phase by only about 0.7 ps a reference cycle at 4.0 GHz, and the
-detector balances with the feedback about 2 ps early, so the third gear needs
-about 32 cycles to reach balance from a 20 ps start. That is why the gears run
-longer than the 20 and 20 cycles first planned.
+The closed run releases the preset in the third gear (beta = 1 LSB,
+alpha = 1/256 LSB) and asks for tracking (beta = 1/8, alpha = 1/16384) after 20
+reference cycles. In preset mode the logic takes a new gear only at a decision
+reversal, so tracking starts where the third gear crosses balance. The run lasts
+64 cycles. The loop counts as locked when every one of the last 16 cycles holds
+exactly 16 DCO cycles, every phase error at the detector inputs is within
+±10 ps, and the decisions reversed at least three times in tracking before those
+16 cycles. A loop that never reversed has not reached its balance, so its static
+error and limit cycle would mean nothing.
+
+The start is 10 ps rather than 20 ps, and the run 64 cycles rather than 40,
+because of how weak the tracking gear is here. One fine LSB moves the phase only
+about 0.7 ps a reference cycle at 4.0 GHz, and the detector balances with the
+feedback about 2 ps early. Pulling in 22 ps in the third gear takes about 32
+decisions of one sign, which winds the integrator up by about 0.12 LSB. That is
+as much as the tracking gear's whole proportional step, so the phase then
+stalls on one side of balance for hundreds of cycles. From 10 ps the windup is
+about half of that step and tracking settles within the run.
 
 The bench prints the preset error as the gap between the preset and the code the
 loop settles on. That code is the mean fine code over the last 16 cycles,

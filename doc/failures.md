@@ -109,7 +109,30 @@ cycle, so the third gear needs about 27 cycles for 20 ps, and the tracking gear
 reported the run as not locked. With 30 cycles in each gear the next run reached
 balance only at cycle 33, since the detector balances 2.2 ps early, and tracking
 reversed twice before the measured cycles, one short of the three required. The
-third gear now runs 36 cycles and tracking 30.
+third gear then ran 36 cycles and tracking 30.
+
+**The tracking gear stalled after a 20 ps start.** With 36 cycles in the third
+gear, the shift to tracking landed at the far end of the third gear's limit
+cycle, 1.7 ps past balance, and the phase then sat on that side with no reversal
+for the rest of the run. Pulling in 22 ps takes about 32 decisions of one sign,
+which wind the integrator up by about 0.12 LSB, as much as the tracking gear's
+proportional step of 1/8 LSB. The behavioural settling run, with the DCO gain
+and fine step fitted to the typical corner, showed the same stall. We changed
+two things. In preset mode the logic now takes a new gear only at a decision
+reversal, so tracking starts where the phase crosses balance. The loop bench
+starts 10 ps from balance, which halves the windup, and runs 20 cycles in the
+third gear and 44 in tracking. The behavioural run then locks from every start
+between 12 and 16 ps with four or more reversals (`benches/loop_behavioural.py
+--initial-ps N`).
+
+**Closed run over 30 CPU minutes.** At 1 ps steps the closed run took about 35
+CPU minutes with four loops running side by side. The loop decks now use
+1.25 ps, which is 200 steps a DCO cycle at 4.0 GHz, in the preset runs as well.
+
+**Time step too small at slow.** A closed run at slow stopped at 14.2 ns on a
+time step too small, at a falling reference edge. The loop decks now carry a
+1 Tohm shunt on every node (`rshunt`), which gives the floating band-capacitor
+plates and dynamic nodes a DC path. The same start then ran through at 1.25 ps.
 
 **Preset error of 0.33 LSB.** The preset runs used a 1 ps step and the loop
 1.25 ps. Trap integration moves the ring's frequency with the step by more than
