@@ -161,7 +161,7 @@ def find_preset(run_dir, header, netlist, vdd):
     # fine curve in that band
     coarse = list(range(0, 256, 32)) + [255]
     periods = staircase(run_dir, header, netlist, "preset_fine", [(band, c) for c in coarse],
-                        [1.2e-9] * len(coarse), vdd)
+                        [1.5e-9] * len(coarse), vdd)
     if not periods[-1] < target < periods[0]:
         raise MeasurementError(f"band {band} does not reach {1 / target / 1e9:.3f} GHz "
                                f"({1 / periods[0] / 1e9:.3f} to {1 / periods[-1] / 1e9:.3f} GHz)")
