@@ -35,6 +35,8 @@ def main():
     _, data = read_raw(run_dir / "loop_closed.raw")
     require(data, ["time", "v(ref)", "v(fb)"])
     ref = crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    # edges before the divider's first full cycle after the DCO start
+    ref = ref[ref > loop.T_ENABLE + 1.2 * loop.T_REF]
     fb = crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     errors = phase_errors(ref, fb) * 1e12
     codes = loop.code_at(data, ref + loop.T_REF / 2, vdd)

@@ -26,26 +26,49 @@ Every figure is from the schematic (ASAP7 BSIM-CMG transistors in ngspice 45)
 unless marked otherwise. Nothing is drawn yet, so no figure is from an extracted
 layout.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| locked at 4.0 GHz, typical | RESULT_LOCKED | 1 | `loop` bench, typical (schematic) |
-| static phase error at the detector inputs | RESULT_SPE | ≤ 10 ps | `loop` bench, typical (schematic) |
-| limit-cycle DJ of the spine, peak-to-peak | RESULT_DJ | ≤ 10 ps | `loop` bench, typical (schematic) |
-| power at 4.0 GHz (DCO, divider, detector, spine) | RESULT_POWER | ≤ 30 mW | `loop` bench, typical (schematic) |
-| preset error | RESULT_PRESET | < 0.2 LSB | `loop` bench, typical (schematic) |
-| DCO band 0, fine 0 to 255 | 5.53 to 5.93 GHz | | `dco_sweep.py --corner typical` (schematic) |
-| DCO band 63, fine 0 to 255 | 1.389 to 1.413 GHz | | `dco_sweep.py --corner typical` (schematic) |
-| largest band step | 4.61% | ≤ 6% (budget) | `dco_sweep.py --corner typical` (schematic) |
-| smallest band overlap | 29.3% | ≥ 20% | `dco_sweep.py --corner typical` (schematic) |
-| largest fine step | 0.026% | ≤ 0.05% | `dco_sweep.py --corner typical` (schematic) |
-| detector offset at its pins, no mismatch | -2.3 ps | | `bbpd_offset.py --corner typical` (schematic) |
-| spine edges 20 to 80% at 4 GHz | 14.8 / 14.2 ps | | `spine_driver.sp` at typical (schematic) |
-| settling run, behavioural DCO, divider and detector | RESULT_BEHAVIOURAL | | `make loop-behavioural` (behavioural) |
-| preset moved by 8 LSB | RESULT_OFFSET8 | | `make loop-offset8`, typical (schematic) |
-| whole CI run on 8 cores | RESULT_CI | 120 min | `.ci/run` |
+The closed loop at N = 16 (4.0 GHz), whole transistor core with the logic in
+d_cosim, from the `loop` bench in a whole `signoff run` (`.ci/run`, schematic):
 
-The loop is designed at the typical corner only so far. What is not met or not
-built yet is listed, with its reason, in `signoff/pending`.
+| figure | typical | slow | fast | limit |
+|---|---|---|---|---|
+| locked | CI_T_LOCKED | CI_S_LOCKED | CI_F_LOCKED | 1 |
+| static phase error at the detector inputs (ps) | CI_T_SPE | CI_S_SPE | CI_F_SPE | ≤ 10 |
+| limit-cycle DJ of the spine, peak-to-peak (ps) | CI_T_DJ | CI_S_DJ | CI_F_DJ | ≤ 10 |
+| decision reversals in tracking before the measured cycles | CI_T_REV | CI_S_REV | CI_F_REV | ≥ 3 |
+| power of the core at 4.0 GHz (mW) | CI_T_POW | CI_S_POW | CI_F_POW | ≤ 30 at typical |
+| preset error (fine LSB) | CI_T_PRE | CI_S_PRE | CI_F_PRE | < 0.2 |
+| preset band and fine code | CI_T_BAND | CI_S_BAND | CI_F_BAND | |
+
+The power covers the DCO, divider, detector and spine driver with its 100 fF
+spine. The logic runs in d_cosim and is not included.
+
+Block figures from the block decks in `benches/blocks/` (schematic):
+
+| figure | value | target | run |
+|---|---|---|---|
+| DCO band 0, fine 0 to 255 | 5.53 to 5.93 GHz | | `dco_sweep.py --corner typical` |
+| DCO band 63, fine 0 to 255 | 1.389 to 1.413 GHz | | `dco_sweep.py --corner typical` |
+| DCO top of band 0 at slow | 4.11 GHz (not met) | ≥ 4.4 GHz | `dco_sweep.py --corner slow --ends` |
+| DCO bottom of band 63 at fast | 2.37 GHz (not met) | ≤ 1.8 GHz | `dco_sweep.py --corner fast --ends` |
+| largest band step, typical | 4.61% | ≤ 6% | `dco_sweep.py --corner typical` |
+| smallest band overlap, typical | 29.3% | ≥ 30% (limit 20%) | `dco_sweep.py --corner typical` |
+| largest fine step, typical / fast | 0.026% / 0.031% | ≤ 0.035% (limit 0.05%) | `dco_sweep.py` |
+| DCO start after `en`, supply ramp, no initial conditions | 0.39 ns typical, 0.68 ns slow | ≤ 2 ns | `benches/blocks/dco_startup.sp` |
+| divider ratios N = 2P + S | 6 of 6 up to 12 GHz typical, 5 GHz slow, 7.5 GHz fast | 6 | `divider_ratios.py` |
+| detector offset at its pins, no mismatch | -2.3 ps | ≤ 3 ps | `bbpd_offset.py --corner typical` |
+| spine edges 20 to 80% at 4 GHz | 14.8 / 14.2 ps | | `spine_driver.sp` at typical |
+
+Runs of the loop outside CI:
+
+| run | result | kind |
+|---|---|---|
+| `make loop-behavioural` (settling run, DCO fitted to the typical sweep) | locked, 7 reversals, static error 2.2 ps | behavioural |
+| `make loop-offset8-behavioural` (preset moved by 8 LSB, fixed gear lengths) | not locked, 1 reversal in tracking | behavioural |
+| `make loop-offset8` (the same on transistors) | not run, about 2 CPU hours | schematic |
+| whole `.ci/run` on 8 cores | CI_MINUTES minutes | |
+
+The DCO's band range misses the corners, which is the main open design item. What
+is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Sign-off
 
