@@ -78,7 +78,8 @@ Review of the architecture
      - blocks every loop row
      - The loop bench finds its preset on its own netlist at 1 ps steps and
        prints the error. The run starts in the third gear.
-     - ``loop`` bench at typical prints ``preset_error_lsb``. With the preset
+     - ``loop`` bench prints ``preset_error_lsb`` (0.003, 0.10 and 0.006 LSB
+       at typical, slow and fast in CI) and locks at all three. With the preset
        moved by 8 LSB, the transistor run (``make loop-offset8``) needs about
        two CPU hours and has not been run. Its behavioural counterpart
        (``make loop-offset8-behavioural``) does not lock within its fixed gear
@@ -90,14 +91,18 @@ Review of the architecture
      - risks every DCO row
      - ``en`` low holds stage 1's two sides at opposite rails.
      - The DCO's block deck starts it from a supply ramp with no initial
-       conditions at typical. The every-corner row ``dco_startup`` is pending.
+       conditions at typical, slow, fast and slow with doubled wires, and every
+       loop deck starts the same way. The row ``dco_startup`` waits for the
+       ``dco`` bench.
    * - R10
      - The CPU budget left out the faults, the detector transients and the
        model, so CI exceeds its 30-minute aim.
      - costs CI time
      - The loop bench runs only what its comparison needs, and the budget states
        about 45 minutes.
-     - The CI time of a whole run on 8 cores is recorded in the README.
+     - The CI time of a whole run on 8 cores is recorded in the README. The
+       closed loop runs at 1.25 ps steps so that each corner stays under 30 CPU
+       minutes.
 
 Second review of the plan
 -------------------------

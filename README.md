@@ -27,17 +27,19 @@ unless marked otherwise. Nothing is drawn yet, so no figure is from an extracted
 layout.
 
 The closed loop at N = 16 (4.0 GHz), whole transistor core with the logic in
-d_cosim, from the `loop` bench in a whole `signoff run` (`.ci/run`, schematic):
+d_cosim, from the `loop` bench in a whole `signoff run` of `.ci/run` on a clean
+clone on 2026-12-20 (schematic). Each corner's closed run takes about 22 CPU
+minutes with the corners running side by side.
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
-| locked | CI_T_LOCKED | CI_S_LOCKED | CI_F_LOCKED | 1 |
-| static phase error at the detector inputs (ps) | CI_T_SPE | CI_S_SPE | CI_F_SPE | ≤ 10 |
-| limit-cycle DJ of the spine, peak-to-peak (ps) | CI_T_DJ | CI_S_DJ | CI_F_DJ | ≤ 10 |
-| decision reversals in tracking before the measured cycles | CI_T_REV | CI_S_REV | CI_F_REV | ≥ 3 |
-| power of the core at 4.0 GHz (mW) | CI_T_POW | CI_S_POW | CI_F_POW | ≤ 30 at typical |
-| preset error (fine LSB) | CI_T_PRE | CI_S_PRE | CI_F_PRE | < 0.2 |
-| preset band and fine code | CI_T_BAND | CI_S_BAND | CI_F_BAND | |
+| locked | 1 | 1 | 1 | 1 |
+| static phase error at the detector inputs (ps) | 2.41 (fb early) | 4.52 (fb early) | 1.48 (fb early) | ≤ 10 |
+| limit-cycle DJ of the spine, peak-to-peak (ps) | 0.74 | 1.06 | 0.67 | ≤ 10 |
+| decision reversals in tracking before the measured cycles | 13 | 10 | 5 | ≥ 3 |
+| power of the core at 4.0 GHz (mW) | 0.52 | 0.43 | 0.67 | ≤ 30 at typical |
+| preset error (fine LSB) | 0.003 | 0.102 | 0.006 | < 0.2 |
+| preset band and fine code | 9 / 178.43 | 0 / 182.15 | 26 / 115.87 | |
 
 The power covers the DCO, divider, detector and spine driver with its 100 fF
 spine. The logic runs in d_cosim and is not included.
@@ -90,16 +92,18 @@ make check    # the tests: pytest, the RTL testbench, the d_cosim smoke deck and
 
 `.ci/run` installs the packages it needs and runs `make check` on a clean build.
 Other targets: `make loop-behavioural` (the settling run on behavioural blocks),
-`make loop-offset8` (the loop with its preset moved by 8 fine LSB) and
-`make rtl-test` (the loop-filter testbench in Icarus and Verilator).
+`make loop-offset8` and `make loop-offset8-behavioural` (the loop with its preset
+moved by 8 fine LSB) and `make rtl-test` (the loop-filter testbench in Icarus and
+Verilator). The block decks in `benches/blocks/` run one at a time with
+`python3 benches/spicerun.py DECK --corner C` or through their Python drivers.
 
 ## The loop bench
 
 The loop bench first finds its preset on its own netlist. Three short open-loop
 runs of the whole core, at the loop's own 1.25 ps step (200 steps a DCO cycle)
-with the codes stepped
-through a staircase, give the band at mid-scale fine, the fine curve in that
-band, and the exact periods of the eight codes around the target. The fractional
+with the codes stepped through a staircase, give the band at mid-scale fine, the
+fine curve in that band, and the exact periods of the eight codes around the
+target. The fractional
 code is interpolated between the two codes that bracket 250 ps. The step must be
 the loop's own, because trap integration moves a ring's frequency with the step
 by more than a fine LSB.
