@@ -10,7 +10,7 @@ Cspine spine vss {100f*cscale}                    $ the fabric clock spine
 
 * outn sees the spine driver's first stage as well as the prescaler
 Nndummy dummy outn vss vss nmos_rvt l=20n nfin=4   $ copy of the spine driver's input stage
-Npdummy dummy outn vdd vdd pmos_rvt l=20n nfin=4
+Npdummy dummy outn vdd vdd pmos_rvt l=20n nfin=4     $ as above
 Cwdummy dummy vss {0.15f*wire*cscale}
 
 * divider, N = 2P + S

@@ -3,47 +3,47 @@
 
 * clock buffer
 Nckbp ckb clk vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, the DCO node sees this gate
-Nckbn ckb clk vss vss nmos_rvt l=20n nfin=2
+Nckbn ckb clk vss vss nmos_rvt l=20n nfin=2          $ as above
 Nckp ck ckb vdd vdd pmos_rvt l=20n nfin=6            $ 6 fins for the eight clocked gates below
-Nckn ck ckb vss vss nmos_rvt l=20n nfin=6
+Nckn ck ckb vss vss nmos_rvt l=20n nfin=6            $ as above
 
 * flop 1, q1 next = NAND(q1, sel)
 Nf1p1 f1a q1 vdd vdd pmos_rvt l=20n nfin=3           $ 3 fins, this loop runs at the full DCO rate
-Nf1p1m f1a sel vdd vdd pmos_rvt l=20n nfin=3
-Nf1p2 f1x ck f1a vdd pmos_rvt l=20n nfin=3
-Nf1n1 f1x q1 f1d vss nmos_rvt l=20n nfin=3
-Nf1n1m f1d sel vss vss nmos_rvt l=20n nfin=3
-Nf1p3 f1y ck vdd vdd pmos_rvt l=20n nfin=3
-Nf1n2 f1y f1x f1b vss nmos_rvt l=20n nfin=3
-Nf1n3 f1b ck vss vss nmos_rvt l=20n nfin=3
-Nf1p4 q1 f1y vdd vdd pmos_rvt l=20n nfin=3
-Nf1n4 q1 f1y f1c vss nmos_rvt l=20n nfin=3
-Nf1n5 f1c ck vss vss nmos_rvt l=20n nfin=3
+Nf1p1m f1a sel vdd vdd pmos_rvt l=20n nfin=3         $ as above
+Nf1p2 f1x ck f1a vdd pmos_rvt l=20n nfin=3           $ as above
+Nf1n1 f1x q1 f1d vss nmos_rvt l=20n nfin=3           $ as above
+Nf1n1m f1d sel vss vss nmos_rvt l=20n nfin=3         $ as above
+Nf1p3 f1y ck vdd vdd pmos_rvt l=20n nfin=3           $ as above
+Nf1n2 f1y f1x f1b vss nmos_rvt l=20n nfin=3          $ as above
+Nf1n3 f1b ck vss vss nmos_rvt l=20n nfin=3           $ as above
+Nf1p4 q1 f1y vdd vdd pmos_rvt l=20n nfin=3           $ as above
+Nf1n4 q1 f1y f1c vss nmos_rvt l=20n nfin=3           $ as above
+Nf1n5 f1c ck vss vss nmos_rvt l=20n nfin=3           $ as above
 
 * flop 2, q2 next = NOT q1
 Nf2p1 f2a q1 vdd vdd pmos_rvt l=20n nfin=3           $ matched to flop 1 so q2 lands with q1
-Nf2p2 f2x ck f2a vdd pmos_rvt l=20n nfin=3
-Nf2n1 f2x q1 vss vss nmos_rvt l=20n nfin=3
-Nf2p3 f2y ck vdd vdd pmos_rvt l=20n nfin=3
-Nf2n2 f2y f2x f2b vss nmos_rvt l=20n nfin=3
-Nf2n3 f2b ck vss vss nmos_rvt l=20n nfin=3
-Nf2p4 q2 f2y vdd vdd pmos_rvt l=20n nfin=3
-Nf2n4 q2 f2y f2c vss nmos_rvt l=20n nfin=3
-Nf2n5 f2c ck vss vss nmos_rvt l=20n nfin=3
+Nf2p2 f2x ck f2a vdd pmos_rvt l=20n nfin=3           $ as above
+Nf2n1 f2x q1 vss vss nmos_rvt l=20n nfin=3           $ as above
+Nf2p3 f2y ck vdd vdd pmos_rvt l=20n nfin=3           $ as above
+Nf2n2 f2y f2x f2b vss nmos_rvt l=20n nfin=3          $ as above
+Nf2n3 f2b ck vss vss nmos_rvt l=20n nfin=3           $ as above
+Nf2p4 q2 f2y vdd vdd pmos_rvt l=20n nfin=3           $ as above
+Nf2n4 q2 f2y f2c vss nmos_rvt l=20n nfin=3           $ as above
+Nf2n5 f2c ck vss vss nmos_rvt l=20n nfin=3           $ as above
 
 * mode gate, divide by 3 while mc is high
 Nselpa sel q2 vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, sel has two input periods to settle
-Nselpb sel mc vdd vdd pmos_rvt l=20n nfin=2
-Nselna sel q2 sels vss nmos_rvt l=20n nfin=2
-Nselnb sels mc vss vss nmos_rvt l=20n nfin=2
+Nselpb sel mc vdd vdd pmos_rvt l=20n nfin=2          $ as above
+Nselna sel q2 sels vss nmos_rvt l=20n nfin=2         $ as above
+Nselnb sels mc vss vss nmos_rvt l=20n nfin=2         $ as above
 
 * output buffer
 Nob1p ob1 q1 vdd vdd pmos_rvt l=20n nfin=2           $ small, q1 is dynamic and in the fast loop
-Nob1n ob1 q1 vss vss nmos_rvt l=20n nfin=2
+Nob1n ob1 q1 vss vss nmos_rvt l=20n nfin=2           $ as above
 Nob2p ob2 ob1 vdd vdd pmos_rvt l=20n nfin=4          $ taper of about 2.5
-Nob2n ob2 ob1 vss vss nmos_rvt l=20n nfin=4
+Nob2n ob2 ob1 vss vss nmos_rvt l=20n nfin=4          $ as above
 Nob3p out ob2 vdd vdd pmos_rvt l=20n nfin=10         $ 10 fins for six counter flops and the clock wire
-Nob3n out ob2 vss vss nmos_rvt l=20n nfin=10
+Nob3n out ob2 vss vss nmos_rvt l=20n nfin=10         $ as above
 * wire loads
 Cwckb ckb vss {0.15f*wire*cscale}
 Cwck ck vss {0.15f*wire*cscale}

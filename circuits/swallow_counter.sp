@@ -8,49 +8,49 @@
 
 * bit 1, next = NOT(c1b c0b + load s1)
 Na1pa a1u c1b vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, three PMOS in series with the clock
-Na1pb a1u c0b vdd vdd pmos_rvt l=20n nfin=2
-Na1pc a1v load a1u vdd pmos_rvt l=20n nfin=2
-Na1pd a1v s1 a1u vdd pmos_rvt l=20n nfin=2
-Na1pk a1 clk a1v vdd pmos_rvt l=20n nfin=2
+Na1pb a1u c0b vdd vdd pmos_rvt l=20n nfin=2          $ as above
+Na1pc a1v load a1u vdd pmos_rvt l=20n nfin=2         $ as above
+Na1pd a1v s1 a1u vdd pmos_rvt l=20n nfin=2           $ as above
+Na1pk a1 clk a1v vdd pmos_rvt l=20n nfin=2           $ as above
 Na1na a1 c1b a1m vss nmos_rvt l=20n nfin=1           $ 1 fin, the node has the whole clock-high phase to fall
-Na1nb a1m c0b vss vss nmos_rvt l=20n nfin=1
-Na1nc a1 load a1l vss nmos_rvt l=20n nfin=1
-Na1nd a1l s1 vss vss nmos_rvt l=20n nfin=1
+Na1nb a1m c0b vss vss nmos_rvt l=20n nfin=1          $ as above
+Na1nc a1 load a1l vss nmos_rvt l=20n nfin=1          $ as above
+Na1nd a1l s1 vss vss nmos_rvt l=20n nfin=1           $ as above
 Nf1pk f1y clk vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, enough at a 4 GHz clock
-Nf1na f1y a1 f1b vss nmos_rvt l=20n nfin=2
-Nf1nk f1b clk vss vss nmos_rvt l=20n nfin=2
-Nf1pq c1 f1y vdd vdd pmos_rvt l=20n nfin=2
-Nf1nq c1 f1y f1c vss nmos_rvt l=20n nfin=2
-Nf1nk2 f1c clk vss vss nmos_rvt l=20n nfin=2
+Nf1na f1y a1 f1b vss nmos_rvt l=20n nfin=2           $ as above
+Nf1nk f1b clk vss vss nmos_rvt l=20n nfin=2          $ as above
+Nf1pq c1 f1y vdd vdd pmos_rvt l=20n nfin=2           $ as above
+Nf1nq c1 f1y f1c vss nmos_rvt l=20n nfin=2           $ as above
+Nf1nk2 f1c clk vss vss nmos_rvt l=20n nfin=2         $ as above
 
 * bit 0, next = NOT(c1b c0 + load s0)
 Na0pa a0u c1b vdd vdd pmos_rvt l=20n nfin=2          $ same stack as bit 1
-Na0pb a0u c0 vdd vdd pmos_rvt l=20n nfin=2
-Na0pc a0v load a0u vdd pmos_rvt l=20n nfin=2
-Na0pd a0v s0 a0u vdd pmos_rvt l=20n nfin=2
-Na0pk a0 clk a0v vdd pmos_rvt l=20n nfin=2
-Na0na a0 c1b a0m vss nmos_rvt l=20n nfin=1
+Na0pb a0u c0 vdd vdd pmos_rvt l=20n nfin=2           $ as above
+Na0pc a0v load a0u vdd pmos_rvt l=20n nfin=2         $ as above
+Na0pd a0v s0 a0u vdd pmos_rvt l=20n nfin=2           $ as above
+Na0pk a0 clk a0v vdd pmos_rvt l=20n nfin=2           $ as above
+Na0na a0 c1b a0m vss nmos_rvt l=20n nfin=1           $ 1 fin, like the other pull-downs of this count logic
 Na0nb a0m c0 vss vss nmos_rvt l=20n nfin=1           $ c0 only moves after f0y has fallen, so no hold race
-Na0nc a0 load a0l vss nmos_rvt l=20n nfin=1
-Na0nd a0l s0 vss vss nmos_rvt l=20n nfin=1
-Nf0pk f0y clk vdd vdd pmos_rvt l=20n nfin=2
-Nf0na f0y a0 f0b vss nmos_rvt l=20n nfin=2
-Nf0nk f0b clk vss vss nmos_rvt l=20n nfin=2
-Nf0pq c0 f0y vdd vdd pmos_rvt l=20n nfin=2
-Nf0nq c0 f0y f0c vss nmos_rvt l=20n nfin=2
-Nf0nk2 f0c clk vss vss nmos_rvt l=20n nfin=2
+Na0nc a0 load a0l vss nmos_rvt l=20n nfin=1          $ as above
+Na0nd a0l s0 vss vss nmos_rvt l=20n nfin=1           $ as above
+Nf0pk f0y clk vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, as the bit 1 flop
+Nf0na f0y a0 f0b vss nmos_rvt l=20n nfin=2           $ 2 fins, as the bit 1 flop
+Nf0nk f0b clk vss vss nmos_rvt l=20n nfin=2          $ 2 fins, as the bit 1 flop
+Nf0pq c0 f0y vdd vdd pmos_rvt l=20n nfin=2           $ 2 fins, as the bit 1 flop
+Nf0nq c0 f0y f0c vss nmos_rvt l=20n nfin=2           $ 2 fins, as the bit 1 flop
+Nf0nk2 f0c clk vss vss nmos_rvt l=20n nfin=2         $ 2 fins, as the bit 1 flop
 
 * state complements
 Nc1bp c1b c1 vdd vdd pmos_rvt l=20n nfin=1           $ 1 fin to keep the dynamic c1 lightly loaded
-Nc1bn c1b c1 vss vss nmos_rvt l=20n nfin=1
+Nc1bn c1b c1 vss vss nmos_rvt l=20n nfin=1           $ as above
 Nc0bp c0b c0 vdd vdd pmos_rvt l=20n nfin=1           $ 1 fin to keep the dynamic c0 lightly loaded
-Nc0bn c0b c0 vss vss nmos_rvt l=20n nfin=1
+Nc0bn c0b c0 vss vss nmos_rvt l=20n nfin=1           $ as above
 
 * mode control, high until the count reaches 3
 Nmcpa mc c1 vdd vdd pmos_rvt l=20n nfin=2            $ 2 fins, mc runs over to the prescaler mode gate
-Nmcpb mc c0 vdd vdd pmos_rvt l=20n nfin=2
-Nmcna mc c1 mcs vss nmos_rvt l=20n nfin=2
-Nmcnb mcs c0 vss vss nmos_rvt l=20n nfin=2
+Nmcpb mc c0 vdd vdd pmos_rvt l=20n nfin=2            $ as above
+Nmcna mc c1 mcs vss nmos_rvt l=20n nfin=2            $ as above
+Nmcnb mcs c0 vss vss nmos_rvt l=20n nfin=2           $ as above
 * wire loads
 Cwa1u a1u vss {0.15f*wire*cscale}
 Cwa1v a1v vss {0.15f*wire*cscale}
