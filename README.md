@@ -56,7 +56,7 @@ Block figures from the block decks in `benches/blocks/` (schematic):
 | smallest band overlap, typical | 29.3% | ≥ 30% (limit 20%) | `dco_sweep.py --corner typical` |
 | largest fine step, typical / fast | 0.026% / 0.031% | ≤ 0.035% (limit 0.05%) | `dco_sweep.py` |
 | DCO start after `en`, supply ramp, no initial conditions | 0.39 ns typical, 0.68 ns slow | ≤ 2 ns | `benches/blocks/dco_startup.sp` |
-| divider ratios N = 2P + S | 6 of 6 up to 12 GHz typical, 5 GHz slow, 7.5 GHz fast | 6 | `divider_ratios.py` |
+| divider ratios N = 2P + S | 6 of 6 at 4 and 8 GHz typical, 5 GHz slow, 7.5 GHz fast | 6 | `divider_ratios.py` |
 | detector offset at its pins, no mismatch | -2.3 ps | ≤ 3 ps | `bbpd_offset.py --corner typical` |
 | spine edges 20 to 80% at 4 GHz | 14.8 / 14.2 ps | | `spine_driver.sp` at typical |
 
