@@ -67,7 +67,7 @@ Runs of the loop outside CI:
 | `make loop-behavioural` (settling run, DCO fitted to the typical sweep) | locked, 7 reversals, static error 2.2 ps | behavioural |
 | `make loop-offset8-behavioural` (preset moved by 8 LSB, fixed gear lengths) | not locked, 1 reversal in tracking | behavioural |
 | `make loop-offset8` (the same on transistors) | not run, about 2 CPU hours | schematic |
-| whole `.ci/run` on 8 cores | CI_MINUTES minutes | |
+| whole `.ci/run` on 8 cores, clean clone, SIGNOFF OPEN | 33 minutes (1971 s) | |
 
 The DCO's band range misses the corners, which is the main open design item. What
 is not met or not built yet is listed, with its reason, in `signoff/pending`.
