@@ -3,7 +3,7 @@
 
 Run by signoff as the command bench `loop`, or by hand with --corner. The
 preset comes from open-loop runs on the same netlist, then the loop starts in
-preset mode from a 20 ps phase error.
+preset mode from a 10 ps phase error.
 """
 
 import argparse
@@ -303,7 +303,7 @@ def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period, sched
         raise MeasurementError("no feedback edge after the start with the codes held")
     first_edge = usable[0]
 
-    # The DCO is enabled later by the shift that puts that feedback edge 20 ps
+    # The DCO is enabled later by the shift that puts that feedback edge 10 ps
     # behind a reference edge. The codes were loaded long before, so the start
     # itself is the same in both runs.
     later = ref_edges[ref_edges >= first_edge - INITIAL_ERROR]

@@ -148,3 +148,13 @@ enable is shifted instead.
 ring stages and the divider's latches gave a singular matrix and failed gmin
 and source stepping. Every loop deck now ramps the supply from 0 V in 200 ps and
 starts with `uic`, as the chip powers up, and the DCO is enabled after the ramp.
+
+**Preset staircase too short at slow.** At slow the band staircase held each
+setting too briefly for the low bands (band 27 gave two edges), and at slow with
+doubled wires the fine staircase did the same. The band dwell now grows with the
+band code and needs two edges, and the fine dwell is 1.5 ns. The slow loop then
+found band 0, fine 182.15 and locked in CI.
+
+**Power figure taken for a missing unit prefix.** signoff read 0.52 mW against a
+30 mW limit as a possible unit slip and failed the row. The figure is right, so
+the loop bench lists `power_mw` under `as_printed`.
