@@ -19,10 +19,12 @@ check: deps all pytest rtl-test cosim-smoke signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Each configuration's CPU time is printed against the 200 core-minute budget,
+# which keeps CI inside its limit on a 2-core machine.
 signoff: all
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  $(PYTHON) benches/core_minutes.py "signoff run $$config" signoff run $$config || exit 1; \
 	done
 
 # closed loop at one corner, lock transient as a PNG

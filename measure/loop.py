@@ -203,3 +203,31 @@ def mean_power_mw(time, current, vdd, t_start, t_stop):
     power = vdd * np.abs(i)
     energy = np.sum((power[1:] + power[:-1]) / 2 * np.diff(t))
     return float(energy / (t_stop - t_start) * 1e3)
+
+
+def running_mean(values, length):
+    """Means of every run of `length` consecutive values."""
+    data = np.asarray(values, dtype=float).ravel()
+    if data.size < length:
+        raise MeasurementError(f"{data.size} values are fewer than one run of {length}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError("a phase error is missing or not finite")
+    sums = np.cumsum(np.concatenate([[0.0], data]))
+    return (sums[length:] - sums[:-length]) / length
+
+
+def model_agreement_pct(measured, modelled, initial_error, length=8):
+    """Largest gap between the running means of two phase-error records.
+
+    Both records start at the same reference edge. The gap is a share of the
+    initial error, in percent, and is taken over the cycles that both cover.
+    """
+    if initial_error == 0 or not np.isfinite(initial_error):
+        raise MeasurementError("the initial phase error must be finite and non-zero")
+    measured = np.asarray(measured, dtype=float).ravel()
+    modelled = np.asarray(modelled, dtype=float).ravel()
+    cycles = min(measured.size, modelled.size)
+    if cycles < 2 * length:
+        raise MeasurementError(f"only {cycles} common cycles, fewer than {2 * length}")
+    gap = running_mean(measured[:cycles], length) - running_mean(modelled[:cycles], length)
+    return float(np.max(np.abs(gap)) / abs(initial_error) * 100)
