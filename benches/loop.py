@@ -1,66 +1,90 @@
 #!/usr/bin/env python3
-"""Closed loop at 4.0 GHz on transistors, with the loop logic in d_cosim.
-
-Run by signoff as the command bench `loop`, or by hand with --corner. The
-preset comes from open-loop runs on the same netlist, then the loop starts in
-preset mode from a 10 ps phase error.
-"""
+"""Closed loop at 4.0 GHz on transistors, with the whole loop logic in d_cosim."""
 
 import argparse
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
+# the model package before the bench scripts, which put benches/ first on the path
+from model.loop import preset_run  # noqa: E402
+import detector  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
-from measure.loop import lock_report, mean_power_mw, phase_errors  # noqa: E402
+from measure.loop import lock_report, mean_power_mw, model_agreement_pct, phase_errors  # noqa: E402
 from measure.rawfile import read_raw, require  # noqa: E402
 
 COSIM = ROOT / "build" / "cosim" / "pll_ctrl_cosim.so"
-BEHAVIOURAL_CORE = ROOT / "benches" / "models" / "pll_core_behavioural.sp"
 T_REF = 4e-9
 N_RATIO = 16
 P_CODE, S_CODE = 8, 0
-INITIAL_ERROR = 10e-12          # feedback late at the first counted decision
-# (gear, reference cycles). In preset mode the logic takes a new gear at the
-# next decision reversal, so tracking starts where the third gear first crosses
-# balance, and has room to reverse before the 16 measured cycles.
-SCHEDULE = [(2, 20), (3, 44)]
+FACTOR_INDEX = 5                # N = 16 in CTRL.factor
+BAND_BITS = 7
+INITIAL_ERROR = 27e-12          # feedback late at the first decision on a real edge
+LOGIC_DELAY = 8e-12             # reference bridge, d_cosim and dac bridge, less the source edge
 WINDOW = 16
 MIN_REVERSALS = 3
+
+# gears and gains as written to GAINS
+START_GEAR = 2                  # beta = 1 LSB, alpha = 1/256 LSB
+START_GEAR_CYCLES = 24
+TRACKING_BETA = 128             # 2^-8 LSB units, 1/2 LSB
+TRACKING_ALPHA = 64             # 2^-16 LSB units, 1/1024 LSB
+CLOSED_CYCLES = 52              # from the first decision on a real feedback edge
+
+# reference edges e_k = T_FIRST_REF + k T_REF; CODES, GAINS and CTRL are taken
+# on e1, e2 and e3, and the logic starts the DCO and releases the divider on e5.
+# The DCO's start and the divider's delay put the feedback edges about 1 ns
+# behind the reference, so the periods ending at e6 and e7 are stretched by
+# half of that each, and e7 is the first edge that sees a feedback edge.
 T_RAMP = 0.2e-9
+T_FIRST_REF = 0.2e-9
+T_RESET = 1.0e-9
+RELEASE_EDGE = 5
+STRETCHED = 2
+FIRST_DECISION_EDGE = RELEASE_EDGE + STRETCHED
 T_LEAD = 0.6e-9                 # ring start before the first open-loop setting
-T_RESET = 0.1e-9
-T_FIRST_REF = 0.2e-9            # the preset is loaded on the first reference edge
-T_ENABLE = 0.6e-9
-# 200 steps a DCO cycle at 4.0 GHz. The preset runs must use the loop's own
-# step, because trap integration shifts a ring's frequency with the step by
-# more than a fine LSB.
-MAX_STEP = "1.25p"
-LOOP_STEP = MAX_STEP
+T_RELEASE_DWELL = 9.5e-9        # two feedback periods after the release
+
+# 100 steps a DCO cycle at 4.0 GHz, half the usual count for jitter, because
+# the whole core costs about 5 CPU seconds a simulated ns even so. The preset
+# runs must use the loop's own step, because trap integration shifts a ring's
+# frequency with the step by more than a fine LSB.
+LOOP_STEP = "2.5p"
+
+
+def gains_word(start_cycles=START_GEAR_CYCLES, beta=TRACKING_BETA, alpha=TRACKING_ALPHA):
+    return (start_cycles << 24) | (alpha << 11) | beta
+
+
+def ctrl_word():
+    return 1 | (FACTOR_INDEX << 1) | (1 << 5) | (START_GEAR << 6)
+
+
+def codes_word(band, preset_code):
+    integral = int(round(preset_code * 65536))
+    integral = max(0, min(integral, (1 << 24) - 1))
+    return band | (integral << 7)
 
 
 # deck pieces
 
 def deck_head(title, header, netlist):
-    """netlist None takes the behavioural core in place of the transistors."""
-    if netlist is None:
-        views = [f".include {BEHAVIOURAL_CORE}"]
-    else:
-        views = [f".include {netlist}", f".include {ROOT / 'circuits' / 'pll_core.sp'}"]
     # Supply ramp and no initial conditions, as at power-up. The 1 Tohm shunt
     # gives the floating band-capacitor plates and dynamic nodes a DC path,
     # after a closed run at slow stopped on a time step too small.
-    return [title, f".include {header}"] + views + [
-        ".options method=trap rshunt=1e12", f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})"]
+    return [title, f".include {header}", f".include {netlist}",
+            f".include {ROOT / 'circuits' / 'pll_core.sp'}",
+            ".options method=trap rshunt=1e12", f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})"]
 
 
 def bit_sources(name, bits, values, starts, edge=20e-12):
@@ -79,64 +103,76 @@ def bit_sources(name, bits, values, starts, edge=20e-12):
     return lines
 
 
-def divider_sources(p_code=P_CODE, s_code=S_CODE):
+def level_sources(name, bits, value):
     lines = []
-    for bit in range(4):
-        level = "{vdd}" if (p_code >> bit) & 1 else "0"
-        lines.append(f"Vp{bit} p{bit} 0 {level}")
-    for bit in range(2):
-        level = "{vdd}" if (s_code >> bit) & 1 else "0"
-        lines.append(f"Vs{bit} s{bit} 0 {level}")
+    for bit in range(bits):
+        level = "{vdd}" if (value >> bit) & 1 else "0"
+        lines.append(f"V{name}{bit} {name}{bit}_src 0 {level}")
+        lines.append(f"R{name}{bit} {name}{bit}_src {name}{bit} {{1k*rscale}}")
     return lines
 
 
-def core_instance(behavioural=False):
-    return ("Xcore vdd 0 ref en band5 band4 band3 band2 band1 band0 "
+def core_instance():
+    bands = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
+    return (f"Xcore vdd 0 ref en divrst {bands} "
             "fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
-            "p3 p2 p1 p0 s1 s0 spine fb early "
-            + ("pll_core_behavioural" if behavioural else "pll_core"))
+            "p3 p2 p1 p0 s1 s0 spine fb early pll_core")
 
 
-def enable_source(t_en):
-    return [f"Ven en_src 0 pwl(0 0 {t_en:.6g} 0 {t_en + 20e-12:.6g} {{vdd}})",
-            "Ren en_src en {1k*rscale}"]
+def reference_edges(count, step=0.0):
+    """Rising edges e_k, with the STRETCHED periods after the release sharing step."""
+    edges = T_FIRST_REF + T_REF * np.arange(count)
+    for k in range(STRETCHED):
+        edges[RELEASE_EDGE + 1 + k:] += step / STRETCHED
+    return edges
 
 
-def reference_source(delay, stop_low=False):
-    if stop_low:
-        return ["Vref ref_src 0 0", "Rref ref_src ref {200*rscale}"]
-    high = T_REF / 2 - 20e-12
-    return [f"Vref ref_src 0 pulse(0 {{vdd}} {delay:.6g} 20p 20p {high:.6g} {T_REF:.6g})",
-            "Rref ref_src ref {200*rscale}"]
+def reference_source(edges, edge=20e-12):
+    """Real 20 ps edges through 200 ohm, high for half a period after each rising edge."""
+    points = [(0.0, 0)]
+    for rise in edges:
+        for t, level in ((rise - edge / 2, 0), (rise + edge / 2, 1),
+                         (rise + T_REF / 2 - edge / 2, 1), (rise + T_REF / 2 + edge / 2, 0)):
+            points.append((t, level))
+    pwl = " ".join(f"{t:.6g} {'{vdd}' if v else '0'}" for t, v in points)
+    return [f"Vref ref_src 0 pwl({pwl})", "Rref ref_src ref {200*rscale}"]
 
 
 # open-loop staircase runs
 
-def staircase(run_dir, header, netlist, name, settings, dwells, vdd, min_edges=3):
+def staircase(run_dir, header, netlist, name, settings, dwells, vdd, min_edges=3,
+              release=False):
     """DCO period at each (band, fine) setting of one transient, on the core.
 
-    Each setting is held for its dwell and timed over its last two thirds.
+    Each setting is held for its dwell and timed over its last two thirds. With
+    release, the DCO's enable and the divider's reset switch together at the
+    start of the first setting, as the logic switches them, and the feedback
+    edges after that are returned too.
     """
     bands = [band for band, _ in settings]
     fines = [fine for _, fine in settings]
     starts = T_LEAD + np.concatenate([[0.0], np.cumsum(dwells)[:-1]])
     stop = T_LEAD + float(np.sum(dwells))
+    t_on = T_LEAD if release else T_RAMP + 100e-12
     lines = deck_head(f"Open-loop DCO periods ({name})", header, netlist)
-    lines += enable_source(T_RAMP + 100e-12)
-    lines += reference_source(0, stop_low=True)
-    lines += divider_sources()
-    lines += bit_sources("band", 6, bands, starts)
+    lines += [f"Ven en_src 0 pwl(0 0 {t_on:.6g} 0 {t_on + 20e-12:.6g} {{vdd}})",
+              "Ren en_src en {1k*rscale}",
+              f"Vdivrst divrst_src 0 pwl(0 {{vdd}} {t_on:.6g} {{vdd}} {t_on + 20e-12:.6g} 0)",
+              "Rdivrst divrst_src divrst {1k*rscale}",
+              "Vref ref_src 0 0", "Rref ref_src ref {200*rscale}"]
+    lines += level_sources("p", 4, P_CODE) + level_sources("s", 2, S_CODE)
+    lines += bit_sources("band", BAND_BITS, bands, starts)
     lines += bit_sources("fine", 8, fines, starts)
     lines += [core_instance(),
-              f".tran 0.5p {stop:.6g} 0 {MAX_STEP} uic",
+              f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
               ".control", "set filetype=binary", "run",
-              f"write {name}.raw v(xcore.outp)", "echo SIM_END", ".endc", ".end"]
+              f"write {name}.raw v(xcore.outp) v(en) v(fb)", "echo SIM_END", ".endc", ".end"]
     deck = Path(run_dir) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     spicerun.run(deck, run_dir)
 
     _, data = read_raw(Path(run_dir) / f"{name}.raw")
-    require(data, ["time", "v(xcore.outp)"])
+    require(data, ["time", "v(xcore.outp)", "v(en)", "v(fb)"])
     edges = crossings(data["time"], data["v(xcore.outp)"], vdd / 2, "rise")
     periods = []
     for setting, start, dwell in zip(settings, starts, dwells):
@@ -145,127 +181,164 @@ def staircase(run_dir, header, netlist, name, settings, dwells, vdd, min_edges=3
             raise MeasurementError(f"{name}: setting {setting} gave {inside.size} edges "
                                    f"in {dwell * 2e9 / 3:.2f} ns")
         periods.append((inside[-1] - inside[0]) / (inside.size - 1))
-    return np.array(periods)
+    if not release:
+        return np.array(periods)
+    en_on = crossings(data["time"], data["v(en)"], vdd / 2, "rise")
+    fb = crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    return np.array(periods), fb[fb > en_on[0]] - t_on
+
+
+class Preset:
+    """Band and fractional fine code for the target period, with the fine curve there.
+
+    feedback holds the feedback edges after the release, from the moment the
+    enable and the reset switch, at the preset code.
+    """
+
+    def __init__(self, band, code, lsb_period, codes, periods, feedback):
+        self.band = band
+        self.code = code
+        self.lsb_period = lsb_period
+        self.codes = np.asarray(codes, dtype=float)
+        self.periods = np.asarray(periods, dtype=float)
+        self.feedback = np.asarray(feedback, dtype=float)
+
+    def period_of_code(self, fine):
+        return np.interp(fine, self.codes, self.periods)
 
 
 def find_preset(run_dir, header, netlist, vdd):
     target = T_REF / N_RATIO
 
-    # band at mid-scale fine
-    bands = list(range(0, 64, 9))
-    # dwell for two periods at the slow corner's low bands
+    # band at mid-scale fine; 4.0 GHz lies in the lower third of the bank
+    bands = list(range(0, 56, 8))
     periods = staircase(run_dir, header, netlist, "preset_band", [(b, 128) for b in bands],
-                        [1.2e-9 + 0.06e-9 * b for b in bands], vdd, min_edges=2)
-    band = int(np.clip(round(np.interp(target, periods, bands)), 0, 63))
+                        [1.2e-9] * len(bands), vdd, min_edges=2)
+    if not periods[0] < target < periods[-1]:
+        raise MeasurementError(f"bands {bands[0]} to {bands[-1]} at mid-scale fine span "
+                               f"{1 / periods[-1] / 1e9:.3f} to {1 / periods[0] / 1e9:.3f} GHz, "
+                               f"not {1 / target / 1e9:.3f} GHz")
+    band = int(np.clip(round(np.interp(target, periods, bands)), 0, (1 << BAND_BITS) - 1))
 
     # fine curve in that band
-    coarse = list(range(0, 256, 32)) + [255]
-    periods = staircase(run_dir, header, netlist, "preset_fine", [(band, c) for c in coarse],
-                        [1.5e-9] * len(coarse), vdd)
-    if not periods[-1] < target < periods[0]:
+    coarse = [0, 64, 128, 192, 255]
+    coarse_periods = staircase(run_dir, header, netlist, "preset_fine",
+                               [(band, c) for c in coarse], [1.2e-9] * len(coarse), vdd)
+    if not coarse_periods[-1] < target < coarse_periods[0]:
         raise MeasurementError(f"band {band} does not reach {1 / target / 1e9:.3f} GHz "
-                               f"({1 / periods[0] / 1e9:.3f} to {1 / periods[-1] / 1e9:.3f} GHz)")
-    estimate = float(np.interp(-target, -periods, coarse))
+                               f"({1 / coarse_periods[0] / 1e9:.3f} to "
+                               f"{1 / coarse_periods[-1] / 1e9:.3f} GHz)")
+    estimate = float(np.interp(-target, -coarse_periods, coarse))
 
-    # exact neighbours of the estimate, long dwell
+    # release at the nearest code, then the exact neighbours of the estimate
+    nearest = int(round(estimate))
     first = int(np.clip(math.floor(estimate) - 3, 0, 248))
     codes = list(range(first, first + 8))
-    periods = staircase(run_dir, header, netlist, "preset_exact", [(band, c) for c in codes],
-                        [2.4e-9] * len(codes), vdd)
+    settings = [(band, nearest)] + [(band, c) for c in codes]
+    dwells = [T_RELEASE_DWELL] + [2.4e-9] * len(codes)
+    measured, feedback = staircase(run_dir, header, netlist, "preset_exact", settings, dwells,
+                                   vdd, release=True)
+    exact = measured[1:]
+
+    # fine curve of the model: coarse points with the exact ones in place
+    keep = [(c, p) for c, p in zip(coarse, coarse_periods) if not first - 16 < c < first + 24]
+    curve = sorted(keep + list(zip(codes, exact)))
     for index in range(len(codes) - 1):
-        if periods[index] >= target >= periods[index + 1]:
-            step = periods[index] - periods[index + 1]
-            fraction = (periods[index] - target) / step
-            return band, codes[index] + fraction, step
+        if exact[index] >= target >= exact[index + 1]:
+            step = exact[index] - exact[index + 1]
+            code = codes[index] + (exact[index] - target) / step
+            # feedback edges as they would come at the fractional preset
+            cycles = N_RATIO * np.arange(1, feedback.size + 1)
+            shifted = feedback - cycles * (code - nearest) * step
+            return Preset(band, code, step, [c for c, _ in curve], [p for _, p in curve], shifted)
     raise MeasurementError(f"no pair of codes {codes[0]}..{codes[-1]} brackets the target period")
+
+
+# detector offset
+
+def detector_offset(run_dir, header, netlist, vdd):
+    """Fb delay at which the detector's decision flips, with no mismatch."""
+    bench = detector.Detector(Path(run_dir) / "detector", header, vdd)
+    bench.use(detector.detector_cell(netlist))
+    pin, _ = bench.bracketed_flip(-20e-12, 40e-12, detector.NOMINAL_STEPS)
+    return pin
 
 
 # closed loop
 
 def cosim_nodes():
     """din and dout node lists, index 0 first (din[0], dout[0])."""
-    din = ["d_clk", "d_rst_n", "d_early", "d_preset_mode", "d_preset_load",
-           "d_gear0", "d_gear1"]
-    din += [f"d_pband{bit}" for bit in range(6)]
-    din += [f"d_pi{bit}" for bit in range(24)]
-    dout = [f"d_band{bit}" for bit in range(6)] + [f"d_fine{bit}" for bit in range(8)]
-    dout += ["d_dco_en", "d_gear_out0", "d_gear_out1"]
-    dout += [f"d_i{bit}" for bit in range(24)]
-    dout += ["d_decision", "d_gear_timeout"]
+    din = ["d_ref", "d_fb", "d_rst_n", "d_early"]
+    din += [f"d_addr{bit}" for bit in range(5)] + [f"d_wdata{bit}" for bit in range(32)]
+    din += ["d_write", "d_read"]
+    dout = [f"d_band{bit}" for bit in range(7)] + [f"d_fine{bit}" for bit in range(8)]
+    dout += [f"d_p{bit}" for bit in range(4)] + [f"d_s{bit}" for bit in range(2)]
+    dout += ["d_dco_en", "d_div_rst", "d_gear0", "d_gear1", "d_locked", "d_lol",
+             "d_cal_done", "d_cal_error"]
+    dout += [f"d_i{bit}" for bit in range(24)] + ["d_decision"]
     return din, dout
 
 
-def closed_loop_deck(path, header, netlist, band, preset_code, t_enable, stop, compare_at,
-                     schedule=SCHEDULE):
-    """The whole core with the logic, released from its preset just after compare_at.
+def bus_program(run_dir, writes):
+    """d_source file for reset and the register writes, one write a reference cycle.
 
-    The preset is loaded on the first reference edge, well before the DCO is
-    enabled. With compare_at None the preset stays loaded for the whole run,
-    which holds the codes and gives the feedback edges of the start.
+    Each word is presented half a cycle before the rising edge that takes it.
     """
-    preset = int(round(preset_code * 65536))
-    preset = max(0, min(preset, (1 << 24) - 1))
-    lines = deck_head("Closed loop at N = 16 with the logic in d_cosim", header, netlist)
-    lines += enable_source(t_enable)
-    lines += reference_source(T_FIRST_REF)
-    lines += divider_sources()
-    lines.append(core_instance(netlist is None))
+    columns = ["d_rst_n"] + [f"d_addr{bit}" for bit in range(5)] \
+        + [f"d_wdata{bit}" for bit in range(32)] + ["d_write", "d_read"]
 
-    # logic inputs
+    def row(t, reset_n, address=0, data=0, write=0):
+        bits = [reset_n] + [(address >> b) & 1 for b in range(5)] \
+            + [(data >> b) & 1 for b in range(32)] + [write, 0]
+        return f"{t:.6e} " + " ".join(f"{b}s" for b in bits)
+
+    lines = [row(0.0, 0), row(T_RESET, 1)]
+    for k, (address, data) in enumerate(writes):
+        lines.append(row(T_FIRST_REF + (k + 0.5) * T_REF, 1, address, data, 1))
+    lines.append(row(T_FIRST_REF + (len(writes) + 0.5) * T_REF, 1))
+    path = Path(run_dir) / "bus.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path, columns
+
+
+def closed_loop_deck(path, header, netlist, preset, ref_edges, stop):
+    lines = deck_head("Closed loop at N = 16 with the loop logic in d_cosim", header, netlist)
+    lines += reference_source(ref_edges)
+    lines.append(core_instance())
+
+    # bridges
     lines += [".model to_digital adc_bridge in_low={vdd*0.45} in_high={vdd*0.55} "
               "rise_delay=1p fall_delay=1p",
               ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} "
               "t_rise=20p t_fall=20p input_load=1e-15",
-              ".model pin_high d_pullup load=1e-15",
-              ".model pin_low d_pulldown load=1e-15",
               f".model ctrl d_cosim simulation=\"{COSIM}\" delay=5p"]
-    lines.append("Aref [ref] [d_clk] to_digital")
+    lines.append("Aref [ref] [d_ref] to_digital")
+    lines.append("Afb [fb] [d_fb] to_digital")
     lines.append("Aearly [early] [d_early] to_digital")
-    lines.append(f"Vrst rst_src 0 pwl(0 0 {T_RESET:.6g} 0 {T_RESET + 20e-12:.6g} {{vdd}})")
-    if compare_at is None:
-        lines.append("Vload load_src 0 {vdd}")
-        changes = [(0.0, schedule[0][0])]
-    else:
-        release = compare_at + T_REF / 2
-        lines.append(f"Vload load_src 0 pwl(0 {{vdd}} {release:.6g} {{vdd}} "
-                     f"{release + 20e-12:.6g} 0)")
-        changes, elapsed = [(0.0, schedule[0][0])], 0
-        for gear, cycles in schedule[:-1]:
-            elapsed += cycles
-            changes.append((compare_at + (elapsed + 0.5) * T_REF, schedule[len(changes)][0]))
-    for bit in range(2):
-        points = [(0.0, (changes[0][1] >> bit) & 1)]
-        for when, gear in changes[1:]:
-            level = (gear >> bit) & 1
-            if level != points[-1][1]:
-                points += [(when, points[-1][1]), (when + 20e-12, level)]
-        pwl = " ".join(f"{t:.6g} {'{vdd}' if v else '0'}" for t, v in points)
-        lines.append(f"Vgear{bit} gear{bit}_src 0 pwl({pwl})")
-    lines.append("Arst [rst_src] [d_rst_n] to_digital")
-    lines.append("Aload [load_src] [d_preset_load] to_digital")
-    lines.append("Agear [gear0_src gear1_src] [d_gear0 d_gear1] to_digital")
-    lines.append("Amode d_preset_mode pin_high")
-    for bit in range(6):
-        lines.append(f"Apband{bit} d_pband{bit} {'pin_high' if (band >> bit) & 1 else 'pin_low'}")
-    for bit in range(24):
-        lines.append(f"Api{bit} d_pi{bit} {'pin_high' if (preset >> bit) & 1 else 'pin_low'}")
+
+    # reset and register writes
+    writes = [(0x8, codes_word(preset.band, preset.code)), (0xC, gains_word()),
+              (0x0, ctrl_word())]
+    bus_file, columns = bus_program(Path(path).parent, writes)
+    lines.append(f".model bus d_source input_file=\"{bus_file.name}\"")
+    lines.append(f"Abus [{' '.join(columns)}] bus")
 
     # d_cosim takes each vector MSB first
     din, dout = cosim_nodes()
     lines.append(f"Actrl [{' '.join(reversed(din))}] [{' '.join(reversed(dout))}] ctrl")
 
-    # logic outputs into the code lines
-    for bit in range(6):
-        lines.append(f"Aband{bit} [d_band{bit}] [band{bit}_drv] to_analog")
-        lines.append(f"Rband{bit} band{bit}_drv band{bit} {{1k*rscale}}")
-    for bit in range(8):
-        lines.append(f"Afine{bit} [d_fine{bit}] [fine{bit}_drv] to_analog")
-        lines.append(f"Rfine{bit} fine{bit}_drv fine{bit} {{1k*rscale}}")
-    lines.append("Adecision [d_decision] [decision] to_analog")
-    lines.append("Agearout [d_gear_out0 d_gear_out1] [gear_out0 gear_out1] to_analog")
+    # logic outputs into the core, through 1k each
+    driven = [(f"d_band{b}", f"band{b}") for b in range(BAND_BITS)]
+    driven += [(f"d_fine{b}", f"fine{b}") for b in range(8)]
+    driven += [(f"d_p{b}", f"p{b}") for b in range(4)] + [(f"d_s{b}", f"s{b}") for b in range(2)]
+    driven += [("d_dco_en", "en"), ("d_div_rst", "divrst")]
+    for digital, node in driven:
+        lines.append(f"A{node} [{digital}] [{node}_drv] to_analog")
+        lines.append(f"R{node} {node}_drv {node} {{1k*rscale}}")
+    lines.append("Agearout [d_gear0 d_gear1] [gear0 gear1] to_analog")
 
-    saved = ["v(ref)", "v(fb)", "v(spine)", "v(xcore.outp)", "v(early)", "v(decision)",
-             "v(gear_out0)", "v(gear_out1)", "i(vdd)"] + [f"v(fine{bit})" for bit in range(8)]
+    saved = ["v(ref)", "v(fb)", "v(spine)", "v(xcore.outp)", "v(early)", "v(en)", "v(divrst)",
+             "v(gear0)", "v(gear1)", "i(vdd)"] + [f"v(fine{bit})" for bit in range(8)]
     lines += [f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
               ".control", "set filetype=binary", "run",
               f"write {Path(path).stem}.raw {' '.join(saved)}",
@@ -285,53 +358,40 @@ def code_at(data, instants, vdd):
     return code
 
 
-def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period, schedule=SCHEDULE):
-    """Hold run, closed run and the lock figures, as printed lines."""
+def run_loop(run_dir, header, netlist, vdd, preset, detector_offset_s):
+    """Closed run, the model's run and the figures, as printed lines."""
     figures = []
+    release = T_FIRST_REF + RELEASE_EDGE * T_REF
 
-    # feedback edges with the codes held
-    hold_deck = run_dir / "loop_hold.sp"
-    closed_loop_deck(hold_deck, header, netlist, band, preset_code, T_ENABLE,
-                     T_ENABLE + 4 * T_REF, None, schedule)
-    spicerun.run(hold_deck, run_dir)
-    _, hold = read_raw(run_dir / "loop_hold.raw")
-    require(hold, ["time", "v(fb)", "v(ref)"])
-    fb_edges = edge_times(hold, "v(fb)", vdd)
-    ref_edges = edge_times(hold, "v(ref)", vdd)
-    usable = fb_edges[fb_edges > T_ENABLE + 1.2 * T_REF]
-    if usable.size == 0:
-        raise MeasurementError("no feedback edge after the start with the codes held")
-    first_edge = usable[0]
-
-    # The DCO is enabled later by the shift that puts that feedback edge 10 ps
-    # behind a reference edge. The codes were loaded long before, so the start
-    # itself is the same in both runs.
-    later = ref_edges[ref_edges >= first_edge - INITIAL_ERROR]
-    if later.size == 0:
-        raise MeasurementError("the hold run ended before a reference edge after the start")
-    shift = later[0] + INITIAL_ERROR - first_edge
-    compare_at = later[0]
-    cycles = sum(count for _, count in schedule)
-    stop = compare_at + (cycles + 0.6) * T_REF
-
-    # closed loop
+    # The release edge e5 reaches the core's enable through the logic and its
+    # bridge about as fast as the open-loop release source does, so the
+    # feedback edges of the release run place the first decision edge. A phase
+    # step of the reference puts feedback edge STRETCHED INITIAL_ERROR behind it.
+    if preset.feedback.size < STRETCHED:
+        raise MeasurementError(f"{preset.feedback.size} feedback edges after the release, "
+                               f"need {STRETCHED}")
+    plain = reference_edges(FIRST_DECISION_EDGE + 1)
+    target_fb = release + LOGIC_DELAY + preset.feedback[STRETCHED - 1]
+    step = target_fb - INITIAL_ERROR - plain[FIRST_DECISION_EDGE]
+    if abs(step) > 0.2 * T_REF * STRETCHED:
+        raise MeasurementError(f"reference step of {step * 1e12:.0f} ps is out of range")
+    edges = reference_edges(FIRST_DECISION_EDGE + CLOSED_CYCLES + 2, step)
+    stop = edges[FIRST_DECISION_EDGE + CLOSED_CYCLES] + 0.6 * T_REF
     loop_deck = run_dir / "loop_closed.sp"
-    closed_loop_deck(loop_deck, header, netlist, band, preset_code, T_ENABLE + shift, stop,
-                     compare_at, schedule)
+    closed_loop_deck(loop_deck, header, netlist, preset, edges, stop)
     spicerun.run(loop_deck, run_dir)
     _, data = read_raw(run_dir / "loop_closed.raw")
     require(data, ["time", "v(ref)", "v(fb)", "v(spine)", "v(xcore.outp)", "v(early)",
                    "i(vdd)"])
 
-    # figures
+    # edges and decisions
     ref = edge_times(data, "v(ref)", vdd)
     fb = edge_times(data, "v(fb)", vdd)
     spine = edge_times(data, "v(spine)", vdd)
     dco = edge_times(data, "v(xcore.outp)", vdd)
     decisions = np.interp(ref - 0.1e-9, data["time"], data["v(early)"]) > vdd / 2
-    # tracking from the first edge at which the logic reports gear 3
-    tracking = ((np.interp(ref + 1e-9, data["time"], data["v(gear_out0)"]) > vdd / 2)
-                & (np.interp(ref + 1e-9, data["time"], data["v(gear_out1)"]) > vdd / 2))
+    tracking = ((np.interp(ref + 1e-9, data["time"], data["v(gear0)"]) > vdd / 2)
+                & (np.interp(ref + 1e-9, data["time"], data["v(gear1)"]) > vdd / 2))
     if not tracking.any():
         raise MeasurementError("the logic never entered the tracking gear")
     t_track = ref[np.argmax(tracking)] + 0.5 * T_REF
@@ -344,16 +404,25 @@ def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period, sched
     # lock code from the window: mean code corrected for the phase drift
     window_ref = ref[(ref >= report.window_start - 1e-12) & (ref <= report.window_end + 1e-12)]
     codes = code_at(data, window_ref[:-1] + T_REF / 2, vdd)
-    errors = phase_errors(window_ref, fb)
-    drift = errors[-1] - errors[0]
-    lock_code = codes.mean() + drift / (len(codes) * N_RATIO * lsb_period)
-    preset_error = preset_code - lock_code
+    window_errors = phase_errors(window_ref, fb)
+    drift = window_errors[-1] - window_errors[0]
+    lock_code = codes.mean() + drift / (len(codes) * N_RATIO * preset.lsb_period)
 
-    first = phase_errors(ref, fb)
-    start_index = int(np.argmin(np.abs(ref - compare_at)))
-    figures.append(f"initial_phase_error_ps = {first[start_index] * 1e12:.3f}")
-    figures.append(f"preset_error_lsb = {abs(preset_error):.4f}")
-    figures.append(f"tracking_from_cycle = {int(np.argmax(tracking)) - start_index}")
+    # the same run in the model
+    errors = phase_errors(ref, fb)
+    start = int(np.argmin(np.abs(ref - edges[FIRST_DECISION_EDGE])))
+    measured = errors[start:start + CLOSED_CYCLES]
+    initial = measured[0]
+    modelled = preset_run(preset.period_of_code, detector_offset_s, preset.band, preset.code,
+                          START_GEAR, [START_GEAR_CYCLES, 1 << 20],
+                          TRACKING_BETA / 256, TRACKING_ALPHA / 65536, initial,
+                          measured.size, n=N_RATIO)
+    agreement = model_agreement_pct(measured, modelled, initial)
+
+    figures.append(f"initial_phase_error_ps = {initial * 1e12:.3f}")
+    figures.append(f"reference_step_ps = {step * 1e12:.2f}")
+    figures.append(f"preset_error_lsb = {abs(preset.code - lock_code):.4f}")
+    figures.append(f"tracking_from_cycle = {int(np.argmax(tracking)) - start}")
     figures.append(f"reversals_tracking = {report.reversals_before_window}")
     figures.append(f"locked = {report.locked}")
     figures.append(f"static_phase_error_ps = {report.static_phase_error_abs_ps:.3f}")
@@ -361,29 +430,21 @@ def run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period, sched
     figures.append(f"worst_phase_error_ps = {report.worst_phase_error_ps:.3f}")
     figures.append(f"dj_pp_ps = {report.dj_pp_ps:.3f}")
     figures.append(f"power_mw = {power:.4f}")
-    np.savetxt(run_dir / "phase_error_ps.txt", np.column_stack([ref, first * 1e12]),
-               header="reference edge (s), phase error at the detector (ps)")
+    figures.append(f"detector_offset_ps = {detector_offset_s * 1e12:.3f}")
+    figures.append(f"model_error_pct = {agreement:.2f}")
+    np.savetxt(run_dir / "phase_error_ps.txt",
+               np.column_stack([ref[start:start + measured.size], measured * 1e12,
+                                modelled * 1e12]),
+               header="reference edge (s), phase error at the detector (ps): schematic, model")
     return figures
-
-
-def parse_schedule(text):
-    """'0:16,1:32,2:32,3:30' as [(gear, cycles)]; empty gives the default."""
-    if not text.strip():
-        return SCHEDULE
-    schedule = []
-    for item in text.split(","):
-        gear, cycles = (int(part) for part in item.split(":"))
-        if not 0 <= gear <= 3 or cycles < 1:
-            raise ValueError(f"bad gear schedule item {item!r}")
-        schedule.append((gear, cycles))
-    if schedule[-1][0] != 3:
-        raise ValueError("the schedule must end in the tracking gear")
-    return schedule
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--offset-lsb", type=float,
+                        default=float(os.environ.get("PRESET_OFFSET_LSB", "0")),
+                        help="move the preset by this many fine LSB")
     args = parser.parse_args()
 
     # run folder and views
@@ -403,16 +464,18 @@ def main():
         raise spicerun.SimulationError(f"missing {COSIM}: run make first")
     vdd = spicerun.header_params(header)["vdd"]
 
-    # preset on this netlist
-    band, preset_code, lsb_period = find_preset(run_dir, header, netlist, vdd)
-    preset_code += float(os.environ.get("PRESET_OFFSET_LSB", "0"))
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {preset_code:.4f}")
-    print(f"fine_lsb_ps = {lsb_period * 1e12:.5f}")
+    # preset and detector offset on this netlist
+    preset = find_preset(run_dir, header, netlist, vdd)
+    preset.code += args.offset_lsb
+    offset = detector_offset(run_dir, header, netlist, vdd)
+    print(f"preset_band = {preset.band}")
+    print(f"preset_fine = {preset.code:.4f}")
+    print(f"fine_lsb_ps = {preset.lsb_period * 1e12:.5f}")
 
-    schedule = parse_schedule(os.environ.get("LOOP_GEARS", ""))
-    for line in run_loop(run_dir, header, netlist, vdd, band, preset_code, lsb_period, schedule):
+    for line in run_loop(run_dir, header, netlist, vdd, preset, offset):
         print(line)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
     return 0
 
 

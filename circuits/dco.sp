@@ -1,5 +1,5 @@
-* Ring DCO: four pseudo-differential stages, 6-bit band bank, 8-bit fine bank
-.subckt dco vdd vss en band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn
+* Ring DCO: four pseudo-differential stages, 7-bit band bank, 8-bit fine bank
+.subckt dco vdd vss en band6 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn
 
 * enable
 Nenn en_b en vss vss nmos_rvt l=20n nfin=1 $ drives one hold gate
@@ -85,6 +85,10 @@ Nbi5n band_b5 band5 vss vss nmos_rvt l=20n nfin=1 $ gate load only
 Nbi5p band_b5 band5 vdd vdd pmos_rvt l=20n nfin=1 $ gate load only
 Nbl5n band_line5 band_b5 vss vss nmos_rvt l=20n nfin=4 $ settles 1024 switch fins well inside a reference cycle
 Nbl5p band_line5 band_b5 vdd vdd pmos_rvt l=20n nfin=4 $ settles 1024 switch fins well inside a reference cycle
+Nbi6n band_b6 band6 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07 $ gate load only
+Nbi6p band_b6 band6 vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07 $ gate load only
+Nbl6n band_line6 band_b6 vss vss nmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07 $ line driver
+Nbl6p band_line6 band_b6 vdd vdd pmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07 $ line driver
 
 * band capacitors, on every ring node
 * The small bits are drawn above their binary weight. An off switch leaves its wire
@@ -102,6 +106,8 @@ Cb4_a1 a1 sw4_a1 {8.46f*cscale}
 Nsw4_a1 sw4_a1 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
 Cb5_a1 a1 sw5_a1 {16.79f*cscale}
 Nsw5_a1 sw5_a1 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
+Cb6_a1 a1 sw6_a1 {33.6f*cscale}
+Nsw6_a1 sw6_a1 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
 Cb0_b1 b1 sw0_b1 {0.63f*cscale}
 Nsw0_b1 sw0_b1 band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
 Cb1_b1 b1 sw1_b1 {1.16f*cscale}
@@ -114,6 +120,8 @@ Cb4_b1 b1 sw4_b1 {8.46f*cscale}
 Nsw4_b1 sw4_b1 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
 Cb5_b1 b1 sw5_b1 {16.79f*cscale}
 Nsw5_b1 sw5_b1 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
+Cb6_b1 b1 sw6_b1 {33.6f*cscale}
+Nsw6_b1 sw6_b1 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
 Cb0_a2 a2 sw0_a2 {0.63f*cscale}
 Nsw0_a2 sw0_a2 band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
 Cb1_a2 a2 sw1_a2 {1.16f*cscale}
@@ -126,6 +134,8 @@ Cb4_a2 a2 sw4_a2 {8.46f*cscale}
 Nsw4_a2 sw4_a2 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
 Cb5_a2 a2 sw5_a2 {16.79f*cscale}
 Nsw5_a2 sw5_a2 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
+Cb6_a2 a2 sw6_a2 {33.6f*cscale}
+Nsw6_a2 sw6_a2 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
 Cb0_b2 b2 sw0_b2 {0.63f*cscale}
 Nsw0_b2 sw0_b2 band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
 Cb1_b2 b2 sw1_b2 {1.16f*cscale}
@@ -138,6 +148,8 @@ Cb4_b2 b2 sw4_b2 {8.46f*cscale}
 Nsw4_b2 sw4_b2 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
 Cb5_b2 b2 sw5_b2 {16.79f*cscale}
 Nsw5_b2 sw5_b2 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
+Cb6_b2 b2 sw6_b2 {33.6f*cscale}
+Nsw6_b2 sw6_b2 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
 Cb0_a3 a3 sw0_a3 {0.63f*cscale}
 Nsw0_a3 sw0_a3 band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
 Cb1_a3 a3 sw1_a3 {1.16f*cscale}
@@ -150,6 +162,8 @@ Cb4_a3 a3 sw4_a3 {8.46f*cscale}
 Nsw4_a3 sw4_a3 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
 Cb5_a3 a3 sw5_a3 {16.79f*cscale}
 Nsw5_a3 sw5_a3 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
+Cb6_a3 a3 sw6_a3 {33.6f*cscale}
+Nsw6_a3 sw6_a3 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
 Cb0_b3 b3 sw0_b3 {0.63f*cscale}
 Nsw0_b3 sw0_b3 band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
 Cb1_b3 b3 sw1_b3 {1.16f*cscale}
@@ -162,6 +176,8 @@ Cb4_b3 b3 sw4_b3 {8.46f*cscale}
 Nsw4_b3 sw4_b3 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
 Cb5_b3 b3 sw5_b3 {16.79f*cscale}
 Nsw5_b3 sw5_b3 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
+Cb6_b3 b3 sw6_b3 {33.6f*cscale}
+Nsw6_b3 sw6_b3 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
 Cb0_outp outp sw0_outp {0.63f*cscale}
 Nsw0_outp sw0_outp band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
 Cb1_outp outp sw1_outp {1.16f*cscale}
@@ -174,6 +190,8 @@ Cb4_outp outp sw4_outp {8.46f*cscale}
 Nsw4_outp sw4_outp band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
 Cb5_outp outp sw5_outp {16.79f*cscale}
 Nsw5_outp sw5_outp band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
+Cb6_outp outp sw6_outp {33.6f*cscale}
+Nsw6_outp sw6_outp band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
 Cb0_outn outn sw0_outn {0.63f*cscale}
 Nsw0_outn sw0_outn band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
 Cb1_outn outn sw1_outn {1.16f*cscale}
@@ -186,6 +204,8 @@ Cb4_outn outn sw4_outn {8.46f*cscale}
 Nsw4_outn sw4_outn band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
 Cb5_outn outn sw5_outn {16.79f*cscale}
 Nsw5_outn sw5_outn band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
+Cb6_outn outn sw6_outn {33.6f*cscale}
+Nsw6_outn sw6_outn band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
 
 * fine lines
 * The loads pump charge into their line at twice the ring frequency, so each line
@@ -252,54 +272,64 @@ Cwband_b4 band_b4 vss {0.15f*wire*cscale}
 Cwband_line4 band_line4 vss {0.15f*wire*cscale}
 Cwband_b5 band_b5 vss {0.15f*wire*cscale}
 Cwband_line5 band_line5 vss {0.15f*wire*cscale}
+Cwband_b6 band_b6 vss {0.15f*wire*cscale}
+Cwband_line6 band_line6 vss {0.15f*wire*cscale}
 Cwsw0_a1 sw0_a1 vss {0.15f*wire*cscale}
 Cwsw1_a1 sw1_a1 vss {0.15f*wire*cscale}
 Cwsw2_a1 sw2_a1 vss {0.15f*wire*cscale}
 Cwsw3_a1 sw3_a1 vss {0.15f*wire*cscale}
 Cwsw4_a1 sw4_a1 vss {0.15f*wire*cscale}
 Cwsw5_a1 sw5_a1 vss {0.15f*wire*cscale}
+Cwsw6_a1 sw6_a1 vss {0.15f*wire*cscale}
 Cwsw0_b1 sw0_b1 vss {0.15f*wire*cscale}
 Cwsw1_b1 sw1_b1 vss {0.15f*wire*cscale}
 Cwsw2_b1 sw2_b1 vss {0.15f*wire*cscale}
 Cwsw3_b1 sw3_b1 vss {0.15f*wire*cscale}
 Cwsw4_b1 sw4_b1 vss {0.15f*wire*cscale}
 Cwsw5_b1 sw5_b1 vss {0.15f*wire*cscale}
+Cwsw6_b1 sw6_b1 vss {0.15f*wire*cscale}
 Cwsw0_a2 sw0_a2 vss {0.15f*wire*cscale}
 Cwsw1_a2 sw1_a2 vss {0.15f*wire*cscale}
 Cwsw2_a2 sw2_a2 vss {0.15f*wire*cscale}
 Cwsw3_a2 sw3_a2 vss {0.15f*wire*cscale}
 Cwsw4_a2 sw4_a2 vss {0.15f*wire*cscale}
 Cwsw5_a2 sw5_a2 vss {0.15f*wire*cscale}
+Cwsw6_a2 sw6_a2 vss {0.15f*wire*cscale}
 Cwsw0_b2 sw0_b2 vss {0.15f*wire*cscale}
 Cwsw1_b2 sw1_b2 vss {0.15f*wire*cscale}
 Cwsw2_b2 sw2_b2 vss {0.15f*wire*cscale}
 Cwsw3_b2 sw3_b2 vss {0.15f*wire*cscale}
 Cwsw4_b2 sw4_b2 vss {0.15f*wire*cscale}
 Cwsw5_b2 sw5_b2 vss {0.15f*wire*cscale}
+Cwsw6_b2 sw6_b2 vss {0.15f*wire*cscale}
 Cwsw0_a3 sw0_a3 vss {0.15f*wire*cscale}
 Cwsw1_a3 sw1_a3 vss {0.15f*wire*cscale}
 Cwsw2_a3 sw2_a3 vss {0.15f*wire*cscale}
 Cwsw3_a3 sw3_a3 vss {0.15f*wire*cscale}
 Cwsw4_a3 sw4_a3 vss {0.15f*wire*cscale}
 Cwsw5_a3 sw5_a3 vss {0.15f*wire*cscale}
+Cwsw6_a3 sw6_a3 vss {0.15f*wire*cscale}
 Cwsw0_b3 sw0_b3 vss {0.15f*wire*cscale}
 Cwsw1_b3 sw1_b3 vss {0.15f*wire*cscale}
 Cwsw2_b3 sw2_b3 vss {0.15f*wire*cscale}
 Cwsw3_b3 sw3_b3 vss {0.15f*wire*cscale}
 Cwsw4_b3 sw4_b3 vss {0.15f*wire*cscale}
 Cwsw5_b3 sw5_b3 vss {0.15f*wire*cscale}
+Cwsw6_b3 sw6_b3 vss {0.15f*wire*cscale}
 Cwsw0_outp sw0_outp vss {0.15f*wire*cscale}
 Cwsw1_outp sw1_outp vss {0.15f*wire*cscale}
 Cwsw2_outp sw2_outp vss {0.15f*wire*cscale}
 Cwsw3_outp sw3_outp vss {0.15f*wire*cscale}
 Cwsw4_outp sw4_outp vss {0.15f*wire*cscale}
 Cwsw5_outp sw5_outp vss {0.15f*wire*cscale}
+Cwsw6_outp sw6_outp vss {0.15f*wire*cscale}
 Cwsw0_outn sw0_outn vss {0.15f*wire*cscale}
 Cwsw1_outn sw1_outn vss {0.15f*wire*cscale}
 Cwsw2_outn sw2_outn vss {0.15f*wire*cscale}
 Cwsw3_outn sw3_outn vss {0.15f*wire*cscale}
 Cwsw4_outn sw4_outn vss {0.15f*wire*cscale}
 Cwsw5_outn sw5_outn vss {0.15f*wire*cscale}
+Cwsw6_outn sw6_outn vss {0.15f*wire*cscale}
 Cwfine_line0 fine_line0 vss {0.15f*wire*cscale}
 Cwfine_line1 fine_line1 vss {0.15f*wire*cscale}
 Cwfine_line2 fine_line2 vss {0.15f*wire*cscale}

@@ -1,22 +1,22 @@
 * PLL core: DCO, divider, detector and spine driver
-.subckt pll_core vdd vss ref en band5 band4 band3 band2 band1 band0
+.subckt pll_core vdd vss ref en divrst band6 band5 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 p3 p2 p1 p0 s1 s0 spine fb early
 
 * oscillator and spine
-Xdco vdd vss en band5 band4 band3 band2 band1 band0
+Xdco vdd vss en band6 band5 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn dco
 Xspine vdd vss outp spine spine_driver
 Cspine spine vss {100f*cscale}                    $ the fabric clock spine
 
 * outn sees the spine driver's first stage as well as the prescaler
-Nndummy dummy outn vss vss nmos_rvt l=20n nfin=4   $ copy of the spine driver's input stage
-Npdummy dummy outn vdd vdd pmos_rvt l=20n nfin=4     $ as above
+Nndummy dummy outn vss vss nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ copy of the spine driver's input stage
+Npdummy dummy outn vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ as above
 Cwdummy dummy vss {0.15f*wire*cscale}
 
-* divider, N = 2P + S
-Xpre vdd vss outn mc pclk prescaler23
-Xswallow vdd vss pclk load s1 s0 mc swallow_counter
-Xprogram vdd vss pclk p3 p2 p1 p0 load fb program_counter
+* divider, N = 2P + S, restarted by divrst
+Xpre vdd vss outn divrst mc pclk prescaler23
+Xswallow vdd vss pclk divrst load s1 s0 mc swallow_counter
+Xprogram vdd vss pclk divrst p3 p2 p1 p0 load fb program_counter
 Cwoutp outp vss {0.15f*wire*cscale}
 Cwoutn outn vss {0.15f*wire*cscale}
 Cwmc mc vss {0.15f*wire*cscale}

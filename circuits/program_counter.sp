@@ -1,5 +1,5 @@
 * Program counter, P from 2 to 9
-.subckt program_counter vdd vss clk p3 p2 p1 p0 load fb
+.subckt program_counter vdd vss clk rst p3 p2 p1 p0 load fb
 
 * We count each half of the fb period separately. A 3-bit counter is loaded with
 * K = P/2 (p3 p2 p1) and counts down to 1, and fbq toggles at that terminal count.
@@ -7,105 +7,127 @@
 * stored inverted (c = NOT count, cb = count), and only K up to 4 is decoded,
 * which covers P from 2 to 9.
 
+* In reset the prescaler holds the clock low, and the count is forced to 0 and fbq
+* to 1. The node first stays high until the next clock edge, and while it does the
+* fb flop holds instead of toggling and load is asserted. The edge that ends the
+* reset therefore loads K and S with fb staying high, which is the state just after
+* a rising fb edge, so the next rising fb edge comes P clock periods (N ring
+* periods) later. fb is high throughout the reset.
+
+* reset
+Nrsbp rstb rst vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, four small gates
+Nrsbn rstb rst vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nrs2 c2 rstb vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, c2 floats while the clock is low
+Nrs1 c1 rstb vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nrsf fbq rstb vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nfsp first rstb vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, first has the whole reset to charge
+Nfsn first clk vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, slow on purpose: first must fall after the flops have taken the edge
+Nfsbp first_b first vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, drives four gates
+Nfsbn first_b first vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+
 * bit 2, count 4 only right after a load
-Nx2pa x2u term vdd vdd pmos_rvt l=20n nfin=2         $ 2 fins, NAND stage with the clock in series
-Nx2pb x2u p3 vdd vdd pmos_rvt l=20n nfin=2           $ as above
-Nx2pk x2 clk x2u vdd pmos_rvt l=20n nfin=2           $ as above
-Nx2na x2 term x2s vss nmos_rvt l=20n nfin=1          $ 1 fin, x2 has the clock-high phase to fall
-Nx2nb x2s p3 vss vss nmos_rvt l=20n nfin=1           $ as above
-Nf2pk f2y clk vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, the count flops run at 4 GHz at most
-Nf2na f2y x2 f2b vss nmos_rvt l=20n nfin=2           $ as above
-Nf2nk f2b clk vss vss nmos_rvt l=20n nfin=2          $ as above
-Nf2pq c2 f2y vdd vdd pmos_rvt l=20n nfin=2           $ as above
-Nf2nq c2 f2y f2c vss nmos_rvt l=20n nfin=2           $ as above
-Nf2nk2 f2c clk vss vss nmos_rvt l=20n nfin=2         $ as above
+Nx2pa x2u term vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, NAND stage with the clock in series
+Nx2pb x2u p3 vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx2pk x2 clk x2u vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx2na x2 term x2s vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, x2 has the clock-high phase to fall
+Nx2nb x2s p3 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nf2pk f2y clk vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, the count flops run at 4 GHz at most
+Nf2na f2y x2 f2b vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nf2nk f2b clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nf2pq c2 f2y vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nf2nq c2 f2y f2c vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nf2nk2 f2c clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 
 * bit 1, next count = cb2 + cb1 cb0 + term p2
-Nx1pa x1a cb2 vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, four PMOS deep including the clock
-Nx1pb x1b cb1 x1a vdd pmos_rvt l=20n nfin=2          $ as above
-Nx1pc x1b cb0 x1a vdd pmos_rvt l=20n nfin=2          $ as above
-Nx1pd x1c term x1b vdd pmos_rvt l=20n nfin=2         $ as above
-Nx1pe x1c p2 x1b vdd pmos_rvt l=20n nfin=2           $ as above
-Nx1pk x1 clk x1c vdd pmos_rvt l=20n nfin=2           $ as above
-Nx1na x1 cb2 vss vss nmos_rvt l=20n nfin=1           $ 1 fin, pull-downs are at most two deep
-Nx1nb x1 cb1 x1m vss nmos_rvt l=20n nfin=1           $ as above
-Nx1nc x1m cb0 vss vss nmos_rvt l=20n nfin=1          $ as above
-Nx1nd x1 term x1k vss nmos_rvt l=20n nfin=1          $ as above
-Nx1ne x1k p2 vss vss nmos_rvt l=20n nfin=1           $ as above
-Nf1pk f1y clk vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, as the bit 2 flop
-Nf1na f1y x1 f1b vss nmos_rvt l=20n nfin=2           $ 2 fins, as the bit 2 flop
-Nf1nk f1b clk vss vss nmos_rvt l=20n nfin=2          $ 2 fins, as the bit 2 flop
-Nf1pq c1 f1y vdd vdd pmos_rvt l=20n nfin=2           $ 2 fins, as the bit 2 flop
-Nf1nq c1 f1y f1c vss nmos_rvt l=20n nfin=2           $ 2 fins, as the bit 2 flop
-Nf1nk2 f1c clk vss vss nmos_rvt l=20n nfin=2         $ 2 fins, as the bit 2 flop
+Nx1pa x1a cb2 vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, four PMOS deep including the clock
+Nx1pb x1b cb1 x1a vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx1pc x1b cb0 x1a vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx1pd x1c term x1b vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx1pe x1c p2 x1b vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx1pk x1 clk x1c vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx1na x1 cb2 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, pull-downs are at most two deep
+Nx1nb x1 cb1 x1m vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nx1nc x1m cb0 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nx1nd x1 term x1k vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nx1ne x1k p2 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nf1pk f1y clk vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
+Nf1na f1y x1 f1b vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
+Nf1nk f1b clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
+Nf1pq c1 f1y vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
+Nf1nq c1 f1y f1c vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
+Nf1nk2 f1c clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
 
 * bit 0, next count = cb2 + cb1 c0 + term p1
-Nx0pa x0a cb2 vdd vdd pmos_rvt l=20n nfin=2          $ same stack as bit 1
-Nx0pb x0b cb1 x0a vdd pmos_rvt l=20n nfin=2          $ as above
-Nx0pc x0b c0 x0a vdd pmos_rvt l=20n nfin=2           $ as above
-Nx0pd x0c term x0b vdd pmos_rvt l=20n nfin=2         $ as above
-Nx0pe x0c p1 x0b vdd pmos_rvt l=20n nfin=2           $ as above
-Nx0pk x0 clk x0c vdd pmos_rvt l=20n nfin=2           $ as above
-Nx0na x0 cb2 vss vss nmos_rvt l=20n nfin=1           $ 1 fin, like the other pull-downs of this count logic
-Nx0nb x0 cb1 x0m vss nmos_rvt l=20n nfin=1           $ 1 fin, like the other pull-downs of this count logic
-Nx0nc x0m c0 vss vss nmos_rvt l=20n nfin=1           $ c0 only moves after f0y has fallen, so no hold race
-Nx0nd x0 term x0k vss nmos_rvt l=20n nfin=1          $ as above
-Nx0ne x0k p1 vss vss nmos_rvt l=20n nfin=1           $ as above
-Nf0pk f0y clk vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, as the bit 2 flop
-Nf0na f0y x0 f0b vss nmos_rvt l=20n nfin=2           $ 2 fins, as the bit 2 flop
-Nf0nk f0b clk vss vss nmos_rvt l=20n nfin=2          $ 2 fins, as the bit 2 flop
-Nf0pq c0 f0y vdd vdd pmos_rvt l=20n nfin=2           $ 2 fins, as the bit 2 flop
-Nf0nq c0 f0y f0c vss nmos_rvt l=20n nfin=2           $ 2 fins, as the bit 2 flop
-Nf0nk2 f0c clk vss vss nmos_rvt l=20n nfin=2         $ 2 fins, as the bit 2 flop
+Nx0pa x0a cb2 vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ same stack as bit 1
+Nx0pb x0b cb1 x0a vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx0pc x0b c0 x0a vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx0pd x0c term x0b vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx0pe x0c p1 x0b vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx0pk x0 clk x0c vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx0na x0 cb2 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, like the other pull-downs of this count logic
+Nx0nb x0 cb1 x0m vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, like the other pull-downs of this count logic
+Nx0nc x0m c0 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ c0 only moves after f0y has fallen, so no hold race
+Nx0nd x0 term x0k vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nx0ne x0k p1 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nf0pk f0y clk vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
+Nf0na f0y x0 f0b vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
+Nf0nk f0b clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
+Nf0pq c0 f0y vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
+Nf0nq c0 f0y f0c vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
+Nf0nk2 f0c clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
 
 * count
-Ncb2p cb2 c2 vdd vdd pmos_rvt l=20n nfin=1           $ 1 fin to keep the dynamic c2 lightly loaded
-Ncb2n cb2 c2 vss vss nmos_rvt l=20n nfin=1           $ as above
-Ncb1p cb1 c1 vdd vdd pmos_rvt l=20n nfin=1           $ 1 fin to keep the dynamic c1 lightly loaded
-Ncb1n cb1 c1 vss vss nmos_rvt l=20n nfin=1           $ as above
-Ncb0p cb0 c0 vdd vdd pmos_rvt l=20n nfin=1           $ 1 fin to keep the dynamic c0 lightly loaded
-Ncb0n cb0 c0 vss vss nmos_rvt l=20n nfin=1           $ as above
+Ncb2p cb2 c2 vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin to keep the dynamic c2 lightly loaded
+Ncb2n cb2 c2 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Ncb1p cb1 c1 vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin to keep the dynamic c1 lightly loaded
+Ncb1n cb1 c1 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Ncb0p cb0 c0 vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin to keep the dynamic c0 lightly loaded
+Ncb0n cb0 c0 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 
 * terminal count, 1, or 0 in the fb-low half of an odd P
-Ntmpa tma cb2 vdd vdd pmos_rvt l=20n nfin=3          $ 3 fins, three PMOS in series and term feeds five gates
-Ntmpb tmb cb1 tma vdd pmos_rvt l=20n nfin=3          $ as above
-Ntmpc term cb0 tmb vdd pmos_rvt l=20n nfin=3         $ as above
-Ntmpd term p0 tmb vdd pmos_rvt l=20n nfin=3          $ as above
-Ntmpe term fbn tmb vdd pmos_rvt l=20n nfin=3         $ as above
-Ntmna term cb2 vss vss nmos_rvt l=20n nfin=1         $ 1 fin, single pull-downs
-Ntmnb term cb1 vss vss nmos_rvt l=20n nfin=1         $ as above
-Ntmnc term cb0 tmm vss nmos_rvt l=20n nfin=2         $ 2 fins, three NMOS in series
-Ntmnd tmm p0 tmk vss nmos_rvt l=20n nfin=2           $ as above
-Ntmne tmk fbn vss vss nmos_rvt l=20n nfin=2          $ as above
-Ntbp termb term vdd vdd pmos_rvt l=20n nfin=1        $ 1 fin, feeds the fb flop and the load gate only
-Ntbn termb term vss vss nmos_rvt l=20n nfin=1        $ as above
+Ntmpa tma cb2 vdd vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ 3 fins, three PMOS in series and term feeds five gates
+Ntmpb tmb cb1 tma vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
+Ntmpc term cb0 tmb vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
+Ntmpd term p0 tmb vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
+Ntmpe term fbn tmb vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
+Ntmna term cb2 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, single pull-downs
+Ntmnb term cb1 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Ntmnc term cb0 tmm vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, three NMOS in series
+Ntmnd tmm p0 tmk vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Ntmne tmk fbn vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Ntbp termb term vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, feeds the fb flop and the load gate only
+Ntbn termb term vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 
 * fb flop, toggles at the terminal count
-Nxfpa xfa fb vdd vdd pmos_rvt l=20n nfin=2           $ 2 fins, three PMOS deep including the clock
-Nxfpb xfa term vdd vdd pmos_rvt l=20n nfin=2         $ as above
-Nxfpc xfb fbn xfa vdd pmos_rvt l=20n nfin=2          $ as above
-Nxfpd xfb termb xfa vdd pmos_rvt l=20n nfin=2        $ as above
-Nxfpk xf clk xfb vdd pmos_rvt l=20n nfin=2           $ as above
-Nxfna xf fb xfm vss nmos_rvt l=20n nfin=1            $ 1 fin, two deep
-Nxfnb xfm term vss vss nmos_rvt l=20n nfin=1         $ as above
-Nxfnc xf fbn xfk vss nmos_rvt l=20n nfin=1           $ as above
-Nxfnd xfk termb vss vss nmos_rvt l=20n nfin=1        $ as above
-Nffpk ffy clk vdd vdd pmos_rvt l=20n nfin=2          $ 2 fins, fbq sets the fb edge
-Nffna ffy xf ffb vss nmos_rvt l=20n nfin=2           $ as above
-Nffnk ffb clk vss vss nmos_rvt l=20n nfin=2          $ as above
-Nffpq fbq ffy vdd vdd pmos_rvt l=20n nfin=2          $ as above
-Nffnq fbq ffy ffc vss nmos_rvt l=20n nfin=2          $ as above
-Nffnk2 ffc clk vss vss nmos_rvt l=20n nfin=2         $ as above
-Nfbnp fbn fbq vdd vdd pmos_rvt l=20n nfin=1          $ 1 fin to keep the dynamic fbq lightly loaded
-Nfbnn fbn fbq vss vss nmos_rvt l=20n nfin=1          $ as above
-Nfbp fb fbn vdd vdd pmos_rvt l=20n nfin=3            $ 3 fins, drives the detector and the feedback gates
-Nfbn fb fbn vss vss nmos_rvt l=20n nfin=3            $ as above
+Nxfpa xfa fb vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, three PMOS deep including the clock
+Nxfpr xfa first_b vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ holds xf high until the first edge
+Nxfpb xfa term vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nxfpc xfb fbn xfa vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nxfpd xfb termb xfa vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nxfpk xf clk xfb vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nxfna xf fb xfm vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, two deep
+Nxfnb xfm term xff vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nxfnr xff first_b vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, cuts the fb-and-term branch until the first edge
+Nxfnc xf fbn xfk vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nxfnd xfk termb vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nffpk ffy clk vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, fbq sets the fb edge
+Nffna ffy xf ffb vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nffnk ffb clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nffpq fbq ffy vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nffnq fbq ffy ffc vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nffnk2 ffc clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nfbnp fbn fbq vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin to keep the dynamic fbq lightly loaded
+Nfbnn fbn fbq vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nfbp fb fbn vdd vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ 3 fins, drives the detector and the feedback gates
+Nfbn fb fbn vss vss nmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
 
 * swallow load, at the end of the fb-low half
-Nldpa lds termb vdd vdd pmos_rvt l=20n nfin=3        $ 3 fins, two PMOS in series, load goes to the swallow counter
-Nldpb load fb lds vdd pmos_rvt l=20n nfin=3          $ as above
-Nldna load termb vss vss nmos_rvt l=20n nfin=2       $ 2 fins, single pull-downs
-Nldnb load fb vss vss nmos_rvt l=20n nfin=2          $ as above
+Nldpa lds termb vdd vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ 3 fins, two PMOS in series, load goes to the swallow counter
+Nldpb load fb lds vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
+Nldpr load first_b lds vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ asserts load until the first edge
+Nldna load termb vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, single pull-downs
+Nldnb load fb ldf vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nldnr ldf first_b vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 
 * wire loads
 Cwx2u x2u vss {0.15f*wire*cscale}
@@ -155,4 +177,9 @@ Cwffc ffc vss {0.15f*wire*cscale}
 Cwfbq fbq vss {0.15f*wire*cscale}
 Cwfbn fbn vss {0.15f*wire*cscale}
 Cwlds lds vss {0.15f*wire*cscale}
+Cwxff xff vss {0.15f*wire*cscale}
+Cwldf ldf vss {0.15f*wire*cscale}
+Cwrstb rstb vss {0.15f*wire*cscale}
+Cwfirst first vss {0.15f*wire*cscale}
+Cwfirst_b first_b vss {0.15f*wire*cscale}
 .ends program_counter

@@ -1,7 +1,9 @@
-# Loop logic: RTL testbench in Icarus and Verilator, d_cosim library and smoke deck
+# Loop logic: RTL testbenches in Icarus and Verilator, synthesis check, d_cosim library and smoke deck
 
-RTL_SOURCES := rtl/loop_filter.sv rtl/dsm.sv rtl/pll_ctrl_cosim.sv
-RTL_TB      := tests/rtl/tb_loop_filter.sv
+RTL_MODULES := feedback_counter band_search fine_search loop_filter dsm lock_detector \
+               factor_switch pll_regs startup_sequencer pll_ctrl pll_ctrl_cosim
+RTL_SOURCES := $(RTL_MODULES:%=rtl/%.sv)
+RTL_BENCHES := tb_loop_filter tb_search tb_lock_detector tb_factor_switch tb_cosim
 RTL_BUILD   := build/rtl
 COSIM_BUILD := build/cosim
 COSIM_LIB   := $(COSIM_BUILD)/pll_ctrl_cosim.so
@@ -17,33 +19,46 @@ RTL_JOBS  ?= 2
 
 RTL_PASS_LINE := ^[0-9]+ passed, 0 failed$$
 
-.PHONY: rtl-test rtl-test-icarus rtl-test-verilator rtl-synth cosim cosim-smoke
+.PHONY: rtl-test rtl-test-icarus rtl-test-verilator rtl-reset rtl-synth cosim cosim-smoke
 
-rtl-test: rtl-test-icarus rtl-test-verilator
+rtl-test: rtl-test-icarus rtl-test-verilator rtl-reset
 
 # Icarus
-$(RTL_BUILD)/icarus/tb_loop_filter.vvp: $(RTL_SOURCES) $(RTL_TB)
+$(RTL_BUILD)/icarus/%.vvp: tests/rtl/%.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -s tb_loop_filter -o $@ $(RTL_TB) $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -Wno-timescale -s $* -o $@ $< $(RTL_SOURCES)
 
-rtl-test-icarus: $(RTL_BUILD)/icarus/tb_loop_filter.vvp
-	$(VVP) -n $< > $(RTL_BUILD)/icarus/sim.log 2>&1; \
-	  status=$$?; cat $(RTL_BUILD)/icarus/sim.log; \
-	  test $$status -eq 0 && grep -Eq '$(RTL_PASS_LINE)' $(RTL_BUILD)/icarus/sim.log
+rtl-test-icarus: $(RTL_BENCHES:%=$(RTL_BUILD)/icarus/%.vvp)
+	@status=0; for bench in $(RTL_BENCHES); do \
+	  log=$(RTL_BUILD)/icarus/$$bench.log; \
+	  $(VVP) -n $(RTL_BUILD)/icarus/$$bench.vvp > $$log 2>&1; run=$$?; \
+	  echo "icarus $$bench: $$(tail -n 3 $$log | grep -E 'passed|FATAL' | head -n 1)"; \
+	  grep '^FAIL' $$log; \
+	  if [ $$run -ne 0 ] || ! grep -Eq '$(RTL_PASS_LINE)' $$log; then status=1; fi; \
+	done; exit $$status
 
 # Verilator
-$(RTL_BUILD)/verilator/tb_loop_filter: $(RTL_SOURCES) $(RTL_TB)
+$(RTL_BUILD)/verilator/%: tests/rtl/%.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	$(VERILATOR) --binary --timing -j $(RTL_JOBS) -Wno-fatal --top-module tb_loop_filter \
-	  --Mdir $(@D)/obj -o ../tb_loop_filter $(RTL_TB) $(RTL_SOURCES) > $(@D)/build.log 2>&1 \
-	  || (cat $(@D)/build.log; false)
+	$(VERILATOR) --binary --timing -j $(RTL_JOBS) -Wno-fatal -Wno-lint --top-module $* \
+	  --Mdir $(@D)/obj_$* -o ../$* $< $(RTL_SOURCES) > $(@D)/$*.build.log 2>&1 \
+	  || (cat $(@D)/$*.build.log; false)
 
-rtl-test-verilator: $(RTL_BUILD)/verilator/tb_loop_filter
-	$< > $(RTL_BUILD)/verilator/sim.log 2>&1; \
-	  status=$$?; cat $(RTL_BUILD)/verilator/sim.log; \
-	  test $$status -eq 0 && grep -Eq '$(RTL_PASS_LINE)' $(RTL_BUILD)/verilator/sim.log
+rtl-test-verilator: $(RTL_BENCHES:%=$(RTL_BUILD)/verilator/%)
+	@status=0; for bench in $(RTL_BENCHES); do \
+	  log=$(RTL_BUILD)/verilator/$$bench.log; \
+	  $(RTL_BUILD)/verilator/$$bench > $$log 2>&1; run=$$?; \
+	  echo "verilator $$bench: $$(grep -E 'passed' $$log | tail -n 1)"; \
+	  grep '^FAIL' $$log; \
+	  if [ $$run -ne 0 ] || ! grep -Eq '$(RTL_PASS_LINE)' $$log; then status=1; fi; \
+	done; exit $$status
 
-# Synthesis check, which fails on any inferred latch
+# Reset test of the whole controller, which fails on any unknown output
+rtl-reset: $(RTL_BUILD)/icarus/tb_reset.vvp
+	$(VVP) -n $< | tee $(RTL_BUILD)/icarus/tb_reset.log | grep '^reset_unknown_outputs'
+	grep -q '^reset_unknown_outputs = 0$$' $(RTL_BUILD)/icarus/tb_reset.log
+
+# Synthesis check of every module, which fails on any inferred latch
 $(RTL_BUILD)/synth.log: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(YOSYS) -p "read_slang $(RTL_SOURCES); synth -top pll_ctrl_cosim; \

@@ -12,20 +12,20 @@ Vdut vdd_dut 0 {vdd}
 
 * reference, pulse source through a small inverter
 Vref ref_source 0 pulse({vdd} 0 1n {edge} {edge} {period/2-edge} {period})
-Nrsn ref ref_source 0 0 nmos_rvt l=20n nfin=4
-Nrsp ref ref_source vdd vdd pmos_rvt l=20n nfin=4
+Nrsn ref ref_source 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nrsp ref ref_source vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
 
 * feedback, a counter-like inverter; the second reference edge sees fb at td, the first sees prior
 Vfb fb_mid 0 pulse({vdd} 0 {1n+period+td} {edge} {edge} {period/2-edge} {period})
 Vfbprior fb_source fb_mid pulse(0 {-prior*vdd} 0.4n {edge} {edge} 1.2n 100n)
-Nfsn fb fb_source 0 0 nmos_rvt l=20n nfin=4
-Nfsp fb fb_source vdd vdd pmos_rvt l=20n nfin=4
+Nfsn fb fb_source 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nfsp fb fb_source vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
 
 Xdut vdd_dut 0 ref fb early bbpd
 
 * logic input
-Nlon early_load early 0 0 nmos_rvt l=20n nfin=2
-Nlop early_load early vdd vdd pmos_rvt l=20n nfin=2
+Nlon early_load early 0 0 nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07
+Nlop early_load early vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07
 
 .csparam supply={vdd}
 .options method=trap

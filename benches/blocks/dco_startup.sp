@@ -10,21 +10,21 @@ Vload vddl 0 pwl(0 0 200p {vdd})
 Ven enable 0 pwl(0 0 {enable_at} 0 {enable_at+20p} {vdd})
 Ren enable en {1k*rscale}
 
-* slowest setting: band 63, fine 0
-Xslow vdd 0 en vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 outp_slow outn_slow dco
+* slowest setting: band 127, fine 0
+Xslow vdd 0 en vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 outp_slow outn_slow dco
 
 * fastest setting: band 0, fine 255
-Xfast vdd 0 en 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd outp_fast outn_fast dco
+Xfast vdd 0 en 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd outp_fast outn_fast dco
 
 * spine driver and prescaler inputs
-Nlpn1 loadp_slow outp_slow 0 0 nmos_rvt l=20n nfin=4
-Nlpp1 loadp_slow outp_slow vddl vddl pmos_rvt l=20n nfin=4
-Nlnn1 loadn_slow outn_slow 0 0 nmos_rvt l=20n nfin=4
-Nlnp1 loadn_slow outn_slow vddl vddl pmos_rvt l=20n nfin=4
-Nlpn2 loadp_fast outp_fast 0 0 nmos_rvt l=20n nfin=4
-Nlpp2 loadp_fast outp_fast vddl vddl pmos_rvt l=20n nfin=4
-Nlnn2 loadn_fast outn_fast 0 0 nmos_rvt l=20n nfin=4
-Nlnp2 loadn_fast outn_fast vddl vddl pmos_rvt l=20n nfin=4
+Nlpn1 loadp_slow outp_slow 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlpp1 loadp_slow outp_slow vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnn1 loadn_slow outn_slow 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnp1 loadn_slow outn_slow vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlpn2 loadp_fast outp_fast 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlpp2 loadp_fast outp_fast vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnn2 loadn_fast outn_fast 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnp2 loadn_fast outn_fast vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
 Clp1 loadp_slow 0 {1f*cscale}
 Cln1 loadn_slow 0 {1f*cscale}
 Clp2 loadp_fast 0 {1f*cscale}

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
-BAND_BITS = 6
+BAND_BITS = 7
 FINE_BITS = 8
 START_CYCLE = 3
 LAST_CYCLE = 11
@@ -33,13 +33,13 @@ Ren enable en {{1k*rscale}}
 * static code levels
 {code_sources}
 
-Xdco vdd 0 en band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn dco
+Xdco vdd 0 en band6 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn dco
 
 * spine driver and prescaler inputs
-Nlpn loadp outp 0 0 nmos_rvt l=20n nfin=4
-Nlpp loadp outp vddl vddl pmos_rvt l=20n nfin=4
-Nlnn loadn outn 0 0 nmos_rvt l=20n nfin=4
-Nlnp loadn outn vddl vddl pmos_rvt l=20n nfin=4
+Nlpn loadp outp 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlpp loadp outp vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnn loadn outn 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnp loadn outn vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
 Clp loadp 0 {{1f*cscale}}
 Cln loadn 0 {{1f*cscale}}
 
@@ -142,7 +142,7 @@ def main():
     parser.add_argument("--wire", type=float)
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--ends", action="store_true",
-                        help="band 0 and band 63 end points and fine steps only")
+                        help="band 0 and band 127 end points and fine steps only")
     parser.add_argument("--out", help="folder for the run folders")
     args = parser.parse_args()
 
@@ -153,19 +153,20 @@ def main():
     cpu_before = os.times()
 
     # end points first, they set the simulated window of every other band
-    step_bands = [0, 31, 63]
-    ends = [(0, 255), (63, 0), (0, 0), (63, 255)]
+    last = (1 << BAND_BITS) - 1
+    step_bands = [0, last // 2, last]
+    ends = [(0, 255), (last, 0), (0, 0), (last, 255)]
     results = run_points(workers, [(f"ends{i}", [p]) for i, p in enumerate(ends)],
                          lambda band: 1 / 4.0e9 if band == 0 else 1 / 1.0e9)
     fast = 1 / results[(0, 0)][0]
-    slow = 1 / results[(63, 0)][0]
-    guess = lambda band: 1.1 * (fast + (slow - fast) * band / 63)
+    slow = 1 / results[(last, 0)][0]
+    guess = lambda band: 1.1 * (fast + (slow - fast) * band / last)
 
     steps = [(band, fine) for band in step_bands for fine in (0, 1, 127, 128)]
     if args.ends:
         table_points = []
     else:
-        table_points = [(band, fine) for band in range(64) for fine in (0, 128, 255)]
+        table_points = [(band, fine) for band in range(last + 1) for fine in (0, 128, 255)]
     todo = [p for p in dict.fromkeys(table_points + steps) if p not in results]
     todo.sort(key=lambda p: -p[0])
     jobs = [(f"points{i}", chunk) for i, chunk in enumerate(split(todo, 4 * args.jobs)) if chunk]
@@ -182,9 +183,9 @@ def main():
             for band, fine in table_points:
                 writer.writerow([band, fine, f"{freq[(band, fine)]:.6e}"])
         band_steps = [100 * (freq[(b, 128)] - freq[(b + 1, 128)]) / freq[(b, 128)]
-                      for b in range(63)]
+                      for b in range(last)]
         overlaps = []
-        for b in range(63):
+        for b in range(last):
             high = (freq[(b + 1, 0)], freq[(b + 1, 255)])
             low = (freq[(b, 0)], freq[(b, 255)])
             shared = high[1] - low[0]
@@ -200,7 +201,7 @@ def main():
         summary["power_near_4ghz_band"] = near[0]
         summary["power_near_4ghz_fine"] = near[1]
 
-    for band in (0, 63):
+    for band in (0, last):
         for fine in (0, 255):
             summary[f"f_band{band}_fine{fine}_ghz"] = freq[(band, fine)] / 1e9
     fine_steps = []

@@ -13,10 +13,10 @@ Vdiv vdiv 0 pwl(0 0 50p {vdd})
 
 * DCO node: pulse through an inverter, loaded by the next ring stage
 Vclk ck0 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
-Nsrcp clk ck0 vdd vdd pmos_rvt l=20n nfin=2          $ ring stage strength
-Nsrcn clk ck0 0 0 nmos_rvt l=20n nfin=2              $ ring stage strength
-Nringp ring clk vdd vdd pmos_rvt l=20n nfin=2        $ next ring stage
-Nringn ring clk 0 0 nmos_rvt l=20n nfin=2            $ next ring stage
+Nsrcp clk ck0 vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ ring stage strength
+Nsrcn clk ck0 0 0 nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ ring stage strength
+Nringp ring clk vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ next ring stage
+Nringn ring clk 0 0 nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ next ring stage
 Cring ring 0 {1f*cscale}
 
 * P and S tie-offs, each a DC level into an inverter
@@ -26,27 +26,29 @@ Vp1 p1n 0 0
 Vp0 p0n 0 0
 Vs1 s1n 0 0
 Vs0 s0n 0 0
-Nt3p p3 p3n vdd vdd pmos_rvt l=20n nfin=1
-Nt3n p3 p3n 0 0 nmos_rvt l=20n nfin=1
-Nt2p p2 p2n vdd vdd pmos_rvt l=20n nfin=1
-Nt2n p2 p2n 0 0 nmos_rvt l=20n nfin=1
-Nt1p p1 p1n vdd vdd pmos_rvt l=20n nfin=1
-Nt1n p1 p1n 0 0 nmos_rvt l=20n nfin=1
-Nt0p p0 p0n vdd vdd pmos_rvt l=20n nfin=1
-Nt0n p0 p0n 0 0 nmos_rvt l=20n nfin=1
-Nu1p s1 s1n vdd vdd pmos_rvt l=20n nfin=1
-Nu1n s1 s1n 0 0 nmos_rvt l=20n nfin=1
-Nu0p s0 s0n vdd vdd pmos_rvt l=20n nfin=1
-Nu0n s0 s0n 0 0 nmos_rvt l=20n nfin=1
+Nt3p p3 p3n vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
+Nt3n p3 p3n 0 0 nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
+Nt2p p2 p2n vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
+Nt2n p2 p2n 0 0 nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
+Nt1p p1 p1n vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
+Nt1n p1 p1n 0 0 nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
+Nt0p p0 p0n vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
+Nt0n p0 p0n 0 0 nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
+Nu1p s1 s1n vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
+Nu1n s1 s1n 0 0 nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
+Nu0p s0 s0n vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
+Nu0n s0 s0n 0 0 nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07
 
-* divider
-Xpre vdiv 0 clk mc out prescaler23
-Xswc vdiv 0 out load s1 s0 mc swallow_counter
-Xpgm vdiv 0 out p3 p2 p1 p0 load fb program_counter
+* divider, reset held low
+Vrst rst_src 0 0
+Rrst rst_src rst {1k*rscale}
+Xpre vdiv 0 clk rst mc out prescaler23
+Xswc vdiv 0 out rst load s1 s0 mc swallow_counter
+Xpgm vdiv 0 out rst p3 p2 p1 p0 load fb program_counter
 
 * detector input pair stand-in
-Ndetp det fb vdd vdd pmos_rvt l=20n nfin=4
-Ndetn det fb 0 0 nmos_rvt l=20n nfin=4
+Ndetp det fb vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Ndetn det fb 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
 Cdet det 0 {1f*cscale}
 
 * start state

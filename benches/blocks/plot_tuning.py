@@ -1,38 +1,42 @@
 #!/usr/bin/env python3
-"""Tuning curves from a DCO sweep table (band, fine, f_hz) as a small PNG."""
+"""Tuning curves from the dco bench's band table as a small PNG."""
 
 import argparse
-import csv
-from collections import defaultdict
+import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from measure.overlap import read_table  # noqa: E402
+
+FACTORS_GHZ = (2.0, 2.25, 2.5, 3.0, 3.5, 4.0)
+CODES = {0: "fine 0", 128: "fine 128", 255: "fine 255"}
+
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("table")
+    parser.add_argument("table", help="dco_table.csv written by benches/dco.py")
     parser.add_argument("png")
-    parser.add_argument("--title", default="DCO tuning, typical corner (schematic)")
+    parser.add_argument("--title", required=True)
     args = parser.parse_args()
 
-    bands = defaultdict(dict)
-    with open(args.table) as handle:
-        for row in csv.DictReader(handle):
-            bands[int(row["band"])][int(row["fine"])] = float(row["f_hz"]) / 1e9
-
+    table = read_table(args.table)
+    bands = sorted(table)
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    for band in sorted(bands):
-        codes = sorted(bands[band])
-        axis.plot([band] * 2, [bands[band][codes[0]], bands[band][codes[-1]]],
-                  color="tab:blue", linewidth=3, solid_capstyle="butt")
-    for target in (2.0, 2.25, 2.5, 3.0, 3.5, 4.0):
-        axis.axhline(target, color="grey", linewidth=0.5, linestyle=":")
-    axis.set_xlabel("band code (fine 0 to 255 as a bar)")
+    for code, label in CODES.items():
+        axis.plot(bands, [table[band][code] / 1e9 for band in bands], linewidth=1, label=label)
+    for ghz in FACTORS_GHZ:
+        axis.axhline(ghz, color="grey", linewidth=0.5, linestyle=":")
+        axis.text(bands[-1], ghz, f" {ghz:g}", fontsize=7, va="center", ha="left")
+    axis.set_xlim(bands[0], bands[-1])
+    axis.set_xlabel("band code")
     axis.set_ylabel("frequency (GHz)")
     axis.set_title(args.title, fontsize=9)
+    axis.legend(fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(args.png, dpi=90)
     return 0

@@ -11,8 +11,8 @@ Vdut vdd_dut 0 {vdd}
 
 * ring-like clock, pulse source through an inverter with the ring node's own load
 Vclock clock_source 0 pulse({vdd} 0 50p {edge} {edge} {period/2-edge} {period})
-Nsrn in clock_source 0 0 nmos_rvt l=20n nfin=3
-Nsrp in clock_source vdd vdd pmos_rvt l=20n nfin=4
+Nsrn in clock_source 0 0 nmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
+Nsrp in clock_source vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
 Cring in 0 {ring_load*cscale}
 
 Xdut vdd_dut 0 in out spine_driver

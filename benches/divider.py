@@ -1,0 +1,289 @@
+#!/usr/bin/env python3
+"""Divider on the DCO at its fastest setting: every factor, and the restart after divrst."""
+
+import argparse
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spicerun  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+from measure.edges import crossings  # noqa: E402
+from measure.rawfile import read_raw, require  # noqa: E402
+
+# Two workers of about the same length, one ngspice each.
+WORKERS = [[(4, 0), (4, 1), (8, 0)], [(5, 0), (6, 0), (7, 0)]]
+FB_EDGES = 2                    # the first edge after the release, and one period after it
+T_RAMP = 50e-12
+T_ENABLE = 100e-12
+T_FIRST_RELEASE = 0.45e-9       # the ring has started by then
+T_PROBE = 1.0e-9
+HOLD = 0.15e-9                  # rst high between factors
+CODE_DELAY = 0.03e-9            # P and S change this long after rst rises
+EDGE = 20e-12
+STEPS_PER_CYCLE = 35            # capped by MAX_STEP
+MAX_STEP = 3.5e-12
+# The kit's model now and then stalls a transient on a time step too small at a
+# node driven through a resistor. The same run with a slightly shorter step goes
+# through, so a failed run is repeated with these factors on the step.
+STEP_RETRIES = [1.0, 0.85, 0.7]
+PERIOD_MARGIN = 1.02            # on the probed ring period, for the windows
+
+
+def device(name, drain, gate, source, kind, nfin):
+    bulk = "vdd" if kind == "p" else "0"
+    area = f"{nfin * 1.188e-15:.6g}"
+    perimeter = f"{(nfin * 54 + 88) * 1e-9:.6g}"
+    return (f"{name} {drain} {gate} {source} {bulk} {kind}mos_rvt l=20n nfin={nfin} "
+            f"aseo={area} adeo={area} pseo={perimeter} pdeo={perimeter}")
+
+
+def inverter(name, out, inp, nfin):
+    return [device(f"N{name}n", out, inp, "0", "n", nfin),
+            device(f"N{name}p", out, inp, "vdd", "p", nfin),
+            f"Cw{name} {out} 0 {{0.15f*wire*cscale}}"]
+
+
+def code_source(name, points, resistance):
+    """PWL code line with 20 ps edges, ramped up with the supply when it starts high."""
+    times = [0.0]
+    levels = [0]
+    for time, level in points:
+        if time <= 0:
+            times, levels = [0.0, T_RAMP], [0, level]
+            continue
+        if level != levels[-1]:
+            times += [time, time + EDGE]
+            levels += [levels[-1], level]
+    pwl = " ".join(f"{t:.6g} {'{vdd}' if v else '0'}" for t, v in zip(times, levels))
+    return [f"V{name} {name}_src 0 pwl({pwl})",
+            f"R{name} {name}_src {name} {{{resistance}*rscale}}"]
+
+
+def schedule(factors, period):
+    """(p, s, t_assert, t_release, t_end) for each factor in one transient."""
+    events = []
+    t_assert = 0.0
+    for index, (p, s) in enumerate(factors):
+        t_release = T_FIRST_RELEASE if index == 0 else t_assert + HOLD
+        t_end = t_release + (FB_EDGES * (2 * p + s) + 0.5) * period * PERIOD_MARGIN + 0.12e-9
+        events.append((p, s, t_assert, t_release, t_end))
+        t_assert = t_end
+    return events
+
+
+def deck(path, header, netlist, events, stop, step):
+    lines = ["Divider on the DCO at its fastest setting",
+             f".include {header}", f".include {netlist}",
+             ".options method=trap",
+             f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})", ""]
+
+    # ring enable and its fastest codes
+    lines += code_source("en", [(T_ENABLE, 1)], "1k")
+    for bit in range(7):
+        lines += [f"Vband{bit} band{bit}_src 0 0", f"Rband{bit} band{bit}_src band{bit} {{1k*rscale}}"]
+    for bit in range(8):
+        lines += code_source(f"fine{bit}", [(0, 1)], "1k")
+    lines += ["Xdco vdd 0 en band6 band5 band4 band3 band2 band1 band0 "
+              "fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn dco",
+              "Cwoutp outp 0 {0.15f*wire*cscale}", "Cwoutn outn 0 {0.15f*wire*cscale}", ""]
+
+    # ring loads as in the core: spine driver input on outp, its dummy on outn
+    lines += inverter("spine1", "spine1", "outp", 4) + inverter("spine2", "spine2", "spine1", 12)
+    lines += inverter("dummy", "dummy", "outn", 4) + [""]
+
+    # reset on reference-like edges, factors changed while it is high
+    reset = [(0, 1)]
+    codes = {f"p{bit}": [] for bit in range(4)} | {f"s{bit}": [] for bit in range(2)}
+    for index, (p, s, t_assert, t_release, _) in enumerate(events):
+        if index:
+            reset.append((t_assert, 1))
+        reset.append((t_release, 0))
+        t_code = 0 if index == 0 else t_assert + CODE_DELAY
+        for bit in range(4):
+            codes[f"p{bit}"].append((t_code, (p >> bit) & 1))
+        for bit in range(2):
+            codes[f"s{bit}"].append((t_code, (s >> bit) & 1))
+    lines += code_source("rst", reset, "200")
+    for name, points in codes.items():
+        lines += code_source(name, points, "1k")
+    lines += [""]
+
+    # divider, loaded by the detector input
+    lines += ["Xpre vdd 0 outn rst mc pclk prescaler23",
+              "Xswallow vdd 0 pclk rst load s1 s0 mc swallow_counter",
+              "Xprogram vdd 0 pclk rst p3 p2 p1 p0 load fb program_counter"]
+    lines += [f"Cw{net} {net} 0 {{0.15f*wire*cscale}}" for net in ("mc", "pclk", "load", "fb")]
+    lines += inverter("detector1", "detector1", "fb", 4) + inverter("detector2", "detector2", "detector1", 4)
+
+    lines += ["", f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+              ".control", "set filetype=binary", "run",
+              f"write {Path(path).stem}.raw v(outn) v(pclk) v(fb) v(rst)",
+              "echo SIM_END", ".endc", ".end"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def simulate(run_dir, name, header, netlist, events, stop, period):
+    path = Path(run_dir) / f"{name}.sp"
+    base = min(period / STEPS_PER_CYCLE, MAX_STEP)
+    for attempt, factor in enumerate(STEP_RETRIES):
+        deck(path, header, netlist, events, stop, base * factor)
+        try:
+            spicerun.run(path, run_dir)
+            break
+        except spicerun.SimulationError as error:
+            if attempt == len(STEP_RETRIES) - 1:
+                raise
+            print(f"{name}: {error}; repeated with a shorter step", file=sys.stderr)
+    _, data = read_raw(Path(run_dir) / f"{name}.raw")
+    return require(data, ["time", "v(outn)", "v(pclk)", "v(fb)", "v(rst)"]), attempt
+
+
+# counting
+
+def launch_indices(dco, pclk, fb):
+    """Index in dco of the ring edge that launched each fb edge.
+
+    Each fb edge is traced to the last pclk edge before it, and that to the last
+    ring edge before it. Both delays are under one period of the faster clock,
+    which the caller checks through the counts.
+    """
+    dco, pclk, fb = (np.asarray(x, dtype=float) for x in (dco, pclk, fb))
+    clock = np.searchsorted(pclk, fb, side="left") - 1
+    if np.any(clock < 0):
+        raise MeasurementError("a feedback edge comes before any prescaler edge")
+    ring = np.searchsorted(dco, pclk[clock], side="left") - 1
+    if np.any(ring < 0):
+        raise MeasurementError("a prescaler edge comes before any ring edge")
+    return ring
+
+
+def factor_counts(dco, pclk, fb, t_release, t_end, edges=FB_EDGES):
+    """Ring periods from the release to the first fb edge's ring edge, and ring cycles
+    in each fb period after it.
+
+    The first figure is a fraction. A divider that starts on the first ring edge
+    after the release gives a value in (N - 1, N]. Returns None when fewer than
+    `edges` fb edges lie in the window, which is a miscount, not a pass.
+    """
+    dco = np.asarray(dco, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    inside = fb[(fb > t_release) & (fb < t_end)]
+    if inside.size < edges:
+        return None
+    launched = launch_indices(dco, pclk, inside[:edges])
+    window = dco[(dco > t_release) & (dco <= dco[launched[-1]])]
+    if window.size < 2:
+        raise MeasurementError("no ring edges between the release and the last fb edge")
+    period = (window[-1] - window[0]) / (window.size - 1)
+    return float((dco[launched[0]] - t_release) / period), [int(x) for x in np.diff(launched)]
+
+
+def release_correct(cycles, n):
+    """The first fb edge comes N ring periods after the release.
+
+    A quarter period is allowed past N for the divider's own reset latency: a
+    ring edge that comes within it of the release is not yet counted.
+    """
+    return n - 1 < cycles <= n + 0.25
+
+
+def ring_period(data, vdd, start):
+    edges = crossings(data[0], data[1], vdd / 2, "rise", hysteresis=0.1 * vdd, min_count=3)
+    edges = edges[edges > start]
+    if edges.size < 3:
+        raise MeasurementError(f"the ring gave {edges.size} edges after {start * 1e9:g} ns")
+    return float(np.mean(np.diff(edges)))
+
+
+def judge(data, vdd, events):
+    time, outn, pclk, fb, rst = data
+    dco = crossings(time, outn, vdd / 2, "rise", hysteresis=0.1 * vdd)
+    clock = crossings(time, pclk, vdd / 2, "rise", hysteresis=0.1 * vdd)
+    feedback = crossings(time, fb, vdd / 2, "rise", hysteresis=0.1 * vdd, min_count=0)
+    releases = crossings(time, rst, vdd / 2, "fall", hysteresis=0.1 * vdd, min_count=len(events))
+    if releases.size != len(events):
+        raise MeasurementError(f"{releases.size} releases of rst, {len(events)} expected")
+    return [(p, s, factor_counts(dco, clock, feedback, t_release, t_end))
+            for (p, s, _, _, t_end), t_release in zip(events, releases)]
+
+
+def run_worker(run_dir, header, netlist, factors, period):
+    events = schedule(factors, period)
+    name = "divider_" + "_".join(f"{p}{s}" for p, s in factors)
+    data, retries = simulate(run_dir, name, header, netlist, events, events[-1][4], period)
+    return events, data, retries
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--wire", type=float)
+    args = parser.parse_args()
+
+    # run folder and views
+    if "SIGNOFF_HEADER" in os.environ:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        wire = f"_wire{args.wire:g}" if args.wire else ""
+        run_dir = ROOT / "build" / "divider" / f"{args.corner}{wire}"
+        run_dir.mkdir(parents=True, exist_ok=True)
+        header = run_dir / "header.sp"
+        netlist = run_dir / "cells.sp"
+        spicerun.write_header(header, args.corner, {"wire": args.wire} if args.wire else None)
+        spicerun.write_netlist(netlist, ["dco", "prescaler23", "swallow_counter", "program_counter"])
+    vdd = spicerun.header_params(header)["vdd"]
+
+    # ring period with the divider held in reset
+    probe_dir = spicerun.prepare(Path(run_dir) / "probe")
+    probe = [(4, 0, 0.0, T_PROBE + 1e-9, T_PROBE)]
+    data, retries = simulate(probe_dir, "probe", header, netlist, probe, T_PROBE, 1 / 6e9)
+    period = ring_period(data, vdd, 0.35e-9)
+
+    # factors, two workers
+    folders = [spicerun.prepare(Path(run_dir) / f"worker{k}") for k in range(len(WORKERS))]
+    with ThreadPoolExecutor(len(WORKERS)) as pool:
+        runs = list(pool.map(lambda job: run_worker(job[0], header, netlist, job[1], period),
+                             zip(folders, WORKERS)))
+
+    correct = released = 0
+    frequencies = []
+    for events, data, retried in runs:
+        retries += retried
+        frequencies.append(1 / ring_period(data, vdd, T_FIRST_RELEASE))
+        for p, s, counts in judge(data, vdd, events):
+            n = 2 * p + s
+            if counts is None:
+                print(f"n_{p}_{s} = -1")
+                continue
+            release, periods = counts
+            correct += all(count == n for count in periods)
+            released += release_correct(release, n)
+            print(f"n_{p}_{s} = {periods[0] if len(set(periods)) == 1 else -1}")
+            print(f"release_periods_{p}_{s} = {release:.3f}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"factors_correct = {correct}")
+    print(f"reset_release_correct = {released}")
+    print(f"dco_fastest_ghz = {np.mean(frequencies) / 1e9:.4f}")
+    print(f"retried_runs = {retries}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spicerun.SimulationError, MeasurementError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,324 @@
+"""The model's figures: random jitter by source, tracking bandwidth and relock."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import signal
+
+from measure.relock import relock_times
+
+from .dco import DCO
+from .loop import FRACTION, T_REF, TRACKING, Gains, Lanes, Noise
+from .service import (CHANGE_LATENCY, FACTORS, RAIL_HIGH, RAIL_LOW, RELOCK_GEAR, Service,
+                      calibrate, corrected_target)
+
+F_OUT = 4.0e9
+N_OUT = 16
+JITTER_LOW = 100e3
+JITTER_HIGH = 100e6
+SEGMENT = 1 << 14
+MODULATION_S = 0.5e-12
+RELOCK_WINDOW_S = 10e-12
+DRIFT_VDD = (0.665, 0.735)
+DRIFT_TEMP = (0.0, 105.0)
+SOURCES = ("total", "dco_white", "dco_flicker", "detector", "dither")
+
+
+def setting_for(dco, frequency):
+    """Band and I (2^-16 LSB) that give frequency, the band nearest at mid-scale."""
+    band = dco.band_for(frequency)
+    fine = dco.fine_for(band, frequency)
+    if fine is None:
+        raise ValueError(f"{frequency / 1e9:.3f} GHz is outside band {band}")
+    return band, int(round(fine * FRACTION))
+
+
+def band_oscillator(dco, vdd=None, temp=None):
+    codes = np.arange(256.0)[None, :]
+    return lambda band, lanes: dco.period(np.asarray(band)[:, None], codes, vdd, temp)
+
+
+def track(loop, cycles):
+    """Phase errors (lanes by cycles) of a loop held in its gear."""
+    errors = np.empty((loop.lanes, cycles))
+    everyone = np.ones(loop.lanes, dtype=bool)
+    for k in range(cycles):
+        error = loop.phase_error()
+        errors[:, k] = error
+        loop.filter(everyone)
+        loop.decision = loop.decide(error)
+        loop.has_decision[:] = True
+        loop.advance()
+    return errors
+
+
+def spectrum(errors):
+    """One-sided PSD of timing error sampled at the reference rate (s^2/Hz)."""
+    return signal.welch(errors, fs=1 / T_REF, window="hann", nperseg=SEGMENT,
+                        detrend="constant", axis=-1)
+
+
+def integrated_rms(frequencies, density):
+    inside = (frequencies >= JITTER_LOW) & (frequencies <= JITTER_HIGH)
+    return np.sqrt(np.trapezoid(density[..., inside], frequencies[inside], axis=-1))
+
+
+@dataclass
+class Jitter:
+    rms_s: dict                       # by source
+    frequencies: np.ndarray
+    density: dict                     # by source, s^2/Hz
+    cycles: int
+    seed: int
+
+    def phase_noise_dbc(self, source):
+        """L(f) at 4.0 GHz in dBc/Hz."""
+        return 10 * np.log10((2 * np.pi * F_OUT) ** 2 * self.density[source] / 2)
+
+
+def jitter(params, gains, cycles=1 << 16, seed=11, settle=4096):
+    """Integrated jitter at 4.0 GHz, 100 kHz to 100 MHz, by source.
+
+    One lane for all sources together and one for each alone. The dithering
+    lane has no noise at all, so its jitter is the limit cycle and the
+    modulator's pattern.
+    """
+    dco = DCO(params)
+    band, integral = setting_for(dco, F_OUT)
+    white = np.array([params.white_fm, params.white_fm, 0, 0, 0])
+    flicker = np.array([params.flicker_fm, 0, params.flicker_fm, 0, 0])
+    detector = np.array([params.detector_noise_s, 0, 0, params.detector_noise_s, 0])
+    noise = Noise(white, flicker, detector, seed)
+    loop = Lanes(band_oscillator(dco), N_OUT, band, integral, TRACKING, gains, noise,
+                 cycles + settle, params.detector_offset_s, params.detector_offset_s)
+    errors = track(loop, cycles + settle)[:, settle:]
+    frequencies, density = spectrum(errors)
+    rms = integrated_rms(frequencies, density)
+    return Jitter(dict(zip(SOURCES, rms)), frequencies, dict(zip(SOURCES, density)), cycles, seed)
+
+
+def sweep(params, betas, cycles=1 << 16, seed=31, settle=4096, points=None):
+    """Total jitter and tracking bandwidth for each tracking beta, all in one run each."""
+    gains = [Gains(beta) for beta in betas]
+    dco = DCO(params)
+    band, integral = setting_for(dco, F_OUT)
+    lanes = len(gains)
+    noise = Noise(np.full(lanes, params.white_fm), np.full(lanes, params.flicker_fm),
+                  np.full(lanes, params.detector_noise_s), seed)
+    loop = Lanes(band_oscillator(dco), N_OUT, band, integral, TRACKING, gains, noise,
+                 cycles + settle, params.detector_offset_s, params.detector_offset_s)
+    errors = track(loop, cycles + settle)[:, settle:]
+    frequencies, density = spectrum(errors)
+    rms = integrated_rms(frequencies, density)
+    corners = []
+    for item in gains:
+        corners.append(bandwidth(params, item, seed=seed + 1, points=points)[0])
+    return rms, np.array(corners)
+
+
+def bandwidth(params, gains, cycles=1 << 14, seed=12, settle=2048, points=None):
+    """-3 dB frequency of the jitter transfer with the corner's own noise (Hz).
+
+    The reference edges carry a 0.5 ps sinusoidal modulation, one frequency a
+    lane, each a whole number of cycles over the record.
+    """
+    dco = DCO(params)
+    band, integral = setting_for(dco, F_OUT)
+    if points is None:
+        points = np.geomspace(0.5e6, 80e6, 22)
+    resolution = 1 / (cycles * T_REF)
+    frequencies = np.unique(np.maximum(np.round(points / resolution), 1) * resolution)
+    total = cycles + settle
+    k = np.arange(total + 1)
+    shift = MODULATION_S * np.sin(2 * np.pi * frequencies[:, None] * k[None, :] * T_REF)
+    loop = Lanes(band_oscillator(dco), N_OUT, band, integral, TRACKING, gains,
+                 Noise.of(params, seed), total, params.detector_offset_s,
+                 params.detector_offset_s, reference_shift_s=shift)
+    errors = track(loop, total)
+    output = errors + shift[:, :total]
+    kept = slice(settle, total)
+    phasor = np.exp(-2j * np.pi * frequencies[:, None] * k[None, kept] * T_REF)
+    response = (np.sum(output[:, kept] * phasor, axis=1)
+                / np.sum(shift[:, kept] * phasor, axis=1))
+    magnitude = np.abs(response)
+    return corner_frequency(frequencies, magnitude), frequencies, magnitude
+
+
+def corner_frequency(frequencies, magnitude):
+    """Where the magnitude last falls through 1/sqrt(2), interpolated in log f."""
+    level = 1 / np.sqrt(2)
+    above = np.flatnonzero(magnitude >= level)
+    if above.size == 0:
+        return float(frequencies[0])
+    last = above[-1]
+    if last == frequencies.size - 1:
+        return float(frequencies[-1])
+    f0, f1 = np.log(frequencies[last]), np.log(frequencies[last + 1])
+    m0, m1 = magnitude[last], magnitude[last + 1]
+    return float(np.exp(f0 + (m0 - level) / (m0 - m1) * (f1 - f0)))
+
+
+def tracking_step(params, gains):
+    """Phase moved in one reference cycle by the tracking beta at 4.0 GHz (s)."""
+    dco = DCO(params)
+    band, integral = setting_for(dco, F_OUT)
+    fine = integral / FRACTION
+    step = dco.period_nominal(band, fine) - dco.period_nominal(band, fine + gains.beta)
+    return float(N_OUT * step)
+
+
+def dco_walk(params):
+    """rms random walk of the DCO's timing per reference cycle from white FM (s)."""
+    return float(np.sqrt(params.white_fm / 2 * T_REF))
+
+
+# relock
+
+def drift_cases(params):
+    """(vdd, temp) after calibration: the corner's own point, then each far end
+    of supply and temperature alone and together."""
+    cases = [(params.vdd, params.temp)]
+    for vdd in DRIFT_VDD:
+        cases.append((vdd, params.temp))
+    for temp in DRIFT_TEMP:
+        cases.append((params.vdd, temp))
+    for vdd in DRIFT_VDD:
+        for temp in DRIFT_TEMP:
+            cases.append((vdd, temp))
+    return cases
+
+
+def drifted_state(dco, cal, factor, vdd, temp, nominal, steps=200):
+    """Band, I and band-hop offset that tracking reaches while conditions move slowly.
+
+    The loop is taken as settled at every step: I sits at the exact code of its
+    band, it hops at a rail of I with the stored offset, and the offset is then
+    refined to the settled change, as the lock detector does when the loop
+    settles within its refinement window. None when the drift runs past the last
+    band, where the lock detector raises LOL.
+    """
+    target = FACTORS[factor] / T_REF
+    band = int(cal.band[factor])
+    integral = int(cal.integral[factor])
+    offset = int(cal.offset)
+    hops = 0
+    for fraction in np.linspace(0, 1, steps + 1)[1:]:
+        v = nominal[0] + fraction * (vdd - nominal[0])
+        t = nominal[1] + fraction * (temp - nominal[1])
+        for _ in range(16):
+            exact = dco.fine_for(band, target, v, t)
+            if exact is None:
+                high = dco.frequency(band, 255, v, t) < target
+            else:
+                integral = int(round(exact * FRACTION))
+                if RAIL_LOW <= integral < RAIL_HIGH:
+                    break
+                high = integral >= RAIL_HIGH
+
+            # hop from the rail, then refine the offset to the settled change
+            start = RAIL_HIGH if high else RAIL_LOW - 1
+            landed = start - offset if high else start + offset
+            band += -1 if high else 1
+            hops += 1
+            if not 0 <= band <= dco.band_count - 1:
+                return None
+            exact = dco.fine_for(band, target, v, t)
+            if exact is None:
+                continue
+            integral = int(round(exact * FRACTION))
+            change = integral - landed
+            offset = offset - change if high else offset + change
+    return band, integral, offset, hops
+
+
+@dataclass
+class Relock:
+    worst_s: float
+    failures: int
+    times_s: np.ndarray = field(repr=False)
+    lanes: list = field(repr=False)
+    hops: int = 0
+
+
+def relock(params, gains, phases=20, seed=21, window_s=2.5e-6, pre_cycles=32,
+           calibration=None, gear=None, noise=None, cases=None):
+    """Worst relock over all ordered pairs of factors, start phases and drift cases.
+
+    Each lane calibrates at the corner's own point, moves to its drift case while
+    locked at the active factor, then asks for the target factor; the time runs
+    from that request to the edge after which the phase error stays within
+    +-10 ps. A lane that miscounts (a cycle slip raises LOL), runs out of bands
+    or never settles counts as a failure.
+
+    The loop runs without noise unless noise is given. With the corner's noise a
+    locked loop's phase error leaves +-10 ps now and then by itself, which is its
+    jitter and not a relock; the start phases spread the state of the limit
+    cycle and the modulator instead.
+    """
+    dco = DCO(params)
+    noise = noise or Noise(seed=seed)
+    cal = calibration or calibrate(dco, gains, noise, params.detector_offset_s)
+    nominal = (params.vdd, params.temp)
+
+    # one lane a (case, active, target, phase); a drift past the last band is a failure
+    lanes = []
+    lost = []
+    states = {}
+    for case, (vdd, temp) in enumerate(cases or drift_cases(params)):
+        for active in range(len(FACTORS)):
+            states[case, active] = drifted_state(dco, cal, active, vdd, temp, nominal)
+            for target in range(len(FACTORS)):
+                if target == active:
+                    continue
+                for phase in range(phases):
+                    lane = (case, active, target, phase, vdd, temp)
+                    (lanes if states[case, active] is not None else lost).append(lane)
+    if not lanes:
+        return Relock(window_s, len(lost), np.full(len(lost), np.inf), lost)
+    table = np.array([lane[:4] for lane in lanes])
+    vdd = np.array([lane[4] for lane in lanes])
+    temp = np.array([lane[5] for lane in lanes])
+    case, active, target, phase = table.T
+    band = np.array([states[c, a][0] for c, a in zip(case, active)])
+    integral = np.array([states[c, a][1] for c, a in zip(case, active)])
+    offset = np.array([states[c, a][2] for c, a in zip(case, active)])
+
+    # start phases: phase error across the tracking limit cycle and the modulator's residue
+    fraction = (phase + 0.5) / phases
+    start_error = params.detector_offset_s + (2 * fraction - 1) * 5e-12
+    window = int(round(window_s / T_REF))
+    cycles = pre_cycles + CHANGE_LATENCY + 16 + window
+    loop = Service(dco, active, band, integral, TRACKING, gains, noise, cycles,
+                   params.detector_offset_s, start_error, vdd, temp)
+    loop.offset[:] = offset
+    loop.residue[:] = (fraction * FRACTION).astype(np.int64)
+    loop.windows[:] = 2
+    loop.exact[:] = True
+    loop.filled[:] = 64
+
+    errors = np.empty((loop.lanes, cycles))
+    for k in range(pre_cycles):
+        errors[:, k] = loop.step(hops=False)
+
+    # the request, with the sequencer's drift correction
+    new_band, new_integral, moves, new_gear = corrected_target(cal, active, target, loop.band,
+                                                               loop.integral, loop.offset)
+    if gear is not None:
+        new_gear[:] = gear
+    everyone = np.arange(loop.lanes)
+    for count in np.unique(moves):
+        chosen = everyone[moves == count]
+        loop.request(chosen, loop.k - 1, target[chosen], new_band[chosen],
+                     new_integral[chosen], new_gear[chosen], CHANGE_LATENCY + count)
+    requested = loop.k - 1
+    miscounts = loop.miscounts.copy()
+    for k in range(pre_cycles, cycles):
+        errors[:, k] = loop.step(hops=True)
+
+    # relock from the request edge
+    times = relock_times(errors[:, requested:], T_REF, RELOCK_WINDOW_S)
+    slipped = loop.miscounts > miscounts
+    times = np.concatenate([np.where(slipped, np.inf, times), np.full(len(lost), np.inf)])
+    failures = int(np.count_nonzero(~np.isfinite(times)))
+    worst = float(np.max(np.where(np.isfinite(times), times, window * T_REF)))
+    return Relock(worst, failures, times, lanes + lost, int(loop.hops.sum()))

@@ -1,0 +1,636 @@
+// Start-up, calibration and service sequencing of the loop.
+// At enable each factor gets a band and a fine search, the loop closes with the
+// DCO and the counters released on one reference edge, and the settled band and
+// I are stored. The first factor whose I can also reach a neighbouring band is
+// locked there as well, and the difference of the two values of I becomes the
+// band-hop offset. In service a factor change loads the target's stored codes
+// corrected for drift and restarts the filter in acquisition, while a loss of
+// lock re-searches the active factor and leaves the stored codes alone. A factor
+// that fails two re-searches is marked in cal_errors.
+module startup_sequencer #(
+  parameter int RETRIES        = 2,
+  parameter int SWITCH_TIMEOUT = 255,
+  parameter logic [1:0] CLOSE_GEAR  = 2'd0,
+  parameter logic [1:0] RELOCK_GEAR = 2'd0
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // Control
+  input  logic        enable,
+  input  logic [2:0]  factor,
+  input  logic        recalibrate,
+  input  logic        preset_mode,
+  input  logic [1:0]  preset_gear,
+  input  logic        skip_cal,
+  input  logic [6:0]  preset_band,
+  input  logic [23:0] preset_i,
+
+  // Calibration memory access
+  input  logic [2:0]  cal_index,
+  input  logic        cal_write,
+  input  logic [2:0]  cal_windex,
+  input  logic [6:0]  cal_wband,
+  input  logic [23:0] cal_wi,
+  output logic [6:0]  cal_rband,
+  output logic [23:0] cal_ri,
+  output logic        cal_rvalid,
+
+  // Status
+  input  logic        lol_clear,
+  input  logic        hops_clear,
+  output logic        locked,
+  output logic        lol,
+  output logic        cal_done,
+  output logic [5:0]  cal_errors,
+  output logic        busy,
+  output logic [2:0]  factor_active,
+  output logic [7:0]  hops,
+  output logic        offset_measured,
+
+  // DCO and counters
+  output logic        dco_en,
+  output logic        div_rst,
+  output logic [3:0]  p,
+  output logic [1:0]  s,
+  output logic [1:0]  source,
+  output logic [6:0]  search_band,
+
+  // Searches
+  output logic        band_start,
+  input  logic        band_done,
+  input  logic        band_saturated,
+  input  logic [6:0]  band_result,
+  output logic        fine_start,
+  input  logic        fine_done,
+  input  logic [7:0]  fine_result,
+
+  // Loop filter
+  output logic        filter_load,
+  output logic [1:0]  load_gear,
+  output logic [6:0]  load_band,
+  output logic [23:0] load_i,
+  output logic        filter_run,
+  output logic        filter_timed,
+  input  logic [23:0] integ,
+  input  logic [6:0]  band,
+  input  logic [1:0]  gear,
+  input  logic        gear_timeout,
+
+  // Lock detector
+  output logic        detector_restart,
+  output logic        detector_active,
+  output logic        detector_armed,
+  output logic        hop_enable,
+  output logic        hop_applied,
+  output logic        hop_applied_up,
+  output logic [23:0] hop_applied_i,
+  output logic        offset_load,
+  output logic [23:0] offset_value,
+  input  logic        freq_lock,
+  input  logic        balanced,
+  input  logic        miscount,
+  input  logic        hop_request,
+  input  logic        hop_up,
+  input  logic        no_band,
+  input  logic [23:0] offset,
+
+  // Factor switch
+  output logic        switch_request,
+  output logic [3:0]  switch_p,
+  output logic [1:0]  switch_s,
+  output logic [6:0]  switch_band,
+  output logic [7:0]  switch_fine,
+  input  logic        switch_done
+);
+
+  typedef enum logic [4:0] {
+    IDLE, PRESET_RUN, PREPARE, SEARCH_BAND, SEARCH_FINE, CLOSE, RELEASE, LOCK,
+    OFFSET_HOP, OFFSET_LOCK, NEXT, ENTER, SERVICE, DRIFT, SCALE, CORRECT,
+    NORMALIZE, HOP, SWITCH, PARKED
+  } state_t;
+
+  localparam logic [1:0] SOURCE_LOOP = 2'd0;
+  localparam logic [1:0] SOURCE_BAND = 2'd1;
+  localparam logic [1:0] SOURCE_FINE = 2'd2;
+  localparam logic [1:0] TRACKING    = 2'd3;
+
+  localparam logic signed [39:0] RAIL_LOW  = 40'sh20_0000;
+  localparam logic signed [39:0] RAIL_HIGH = 40'shE0_0000;
+  localparam logic signed [39:0] TOP       = 40'shFF_FFFF;
+
+  state_t      state;
+  state_t      after_release;
+  state_t      after_switch;
+  logic [2:0]  cal_factor;
+  logic [1:0]  attempts;
+  logic        single;
+  logic        offset_pending;
+  logic [5:0]  cal_valid;
+  logic [6:0]  cal_band [6];
+  logic [23:0] cal_i [6];
+  logic [6:0]  close_band;
+  logic [23:0] close_i;
+  logic [1:0]  close_gear;
+  logic [2:0]  target_factor;
+  logic [6:0]  target_band;
+  logic signed [39:0] target_i;
+  logic [1:0]  target_gear;
+  logic        target_hop;
+  logic        target_up;
+  logic signed [39:0] drift;
+  logic signed [39:0] scaled;
+  logic signed [8:0]  band_change;
+  logic signed [39:0] drift_next;
+  logic signed [39:0] scaled_next;
+  logic signed [55:0] product;
+  logic signed [39:0] correction;
+  logic               neighbour_up;
+  logic signed [39:0] neighbour_i;
+  logic [7:0]  switch_timer;
+  logic        lock_good;
+  logic        lock_failed;
+  logic        lost;
+  logic        factor_ok;
+  logic        running;
+  logic        prepared;
+  logic [23:0] target_code;
+
+  // Factor table: N = 2P + S
+  function automatic logic [3:0] p_of(input logic [2:0] f);
+    case (f)
+      3'd0, 3'd1: p_of = 4'd4;
+      3'd2:       p_of = 4'd5;
+      3'd3:       p_of = 4'd6;
+      3'd4:       p_of = 4'd7;
+      default:    p_of = 4'd8;
+    endcase
+  endfunction
+
+  function automatic logic [1:0] s_of(input logic [2:0] f);
+    s_of = f == 3'd1 ? 2'd1 : 2'd0;
+  endfunction
+
+  function automatic logic [4:0] n_of(input logic [2:0] f);
+    n_of = {p_of(f), 1'b0} + 5'(s_of(f));
+  endfunction
+
+  // 2^16 / N, rounded
+  function automatic logic [13:0] reciprocal_of(input logic [2:0] f);
+    case (f)
+      3'd0:    reciprocal_of = 14'd8192;
+      3'd1:    reciprocal_of = 14'd7282;
+      3'd2:    reciprocal_of = 14'd6554;
+      3'd3:    reciprocal_of = 14'd5461;
+      3'd4:    reciprocal_of = 14'd4681;
+      default: reciprocal_of = 14'd4096;
+    endcase
+  endfunction
+
+  function automatic logic [23:0] clamp_code(input logic signed [39:0] value);
+    if (value < 0)
+      clamp_code = 24'h00_0000;
+    else if (value > TOP)
+      clamp_code = 24'hFF_FFFF;
+    else
+      clamp_code = value[23:0];
+  endfunction
+
+  // Decoded controls
+  assign running = state == LOCK || state == OFFSET_LOCK || state == SERVICE
+                 || state == PRESET_RUN;
+
+  assign filter_run   = running;
+  assign filter_timed = state == PRESET_RUN;
+  assign source       = state == SEARCH_BAND ? SOURCE_BAND
+                      : state == SEARCH_FINE ? SOURCE_FINE : SOURCE_LOOP;
+
+  assign detector_restart = !detector_active;
+  assign detector_active  = running || state == OFFSET_HOP || state == DRIFT || state == SCALE
+                          || state == CORRECT || state == NORMALIZE || state == HOP
+                          || state == SWITCH;
+  assign detector_armed   = detector_active && gear != 2'd0;
+
+  assign lock_good   = gear == TRACKING && freq_lock && balanced;
+  assign lock_failed = gear_timeout || miscount;
+  assign lost        = miscount || gear_timeout || no_band;
+  assign factor_ok   = factor < 3'd6 && cal_valid[factor];
+
+  assign locked     = (state == SERVICE || state == PRESET_RUN) && freq_lock && balanced;
+  // Hops are taken in any gear, so a relock that runs into a rail moves on to
+  // the next band, but only a hop in lock refines the offset.
+  assign hop_enable = state == SERVICE;
+  assign busy       = !(state == IDLE || state == SERVICE || state == PRESET_RUN
+                        || state == PARKED);
+
+  // The loop takes the held codes on the edge that ends the switch
+  always_comb begin
+    filter_load = 1'b0;
+    load_gear   = close_gear;
+    load_band   = close_band;
+    load_i      = close_i;
+    if (state == IDLE && enable && preset_mode) begin
+      filter_load = 1'b1;
+      load_gear   = preset_gear;
+      load_band   = preset_band;
+      load_i      = preset_i;
+    end else if (state == CLOSE) begin
+      filter_load = 1'b1;
+    end else if (state == SWITCH && switch_done) begin
+      filter_load = 1'b1;
+      load_gear   = target_gear;
+      load_band   = target_band;
+      load_i      = target_code;
+    end
+  end
+
+  assign hop_applied    = state == SWITCH && switch_done && target_hop;
+  assign hop_applied_up = target_up;
+  assign hop_applied_i  = target_code;
+  assign target_code    = clamp_code(target_i);
+
+  assign switch_p    = p_of(target_factor);
+  assign switch_s    = s_of(target_factor);
+  assign switch_band = target_band;
+  assign switch_fine = target_code[23:16];
+
+  // Drift arithmetic in 2^-16 LSB
+  assign band_change = $signed({2'b00, band}) - $signed({2'b00, cal_band[factor_active]});
+  assign drift_next  = $signed({16'd0, integ}) - $signed({16'd0, cal_i[factor_active]})
+                     - band_change * $signed({16'd0, offset});
+  assign scaled_next = drift * $signed({35'd0, n_of(factor_active)});
+  assign product     = scaled * $signed({42'd0, reciprocal_of(target_factor)});
+  assign correction  = 40'(product >>> 16);
+
+  // Neighbouring band for the offset, on the side where I sits
+  assign neighbour_up = band != 7'd127 && (integ[23] == 1'b0 || band == 7'd0);
+  assign neighbour_i  = neighbour_up ? $signed({16'd0, integ}) + $signed({16'd0, offset})
+                                     : $signed({16'd0, integ}) - $signed({16'd0, offset});
+
+  // Calibration memory read port, index 6 is the band-hop offset
+  always_comb begin
+    if (cal_index < 3'd6) begin
+      cal_rband  = cal_band[cal_index];
+      cal_ri     = cal_i[cal_index];
+      cal_rvalid = cal_valid[cal_index];
+    end else begin
+      cal_rband  = 7'd0;
+      cal_ri     = offset;
+      cal_rvalid = offset_measured;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      after_release   <= IDLE;
+      after_switch    <= SERVICE;
+      cal_factor      <= 3'd0;
+      attempts        <= 2'd0;
+      single          <= 1'b0;
+      offset_pending  <= 1'b0;
+      offset_measured <= 1'b0;
+      offset_load     <= 1'b0;
+      offset_value    <= '0;
+      cal_valid       <= '0;
+      cal_errors      <= '0;
+      cal_done        <= 1'b0;
+      lol             <= 1'b0;
+      hops            <= 8'd0;
+      factor_active   <= 3'd0;
+      dco_en          <= 1'b0;
+      div_rst         <= 1'b1;
+      p               <= 4'd4;
+      s               <= 2'd0;
+      search_band     <= 7'd64;
+      band_start      <= 1'b0;
+      fine_start      <= 1'b0;
+      close_band      <= 7'd64;
+      close_i         <= 24'h80_0000;
+      close_gear      <= 2'd0;
+      target_factor   <= 3'd0;
+      target_band     <= 7'd64;
+      target_i        <= '0;
+      target_gear     <= 2'd0;
+      target_hop      <= 1'b0;
+      target_up       <= 1'b0;
+      drift           <= '0;
+      scaled          <= '0;
+      switch_request  <= 1'b0;
+      switch_timer    <= 8'd0;
+      prepared        <= 1'b0;
+      for (int i = 0; i < 6; i++) begin
+        cal_band[i] <= 7'd64;
+        cal_i[i]    <= 24'h80_0000;
+      end
+    end else begin
+      band_start     <= 1'b0;
+      fine_start     <= 1'b0;
+      switch_request <= 1'b0;
+      offset_load    <= 1'b0;
+
+      if (lol_clear)
+        lol <= 1'b0;
+      if (hops_clear)
+        hops <= 8'd0;
+
+      // Codes and offset written over the bus
+      if (cal_write) begin
+        if (cal_windex < 3'd6) begin
+          cal_band[cal_windex]  <= cal_wband;
+          cal_i[cal_windex]     <= cal_wi;
+          cal_valid[cal_windex] <= 1'b1;
+        end else if (cal_windex == 3'd6) begin
+          offset_value    <= cal_wi;
+          offset_load     <= 1'b1;
+          offset_measured <= 1'b1;
+        end
+      end
+
+      if (!enable) begin
+        state    <= IDLE;
+        dco_en   <= 1'b0;
+        div_rst  <= 1'b1;
+        prepared <= 1'b0;
+      end else if (recalibrate && (state == SERVICE || state == PARKED)) begin
+        state          <= PREPARE;
+        cal_factor     <= 3'd0;
+        attempts       <= 2'd0;
+        single         <= 1'b0;
+        offset_pending <= 1'b1;
+        cal_done       <= 1'b0;
+        cal_errors     <= '0;
+        cal_valid      <= '0;
+      end else begin
+        case (state)
+          // A new enable starts a new record of lock
+          IDLE: begin
+            lol <= 1'b0;
+            if (preset_mode) begin
+              p             <= p_of(factor);
+              s             <= s_of(factor);
+              factor_active <= factor;
+              state         <= RELEASE;
+              after_release <= PRESET_RUN;
+            end else if (skip_cal) begin
+              cal_done <= 1'b1;
+              state    <= ENTER;
+            end else begin
+              state          <= PREPARE;
+              cal_factor     <= 3'd0;
+              attempts       <= 2'd0;
+              single         <= 1'b0;
+              offset_pending <= 1'b1;
+              cal_done       <= 1'b0;
+              cal_errors     <= '0;
+              cal_valid      <= '0;
+            end
+          end
+
+          PRESET_RUN: begin
+            if (miscount)
+              lol <= 1'b1;
+          end
+
+          // Searches run with the counters held for one edge while P and S change
+          PREPARE: begin
+            if (prepared) begin
+              div_rst    <= 1'b0;
+              band_start <= 1'b1;
+              prepared   <= 1'b0;
+              state      <= SEARCH_BAND;
+            end else begin
+              p             <= p_of(cal_factor);
+              s             <= s_of(cal_factor);
+              factor_active <= cal_factor;
+              dco_en        <= 1'b1;
+              div_rst       <= 1'b1;
+              prepared      <= 1'b1;
+            end
+          end
+
+          SEARCH_BAND: begin
+            if (band_done) begin
+              if (band_saturated) begin
+                if (attempts == 2'(RETRIES)) begin
+                  cal_errors[cal_factor] <= 1'b1;
+                  cal_valid[cal_factor]  <= 1'b0;
+                  state                  <= state_t'(single ? PARKED : NEXT);
+                  dco_en                 <= single ? 1'b0 : dco_en;
+                  div_rst                <= single ? 1'b1 : div_rst;
+                end else begin
+                  attempts <= attempts + 2'd1;
+                  state    <= PREPARE;
+                end
+              end else begin
+                search_band <= band_result;
+                fine_start  <= 1'b1;
+                state       <= SEARCH_FINE;
+              end
+            end
+          end
+
+          SEARCH_FINE: begin
+            if (fine_done) begin
+              close_band    <= search_band;
+              close_i       <= {fine_result, 16'h0000};
+              close_gear    <= CLOSE_GEAR;
+              after_release <= LOCK;
+              dco_en        <= 1'b0;
+              div_rst       <= 1'b1;
+              state         <= CLOSE;
+            end
+          end
+
+          // The DCO and the counters restart together on the next edge
+          CLOSE: state <= RELEASE;
+
+          RELEASE: begin
+            dco_en  <= 1'b1;
+            div_rst <= 1'b0;
+            state   <= after_release;
+          end
+
+          LOCK: begin
+            if (lock_good) begin
+              if (single) begin
+                state <= SERVICE;
+              end else begin
+                cal_band[cal_factor]   <= band;
+                cal_i[cal_factor]      <= integ;
+                cal_valid[cal_factor]  <= 1'b1;
+                cal_errors[cal_factor] <= 1'b0;
+                state <= state_t'(offset_pending ? OFFSET_HOP : NEXT);
+              end
+            end else if (lock_failed) begin
+              if (attempts == 2'(RETRIES)) begin
+                cal_errors[cal_factor] <= 1'b1;
+                cal_valid[cal_factor]  <= 1'b0;
+                state                  <= state_t'(single ? PARKED : NEXT);
+                dco_en                 <= single ? 1'b0 : dco_en;
+                div_rst                <= single ? 1'b1 : div_rst;
+              end else begin
+                attempts <= attempts + 2'd1;
+                state    <= PREPARE;
+              end
+            end
+          end
+
+          // Neighbouring band for the band-hop offset, if the factor reaches it
+          OFFSET_HOP: begin
+            if (neighbour_i >= 40'sh10_0000 && neighbour_i < 40'shF0_0000) begin
+              target_factor  <= cal_factor;
+              target_band    <= neighbour_up ? band + 7'd1 : band - 7'd1;
+              target_i       <= neighbour_i;
+              target_gear    <= CLOSE_GEAR;
+              target_hop     <= 1'b0;
+              target_up      <= neighbour_up;
+              switch_request <= 1'b1;
+              switch_timer   <= 8'd0;
+              after_switch   <= OFFSET_LOCK;
+              state          <= SWITCH;
+            end else begin
+              state <= NEXT;
+            end
+          end
+
+          OFFSET_LOCK: begin
+            if (lock_good) begin
+              offset_value    <= clamp_code(target_up ? 40'(integ) - 40'(cal_i[cal_factor])
+                                                      : 40'(cal_i[cal_factor]) - 40'(integ));
+              offset_load     <= 1'b1;
+              offset_measured <= 1'b1;
+              offset_pending  <= 1'b0;
+              state           <= NEXT;
+            end else if (lock_failed || integ[23:16] == 8'h00 || integ[23:16] == 8'hFF) begin
+              // A pinned I means the default offset pointed outside the band
+              state <= NEXT;
+            end
+          end
+
+          NEXT: begin
+            attempts <= 2'd0;
+            if (cal_factor == 3'd5) begin
+              cal_done <= 1'b1;
+              state    <= ENTER;
+            end else begin
+              cal_factor <= cal_factor + 3'd1;
+              state      <= PREPARE;
+            end
+          end
+
+          // Close the loop at the selected factor from its stored codes
+          ENTER: begin
+            dco_en  <= 1'b0;
+            div_rst <= 1'b1;
+            if (factor_ok) begin
+              p             <= p_of(factor);
+              s             <= s_of(factor);
+              factor_active <= factor;
+              close_band    <= cal_band[factor];
+              close_i       <= cal_i[factor];
+              close_gear    <= CLOSE_GEAR;
+              after_release <= SERVICE;
+              state         <= CLOSE;
+            end else begin
+              state <= PARKED;
+            end
+          end
+
+          PARKED: begin
+            if (factor_ok)
+              state <= ENTER;
+          end
+
+          SERVICE: begin
+            if (lost) begin
+              lol        <= 1'b1;
+              single     <= 1'b1;
+              attempts   <= 2'd0;
+              cal_factor <= factor_active;
+              state      <= PREPARE;
+            end else if (factor != factor_active && factor_ok) begin
+              target_factor <= factor;
+              state         <= DRIFT;
+            end else if (hop_enable && hop_request) begin
+              target_factor <= factor_active;
+              target_band   <= hop_up ? band + 7'd1 : band - 7'd1;
+              target_i      <= hop_up ? 40'(integ) + 40'(offset) : 40'(integ) - 40'(offset);
+              // A hop with a measured offset stays in the tracking gear
+              target_gear   <= offset_measured ? gear : CLOSE_GEAR;
+              target_hop    <= gear == TRACKING && freq_lock;
+              target_up     <= hop_up;
+              state         <= HOP;
+            end
+          end
+
+          // Drift since calibration in 2^-16 LSB, with hops counted at the offset
+          DRIFT: begin
+            drift <= drift_next;
+            state <= SCALE;
+          end
+
+          // The relative fine step grows with f, so drift in LSB scales by N_active / N_target
+          SCALE: begin
+            scaled <= scaled_next;
+            state  <= CORRECT;
+          end
+
+          CORRECT: begin
+            target_band <= cal_band[target_factor];
+            target_i    <= 40'(cal_i[target_factor]) + correction;
+            target_gear <= RELOCK_GEAR;
+            target_hop  <= 1'b0;
+            state       <= NORMALIZE;
+          end
+
+          // Bring I back between the hop rails with whole bands
+          NORMALIZE: begin
+            if (target_i >= RAIL_HIGH && target_band != 7'd0) begin
+              target_band <= target_band - 7'd1;
+              target_i    <= target_i - 40'(offset);
+            end else if (target_i < RAIL_LOW && target_band != 7'd127) begin
+              target_band <= target_band + 7'd1;
+              target_i    <= target_i + 40'(offset);
+            end else begin
+              switch_request <= 1'b1;
+              switch_timer   <= 8'd0;
+              after_switch   <= SERVICE;
+              state          <= SWITCH;
+            end
+          end
+
+          HOP: begin
+            if (hops != 8'hFF)
+              hops <= hops + 8'd1;
+            switch_request <= 1'b1;
+            switch_timer   <= 8'd0;
+            after_switch   <= SERVICE;
+            state          <= SWITCH;
+          end
+
+          SWITCH: begin
+            if (switch_done) begin
+              p             <= p_of(target_factor);
+              s             <= s_of(target_factor);
+              factor_active <= target_factor;
+              state         <= after_switch;
+            end else if (switch_timer == 8'(SWITCH_TIMEOUT)) begin
+              // No feedback edges: restart the factor from a search
+              lol        <= after_switch == SERVICE ? 1'b1 : lol;
+              single     <= after_switch == SERVICE;
+              attempts   <= 2'd0;
+              cal_factor <= after_switch == SERVICE ? factor_active : cal_factor;
+              state      <= state_t'(after_switch == SERVICE ? PREPARE : NEXT);
+            end else begin
+              switch_timer <= switch_timer + 8'd1;
+            end
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule

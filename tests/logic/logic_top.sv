@@ -1,0 +1,42 @@
+// Test top for the cocotb bench: the plant reads band, fine, P, S, dco_en and
+// div_rst as one vector after each edge.
+module logic_top #(
+  parameter logic [10:0] TRACKING_BETA  = 11'd128,
+  parameter logic [12:0] TRACKING_ALPHA = 13'd64,
+  parameter logic [23:0] HOP_OFFSET     = 24'h96_0000
+) (
+  input  logic        ref_clk,
+  input  logic        fb_clk,
+  input  logic        rst_n,
+  input  logic        early,
+  input  logic [4:0]  bus_addr,
+  input  logic [31:0] bus_wdata,
+  input  logic        bus_write,
+  input  logic        bus_read,
+  output logic [31:0] bus_rdata,
+  output logic [22:0] view,
+  output logic        locked,
+  output logic        lol,
+  output logic        cal_done,
+  output logic        cal_error,
+  output logic [1:0]  gear,
+  output logic [23:0] integ,
+  output logic        decision
+);
+
+  logic [6:0] band;
+  logic [7:0] fine;
+  logic [3:0] p;
+  logic [1:0] s;
+  logic       dco_en;
+  logic       div_rst;
+
+  pll_ctrl #(
+    .TRACKING_BETA  (TRACKING_BETA),
+    .TRACKING_ALPHA (TRACKING_ALPHA),
+    .HOP_OFFSET     (HOP_OFFSET)
+  ) ctrl (.*);
+
+  assign view = {div_rst, dco_en, s, p, fine, band};
+
+endmodule

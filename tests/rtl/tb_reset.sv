@@ -1,0 +1,96 @@
+// Reset test of pll_ctrl: every output must be known after reset
+`timescale 1ns / 1ps
+
+module tb_reset;
+
+  logic        ref_clk = 1'b0;
+  logic        fb_clk = 1'b0;
+  logic        rst_n;
+  logic        early = 1'b0;
+  logic [4:0]  bus_addr = 5'd0;
+  logic [31:0] bus_wdata = 32'd0;
+  logic        bus_write = 1'b0;
+  logic        bus_read = 1'b0;
+
+  logic [31:0] bus_rdata;
+  logic [6:0]  band;
+  logic [7:0]  fine;
+  logic [3:0]  p;
+  logic [1:0]  s;
+  logic        dco_en;
+  logic        div_rst;
+  logic        locked;
+  logic        lol;
+  logic        cal_done;
+  logic        cal_error;
+  logic [1:0]  gear;
+  logic [23:0] integ;
+  logic        decision;
+
+  logic [95:0] outputs;
+  logic [95:0] unknown_bits = '0;
+
+  pll_ctrl dut (.*);
+
+  assign outputs = {bus_rdata, band, fine, p, s, dco_en, div_rst, locked, lol, cal_done,
+                    cal_error, gear, integ, decision};
+
+  always #2 ref_clk = ~ref_clk;
+  always #1.3 fb_clk = ~fb_clk;
+
+  // Collect every bit that has been X or Z at a check
+  task automatic check();
+    for (int i = 0; i < 96; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+        unknown_bits[i] = 1'b1;
+  endtask
+
+  task automatic bus_cycle(input logic [4:0] address, input logic [31:0] data, input logic write);
+    @(negedge ref_clk);
+    bus_addr  = address;
+    bus_wdata = data;
+    bus_write = write;
+    bus_read  = !write;
+    @(negedge ref_clk);
+    bus_write = 1'b0;
+    bus_read  = 1'b0;
+  endtask
+
+  initial begin
+    int count;
+
+    // Asynchronous reset before any clock edge
+    rst_n = 1'b0;
+    #0.5;
+    check();
+    repeat (3) @(posedge ref_clk);
+    #0.5;
+    check();
+
+    // Release, then idle cycles, reads and an enable
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+    #0.5;
+    check();
+    repeat (10) begin
+      @(negedge ref_clk);
+      check();
+    end
+    for (int address = 0; address <= 16; address += 4) begin
+      bus_cycle(5'(address), 32'd0, 1'b0);
+      check();
+    end
+    bus_cycle(5'h00, 32'h0000_000B, 1'b1);
+    repeat (300) begin
+      @(negedge ref_clk);
+      check();
+    end
+
+    count = 0;
+    for (int i = 0; i < 96; i++)
+      count += unknown_bits[i];
+    $display("reset_unknown_outputs = %0d", count);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,52 @@
+import numpy as np
+import pytest
+
+from model import figures
+from model.loop import Gains
+from model.params import load
+
+SMALL = __import__("pathlib").Path(__file__).parent / "cases" / "model_params_small.toml"
+
+
+@pytest.fixture(scope="module")
+def params():
+    return load(SMALL)
+
+
+def test_drift_cases_cover_each_end_alone_and_together(params):
+    cases = figures.drift_cases(params)
+    assert cases[0] == (0.7, 25.0)
+    assert len(cases) == 9
+    assert (0.665, 105.0) in cases and (0.735, 0.0) in cases and (0.7, 0.0) in cases
+
+
+def test_relock_at_the_same_conditions(params):
+    result = figures.relock(params, Gains(0.5), phases=2, cases=[(params.vdd, params.temp)])
+    assert result.failures == 0
+    assert len(result.lanes) == 30 * 2
+    assert 0 <= result.worst_s < 0.5e-6
+
+
+def test_relock_fails_when_the_bands_run_out(params):
+    # at 0.3 V the bank tops out below 4.0 GHz, so every change from N = 16 fails
+    result = figures.relock(params, Gains(0.5), phases=1, cases=[(0.3, params.temp)])
+    assert result.failures >= 5
+    assert result.worst_s >= 2e-6
+
+
+def test_jitter_grows_with_the_dco_noise(params):
+    quiet = figures.jitter(params, Gains(0.5), cycles=1 << 14, settle=1024)
+    params.white_fm *= 4
+    noisy = figures.jitter(params, Gains(0.5), cycles=1 << 14, settle=1024)
+    params.white_fm /= 4
+    assert noisy.rms_s["dco_white"] > 1.5 * quiet.rms_s["dco_white"]
+    assert quiet.rms_s["dither"] < quiet.rms_s["total"]
+    # same seed, same noiseless lane
+    assert noisy.rms_s["dither"] == pytest.approx(quiet.rms_s["dither"])
+
+
+def test_tracking_step_and_walk(params):
+    # 16 cycles x beta x one fine step of about 0.0094% of 250 ps
+    step = figures.tracking_step(params, Gains(0.5))
+    assert step == pytest.approx(16 * 0.5 * 250e-12 * 0.024 / 256, rel=0.1)
+    assert figures.dco_walk(params) == pytest.approx(np.sqrt(1e-16 / 2 * 4e-9))
