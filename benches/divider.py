@@ -19,8 +19,8 @@ from measure import MeasurementError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.rawfile import read_raw, require  # noqa: E402
 
-# Two workers of about the same length, one ngspice each.
-WORKERS = [[(4, 0), (4, 1), (8, 0)], [(5, 0), (6, 0), (7, 0)]]
+# Three runs of about the same length, so a stalled run costs little to repeat.
+WORKERS = [[(4, 0), (8, 0)], [(4, 1), (7, 0)], [(5, 0), (6, 0)]]
 FB_EDGES = 2                    # the first edge after the release, and one period after it
 T_RAMP = 50e-12
 T_ENABLE = 100e-12
@@ -29,8 +29,9 @@ T_PROBE = 1.0e-9
 HOLD = 0.15e-9                  # rst high between factors
 CODE_DELAY = 0.03e-9            # P and S change this long after rst rises
 EDGE = 20e-12
-STEPS_PER_CYCLE = 35            # capped by MAX_STEP
-MAX_STEP = 3.5e-12
+# Fifty steps a ring period. At typical, 4.2 ps steps stalled within 1 ns and
+# 3.5 ps steps at 12 ns, on the ring's enable node.
+STEPS_PER_CYCLE = 50
 # The kit's model now and then stalls a transient on a time step too small at a
 # node driven through a resistor. The same run with a slightly shorter step goes
 # through, so a failed run is repeated with these factors on the step.
@@ -86,8 +87,12 @@ def deck(path, header, netlist, events, stop, step):
              ".options method=trap",
              f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})", ""]
 
-    # ring enable and its fastest codes
-    lines += code_source("en", [(T_ENABLE, 1)], "1k")
+    # Ring enable through a driver like the logic's output stage. Through a bare 1k
+    # the pin's large hold devices stalled the kit's model on a time step too small.
+    lines += code_source("en_in", [(T_ENABLE, 1)], "1k")
+    lines += inverter("enable1", "en_mid", "en_in", 2) + inverter("enable2", "en", "en_mid", 16)
+
+    # fastest codes
     for bit in range(7):
         lines += [f"Vband{bit} band{bit}_src 0 0", f"Rband{bit} band{bit}_src band{bit} {{1k*rscale}}"]
     for bit in range(8):
@@ -122,7 +127,7 @@ def deck(path, header, netlist, events, stop, step):
               "Xswallow vdd 0 pclk rst load s1 s0 mc swallow_counter",
               "Xprogram vdd 0 pclk rst p3 p2 p1 p0 load fb program_counter"]
     lines += [f"Cw{net} {net} 0 {{0.15f*wire*cscale}}" for net in ("mc", "pclk", "load", "fb")]
-    lines += inverter("detector1", "detector1", "fb", 4) + inverter("detector2", "detector2", "detector1", 4)
+    lines += inverter("detector1", "detector1", "fb", 8) + inverter("detector2", "detector2", "detector1", 8)
 
     lines += ["", f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
               ".control", "set filetype=binary", "run",
@@ -132,9 +137,11 @@ def deck(path, header, netlist, events, stop, step):
 
 
 def simulate(run_dir, name, header, netlist, events, stop, period):
-    path = Path(run_dir) / f"{name}.sp"
-    base = min(period / STEPS_PER_CYCLE, MAX_STEP)
+    """Run one deck, repeating it with a shorter step if it stalls; the data and the repeats."""
+    base = period / STEPS_PER_CYCLE
     for attempt, factor in enumerate(STEP_RETRIES):
+        stem = name if attempt == 0 else f"{name}_retry{attempt}"
+        path = Path(run_dir) / f"{stem}.sp"
         deck(path, header, netlist, events, stop, base * factor)
         try:
             spicerun.run(path, run_dir)
@@ -142,8 +149,8 @@ def simulate(run_dir, name, header, netlist, events, stop, period):
         except spicerun.SimulationError as error:
             if attempt == len(STEP_RETRIES) - 1:
                 raise
-            print(f"{name}: {error}; repeated with a shorter step", file=sys.stderr)
-    _, data = read_raw(Path(run_dir) / f"{name}.raw")
+            print(f"{stem}: {error}; repeated with a shorter step", file=sys.stderr)
+    _, data = read_raw(Path(run_dir) / f"{stem}.raw")
     return require(data, ["time", "v(outn)", "v(pclk)", "v(fb)", "v(rst)"]), attempt
 
 
@@ -227,6 +234,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--wire", type=float)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
 
     # run folder and views
@@ -247,12 +255,12 @@ def main():
     # ring period with the divider held in reset
     probe_dir = spicerun.prepare(Path(run_dir) / "probe")
     probe = [(4, 0, 0.0, T_PROBE + 1e-9, T_PROBE)]
-    data, retries = simulate(probe_dir, "probe", header, netlist, probe, T_PROBE, 1 / 6e9)
+    data, retries = simulate(probe_dir, "probe", header, netlist, probe, T_PROBE, 1 / 7e9)
     period = ring_period(data, vdd, 0.35e-9)
 
     # factors, two workers
     folders = [spicerun.prepare(Path(run_dir) / f"worker{k}") for k in range(len(WORKERS))]
-    with ThreadPoolExecutor(len(WORKERS)) as pool:
+    with ThreadPoolExecutor(args.jobs) as pool:
         runs = list(pool.map(lambda job: run_worker(job[0], header, netlist, job[1], period),
                              zip(folders, WORKERS)))
 

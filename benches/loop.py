@@ -29,7 +29,7 @@ N_RATIO = 16
 P_CODE, S_CODE = 8, 0
 FACTOR_INDEX = 5                # N = 16 in CTRL.factor
 BAND_BITS = 7
-INITIAL_ERROR = 27e-12          # feedback late at the first decision on a real edge
+INITIAL_ERROR = 25e-12          # feedback late at the first decision on a real edge
 LOGIC_DELAY = 8e-12             # reference bridge, d_cosim and dac bridge, less the source edge
 WINDOW = 16
 MIN_REVERSALS = 3
@@ -37,9 +37,9 @@ MIN_REVERSALS = 3
 # gears and gains as written to GAINS
 START_GEAR = 2                  # beta = 1 LSB, alpha = 1/256 LSB
 START_GEAR_CYCLES = 24
-TRACKING_BETA = 128             # 2^-8 LSB units, 1/2 LSB
-TRACKING_ALPHA = 64             # 2^-16 LSB units, 1/1024 LSB
-CLOSED_CYCLES = 52              # from the first decision on a real feedback edge
+TRACKING_BETA = 64              # 2^-8 LSB units, 1/4 LSB
+TRACKING_ALPHA = 16             # 2^-16 LSB units, 1/4096 LSB
+CLOSED_CYCLES = 56              # from the first decision on a real feedback edge
 
 # reference edges e_k = T_FIRST_REF + k T_REF; CODES, GAINS and CTRL are taken
 # on e1, e2 and e3, and the logic starts the DCO and releases the divider on e5.
@@ -52,14 +52,19 @@ T_RESET = 1.0e-9
 RELEASE_EDGE = 5
 STRETCHED = 2
 FIRST_DECISION_EDGE = RELEASE_EDGE + STRETCHED
+# The release run holds the core idle for 2.4 ns first. Released 0.4 ns after
+# the supply ramp, the ring started 34 ps later than in the closed run, which
+# is released after 20 ns.
 T_LEAD = 0.6e-9                 # ring start before the first open-loop setting
+T_IDLE = 2.4e-9
 T_RELEASE_DWELL = 9.5e-9        # two feedback periods after the release
 
 # 100 steps a DCO cycle at 4.0 GHz, half the usual count for jitter, because
-# the whole core costs about 5 CPU seconds a simulated ns even so. The preset
-# runs must use the loop's own step, because trap integration shifts a ring's
-# frequency with the step by more than a fine LSB.
-LOOP_STEP = "2.5p"
+# the whole core costs about 7 CPU seconds a simulated ns even so. At 4 ps
+# steps a closed run stopped on a time step too small. The preset runs must
+# use the loop's own step, because trap integration shifts a ring's frequency
+# with the step by more than a fine LSB.
+LOOP_STEP = os.environ.get("LOOP_STEP", "2.5p")
 
 
 def gains_word(start_cycles=START_GEAR_CYCLES, beta=TRACKING_BETA, alpha=TRACKING_ALPHA):
@@ -151,9 +156,10 @@ def staircase(run_dir, header, netlist, name, settings, dwells, vdd, min_edges=3
     """
     bands = [band for band, _ in settings]
     fines = [fine for _, fine in settings]
-    starts = T_LEAD + np.concatenate([[0.0], np.cumsum(dwells)[:-1]])
-    stop = T_LEAD + float(np.sum(dwells))
-    t_on = T_LEAD if release else T_RAMP + 100e-12
+    lead = T_LEAD + (T_IDLE if release else 0.0)
+    starts = lead + np.concatenate([[0.0], np.cumsum(dwells)[:-1]])
+    stop = lead + float(np.sum(dwells))
+    t_on = lead if release else T_RAMP + 100e-12
     lines = deck_head(f"Open-loop DCO periods ({name})", header, netlist)
     lines += [f"Ven en_src 0 pwl(0 0 {t_on:.6g} 0 {t_on + 20e-12:.6g} {{vdd}})",
               "Ren en_src en {1k*rscale}",
@@ -164,6 +170,7 @@ def staircase(run_dir, header, netlist, name, settings, dwells, vdd, min_edges=3
     lines += bit_sources("band", BAND_BITS, bands, starts)
     lines += bit_sources("fine", 8, fines, starts)
     lines += [core_instance(),
+              ".save v(xcore.outp) v(en) v(fb)",
               f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
               ".control", "set filetype=binary", "run",
               f"write {name}.raw v(xcore.outp) v(en) v(fb)", "echo SIM_END", ".endc", ".end"]
@@ -211,9 +218,9 @@ def find_preset(run_dir, header, netlist, vdd):
     target = T_REF / N_RATIO
 
     # band at mid-scale fine; 4.0 GHz lies in the lower third of the bank
-    bands = list(range(0, 56, 8))
+    bands = list(range(0, 50, 10))
     periods = staircase(run_dir, header, netlist, "preset_band", [(b, 128) for b in bands],
-                        [1.2e-9] * len(bands), vdd, min_edges=2)
+                        [1.6e-9] * len(bands), vdd, min_edges=2)
     if not periods[0] < target < periods[-1]:
         raise MeasurementError(f"bands {bands[0]} to {bands[-1]} at mid-scale fine span "
                                f"{1 / periods[-1] / 1e9:.3f} to {1 / periods[0] / 1e9:.3f} GHz, "
@@ -228,12 +235,17 @@ def find_preset(run_dir, header, netlist, vdd):
         raise MeasurementError(f"band {band} does not reach {1 / target / 1e9:.3f} GHz "
                                f"({1 / coarse_periods[0] / 1e9:.3f} to "
                                f"{1 / coarse_periods[-1] / 1e9:.3f} GHz)")
-    estimate = float(np.interp(-target, -coarse_periods, coarse))
+    # a parabola through the coarse points places the target within a code
+    fit = np.polynomial.Polynomial.fit(coarse, coarse_periods - target, 2)
+    roots = [r.real for r in fit.roots() if abs(r.imag) < 1e-9 and -1 <= r.real <= 256]
+    if not roots:
+        raise MeasurementError(f"the fine curve of band {band} does not cross the target")
+    estimate = float(min(roots, key=lambda r: abs(r - 128)))
 
     # release at the nearest code, then the exact neighbours of the estimate
     nearest = int(round(estimate))
-    first = int(np.clip(math.floor(estimate) - 3, 0, 248))
-    codes = list(range(first, first + 8))
+    first = int(np.clip(math.floor(estimate) - 2, 0, 250))
+    codes = list(range(first, first + 6))
     settings = [(band, nearest)] + [(band, c) for c in codes]
     dwells = [T_RELEASE_DWELL] + [2.4e-9] * len(codes)
     measured, feedback = staircase(run_dir, header, netlist, "preset_exact", settings, dwells,
@@ -339,7 +351,8 @@ def closed_loop_deck(path, header, netlist, preset, ref_edges, stop):
 
     saved = ["v(ref)", "v(fb)", "v(spine)", "v(xcore.outp)", "v(early)", "v(en)", "v(divrst)",
              "v(gear0)", "v(gear1)", "i(vdd)"] + [f"v(fine{bit})" for bit in range(8)]
-    lines += [f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
+    lines += [f".save {' '.join(saved)}",
+              f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
               ".control", "set filetype=binary", "run",
               f"write {Path(path).stem}.raw {' '.join(saved)}",
               "echo SIM_END", ".endc", ".end"]

@@ -252,14 +252,17 @@ def retried(run, tries=3):
                 raise
 
 
-def band_table(corner, bands, coarse_periods=None):
-    """Periods at fine 0, 128 and 255 in the given bands, in parallel staircases."""
+def band_table(corner, bands, coarse_periods=None, group_size=18):
+    """Periods at fine 0, 128 and 255 in the given bands, in parallel staircases.
+
+    Small staircases keep a retry with longer dwells cheap.
+    """
     bands = sorted(set(int(b) for b in bands))
     if coarse_periods is None:
         coarse_periods = lambda band: 1 / 3e9
     # A transient's step is set by its fastest setting, so similar periods go together.
     settings = [(b, f) for b in sorted(bands, key=coarse_periods) for f in (0, 128, 255)]
-    groups = chunks(settings, len(corner.workers))
+    groups = chunks(settings, max(len(corner.workers), math.ceil(len(settings) / group_size)))
     jobs = []
     for index, group in enumerate(groups):
         guesses = [coarse_periods(b) * (1.08 if f == 0 else 1.04) for b, f in group]
@@ -282,7 +285,7 @@ def coarse_bands(corner, tries=3):
     with dwells twice as long.
     """
     top = (1 << corner.band_bits) - 1
-    probe = [0, top // 6, top // 3, top // 2, 2 * top // 3, 5 * top // 6]
+    probe = [0, (top + 1) // 4, (top + 1) // 2, 3 * (top + 1) // 4]
     guesses = np.array([1 / (4.5e9 * 0.2 ** (b / top)) for b in probe])
     half = len(probe) // 2
     for attempt in range(tries):
@@ -297,14 +300,13 @@ def coarse_bands(corner, tries=3):
             if attempt == tries - 1:
                 raise
             guesses = 2 * guesses
-    logs = np.log(periods)
-    # extended linearly past the last probe
-    slope = (logs[-1] - logs[-2]) / (probe[-1] - probe[-2])
+    # The period of a capacitor bank is close to linear in its code.
+    slope = (periods[-1] - periods[-2]) / (probe[-1] - probe[-2])
 
     def guess(band):
         if band <= probe[-1]:
-            return float(np.exp(np.interp(band, probe, logs)))
-        return float(np.exp(logs[-1] + slope * (band - probe[-1])))
+            return float(np.interp(band, probe, periods))
+        return float(periods[-1] + slope * (band - probe[-1]))
     return probe, periods, guess
 
 
@@ -350,7 +352,7 @@ def drift(corner, bands, periods_now):
 # DCO noise: ISF from charge kicks, device noise from .noise at bias points
 
 ISF_STEP = 2e-12                # 125 steps a cycle at 4.0 GHz
-ISF_KICKS = 20
+ISF_KICKS = 16
 ISF_SPACING = 2                 # cycles from one kick to the next
 KICK_SHARE = 0.02               # kick charge as a share of one node's swing charge
 BIAS_POINTS = 16
@@ -483,7 +485,7 @@ def dco_noise(corner, band, fine, guess):
     folder = corner.workers[0]
     settle = T_LEAD + 0.8e-9
     reference = ring_run(corner, folder, "isf_reference", band, fine,
-                         settle + 6 * guess, save_all=True)
+                         settle + 9 * guess, save_all=True)
     outp, current = require(reference, ["v(outp)", "i(vdd)"])
     edges = crossings(reference["time"], outp, corner.vdd / 2, "rise")
     edges = edges[edges > settle]

@@ -17,10 +17,10 @@ Nrefcp retime_clock ref_pass vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4
 * The sampler decides on fb about 8 ps after its clock crosses mid-rail, so fb is
 * delayed by two inverters to bring the flip point to zero. They are gate delays
 * like the aperture they cancel, which keeps the trim across corners.
-Nfbdan fb_delay_b fb vss vss nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ 4 fins, its mismatch adds straight to the offset
-Nfbdap fb_delay_b fb vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ 4 fins, its mismatch adds straight to the offset
-Nfbdbn fb_delayed fb_delay_b vss vss nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ same drive as the 4-fin reference source
-Nfbdbp fb_delayed fb_delay_b vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ same drive as the 4-fin reference source
+Nfbdan fb_delay_b fb vss vss nmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07  $ 8 fins, at 4 this pair held a third of the offset variance at slow
+Nfbdap fb_delay_b fb vdd vdd pmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07  $ as above
+Nfbdbn fb_delayed fb_delay_b vss vss nmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07  $ as above
+Nfbdbp fb_delayed fb_delay_b vdd vdd pmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07  $ as above
 
 * fb buffer, true side
 Nfban fb_b fb_delayed vss vss nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ 4 fins, with 2-fin first stages the offset sigma was 1.1 ps
@@ -38,10 +38,10 @@ Nfbcp fb_comp fb_pass vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-1
 Nsatail tail clock vss vss nmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07  $ as wide as one input device
 Nsainl left fb_true tail vss nmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07  $ 8 fins, 3-sigma pair mismatch near 40 mV
 Nsainr right fb_comp tail vss nmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07  $ 8 fins, matched to the left input
-Nsabll left vdd tail vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ bleed, see below
-Nsablr right vdd tail vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ bleed, see below
-Nsalnl early_b late_b left vss nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ latch nmos, half the input width
-Nsalnr late_b early_b right vss nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ latch nmos, half the input width
+Nsabll left vdd tail vss nmos_rvt l=40n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ bleed, see below; l=40n, as 1 fin at l=20n it was the largest single offset term
+Nsablr right vdd tail vss nmos_rvt l=40n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ bleed, see below
+Nsalnl early_b late_b left vss nmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07  $ latch nmos, as wide as the input, at 4 fins it gave 0.3 ps of offset sigma at slow
+Nsalnr late_b early_b right vss nmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07  $ latch nmos, matched to the left side
 Nsalpl early_b late_b vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ latch pmos, regeneration speed
 Nsalpr late_b early_b vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ latch pmos, regeneration speed
 Nsarol early_b clock vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ output reset

@@ -2,253 +2,252 @@
 .subckt dco vdd vss en band6 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn
 
 * enable
-Nenn en_b en vss vss nmos_rvt l=20n nfin=1 $ drives one hold gate
-Nenp en_b en vdd vdd pmos_rvt l=20n nfin=1 $ drives one hold gate
+Nenn en_b en vss vss nmos_rvt l=20n nfin=60 aseo=7.128e-14 adeo=7.128e-14 pseo=3.328e-06 pdeo=3.328e-06 $ a quarter of the 240-fin hold device it drives
+Nenp en_b en vdd vdd pmos_rvt l=20n nfin=60 aseo=7.128e-14 adeo=7.128e-14 pseo=3.328e-06 pdeo=3.328e-06 $ as above
 
 * ring rails, lightly starved
-* The header and footer stay on and drop about 30 mV each in band 0. They trim the
-* ring's drive so that its own capacitance can set the fine step without a fixed load.
-Nhead vdd_ring vss vdd vdd pmos_rvt l=20n nfin=80 $ about 35 mV average drop in band 0, output swing stays near the rails
-Nfoot vss_ring vdd vss vss nmos_rvt l=20n nfin=80 $ matches the header
+Nhead vdd_ring vss vdd vdd pmos_rvt l=20n nfin=470 aseo=5.5836e-13 adeo=5.5836e-13 pseo=2.5468e-05 pdeo=2.5468e-05 $ 2.94 times a main inverter, sets band 0 at slow just above the range
+Nfoot vss_ring vdd vss vss nmos_rvt l=20n nfin=470 aseo=5.5836e-13 adeo=5.5836e-13 pseo=2.5468e-05 pdeo=2.5468e-05 $ matches the header
 
 * stage 1, crossed input closes the ring
-Nm1an a1 outn vss_ring vss nmos_rvt l=40n nfin=16 $ 16 fins set the ring capacitance for the fine step, l=40n for flicker noise
-Nm1ap a1 outn vdd_ring vdd pmos_rvt l=40n nfin=16 $ equal fins give matched rise and fall here
-Nx1an a1 b1 vss_ring vss nmos_rvt l=40n nfin=11 $ 11/16 of the main inverter locks the sides in opposition without latching
-Nx1ap a1 b1 vdd_ring vdd pmos_rvt l=40n nfin=11 $ same ratio as the NMOS
-Nm1bn b1 outp vss_ring vss nmos_rvt l=40n nfin=16 $ main inverter
-Nm1bp b1 outp vdd_ring vdd pmos_rvt l=40n nfin=16 $ main inverter
-Nx1bn b1 a1 vss_ring vss nmos_rvt l=40n nfin=11 $ coupling inverter
-Nx1bp b1 a1 vdd_ring vdd pmos_rvt l=40n nfin=11 $ coupling inverter
+Nm1an a1 outn vss_ring vss nmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ 160 fins set the drive for about 2 mW at 4 GHz, l=40n for flicker noise
+Nm1ap a1 outn vdd_ring vdd pmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ equal fins, the rvt pmos is nearly as strong as the nmos
+Nx1an a1 b1 vss_ring vss nmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ 110/160 of the main inverter holds the sides in opposition without latching
+Nx1ap a1 b1 vdd_ring vdd pmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ same ratio as the nmos
+Nm1bn b1 outp vss_ring vss nmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nm1bp b1 outp vdd_ring vdd pmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nx1bn b1 a1 vss_ring vss nmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
+Nx1bp b1 a1 vdd_ring vdd pmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
 
 * stage 2
-Nm2an a2 a1 vss_ring vss nmos_rvt l=40n nfin=16 $ main inverter
-Nm2ap a2 a1 vdd_ring vdd pmos_rvt l=40n nfin=16 $ main inverter
-Nx2an a2 b2 vss_ring vss nmos_rvt l=40n nfin=11 $ coupling inverter
-Nx2ap a2 b2 vdd_ring vdd pmos_rvt l=40n nfin=11 $ coupling inverter
-Nm2bn b2 b1 vss_ring vss nmos_rvt l=40n nfin=16 $ main inverter
-Nm2bp b2 b1 vdd_ring vdd pmos_rvt l=40n nfin=16 $ main inverter
-Nx2bn b2 a2 vss_ring vss nmos_rvt l=40n nfin=11 $ coupling inverter
-Nx2bp b2 a2 vdd_ring vdd pmos_rvt l=40n nfin=11 $ coupling inverter
+Nm2an a2 a1 vss_ring vss nmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nm2ap a2 a1 vdd_ring vdd pmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nx2an a2 b2 vss_ring vss nmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
+Nx2ap a2 b2 vdd_ring vdd pmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
+Nm2bn b2 b1 vss_ring vss nmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nm2bp b2 b1 vdd_ring vdd pmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nx2bn b2 a2 vss_ring vss nmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
+Nx2bp b2 a2 vdd_ring vdd pmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
 
 * stage 3
-Nm3an a3 a2 vss_ring vss nmos_rvt l=40n nfin=16 $ main inverter
-Nm3ap a3 a2 vdd_ring vdd pmos_rvt l=40n nfin=16 $ main inverter
-Nx3an a3 b3 vss_ring vss nmos_rvt l=40n nfin=11 $ coupling inverter
-Nx3ap a3 b3 vdd_ring vdd pmos_rvt l=40n nfin=11 $ coupling inverter
-Nm3bn b3 b2 vss_ring vss nmos_rvt l=40n nfin=16 $ main inverter
-Nm3bp b3 b2 vdd_ring vdd pmos_rvt l=40n nfin=16 $ main inverter
-Nx3bn b3 a3 vss_ring vss nmos_rvt l=40n nfin=11 $ coupling inverter
-Nx3bp b3 a3 vdd_ring vdd pmos_rvt l=40n nfin=11 $ coupling inverter
+Nm3an a3 a2 vss_ring vss nmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nm3ap a3 a2 vdd_ring vdd pmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nx3an a3 b3 vss_ring vss nmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
+Nx3ap a3 b3 vdd_ring vdd pmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
+Nm3bn b3 b2 vss_ring vss nmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nm3bp b3 b2 vdd_ring vdd pmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nx3bn b3 a3 vss_ring vss nmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
+Nx3bp b3 a3 vdd_ring vdd pmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
 
 * stage 4
-Nm4an outp a3 vss_ring vss nmos_rvt l=40n nfin=16 $ main inverter
-Nm4ap outp a3 vdd_ring vdd pmos_rvt l=40n nfin=16 $ main inverter
-Nx4an outp outn vss_ring vss nmos_rvt l=40n nfin=11 $ coupling inverter
-Nx4ap outp outn vdd_ring vdd pmos_rvt l=40n nfin=11 $ coupling inverter
-Nm4bn outn b3 vss_ring vss nmos_rvt l=40n nfin=16 $ main inverter
-Nm4bp outn b3 vdd_ring vdd pmos_rvt l=40n nfin=16 $ main inverter
-Nx4bn outn outp vss_ring vss nmos_rvt l=40n nfin=11 $ coupling inverter
-Nx4bp outn outp vdd_ring vdd pmos_rvt l=40n nfin=11 $ coupling inverter
+Nm4an outp a3 vss_ring vss nmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nm4ap outp a3 vdd_ring vdd pmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nx4an outp outn vss_ring vss nmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
+Nx4ap outp outn vdd_ring vdd pmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
+Nm4bn outn b3 vss_ring vss nmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nm4bp outn b3 vdd_ring vdd pmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ main inverter
+Nx4bn outn outp vss_ring vss nmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
+Nx4bp outn outp vdd_ring vdd pmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
 
 * hold stage 1 apart while en is low
 * The ring's odd inversion makes stage 1 fight these devices, so each outdrives a
-* starved 16-fin main inverter. The off pair on the other side matches the load.
-Nhoap a1 en vdd vdd pmos_rvt l=20n nfin=24 $ overpowers the stage 1 NMOS at l=20n
-Nhobn b1 en_b vss vss nmos_rvt l=20n nfin=24 $ overpowers the stage 1 PMOS at l=20n
-Nhoan a1 vss vss vss nmos_rvt l=20n nfin=24 $ always off, balances Nhobn on b1
-Nhobp b1 vdd vdd vdd pmos_rvt l=20n nfin=24 $ always off, balances Nhoap on a1
+* starved main inverter. Their drains are alike, which keeps a1 and b1 balanced.
+Nhoap a1 en vdd vdd pmos_rvt l=20n nfin=240 aseo=2.8512e-13 adeo=2.8512e-13 pseo=1.3048e-05 pdeo=1.3048e-05 $ 1.5 times a main inverter at l=20n
+Nhobn b1 en_b vss vss nmos_rvt l=20n nfin=240 aseo=2.8512e-13 adeo=2.8512e-13 pseo=1.3048e-05 pdeo=1.3048e-05 $ as above
 
 * band lines
-* Two inversions per bit so that a high band bit turns its NMOS switches on.
-Nbi0n band_b0 band0 vss vss nmos_rvt l=20n nfin=1 $ gate load only
-Nbi0p band_b0 band0 vdd vdd pmos_rvt l=20n nfin=1 $ gate load only
-Nbl0n band_line0 band_b0 vss vss nmos_rvt l=20n nfin=1 $ settles 32 switch fins well inside a reference cycle
-Nbl0p band_line0 band_b0 vdd vdd pmos_rvt l=20n nfin=1 $ settles 32 switch fins well inside a reference cycle
-Nbi1n band_b1 band1 vss vss nmos_rvt l=20n nfin=1 $ gate load only
-Nbi1p band_b1 band1 vdd vdd pmos_rvt l=20n nfin=1 $ gate load only
-Nbl1n band_line1 band_b1 vss vss nmos_rvt l=20n nfin=1 $ line driver
-Nbl1p band_line1 band_b1 vdd vdd pmos_rvt l=20n nfin=1 $ line driver
-Nbi2n band_b2 band2 vss vss nmos_rvt l=20n nfin=1 $ gate load only
-Nbi2p band_b2 band2 vdd vdd pmos_rvt l=20n nfin=1 $ gate load only
-Nbl2n band_line2 band_b2 vss vss nmos_rvt l=20n nfin=1 $ line driver
-Nbl2p band_line2 band_b2 vdd vdd pmos_rvt l=20n nfin=1 $ line driver
-Nbi3n band_b3 band3 vss vss nmos_rvt l=20n nfin=1 $ gate load only
-Nbi3p band_b3 band3 vdd vdd pmos_rvt l=20n nfin=1 $ gate load only
-Nbl3n band_line3 band_b3 vss vss nmos_rvt l=20n nfin=2 $ line driver
-Nbl3p band_line3 band_b3 vdd vdd pmos_rvt l=20n nfin=2 $ line driver
-Nbi4n band_b4 band4 vss vss nmos_rvt l=20n nfin=1 $ gate load only
-Nbi4p band_b4 band4 vdd vdd pmos_rvt l=20n nfin=1 $ gate load only
-Nbl4n band_line4 band_b4 vss vss nmos_rvt l=20n nfin=2 $ line driver
-Nbl4p band_line4 band_b4 vdd vdd pmos_rvt l=20n nfin=2 $ line driver
-Nbi5n band_b5 band5 vss vss nmos_rvt l=20n nfin=1 $ gate load only
-Nbi5p band_b5 band5 vdd vdd pmos_rvt l=20n nfin=1 $ gate load only
-Nbl5n band_line5 band_b5 vss vss nmos_rvt l=20n nfin=4 $ settles 1024 switch fins well inside a reference cycle
-Nbl5p band_line5 band_b5 vdd vdd pmos_rvt l=20n nfin=4 $ settles 1024 switch fins well inside a reference cycle
-Nbi6n band_b6 band6 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07 $ gate load only
-Nbi6p band_b6 band6 vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07 $ gate load only
-Nbl6n band_line6 band_b6 vss vss nmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07 $ line driver
-Nbl6p band_line6 band_b6 vdd vdd pmos_rvt l=20n nfin=8 aseo=9.504e-15 adeo=9.504e-15 pseo=5.2e-07 pdeo=5.2e-07 $ line driver
+* Two inversions per bit, so that a high band bit turns its switches on. The
+* drivers are weak on purpose. A line that rises in a few ps discharges the
+* pumped plates of its capacitors at once, which kicks the ring and stalls
+* ngspice at long steps.
+Nbi0n band_b0 band0 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07 $ gate load only
+Nbi0p band_b0 band0 vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07 $ as above
+Nbl0n band_line0 band_b0 vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07 $ 1/64 of its 160 switch fins, rounded
+Nbl0p band_line0 band_b0 vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07 $ as above
+Nbi1n band_b1 band1 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07 $ gate load only
+Nbi1p band_b1 band1 vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07 $ as above
+Nbl1n band_line1 band_b1 vss vss nmos_rvt l=20n nfin=5 aseo=5.94e-15 adeo=5.94e-15 pseo=3.58e-07 pdeo=3.58e-07 $ 1/64 of its 320 switch fins, rounded
+Nbl1p band_line1 band_b1 vdd vdd pmos_rvt l=20n nfin=5 aseo=5.94e-15 adeo=5.94e-15 pseo=3.58e-07 pdeo=3.58e-07 $ as above
+Nbi2n band_b2 band2 vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07 $ a sixth of the line driver, rounded
+Nbi2p band_b2 band2 vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07 $ as above
+Nbl2n band_line2 band_b2 vss vss nmos_rvt l=20n nfin=10 aseo=1.188e-14 adeo=1.188e-14 pseo=6.28e-07 pdeo=6.28e-07 $ 1/64 of its 640 switch fins, rounded
+Nbl2p band_line2 band_b2 vdd vdd pmos_rvt l=20n nfin=10 aseo=1.188e-14 adeo=1.188e-14 pseo=6.28e-07 pdeo=6.28e-07 $ as above
+Nbi3n band_b3 band3 vss vss nmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07 $ a sixth of the line driver, rounded
+Nbi3p band_b3 band3 vdd vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07 $ as above
+Nbl3n band_line3 band_b3 vss vss nmos_rvt l=20n nfin=20 aseo=2.376e-14 adeo=2.376e-14 pseo=1.168e-06 pdeo=1.168e-06 $ 1/64 of its 1280 switch fins, rounded
+Nbl3p band_line3 band_b3 vdd vdd pmos_rvt l=20n nfin=20 aseo=2.376e-14 adeo=2.376e-14 pseo=1.168e-06 pdeo=1.168e-06 $ as above
+Nbi4n band_b4 band4 vss vss nmos_rvt l=20n nfin=7 aseo=8.316e-15 adeo=8.316e-15 pseo=4.66e-07 pdeo=4.66e-07 $ a sixth of the line driver, rounded
+Nbi4p band_b4 band4 vdd vdd pmos_rvt l=20n nfin=7 aseo=8.316e-15 adeo=8.316e-15 pseo=4.66e-07 pdeo=4.66e-07 $ as above
+Nbl4n band_line4 band_b4 vss vss nmos_rvt l=20n nfin=40 aseo=4.752e-14 adeo=4.752e-14 pseo=2.248e-06 pdeo=2.248e-06 $ 1/64 of its 2560 switch fins, rounded
+Nbl4p band_line4 band_b4 vdd vdd pmos_rvt l=20n nfin=40 aseo=4.752e-14 adeo=4.752e-14 pseo=2.248e-06 pdeo=2.248e-06 $ as above
+Nbi5n band_b5 band5 vss vss nmos_rvt l=20n nfin=13 aseo=1.5444e-14 adeo=1.5444e-14 pseo=7.9e-07 pdeo=7.9e-07 $ a sixth of the line driver, rounded
+Nbi5p band_b5 band5 vdd vdd pmos_rvt l=20n nfin=13 aseo=1.5444e-14 adeo=1.5444e-14 pseo=7.9e-07 pdeo=7.9e-07 $ as above
+Nbl5n band_line5 band_b5 vss vss nmos_rvt l=20n nfin=80 aseo=9.504e-14 adeo=9.504e-14 pseo=4.408e-06 pdeo=4.408e-06 $ 1/64 of its 5120 switch fins, rounded
+Nbl5p band_line5 band_b5 vdd vdd pmos_rvt l=20n nfin=80 aseo=9.504e-14 adeo=9.504e-14 pseo=4.408e-06 pdeo=4.408e-06 $ as above
+Nbi6n band_b6 band6 vss vss nmos_rvt l=20n nfin=27 aseo=3.2076e-14 adeo=3.2076e-14 pseo=1.546e-06 pdeo=1.546e-06 $ a sixth of the line driver, rounded
+Nbi6p band_b6 band6 vdd vdd pmos_rvt l=20n nfin=27 aseo=3.2076e-14 adeo=3.2076e-14 pseo=1.546e-06 pdeo=1.546e-06 $ as above
+Nbl6n band_line6 band_b6 vss vss nmos_rvt l=20n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ 1/64 of its 10240 switch fins, rounded
+Nbl6p band_line6 band_b6 vdd vdd pmos_rvt l=20n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ as above
 
 * band capacitors, on every ring node
-* The small bits are drawn above their binary weight. An off switch leaves its wire
-* load and drain in series with the capacitor, and without the trim the step at
-* each carry of the band code would come out up to twice the others.
-Cb0_a1 a1 sw0_a1 {0.63f*cscale}
-Nsw0_a1 sw0_a1 band_line0 vss vss nmos_rvt l=20n nfin=4 $ 4 fins per unit keep the switch time constant near 1 ps
-Cb1_a1 a1 sw1_a1 {1.16f*cscale}
-Nsw1_a1 sw1_a1 band_line1 vss vss nmos_rvt l=20n nfin=8 $ scaled with its capacitor
-Cb2_a1 a1 sw2_a1 {2.2f*cscale}
-Nsw2_a1 sw2_a1 band_line2 vss vss nmos_rvt l=20n nfin=16 $ scaled with its capacitor
-Cb3_a1 a1 sw3_a1 {4.29f*cscale}
-Nsw3_a1 sw3_a1 band_line3 vss vss nmos_rvt l=20n nfin=32 $ scaled with its capacitor
-Cb4_a1 a1 sw4_a1 {8.46f*cscale}
-Nsw4_a1 sw4_a1 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
-Cb5_a1 a1 sw5_a1 {16.79f*cscale}
-Nsw5_a1 sw5_a1 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
-Cb6_a1 a1 sw6_a1 {33.6f*cscale}
-Nsw6_a1 sw6_a1 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
-Cb0_b1 b1 sw0_b1 {0.63f*cscale}
-Nsw0_b1 sw0_b1 band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
-Cb1_b1 b1 sw1_b1 {1.16f*cscale}
-Nsw1_b1 sw1_b1 band_line1 vss vss nmos_rvt l=20n nfin=8 $ scaled with its capacitor
-Cb2_b1 b1 sw2_b1 {2.2f*cscale}
-Nsw2_b1 sw2_b1 band_line2 vss vss nmos_rvt l=20n nfin=16 $ scaled with its capacitor
-Cb3_b1 b1 sw3_b1 {4.29f*cscale}
-Nsw3_b1 sw3_b1 band_line3 vss vss nmos_rvt l=20n nfin=32 $ scaled with its capacitor
-Cb4_b1 b1 sw4_b1 {8.46f*cscale}
-Nsw4_b1 sw4_b1 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
-Cb5_b1 b1 sw5_b1 {16.79f*cscale}
-Nsw5_b1 sw5_b1 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
-Cb6_b1 b1 sw6_b1 {33.6f*cscale}
-Nsw6_b1 sw6_b1 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
-Cb0_a2 a2 sw0_a2 {0.63f*cscale}
-Nsw0_a2 sw0_a2 band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
-Cb1_a2 a2 sw1_a2 {1.16f*cscale}
-Nsw1_a2 sw1_a2 band_line1 vss vss nmos_rvt l=20n nfin=8 $ scaled with its capacitor
-Cb2_a2 a2 sw2_a2 {2.2f*cscale}
-Nsw2_a2 sw2_a2 band_line2 vss vss nmos_rvt l=20n nfin=16 $ scaled with its capacitor
-Cb3_a2 a2 sw3_a2 {4.29f*cscale}
-Nsw3_a2 sw3_a2 band_line3 vss vss nmos_rvt l=20n nfin=32 $ scaled with its capacitor
-Cb4_a2 a2 sw4_a2 {8.46f*cscale}
-Nsw4_a2 sw4_a2 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
-Cb5_a2 a2 sw5_a2 {16.79f*cscale}
-Nsw5_a2 sw5_a2 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
-Cb6_a2 a2 sw6_a2 {33.6f*cscale}
-Nsw6_a2 sw6_a2 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
-Cb0_b2 b2 sw0_b2 {0.63f*cscale}
-Nsw0_b2 sw0_b2 band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
-Cb1_b2 b2 sw1_b2 {1.16f*cscale}
-Nsw1_b2 sw1_b2 band_line1 vss vss nmos_rvt l=20n nfin=8 $ scaled with its capacitor
-Cb2_b2 b2 sw2_b2 {2.2f*cscale}
-Nsw2_b2 sw2_b2 band_line2 vss vss nmos_rvt l=20n nfin=16 $ scaled with its capacitor
-Cb3_b2 b2 sw3_b2 {4.29f*cscale}
-Nsw3_b2 sw3_b2 band_line3 vss vss nmos_rvt l=20n nfin=32 $ scaled with its capacitor
-Cb4_b2 b2 sw4_b2 {8.46f*cscale}
-Nsw4_b2 sw4_b2 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
-Cb5_b2 b2 sw5_b2 {16.79f*cscale}
-Nsw5_b2 sw5_b2 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
-Cb6_b2 b2 sw6_b2 {33.6f*cscale}
-Nsw6_b2 sw6_b2 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
-Cb0_a3 a3 sw0_a3 {0.63f*cscale}
-Nsw0_a3 sw0_a3 band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
-Cb1_a3 a3 sw1_a3 {1.16f*cscale}
-Nsw1_a3 sw1_a3 band_line1 vss vss nmos_rvt l=20n nfin=8 $ scaled with its capacitor
-Cb2_a3 a3 sw2_a3 {2.2f*cscale}
-Nsw2_a3 sw2_a3 band_line2 vss vss nmos_rvt l=20n nfin=16 $ scaled with its capacitor
-Cb3_a3 a3 sw3_a3 {4.29f*cscale}
-Nsw3_a3 sw3_a3 band_line3 vss vss nmos_rvt l=20n nfin=32 $ scaled with its capacitor
-Cb4_a3 a3 sw4_a3 {8.46f*cscale}
-Nsw4_a3 sw4_a3 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
-Cb5_a3 a3 sw5_a3 {16.79f*cscale}
-Nsw5_a3 sw5_a3 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
-Cb6_a3 a3 sw6_a3 {33.6f*cscale}
-Nsw6_a3 sw6_a3 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
-Cb0_b3 b3 sw0_b3 {0.63f*cscale}
-Nsw0_b3 sw0_b3 band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
-Cb1_b3 b3 sw1_b3 {1.16f*cscale}
-Nsw1_b3 sw1_b3 band_line1 vss vss nmos_rvt l=20n nfin=8 $ scaled with its capacitor
-Cb2_b3 b3 sw2_b3 {2.2f*cscale}
-Nsw2_b3 sw2_b3 band_line2 vss vss nmos_rvt l=20n nfin=16 $ scaled with its capacitor
-Cb3_b3 b3 sw3_b3 {4.29f*cscale}
-Nsw3_b3 sw3_b3 band_line3 vss vss nmos_rvt l=20n nfin=32 $ scaled with its capacitor
-Cb4_b3 b3 sw4_b3 {8.46f*cscale}
-Nsw4_b3 sw4_b3 band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
-Cb5_b3 b3 sw5_b3 {16.79f*cscale}
-Nsw5_b3 sw5_b3 band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
-Cb6_b3 b3 sw6_b3 {33.6f*cscale}
-Nsw6_b3 sw6_b3 band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
-Cb0_outp outp sw0_outp {0.63f*cscale}
-Nsw0_outp sw0_outp band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
-Cb1_outp outp sw1_outp {1.16f*cscale}
-Nsw1_outp sw1_outp band_line1 vss vss nmos_rvt l=20n nfin=8 $ scaled with its capacitor
-Cb2_outp outp sw2_outp {2.2f*cscale}
-Nsw2_outp sw2_outp band_line2 vss vss nmos_rvt l=20n nfin=16 $ scaled with its capacitor
-Cb3_outp outp sw3_outp {4.29f*cscale}
-Nsw3_outp sw3_outp band_line3 vss vss nmos_rvt l=20n nfin=32 $ scaled with its capacitor
-Cb4_outp outp sw4_outp {8.46f*cscale}
-Nsw4_outp sw4_outp band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
-Cb5_outp outp sw5_outp {16.79f*cscale}
-Nsw5_outp sw5_outp band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
-Cb6_outp outp sw6_outp {33.6f*cscale}
-Nsw6_outp sw6_outp band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
-Cb0_outn outn sw0_outn {0.63f*cscale}
-Nsw0_outn sw0_outn band_line0 vss vss nmos_rvt l=20n nfin=4 $ scaled with its capacitor
-Cb1_outn outn sw1_outn {1.16f*cscale}
-Nsw1_outn sw1_outn band_line1 vss vss nmos_rvt l=20n nfin=8 $ scaled with its capacitor
-Cb2_outn outn sw2_outn {2.2f*cscale}
-Nsw2_outn sw2_outn band_line2 vss vss nmos_rvt l=20n nfin=16 $ scaled with its capacitor
-Cb3_outn outn sw3_outn {4.29f*cscale}
-Nsw3_outn sw3_outn band_line3 vss vss nmos_rvt l=20n nfin=32 $ scaled with its capacitor
-Cb4_outn outn sw4_outn {8.46f*cscale}
-Nsw4_outn sw4_outn band_line4 vss vss nmos_rvt l=20n nfin=64 $ scaled with its capacitor
-Cb5_outn outn sw5_outn {16.79f*cscale}
-Nsw5_outn sw5_outn band_line5 vss vss nmos_rvt l=20n nfin=128 $ scaled with its capacitor
-Cb6_outn outn sw6_outn {33.6f*cscale}
-Nsw6_outn sw6_outn band_line6 vss vss nmos_rvt l=20n nfin=256 aseo=3.0413e-13 adeo=3.0413e-13 pseo=1.3912e-05 pdeo=1.3912e-05 $ scaled with its capacitor
+* Units of 3.1 fF with 20 switch fins each. An off switch leaves its drain and
+* wire load in series with the capacitor, which takes a larger share off the
+* small bits, so bits 0 to 4 are drawn above their binary weight (C^2/(C + Cp)
+* per bit). The trims sit halfway between single and doubled wire loads.
+Cb0_a1 a1 sw0_a1 {3.259f*cscale}
+Nsw0_a1 sw0_a1 band_line0 vss vss nmos_rvt l=20n nfin=20 aseo=2.376e-14 adeo=2.376e-14 pseo=1.168e-06 pdeo=1.168e-06 $ 20 fins a unit keep the switch RC well inside a ring edge
+Cb1_a1 a1 sw1_a1 {6.363f*cscale}
+Nsw1_a1 sw1_a1 band_line1 vss vss nmos_rvt l=20n nfin=40 aseo=4.752e-14 adeo=4.752e-14 pseo=2.248e-06 pdeo=2.248e-06 $ scaled with its capacitor
+Cb2_a1 a1 sw2_a1 {12.51f*cscale}
+Nsw2_a1 sw2_a1 band_line2 vss vss nmos_rvt l=20n nfin=80 aseo=9.504e-14 adeo=9.504e-14 pseo=4.408e-06 pdeo=4.408e-06 $ scaled with its capacitor
+Cb3_a1 a1 sw3_a1 {24.73f*cscale}
+Nsw3_a1 sw3_a1 band_line3 vss vss nmos_rvt l=20n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ scaled with its capacitor
+Cb4_a1 a1 sw4_a1 {49.24f*cscale}
+Nsw4_a1 sw4_a1 band_line4 vss vss nmos_rvt l=20n nfin=320 aseo=3.8016e-13 adeo=3.8016e-13 pseo=1.7368e-05 pdeo=1.7368e-05 $ scaled with its capacitor
+Cb5_a1 a1 sw5_a1 {98.25f*cscale}
+Nsw5_a1 sw5_a1 band_line5 vss vss nmos_rvt l=20n nfin=640 aseo=7.6032e-13 adeo=7.6032e-13 pseo=3.4648e-05 pdeo=3.4648e-05 $ scaled with its capacitor
+Cb6_a1 a1 sw6_a1 {196.4f*cscale}
+Nsw6_a1 sw6_a1 band_line6 vss vss nmos_rvt l=20n nfin=1280 aseo=1.52064e-12 adeo=1.52064e-12 pseo=6.9208e-05 pdeo=6.9208e-05 $ scaled with its capacitor
+Cb0_b1 b1 sw0_b1 {3.259f*cscale}
+Nsw0_b1 sw0_b1 band_line0 vss vss nmos_rvt l=20n nfin=20 aseo=2.376e-14 adeo=2.376e-14 pseo=1.168e-06 pdeo=1.168e-06 $ scaled with its capacitor
+Cb1_b1 b1 sw1_b1 {6.363f*cscale}
+Nsw1_b1 sw1_b1 band_line1 vss vss nmos_rvt l=20n nfin=40 aseo=4.752e-14 adeo=4.752e-14 pseo=2.248e-06 pdeo=2.248e-06 $ scaled with its capacitor
+Cb2_b1 b1 sw2_b1 {12.51f*cscale}
+Nsw2_b1 sw2_b1 band_line2 vss vss nmos_rvt l=20n nfin=80 aseo=9.504e-14 adeo=9.504e-14 pseo=4.408e-06 pdeo=4.408e-06 $ scaled with its capacitor
+Cb3_b1 b1 sw3_b1 {24.73f*cscale}
+Nsw3_b1 sw3_b1 band_line3 vss vss nmos_rvt l=20n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ scaled with its capacitor
+Cb4_b1 b1 sw4_b1 {49.24f*cscale}
+Nsw4_b1 sw4_b1 band_line4 vss vss nmos_rvt l=20n nfin=320 aseo=3.8016e-13 adeo=3.8016e-13 pseo=1.7368e-05 pdeo=1.7368e-05 $ scaled with its capacitor
+Cb5_b1 b1 sw5_b1 {98.25f*cscale}
+Nsw5_b1 sw5_b1 band_line5 vss vss nmos_rvt l=20n nfin=640 aseo=7.6032e-13 adeo=7.6032e-13 pseo=3.4648e-05 pdeo=3.4648e-05 $ scaled with its capacitor
+Cb6_b1 b1 sw6_b1 {196.4f*cscale}
+Nsw6_b1 sw6_b1 band_line6 vss vss nmos_rvt l=20n nfin=1280 aseo=1.52064e-12 adeo=1.52064e-12 pseo=6.9208e-05 pdeo=6.9208e-05 $ scaled with its capacitor
+Cb0_a2 a2 sw0_a2 {3.259f*cscale}
+Nsw0_a2 sw0_a2 band_line0 vss vss nmos_rvt l=20n nfin=20 aseo=2.376e-14 adeo=2.376e-14 pseo=1.168e-06 pdeo=1.168e-06 $ scaled with its capacitor
+Cb1_a2 a2 sw1_a2 {6.363f*cscale}
+Nsw1_a2 sw1_a2 band_line1 vss vss nmos_rvt l=20n nfin=40 aseo=4.752e-14 adeo=4.752e-14 pseo=2.248e-06 pdeo=2.248e-06 $ scaled with its capacitor
+Cb2_a2 a2 sw2_a2 {12.51f*cscale}
+Nsw2_a2 sw2_a2 band_line2 vss vss nmos_rvt l=20n nfin=80 aseo=9.504e-14 adeo=9.504e-14 pseo=4.408e-06 pdeo=4.408e-06 $ scaled with its capacitor
+Cb3_a2 a2 sw3_a2 {24.73f*cscale}
+Nsw3_a2 sw3_a2 band_line3 vss vss nmos_rvt l=20n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ scaled with its capacitor
+Cb4_a2 a2 sw4_a2 {49.24f*cscale}
+Nsw4_a2 sw4_a2 band_line4 vss vss nmos_rvt l=20n nfin=320 aseo=3.8016e-13 adeo=3.8016e-13 pseo=1.7368e-05 pdeo=1.7368e-05 $ scaled with its capacitor
+Cb5_a2 a2 sw5_a2 {98.25f*cscale}
+Nsw5_a2 sw5_a2 band_line5 vss vss nmos_rvt l=20n nfin=640 aseo=7.6032e-13 adeo=7.6032e-13 pseo=3.4648e-05 pdeo=3.4648e-05 $ scaled with its capacitor
+Cb6_a2 a2 sw6_a2 {196.4f*cscale}
+Nsw6_a2 sw6_a2 band_line6 vss vss nmos_rvt l=20n nfin=1280 aseo=1.52064e-12 adeo=1.52064e-12 pseo=6.9208e-05 pdeo=6.9208e-05 $ scaled with its capacitor
+Cb0_b2 b2 sw0_b2 {3.259f*cscale}
+Nsw0_b2 sw0_b2 band_line0 vss vss nmos_rvt l=20n nfin=20 aseo=2.376e-14 adeo=2.376e-14 pseo=1.168e-06 pdeo=1.168e-06 $ scaled with its capacitor
+Cb1_b2 b2 sw1_b2 {6.363f*cscale}
+Nsw1_b2 sw1_b2 band_line1 vss vss nmos_rvt l=20n nfin=40 aseo=4.752e-14 adeo=4.752e-14 pseo=2.248e-06 pdeo=2.248e-06 $ scaled with its capacitor
+Cb2_b2 b2 sw2_b2 {12.51f*cscale}
+Nsw2_b2 sw2_b2 band_line2 vss vss nmos_rvt l=20n nfin=80 aseo=9.504e-14 adeo=9.504e-14 pseo=4.408e-06 pdeo=4.408e-06 $ scaled with its capacitor
+Cb3_b2 b2 sw3_b2 {24.73f*cscale}
+Nsw3_b2 sw3_b2 band_line3 vss vss nmos_rvt l=20n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ scaled with its capacitor
+Cb4_b2 b2 sw4_b2 {49.24f*cscale}
+Nsw4_b2 sw4_b2 band_line4 vss vss nmos_rvt l=20n nfin=320 aseo=3.8016e-13 adeo=3.8016e-13 pseo=1.7368e-05 pdeo=1.7368e-05 $ scaled with its capacitor
+Cb5_b2 b2 sw5_b2 {98.25f*cscale}
+Nsw5_b2 sw5_b2 band_line5 vss vss nmos_rvt l=20n nfin=640 aseo=7.6032e-13 adeo=7.6032e-13 pseo=3.4648e-05 pdeo=3.4648e-05 $ scaled with its capacitor
+Cb6_b2 b2 sw6_b2 {196.4f*cscale}
+Nsw6_b2 sw6_b2 band_line6 vss vss nmos_rvt l=20n nfin=1280 aseo=1.52064e-12 adeo=1.52064e-12 pseo=6.9208e-05 pdeo=6.9208e-05 $ scaled with its capacitor
+Cb0_a3 a3 sw0_a3 {3.259f*cscale}
+Nsw0_a3 sw0_a3 band_line0 vss vss nmos_rvt l=20n nfin=20 aseo=2.376e-14 adeo=2.376e-14 pseo=1.168e-06 pdeo=1.168e-06 $ scaled with its capacitor
+Cb1_a3 a3 sw1_a3 {6.363f*cscale}
+Nsw1_a3 sw1_a3 band_line1 vss vss nmos_rvt l=20n nfin=40 aseo=4.752e-14 adeo=4.752e-14 pseo=2.248e-06 pdeo=2.248e-06 $ scaled with its capacitor
+Cb2_a3 a3 sw2_a3 {12.51f*cscale}
+Nsw2_a3 sw2_a3 band_line2 vss vss nmos_rvt l=20n nfin=80 aseo=9.504e-14 adeo=9.504e-14 pseo=4.408e-06 pdeo=4.408e-06 $ scaled with its capacitor
+Cb3_a3 a3 sw3_a3 {24.73f*cscale}
+Nsw3_a3 sw3_a3 band_line3 vss vss nmos_rvt l=20n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ scaled with its capacitor
+Cb4_a3 a3 sw4_a3 {49.24f*cscale}
+Nsw4_a3 sw4_a3 band_line4 vss vss nmos_rvt l=20n nfin=320 aseo=3.8016e-13 adeo=3.8016e-13 pseo=1.7368e-05 pdeo=1.7368e-05 $ scaled with its capacitor
+Cb5_a3 a3 sw5_a3 {98.25f*cscale}
+Nsw5_a3 sw5_a3 band_line5 vss vss nmos_rvt l=20n nfin=640 aseo=7.6032e-13 adeo=7.6032e-13 pseo=3.4648e-05 pdeo=3.4648e-05 $ scaled with its capacitor
+Cb6_a3 a3 sw6_a3 {196.4f*cscale}
+Nsw6_a3 sw6_a3 band_line6 vss vss nmos_rvt l=20n nfin=1280 aseo=1.52064e-12 adeo=1.52064e-12 pseo=6.9208e-05 pdeo=6.9208e-05 $ scaled with its capacitor
+Cb0_b3 b3 sw0_b3 {3.259f*cscale}
+Nsw0_b3 sw0_b3 band_line0 vss vss nmos_rvt l=20n nfin=20 aseo=2.376e-14 adeo=2.376e-14 pseo=1.168e-06 pdeo=1.168e-06 $ scaled with its capacitor
+Cb1_b3 b3 sw1_b3 {6.363f*cscale}
+Nsw1_b3 sw1_b3 band_line1 vss vss nmos_rvt l=20n nfin=40 aseo=4.752e-14 adeo=4.752e-14 pseo=2.248e-06 pdeo=2.248e-06 $ scaled with its capacitor
+Cb2_b3 b3 sw2_b3 {12.51f*cscale}
+Nsw2_b3 sw2_b3 band_line2 vss vss nmos_rvt l=20n nfin=80 aseo=9.504e-14 adeo=9.504e-14 pseo=4.408e-06 pdeo=4.408e-06 $ scaled with its capacitor
+Cb3_b3 b3 sw3_b3 {24.73f*cscale}
+Nsw3_b3 sw3_b3 band_line3 vss vss nmos_rvt l=20n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ scaled with its capacitor
+Cb4_b3 b3 sw4_b3 {49.24f*cscale}
+Nsw4_b3 sw4_b3 band_line4 vss vss nmos_rvt l=20n nfin=320 aseo=3.8016e-13 adeo=3.8016e-13 pseo=1.7368e-05 pdeo=1.7368e-05 $ scaled with its capacitor
+Cb5_b3 b3 sw5_b3 {98.25f*cscale}
+Nsw5_b3 sw5_b3 band_line5 vss vss nmos_rvt l=20n nfin=640 aseo=7.6032e-13 adeo=7.6032e-13 pseo=3.4648e-05 pdeo=3.4648e-05 $ scaled with its capacitor
+Cb6_b3 b3 sw6_b3 {196.4f*cscale}
+Nsw6_b3 sw6_b3 band_line6 vss vss nmos_rvt l=20n nfin=1280 aseo=1.52064e-12 adeo=1.52064e-12 pseo=6.9208e-05 pdeo=6.9208e-05 $ scaled with its capacitor
+Cb0_outp outp sw0_outp {3.259f*cscale}
+Nsw0_outp sw0_outp band_line0 vss vss nmos_rvt l=20n nfin=20 aseo=2.376e-14 adeo=2.376e-14 pseo=1.168e-06 pdeo=1.168e-06 $ scaled with its capacitor
+Cb1_outp outp sw1_outp {6.363f*cscale}
+Nsw1_outp sw1_outp band_line1 vss vss nmos_rvt l=20n nfin=40 aseo=4.752e-14 adeo=4.752e-14 pseo=2.248e-06 pdeo=2.248e-06 $ scaled with its capacitor
+Cb2_outp outp sw2_outp {12.51f*cscale}
+Nsw2_outp sw2_outp band_line2 vss vss nmos_rvt l=20n nfin=80 aseo=9.504e-14 adeo=9.504e-14 pseo=4.408e-06 pdeo=4.408e-06 $ scaled with its capacitor
+Cb3_outp outp sw3_outp {24.73f*cscale}
+Nsw3_outp sw3_outp band_line3 vss vss nmos_rvt l=20n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ scaled with its capacitor
+Cb4_outp outp sw4_outp {49.24f*cscale}
+Nsw4_outp sw4_outp band_line4 vss vss nmos_rvt l=20n nfin=320 aseo=3.8016e-13 adeo=3.8016e-13 pseo=1.7368e-05 pdeo=1.7368e-05 $ scaled with its capacitor
+Cb5_outp outp sw5_outp {98.25f*cscale}
+Nsw5_outp sw5_outp band_line5 vss vss nmos_rvt l=20n nfin=640 aseo=7.6032e-13 adeo=7.6032e-13 pseo=3.4648e-05 pdeo=3.4648e-05 $ scaled with its capacitor
+Cb6_outp outp sw6_outp {196.4f*cscale}
+Nsw6_outp sw6_outp band_line6 vss vss nmos_rvt l=20n nfin=1280 aseo=1.52064e-12 adeo=1.52064e-12 pseo=6.9208e-05 pdeo=6.9208e-05 $ scaled with its capacitor
+Cb0_outn outn sw0_outn {3.259f*cscale}
+Nsw0_outn sw0_outn band_line0 vss vss nmos_rvt l=20n nfin=20 aseo=2.376e-14 adeo=2.376e-14 pseo=1.168e-06 pdeo=1.168e-06 $ scaled with its capacitor
+Cb1_outn outn sw1_outn {6.363f*cscale}
+Nsw1_outn sw1_outn band_line1 vss vss nmos_rvt l=20n nfin=40 aseo=4.752e-14 adeo=4.752e-14 pseo=2.248e-06 pdeo=2.248e-06 $ scaled with its capacitor
+Cb2_outn outn sw2_outn {12.51f*cscale}
+Nsw2_outn sw2_outn band_line2 vss vss nmos_rvt l=20n nfin=80 aseo=9.504e-14 adeo=9.504e-14 pseo=4.408e-06 pdeo=4.408e-06 $ scaled with its capacitor
+Cb3_outn outn sw3_outn {24.73f*cscale}
+Nsw3_outn sw3_outn band_line3 vss vss nmos_rvt l=20n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ scaled with its capacitor
+Cb4_outn outn sw4_outn {49.24f*cscale}
+Nsw4_outn sw4_outn band_line4 vss vss nmos_rvt l=20n nfin=320 aseo=3.8016e-13 adeo=3.8016e-13 pseo=1.7368e-05 pdeo=1.7368e-05 $ scaled with its capacitor
+Cb5_outn outn sw5_outn {98.25f*cscale}
+Nsw5_outn sw5_outn band_line5 vss vss nmos_rvt l=20n nfin=640 aseo=7.6032e-13 adeo=7.6032e-13 pseo=3.4648e-05 pdeo=3.4648e-05 $ scaled with its capacitor
+Cb6_outn outn sw6_outn {196.4f*cscale}
+Nsw6_outn sw6_outn band_line6 vss vss nmos_rvt l=20n nfin=1280 aseo=1.52064e-12 adeo=1.52064e-12 pseo=6.9208e-05 pdeo=6.9208e-05 $ scaled with its capacitor
 
 * fine lines
-* The loads pump charge into their line at twice the ring frequency, so each line
-* driver is a quarter of its load. With a 4-fin bit 7 driver the step from fine
-* code 127 to 128 came out negative.
-Nfl0n fine_line0 fine0 vss vss nmos_rvt l=20n nfin=1 $ one load fin
-Nfl0p fine_line0 fine0 vdd vdd pmos_rvt l=20n nfin=1 $ one load fin
-Nfl1n fine_line1 fine1 vss vss nmos_rvt l=20n nfin=1 $ a quarter of its load fins, one at least
-Nfl1p fine_line1 fine1 vdd vdd pmos_rvt l=20n nfin=1 $ a quarter of its load fins, one at least
-Nfl2n fine_line2 fine2 vss vss nmos_rvt l=20n nfin=1 $ a quarter of its load fins, one at least
-Nfl2p fine_line2 fine2 vdd vdd pmos_rvt l=20n nfin=1 $ a quarter of its load fins, one at least
-Nfl3n fine_line3 fine3 vss vss nmos_rvt l=20n nfin=2 $ a quarter of its load fins, one at least
-Nfl3p fine_line3 fine3 vdd vdd pmos_rvt l=20n nfin=2 $ a quarter of its load fins, one at least
-Nfl4n fine_line4 fine4 vss vss nmos_rvt l=20n nfin=4 $ a quarter of its load fins, one at least
-Nfl4p fine_line4 fine4 vdd vdd pmos_rvt l=20n nfin=4 $ a quarter of its load fins, one at least
-Nfl5n fine_line5 fine5 vss vss nmos_rvt l=20n nfin=8 $ a quarter of its load fins, one at least
-Nfl5p fine_line5 fine5 vdd vdd pmos_rvt l=20n nfin=8 $ a quarter of its load fins, one at least
-Nfl6n fine_line6 fine6 vss vss nmos_rvt l=20n nfin=16 $ a quarter of its load fins, one at least
-Nfl6p fine_line6 fine6 vdd vdd pmos_rvt l=20n nfin=16 $ a quarter of its load fins, one at least
-Nfl7n fine_line7 fine7 vss vss nmos_rvt l=20n nfin=32 $ a quarter of its load fins, one at least
-Nfl7p fine_line7 fine7 vdd vdd pmos_rvt l=20n nfin=32 $ a quarter of its load fins, one at least
+* The loads pump charge into their line at twice the ring frequency. Every
+* driver is a fifth of its load, so that the lines droop alike and the bits keep
+* their weights.
+Nfl0n fine_line0 fine0 vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07 $ a fifth of its 9 load fins, rounded
+Nfl0p fine_line0 fine0 vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07 $ as above
+Nfl1n fine_line1 fine1 vss vss nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07 $ a fifth of its 18 load fins, rounded
+Nfl1p fine_line1 fine1 vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07 $ as above
+Nfl2n fine_line2 fine2 vss vss nmos_rvt l=20n nfin=7 aseo=8.316e-15 adeo=8.316e-15 pseo=4.66e-07 pdeo=4.66e-07 $ a fifth of its 36 load fins, rounded
+Nfl2p fine_line2 fine2 vdd vdd pmos_rvt l=20n nfin=7 aseo=8.316e-15 adeo=8.316e-15 pseo=4.66e-07 pdeo=4.66e-07 $ as above
+Nfl3n fine_line3 fine3 vss vss nmos_rvt l=20n nfin=14 aseo=1.6632e-14 adeo=1.6632e-14 pseo=8.44e-07 pdeo=8.44e-07 $ a fifth of its 72 load fins, rounded
+Nfl3p fine_line3 fine3 vdd vdd pmos_rvt l=20n nfin=14 aseo=1.6632e-14 adeo=1.6632e-14 pseo=8.44e-07 pdeo=8.44e-07 $ as above
+Nfl4n fine_line4 fine4 vss vss nmos_rvt l=20n nfin=29 aseo=3.4452e-14 adeo=3.4452e-14 pseo=1.654e-06 pdeo=1.654e-06 $ a fifth of its 144 load fins, rounded
+Nfl4p fine_line4 fine4 vdd vdd pmos_rvt l=20n nfin=29 aseo=3.4452e-14 adeo=3.4452e-14 pseo=1.654e-06 pdeo=1.654e-06 $ as above
+Nfl5n fine_line5 fine5 vss vss nmos_rvt l=20n nfin=58 aseo=6.8904e-14 adeo=6.8904e-14 pseo=3.22e-06 pdeo=3.22e-06 $ a fifth of its 288 load fins, rounded
+Nfl5p fine_line5 fine5 vdd vdd pmos_rvt l=20n nfin=58 aseo=6.8904e-14 adeo=6.8904e-14 pseo=3.22e-06 pdeo=3.22e-06 $ as above
+Nfl6n fine_line6 fine6 vss vss nmos_rvt l=20n nfin=115 aseo=1.3662e-13 adeo=1.3662e-13 pseo=6.298e-06 pdeo=6.298e-06 $ a fifth of its 574 load fins, rounded
+Nfl6p fine_line6 fine6 vdd vdd pmos_rvt l=20n nfin=115 aseo=1.3662e-13 adeo=1.3662e-13 pseo=6.298e-06 pdeo=6.298e-06 $ as above
+Nfl7n fine_line7 fine7 vss vss nmos_rvt l=20n nfin=230 aseo=2.7324e-13 adeo=2.7324e-13 pseo=1.2508e-05 pdeo=1.2508e-05 $ a fifth of its 1148 load fins, rounded
+Nfl7p fine_line7 fine7 vdd vdd pmos_rvt l=20n nfin=230 aseo=2.7324e-13 adeo=2.7324e-13 pseo=1.2508e-05 pdeo=1.2508e-05 $ as above
 
 * fine loads, gate on the ring and channel on the line
-* A high fine bit grounds the line and turns its PMOS off, which raises the frequency.
-* Bit 0 sits on a1 alone so that one step is a single fin. Bit 7 carries one extra
-* fin on b1 to balance bit 0 and keep the 127 to 128 step positive.
-Nfn7_a1 fine_line7 a1 fine_line7 vdd pmos_rvt l=20n nfin=32 $ bit 7 spread over stages 1 and 2
-Nfn7_b1 fine_line7 b1 fine_line7 vdd pmos_rvt l=20n nfin=33 $ 32 plus the balancing fin
-Nfn0_a1 fine_line0 a1 fine_line0 vdd pmos_rvt l=20n nfin=1 $ one fin is the smallest step the kit allows
-Nfn7_a2 fine_line7 a2 fine_line7 vdd pmos_rvt l=20n nfin=32 $ bit 7 spread over stages 1 and 2
-Nfn7_b2 fine_line7 b2 fine_line7 vdd pmos_rvt l=20n nfin=32 $ bit 7 spread over stages 1 and 2
-Nfn1_a2 fine_line1 a2 fine_line1 vdd pmos_rvt l=20n nfin=1 $ bit 1, half on each side
-Nfn1_b2 fine_line1 b2 fine_line1 vdd pmos_rvt l=20n nfin=1 $ bit 1, half on each side
-Nfn6_a3 fine_line6 a3 fine_line6 vdd pmos_rvt l=20n nfin=32 $ bit 6, half on each side
-Nfn6_b3 fine_line6 b3 fine_line6 vdd pmos_rvt l=20n nfin=32 $ bit 6, half on each side
-Nfn2_a3 fine_line2 a3 fine_line2 vdd pmos_rvt l=20n nfin=2 $ bit 2, half on each side
-Nfn2_b3 fine_line2 b3 fine_line2 vdd pmos_rvt l=20n nfin=2 $ bit 2, half on each side
-Nfn5_outp fine_line5 outp fine_line5 vdd pmos_rvt l=20n nfin=16 $ bit 5 on the output stage, which also carries the output load
-Nfn5_outn fine_line5 outn fine_line5 vdd pmos_rvt l=20n nfin=16 $ bit 5 on the output stage, which also carries the output load
-Nfn4_outp fine_line4 outp fine_line4 vdd pmos_rvt l=20n nfin=8 $ bit 4 on the output stage, which also carries the output load
-Nfn4_outn fine_line4 outn fine_line4 vdd pmos_rvt l=20n nfin=8 $ bit 4 on the output stage, which also carries the output load
-Nfn3_outp fine_line3 outp fine_line3 vdd pmos_rvt l=20n nfin=4 $ bit 3 on the output stage, which also carries the output load
-Nfn3_outn fine_line3 outn fine_line3 vdd pmos_rvt l=20n nfin=4 $ bit 3 on the output stage, which also carries the output load
+* A high fine bit grounds the line and turns its pmos off, which raises the
+* frequency. Every bit sits on stage 2 or 3, whose nodes have like loads, so
+* the bit weights hold at every corner.
+Nfn0_a2 fine_line0 a2 fine_line0 vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07 $ 9 fins an LSB give about 0.03% of f in band 0
+Nfn0_b2 fine_line0 b2 fine_line0 vdd pmos_rvt l=20n nfin=5 aseo=5.94e-15 adeo=5.94e-15 pseo=3.58e-07 pdeo=3.58e-07 $ 9 fins an LSB give about 0.03% of f in band 0
+Nfn1_a3 fine_line1 a3 fine_line1 vdd pmos_rvt l=20n nfin=9 aseo=1.0692e-14 adeo=1.0692e-14 pseo=5.74e-07 pdeo=5.74e-07 $ bit 1, half on each side
+Nfn1_b3 fine_line1 b3 fine_line1 vdd pmos_rvt l=20n nfin=9 aseo=1.0692e-14 adeo=1.0692e-14 pseo=5.74e-07 pdeo=5.74e-07 $ bit 1, half on each side
+Nfn2_a2 fine_line2 a2 fine_line2 vdd pmos_rvt l=20n nfin=18 aseo=2.1384e-14 adeo=2.1384e-14 pseo=1.06e-06 pdeo=1.06e-06 $ bit 2, half on each side
+Nfn2_b2 fine_line2 b2 fine_line2 vdd pmos_rvt l=20n nfin=18 aseo=2.1384e-14 adeo=2.1384e-14 pseo=1.06e-06 pdeo=1.06e-06 $ bit 2, half on each side
+Nfn3_a3 fine_line3 a3 fine_line3 vdd pmos_rvt l=20n nfin=36 aseo=4.2768e-14 adeo=4.2768e-14 pseo=2.032e-06 pdeo=2.032e-06 $ bit 3, half on each side
+Nfn3_b3 fine_line3 b3 fine_line3 vdd pmos_rvt l=20n nfin=36 aseo=4.2768e-14 adeo=4.2768e-14 pseo=2.032e-06 pdeo=2.032e-06 $ bit 3, half on each side
+Nfn4_a3 fine_line4 a3 fine_line4 vdd pmos_rvt l=20n nfin=72 aseo=8.5536e-14 adeo=8.5536e-14 pseo=3.976e-06 pdeo=3.976e-06 $ bit 4, half on each side
+Nfn4_b3 fine_line4 b3 fine_line4 vdd pmos_rvt l=20n nfin=72 aseo=8.5536e-14 adeo=8.5536e-14 pseo=3.976e-06 pdeo=3.976e-06 $ bit 4, half on each side
+Nfn5_a3 fine_line5 a3 fine_line5 vdd pmos_rvt l=20n nfin=144 aseo=1.71072e-13 adeo=1.71072e-13 pseo=7.864e-06 pdeo=7.864e-06 $ bit 5, half on each side
+Nfn5_b3 fine_line5 b3 fine_line5 vdd pmos_rvt l=20n nfin=144 aseo=1.71072e-13 adeo=1.71072e-13 pseo=7.864e-06 pdeo=7.864e-06 $ bit 5, half on each side
+Nfn6_a3 fine_line6 a3 fine_line6 vdd pmos_rvt l=20n nfin=287 aseo=3.40956e-13 adeo=3.40956e-13 pseo=1.5586e-05 pdeo=1.5586e-05 $ 574 fins, 2 under 64 LSB to even the 63 to 64 step
+Nfn6_b3 fine_line6 b3 fine_line6 vdd pmos_rvt l=20n nfin=287 aseo=3.40956e-13 adeo=3.40956e-13 pseo=1.5586e-05 pdeo=1.5586e-05 $ 574 fins, 2 under 64 LSB to even the 63 to 64 step
+Nfn7_a2 fine_line7 a2 fine_line7 vdd pmos_rvt l=20n nfin=574 aseo=6.81912e-13 adeo=6.81912e-13 pseo=3.1084e-05 pdeo=3.1084e-05 $ 1148 fins, 4 under 128 LSB to even the 127 to 128 step
+Nfn7_b2 fine_line7 b2 fine_line7 vdd pmos_rvt l=20n nfin=574 aseo=6.81912e-13 adeo=6.81912e-13 pseo=3.1084e-05 pdeo=3.1084e-05 $ 1148 fins, 4 under 128 LSB to even the 127 to 128 step
 
 * wire loads
 Cwen_b en_b vss {0.15f*wire*cscale}
@@ -261,18 +260,18 @@ Cwb2 b2 vss {0.15f*wire*cscale}
 Cwa3 a3 vss {0.15f*wire*cscale}
 Cwb3 b3 vss {0.15f*wire*cscale}
 Cwband_b0 band_b0 vss {0.15f*wire*cscale}
-Cwband_line0 band_line0 vss {0.15f*wire*cscale}
 Cwband_b1 band_b1 vss {0.15f*wire*cscale}
-Cwband_line1 band_line1 vss {0.15f*wire*cscale}
 Cwband_b2 band_b2 vss {0.15f*wire*cscale}
-Cwband_line2 band_line2 vss {0.15f*wire*cscale}
 Cwband_b3 band_b3 vss {0.15f*wire*cscale}
-Cwband_line3 band_line3 vss {0.15f*wire*cscale}
 Cwband_b4 band_b4 vss {0.15f*wire*cscale}
-Cwband_line4 band_line4 vss {0.15f*wire*cscale}
 Cwband_b5 band_b5 vss {0.15f*wire*cscale}
-Cwband_line5 band_line5 vss {0.15f*wire*cscale}
 Cwband_b6 band_b6 vss {0.15f*wire*cscale}
+Cwband_line0 band_line0 vss {0.15f*wire*cscale}
+Cwband_line1 band_line1 vss {0.15f*wire*cscale}
+Cwband_line2 band_line2 vss {0.15f*wire*cscale}
+Cwband_line3 band_line3 vss {0.15f*wire*cscale}
+Cwband_line4 band_line4 vss {0.15f*wire*cscale}
+Cwband_line5 band_line5 vss {0.15f*wire*cscale}
 Cwband_line6 band_line6 vss {0.15f*wire*cscale}
 Cwsw0_a1 sw0_a1 vss {0.15f*wire*cscale}
 Cwsw1_a1 sw1_a1 vss {0.15f*wire*cscale}

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each row below is a fault
-shown in the plan with a worked case, the fix that went into the plan, and the
-test or run that covers it today. "Pending" means the part is not built yet;
-every pending row also stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, again after the first loop
+landed, and once more for revision 2 of the plan. Each row below is a fault
+shown with a worked case, the fix that went into the plan, and the test or run
+that covers it today. "Pending" means the part or its test is not built yet,
+and every pending row also stands in ``signoff/pending``.
 
 Review of the architecture
 --------------------------
@@ -25,90 +26,86 @@ Review of the architecture
      - blocks relock
      - P and S are presented one feedback cycle ahead, and band and I switch on
        the load edge that starts the new modulus.
-     - Pending: ``factor_switch`` and the model's relock run are not built.
+     - ``factor_switch`` and ``tests/rtl/tb_factor_switch.sv``; the logic
+       bench's case of every ordered factor change checks that the counters
+       and the codes change on the same feedback edge. The model's divider
+       takes its modulus at the load edge, and its relock run covers all 30
+       pairs.
    * - R2
      - A 5-step band search could keep a band a whole step too fast, leaving
        16 to 30% of targets out of the fine range, and saturation judged at
        mid-scale was wrong both ways.
      - blocks driver rows
-     - 6-step search, then bands c and c+1 are counted and the nearer kept.
-       Saturation is judged at the fine extremes of bands 0 and 63.
-     - Pending: ``band_search`` and the driver bench are not built.
+     - The band search counts bands c and c+1 and keeps the nearer, and judges
+       saturation at the fine extremes of the end bands.
+     - ``band_search`` (7 steps now) and ``tests/rtl/tb_search.sv``; the logic
+       bench's case with a band table cut below 4.0 GHz expects ``cal_error``
+       for that factor and no lock. The driver bench is pending.
    * - R3
      - A 128-cycle count resolves only 0.78%, so cold starts from 100 LSB off
        never locked in the acquisition gear.
      - blocks driver rows, relock
      - A 512-cycle fine search follows the band search, and start-up stores band
        and I for every factor.
-     - Pending: ``fine_search`` and ``startup_sequencer`` are not built.
+     - ``fine_search`` and ``startup_sequencer``; the logic bench's cold start
+       of all six factors over start phases, with factors midway between bands.
    * - R4
      - A loop slipping cycles at 2 to 5% error gives balanced decisions and
        would read as locked.
      - blocks driver rows, relock
      - Lock needs exactly W feedback edges in two windows of W cycles.
-     - Pending: ``lock_detector`` is not built.
+     - ``lock_detector`` and ``tests/rtl/tb_lock_detector.sv``; the logic
+       bench's stranded and forced-slip cases expect LOL within two windows and
+       no lock.
    * - R5
      - I with 6 fractional bits truncated the tracking alpha to zero, and
        32-cycle gears overran the integrator's settling.
      - blocks relock
      - I holds 16 fractional bits, and gears last at least 64 cycles with a
        2048-cycle timeout.
-     - ``tests/rtl/tb_loop_filter.sv`` checks that +1 and -1 move I by exactly
-       alpha in every gear, the 64-cycle minimum and the timeout, in Icarus and
-       Verilator (``make rtl-test``). The model's ramp run is pending.
+     - ``tests/rtl/tb_loop_filter.sv`` and the logic bench check that +1 and -1
+       move I by exactly alpha in every gear, in Icarus and Verilator.
    * - R6
      - With beta = 1 LSB the tracking gear limit-cycles at fref/8 and the jitter
        transfer stays at 1 up to 27 MHz.
      - blocks tracking_bandwidth
-     - A first-order delta-sigma modulator dithers the fine code, and tracking
-       beta is 1/8 LSB.
-     - The same testbench checks that the modulator averages exactly to the
-       fractional code. The jitter-transfer sweep waits for the model.
+     - A first-order delta-sigma modulator dithers the fine code, and the
+       tracking beta is chosen by the model.
+     - The ``model`` bench's jitter-transfer run at every corner
+       (``tracking_bw_mhz``).
    * - R7
      - A 5-bit band bank set at typical loses N = 8 at fast, and overlap set at
        typical falls below 20% at slow.
      - blocks factors_reachable, band_overlap
-     - 6-bit band bank, overlap budgeted at slow with both spreads.
-     - The DCO was swept at typical with a block deck. The ``dco`` bench at
-       every corner is pending.
+     - A band bank budgeted at slow and fast with both spreads (7 bits now).
+     - The ``dco`` bench at every corner; the crossings are pending.
    * - R8
-     - A preset from a straight-line fine curve is 15 to 24 LSB off and the DCO
-       bench's coarse steps read 0.13% slow, so the loop could not lock.
-       A 20% comparison of a 20 ps step is smaller than the limit cycle.
+     - A preset from a straight-line fine curve is 15 to 24 LSB off, so the
+       loop could not lock. A 20% comparison of a 20 ps step is smaller than
+       the limit cycle.
      - blocks every loop row
-     - The loop bench finds its preset on its own netlist at 1 ps steps and
-       prints the error. The run starts in the third gear.
-     - ``loop`` bench prints ``preset_error_lsb`` (0.003, 0.10 and 0.006 LSB
-       at typical, slow and fast in CI) and locks at all three. With the preset
-       moved by 8 LSB, the transistor run (``make loop-offset8``) needs about
-       two CPU hours and has not been run. Its behavioural counterpart
-       (``make loop-offset8-behavioural``) does not lock within its fixed gear
-       lengths (one reversal in tracking). Pending, with the lock detector that
-       should advance the gears. The model comparison is pending.
+     - The loop bench finds its preset on its own netlist at the loop's own
+       step and prints the error. The run starts in the third gear, and the
+       comparison uses 8-cycle running means.
+     - ``loop`` bench at every corner, printing ``preset_error_lsb`` and
+       ``model_error_pct``. The run with the preset moved by 8 LSB is pending.
    * - R9
      - The ring's common-mode state is a DC solution, so a bench starting from
        initial conditions would pass a ring that never starts.
      - risks every DCO row
-     - ``en`` low holds stage 1's two sides at opposite rails.
-     - The DCO's block deck starts it from a supply ramp with no initial
-       conditions at typical, slow, fast and slow with doubled wires, and every
-       loop deck starts the same way. The row ``dco_startup`` waits for the
-       ``dco`` bench.
+     - ``en`` low holds stage 1's two sides apart.
+     - The ``dco`` bench starts the ring from a supply ramp with no initial
+       conditions at every corner (``starts``), and every loop deck starts
+       the same way.
    * - R10
      - The CPU budget left out the faults, the detector transients and the
        model, so CI exceeds its 30-minute aim.
      - costs CI time
-     - The loop bench runs only what its comparison needs, and the budget states
-       about 45 minutes.
-     - The CI time of a whole run on 8 cores is recorded in the README. The
-       closed loop runs at 1.25 ps steps so that each corner stays under 30 CPU
-       minutes.
+     - The loop bench runs only what its comparison needs.
+     - CI prints the core-minutes of ``signoff run`` against 200.
 
 Second review of the plan
 -------------------------
-
-These cases were found by reading the plan against the specification. Each held
-for the plan as written.
 
 .. list-table::
    :header-rows: 1
@@ -123,47 +120,139 @@ for the plan as written.
        2.0 GHz the fine range is only about 2.6%, so the stored band cannot
        reach the factor and a new search takes about 20 us.
      - blocks relock
-     - Correct the stored bands and integrators for the drift seen at the
-       active factor before each change, and add relock cases with supply and
-       temperature moved after calibration. Pending with ``startup_sequencer``.
+     - Before a change, ``startup_sequencer`` corrects the target's stored
+       codes by the drift seen at the active factor, scaled by N_active /
+       N_target. Covered by the model's relock after the drift cases and the
+       logic bench's drift case. Both show that the correction misses where
+       the DCO's drift differs between bands (below, V3), so the case stays
+       open.
    * - S2
      - A factor midway between two bands leaves I about 30 codes from the LOL
        threshold, which a 1% supply shift uses up. LOL then starts a band search
        on the running fabric clock.
      - risks service
-     - Near a rail, move to the adjacent band with a matching offset in I on a
-       load edge, and raise LOL only when no band is left. Pending with
-       ``lock_detector``.
+     - Near a rail of I, ``lock_detector`` asks for a hop to the adjacent band
+       with the band-hop offset in I, and LOL is raised only when no band is
+       left. The logic bench drifts the temperature across its whole range and
+       expects hops and no LOL.
    * - S3
-     - The loop run could end before the loop reached its balance. A detector
-       offset of -15 ps started from +20 ps would still read as locked, with
-       no limit cycle behind its jitter figure.
+     - The loop run could end before the loop reached its balance, and a
+       noiseless run would then report a jitter with no limit cycle behind it.
      - hides static_phase_error, limit_cycle_jitter
-     - Fixed. ``locked`` is 0 unless the decisions reversed at least three
-       times in tracking before the 16 measured cycles. The count is printed as
-       ``reversals_tracking`` and held by the project's own row
-       ``tracking_reversals``. The first transistor run, 20 cycles in the third
-       gear and 28 in tracking from 20 ps, ended 17 ps late with no reversal,
-       and the check reported it as not locked. The run now starts 10 ps from
-       balance, the logic shifts gear only at a reversal, and the run lasts 64
-       cycles.
+     - ``locked`` is 0 unless the decisions reversed at least three times in
+       tracking before the 16 measured cycles, printed as
+       ``reversals_tracking`` and held by the project row
+       ``tracking_reversals``.
    * - S4
      - Lock windows bounded by the rising reference edge see the locked feedback
        edge dither across them, so good lock gives 127 or 129 counts.
      - blocks lock
-     - Bound the windows and capture the count on the falling reference edge.
-       Pending with ``lock_detector``.
+     - ``lock_detector`` bounds its windows and captures its counts on the
+       falling reference edge. The logic bench dithers fb by 2 ps across the
+       rising edge and expects no miscount.
    * - S5
      - A factor change loads I from the feedback domain within picoseconds of the
        reference edge that registers the filter, so flops can store a mixture.
      - blocks relock
-     - Drive band and fine from feedback-domain holding registers and let the
-       filter copy the held I on a later reference edge. Pending with
-       ``factor_switch``.
+     - ``factor_switch`` drives band and fine from feedback-domain holding
+       registers, and the filter copies the held I on a later reference edge,
+       flagged on the falling edge. ``tests/rtl/tb_factor_switch.sv`` and the
+       logic bench's factor changes cover it.
    * - S6
      - The fine search runs open loop, so the loop closes with any phase up to
        2 ns, and about a third of start phases drive I into LOL at N = 8.
      - blocks driver rows
-     - Release a divider reset on a reference edge as the loop closes, and test
-       cold start over all phases with factors midway between bands. Pending
-       with ``startup_sequencer``.
+     - The DCO's start and the divider's reset are released on one reference
+       edge as the loop closes. The logic bench's cold starts run over start
+       phases with factors midway between bands, and the ``divider`` bench
+       shows the first feedback edge exactly N DCO cycles after the release.
+
+Review of the first loop and of revision 2
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - case
+     - failing case
+     - severity
+     - fix and cover
+   * - L1
+     - The 6-bit bank's band 0 topped out at 4.11 GHz at slow and band 63
+       bottomed out at 2.37 GHz at fast, because the ideal band capacitors add
+       their 20% spread to the devices'.
+     - blocks factors_reachable
+     - A 7-bit bank and a faster, stronger ring. The ``dco`` bench reaches all
+       six factors at every corner.
+   * - L2
+     - The first cut's tracking step of 0.09 ps a reference cycle is below a
+       0.3 mW ring's random walk of 0.6 to 1 ps, so tracking would be
+       slew-limited and wander by several picoseconds.
+     - risks random_jitter
+     - The ring now draws about 2 mW, and the model chooses the tracking beta
+       and alpha against the measured walk. The ``model`` bench prints
+       ``dco_walk_ps``, ``tracking_step_ps`` and the random jitter by source.
+   * - L3
+     - The transistor loop's gears came from bench sources, not from the logic.
+     - hides gear sequencing
+     - The whole ``pll_ctrl`` runs in d_cosim. The bench writes CODES, GAINS
+       and CTRL over the register bus, and the logic starts the DCO, releases
+       the divider and moves the gears itself.
+   * - L4
+     - The loop started 10 ps from balance, so 20% of the step was close to the
+       limit cycle and the comparison with the model meant little.
+     - weakens model_agreement
+     - The loop bench starts 25 ps from balance, set by a phase step of the
+       reference, and prints ``initial_phase_error_ps``.
+   * - L5
+     - No device carried junction areas.
+     - specification item
+     - Every device carries ``aseo``, ``adeo``, ``pseo`` and ``pdeo`` from its
+       fin count, held by a netlist-rule test in ``tests/test_circuits.py``.
+   * - L6
+     - The DCO sweep deck's operating point failed at ss, 0.665 V and 0 °C.
+     - risks the crossings
+     - Every transient starts from a supply ramp with ``uic``. The crossings
+       themselves are pending.
+   * - L7
+     - With every bench, stretch rows and faults, CI would pass 120 minutes on
+       a 2-core machine.
+     - risks every landing
+     - CI prints the core-minutes of ``signoff run`` against a budget of 200.
+   * - V1
+     - With a 0.5 fF band unit, the off switches' series parasitics made the
+       63 to 64 carry 2.3 mean steps, so bands left a gap there.
+     - blocks band_overlap
+     - Each band bit is trimmed for its real step, and the ``dco`` bench judges
+       the overlap at every band-bit carry (``carry_overlap_min_pct``).
+   * - V2
+     - If preset mode waited for the lock detector, the closed run would cost
+       about 88 CPU minutes a corner.
+     - blocks the CI budget
+     - In preset mode the gears advance after the length in GAINS, and the
+       closed run lasts 63 reference cycles.
+   * - V3
+     - A fine gain measured by the 512-cycle search is off by up to 26%, so a
+       drift carried from N = 16 to N = 8 lands 2.2% off.
+     - blocks relock after drift
+     - No measured gain, the drift in LSB scales by N_active / N_target. The
+       model and the logic bench show that this holds only while every band
+       drifts by the same share. On our DCO, 0.735 V with 105 °C moves the
+       4 GHz band by -0.6% and the 2 GHz band by +0.9%, so the 16 to 8 change
+       after that drift starts about 150 LSB off and does not relock within
+       2 us. Open under ``relock``.
+   * - V4
+     - A band hop needs I to move by one band step, which the band search
+       resolves only to 47 LSB, so a hop in tracking raised LOL.
+     - blocks S2
+     - At calibration the first factor is locked in band c and in c + 1, and
+       the difference of the settled I is stored as the band-hop offset and
+       refined after each hop. The logic bench's temperature drift covers it.
+   * - V5
+     - Holding alpha at zero until the first reversal fails for N = 8 to 12.
+     - risks cold start
+     - The counters have a reset, and the divider and the DCO's start are
+       released on one reference edge when the loop closes, with alpha on. The
+       ``divider`` bench checks the first edge after the release, and the logic
+       bench's cold starts cover the closing.

@@ -19,11 +19,11 @@ class DCO:
         if p.bands.max() >= band_count:
             raise ParameterError(f"band {p.bands.max()} in a bank of {band_count}")
 
-        # Bands missing from a slice are interpolated in log period between their
-        # measured neighbours, and extended past the ends with the end bands'
-        # step; a committed table measures all of them.
-        table = np.log(np.column_stack([p.period_fine0_s, p.period_fine128_s,
-                                        p.period_fine255_s]))
+        # Bands missing from a slice are interpolated linearly in period between
+        # their measured neighbours, and extended past the ends with the end
+        # bands' step, as the period of a capacitor bank is close to linear in its
+        # code; a committed table measures all of them.
+        table = np.column_stack([p.period_fine0_s, p.period_fine128_s, p.period_fine255_s])
         self.measured = np.isin(every, p.bands)
         columns = []
         for k in range(3):
@@ -36,7 +36,9 @@ class DCO:
                 column = np.where(every > p.bands[-1],
                                   table[-1, k] + high * (every - p.bands[-1]), column)
             columns.append(column)
-        self.table = np.exp(np.column_stack(columns))
+        self.table = np.column_stack(columns)
+        if np.any(self.table <= 0):
+            raise ParameterError("the band table extends to a period that is not positive")
 
         # Lagrange weights of the period's parabola through the three codes
         x0, x1, x2 = FINE_POINTS

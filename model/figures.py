@@ -9,7 +9,7 @@ from measure.relock import relock_times
 
 from .dco import DCO
 from .loop import FRACTION, T_REF, TRACKING, Gains, Lanes, Noise
-from .service import (CHANGE_LATENCY, FACTORS, RAIL_HIGH, RAIL_LOW, RELOCK_GEAR, Service,
+from .service import (CHANGE_LATENCY, FACTORS, RAIL_HIGH, RAIL_LOW, Service,
                       calibrate, corrected_target)
 
 F_OUT = 4.0e9
@@ -185,7 +185,8 @@ def drift_cases(params):
     for vdd in DRIFT_VDD:
         for temp in DRIFT_TEMP:
             cases.append((vdd, temp))
-    return cases
+    # at a corner that sits at a far end some cases repeat
+    return list(dict.fromkeys((round(v, 6), round(t, 6)) for v, t in cases))
 
 
 def drifted_state(dco, cal, factor, vdd, temp, nominal, steps=200):

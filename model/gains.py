@@ -10,6 +10,8 @@ from .params import load
 
 BETAS = (0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 1.0, 1.5, 2.0)
 BANDWIDTH_LIMIT = 25e6
+TARGET_S = 1.5e-12              # the plan's target at slow; the specification's limit is 5 ps
+POWER_FACTORS = (1.5, 2, 3, 4, 6, 8)
 
 
 def choose(betas, rms, bandwidths):
@@ -59,6 +61,26 @@ def main():
     print(f"chosen: beta = {chosen:g} LSB, alpha = {chosen ** 2 / 256:.6g} LSB "
           f"(beta^2 / 256); random jitter is a model estimate from simulated sensitivities "
           f"and device noise")
+
+    # DCO power needed for the target at the worst corner, if it is missed
+    worst = int(np.argmax(rms[:, list(betas).index(chosen)]))
+    if rms[worst, list(betas).index(chosen)] > TARGET_S:
+        params = load(args.params[worst])
+        print()
+        print(f"{names[worst]}: the DCO's noise scaled by 1/k, as for k times its power at the "
+              "same frequency, best beta under the bandwidth limit")
+        print("| k | beta (LSB) | rj (ps) | bw (MHz) |")
+        print("|---|---|---|---|")
+        white, flicker = params.white_fm, params.flicker_fm
+        for factor in POWER_FACTORS:
+            params.white_fm, params.flicker_fm = white / factor, flicker / factor
+            scaled_rms, scaled_bw = figures.sweep(params, betas)
+            allowed = scaled_bw < BANDWIDTH_LIMIT
+            best = int(np.argmin(np.where(allowed, scaled_rms, np.inf)))
+            print(f"| {factor:g} | {betas[best]:g} | {scaled_rms[best] * 1e12:.3f} | "
+                  f"{scaled_bw[best] / 1e6:.1f} |")
+            if scaled_rms[best] <= TARGET_S:
+                break
     return 0
 
 

@@ -20,8 +20,12 @@ TRACKING = 3
 
 @dataclass
 class Gains:
-    """Tracking gear, alpha = beta^2 / 256 by default."""
-    beta: float = 0.5
+    """Tracking gear in fine LSB, alpha = beta^2 / 256 by default.
+
+    The default beta of 1/4 gave the lowest random jitter with the tracking
+    bandwidth under 25 MHz at every corner in the model's gain sweep.
+    """
+    beta: float = 0.25
     alpha: float = None
 
     def __post_init__(self):
@@ -47,9 +51,9 @@ class Noise:
     seed: int = 1
 
     @classmethod
-    def of(cls, params, seed=1, white=True, flicker=True, detector=True):
-        return cls(params.white_fm if white else 0.0, params.flicker_fm if flicker else 0.0,
-                   params.detector_noise_s if detector else 0.0, seed)
+    def of(cls, params, seed=1):
+        """The corner's own noise."""
+        return cls(params.white_fm, params.flicker_fm, params.detector_noise_s, seed)
 
 
 def flicker_sequence(rng, lanes, cycles, coefficient, period=T_REF):

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .loop import FRACTION, T_REF, TRACKING, Gains, Lanes, Noise, saturate
+from .loop import FRACTION, T_REF, TRACKING, Lanes, saturate
 
 FACTORS = (8, 9, 10, 12, 14, 16)
 W = 128
@@ -275,7 +275,7 @@ class Service(Lanes):
             self.offset[finished] = np.clip(refined, 0, (1 << 24) - 1)
 
 
-def settle(loop, lanes_done, cycles):
+def settle(loop, cycles):
     """Run until every lane has locked (tracking, frequency lock, balanced) or cycles pass."""
     locked_at = np.full(loop.lanes, -1)
     for _ in range(cycles):
@@ -305,7 +305,7 @@ def calibrate(dco, gains, noise, detector_offset_s=0.0, cycles=3000):
         fines.append(int(fine))
     loop = Service(dco, np.arange(len(FACTORS)), bands, np.array(fines) << 16, CLOSE_GEAR,
                    gains, noise, cycles, detector_offset_s)
-    locked_at = settle(loop, None, cycles)
+    locked_at = settle(loop, cycles)
     if np.any(locked_at < 0):
         raise RuntimeError(f"calibration did not lock: factors "
                            f"{[FACTORS[k] for k in np.flatnonzero(locked_at < 0)]}")
@@ -323,7 +323,7 @@ def calibrate(dco, gains, noise, detector_offset_s=0.0, cycles=3000):
         neighbour = bands[index] + (1 if up else -1)
         second = Service(dco, np.array([index]), neighbour, int(start), CLOSE_GEAR, gains, noise,
                          cycles, detector_offset_s)
-        if settle(second, None, cycles)[0] < 0:
+        if settle(second, cycles)[0] < 0:
             continue
         change = int(second.integral[0] - integral[index])
         offset = change if up else -change

@@ -8,7 +8,7 @@
 module pll_ctrl #(
   parameter logic [10:0] TRACKING_BETA  = 11'd128,
   parameter logic [12:0] TRACKING_ALPHA = 13'd64,
-  parameter logic [23:0] HOP_OFFSET     = 24'h96_0000
+  parameter logic [23:0] HOP_OFFSET     = 24'h87_0000
 ) (
   input  logic        ref_clk,
   input  logic        fb_clk,

@@ -4,14 +4,15 @@
 // I are stored. The first factor whose I can also reach a neighbouring band is
 // locked there as well, and the difference of the two values of I becomes the
 // band-hop offset. In service a factor change loads the target's stored codes
-// corrected for drift and restarts the filter in acquisition, while a loss of
-// lock re-searches the active factor and leaves the stored codes alone. A factor
-// that fails two re-searches is marked in cal_errors.
+// corrected for drift and restarts the filter in gear 1, or in acquisition when
+// the correction exceeds 2 LSB. A loss of lock re-searches the active factor and
+// leaves the stored codes alone, and a factor that fails two re-searches is
+// marked in cal_errors.
 module startup_sequencer #(
   parameter int RETRIES        = 2,
   parameter int SWITCH_TIMEOUT = 255,
   parameter logic [1:0] CLOSE_GEAR  = 2'd0,
-  parameter logic [1:0] RELOCK_GEAR = 2'd0
+  parameter logic [1:0] RELOCK_GEAR = 2'd1
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -118,6 +119,7 @@ module startup_sequencer #(
   localparam logic signed [39:0] RAIL_LOW  = 40'sh20_0000;
   localparam logic signed [39:0] RAIL_HIGH = 40'shE0_0000;
   localparam logic signed [39:0] TOP       = 40'shFF_FFFF;
+  localparam logic signed [39:0] QUIET     = 40'sh02_0000;
 
   state_t      state;
   state_t      after_release;
@@ -576,10 +578,12 @@ module startup_sequencer #(
             state  <= CORRECT;
           end
 
+          // Only a target without drift relocks from gear 1. Drift differs from
+          // band to band, so even a small correction may carry a large error.
           CORRECT: begin
             target_band <= cal_band[target_factor];
             target_i    <= 40'(cal_i[target_factor]) + correction;
-            target_gear <= RELOCK_GEAR;
+            target_gear <= correction > QUIET || correction < -QUIET ? CLOSE_GEAR : RELOCK_GEAR;
             target_hop  <= 1'b0;
             state       <= NORMALIZE;
           end
@@ -589,9 +593,11 @@ module startup_sequencer #(
             if (target_i >= RAIL_HIGH && target_band != 7'd0) begin
               target_band <= target_band - 7'd1;
               target_i    <= target_i - 40'(offset);
+              target_gear <= CLOSE_GEAR;
             end else if (target_i < RAIL_LOW && target_band != 7'd127) begin
               target_band <= target_band + 7'd1;
               target_i    <= target_i + 40'(offset);
+              target_gear <= CLOSE_GEAR;
             end else begin
               switch_request <= 1'b1;
               switch_timer   <= 8'd0;

@@ -18,6 +18,13 @@ def test_drift_cases_cover_each_end_alone_and_together(params):
     assert cases[0] == (0.7, 25.0)
     assert len(cases) == 9
     assert (0.665, 105.0) in cases and (0.735, 0.0) in cases and (0.7, 0.0) in cases
+    # at the slow corner the supply and temperature already sit at one end
+    params.vdd, params.temp = 0.665, 105.0
+    try:
+        slow = figures.drift_cases(params)
+    finally:
+        params.vdd, params.temp = 0.7, 25.0
+    assert slow[0] == (0.665, 105.0) and len(slow) == 4
 
 
 def test_relock_at_the_same_conditions(params):

@@ -32,6 +32,14 @@ def main():
     for ghz in FACTORS_GHZ:
         axis.axhline(ghz, color="grey", linewidth=0.5, linestyle=":")
         axis.text(bands[-1], ghz, f" {ghz:g}", fontsize=7, va="center", ha="left")
+    low = min(min(points.values()) for points in table.values()) / 1e9
+    high = max(max(points.values()) for points in table.values()) / 1e9
+    axis.set_yscale("log")
+    axis.set_ylim(low / 1.05, high * 1.05)
+    ticks = [tick for tick in (0.5, 0.7, 1, 1.5, 2, 3, 4, 6, 8)
+             if low / 1.05 <= tick <= high * 1.05]
+    axis.set_yticks(ticks, [f"{tick:g}" for tick in ticks])
+    axis.minorticks_off()
     axis.set_xlim(bands[0], bands[-1])
     axis.set_xlabel("band code")
     axis.set_ylabel("frequency (GHz)")

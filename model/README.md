@@ -8,6 +8,8 @@ At each rising reference edge the phase error is taken from the nearest feedback
 
 The DCO comes from a parameter set (`model/params.py`). In each band the period is a parabola through fine codes 0, 128 and 255, and supply and temperature scale the frequency by the ratios measured at two bands, linear in band between them. The noise is S_y(f) = white_fm + flicker_fm / f in fractional frequency.
 
+The committed sets in `model/params/` measure all 128 bands (`make model-params`). The signoff bench measures only the bands nearest each factor and their neighbours, to stay within its CPU budget, and the model fills the other bands linearly in period, since the period of a capacitor bank is close to linear in its code. A band reached only by drift in the bench's relock run is such a filled band, so the bank's carries are not in that run.
+
 ## Service mode
 
 `model/service.py` follows the RTL's sequencer, lock detector and factor switch. A factor change corrects the target's stored codes by the drift seen at the active factor (hops counted at the band-hop offset, scaled by N_active/N_target with the sequencer's rounded reciprocals), freezes the filter, and switches the codes and the divider's modulus on the fourth feedback edge after the request reaches the feedback domain. The filter takes the held codes on the rising edge after two falling-edge samples of the acknowledgement. Gears advance on frequency lock (exactly 128 feedback edges in each of the last two windows) and balance (64 decisions within ±16), after at least 64 cycles. Calibration locks each factor from its nearest band and stores I on the locking edge, and the band-hop offset comes from locking the first factor again in the neighbouring band.
@@ -18,7 +20,7 @@ The DCO comes from a parameter set (`model/params.py`). In each band the period 
 |---|---|
 | random jitter by source | tracking at 4.0 GHz for 2^16 reference cycles after 4,096 to settle, phase error integrated from 100 kHz to 100 MHz (Welch, Hann, 2^14 points); one lane with all sources and one for each alone, and a noiseless lane for the dithering and limit cycle |
 | tracking bandwidth | 0.5 ps sinusoidal reference modulation, one frequency a lane with the corner's own noise, the last fall of the jitter transfer through -3 dB |
-| relock | all 30 ordered pairs, 20 start phases, calibrated at the corner's own point and then at each far end of supply and temperature, alone and together; time from the request to the edge after which the phase error stays within ±10 ps |
+| relock | all 30 ordered pairs, 20 start phases, calibrated at the corner's own point and then at each far end of supply and temperature, alone and together; time from the request to the edge after which the phase error stays within ±10 ps, without noise (a locked loop with noise leaves ±10 ps now and then by itself); a cycle slip, a drift past the last band or no settling within 2.5 µs is a failure |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The DCO's coefficients come from charge kicks into `outp` in one transient (the timing shift per unit charge against the phase of the cycle) and from `.noise` with the ring held at 16 bias points of its cycle, each device's flicker noise taken as one slow source that follows the bias. The eight ring nodes are taken alike.
 
