@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps check pytest signoff lock loop-behavioural loop-offset8 loop-offset8-behavioural clean
+.PHONY: all deps check pytest signoff lock loop-offset8 clean
 
 all: cosim
 
@@ -14,7 +14,7 @@ deps:
 include $(wildcard mk/*.mk)
 
 # tests and sign-off
-check: deps all pytest rtl-test cosim-smoke signoff
+check: deps all pytest rtl-test rtl-synth cosim-smoke signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -28,32 +28,19 @@ signoff: all
 	done
 
 # closed loop at one corner, lock transient as a PNG
-# signoff sim exits non-zero while the model row is unmeasured, so the lock is
-# judged from the bench's own line instead.
-LOCK_RUN = build/signoff/bbpll.sim.loop/spec/loop/$(CORNER)
+LOCK_RUN = build/loop/$(CORNER)
 lock: deps all
-	-signoff sim signoff/bbpll.toml loop --corner $(CORNER)
-	grep -q '^locked = 1' $(LOCK_RUN)/command.log
+	@mkdir -p $(LOCK_RUN)
+	SIGNOFF_DIR=$(CURDIR)/$(LOCK_RUN) $(PYTHON) benches/loop.py --corner $(CORNER) | tee $(LOCK_RUN).txt
+	grep -q '^locked = 1' $(LOCK_RUN).txt
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_transient.png \
 	  --title "Closed loop at 4.0 GHz, $(CORNER) corner (schematic, make lock)"
 
-# behavioural DCO, divider and detector around the same logic
-loop-behavioural: all
-	$(PYTHON) benches/loop_behavioural.py --out build/loop_behavioural
-	$(PYTHON) benches/plot_lock.py build/loop_behavioural build/loop_behavioural/lock.png \
-	  --title "Settling run, behavioural blocks (model)"
-
-# preset moved by 8 fine LSB, typical only; fixed gear lengths stand in for the
-# lock detector, and each gear's integrator needs about beta/alpha cycles
-OFFSET8_GEARS ?= 0:64,1:64,2:128,3:60
-loop-offset8-behavioural: all
-	$(PYTHON) benches/loop_behavioural.py --offset-lsb 8 --gears $(OFFSET8_GEARS) \
-	  --out build/loop_offset8_behavioural | tee build/loop_offset8_behavioural.txt
-
+# preset moved by 8 fine LSB, typical only, on transistors
 loop-offset8: all
 	mkdir -p build/loop_offset8
-	PRESET_OFFSET_LSB=8 LOOP_GEARS=$(OFFSET8_GEARS) SIGNOFF_DIR=$(CURDIR)/build/loop_offset8 \
-	  $(PYTHON) benches/loop.py --corner typical | tee build/loop_offset8/result.txt
+	SIGNOFF_DIR=$(CURDIR)/build/loop_offset8 $(PYTHON) benches/loop.py --corner typical \
+	  --offset-lsb 8 | tee build/loop_offset8/result.txt
 
 clean:
 	rm -rf build

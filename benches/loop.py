@@ -14,10 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-# the model package before the bench scripts, which put benches/ first on the path
-from model.loop import preset_run  # noqa: E402
 import detector  # noqa: E402
 import spicerun  # noqa: E402
+from model.loop import preset_run  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.loop import lock_report, mean_power_mw, model_agreement_pct, phase_errors  # noqa: E402
@@ -52,11 +51,14 @@ T_RESET = 1.0e-9
 RELEASE_EDGE = 5
 STRETCHED = 2
 FIRST_DECISION_EDGE = RELEASE_EDGE + STRETCHED
-# The release run holds the core idle for 2.4 ns first. Released 0.4 ns after
-# the supply ramp, the ring started 34 ps later than in the closed run, which
-# is released after 20 ns.
+# The release run idles at the reset codes and takes its codes one period before
+# the release, as the logic does. Released 0.4 ns after the supply ramp, or with
+# its codes in place from the start, the ring started 20 to 34 ps earlier than
+# in the closed run, because the band switches that turn off leave their plates
+# pumped below ground.
 T_LEAD = 0.6e-9                 # ring start before the first open-loop setting
-T_IDLE = 2.4e-9
+T_IDLE = 6.4e-9
+RESET_CODES = (64, 128)         # band and fine of the logic out of reset
 T_RELEASE_DWELL = 9.5e-9        # two feedback periods after the release
 
 # 100 steps a DCO cycle at 4.0 GHz, half the usual count for jitter, because
@@ -150,16 +152,20 @@ def staircase(run_dir, header, netlist, name, settings, dwells, vdd, min_edges=3
     """DCO period at each (band, fine) setting of one transient, on the core.
 
     Each setting is held for its dwell and timed over its last two thirds. With
-    release, the DCO's enable and the divider's reset switch together at the
-    start of the first setting, as the logic switches them, and the feedback
-    edges after that are returned too.
+    release, the core idles first at the logic's reset codes, takes the first
+    setting one reference period before the release, and then the DCO's enable
+    and the divider's reset switch together, as the logic does it. The
+    feedback edges after the release are returned too.
     """
-    bands = [band for band, _ in settings]
-    fines = [fine for _, fine in settings]
     lead = T_LEAD + (T_IDLE if release else 0.0)
     starts = lead + np.concatenate([[0.0], np.cumsum(dwells)[:-1]])
     stop = lead + float(np.sum(dwells))
     t_on = lead if release else T_RAMP + 100e-12
+    values = list(settings)
+    changes = list(starts)
+    if release:
+        values = [RESET_CODES] + values
+        changes = [0.0, lead - T_REF] + changes[1:]
     lines = deck_head(f"Open-loop DCO periods ({name})", header, netlist)
     lines += [f"Ven en_src 0 pwl(0 0 {t_on:.6g} 0 {t_on + 20e-12:.6g} {{vdd}})",
               "Ren en_src en {1k*rscale}",
@@ -167,8 +173,8 @@ def staircase(run_dir, header, netlist, name, settings, dwells, vdd, min_edges=3
               "Rdivrst divrst_src divrst {1k*rscale}",
               "Vref ref_src 0 0", "Rref ref_src ref {200*rscale}"]
     lines += level_sources("p", 4, P_CODE) + level_sources("s", 2, S_CODE)
-    lines += bit_sources("band", BAND_BITS, bands, starts)
-    lines += bit_sources("fine", 8, fines, starts)
+    lines += bit_sources("band", BAND_BITS, [band for band, _ in values], changes)
+    lines += bit_sources("fine", 8, [fine for _, fine in values], changes)
     lines += [core_instance(),
               ".save v(xcore.outp) v(en) v(fb)",
               f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
@@ -217,14 +223,14 @@ class Preset:
 def find_preset(run_dir, header, netlist, vdd):
     target = T_REF / N_RATIO
 
-    # band at mid-scale fine; 4.0 GHz lies in the lower third of the bank
-    bands = list(range(0, 50, 10))
+    # band at mid-scale fine; 4.0 GHz lies in band 0 at slow and near 40 at fast
+    bands = list(range(0, 70, 10))
     periods = staircase(run_dir, header, netlist, "preset_band", [(b, 128) for b in bands],
                         [1.6e-9] * len(bands), vdd, min_edges=2)
-    if not periods[0] < target < periods[-1]:
-        raise MeasurementError(f"bands {bands[0]} to {bands[-1]} at mid-scale fine span "
-                               f"{1 / periods[-1] / 1e9:.3f} to {1 / periods[0] / 1e9:.3f} GHz, "
-                               f"not {1 / target / 1e9:.3f} GHz")
+    if target > periods[-1]:
+        raise MeasurementError(f"bands {bands[0]} to {bands[-1]} at mid-scale fine reach down "
+                               f"to {1 / periods[-1] / 1e9:.3f} GHz only")
+    # above band 0's mid-scale, the fine run below says whether band 0 reaches
     band = int(np.clip(round(np.interp(target, periods, bands)), 0, (1 << BAND_BITS) - 1))
 
     # fine curve in that band

@@ -12,13 +12,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
 import spicerun  # noqa: E402
-from measure.edges import crossings  # noqa: E402
-from measure.loop import phase_errors  # noqa: E402
 from measure.rawfile import read_raw, require  # noqa: E402
 
 
@@ -32,18 +30,19 @@ def main():
     run_dir = Path(args.run_dir)
     vdd = spicerun.header_params(run_dir / "header.spice" if (run_dir / "header.spice").exists()
                                  else run_dir / "header.sp")["vdd"]
+    record = np.loadtxt(run_dir / "phase_error_ps.txt", ndmin=2)
+    if record.shape[1] != 3 or record.shape[0] < 2:
+        raise SystemExit(f"{run_dir / 'phase_error_ps.txt'} is not a loop record")
+    ref, errors, modelled = record[:, 0], record[:, 1], record[:, 2]
     _, data = read_raw(run_dir / "loop_closed.raw")
-    require(data, ["time", "v(ref)", "v(fb)"])
-    ref = crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-    # edges before the divider's first full cycle after the DCO start
-    ref = ref[ref > loop.T_ENABLE + 1.2 * loop.T_REF]
-    fb = crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    errors = phase_errors(ref, fb) * 1e12
+    require(data, ["time"] + [f"v(fine{bit})" for bit in range(8)])
     codes = loop.code_at(data, ref + loop.T_REF / 2, vdd)
     cycles = np.arange(len(ref))
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    top.plot(cycles, errors, "o-", markersize=3)
+    top.plot(cycles, errors, "o-", markersize=3, label="schematic")
+    top.plot(cycles, modelled, "-", color="tab:orange", label="model, same preset and start")
+    top.legend(fontsize=7)
     top.axhline(0, color="grey", linewidth=0.5)
     top.axhspan(-10, 10, color="tab:green", alpha=0.08)
     top.set_ylabel("phase error (ps)")

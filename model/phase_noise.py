@@ -59,9 +59,9 @@ def main():
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
     figure.text(0.01, 0.01, f"{args.run}: {args.params}, {jitter.cycles} reference cycles, "
-                f"seed {jitter.seed}, averaged in bins of 1/24 decade; jitter integrated "
-                "from 100 kHz to 100 MHz (shaded)", fontsize=7)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+                f"seed {jitter.seed}, averaged in bins of 1/24 decade\n"
+                "jitter integrated from 100 kHz to 100 MHz (shaded)", fontsize=7)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(args.output, dpi=120)
     for source in figures.SOURCES:
         print(f"rj_{source}_ps = {jitter.rms_s[source] * 1e12:.4f}")

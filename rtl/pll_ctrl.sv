@@ -6,8 +6,8 @@
 // feedback edge. Preset mode loads band, I and gear over the bus and runs timed
 // gears for short transistor runs.
 module pll_ctrl #(
-  parameter logic [10:0] TRACKING_BETA  = 11'd128,
-  parameter logic [12:0] TRACKING_ALPHA = 13'd64,
+  parameter logic [10:0] TRACKING_BETA  = 11'd64,
+  parameter logic [12:0] TRACKING_ALPHA = 13'd16,
   parameter logic [23:0] HOP_OFFSET     = 24'h87_0000
 ) (
   input  logic        ref_clk,

@@ -135,7 +135,7 @@ def test_missing_junction_area_is_seen(tmp_path, monkeypatch):
 
 # block-bench measurements
 
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.append(str(ROOT / "benches"))
 import detector  # noqa: E402
 import divider  # noqa: E402
 from measure import MeasurementError  # noqa: E402

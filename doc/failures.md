@@ -31,13 +31,47 @@ opposition within 0.4 ns at every corner (`benches/blocks/dco_startup.sp` at
 typical, slow, fast and slow with doubled wires), so the 24-fin hold devices
 were kept.
 
-**Band range misses the corners (open).** At slow, band 0 tops out at 4.11 GHz
-against the 4.4 GHz target, and at fast band 63 bottoms out at 2.37 GHz against
-1.8 GHz. The ring's fast-to-slow speed ratio is 1.93 in band 0 and 3.0 in band
-63, against 1.6 in the budget, because the ideal band capacitors move by ±20%
-on top of the device spread. Covering both ends with 6 bits would need band
-steps of about 7.6%, over the 6% budget. This stays open under
-`factors_reachable` until the corners are designed.
+**Band range missed the corners with 6 bits.** At slow, band 0 of the first cut
+topped out at 4.11 GHz, and at fast band 63 bottomed out at 2.37 GHz, because
+the ideal band capacitors move by ±20% on top of the device spread. The bank now
+has 7 bits on a ring scaled about ten times, with a 3.1 fF unit. Band 0 reaches
+4.22 GHz at slow and band 127 comes down to 1.91 GHz at fast, so all six factors
+are reachable at every corner (`python3 benches/dco.py --corner C`). The plan's
+targets of 4.4 and 1.8 GHz are still missed by about 4% each. The band unit
+against the fine range moves 2.4 times from fast to slow, since the capacitors
+and the MOS fine loads move in opposite directions, so the two range targets,
+30% overlap and a 0.035% fine step cannot all be held with ideal capacitors. We
+kept overlap and fine step, and about 5% of range beyond 2.0 and 4.0 GHz.
+
+**Band carries were heavy.** At slow the 63 to 64 carry overlapped only 4%
+against 28% for ordinary steps, since the off switches' drain and wire load take
+a larger share off the small bits. Bits 0 to 4 are trimmed from +5% down to
++0.2%, set halfway between single and doubled wire loads. The slow carries went
+to 37% and those at slow with doubled wires from 23% to 28% (`benches/dco.py`).
+
+**Fine bit weights moved with the corner.** With the fine bits spread over all
+stages, the 127 to 128 step was -0.025% at fast. All fine bits now sit on
+stages 2 and 3, whose nodes carry like loads. The 127 to 128 step still reads
+0.035 to 0.039% at fast, about 0.4 LSB heavy, against the plan's 0.035% (the
+limit of 0.05% is met).
+
+**An off band switch clamps its plate.** A switch that turns off while its node
+is high leaves its plate below ground, and the first period after that reads up
+to 0.7% slow. The dco bench waits 1.2 periods after a change that turns off 4 or
+more units, and the loop bench's release run takes its codes one period before
+the release, as the logic does.
+
+**Transients stopped on a time step too small.** Code sources that rose before
+the supply, load inverters switching in a few ps and band lines rising in a few
+ps all stalled long steps. Code sources now ramp with the supply, the load
+inverters drive 20 fF, the band line drivers are 1/64 of their switches, and the
+dco bench damps trap with `xmu=0.45`. The first band inverters at 1 fin were then
+too slow for the larger drivers (band 64 read 2.49 GHz instead of 1.85), so they
+are 1/6 of the driver.
+
+**Single periods scatter by 0.02%.** The time grid moves single periods, so a
+two-period reading at fast gave a 0.054% fine step against about 0.03%. Band 0
+carries are averaged over 7 periods.
 
 ## Divider
 
@@ -57,6 +91,19 @@ in 86 transistors. The swallow counter went from 48 to 38. All ratios stay
 correct at 4 and 8 GHz typical, 5 GHz slow and 7.5 GHz fast, and from forced
 power-up states (`divider_ratios.py --ghz 6 --start high above`). The program
 counter now covers P from 2 to 9, which holds every factor.
+
+**Release count one high when a ring edge follows the release closely.** The
+ring clock is let go two inverters after `rst` falls. Releases 9 and 24 ps
+before a ring edge gave N + 1 at typical in a pulse-clock run. The divider bench
+accepts the first feedback edge from N - 1 to N + 1/4 ring periods after the
+release (`python3 benches/divider.py --corner typical`).
+
+**The enable pin stalled transients.** With the DCO's `en` pin driven through
+1k, the kit's model stopped runs on a time step too small, where `a1` kicks the
+240-fin hold devices through their gate overlap. Caps, gmin, rshunt and
+junction areas did not cure it. The divider bench drives `en` through a 2 and
+16-fin inverter pair, which cut the repeated runs at fast from five to one, and
+`pll_core` now has the same pair between the logic's line and the DCO.
 
 ## Detector
 
@@ -82,6 +129,13 @@ bottom devices.
 small. At 4 fins a 16-seed run at typical gave 2.4 ps. This was a one-off run,
 and the detector bench with fixed seeds is still to be built.
 
+**Offset over its 3 ps target at slow.** At slow the mismatch gave 3.16 ps at
+3 sigma, and 3.40 ps with doubled wires. A per-device sensitivity run showed the
+1-fin bleeds, the 4-fin fb delay pair and the latch NMOS carrying most of the
+variance, not the input pair. The fb delay pair and the latch NMOS are now
+8 fins, and the bleeds l = 40 nm. Slow reads 2.28 ps and 2.64 ps with doubled
+wires (`python3 benches/detector.py --corner slow`).
+
 ## Logic and co-simulation
 
 **ngspice's d_cosim shim corrupts vector bits from 31 up.** The installed shim
@@ -99,61 +153,86 @@ the smoke deck, 5 ps in the loop).
 reset held low from time zero was never seen as a falling edge. The library is
 built with `--x-initial-edge`.
 
+**Relock after drift misses (open).** Before a factor change the stored codes
+are corrected by the drift seen at the active factor, scaled by N_active /
+N_target. That holds only while every band drifts by the same share. On our DCO,
+0.735 V with 105 °C moves the 4 GHz band by -0.6% and the 2 GHz band by +0.9% at
+typical, so the change from 16 to 8 lands about 150 LSB off and slips cycles in
+the acquisition gear. Three attempts are recorded. The plan's restart in the
+tracking path failed first. Restarting every large correction in gear 0 (over
+8 LSB, then over 2 LSB) slipped as well. Allowing band hops in every gear, so
+that a correction that crosses a band is taken by a hop, left 583 of 5400 model
+lanes failing at typical, 580 at slow and 254 at fast (`signoff sim
+signoff/bbpll.toml model` and `make model-params`), and the logic bench's 16 to
+8 change after 0.735 V and 105 °C at typical and slow (`python3
+benches/logic.py`, case `drift_then_change`). A correction from the
+feedback count of the first window after the change is the next step.
+
+**First window after a restart counted 126.** The count reaches the reference
+domain 1.5 cycles late and the first feedback edge comes one cycle after the
+release. The window now starts two cycles in (the dither case of the logic
+bench).
+
+**Gears advanced on a slow swing through balance.** A slow phase swing sums near
+zero, and the loop lost lock after a drift relock. Balance now also needs at
+least 8 reversals among the last 64 decisions (`tests/rtl/tb_lock_detector.sv`).
+
+**Offset refinement absorbed drift.** During a temperature sweep each hop shrank
+the band-hop offset by about 12 LSB until a hop slipped and raised LOL. The
+refinement now subtracts the trend of I over the 256 updates before the hop
+(case `drift_held_by_hops`).
+
+**Neighbour-band offset lock wasted 8 us a factor** when the default offset
+pointed outside the band. It now gives up as soon as I is pinned, and slow
+calibration is back to 139 us.
+
+## Model
+
+**Wrong detector noise.** One bias point gave 25 ps, because the inputs sat below
+threshold there. The sampler's `.noise` is now integrated across its decision
+window, giving 0.08 to 0.13 ps.
+
+**Slow `.noise` operating points.** With 1 Tohm shunts each bias point fell back
+to a transient operating point of 20 s. With 1 Gohm it converges in 1 s and gives
+the same noise.
+
+**Tracking beta of 1/2 was too wide.** Against the ring's measured walk of
+0.25 ps a cycle it gave a 42 MHz tracking bandwidth at typical. Beta = 1/4 gives
+16 MHz and 0.51 ps (`make model-gains`), so it is the GAINS default.
+
 ## Loop bench
 
-**The loop did not pull in within the planned 20 cycles.** The first typical
-run started 26 ps late instead of 20 ps and ended 17 ps late, with no decision
-reversal in tracking. One fine LSB moves the phase only 0.75 ps a reference
-cycle, so the third gear needs about 27 cycles for 20 ps, and the tracking gear
-(0.1 ps a cycle) cannot remove what is left. The bench's own reversal check
-reported the run as not locked. With 30 cycles in each gear the next run reached
-balance only at cycle 33, since the detector balances 2.2 ps early, and tracking
-reversed twice before the measured cycles, one short of the three required. The
-third gear then ran 36 cycles and tracking 30.
+**The tracking gear stalled after a 20 ps start.** With a tracking beta of 1/8
+LSB, pulling in 22 ps wound the integrator up by as much as the tracking step,
+and the phase then sat on one side of balance. The first loop dodged it with a
+10 ps start. With the tracking beta of 1/4 chosen by the model and 24 cycles in
+the third gear, the loop now starts 25 ps from balance.
 
-**The tracking gear stalled after a 20 ps start.** With 36 cycles in the third
-gear, the shift to tracking landed at the far end of the third gear's limit
-cycle, 1.7 ps past balance, and the phase then sat on that side with no reversal
-for the rest of the run. Pulling in 22 ps takes about 32 decisions of one sign,
-which wind the integrator up by about 0.12 LSB, as much as the tracking gear's
-proportional step of 1/8 LSB. The behavioural settling run, with the DCO gain
-and fine step fitted to the typical corner, showed the same stall. We changed
-two things. In preset mode the logic now takes a new gear only at a decision
-reversal, so tracking starts where the phase crosses balance. The loop bench
-starts 10 ps from balance, which halves the windup, and runs 20 cycles in the
-third gear and 44 in tracking. The behavioural run then locks from every start
-between 12 and 16 ps with four or more reversals (`benches/loop_behavioural.py
---initial-ps N`).
+**The preset runs put the start 47 ps off.** The run that times the first
+feedback edges after the release had its codes from power-up and was released
+0.4 ns after the supply ramp. In the closed run the logic loads the codes one
+period before the release, after 20 ns, and band switches that turn off leave
+their plates pumped below ground, so the ring started 34 ps later and ran 0.03%
+slow at first. The release run now idles at the logic's reset codes and takes its
+codes one period before the release (`python3 benches/loop.py --corner typical`).
 
-**Closed run over 30 CPU minutes.** At 1 ps steps the closed run took about 35
-CPU minutes with four loops running side by side. The loop decks now use
-1.25 ps, which is 200 steps a DCO cycle at 4.0 GHz, in the preset runs as well.
+**Closed run over 30 CPU minutes.** With about 440 transistors the core costs
+about 7 CPU seconds a simulated ns at 2.5 ps steps when the machine is busy. The
+loop runs at 2.5 ps (100 steps a DCO cycle) instead of 1.25 ps. A run at 4 ps
+stopped on a time step too small at 64 ns, so the step was not raised further.
 
 **Time step too small at slow.** A closed run at slow stopped at 14.2 ns on a
-time step too small, at a falling reference edge. The loop decks now carry a
-1 Tohm shunt on every node (`rshunt`), which gives the floating band-capacitor
-plates and dynamic nodes a DC path. The same start then ran through at 1.25 ps.
+time step too small, at a falling reference edge. The loop decks carry a 1 Tohm
+shunt on every node (`rshunt`), which gives the floating band-capacitor plates
+and dynamic nodes a DC path.
 
 **Preset error of 0.33 LSB.** The preset runs used a 1 ps step and the loop
 1.25 ps. Trap integration moves the ring's frequency with the step by more than
-that. Both now use the same step.
-
-**The start phase moved between the hold run and the closed run.** The preset
-was loaded on the first reference edge, whose time depended on the reference
-phase, and the floating bottom plates of the band capacitors then started the
-ring 4 ps later. The reference now has a fixed phase in both runs and the DCO
-enable is shifted instead.
+a fine LSB, so both use the same step.
 
 **The operating point of the whole core did not converge.** The cross-coupled
-ring stages and the divider's latches gave a singular matrix and failed gmin
-and source stepping. Every loop deck now ramps the supply from 0 V in 200 ps and
-starts with `uic`, as the chip powers up, and the DCO is enabled after the ramp.
-
-**Preset staircase too short at slow.** At slow the band staircase held each
-setting too briefly for the low bands (band 27 gave two edges), and at slow with
-doubled wires the fine staircase did the same. The band dwell now grows with the
-band code and needs two edges, and the fine dwell is 1.5 ns. The slow loop then
-found band 0, fine 182.15 and locked in CI.
+ring stages and the divider's latches gave a singular matrix. Every loop deck
+ramps the supply from 0 V in 200 ps and starts with `uic`.
 
 **Power figure taken for a missing unit prefix.** signoff read 0.52 mW against a
 30 mW limit as a possible unit slip and failed the row. The figure is right, so
