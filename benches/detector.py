@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 import spicerun  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
-SEEDS = 40
+SEEDS = 30
 FIRST_SEED = 2026
 WORKERS = 2
 # Threshold shift through BSIM-CMG's DELVTRAND instance parameter, which the

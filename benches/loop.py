@@ -38,7 +38,7 @@ START_GEAR = 2                  # beta = 1 LSB, alpha = 1/256 LSB
 START_GEAR_CYCLES = 24
 TRACKING_BETA = 64              # 2^-8 LSB units, 1/4 LSB
 TRACKING_ALPHA = 16             # 2^-16 LSB units, 1/4096 LSB
-CLOSED_CYCLES = 56              # from the first decision on a real feedback edge
+CLOSED_CYCLES = 64              # from the first decision on a real feedback edge
 
 # reference edges e_k = T_FIRST_REF + k T_REF; CODES, GAINS and CTRL are taken
 # on e1, e2 and e3, and the logic starts the DCO and releases the divider on e5.
@@ -60,6 +60,9 @@ T_LEAD = 0.6e-9                 # ring start before the first open-loop setting
 T_IDLE = 6.4e-9
 RESET_CODES = (64, 128)         # band and fine of the logic out of reset
 T_RELEASE_DWELL = 9.5e-9        # two feedback periods after the release
+# After a start the ring's period shortens by 0.016 ps (a third of a fine LSB)
+# over about 30 ns, so the exact codes are timed only after that.
+T_SETTLE = 20e-9
 
 # 100 steps a DCO cycle at 4.0 GHz, half the usual count for jitter, because
 # the whole core costs about 7 CPU seconds a simulated ns even so. At 4 ps
@@ -87,11 +90,12 @@ def codes_word(band, preset_code):
 
 def deck_head(title, header, netlist):
     # Supply ramp and no initial conditions, as at power-up. The 1 Tohm shunt
-    # gives the floating band-capacitor plates and dynamic nodes a DC path,
-    # after a closed run at slow stopped on a time step too small.
+    # gives the floating band-capacitor plates and dynamic nodes a DC path, and
+    # trap is damped a little (xmu), after closed runs at slow and at fast
+    # stopped on a time step too small.
     return [title, f".include {header}", f".include {netlist}",
             f".include {ROOT / 'circuits' / 'pll_core.sp'}",
-            ".options method=trap rshunt=1e12", f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})"]
+            ".options method=trap xmu=0.45 rshunt=1e12", f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})"]
 
 
 def bit_sources(name, bits, values, starts, edge=20e-12):
@@ -252,11 +256,11 @@ def find_preset(run_dir, header, netlist, vdd):
     nearest = int(round(estimate))
     first = int(np.clip(math.floor(estimate) - 2, 0, 250))
     codes = list(range(first, first + 6))
-    settings = [(band, nearest)] + [(band, c) for c in codes]
-    dwells = [T_RELEASE_DWELL] + [2.4e-9] * len(codes)
+    settings = [(band, nearest)] * 2 + [(band, c) for c in codes]
+    dwells = [T_RELEASE_DWELL, T_SETTLE] + [2.4e-9] * len(codes)
     measured, feedback = staircase(run_dir, header, netlist, "preset_exact", settings, dwells,
                                    vdd, release=True)
-    exact = measured[1:]
+    exact = measured[2:]
 
     # fine curve of the model: coarse points with the exact ones in place
     keep = [(c, p) for c, p in zip(coarse, coarse_periods) if not first - 16 < c < first + 24]
