@@ -231,7 +231,7 @@ Review of the first loop and of revision 2
        about 88 CPU minutes a corner.
      - blocks the CI budget
      - In preset mode the gears advance after the length in GAINS, and the
-       closed run lasts 63 reference cycles.
+       closed run lasts 71 reference cycles, register writes included.
    * - V3
      - A fine gain measured by the 512-cycle search is off by up to 26%, so a
        drift carried from N = 16 to N = 8 lands 2.2% off.

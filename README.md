@@ -3,137 +3,213 @@
 A bang-bang digital PLL on ASAP7 at 0.7 V that multiplies a 250 MHz reference by
 N = 8, 9, 10, 12, 14 or 16, giving 2.0 to 4.0 GHz on the network-on-chip clock
 spine of a switch ASIC. A four-stage pseudo-differential ring DCO is tuned by a
-6-bit switched-capacitor band bank and an 8-bit switched-load fine bank. A TSPC
+7-bit switched-capacitor band bank and an 8-bit switched-load fine bank. A TSPC
 divide-by-2/3 prescaler with swallow and program counters feeds a StrongARM
-bang-bang detector, and logic at 250 MHz filters the decisions and drives the
-codes through a first-order delta-sigma modulator.
+bang-bang detector, and logic at 250 MHz calibrates the bands, filters the
+decisions, drives the fine code through a first-order delta-sigma modulator and
+changes the factor.
 
 ```
- ref 250 MHz ──► bbpd ──early──► logic (250 MHz) ──band[5:0], fine[7:0]──► dco ──► spine_driver ──► spine (100 fF)
-                  ▲                  │  P[3:0], S[1:0]                       │
-                  └──── fb ◄── program_counter ◄── swallow_counter ◄── prescaler23 ◄┘
+ ref 250 MHz ──► bbpd ──early──► logic (250 MHz) ──band[6:0], fine[7:0], en──► dco ──► spine_driver ──► spine (100 fF)
+                  ▲                  │  P[3:0], S[1:0], divrst                        │
+                  └──── fb ◄── program_counter ◄── swallow_counter ◄── prescaler23 ◄──┘
 ```
+
+At enable the logic locks every factor once and stores its band and integrator,
+so a factor change applies stored codes on the feedback edge at which the
+counters start the new modulus and only a short pull-in is left. While locked,
+the loop follows slow supply and temperature drift by hopping to the next band
+with a matching offset in I. The tracking gains were chosen with the model
+against the DCO's own measured noise.
 
 The circuits are hand-written SPICE in `circuits/`, one leaf block a file, with
-`circuits/pll_core.sp` wiring them together. The loop filter and modulator are
-SystemVerilog in `rtl/`, and run inside ngspice through d_cosim during
-transistor runs. `benches/` holds the benches, `measure/` the measurement code,
-and `doc/` the review table and the design-failure notes.
+`circuits/pll_core.sp` wiring them together. The logic is SystemVerilog in
+`rtl/` and runs inside ngspice through d_cosim during transistor runs. `model/`
+is the sampled z-domain model of the loop, `benches/` holds the benches,
+`measure/` the measurement code, and `doc/` the review table and the
+design-failure notes.
 
 ## Results
 
-Every figure is from the schematic (ASAP7 BSIM-CMG transistors in ngspice 45)
-unless marked otherwise. Nothing is drawn yet, so no figure is from an extracted
-layout.
+Figures marked schematic come from ASAP7 BSIM-CMG transistors in ngspice 45,
+and those marked model from the z-domain model with parameters measured on the
+schematic. Nothing is drawn on ASAP7, so no figure is from an extracted layout.
+Unless a table says otherwise, its figures come from the whole `signoff run` of
+`.ci/run` on a clean clone on 2026-12-21, whose bench logs name the run. What is
+not met or not built yet is listed, with its reason, in `signoff/pending`.
 
-The closed loop at N = 16 (4.0 GHz), whole transistor core with the logic in
-d_cosim, from the `loop` bench in a whole `signoff run` of `.ci/run` on a clean
-clone on 2026-12-20 (schematic). Each corner's closed run takes about 22 CPU
-minutes with the corners running side by side.
+### DCO (schematic)
 
-| figure | typical | slow | fast | limit |
-|---|---|---|---|---|
-| locked | 1 | 1 | 1 | 1 |
-| static phase error at the detector inputs (ps) | 2.41 (fb early) | 4.52 (fb early) | 1.48 (fb early) | ≤ 10 |
-| limit-cycle DJ of the spine, peak-to-peak (ps) | 0.74 | 1.06 | 0.67 | ≤ 10 |
-| decision reversals in tracking before the measured cycles | 13 | 10 | 5 | ≥ 3 |
-| power of the core at 4.0 GHz (mW) | 0.52 | 0.43 | 0.67 | ≤ 30 at typical |
-| preset error (fine LSB) | 0.003 | 0.102 | 0.006 | < 0.2 |
-| preset band and fine code | 9 / 178.43 | 0 / 182.15 | 26 / 115.87 | |
+From the `dco` bench (`python3 benches/dco.py --corner C`).
 
-The power covers the DCO, divider, detector and spine driver with its 100 fF
-spine. The logic runs in d_cosim and is not included.
+| figure | typical | slow | fast | slow, wire 2 | limit |
+|---|---|---|---|---|---|
+| factors reachable, 10% of the fine range spare | 6 | 6 | 6 | 6 | 6 |
+| band 0 top (GHz) | 5.93 | 4.22 | 7.75 | 4.15 | |
+| band 127 bottom (GHz) | 1.107 | 0.623 | 1.913 | 0.623 | |
+| smallest band overlap (%) | 51.1 | 31.5 | 69.2 | 28.0 | ≥ 20 |
+| smallest overlap at a band-bit carry (%) | 54.7 | 36.7 | 73.6 | 28.0 | |
+| largest fine step (%) | 0.0346 | 0.0291 | 0.0392 | 0.0281 | ≤ 0.05 |
+| start after `en` on a ramped supply (ns) | 0.46 | 0.14 | 0.27 | 0.14 | ≤ 2 |
+| DCO power near 4.0 GHz (mW) | 2.03 | 1.22 | 3.33 | 1.23 | |
+| band and fine code for 4.0 GHz | 13, 98.4 | 0, 54.8 | 38, 100.9 | 0, 114.2 | |
+| df/dV (%/V), df/dT (%/°C) | 271, −0.105 | 278, −0.100 | 244, −0.111 | 278, −0.100 | |
 
-Block figures from the block decks in `benches/blocks/` (schematic):
+The plan's design targets of 4.4 GHz in band 0 at slow, 1.8 GHz in band 127 at
+fast and a 0.035% fine step at fast are missed by about 4%, 6% and 0.004%. The
+specification's limits hold at every corner.
 
-| figure | value | target | run |
-|---|---|---|---|
-| DCO band 0, fine 0 to 255 | 5.53 to 5.93 GHz | | `dco_sweep.py --corner typical` |
-| DCO band 63, fine 0 to 255 | 1.389 to 1.413 GHz | | `dco_sweep.py --corner typical` |
-| DCO top of band 0 at slow | 4.11 GHz (not met) | ≥ 4.4 GHz | `dco_sweep.py --corner slow --ends` |
-| DCO bottom of band 63 at fast | 2.37 GHz (not met) | ≤ 1.8 GHz | `dco_sweep.py --corner fast --ends` |
-| largest band step, typical | 4.61% | ≤ 6% | `dco_sweep.py --corner typical` |
-| smallest band overlap, typical | 29.3% | ≥ 30% (limit 20%) | `dco_sweep.py --corner typical` |
-| largest fine step, typical / fast | 0.026% / 0.031% | ≤ 0.035% (limit 0.05%) | `dco_sweep.py` |
-| DCO start after `en`, supply ramp, no initial conditions | 0.39 ns typical, 0.68 ns slow | ≤ 2 ns | `benches/blocks/dco_startup.sp` |
-| divider ratios N = 2P + S | 6 of 6 at 4 and 8 GHz typical, 5 GHz slow, 7.5 GHz fast | 6 | `divider_ratios.py` |
-| detector offset at its pins, no mismatch | -2.3 ps | ≤ 3 ps | `bbpd_offset.py --corner typical` |
-| spine edges 20 to 80% at 4 GHz | 14.8 / 14.2 ps | | `spine_driver.sp` at typical |
+![DCO tuning at the slow corner](doc/dco_tuning_slow.png)
 
-Runs of the loop outside CI:
+### Divider and detector (schematic)
 
-| run | result | kind |
+From the `divider` and `detector` benches. The detector bench takes 30 fixed
+mismatch seeds with 20 mV sigma on two fins, scaled by sqrt(2/nfin).
+
+| figure | typical | slow | fast | slow, wire 2 | limit |
+|---|---|---|---|---|---|
+| factors divided correctly at the DCO's fastest setting | 6 | 6 | 6 | 6 | 6 |
+| DCO's fastest setting (GHz) | 5.93 | 4.22 | 7.75 | 4.15 | |
+| first feedback edge N DCO cycles after the reset's release | 6 of 6 | 6 of 6 | 6 of 6 | 6 of 6 | |
+| detector offset, 3 sigma about the mean (ps) | 1.99 | 2.48 | 1.82 | 2.91 | ≤ 6 |
+| detector offset, mean of the seeds (ps) | 1.73 | 0.86 | 1.51 | 1.09 | |
+
+### Model
+
+From the `model` bench, which measures a slice of the band table (the bands
+near each factor), the drift, the DCO's noise and the detector at the corner,
+then runs the model with tracking beta 1/4 and alpha 1/4096. Random jitter and
+phase noise are estimates from simulated sensitivities and device noise, since
+ngspice's devices are silent in transient. The parts by source are each one
+source alone in the loop, so they do not add in quadrature, and the dithering
+part is the noiseless limit cycle and modulator pattern.
+
+| figure | typical | slow | fast | slow, wire 2 | limit |
+|---|---|---|---|---|---|
+| random jitter at 4.0 GHz, 100 kHz to 100 MHz (ps rms) | 0.54 | 0.72 | 0.44 | 0.72 | ≤ 5 at slow |
+| from DCO white noise alone (ps) | 0.53 | 0.71 | 0.44 | 0.71 | |
+| from DCO flicker noise alone (ps) | 0.42 | 0.42 | 0.37 | 0.43 | |
+| from detector noise alone (ps) | 0.40 | 0.44 | 0.35 | 0.44 | |
+| dithering and limit cycle, noiseless (ps) | 0.42 | 0.43 | 0.36 | 0.47 | |
+| tracking bandwidth (MHz) | 16.1 | 21.0 | 17.3 | 19.9 | < 25 |
+| DCO random walk per reference cycle (ps) | 0.245 | 0.346 | 0.188 | 0.348 | |
+| tracking step per reference cycle (ps) | 0.195 | 0.264 | 0.171 | 0.261 | |
+| relock, worst of 30 pairs and 20 phases with the drift cases (ns) | 2520, not met | 2520, not met | 2500, not met | 2500 | ≤ 2000 |
+| lanes that fail to relock, of 5400 | 583 | 406 | 461 | 499 | |
+
+The first cut's tracking beta of 1/8 LSB moved the phase 0.096 ps a cycle
+against a walk of 0.25 ps at typical and 0.35 ps at slow, so tracking was
+slew-limited and gave 0.65 and 0.94 ps (`make model-gains`, which runs the
+sweep on the committed full-table sets). With the ring at 2 mW and beta = 1/4
+the slow corner meets the plan's 1.5 ps target, so the DCO's power was not
+raised further. At beta = 3/8 the bandwidth passes 25 MHz.
+
+Relock from stored codes at the calibration's own conditions stays within
+±10 ps for every pair and phase. After the supply or temperature moves, the
+drift correction misses where bands drift by unequal shares, and the change from
+16 to 8 after 0.735 V and 105 °C does not relock within 2 µs. This is the open
+item of the design (see `doc/failures.md`).
+
+![Phase noise by source at slow](doc/phase_noise.png)
+
+### Logic
+
+From the `logic` bench: the cocotb cases in Icarus and Verilator around the
+model with each corner's committed parameter set (`model/params/*.toml`, written
+by `make model-params`), and the Icarus reset test.
+
+| figure | value | limit |
 |---|---|---|
-| `make loop-behavioural` (settling run, DCO fitted to the typical sweep) | locked, 7 reversals, static error 2.2 ps | behavioural |
-| `make loop-offset8-behavioural` (preset moved by 8 LSB, fixed gear lengths) | not locked, 1 reversal in tracking | behavioural |
-| `make loop-offset8` (the same on transistors) | not run, about 2 CPU hours | schematic |
-| whole `.ci/run` on 8 cores, clean clone, SIGNOFF OPEN | 33 minutes (1971 s) | |
+| cases run, both simulators, three corners | 48 | |
+| cases failed | 4 (`drift_then_change` at typical and slow, both simulators) | 0 |
+| outputs unknown after reset | 0 | 0 |
+| cold start of all six factors (Verilator case log of `python3 benches/logic.py`) | 138 to 141 µs | |
 
-The DCO's band range misses the corners, which is the main open design item. What
-is not met or not built yet is listed, with its reason, in `signoff/pending`.
+### Closed loop (schematic)
+
+LOOP_TABLE_PLACEHOLDER
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines. It runs the benches at the typical, slow and fast corners and holds
-each figure to the specification. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on
-the pending list.
+machines. It runs the benches at the typical, slow and fast corners, and at slow
+with doubled wire loads for the stretch rows, and holds each figure to the
+specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failing item is on the pending list,
+`signoff/pending`, which CI prints. CI also prints the CPU time of the whole
+`signoff run` in core-minutes, which must stay within 200 so that CI ends inside
+its 120 minutes on a 2-core machine.
 
 ## Running it
 
-On a fresh machine with ngspice 45, Verilator, Icarus Verilog, `signoff` and
-ASAP7 under `$PDK_ROOT`, two commands do everything:
+On a fresh machine with ngspice 45, Verilator, Icarus Verilog, Yosys, `signoff`
+and ASAP7 under `$PDK_ROOT`, one command runs the tests:
 
 ```
-make lock     # locks the transistor loop at typical and writes doc/lock_transient.png
-make check    # the tests: pytest, the RTL testbench, the d_cosim smoke deck and signoff run
+make check    # pytest, the RTL testbenches, the synthesis check, the d_cosim smoke deck and signoff run
 ```
 
 `.ci/run` installs the packages it needs and runs `make check` on a clean build.
-Other targets: `make loop-behavioural` (the settling run on behavioural blocks),
-`make loop-offset8` and `make loop-offset8-behavioural` (the loop with its preset
-moved by 8 fine LSB) and `make rtl-test` (the loop-filter testbench in Icarus and
-Verilator). The block decks in `benches/blocks/` run one at a time with
-`python3 benches/spicerun.py DECK --corner C` or through their Python drivers.
+
+| target | what it does |
+|---|---|
+| `make lock` | closed loop at typical (or `CORNER=slow`), and `doc/lock_transient.png` |
+| `make loop-offset8` | the same with the preset moved by 8 fine LSB |
+| `make dco-plots` | the dco bench at three corners and `doc/dco_tuning_*.png` |
+| `make model-params` | all 128 bands and the noise at three corners into `model/params/*.toml`, about 35 CPU minutes a corner |
+| `make model-gains` | random jitter and tracking bandwidth against the tracking beta, from the committed sets |
+| `make phase-noise` | `doc/phase_noise.png` from the slow set |
+| `make rtl-test rtl-synth cosim-smoke` | unit testbenches in Icarus and Verilator, Yosys synthesis, the d_cosim library and its smoke deck |
+
+Every bench also runs by hand at one corner, for example `python3
+benches/dco.py --corner slow`, and the block decks in `benches/blocks/` run with
+`python3 benches/spicerun.py DECK --corner C`.
+
+## Registers
+
+The logic sits on a simple synchronous bus clocked by the reference.
+
+| register | fields |
+|---|---|
+| `CTRL` 0x0 | [0] enable, [3:1] factor (0 to 5 for N = 8, 9, 10, 12, 14, 16), [4] recalibrate, [5] preset mode, [7:6] preset start gear, [8] skip calibration (use the codes written to CAL) |
+| `STATUS` 0x4 | [0] locked, [1] loss of lock (sticky, write 1 to clear), [2] calibration done, [3] calibration error, [9:4] calibration error of each factor, [10] busy, [13:11] active factor, [15:14] gear, [23:16] band hops (write 1 to bit 16 to clear), [24] frequency lock, [25] band-hop offset measured |
+| `CODES` 0x8 | [6:0] band, [30:7] I (8.16); written as the preset in preset mode, read live |
+| `GAINS` 0xC | [10:0] tracking beta in 2^-8 LSB (reset 64, 1/4 LSB), [23:11] tracking alpha in 2^-16 LSB (reset 16, 1/4096 LSB), [31:24] preset gear length (reset 32) |
+| `CAL` 0x10 | [6:0] band, [22:7] I (8.8), [25:23] index (factor 0 to 5, or 6 for the band-hop offset), [26] valid, [31] store; a write with [31] clear selects the index to read |
 
 ## The loop bench
 
-The loop bench first finds its preset on its own netlist. Three short open-loop
-runs of the whole core, at the loop's own 1.25 ps step (200 steps a DCO cycle)
-with the codes stepped through a staircase, give the band at mid-scale fine, the
-fine curve in that band, and the exact periods of the eight codes around the
-target. The fractional
-code is interpolated between the two codes that bracket 250 ps. The step must be
-the loop's own, because trap integration moves a ring's frequency with the step
-by more than a fine LSB.
+The loop bench runs the whole core on transistors with the whole `pll_ctrl` in
+d_cosim. It first finds its preset on its own netlist. Three short open-loop
+runs at the loop's own step, with the codes stepped through a staircase, give
+the band at mid-scale fine, the fine curve in that band, and the exact periods
+of six codes around the target. The step must be the loop's own, because trap
+integration moves a ring's frequency with the step by more than a fine LSB. The
+last of these runs also releases the DCO and the divider together, one period
+after taking the codes, as the logic does, and times the feedback edges that
+follow. The exact codes are timed only 30 ns after that start, because the
+ring's period still shortens by about a third of a fine LSB over that time.
 
-A fourth run holds the preset codes and gives the feedback edges after the DCO
-starts. In the closed run the DCO is enabled later by the shift that puts one of
-those edges 10 ps behind a reference edge, so the loop starts from a known 10 ps
-error with the feedback late.
+The closed run writes CODES, GAINS and CTRL over the bus. The logic starts the
+DCO and releases the divider on one reference edge, runs 24 cycles in the third
+gear (beta = 1 LSB, alpha = 1/256 LSB) and then moves to tracking (beta = 1/4,
+alpha = 1/4096) by itself. The feedback edges come about 1 ns behind the
+reference after the release, because of the ring's start and the divider's
+delay, so the two reference periods after the release are stretched to put the
+second feedback edge 25 ps behind a reference edge. That phase step is the
+loop's initial error, about five times the tracking limit cycle. The run lasts
+64 cycles from there, 71 from the release.
 
-The closed run releases the preset in the third gear (beta = 1 LSB,
-alpha = 1/256 LSB) and asks for tracking (beta = 1/8, alpha = 1/16384) after 20
-reference cycles. In preset mode the logic takes a new gear only at a decision
-reversal, so tracking starts where the third gear crosses balance. The run lasts
-64 cycles. The loop counts as locked when every one of the last 16 cycles holds
-exactly 16 DCO cycles, every phase error at the detector inputs is within
-±10 ps, and the decisions reversed at least three times in tracking before those
-16 cycles. A loop that never reversed has not reached its balance, so its static
-error and limit cycle would mean nothing.
+The loop counts as locked when every one of the last 16 cycles holds exactly 16
+DCO cycles, every phase error at the detector inputs is within ±10 ps, and the
+decisions reversed at least three times in tracking before those 16 cycles.
+The same run goes through the model, from the same preset, detector offset and
+initial error, with the DCO's period against code taken from the preset runs.
+The agreement is the largest gap between the 8-cycle running means of the two
+phase-error records, as a share of the initial error.
 
-The start is 10 ps rather than 20 ps, and the run 64 cycles rather than 40,
-because of how weak the tracking gear is here. One fine LSB moves the phase only
-about 0.7 ps a reference cycle at 4.0 GHz, and the detector balances with the
-feedback about 2 ps early. Pulling in 22 ps in the third gear takes about 32
-decisions of one sign, which winds the integrator up by about 0.12 LSB. That is
-as much as the tracking gear's whole proportional step, so the phase then
-stalls on one side of balance for hundreds of cycles. From 10 ps the windup is
-about half of that step and tracking settles within the run.
-
-The bench prints the preset error as the gap between the preset and the code the
-loop settles on. That code is the mean fine code over the last 16 cycles,
-corrected for the phase drift over them.
+The loop runs at 2.5 ps steps, 100 a DCO cycle, which is half the count usually
+taken for jitter. At 1.25 ps a corner would take about an hour of CPU. The
+limit-cycle jitter that it measures is a few picoseconds against a 10 ps limit.
 
 ![Lock transient](doc/lock_transient.png)
