@@ -228,9 +228,10 @@ def find_preset(run_dir, header, netlist, vdd):
     target = T_REF / N_RATIO
 
     # band at mid-scale fine; 4.0 GHz lies in band 0 at slow and near 40 at fast
-    bands = list(range(0, 70, 10))
+    # Each dwell holds two periods of its band at slow, where band 48 runs near 1.3 GHz.
+    bands = list(range(0, 56, 8))
     periods = staircase(run_dir, header, netlist, "preset_band", [(b, 128) for b in bands],
-                        [1.6e-9] * len(bands), vdd, min_edges=2)
+                        [1.2e-9 + 0.03e-9 * b for b in bands], vdd, min_edges=2)
     if target > periods[-1]:
         raise MeasurementError(f"bands {bands[0]} to {bands[-1]} at mid-scale fine reach down "
                                f"to {1 / periods[-1] / 1e9:.3f} GHz only")
@@ -465,6 +466,7 @@ def run_loop(run_dir, header, netlist, vdd, preset, detector_offset_s):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--wire", type=float, help="wire-load scale for a run by hand")
     parser.add_argument("--offset-lsb", type=float,
                         default=float(os.environ.get("PRESET_OFFSET_LSB", "0")),
                         help="move the preset by this many fine LSB")
@@ -480,7 +482,7 @@ def main():
         run_dir.mkdir(parents=True, exist_ok=True)
         header = run_dir / "header.sp"
         netlist = run_dir / "cells.sp"
-        spicerun.write_header(header, args.corner)
+        spicerun.write_header(header, args.corner, {"wire": args.wire} if args.wire else None)
         spicerun.write_netlist(netlist)
     spicerun.prepare(run_dir)
     if not COSIM.exists():
