@@ -127,7 +127,38 @@ by `make model-params`), and the Icarus reset test.
 
 ### Closed loop (schematic)
 
-LOOP_TABLE_PLACEHOLDER
+From the `loop` bench: the whole core on transistors with the whole logic in
+d_cosim, at N = 16 (4.0 GHz), started 25 ps from balance in the third gear.
+Typical and fast are from the clean-clone sign-off run. Slow is from `python3
+benches/loop.py --corner slow` and `--wire 2`, on the same tree, because the
+sign-off run stopped at slow on a band staircase that held too few periods, a
+fault since mended.
+
+| figure | typical | slow | fast | slow, wire 2 | limit |
+|---|---|---|---|---|---|
+| locked | 0 | SLOW_LOCKED | 0 | W2_LOCKED | 1 |
+| decision reversals in tracking before the measured cycles | 1 | SLOW_REV | 0 | W2_REV | ≥ 3 |
+| static phase error at the detector inputs (ps) | 1.02 (fb early) | SLOW_SPE | 1.29 (fb late) | W2_SPE | ≤ 10 |
+| worst phase error in the measured cycles (ps) | −1.76 | SLOW_WPE | 2.24 | W2_WPE | |
+| limit-cycle DJ of the spine, peak-to-peak (ps) | 1.47 | SLOW_DJ | 1.72 | W2_DJ | ≤ 10 |
+| model agreement, share of the initial error (%) | 17.4 | SLOW_MA | 4.1 | W2_MA | ≤ 20 |
+| initial phase error (ps) | 24.8 | SLOW_IPE | 24.8 | W2_IPE | ≥ 20 |
+| preset error (fine LSB) | 0.25 | SLOW_PE | 0.008 | W2_PE | < 0.2 |
+| core power at 4.0 GHz (mW) | 2.39 | SLOW_PW | 3.66 | W2_PW | ≤ 30 at typical |
+| CPU of the bench (min) | 31.7 | SLOW_CPU | 32.8 | W2_CPU | |
+
+The loop does not yet count as locked at any corner, because the tracking gear
+has not reversed three times before the 16 measured cycles. At typical the
+closed loop's balance lies 0.25 LSB from the preset, as much as the tracking
+beta of 1/4, and the tracking integrator takes that up only slowly. At fast the
+third gear ends 8 ps short of balance and tracking reaches it only in the
+measured cycles. The phase error stays within about 2 ps of zero in the measured
+cycles at both. The power covers the DCO, divider, detector and spine driver
+with its 100 fF spine, and not the logic.
+
+The sign-off run took 120 core-minutes of CPU in 37 minutes on 8 cores, with
+the two slow loop runs stopping early. With them running whole, the loop bench
+adds about 60 core-minutes, so a whole run comes to about 180 of its 200.
 
 ## Sign-off
 

@@ -216,6 +216,23 @@ their plates pumped below ground, so the ring started 34 ps later and ran 0.03%
 slow at first. The release run now idles at the logic's reset codes and takes its
 codes one period before the release (`python3 benches/loop.py --corner typical`).
 
+**The loop does not reach three reversals in tracking (open).** The whole
+logic now moves the gears itself, after 24 cycles in the third gear, and the
+loop starts 25 ps from balance. At typical the closed loop's balance lies
+0.25 LSB from the preset found in the open-loop runs, as much as the tracking
+beta of 1/4, and the tracking integrator (1/4096 LSB a cycle) takes that up far
+too slowly, so the phase creeps away from balance with the decisions all of one
+sign. At fast one fine LSB moves the phase only 0.69 ps a cycle, the third gear
+ends 8 ps short of balance, and tracking reaches it only in the measured
+cycles. In both the phase stays within 2.3 ps of zero (`signoff run` in
+`.ci/run`). Three attempts are recorded: 56 closed cycles with the exact codes
+timed right after the start (typical 2.6 ps from balance, slow reaching balance
+without a reversal), the same with the exact codes timed after the ring settled
+and 64 cycles (typical one reversal, fast none), and slow again with the longer
+band staircase. A longer third gear for fast and a preset taken with the fine
+code dithered as the modulator does it, so that the preset error falls well
+under the tracking beta, are the next steps.
+
 **Closed run over 30 CPU minutes.** With about 440 transistors the core costs
 about 7 CPU seconds a simulated ns at 2.5 ps steps when the machine is busy. The
 loop runs at 2.5 ps (100 steps a DCO cycle) instead of 1.25 ps. A run at 4 ps
