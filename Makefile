@@ -32,9 +32,9 @@ LOCK_RUN = build/loop/$(CORNER)
 lock: deps all
 	@mkdir -p $(LOCK_RUN)
 	SIGNOFF_DIR=$(CURDIR)/$(LOCK_RUN) $(PYTHON) benches/loop.py --corner $(CORNER) | tee $(LOCK_RUN).txt
-	grep -q '^locked = 1' $(LOCK_RUN).txt
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_transient.png \
 	  --title "Closed loop at 4.0 GHz, $(CORNER) corner (schematic, make lock)"
+	grep -q '^locked = 1' $(LOCK_RUN).txt
 
 # preset moved by 8 fine LSB, typical only, on transistors
 loop-offset8: all

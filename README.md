@@ -136,19 +136,20 @@ fault since mended.
 
 | figure | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|
-| locked | 0 | SLOW_LOCKED | 0 | W2_LOCKED | 1 |
-| decision reversals in tracking before the measured cycles | 1 | SLOW_REV | 0 | W2_REV | ≥ 3 |
-| static phase error at the detector inputs (ps) | 1.02 (fb early) | SLOW_SPE | 1.29 (fb late) | W2_SPE | ≤ 10 |
-| worst phase error in the measured cycles (ps) | −1.76 | SLOW_WPE | 2.24 | W2_WPE | |
-| limit-cycle DJ of the spine, peak-to-peak (ps) | 1.47 | SLOW_DJ | 1.72 | W2_DJ | ≤ 10 |
-| model agreement, share of the initial error (%) | 17.4 | SLOW_MA | 4.1 | W2_MA | ≤ 20 |
-| initial phase error (ps) | 24.8 | SLOW_IPE | 24.8 | W2_IPE | ≥ 20 |
-| preset error (fine LSB) | 0.25 | SLOW_PE | 0.008 | W2_PE | < 0.2 |
-| core power at 4.0 GHz (mW) | 2.39 | SLOW_PW | 3.66 | W2_PW | ≤ 30 at typical |
-| CPU of the bench (min) | 31.7 | SLOW_CPU | 32.8 | W2_CPU | |
+| locked | 0 | 1 | 0 | 1 | 1 |
+| decision reversals in tracking before the measured cycles | 1 | 9 | 0 | 11 | ≥ 3 |
+| static phase error at the detector inputs (ps) | 1.02 (fb early) | 0.28 (fb late) | 1.29 (fb late) | 0.48 (fb late) | ≤ 10 |
+| worst phase error in the measured cycles (ps) | −1.76 | 0.96 | 2.24 | 0.95 | |
+| limit-cycle DJ of the spine, peak-to-peak (ps) | 1.47 | 1.43 | 1.72 | 1.00 | ≤ 10 |
+| model agreement, share of the initial error (%) | 17.4 | 9.4 | 4.1 | 5.5 | ≤ 20 |
+| initial phase error (ps) | 24.8 | 25.9 | 24.8 | 27.9 | ≥ 20 |
+| preset error (fine LSB) | 0.25 | 0.024 | 0.008 | 0.009 | < 0.2 |
+| core power at 4.0 GHz (mW) | 2.39 | 1.55 | 3.66 | 1.55 | ≤ 30 at typical |
+| CPU of the bench (min) | 31.7 | 30.2 | 32.8 | 29.8 | |
 
-The loop does not yet count as locked at any corner, because the tracking gear
-has not reversed three times before the 16 measured cycles. At typical the
+The loop locks at slow, with and without doubled wires. At typical and fast it
+does not yet count as locked, because the tracking gear has not reversed three
+times before the 16 measured cycles. At typical the
 closed loop's balance lies 0.25 LSB from the preset, as much as the tracking
 beta of 1/4, and the tracking integrator takes that up only slowly. At fast the
 third gear ends 8 ps short of balance and tracking reaches it only in the
@@ -184,7 +185,7 @@ make check    # pytest, the RTL testbenches, the synthesis check, the d_cosim sm
 
 | target | what it does |
 |---|---|
-| `make lock` | closed loop at typical (or `CORNER=slow`), and `doc/lock_transient.png` |
+| `make lock` | closed loop at typical (or `CORNER=slow`) and `doc/lock_transient.png`, failing unless the loop locked |
 | `make loop-offset8` | the same with the preset moved by 8 fine LSB |
 | `make dco-plots` | the dco bench at three corners and `doc/dco_tuning_*.png` |
 | `make model-params` | all 128 bands and the noise at three corners into `model/params/*.toml`, about 35 CPU minutes a corner |
