@@ -233,6 +233,14 @@ band staircase. A longer third gear for fast and a preset taken with the fine
 code dithered as the modulator does it, so that the preset error falls well
 under the tracking beta, are the next steps.
 
+**Band staircase too short at slow.** Widening the preset's band staircase to
+band 60 with a fixed 1.6 ns dwell left band 50 at slow, and band 30 at slow with
+doubled wires, with one edge in the timed part, so the clean-clone sign-off run
+stopped there. The dwell now grows with the band (1.2 ns plus 30 ps a band) up
+to band 48, and both slow runs lock (`python3 benches/loop.py --corner slow`,
+with and without `--wire 2`). The same grid still picks band 13 at typical and
+39 at fast.
+
 **Closed run over 30 CPU minutes.** With about 440 transistors the core costs
 about 7 CPU seconds a simulated ns at 2.5 ps steps when the machine is busy. The
 loop runs at 2.5 ps (100 steps a DCO cycle) instead of 1.25 ps. A run at 4 ps
