@@ -98,23 +98,8 @@ Cwprescaler_ckb prescaler_ckb 0 {0.15f*wire*cscale}
 # deck pieces
 
 def code_sources(name, bits, values, starts):
-    """PWL sources for a code bus, through 1k each, taking values[k] from starts[k]."""
-    lines = []
-    for bit in range(bits):
-        points = [(0.0, (values[0] >> bit) & 1)]
-        for start, value in zip(starts[1:], values[1:]):
-            level = (value >> bit) & 1
-            if level != points[-1][1]:
-                points.append((start, points[-1][1]))
-                points.append((start + CODE_EDGE, level))
-        # a high bit rises with the supply ramp
-        if points[0][1]:
-            points[0] = (T_RAMP, 1)
-            points.insert(0, (0.0, 0))
-        pwl = " ".join(f"{t:.7g} {'{vdd}' if v else '0'}" for t, v in points)
-        lines.append(f"V{name}{bit} {name}{bit}_source 0 pwl({pwl})")
-        lines.append(f"R{name}{bit} {name}{bit}_source {name}{bit} {{1k*rscale}}")
-    return lines
+    """PWL sources for a code bus; a high bit rises with the supply ramp."""
+    return spicerun.code_bus(name, bits, values, starts, CODE_EDGE, ramp=T_RAMP, digits=7)
 
 
 def instance():

@@ -238,18 +238,7 @@ def main():
     args = parser.parse_args()
 
     # run folder and views
-    if "SIGNOFF_HEADER" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        wire = f"_wire{args.wire:g}" if args.wire else ""
-        run_dir = ROOT / "build" / "divider" / f"{args.corner}{wire}"
-        run_dir.mkdir(parents=True, exist_ok=True)
-        header = run_dir / "header.sp"
-        netlist = run_dir / "cells.sp"
-        spicerun.write_header(header, args.corner, {"wire": args.wire} if args.wire else None)
-        spicerun.write_netlist(netlist, ["dco", "prescaler23", "swallow_counter", "program_counter"])
+    run_dir, header, netlist = spicerun.views("divider", args.corner, args.wire, ["dco", "prescaler23", "swallow_counter", "program_counter"])
     vdd = spicerun.header_params(header)["vdd"]
 
     # ring period with the divider held in reset

@@ -28,17 +28,17 @@ N_RATIO = 16
 P_CODE, S_CODE = 8, 0
 FACTOR_INDEX = 5                # N = 16 in CTRL.factor
 BAND_BITS = 7
-INITIAL_ERROR = 25e-12          # feedback late at the first decision on a real edge
+INITIAL_ERROR = 22e-12          # feedback late at the first decision on a real edge
 LOGIC_DELAY = 8e-12             # reference bridge, d_cosim and dac bridge, less the source edge
 WINDOW = 16
 MIN_REVERSALS = 3
 
 # gears and gains as written to GAINS
 START_GEAR = 2                  # beta = 1 LSB, alpha = 1/256 LSB
-START_GEAR_CYCLES = 24
+START_GEAR_CYCLES = 40
 TRACKING_BETA = 64              # 2^-8 LSB units, 1/4 LSB
 TRACKING_ALPHA = 16             # 2^-16 LSB units, 1/4096 LSB
-CLOSED_CYCLES = 64              # from the first decision on a real feedback edge
+CLOSED_CYCLES = 72              # from the first decision on a real feedback edge
 
 # reference edges e_k = T_FIRST_REF + k T_REF; CODES, GAINS and CTRL are taken
 # on e1, e2 and e3, and the logic starts the DCO and releases the divider on e5.
@@ -96,22 +96,6 @@ def deck_head(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}",
             f".include {ROOT / 'circuits' / 'pll_core.sp'}",
             ".options method=trap xmu=0.45 rshunt=1e12", f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})"]
-
-
-def bit_sources(name, bits, values, starts, edge=20e-12):
-    """PWL sources for a code bus taking values[k] from starts[k], through 1k each."""
-    lines = []
-    for bit in range(bits):
-        points = [(0.0, (values[0] >> bit) & 1)]
-        for start, value in zip(starts[1:], values[1:]):
-            level = (value >> bit) & 1
-            if level != points[-1][1]:
-                points.append((start, points[-1][1]))
-                points.append((start + edge, level))
-        pwl = " ".join(f"{t:.6g} {'{vdd}' if v else '0'}" for t, v in points)
-        lines.append(f"V{name}{bit} {name}{bit}_src 0 pwl({pwl})")
-        lines.append(f"R{name}{bit} {name}{bit}_src {name}{bit} {{1k*rscale}}")
-    return lines
 
 
 def level_sources(name, bits, value):
@@ -177,8 +161,8 @@ def staircase(run_dir, header, netlist, name, settings, dwells, vdd, min_edges=3
               "Rdivrst divrst_src divrst {1k*rscale}",
               "Vref ref_src 0 0", "Rref ref_src ref {200*rscale}"]
     lines += level_sources("p", 4, P_CODE) + level_sources("s", 2, S_CODE)
-    lines += bit_sources("band", BAND_BITS, [band for band, _ in values], changes)
-    lines += bit_sources("fine", 8, [fine for _, fine in values], changes)
+    lines += spicerun.code_bus("band", BAND_BITS, [band for band, _ in values], changes)
+    lines += spicerun.code_bus("fine", 8, [fine for _, fine in values], changes)
     lines += [core_instance(),
               ".save v(xcore.outp) v(en) v(fb)",
               f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
@@ -364,7 +348,12 @@ def closed_loop_deck(path, header, netlist, preset, ref_edges, stop):
              "v(gear0)", "v(gear1)", "i(vdd)"] + [f"v(fine{bit})" for bit in range(8)]
     lines += [f".save {' '.join(saved)}",
               f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
-              ".control", "set filetype=binary", "run",
+              # With an XSPICE device in the circuit ngspice cuts trtol from 7
+              # to 1 for the whole run unless xtrtol is set. The preset runs
+              # have none, so without it the closed run took shorter steps,
+              # which moves a ring's frequency, and stopped at fast on a time
+              # step too small at 156 ns.
+              ".control", "set filetype=binary", "set xtrtol=7", "run",
               f"write {Path(path).stem}.raw {' '.join(saved)}",
               "echo SIM_END", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -473,17 +462,7 @@ def main():
     args = parser.parse_args()
 
     # run folder and views
-    if "SIGNOFF_HEADER" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop" / args.corner))
-        run_dir.mkdir(parents=True, exist_ok=True)
-        header = run_dir / "header.sp"
-        netlist = run_dir / "cells.sp"
-        spicerun.write_header(header, args.corner, {"wire": args.wire} if args.wire else None)
-        spicerun.write_netlist(netlist)
+    run_dir, header, netlist = spicerun.views("loop", args.corner, args.wire)
     spicerun.prepare(run_dir)
     if not COSIM.exists():
         raise spicerun.SimulationError(f"missing {COSIM}: run make first")

@@ -92,23 +92,8 @@ def dco_band_bits(netlist):
 # DCO staircases
 
 def bit_sources(name, bits, values, starts):
-    """PWL sources for a code bus taking values[k] from starts[k], through 1k each."""
-    lines = []
-    for bit in range(bits):
-        points = [(0.0, (values[0] >> bit) & 1)]
-        for start, value in zip(starts[1:], values[1:]):
-            level = (value >> bit) & 1
-            if level != points[-1][1]:
-                points.append((start, points[-1][1]))
-                points.append((start + CODE_EDGE, level))
-        # a high bit rises with the supply ramp
-        if points[0][1]:
-            points[0] = (T_RAMP, 1)
-            points.insert(0, (0.0, 0))
-        pwl = " ".join(f"{t:.6g} {'{vdd}' if v else '0'}" for t, v in points)
-        lines.append(f"V{name}{bit} {name}{bit}_src 0 pwl({pwl})")
-        lines.append(f"R{name}{bit} {name}{bit}_src {name}{bit} {{1k*rscale}}")
-    return lines
+    """PWL sources for a code bus; a high bit rises with the supply ramp."""
+    return spicerun.code_bus(name, bits, values, starts, CODE_EDGE, ramp=T_RAMP)
 
 
 PORTS = {}
@@ -809,18 +794,6 @@ def run_model(params, gains, relock_phases=20):
     ], jitter
 
 
-def corner_views(corner_name, run_dir, wire=None):
-    """Header and netlist from signoff, or written here for a run by hand."""
-    if "SIGNOFF_HEADER" in os.environ:
-        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header = run_dir / "header.sp"
-    netlist = run_dir / "cells.sp"
-    spicerun.write_header(header, corner_name, {"wire": wire} if wire else None)
-    spicerun.write_netlist(netlist)
-    return header, netlist
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
@@ -833,8 +806,7 @@ def main():
     args = parser.parse_args()
     start = cpu_seconds()
 
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / args.corner))
-    header, netlist = corner_views(args.corner, run_dir, args.wire)
+    run_dir, header, netlist = spicerun.views("model", args.corner, args.wire)
     corner = Corner(args.corner, header, netlist, run_dir, args.workers)
 
     params, details = measure_blocks(corner, full_table=bool(args.extract))

@@ -53,6 +53,50 @@ def write_netlist(path, cells=LEAF_CELLS):
     Path(path).write_text("\n".join(parts) + "\n")
 
 
+def views(bench, corner_name, wire=None, cells=LEAF_CELLS, run_dir=None):
+    """Run folder, header and cell netlist of a bench.
+
+    Under signoff all three are signoff's. For a run by hand the folder is
+    run_dir, $SIGNOFF_DIR or build/BENCH/CORNER[_wireW], and the header and the
+    netlist of the named cells are written into it.
+    """
+    if "SIGNOFF_HEADER" in os.environ:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]))
+    suffix = f"_wire{wire:g}" if wire else ""
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
+                   or ROOT / "build" / bench / f"{corner_name}{suffix}")
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header = run_dir / "header.sp"
+    netlist = run_dir / "cells.sp"
+    write_header(header, corner_name, {"wire": wire} if wire else None)
+    write_netlist(netlist, cells)
+    return run_dir, header, netlist
+
+
+def code_bus(name, bits, values, starts, edge=20e-12, ramp=None, digits=6):
+    """PWL sources for a code bus taking values[k] from starts[k], through 1k each.
+
+    Each bit moves in `edge`. With ramp, a bit that starts high rises with the
+    supply ramp of that length instead of standing at vdd from time zero.
+    """
+    lines = []
+    for bit in range(bits):
+        points = [(0.0, (values[0] >> bit) & 1)]
+        for start, value in zip(starts[1:], values[1:]):
+            level = (value >> bit) & 1
+            if level != points[-1][1]:
+                points.append((start, points[-1][1]))
+                points.append((start + edge, level))
+        if ramp is not None and points[0][1]:
+            points[0] = (ramp, 1)
+            points.insert(0, (0.0, 0))
+        pwl = " ".join(f"{t:.{digits}g} {'{vdd}' if v else '0'}" for t, v in points)
+        lines.append(f"V{name}{bit} {name}{bit}_src 0 pwl({pwl})")
+        lines.append(f"R{name}{bit} {name}{bit}_src {name}{bit} {{1k*rscale}}")
+    return lines
+
+
 def prepare(run_dir):
     """One run folder a worker: the kit's compact model and one thread."""
     run_dir = Path(run_dir)

@@ -85,8 +85,9 @@ Review of the architecture
        the limit cycle.
      - blocks every loop row
      - The loop bench finds its preset on its own netlist at the loop's own
-       step and prints the error. The run starts in the third gear, and the
-       comparison uses 8-cycle running means.
+       step, with the closed run held to the preset runs' trtol, and prints
+       the error. The run starts in the third gear, and the comparison uses
+       8-cycle running means.
      - ``loop`` bench at every corner, printing ``preset_error_lsb`` and
        ``model_error_pct``. The run with the preset moved by 8 LSB is pending.
    * - R9
@@ -203,7 +204,7 @@ Review of the first loop and of revision 2
      - The loop started 10 ps from balance, so 20% of the step was close to the
        limit cycle and the comparison with the model meant little.
      - weakens model_agreement
-     - The loop bench starts 25 ps from balance, set by a phase step of the
+     - The loop bench starts 22 ps from balance, set by a phase step of the
        reference, and prints ``initial_phase_error_ps``.
    * - L5
      - No device carried junction areas.

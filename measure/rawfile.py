@@ -1,8 +1,13 @@
-"""Reader for ngspice raw files with real transient data."""
+"""Reader for ngspice raw files with real transient data.
 
+The header is checked here; spicelib's RawRead reads the point data.
+"""
+
+import warnings
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 from .errors import MeasurementError
 
@@ -87,16 +92,13 @@ def read_raw(path):
     if len(set(names)) != count:
         raise MeasurementError(f"{path}: repeated vector names")
 
-    # point data
+    # point data, read by spicelib once the header has passed the checks above
     if form == "binary":
         needed = points * count * 8
         if len(blob) - start < needed:
             raise MeasurementError(
                 f"{path}: truncated, {(len(blob) - start) // (8 * count)} of {points} points")
-        table = np.frombuffer(blob, dtype="<f8", count=points * count, offset=start)
-        table = table.reshape(points, count)
-    else:
-        table = _values(blob[start:], points, count, path)
+    table = _spicelib_table(path, names, points)
 
     time = table[:, 0].copy()
     if not np.all(np.isfinite(table)):
@@ -107,22 +109,23 @@ def read_raw(path):
     return names, data
 
 
-def _values(body, points, count, path):
-    # Another plot may follow, so only the tokens of this one are read.
-    tokens = body.decode("latin-1").split(maxsplit=points * (count + 1))
-    tokens = tokens[:points * (count + 1)]
-    if len(tokens) < points * (count + 1):
-        raise MeasurementError(
-            f"{path}: truncated, {len(tokens) // (count + 1)} of {points} points")
-    rows = np.array(tokens, dtype=object).reshape(points, count + 1)
+def _spicelib_table(path, names, points):
+    """The first plot's points as a (points, variables) array, read by spicelib."""
     try:
-        index = rows[:, 0].astype(int)
-        table = rows[:, 1:].astype(float)
-    except ValueError:
-        raise MeasurementError(f"{path}: garbled value in Values: section") from None
-    if not np.array_equal(index, np.arange(points)):
-        raise MeasurementError(f"{path}: point indices out of order")
-    return table
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            raw = RawRead(str(path), dialect="ngspice", verbose=False)
+            read = [name.lower() for name in raw.get_trace_names()]
+            columns = [np.asarray(raw.get_trace(name).get_wave(), dtype=float)
+                       for name in raw.get_trace_names()]
+    except Exception as error:  # spicelib raises its own, KeyError and ValueError
+        short = "too early" in str(error) or "Not enough data" in str(error)
+        raise MeasurementError(f"{path}: {'truncated' if short else 'unreadable'} point data "
+                               f"({type(error).__name__}: {error})") from None
+    if read[1:] != names[1:] or any(column.size != points for column in columns):
+        raise MeasurementError(f"{path}: spicelib read {read} with "
+                               f"{[column.size for column in columns]} points")
+    return np.column_stack(columns)
 
 
 def _aliases(name):

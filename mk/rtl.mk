@@ -24,9 +24,9 @@ RTL_PASS_LINE := ^[0-9]+ passed, 0 failed$$
 rtl-test: rtl-test-icarus rtl-test-verilator rtl-reset
 
 # Icarus
-$(RTL_BUILD)/icarus/%.vvp: tests/rtl/%.sv $(RTL_SOURCES)
+$(RTL_BUILD)/icarus/%.vvp: tests/rtl/%.sv tests/rtl/pll_ctrl_ports.svh $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wno-timescale -s $* -o $@ $< $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -Wno-timescale -I tests/rtl -s $* -o $@ $< $(RTL_SOURCES)
 
 rtl-test-icarus: $(RTL_BENCHES:%=$(RTL_BUILD)/icarus/%.vvp)
 	@status=0; for bench in $(RTL_BENCHES); do \
@@ -38,9 +38,9 @@ rtl-test-icarus: $(RTL_BENCHES:%=$(RTL_BUILD)/icarus/%.vvp)
 	done; exit $$status
 
 # Verilator
-$(RTL_BUILD)/verilator/%: tests/rtl/%.sv $(RTL_SOURCES)
+$(RTL_BUILD)/verilator/%: tests/rtl/%.sv tests/rtl/pll_ctrl_ports.svh $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	$(VERILATOR) --binary --timing -j $(RTL_JOBS) -Wno-fatal -Wno-lint --top-module $* \
+	$(VERILATOR) --binary --timing -j $(RTL_JOBS) -Wno-fatal -Wno-lint -Itests/rtl --top-module $* \
 	  --Mdir $(@D)/obj_$* -o ../$* $< $(RTL_SOURCES) > $(@D)/$*.build.log 2>&1 \
 	  || (cat $(@D)/$*.build.log; false)
 

@@ -21,7 +21,7 @@ RAIL_LOW = 32 * FRACTION
 RAIL_HIGH = 224 * FRACTION
 CLOSE_GEAR = 0
 RELOCK_GEAR = 1
-COARSE = 8 * FRACTION           # corrections beyond this relock from gear 0
+COARSE = 2 * FRACTION           # corrections beyond this relock from gear 0 (QUIET)
 OFFSET_DEFAULT = 0x96 * FRACTION
 REFINE_CYCLES = 256
 RECIPROCAL = {8: 8192, 9: 7282, 10: 6554, 12: 5461, 14: 4681, 16: 4096}
@@ -44,7 +44,7 @@ def corrected_target(cal, active, target, band_now, integral_now, offset):
     """Band, I and gear for the target factor after the drift seen at the active one.
 
     Integer arithmetic as the sequencer's DRIFT, SCALE, CORRECT and NORMALIZE
-    states; active and target are indices into FACTORS. A correction over 8 LSB,
+    states; active and target are indices into FACTORS. A correction over 2 LSB,
     or one that moves bands, restarts the filter in gear 0, any other in gear 1.
     Returns band, I, the number of whole bands NORMALIZE moved, and the gear.
     """
@@ -108,6 +108,13 @@ class Service(Lanes):
         self.refine_left = np.zeros(shape, dtype=np.int64)
         self.refine_start = np.zeros(shape, dtype=np.int64)
         self.refine_up = np.zeros(shape, dtype=bool)
+        self.refine_trend = np.zeros(shape, dtype=np.int64)
+        # trend of I over the last whole block of REFINE_CYCLES updates since a load
+        self.trend = np.zeros(shape, dtype=np.int64)
+        self.trend_valid = np.zeros(shape, dtype=bool)
+        self.trend_mark = np.zeros(shape, dtype=np.int64)
+        self.trend_timer = np.zeros(shape, dtype=np.int64)
+        self.mark_pending = np.ones(shape, dtype=bool)
 
         # switch in progress: reference edges to the toggle, then feedback edges
         self.pending = np.zeros(shape, dtype=bool)
@@ -162,16 +169,18 @@ class Service(Lanes):
         # filter, gears and decisions on the edges where the loop runs; the
         # filter uses the gear it had before this edge
         running = self.running & ~loading
+        before = self.integral.copy()
         self.filter(running)
         self._gears(running)
         self._decisions(running, early)
         self.decision = early
         self.has_decision[:] = True
 
-        # band hops in service
+        # band hops in service; the lock detector sees I as it was before this edge
         if hops:
             self._hops(running)
-        self._refine(running)
+        self._refine(running, before)
+        self._trend(running, before)
 
         # the next cycle, switching at the fourth feedback edge after the toggle
         before = self.edges.copy()
@@ -215,11 +224,17 @@ class Service(Lanes):
         self.switched[lanes] = False
         self.running[lanes] = True
         self.has_decision[lanes] = False
+        # a hop in lock starts a refinement with the trend before it; any
+        # other load cancels it; every load restarts the trend
         hop = lanes[self.target_hop[lanes]]
         self.refine_left[hop] = REFINE_CYCLES
         self.refine_start[hop] = code[self.target_hop[lanes]]
         self.refine_up[hop] = self.target_up[hop]
+        self.refine_trend[hop] = np.where(self.trend_valid[hop], self.trend[hop], 0)
         self.refine_left[lanes[~self.target_hop[lanes]]] = 0
+        self.trend_valid[lanes] = False
+        self.trend_timer[lanes] = 0
+        self.mark_pending[lanes] = True
 
     def _gears(self, running):
         advance = self.freq_lock & self.balanced
@@ -252,27 +267,45 @@ class Service(Lanes):
             self.window_start[ended] = counted[ended]
 
     def _hops(self, running):
-        enabled = running & (self.gear == TRACKING) & self.freq_lock & ~self.pending
+        # Hops are taken in any gear in service, so a relock that runs into a
+        # rail moves on to the next band; only a hop in lock refines the offset.
+        enabled = running & ~self.pending
         whole = self.integral >> 16
         up = enabled & (whole < 32) & (self.band != 127)
         down = enabled & (whole >= 224) & (self.band != 0)
+        in_lock = (self.gear == TRACKING) & self.freq_lock
         for lanes, sign in ((np.flatnonzero(up), 1), (np.flatnonzero(down), -1)):
             if lanes.size == 0:
                 continue
             self.hops[lanes] += 1
             self.request(lanes, self.k, self.factor[lanes], self.band[lanes] + sign,
                          self.integral[lanes] + sign * self.offset[lanes], self.gear[lanes],
-                         HOP_LATENCY, hop=True, up=sign > 0)
+                         HOP_LATENCY, hop=in_lock[lanes], up=sign > 0)
 
-    def _refine(self, running):
+    def _refine(self, running, integral):
+        """After REFINE_CYCLES updates the offset takes the change of I less the trend."""
         active = running & (self.refine_left > 0)
         self.refine_left = np.where(active, self.refine_left - 1, self.refine_left)
         finished = active & (self.refine_left == 0)
         if finished.any():
-            change = self.integral[finished] - self.refine_start[finished]
+            change = (integral[finished] - self.refine_start[finished]
+                      - self.refine_trend[finished])
             refined = np.where(self.refine_up[finished], self.offset[finished] + change,
                                self.offset[finished] - change)
             self.offset[finished] = np.clip(refined, 0, (1 << 24) - 1)
+
+    def _trend(self, running, integral):
+        """Change of I over each whole block of REFINE_CYCLES updates since a load."""
+        marking = running & self.mark_pending
+        self.trend_mark = np.where(marking, integral, self.trend_mark)
+        self.mark_pending &= ~marking
+        counting = running & ~marking
+        closing = counting & (self.trend_timer == REFINE_CYCLES - 1)
+        self.trend = np.where(closing, integral - self.trend_mark, self.trend)
+        self.trend_valid |= closing
+        self.trend_mark = np.where(closing, integral, self.trend_mark)
+        self.trend_timer = np.where(closing, 0,
+                                    np.where(counting, self.trend_timer + 1, self.trend_timer))
 
 
 def settle(loop, cycles):

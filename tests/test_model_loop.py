@@ -91,10 +91,10 @@ def test_drift_correction_scales_and_counts_hops():
     band, integral, moves, gear = corrected_target(cal, np.array([5]), np.array([0]),
                                                    np.array([30]), np.array([160 * LSB]), offset)
     assert band.tolist() == [80] and integral.tolist() == [120 * LSB] and moves.tolist() == [0]
-    # 20 LSB is over the 8 LSB that gear 1 takes, 4 LSB is not
+    # 20 LSB is over the 2 LSB that gear 1 takes, 1 LSB is not
     assert gear.tolist() == [0]
     _, _, _, gear = corrected_target(cal, np.array([5]), np.array([0]), np.array([30]),
-                                     np.array([152 * LSB]), offset)
+                                     np.array([150 * LSB + LSB // 2]), offset)
     assert gear.tolist() == [1]
     # a hop to the slower band with I up by the offset is no drift at all
     band, integral, moves, gear = corrected_target(cal, np.array([5]), np.array([0]),

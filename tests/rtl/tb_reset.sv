@@ -6,26 +6,7 @@ module tb_reset;
   logic        ref_clk = 1'b0;
   logic        fb_clk = 1'b0;
   logic        rst_n;
-  logic        early = 1'b0;
-  logic [4:0]  bus_addr = 5'd0;
-  logic [31:0] bus_wdata = 32'd0;
-  logic        bus_write = 1'b0;
-  logic        bus_read = 1'b0;
-
-  logic [31:0] bus_rdata;
-  logic [6:0]  band;
-  logic [7:0]  fine;
-  logic [3:0]  p;
-  logic [1:0]  s;
-  logic        dco_en;
-  logic        div_rst;
-  logic        locked;
-  logic        lol;
-  logic        cal_done;
-  logic        cal_error;
-  logic [1:0]  gear;
-  logic [23:0] integ;
-  logic        decision;
+  `include "pll_ctrl_ports.svh"
 
   logic [95:0] outputs;
   logic [95:0] unknown_bits = '0;

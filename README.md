@@ -27,7 +27,9 @@ The circuits are hand-written SPICE in `circuits/`, one leaf block a file, with
 `rtl/` and runs inside ngspice through d_cosim during transistor runs. `model/`
 is the sampled z-domain model of the loop, `benches/` holds the benches,
 `measure/` the measurement code, and `doc/` the review table and the
-design-failure notes.
+design-failure notes. ngspice's raw files are read by spicelib's `RawRead`
+after `measure/rawfile.py` has checked their header; its tests check the pair on
+written, truncated and garbled files and on a file from ngspice itself.
 
 ## Results
 
@@ -128,38 +130,33 @@ by `make model-params`), and the Icarus reset test.
 ### Closed loop (schematic)
 
 From the `loop` bench: the whole core on transistors with the whole logic in
-d_cosim, at N = 16 (4.0 GHz), started 25 ps from balance in the third gear.
-Typical and fast are from the clean-clone sign-off run. Slow is from `python3
-benches/loop.py --corner slow` and `--wire 2`, on the same tree, because the
-sign-off run stopped at slow on a band staircase that held too few periods, a
-fault since mended.
+d_cosim, at N = 16 (4.0 GHz), started 22 ps from balance in the third gear.
+The figures are from `python3 benches/loop.py --corner C` (and `--corner slow
+--wire 2`) on this tree, run by hand on 2026-12-21 with four runs and other
+benches sharing the machine; the sign-off run repeats them.
 
 | figure | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|
-| locked | 0 | 1 | 0 | 1 | 1 |
-| decision reversals in tracking before the measured cycles | 1 | 9 | 0 | 11 | ≥ 3 |
-| static phase error at the detector inputs (ps) | 1.02 (fb early) | 0.28 (fb late) | 1.29 (fb late) | 0.48 (fb late) | ≤ 10 |
-| worst phase error in the measured cycles (ps) | −1.76 | 0.96 | 2.24 | 0.95 | |
-| limit-cycle DJ of the spine, peak-to-peak (ps) | 1.47 | 1.43 | 1.72 | 1.00 | ≤ 10 |
-| model agreement, share of the initial error (%) | 17.4 | 9.4 | 4.1 | 5.5 | ≤ 20 |
-| initial phase error (ps) | 24.8 | 25.9 | 24.8 | 27.9 | ≥ 20 |
-| preset error (fine LSB) | 0.25 | 0.024 | 0.008 | 0.009 | < 0.2 |
+| locked | 1 | 1 | 1 | 1 | 1 |
+| decision reversals in tracking before the measured cycles | 6 | 3 | 5 | 9 | ≥ 3 |
+| static phase error at the detector inputs (ps) | 1.16 (fb late) | 0.21 (fb late) | 0.90 (fb late) | 0.59 (fb late) | ≤ 10 |
+| worst phase error in the measured cycles (ps) | 1.66 | 1.12 | 1.13 | 1.75 | |
+| limit-cycle DJ of the spine, peak-to-peak (ps) | 1.01 | 1.85 | 0.82 | 2.02 | ≤ 10 |
+| model agreement, share of the initial error (%) | 7.0 | 7.2 | 6.5 | 4.4 | ≤ 20 |
+| initial phase error (ps) | 22.2 | 22.9 | 22.0 | 25.0 | ≥ 20 |
+| preset error (fine LSB) | 0.068 | 0.026 | 0.031 | 0.014 | < 0.2 |
 | core power at 4.0 GHz (mW) | 2.39 | 1.55 | 3.66 | 1.55 | ≤ 30 at typical |
-| CPU of the bench (min) | 31.7 | 30.2 | 32.8 | 29.8 | |
+| CPU of the bench (min) | 40.7 | 38.9 | 38.5 | 38.0 | |
 
-The loop locks at slow, with and without doubled wires. At typical and fast it
-does not yet count as locked, because the tracking gear has not reversed three
-times before the 16 measured cycles. At typical the
-closed loop's balance lies 0.25 LSB from the preset, as much as the tracking
-beta of 1/4, and the tracking integrator takes that up only slowly. At fast the
-third gear ends 8 ps short of balance and tracking reaches it only in the
-measured cycles. The phase error stays within about 2 ps of zero in the measured
-cycles at both. The power covers the DCO, divider, detector and spine driver
-with its 100 fF spine, and not the logic.
+The phase error sits about 1 ps late at lock because the detector's own offset
+is 0.8 to 1.6 ps at these corners (`detector_offset_ps` of the same runs). The
+power covers the DCO, divider, detector and spine driver with its 100 fF spine,
+and not the logic.
 
-The sign-off run took 120 core-minutes of CPU in 37 minutes on 8 cores, with
-the two slow loop runs stopping early. With them running whole, the loop bench
-adds about 60 core-minutes, so a whole run comes to about 180 of its 200.
+The last whole sign-off run before this change took 120 core-minutes of CPU in
+37 minutes on 8 cores, with the two slow loop runs stopping early. Each loop run
+now takes 38 to 41 CPU minutes on a busy machine, so a whole run comes close to
+its 200 core-minutes; CI prints the sum.
 
 ## Sign-off
 
@@ -223,14 +220,18 @@ follow. The exact codes are timed only 30 ns after that start, because the
 ring's period still shortens by about a third of a fine LSB over that time.
 
 The closed run writes CODES, GAINS and CTRL over the bus. The logic starts the
-DCO and releases the divider on one reference edge, runs 24 cycles in the third
+DCO and releases the divider on one reference edge, runs 40 cycles in the third
 gear (beta = 1 LSB, alpha = 1/256 LSB) and then moves to tracking (beta = 1/4,
 alpha = 1/4096) by itself. The feedback edges come about 1 ns behind the
 reference after the release, because of the ring's start and the divider's
 delay, so the two reference periods after the release are stretched to put the
-second feedback edge 25 ps behind a reference edge. That phase step is the
+second feedback edge 22 ps behind a reference edge. That phase step is the
 loop's initial error, about five times the tracking limit cycle. The run lasts
-64 cycles from there, 71 from the release.
+72 cycles from there, 79 from the release. The closed run sets ngspice's
+`xtrtol` to 7: with an XSPICE device in a circuit ngspice otherwise cuts trtol
+to 1 for the whole run, the closed run then takes shorter steps than the preset
+runs, and trap integration moves the ring's frequency with its step, by about a
+quarter of a fine LSB at typical.
 
 The loop counts as locked when every one of the last 16 cycles holds exactly 16
 DCO cycles, every phase error at the detector inputs is within ±10 ps, and the

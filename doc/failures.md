@@ -167,6 +167,13 @@ signoff/bbpll.toml model` and `make model-params`), and the logic bench's 16 to
 8 change after 0.735 V and 105 °C at typical and slow (`python3
 benches/logic.py`, case `drift_then_change`). A correction from the
 feedback count of the first window after the change is the next step.
+The model's band hops now follow the RTL (any gear in service, refinement only
+after a hop in lock, less the trend of I before it) and its restart threshold is
+the RTL's 2 LSB; with that, 249 of 5400 lanes fail at typical (`python3
+benches/model.py --corner typical`, 2026-12-21). The corrected codes land up to
+148 LSB off (0.735 V and 105 °C, 16 to 8), while gear 0 pulls in about 60 LSB
+without a slip, so a wider acquisition gear, or a frequency count at the
+target, is what it takes.
 
 **First window after a restart counted 126.** The count reaches the reference
 domain 1.5 cycles late and the first feedback edge comes one cycle after the
@@ -206,7 +213,7 @@ the same noise.
 LSB, pulling in 22 ps wound the integrator up by as much as the tracking step,
 and the phase then sat on one side of balance. The first loop dodged it with a
 10 ps start. With the tracking beta of 1/4 chosen by the model and 24 cycles in
-the third gear, the loop now starts 25 ps from balance.
+the third gear, the loop started 25 ps from balance (now 22 ps, below).
 
 **The preset runs put the start 47 ps off.** The run that times the first
 feedback edges after the release had its codes from power-up and was released
@@ -216,22 +223,26 @@ their plates pumped below ground, so the ring started 34 ps later and ran 0.03%
 slow at first. The release run now idles at the logic's reset codes and takes its
 codes one period before the release (`python3 benches/loop.py --corner typical`).
 
-**The loop does not reach three reversals in tracking (open).** The whole
-logic now moves the gears itself, after 24 cycles in the third gear, and the
-loop starts 25 ps from balance. At typical the closed loop's balance lies
-0.25 LSB from the preset found in the open-loop runs, as much as the tracking
-beta of 1/4, and the tracking integrator (1/4096 LSB a cycle) takes that up far
-too slowly, so the phase creeps away from balance with the decisions all of one
-sign. At fast one fine LSB moves the phase only 0.69 ps a cycle, the third gear
-ends 8 ps short of balance, and tracking reaches it only in the measured
-cycles. In both the phase stays within 2.3 ps of zero (`signoff run` in
-`.ci/run`). Three attempts are recorded: 56 closed cycles with the exact codes
-timed right after the start (typical 2.6 ps from balance, slow reaching balance
-without a reversal), the same with the exact codes timed after the ring settled
-and 64 cycles (typical one reversal, fast none), and slow again with the longer
-band staircase. A longer third gear for fast and a preset taken with the fine
-code dithered as the modulator does it, so that the preset error falls well
-under the tracking beta, are the next steps.
+**The loop did not reach three reversals in tracking.** With the whole logic
+moving the gears and a 25 ps start, typical reversed once and fast not at all
+(three recorded attempts: 56 and 64 closed cycles, exact codes timed at two
+moments, a longer band staircase). At typical the closed loop's balance lay
+0.26 LSB from the preset, so the integrator entered tracking more than the
+tracking beta of 1/4 from balance, and at fast the third gear's 24 cycles ended
+8 ps short. The offset was not in the circuit: with an XSPICE device in the
+circuit ngspice cuts trtol from 7 to 1 for the whole run ("Reducing trtol to 1
+for xspice 'A' devices"), so the closed run took shorter steps than the preset
+runs, which have none, and trap integration moves a ring's frequency with the
+step. The closed run now sets `xtrtol=7`. With that, a 40-cycle third gear, a
+22 ps start and 72 closed cycles, the loop locks at all four runs (preset error
+0.068 / 0.026 / 0.031 / 0.014 LSB and 6 / 3 / 5 / 9 reversals at typical, slow,
+fast and slow with doubled wires; `python3 benches/loop.py --corner C`, and
+`--wire 2`, 2026-12-21).
+
+**Time step too small at fast.** The first fast run with the 40-cycle third
+gear stopped at 156.3 ns, just after a reference edge as the phase crossed
+balance, with the step cut to 3e-24 s; 40 Newton iterations a point (itl4) did
+not move it. It ran through once trtol was back at 7 (above).
 
 **Band staircase too short at slow.** Widening the preset's band staircase to
 band 60 with a fixed 1.6 ns dwell left band 50 at slow, and band 30 at slow with
