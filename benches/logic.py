@@ -95,7 +95,8 @@ def reset_test(folder):
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "tb_reset.vvp"
     sources = [str(path) for path in SOURCES[:-1]] + [str(ROOT / "tests" / "rtl" / "tb_reset.sv")]
-    built = subprocess.run(["iverilog", "-g2012", "-s", "tb_reset", "-o", str(binary)] + sources,
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-s", "tb_reset",
+                            "-o", str(binary)] + sources,
                            capture_output=True, text=True)
     if built.returncode != 0:
         raise BenchError(f"reset test build failed: {built.stderr.strip()}")

@@ -153,10 +153,12 @@ is 0.8 to 1.6 ps at these corners (`detector_offset_ps` of the same runs). The
 power covers the DCO, divider, detector and spine driver with its 100 fF spine,
 and not the logic.
 
-The last whole sign-off run before this change took 120 core-minutes of CPU in
-37 minutes on 8 cores, with the two slow loop runs stopping early. Each loop run
-now takes 38 to 41 CPU minutes on a busy machine, so a whole run comes close to
-its 200 core-minutes; CI prints the sum.
+The clean-clone sign-off run of 2026-12-21 (commit "Loop locks at every corner")
+took 259.1 core-minutes of CPU in 54 minutes on 8 cores, over its budget of 200:
+the four closed loops took 43 to 46 CPU minutes each, the dco bench 6 to 7, the
+model bench 8 to 9, the divider 2.5 to 3.5 and the detector about 2 a corner.
+Larger time steps stopped on a time step too small, so the miss is listed in
+`signoff/pending`; CI prints the sum on every run.
 
 ## Sign-off
 
