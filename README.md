@@ -97,7 +97,7 @@ part is the noiseless limit cycle and modulator pattern.
 | DCO random walk per reference cycle (ps) | 0.245 | 0.346 | 0.188 | 0.348 | |
 | tracking step per reference cycle (ps) | 0.195 | 0.264 | 0.171 | 0.261 | |
 | relock, worst of 30 pairs and 20 phases with the drift cases (ns) | 2520, not met | 2520, not met | 2500, not met | 2500 | ≤ 2000 |
-| lanes that fail to relock, of 5400 | 583 | 406 | 461 | 499 | |
+| lanes that fail to relock, of 5400 | 249 | 220 | 120 | 343 | |
 
 The first cut's tracking beta of 1/8 LSB moved the phase 0.096 ps a cycle
 against a walk of 0.25 ps at typical and 0.35 ps at slow, so tracking was
@@ -108,9 +108,13 @@ raised further. At beta = 3/8 the bandwidth passes 25 MHz.
 
 Relock from stored codes at the calibration's own conditions stays within
 ±10 ps for every pair and phase. After the supply or temperature moves, the
-drift correction misses where bands drift by unequal shares, and the change from
-16 to 8 after 0.735 V and 105 °C does not relock within 2 µs. This is the open
-item of the design (see `doc/failures.md`).
+drift correction misses where bands drift by unequal shares: the corrected
+codes land up to 148 LSB off (16 to 8 after 0.735 V and 105 °C at typical),
+while gear 0 pulls in about 60 LSB without a slip, so those changes do not
+relock within 2 µs. The model's band hops follow the RTL (in any gear in
+service, with the offset refined only after a hop in lock, less the trend of I
+before it) and it restarts in gear 0 above the RTL's 2 LSB of correction. This
+is the open item of the design (see `doc/failures.md`).
 
 ![Phase noise by source at slow](doc/phase_noise.png)
 
@@ -131,9 +135,9 @@ by `make model-params`), and the Icarus reset test.
 
 From the `loop` bench: the whole core on transistors with the whole logic in
 d_cosim, at N = 16 (4.0 GHz), started 22 ps from balance in the third gear.
-The figures are from `python3 benches/loop.py --corner C` (and `--corner slow
---wire 2`) on this tree, run by hand on 2026-12-21 with four runs and other
-benches sharing the machine; the sign-off run repeats them.
+The figures are from the clean-clone sign-off run of 2026-12-21 (commit
+8648722), which repeated to the last digit the runs made by hand with `python3
+benches/loop.py --corner C` (and `--corner slow --wire 2`).
 
 | figure | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|
@@ -146,17 +150,18 @@ benches sharing the machine; the sign-off run repeats them.
 | initial phase error (ps) | 22.2 | 22.9 | 22.0 | 25.0 | ≥ 20 |
 | preset error (fine LSB) | 0.068 | 0.026 | 0.031 | 0.014 | < 0.2 |
 | core power at 4.0 GHz (mW) | 2.39 | 1.55 | 3.66 | 1.55 | ≤ 30 at typical |
-| CPU of the bench (min) | 40.7 | 38.9 | 38.5 | 38.0 | |
+| CPU of the bench (min) | 44.2 | 42.7 | 44.4 | 42.0 | |
 
 The phase error sits about 1 ps late at lock because the detector's own offset
 is 0.8 to 1.6 ps at these corners (`detector_offset_ps` of the same runs). The
 power covers the DCO, divider, detector and spine driver with its 100 fF spine,
 and not the logic.
 
-The clean-clone sign-off run of 2026-12-21 (commit "Loop locks at every corner")
-took 259.1 core-minutes of CPU in 54 minutes on 8 cores, over its budget of 200:
-the four closed loops took 43 to 46 CPU minutes each, the dco bench 6 to 7, the
-model bench 8 to 9, the divider 2.5 to 3.5 and the detector about 2 a corner.
+The clean-clone sign-off run of 2026-12-21 (commit 8648722) took 248.9
+core-minutes of CPU in 52 minutes on 8 cores, over its budget of 200: the four
+closed loops took 42 to 45 CPU minutes each, the dco bench about 6, the model
+bench 7 to 9, the divider 2 to 3 and the detector about 2 a corner, and the
+logic bench 3.
 Larger time steps stopped on a time step too small, so the miss is listed in
 `signoff/pending`; CI prints the sum on every run.
 

@@ -256,9 +256,9 @@ with and without `--wire 2`). The same grid still picks band 13 at typical and
 about 7 CPU seconds a simulated ns at 2.5 ps steps when the machine is busy. The
 loop runs at 2.5 ps (100 steps a DCO cycle) instead of 1.25 ps. A run at 4 ps
 stopped on a time step too small at 64 ns, so the step was not raised further.
-With the 72-cycle closed run each loop run took 43 to 46 CPU minutes in the
-clean-clone sign-off run of 2026-12-21, and the whole `signoff run` 259.1
-core-minutes against its budget of 200. Runs at 4 ps and 5 ps steps with trtol
+With the 72-cycle closed run each loop run took 42 to 46 CPU minutes in the
+clean-clone sign-off runs of 2026-12-21, and the whole `signoff run` 259.1 and
+then 248.9 core-minutes against its budget of 200. Runs at 4 ps and 5 ps steps with trtol
 at 7 stopped again on a time step too small, in the band staircase at fast
 (on node en, 0.5 to 0.6 ns) and at typical at 4.2 ns in the closed run, so the
 step stays at 2.5 ps and the budget is missed (listed in `signoff/pending`).
