@@ -53,19 +53,18 @@ def write_netlist(path, cells=LEAF_CELLS):
     Path(path).write_text("\n".join(parts) + "\n")
 
 
-def views(bench, corner_name, wire=None, cells=LEAF_CELLS, run_dir=None):
+def views(bench, corner_name, wire=None, cells=LEAF_CELLS):
     """Run folder, header and cell netlist of a bench.
 
     Under signoff all three are signoff's. For a run by hand the folder is
-    run_dir, $SIGNOFF_DIR or build/BENCH/CORNER[_wireW], and the header and the
-    netlist of the named cells are written into it.
+    $SIGNOFF_DIR or build/BENCH/CORNER[_wireW], and the header and the netlist
+    of the named cells are written into it.
     """
     if "SIGNOFF_HEADER" in os.environ:
         return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
                 Path(os.environ["SIGNOFF_NETLIST"]))
     suffix = f"_wire{wire:g}" if wire else ""
-    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR")
-                   or ROOT / "build" / bench / f"{corner_name}{suffix}")
+    run_dir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / bench / f"{corner_name}{suffix}")
     run_dir.mkdir(parents=True, exist_ok=True)
     header = run_dir / "header.sp"
     netlist = run_dir / "cells.sp"

@@ -119,8 +119,7 @@ def _spicelib_table(path, names, points):
             columns = [np.asarray(raw.get_trace(name).get_wave(), dtype=float)
                        for name in raw.get_trace_names()]
     except Exception as error:  # spicelib raises its own, KeyError and ValueError
-        short = "too early" in str(error) or "Not enough data" in str(error)
-        raise MeasurementError(f"{path}: {'truncated' if short else 'unreadable'} point data "
+        raise MeasurementError(f"{path}: truncated or unreadable point data "
                                f"({type(error).__name__}: {error})") from None
     if read[1:] != names[1:] or any(column.size != points for column in columns):
         raise MeasurementError(f"{path}: spicelib read {read} with "

@@ -37,7 +37,7 @@ Figures marked schematic come from ASAP7 BSIM-CMG transistors in ngspice 45,
 and those marked model from the z-domain model with parameters measured on the
 schematic. Nothing is drawn on ASAP7, so no figure is from an extracted layout.
 Unless a table says otherwise, its figures come from the whole `signoff run` of
-`.ci/run` on a clean clone on 2026-12-21, whose bench logs name the run. What is
+`.ci/run` on a clean clone of commit 8648722 on 2026-12-21, whose bench logs name the run. What is
 not met or not built yet is listed, with its reason, in `signoff/pending`.
 
 ### DCO (schematic)

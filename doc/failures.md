@@ -175,6 +175,12 @@ benches/model.py --corner typical`, 2026-12-21). The corrected codes land up to
 without a slip, so a wider acquisition gear, or a frequency count at the
 target, is what it takes.
 
+**Reset test did not build in the sign-off run.** When the two whole-logic
+testbenches took their port list from `tests/rtl/pll_ctrl_ports.svh`, the make
+targets gained the include path but the logic bench, which builds the reset
+test itself, did not, and the clean-clone run of 2026-12-21 (47c1c01) stopped
+on a syntax error there. The bench now passes `-I tests/rtl` to Icarus.
+
 **First window after a restart counted 126.** The count reaches the reference
 domain 1.5 cycles late and the first feedback edge comes one cycle after the
 release. The window now starts two cycles in (the dither case of the logic
