@@ -31,7 +31,8 @@ signoff: all
 LOCK_RUN = build/loop/$(CORNER)
 lock: deps all
 	@mkdir -p $(LOCK_RUN)
-	SIGNOFF_DIR=$(CURDIR)/$(LOCK_RUN) $(PYTHON) benches/loop.py --corner $(CORNER) | tee $(LOCK_RUN).txt
+	SIGNOFF_DIR=$(CURDIR)/$(LOCK_RUN) $(PYTHON) benches/loop.py --corner $(CORNER) --form full \
+	  | tee $(LOCK_RUN).txt
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_transient.png \
 	  --title "Closed loop at 4.0 GHz, $(CORNER) corner (schematic, make lock)"
 	grep -q '^locked = 1' $(LOCK_RUN).txt
@@ -40,7 +41,7 @@ lock: deps all
 loop-offset8: all
 	mkdir -p build/loop_offset8
 	SIGNOFF_DIR=$(CURDIR)/build/loop_offset8 $(PYTHON) benches/loop.py --corner typical \
-	  --offset-lsb 8 | tee build/loop_offset8/result.txt
+	  --form full --offset-lsb 8 | tee build/loop_offset8/result.txt
 
 clean:
 	rm -rf build

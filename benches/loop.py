@@ -40,6 +40,22 @@ TRACKING_BETA = 64              # 2^-8 LSB units, 1/4 LSB
 TRACKING_ALPHA = 16             # 2^-16 LSB units, 1/4096 LSB
 CLOSED_CYCLES = 72              # from the first decision on a real feedback edge
 
+# The whole closed run on transistors takes about 35 CPU minutes a corner, so
+# signoff runs the two-run form: the same run with a behavioural DCO and
+# divider fitted to the preset runs (the settling run), and ten tracking
+# cycles on transistors started in lock, 4 ps from the detector's balance.
+LOCKED_CYCLES = 10
+LOCKED_ERROR = 4e-12
+TRACKING_GEAR = 3
+# The third gear can leave the phase a few ps from the detector's balance, which
+# tracking closes at 0.2 ps a cycle, so the settling run gives tracking 40
+# cycles before the measured 16.
+SETTLING_CYCLES = 96
+BEHAVIOURAL = ROOT / "benches" / "models" / "dco_divider.sp"
+# reference at 0.55 vdd 1 ps after its edge, adc 1 ps, d_cosim 5 ps, half the
+# dac's 20 ps edge
+BEHAVIOURAL_ENABLE = 17e-12
+
 # reference edges e_k = T_FIRST_REF + k T_REF; CODES, GAINS and CTRL are taken
 # on e1, e2 and e3, and the logic starts the DCO and releases the divider on e5.
 # The DCO's start and the divider's delay put the feedback edges about 1 ns
@@ -76,8 +92,8 @@ def gains_word(start_cycles=START_GEAR_CYCLES, beta=TRACKING_BETA, alpha=TRACKIN
     return (start_cycles << 24) | (alpha << 11) | beta
 
 
-def ctrl_word():
-    return 1 | (FACTOR_INDEX << 1) | (1 << 5) | (START_GEAR << 6)
+def ctrl_word(start_gear=START_GEAR):
+    return 1 | (FACTOR_INDEX << 1) | (1 << 5) | (start_gear << 6)
 
 
 def codes_word(band, preset_code):
@@ -112,6 +128,18 @@ def core_instance():
     return (f"Xcore vdd 0 ref en divrst {bands} "
             "fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
             "p3 p2 p1 p0 s1 s0 spine fb early pll_core")
+
+
+TRANSISTOR_SAVES = ["v(spine)", "v(xcore.outp)", "i(vdd)"]
+
+
+def behavioural_core(fit):
+    """The settling run's core: behavioural DCO and divider, detector on transistors."""
+    params = " ".join(f"{key}={value:.9g}" for key, value in fit.items())
+    return [f".include {BEHAVIOURAL}",
+            "Xosc en divrst fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 fb cycles "
+            f"dco_divider vdd={{vdd}} n={N_RATIO} {params}",
+            "Xbbpd vdd 0 ref fb early bbpd"]
 
 
 def reference_edges(count, step=0.0):
@@ -196,16 +224,34 @@ class Preset:
     enable and the reset switch, at the preset code.
     """
 
-    def __init__(self, band, code, lsb_period, codes, periods, feedback):
+    def __init__(self, band, code, lsb_period, codes, periods, feedback, exact=None):
         self.band = band
         self.code = code
         self.lsb_period = lsb_period
         self.codes = np.asarray(codes, dtype=float)
         self.periods = np.asarray(periods, dtype=float)
         self.feedback = np.asarray(feedback, dtype=float)
+        self.exact = exact
 
     def period_of_code(self, fine):
         return np.interp(fine, self.codes, self.periods)
+
+    def behaviour(self):
+        """Parameters of the behavioural DCO and divider, fitted to the preset runs.
+
+        The period is a straight line through the six exact codes. The start
+        phase puts feedback edge STRETCHED where the transistor core would have
+        it in the closed run, BEHAVIOURAL_ENABLE after the release edge.
+        """
+        codes, periods = self.exact
+        slope, at_code = np.polyfit(np.asarray(codes) - self.code, periods, 1)
+        delay = LOGIC_DELAY + self.feedback[STRETCHED - 1] - BEHAVIOURAL_ENABLE
+        start = N_RATIO * STRETCHED - delay / at_code
+        return {"c0": self.code, "p0": at_code, "p1": slope, "start": start}
+
+    def behavioural_period(self, fine):
+        fit = self.behaviour()
+        return fit["p0"] + fit["p1"] * (np.asarray(fine, dtype=float) - fit["c0"])
 
 
 def find_preset(run_dir, header, netlist, vdd):
@@ -257,7 +303,8 @@ def find_preset(run_dir, header, netlist, vdd):
             # feedback edges as they would come at the fractional preset
             cycles = N_RATIO * np.arange(1, feedback.size + 1)
             shifted = feedback - cycles * (code - nearest) * step
-            return Preset(band, code, step, [c for c, _ in curve], [p for _, p in curve], shifted)
+            return Preset(band, code, step, [c for c, _ in curve], [p for _, p in curve], shifted,
+                          (codes, exact))
     raise MeasurementError(f"no pair of codes {codes[0]}..{codes[-1]} brackets the target period")
 
 
@@ -308,10 +355,12 @@ def bus_program(run_dir, writes):
     return path, columns
 
 
-def closed_loop_deck(path, header, netlist, preset, ref_edges, stop):
+def closed_loop_deck(path, header, netlist, preset, ref_edges, stop, core, saved,
+                     start_gear=START_GEAR):
+    """Closed-loop deck around the given core lines, with the logic in d_cosim."""
     lines = deck_head("Closed loop at N = 16 with the loop logic in d_cosim", header, netlist)
     lines += reference_source(ref_edges)
-    lines.append(core_instance())
+    lines += core
 
     # bridges
     lines += [".model to_digital adc_bridge in_low={vdd*0.45} in_high={vdd*0.55} "
@@ -325,7 +374,7 @@ def closed_loop_deck(path, header, netlist, preset, ref_edges, stop):
 
     # reset and register writes
     writes = [(0x8, codes_word(preset.band, preset.code)), (0xC, gains_word()),
-              (0x0, ctrl_word())]
+              (0x0, ctrl_word(start_gear))]
     bus_file, columns = bus_program(Path(path).parent, writes)
     lines.append(f".model bus d_source input_file=\"{bus_file.name}\"")
     lines.append(f"Abus [{' '.join(columns)}] bus")
@@ -344,8 +393,8 @@ def closed_loop_deck(path, header, netlist, preset, ref_edges, stop):
         lines.append(f"R{node} {node}_drv {node} {{1k*rscale}}")
     lines.append("Agearout [d_gear0 d_gear1] [gear0 gear1] to_analog")
 
-    saved = ["v(ref)", "v(fb)", "v(spine)", "v(xcore.outp)", "v(early)", "v(en)", "v(divrst)",
-             "v(gear0)", "v(gear1)", "i(vdd)"] + [f"v(fine{bit})" for bit in range(8)]
+    saved = saved + ["v(ref)", "v(fb)", "v(early)", "v(en)", "v(divrst)", "v(gear0)", "v(gear1)"]
+    saved += [f"v(fine{bit})" for bit in range(8)] + [f"v(band{bit})" for bit in range(BAND_BITS)]
     lines += [f".save {' '.join(saved)}",
               f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
               # With an XSPICE device in the circuit ngspice cuts trtol from 7
@@ -357,51 +406,72 @@ def closed_loop_deck(path, header, netlist, preset, ref_edges, stop):
               f"write {Path(path).stem}.raw {' '.join(saved)}",
               "echo SIM_END", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
+    return saved
 
 
 def edge_times(data, node, vdd, direction="rise"):
     return crossings(data["time"], data[node], vdd / 2, direction)
 
 
-def code_at(data, instants, vdd):
+def code_at(data, instants, vdd, name="fine", bits=8):
     code = np.zeros(len(instants))
-    for bit in range(8):
-        level = np.interp(instants, data["time"], data[f"v(fine{bit})"]) > vdd / 2
+    for bit in range(bits):
+        level = np.interp(instants, data["time"], data[f"v({name}{bit})"]) > vdd / 2
         code += level * (1 << bit)
     return code
 
 
-def run_loop(run_dir, header, netlist, vdd, preset, detector_offset_s):
-    """Closed run, the model's run and the figures, as printed lines."""
-    figures = []
-    release = T_FIRST_REF + RELEASE_EDGE * T_REF
+def cycle_edges(time, cycles):
+    """Instants at which the behavioural phase passes each whole DCO cycle."""
+    whole = np.floor(cycles)
+    steps = np.flatnonzero(np.diff(whole) > 0)
+    edges = []
+    for index in steps:
+        for level in np.arange(whole[index] + 1, whole[index + 1] + 1):
+            share = (level - cycles[index]) / (cycles[index + 1] - cycles[index])
+            edges.append(time[index] + share * (time[index + 1] - time[index]))
+    return np.array(edges)
 
-    # The release edge e5 reaches the core's enable through the logic and its
-    # bridge about as fast as the open-loop release source does, so the
-    # feedback edges of the release run place the first decision edge. A phase
-    # step of the reference puts feedback edge STRETCHED INITIAL_ERROR behind it.
+
+def placed_edges(preset, initial_error, cycles):
+    """Reference edges for a closed run, its reference step and its stop time.
+
+    The release edge e5 reaches the core's enable through the logic and its
+    bridge about as fast as the open-loop release source does, so the feedback
+    edges of the release run place the first decision edge. A phase step of
+    the reference puts feedback edge STRETCHED initial_error behind it.
+    """
     if preset.feedback.size < STRETCHED:
         raise MeasurementError(f"{preset.feedback.size} feedback edges after the release, "
                                f"need {STRETCHED}")
+    release = T_FIRST_REF + RELEASE_EDGE * T_REF
     plain = reference_edges(FIRST_DECISION_EDGE + 1)
     target_fb = release + LOGIC_DELAY + preset.feedback[STRETCHED - 1]
-    step = target_fb - INITIAL_ERROR - plain[FIRST_DECISION_EDGE]
+    step = target_fb - initial_error - plain[FIRST_DECISION_EDGE]
     if abs(step) > 0.2 * T_REF * STRETCHED:
         raise MeasurementError(f"reference step of {step * 1e12:.0f} ps is out of range")
-    edges = reference_edges(FIRST_DECISION_EDGE + CLOSED_CYCLES + 2, step)
-    stop = edges[FIRST_DECISION_EDGE + CLOSED_CYCLES] + 0.6 * T_REF
-    loop_deck = run_dir / "loop_closed.sp"
-    closed_loop_deck(loop_deck, header, netlist, preset, edges, stop)
-    spicerun.run(loop_deck, run_dir)
-    _, data = read_raw(run_dir / "loop_closed.raw")
-    require(data, ["time", "v(ref)", "v(fb)", "v(spine)", "v(xcore.outp)", "v(early)",
-                   "i(vdd)"])
+    edges = reference_edges(FIRST_DECISION_EDGE + cycles + 2, step)
+    stop = edges[FIRST_DECISION_EDGE + cycles] + 0.6 * T_REF
+    return edges, step, stop
 
-    # edges and decisions
+
+def closed_run(run_dir, name, header, netlist, vdd, preset, core, saves, initial_error, cycles,
+               start_gear):
+    """A closed run: its data, reference edges, step, stop and first decision's index."""
+    edges, step, stop = placed_edges(preset, initial_error, cycles)
+    deck = run_dir / f"{name}.sp"
+    saved = closed_loop_deck(deck, header, netlist, preset, edges, stop, core, saves, start_gear)
+    spicerun.run(deck, run_dir)
+    _, data = read_raw(run_dir / f"{name}.raw")
+    require(data, ["time"] + saved)
     ref = edge_times(data, "v(ref)", vdd)
-    fb = edge_times(data, "v(fb)", vdd)
-    spine = edge_times(data, "v(spine)", vdd)
-    dco = edge_times(data, "v(xcore.outp)", vdd)
+    first = int(np.argmin(np.abs(ref - edges[FIRST_DECISION_EDGE])))
+    return data, ref, step, stop, first
+
+
+def settling_figures(data, ref, fb, spine, dco, stop, first, cycles, vdd, preset,
+                     period_of_code, detector_offset_s):
+    """Lock figures of a run from the third gear, and the same run in the model."""
     decisions = np.interp(ref - 0.1e-9, data["time"], data["v(early)"]) > vdd / 2
     tracking = ((np.interp(ref + 1e-9, data["time"], data["v(gear0)"]) > vdd / 2)
                 & (np.interp(ref + 1e-9, data["time"], data["v(gear1)"]) > vdd / 2))
@@ -411,8 +481,6 @@ def run_loop(run_dir, header, netlist, vdd, preset, detector_offset_s):
     report = lock_report(ref, fb, spine, dco, N_RATIO, t_stop=stop, window=WINDOW,
                          tolerance_ps=10.0, decisions=decisions.astype(int),
                          settle_from=t_track, min_reversals=MIN_REVERSALS)
-    power = mean_power_mw(data["time"], data["i(vdd)"], vdd, report.window_start,
-                          report.window_end)
 
     # lock code from the window: mean code corrected for the phase drift
     window_ref = ref[(ref >= report.window_start - 1e-12) & (ref <= report.window_end + 1e-12)]
@@ -423,33 +491,102 @@ def run_loop(run_dir, header, netlist, vdd, preset, detector_offset_s):
 
     # the same run in the model
     errors = phase_errors(ref, fb)
-    start = int(np.argmin(np.abs(ref - edges[FIRST_DECISION_EDGE])))
-    measured = errors[start:start + CLOSED_CYCLES]
+    measured = errors[first:first + cycles]
     initial = measured[0]
-    modelled = preset_run(preset.period_of_code, detector_offset_s, preset.band, preset.code,
+    modelled = preset_run(period_of_code, detector_offset_s, preset.band, preset.code,
                           START_GEAR, [START_GEAR_CYCLES, 1 << 20],
                           TRACKING_BETA / 256, TRACKING_ALPHA / 65536, initial,
                           measured.size, n=N_RATIO)
     agreement = model_agreement_pct(measured, modelled, initial)
 
-    figures.append(f"initial_phase_error_ps = {initial * 1e12:.3f}")
-    figures.append(f"reference_step_ps = {step * 1e12:.2f}")
-    figures.append(f"preset_error_lsb = {abs(preset.code - lock_code):.4f}")
-    figures.append(f"tracking_from_cycle = {int(np.argmax(tracking)) - start}")
-    figures.append(f"reversals_tracking = {report.reversals_before_window}")
-    figures.append(f"locked = {report.locked}")
-    figures.append(f"static_phase_error_ps = {report.static_phase_error_abs_ps:.3f}")
-    figures.append(f"static_phase_error_signed_ps = {report.static_phase_error_ps:.3f}")
-    figures.append(f"worst_phase_error_ps = {report.worst_phase_error_ps:.3f}")
-    figures.append(f"dj_pp_ps = {report.dj_pp_ps:.3f}")
-    figures.append(f"power_mw = {power:.4f}")
-    figures.append(f"detector_offset_ps = {detector_offset_s * 1e12:.3f}")
-    figures.append(f"model_error_pct = {agreement:.2f}")
-    np.savetxt(run_dir / "phase_error_ps.txt",
-               np.column_stack([ref[start:start + measured.size], measured * 1e12,
-                                modelled * 1e12]),
+    figures = [f"initial_phase_error_ps = {initial * 1e12:.3f}",
+               f"preset_error_lsb = {abs(preset.code - lock_code):.4f}",
+               f"tracking_from_cycle = {int(np.argmax(tracking)) - first}",
+               f"reversals_tracking = {report.reversals_before_window}",
+               f"static_phase_error_ps = {report.static_phase_error_abs_ps:.3f}",
+               f"static_phase_error_signed_ps = {report.static_phase_error_ps:.3f}",
+               f"worst_phase_error_ps = {report.worst_phase_error_ps:.3f}",
+               f"model_error_pct = {agreement:.2f}"]
+    record = np.column_stack([ref[first:first + measured.size], measured * 1e12, modelled * 1e12])
+    return report, figures, record
+
+
+def full_run(run_dir, header, netlist, vdd, preset, detector_offset_s):
+    """The whole closed run on transistors, as printed lines."""
+    data, ref, step, stop, first = closed_run(
+        run_dir, "loop_closed", header, netlist, vdd, preset, [core_instance()],
+        TRANSISTOR_SAVES, INITIAL_ERROR, CLOSED_CYCLES, START_GEAR)
+    fb = edge_times(data, "v(fb)", vdd)
+    spine = edge_times(data, "v(spine)", vdd)
+    dco = edge_times(data, "v(xcore.outp)", vdd)
+    report, figures, record = settling_figures(data, ref, fb, spine, dco, stop, first,
+                                               CLOSED_CYCLES, vdd, preset, preset.period_of_code,
+                                               detector_offset_s)
+    power = mean_power_mw(data["time"], data["i(vdd)"], vdd, report.window_start,
+                          report.window_end)
+    np.savetxt(run_dir / "phase_error_ps.txt", record,
                header="reference edge (s), phase error at the detector (ps): schematic, model")
-    return figures
+    return [f"reference_step_ps = {step * 1e12:.2f}"] + figures + [
+        f"locked = {report.locked}",
+        f"dj_pp_ps = {report.dj_pp_ps:.3f}",
+        f"power_mw = {power:.4f}",
+        f"detector_offset_ps = {detector_offset_s * 1e12:.3f}"]
+
+
+def two_runs(run_dir, header, netlist, vdd, preset, detector_offset_s):
+    """The settling run and the run started in lock, as printed lines."""
+    # settling run: behavioural DCO and divider, detector and logic as built
+    data, ref, step, stop, first = closed_run(
+        run_dir, "loop_settling", header, netlist, vdd, preset,
+        behavioural_core(preset.behaviour()), ["v(cycles)"], INITIAL_ERROR, SETTLING_CYCLES,
+        START_GEAR)
+    bands = code_at(data, ref[first:] + T_REF / 2, vdd, "band", BAND_BITS)
+    if np.any(bands != preset.band):
+        raise MeasurementError(f"the settling run left band {preset.band}, which is the only "
+                               "band its behavioural DCO models")
+    fb = edge_times(data, "v(fb)", vdd)
+    dco = cycle_edges(data["time"], data["v(cycles)"])
+    settled, figures, record = settling_figures(data, ref, fb, dco, dco, stop, first,
+                                                SETTLING_CYCLES, vdd, preset,
+                                                preset.behavioural_period, detector_offset_s)
+    np.savetxt(run_dir / "phase_error_ps.txt", record,
+               header="reference edge (s), phase error at the detector (ps): "
+                      "settling run (behavioural DCO and divider), model")
+
+    # run started in lock: the whole core on transistors in the tracking gear
+    data, ref, _, stop, first = closed_run(
+        run_dir, "loop_locked", header, netlist, vdd, preset, [core_instance()],
+        TRANSISTOR_SAVES, detector_offset_s + LOCKED_ERROR, LOCKED_CYCLES, TRACKING_GEAR)
+    fb = edge_times(data, "v(fb)", vdd)
+    spine = edge_times(data, "v(spine)", vdd)
+    dco = edge_times(data, "v(xcore.outp)", vdd)
+    held = lock_report(ref, fb, spine, dco, N_RATIO, t_stop=stop, window=LOCKED_CYCLES,
+                       tolerance_ps=10.0, min_reversals=0)
+    power = mean_power_mw(data["time"], data["i(vdd)"], vdd, held.window_start, held.window_end)
+
+    # The feedback starts late, so the code must rise and the error fall. The
+    # model's run from the same start gives the size.
+    errors = phase_errors(ref, fb)[first:first + LOCKED_CYCLES + 1]
+    correction = errors[-1] - errors[0]
+    expected = preset_run(preset.period_of_code, detector_offset_s, preset.band, preset.code,
+                          TRACKING_GEAR, [1 << 20], TRACKING_BETA / 256,
+                          TRACKING_ALPHA / 65536, errors[0], errors.size, n=N_RATIO)
+    expected_correction = expected[-1] - expected[0]
+    right_sign = int(errors[0] > detector_offset_s and correction < 0
+                     and correction <= 0.5 * expected_correction)
+    locked = int(settled.locked and held.locked and right_sign)
+
+    return figures + [
+        f"settling_locked = {settled.locked}",
+        f"locked_run_counts_held = {held.locked}",
+        f"locked_run_initial_error_ps = {errors[0] * 1e12:.3f}",
+        f"locked_run_correction_ps = {correction * 1e12:.3f}",
+        f"locked_run_model_correction_ps = {expected_correction * 1e12:.3f}",
+        f"locked_run_right_sign = {right_sign}",
+        f"locked = {locked}",
+        f"dj_pp_ps = {held.dj_pp_ps:.3f}",
+        f"power_mw = {power:.4f}",
+        f"detector_offset_ps = {detector_offset_s * 1e12:.3f}"]
 
 
 def main():
@@ -459,6 +596,9 @@ def main():
     parser.add_argument("--offset-lsb", type=float,
                         default=float(os.environ.get("PRESET_OFFSET_LSB", "0")),
                         help="move the preset by this many fine LSB")
+    parser.add_argument("--form", choices=["two-run", "full"], default="two-run",
+                        help="the specification's two-run form, or the whole closed run "
+                             "on transistors")
     args = parser.parse_args()
 
     # run folder and views
@@ -476,7 +616,8 @@ def main():
     print(f"preset_fine = {preset.code:.4f}")
     print(f"fine_lsb_ps = {preset.lsb_period * 1e12:.5f}")
 
-    for line in run_loop(run_dir, header, netlist, vdd, preset, offset):
+    run = full_run if args.form == "full" else two_runs
+    for line in run(run_dir, header, netlist, vdd, preset, offset):
         print(line)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")

@@ -220,7 +220,10 @@ Review of the first loop and of revision 2
      - With every bench, stretch rows and faults, CI would pass 120 minutes on
        a 2-core machine.
      - risks every landing
-     - CI prints the core-minutes of ``signoff run`` against a budget of 200.
+     - The whole closed run on transistors took 42 to 46 CPU minutes a corner,
+       so under signoff the loop bench runs the specification's two-run form,
+       and the whole run is ``make lock``. CI prints the core-minutes of
+       ``signoff run`` and fails over 200 unless the miss is listed as pending.
    * - V1
      - With a 0.5 fF band unit, the off switches' series parasitics made the
        63 to 64 carry 2.3 mean steps, so bands left a gap there.

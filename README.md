@@ -131,13 +131,43 @@ by `make model-params`), and the Icarus reset test.
 | outputs unknown after reset | 0 | 0 |
 | cold start of all six factors (Verilator case log of `python3 benches/logic.py`) | 138 to 141 µs | |
 
-### Closed loop (schematic)
+### Closed loop (schematic, with a behavioural DCO and divider where marked)
 
-From the `loop` bench: the whole core on transistors with the whole logic in
-d_cosim, at N = 16 (4.0 GHz), started 22 ps from balance in the third gear.
-The figures are from the clean-clone sign-off run of 2026-12-21 (commit
-8648722), which repeated to the last digit the runs made by hand with `python3
-benches/loop.py --corner C` (and `--corner slow --wire 2`).
+The `loop` bench runs the specification's two-run form, because the whole
+closed run on transistors takes about 35 CPU minutes a corner. The settling run
+is the closed loop from the preset, 22 ps from balance in the third gear, with
+the DCO and divider behavioural (fitted to the bench's own preset runs on the
+transistor core), the detector on transistors and the whole logic in d_cosim.
+The run started in lock is the whole core on transistors with the logic,
+4 ps from the detector's balance in the tracking gear, for ten cycles. Both are
+at N = 16 (4.0 GHz). The figures are from runs by hand on 2026-12-21 with
+`python3 benches/loop.py --corner C` (and `--corner slow --wire 2`).
+
+| figure | run | typical | slow | fast | slow, wire 2 | limit |
+|---|---|---|---|---|---|---|
+| locked (both runs) | both | 1 | 1 | 1 | 1 | 1 |
+| decision reversals in tracking before the measured cycles | settling | 22 | 15 | 10 | 10 | ≥ 3 |
+| static phase error at the detector inputs (ps) | settling | 0.82 (fb late) | 1.11 (fb late) | 0.08 (fb early) | 1.94 (fb late) | ≤ 10 |
+| worst phase error in the measured cycles (ps) | settling | 1.22 | 1.84 | 0.42 | 2.51 | |
+| model agreement, share of the initial error (%) | settling | 7.3 | 9.9 | 6.9 | 7.3 | ≤ 20 |
+| initial phase error (ps) | settling | 21.1 | 21.4 | 21.1 | 23.8 | ≥ 20 |
+| lock code against the preset (fine LSB) | settling | 0.008 | 0.006 | 0.009 | 0.031 | |
+| every cycle held exactly 16 DCO cycles | in lock | yes | yes | yes | yes | |
+| phase correction over the ten cycles (ps), model | in lock | −1.24, −1.20 | −2.66, −2.05 | −1.21, −1.14 | −1.63, −1.45 | right sign |
+| DJ of the spine, peak-to-peak (ps) | in lock | 2.18 | 2.83 | 1.60 | 2.58 | ≤ 10 |
+| core power at 4.0 GHz (mW) | in lock | 2.39 | 1.55 | 3.66 | 1.55 | ≤ 30 at typical |
+
+The run in lock starts late of balance, so the loop must raise the fine code and
+the error must fall. `locked` holds only if the settling run locked, every
+cycle of the run in lock held exactly 16 DCO cycles within ±10 ps, and its
+error fell by at least half of what the model predicts from the same start. Its
+DJ includes that correction, so it reads higher than the limit cycle alone. The
+power covers the DCO, divider, detector and spine driver with its 100 fF spine,
+and not the logic.
+
+The whole closed run on transistors (`make lock`, or `python3 benches/loop.py
+--form full`) gave these figures in the clean-clone sign-off run of 2026-12-21
+(commit 8648722), when it was still the loop bench.
 
 | figure | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|
@@ -152,18 +182,16 @@ benches/loop.py --corner C` (and `--corner slow --wire 2`).
 | core power at 4.0 GHz (mW) | 2.39 | 1.55 | 3.66 | 1.55 | ≤ 30 at typical |
 | CPU of the bench (min) | 44.2 | 42.7 | 44.4 | 42.0 | |
 
-The phase error sits about 1 ps late at lock because the detector's own offset
-is 0.8 to 1.6 ps at these corners (`detector_offset_ps` of the same runs). The
-power covers the DCO, divider, detector and spine driver with its 100 fF spine,
-and not the logic.
+With the preset moved by 8 fine LSB (`make loop-offset8`, the whole closed run
+at typical, run by hand on 2026-12-21) the loop did not lock. The third gear's
+beta of 1 LSB cannot hold an 8 LSB frequency error, and its alpha of 1/256 LSB
+would need about 2000 cycles to take it up, so the phase slipped through the
+run (static phase error −352 ps, lock code 8.5 LSB from the preset). This is
+listed in `signoff/pending`.
 
-The clean-clone sign-off run of 2026-12-21 (commit 8648722) took 248.9
-core-minutes of CPU in 52 minutes on 8 cores, over its budget of 200: the four
-closed loops took 42 to 45 CPU minutes each, the dco bench about 6, the model
-bench 7 to 9, the divider 2 to 3 and the detector about 2 a corner, and the
-logic bench 3.
-Larger time steps stopped on a time step too small, so the miss is listed in
-`signoff/pending`; CI prints the sum on every run.
+In both forms the phase error sits within about 2 ps of the reference edge,
+because the detector's own offset is 0.8 to 1.6 ps at these corners
+(`detector_offset_ps` of the same runs).
 
 ## Sign-off
 
@@ -189,7 +217,7 @@ make check    # pytest, the RTL testbenches, the synthesis check, the d_cosim sm
 
 | target | what it does |
 |---|---|
-| `make lock` | closed loop at typical (or `CORNER=slow`) and `doc/lock_transient.png`, failing unless the loop locked |
+| `make lock` | the whole closed run on transistors at typical (or `CORNER=slow`), about 45 CPU minutes, and `doc/lock_transient.png`, failing unless the loop locked |
 | `make loop-offset8` | the same with the preset moved by 8 fine LSB |
 | `make dco-plots` | the dco bench at three corners and `doc/dco_tuning_*.png` |
 | `make model-params` | all 128 bands and the noise at three corners into `model/params/*.toml`, about 35 CPU minutes a corner |
@@ -215,41 +243,59 @@ The logic sits on a simple synchronous bus clocked by the reference.
 
 ## The loop bench
 
-The loop bench runs the whole core on transistors with the whole `pll_ctrl` in
-d_cosim. It first finds its preset on its own netlist. Three short open-loop
-runs at the loop's own step, with the codes stepped through a staircase, give
-the band at mid-scale fine, the fine curve in that band, and the exact periods
-of six codes around the target. The step must be the loop's own, because trap
-integration moves a ring's frequency with the step by more than a fine LSB. The
-last of these runs also releases the DCO and the divider together, one period
-after taking the codes, as the logic does, and times the feedback edges that
-follow. The exact codes are timed only 30 ns after that start, because the
-ring's period still shortens by about a third of a fine LSB over that time.
+The loop bench runs the whole core with the whole `pll_ctrl` in d_cosim. It
+first finds its preset on its own netlist. Three short open-loop runs on
+transistors at the loop's own step, with the codes stepped through a staircase,
+give the band at mid-scale fine, the fine curve in that band, and the exact
+periods of six codes around the target. The step must be the loop's own,
+because trap integration moves a ring's frequency with the step by more than a
+fine LSB. The last of these runs also releases the DCO and the divider
+together, one period after taking the codes, as the logic does, and times the
+feedback edges that follow. The exact codes are timed only 30 ns after that
+start, because the ring's period still shortens by about a third of a fine LSB
+over that time.
 
-The closed run writes CODES, GAINS and CTRL over the bus. The logic starts the
-DCO and releases the divider on one reference edge, runs 40 cycles in the third
-gear (beta = 1 LSB, alpha = 1/256 LSB) and then moves to tracking (beta = 1/4,
-alpha = 1/4096) by itself. The feedback edges come about 1 ns behind the
-reference after the release, because of the ring's start and the divider's
-delay, so the two reference periods after the release are stretched to put the
-second feedback edge 22 ps behind a reference edge. That phase step is the
-loop's initial error, about five times the tracking limit cycle. The run lasts
-72 cycles from there, 79 from the release. The closed run sets ngspice's
-`xtrtol` to 7: with an XSPICE device in a circuit ngspice otherwise cuts trtol
-to 1 for the whole run, the closed run then takes shorter steps than the preset
-runs, and trap integration moves the ring's frequency with its step, by about a
-quarter of a fine LSB at typical.
+A closed run writes CODES, GAINS and CTRL over the bus, and the logic starts the
+DCO and releases the divider on one reference edge. The feedback edges come
+about 1 ns behind the reference after the release, because of the ring's start
+and the divider's delay, so the two reference periods after the release are
+stretched to put the second feedback edge at the wanted phase error. Every
+closed run sets ngspice's `xtrtol` to 7. With an XSPICE device in a circuit
+ngspice otherwise cuts trtol to 1 for the whole run, the closed run then takes
+shorter steps than the preset runs, and trap integration moves the ring's
+frequency with its step, by about a quarter of a fine LSB at typical.
 
-The loop counts as locked when every one of the last 16 cycles holds exactly 16
-DCO cycles, every phase error at the detector inputs is within ±10 ps, and the
-decisions reversed at least three times in tracking before those 16 cycles.
-The same run goes through the model, from the same preset, detector offset and
-initial error, with the DCO's period against code taken from the preset runs.
-The agreement is the largest gap between the 8-cycle running means of the two
-phase-error records, as a share of the initial error.
+The whole closed run on transistors starts 22 ps from balance in the third gear
+(beta = 1 LSB, alpha = 1/256 LSB), runs 40 cycles there and then moves to
+tracking (beta = 1/4, alpha = 1/4096) by itself, 72 cycles in all. That takes
+about 35 CPU minutes a corner, so under signoff two runs serve in its place, as
+the specification allows.
 
-The loop runs at 2.5 ps steps, 100 a DCO cycle, which is half the count usually
-taken for jitter. At 1.25 ps a corner would take about an hour of CPU. The
-limit-cycle jitter that it measures is a few picoseconds against a 10 ps limit.
+- The settling run is the same closed run with `benches/models/dco_divider.sp`
+  in place of the DCO and the divider. Its period is a straight line in the
+  fine code through the six exact periods, and its phase starts so that the
+  feedback edges after the release fall where the transistor core put them. It
+  runs 96 cycles, because the third gear can end a few ps from the detector's
+  balance, which tracking closes at about 0.2 ps a cycle.
+- The run started in lock is the whole core on transistors, with the logic
+  preset in the tracking gear at the preset code and the phase 4 ps late of the
+  detector's balance, for ten cycles. It shows the count of 16 and a correction
+  of the right sign, and gives the spine's jitter and the core's power.
+
+A loop counts as locked when every one of the last 16 cycles of the settling
+run holds exactly 16 DCO cycles, every phase error at the detector inputs is
+within ±10 ps, and the decisions reversed at least three times in tracking
+before those 16 cycles. The settling run also goes through the model, from the
+same preset, detector offset and initial error, with the same period against
+code. The agreement is the largest gap between the 8-cycle running means of the
+two phase-error records, as a share of the initial error. The whole closed run
+is judged the same way against the model, with the DCO's period taken from the
+preset runs.
+
+Closed runs step at 2.5 ps, 100 steps a DCO cycle, which is half the count
+usually taken for jitter. At 1.25 ps the whole closed run would take about an
+hour of CPU a corner, and 4 and 5 ps steps stopped on a time step too small
+(see `doc/failures.md`). The jitter that the run in lock measures is a few
+picoseconds against a 10 ps limit.
 
 ![Lock transient](doc/lock_transient.png)

@@ -259,17 +259,49 @@ with and without `--wire 2`). The same grid still picks band 13 at typical and
 39 at fast.
 
 **Closed run over 30 CPU minutes.** With about 440 transistors the core costs
-about 7 CPU seconds a simulated ns at 2.5 ps steps when the machine is busy. The
-loop runs at 2.5 ps (100 steps a DCO cycle) instead of 1.25 ps. A run at 4 ps
-stopped on a time step too small at 64 ns, so the step was not raised further.
-With the 72-cycle closed run each loop run took 42 to 46 CPU minutes in the
-clean-clone sign-off runs of 2026-12-21, and the whole `signoff run` 259.1 and
-then 248.9 core-minutes against its budget of 200. Runs at 4 ps and 5 ps steps with trtol
-at 7 stopped again on a time step too small, in the band staircase at fast
-(on node en, 0.5 to 0.6 ns) and at typical at 4.2 ns in the closed run, so the
-step stays at 2.5 ps and the budget is missed (listed in `signoff/pending`).
-Breakpoints at the start-up and reference edges, as the dco bench sets them, or
-the specification's two-run form of the closed loop are the ways left.
+about 7 CPU seconds a simulated ns at 2.5 ps steps, 90% of it in the devices'
+evaluation at about three Newton iterations a point. With the 72-cycle closed
+run each loop run took 42 to 46 CPU minutes in the clean-clone sign-off runs of
+2026-12-21, 35 of them in the closed run, and the whole `signoff run` 259.1 and
+then 248.9 core-minutes against its budget of 200. What we tried, by hand at one
+corner each on 2026-12-21:
+
+- 4 and 5 ps steps, with breakpoints every 2.5 ps through the supply ramp, the
+  ring's start and each band switch turning on: the band staircase at fast
+  stopped on a time step too small in band 0 (about 6 GHz, nodes `en` and
+  `divrst`), and at 5 ps the release run at typical stopped 2 ns after the
+  release. Where 4 ps ran, the preset search took 0.77 of its CPU at 2.5 ps.
+- KLU in place of Sparse: 516 against 500 CPU s for the preset search.
+- reltol 2e-3, abstol 1e-10 and vntol 1e-5: 2.95 against 3.17 iterations a
+  point and 7% less CPU over the first 60 ns of the closed run.
+
+None of these brings the closed run under 30 minutes, so under signoff the loop
+bench runs the specification's two-run form: the same closed run with a
+behavioural DCO and divider fitted to the preset runs, and ten tracking cycles
+of the whole core on transistors started in lock. The whole closed run is `make
+lock` and `python3 benches/loop.py --form full`. The loop bench now takes 18 to
+28 CPU minutes a corner (`python3 benches/loop.py --corner C`).
+
+**Settling run short of reversals at slow.** With the transistor run's 72 closed
+cycles the settling run at slow, and at slow with doubled wires, reversed only
+twice before the measured cycles. The third gear ended 1.5 ps from the
+detector's balance, which tracking closes at about 0.2 ps a cycle, so 12 of the
+18 tracking cycles went by before the first reversal. The settling run costs
+about 2.5 CPU seconds a cycle, so it now runs 96 cycles, 40 of them in tracking
+before the measured 16, and gave 15 and 10 reversals.
+
+**Settling run slow at fast.** At fast the settling run took three times the CPU
+of typical in tracking. The phase error sits within 0.4 ps of the reference edge
+there, and the StrongARM sampler regenerates slowly from so small an input, so
+ngspice takes sub-picosecond steps at each decision. We left it, because the
+sampler's own behaviour is what the run is for.
+
+**A preset 8 LSB off did not lock.** The whole closed run at typical with the
+preset moved by 8 fine LSB (`make loop-offset8`, 2026-12-21) slipped cycles
+through the run, with the lock code 8.5 LSB from the preset. It starts in the
+third gear, where beta is 1 LSB and alpha 1/256 LSB, so the frequency error
+outruns the proportional path and the integrator would need about 2000 cycles.
+Not fixed yet. A start in an acquisition gear is the likely cure.
 
 **Time step too small at slow.** A closed run at slow stopped at 14.2 ns on a
 time step too small, at a falling reference edge. The loop decks carry a 1 Tohm
