@@ -140,8 +140,9 @@ the DCO and divider behavioural (fitted to the bench's own preset runs on the
 transistor core), the detector on transistors and the whole logic in d_cosim.
 The run started in lock is the whole core on transistors with the logic,
 4 ps from the detector's balance in the tracking gear, for ten cycles. Both are
-at N = 16 (4.0 GHz). The figures are from runs by hand on 2026-12-21 with
-`python3 benches/loop.py --corner C` (and `--corner slow --wire 2`).
+at N = 16 (4.0 GHz). The figures are from the clean-clone sign-off run of
+commit 7d99f98 on 2026-12-21, which repeated to the last digit the runs made by
+hand with `python3 benches/loop.py --corner C` (and `--corner slow --wire 2`).
 
 | figure | run | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|---|
@@ -192,6 +193,14 @@ listed in `signoff/pending`.
 In both forms the phase error sits within about 2 ps of the reference edge,
 because the detector's own offset is 0.8 to 1.6 ps at these corners
 (`detector_offset_ps` of the same runs).
+
+The clean-clone sign-off run of commit 7d99f98 took 160.3 core-minutes of CPU
+in 41.5 minutes on 8 cores, within its budget of 200. The loop bench took 18 to
+20 CPU minutes a corner and 35 at fast, where the sampler regenerates slowly
+from the small inputs near balance and the settling run takes short steps. The
+model bench took 5.5 to 8, the dco bench 5 to 6, the divider 2 to 3 and the
+detector about 1.5 a corner, and the logic bench 2.6. CI fails a run over the
+budget unless `signoff/pending` lists it.
 
 ## Sign-off
 

@@ -279,8 +279,9 @@ None of these brings the closed run under 30 minutes, so under signoff the loop
 bench runs the specification's two-run form: the same closed run with a
 behavioural DCO and divider fitted to the preset runs, and ten tracking cycles
 of the whole core on transistors started in lock. The whole closed run is `make
-lock` and `python3 benches/loop.py --form full`. The loop bench now takes 18 to
-28 CPU minutes a corner (`python3 benches/loop.py --corner C`).
+lock` and `python3 benches/loop.py --form full`. In the clean-clone sign-off run
+of commit 7d99f98 the loop bench took 18 to 20 CPU minutes a corner and 35 at
+fast, and the whole `signoff run` 160.3 core-minutes.
 
 **Settling run short of reversals at slow.** With the transistor run's 72 closed
 cycles the settling run at slow, and at slow with doubled wires, reversed only
