@@ -413,6 +413,11 @@ def edge_times(data, node, vdd, direction="rise"):
     return crossings(data["time"], data[node], vdd / 2, direction)
 
 
+def core_edges(data, vdd):
+    """Feedback, spine and DCO edges of a run of the transistor core."""
+    return tuple(edge_times(data, node, vdd) for node in ("v(fb)", "v(spine)", "v(xcore.outp)"))
+
+
 def code_at(data, instants, vdd, name="fine", bits=8):
     code = np.zeros(len(instants))
     for bit in range(bits):
@@ -516,9 +521,7 @@ def full_run(run_dir, header, netlist, vdd, preset, detector_offset_s):
     data, ref, step, stop, first = closed_run(
         run_dir, "loop_closed", header, netlist, vdd, preset, [core_instance()],
         TRANSISTOR_SAVES, INITIAL_ERROR, CLOSED_CYCLES, START_GEAR)
-    fb = edge_times(data, "v(fb)", vdd)
-    spine = edge_times(data, "v(spine)", vdd)
-    dco = edge_times(data, "v(xcore.outp)", vdd)
+    fb, spine, dco = core_edges(data, vdd)
     report, figures, record = settling_figures(data, ref, fb, spine, dco, stop, first,
                                                CLOSED_CYCLES, vdd, preset, preset.period_of_code,
                                                detector_offset_s)
@@ -557,9 +560,7 @@ def two_runs(run_dir, header, netlist, vdd, preset, detector_offset_s):
     data, ref, _, stop, first = closed_run(
         run_dir, "loop_locked", header, netlist, vdd, preset, [core_instance()],
         TRANSISTOR_SAVES, detector_offset_s + LOCKED_ERROR, LOCKED_CYCLES, TRACKING_GEAR)
-    fb = edge_times(data, "v(fb)", vdd)
-    spine = edge_times(data, "v(spine)", vdd)
-    dco = edge_times(data, "v(xcore.outp)", vdd)
+    fb, spine, dco = core_edges(data, vdd)
     held = lock_report(ref, fb, spine, dco, N_RATIO, t_stop=stop, window=LOCKED_CYCLES,
                        tolerance_ps=10.0, min_reversals=0)
     power = mean_power_mw(data["time"], data["i(vdd)"], vdd, held.window_start, held.window_end)

@@ -184,7 +184,7 @@ The whole closed run on transistors (`make lock`, or `python3 benches/loop.py
 | CPU of the bench (min) | 44.2 | 42.7 | 44.4 | 42.0 | |
 
 With the preset moved by 8 fine LSB (`make loop-offset8`, the whole closed run
-at typical, run by hand on 2026-12-21) the loop did not lock. The third gear's
+on the schematic at typical, run by hand on 2026-12-21) the loop did not lock. The third gear's
 beta of 1 LSB cannot hold an 8 LSB frequency error, and its alpha of 1/256 LSB
 would need about 2000 cycles to take it up, so the phase slipped through the
 run (static phase error −352 ps, lock code 8.5 LSB from the preset). This is
