@@ -199,8 +199,11 @@ in 41.5 minutes on 8 cores, within its budget of 200. The loop bench took 18 to
 20 CPU minutes a corner and 35 at fast, where the sampler regenerates slowly
 from the small inputs near balance and the settling run takes short steps. The
 model bench took 5.5 to 8, the dco bench 5 to 6, the divider 2 to 3 and the
-detector about 1.5 a corner, and the logic bench 2.6. CI fails a run over the
-budget unless `signoff/pending` lists it.
+detector about 1.5 a corner, and the logic bench 2.6. The clean-clone run of
+commit 36c9f60, whose benches differ only in one shared helper, printed the same
+figures and took 180.0 core-minutes in 46.0 minutes, every bench about 10%
+slower on the same machine, so the margin to the budget is about 20
+core-minutes. CI fails a run over the budget unless `signoff/pending` lists it.
 
 ## Sign-off
 
