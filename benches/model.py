@@ -24,6 +24,9 @@ from measure.edges import crossings  # noqa: E402
 from measure.rawfile import read_raw, require  # noqa: E402
 from model import figures, noise  # noqa: E402
 from model import params as model_params  # noqa: E402
+from model.dco import DCO  # noqa: E402
+from model.loop import Noise  # noqa: E402
+from model.service import calibrate  # noqa: E402
 
 T_REF = 4e-9
 FACTORS = (8, 9, 10, 12, 14, 16)
@@ -774,19 +777,28 @@ def cpu_seconds():
 def run_model(params, gains, relock_phases=20):
     """The model's figures at this corner, as (name, value) pairs."""
     jitter = figures.jitter(params, gains)
-    low, high = figures.JITTER_LOW, figures.JITTER_HIGH
     bandwidth, _, _ = figures.bandwidth(params, gains)
-    relock = figures.relock(params, gains, phases=relock_phases)
+    # one calibration, noiseless as in the relock run, for the relock and the supply steps
+    calibration = calibrate(DCO(params), gains, Noise(seed=21), params.detector_offset_s)
+    relock = figures.relock(params, gains, phases=relock_phases, calibration=calibration)
+    step = figures.supply_step(params, gains, offset=calibration.offset)
     return [
         ("relock_max_ns", relock.worst_s * 1e9),
-        ("relock_failures", relock.failures),
+        ("relock_same_max_ns", relock.same_s * 1e9),
+        ("relock_drift_max_ns", relock.drift_s * 1e9),
+        ("relock_failed_lanes", relock.failures),
+        ("supply_step_mv", step.held_mv),
+        ("supply_step_swing_ps", step.swing_s * 1e12),
         ("rj_rms_ps", jitter.rms_s["total"] * 1e12),
         ("rj_dco_white_ps", jitter.rms_s["dco_white"] * 1e12),
         ("rj_dco_flicker_ps", jitter.rms_s["dco_flicker"] * 1e12),
         ("rj_detector_ps", jitter.rms_s["detector"] * 1e12),
         ("rj_dither_ps", jitter.rms_s["dither"] * 1e12),
+        # an estimate for the datasheet's supply requirement, not a limit of our own
+        ("rj_supply_noise_ps", jitter.rms_s["supply"] * 1e12),
         ("tracking_bw_mhz", bandwidth / 1e6),
         ("dco_walk_ps", figures.dco_walk(params) * 1e12),
+        ("dco_pushing_pct_per_v", figures.pushing(params) * 100),
         ("tracking_step_ps", figures.tracking_step(params, gains) * 1e12),
         ("fine_step_pct", params.fine_step_max_pct),
         ("detector_offset_ps", params.detector_offset_s * 1e12),

@@ -244,8 +244,8 @@ Review of the first loop and of revision 2
        model and the logic bench show that this holds only while every band
        drifts by the same share. On our DCO, 0.735 V with 105 °C moves the
        4 GHz band by -0.6% and the 2 GHz band by +0.9%, so the 16 to 8 change
-       after that drift starts about 150 LSB off and does not relock within
-       2 us. Open under ``relock``.
+       after that drift starts about 150 LSB off. The wider gear 0 of C16
+       below pulls that in, and the ``model`` bench's relock covers it.
    * - V4
      - A band hop needs I to move by one band step, which the band search
        resolves only to 47 LSB, so a hop in tracking raised LOL.
@@ -260,3 +260,155 @@ Review of the first loop and of revision 2
        released on one reference edge when the loop closes, with alpha on. The
        ``divider`` bench checks the first edge after the release, and the logic
        bench's cold starts cover the closing.
+
+Review of the calibrated loop, and of revision 3
+------------------------------------------------
+
+The calibrated loop was read at its landing with a clean-clone CI run, runs of
+the DCO's ends at the crossings and short model runs on the committed parameter
+sets, and the fixes became revision 3 of the plan, which one more reader then
+worked through by arithmetic (D1 to D5). Rows marked pending are open in
+``signoff/pending`` until the DCO's hold state, its noise and the loop bench's
+transistor run are rebuilt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - case
+     - failing case
+     - severity
+     - fix and cover
+   * - C1
+     - Under signoff the spine's DJ came from the ten-cycle run in lock, which
+       started 4 ps late and never reversed, so it measured the correction ramp
+       (2.18 ps at typical) and not a limit cycle (1.01 ps in the whole run).
+     - limit_cycle_jitter on the wrong run
+     - The run in lock must start near balance and reverse at least three
+       times before its measured cycles. Pending.
+   * - C2
+     - The model agreement compared the model with the settling run, whose
+       DCO and divider are the same straight line the model is given.
+     - model_agreement not against transistors
+     - The agreement is to come from the transistor run's response to a phase
+       step against the model run from the same start and codes. Pending.
+   * - C3
+     - The settling run's feedback reached the detector from an ideal source,
+       and the static phase error came from it.
+     - ideal source between blocks
+     - Feedback through the program counter's own output stage, and static
+       phase error from the transistor run. Pending.
+   * - C4
+     - The DCO's white FM sat at the ideal ring's bound, because the ring's
+       rails were never kicked and a share of the header and footer was
+       counted eight times as independent.
+     - random_jitter optimistic
+     - A shared source gets its own sensitivity and counts once; the model
+       bench is to fail a white FM below 14.66 kT/P. Pending.
+   * - C5
+     - Doubling the walk per cycle and the spectrum's density in a copy left
+       the model's tests passing.
+     - tests too loose
+     - Known-answer tests of the spectrum's level and the walk. Pending.
+   * - C6
+     - A band hop in lock stayed in tracking and landed 3 to 10 LSB off, which
+       tracking cannot pull in, and the logic bench hid it with other gains.
+     - breaks band hops in service
+     - A hop restarts in gear 1 (or stays in gear 0). ``logic_top`` runs the
+       reset values of GAINS, and the logic bench hops in tracking with the
+       true offset and with another factor's.
+   * - C7
+     - The factor switch handed control back on the locked feedback edge,
+       moving the multiplexer's select together with its data.
+     - glitch on a factor change
+     - ``factor_switch`` releases one reference edge after the filter copies
+       the held codes. Covered by ``tests/rtl/tb_factor_switch.sv``.
+   * - C8
+     - A change cut short by a disable or a time-out completed at the next
+       start with the old factor's codes.
+     - wrong factor after a restart
+     - The switch is cleared while the divider is held. Covered by
+       ``tb_factor_switch`` and the logic bench's disable in mid-switch.
+   * - C9
+     - The model's balance lacked the reversal rule, its default band-hop
+       offset differed from the RTL's, and its hops kept their gear.
+     - model does not mirror the RTL
+     - Both now hold the same rules. ``tests/test_model_mirror.py`` runs one
+       scenario through the model and the RTL and compares gear, band and I at
+       every reference edge.
+   * - C10
+     - At 271 %/V of pushing the tracking gear slipped cycles on a 0.3 mV
+       supply step in the model.
+     - loop loses lock on a real supply
+     - The filter steps up a gear after 16 one-sided decisions. The ``model``
+       bench prints ``supply_step_mv``, held by the project row
+       ``supply_step``, and the logic bench steps the plant's supply by
+       ±3 mV in lock, which still slips once at slow (listed).
+   * - C11
+     - While disabled, the hold devices fought stage 1's main inverters and
+       the DCO drew 3.8 mW against 2.1 mW running.
+     - power while disabled
+     - Header and footer off while ``en`` is low. Pending.
+   * - C12
+     - The DCO bench raised ``en`` before the held state was set, so its
+       start-up figure was power-up settling.
+     - dco_startup figure wrong
+     - Enable well after the ramp and reject a start whose sides were not held
+       apart. Pending.
+   * - C13
+     - The detector's noise deck held its inputs through 1 ohm, so the buffers
+       that set the sampling instant added nothing.
+     - random_jitter optimistic
+     - Noise across each buffer's edge over its slope. Pending.
+   * - C14
+     - The model bench found the detector's offset on a 1.5 ps grid.
+     - model parameter coarse
+     - Bisect to 0.1 ps. Pending.
+   * - C15
+     - A recalibration written while the sequencer was busy was lost.
+     - register write lost
+     - It is held pending, shown in STATUS, and cleared by a disable. Covered
+       by the logic bench.
+   * - C16
+     - After the drift cases the corrected codes landed up to 148 LSB off,
+       beyond gear 0's pull-in of about 60 LSB.
+     - blocks relock
+     - Gear 0 is (32, 2) LSB from the model's relock sweep, where it and
+       every neighbour relock every lane within 2 us. The ``model`` bench's
+       relock and the logic bench's ``drift_then_change``.
+   * - C17
+     - The clean-clone runs took 160 to 180 of the 200 core-minutes before the
+       flow, the driver and the faults.
+     - risks every landing
+     - Savings from the costliest runs first. Pending; CI prints the total.
+   * - D1
+     - At slow a first factor's code often lies where no neighbouring band
+       reaches it, so the band-hop offset could not be measured there.
+     - risks cold start and hops
+     - The sequencer tries each factor in turn and keeps the default until a
+       hop in tracking refines it. The logic bench's cold start with every
+       factor at a band centre.
+   * - D2
+     - A hop during a gear-0 pull-in restarted in gear 1 and slipped, and its
+       refinement moved the offset far off.
+     - blocks relock after drift
+     - A hop restarts in the faster of gear 1 and its present gear, the run
+       count carries across, and only hops in tracking refine the offset.
+       The logic bench's hop during a pull-in, and the model's relock.
+   * - D3
+     - Gear 0's runs of three decisions made one advance in three step back up.
+     - risks relock
+     - After an advance the step-up is armed by a reversal from the gear's
+       third update on, and a run of 64 (128 in gear 1) steps up a gear
+       that never reverses. ``tests/rtl/tb_loop_filter.sv`` and the model's
+       tests.
+   * - D4
+     - Nothing measured the feedback pulse's width, which sets the detector's
+       capture range.
+     - risks supply_step and relock
+     - The ``divider`` bench is to print fb's high and low times. Pending.
+   * - D5
+     - The CPU table summed to 192 of 200 core-minutes before the flow, the
+       driver, the logic bench and the faults.
+     - blocks landing on 2 cores
+     - About 50 core-minutes to be cut from the costliest runs. Pending.

@@ -3,7 +3,7 @@
 MODEL_CORNERS := typical slow fast
 MODEL_BUILD   := build/model-params
 
-.PHONY: model-params model-gains phase-noise model-bench
+.PHONY: model-params model-gains model-gear0 model-step-up model-supply-seeds phase-noise model-bench
 
 # All 128 bands at each corner; about 20 CPU minutes a corner on two ngspice runs at a time
 model-params:
@@ -18,6 +18,27 @@ model-params:
 model-gains:
 	@mkdir -p build
 	$(PYTHON) -m model.gains $(foreach c,$(MODEL_CORNERS),model/params/$(c).toml) | tee build/model-gains.txt
+
+# Gear 0 over a grid of beta and alpha, and the step-up's run length, against the
+# relock run, supply steps and jitter at every corner, four processes at a time;
+# about 10 and 6 CPU minutes. MODEL_ARGS passes options through (--step-up 24).
+# The gear 0 sweep fails when no point has a plateau around it.
+model-gear0:
+	@mkdir -p build
+	$(PYTHON) -m model.gear0 $(foreach c,$(MODEL_CORNERS),model/params/$(c).toml) $(MODEL_ARGS) \
+	  > build/model-gear0.txt; status=$$?; cat build/model-gear0.txt; exit $$status
+
+model-step-up:
+	@mkdir -p build
+	$(PYTHON) -m model.step_up $(foreach c,$(MODEL_CORNERS),model/params/$(c).toml) $(MODEL_ARGS) \
+	  > build/model-step-up.txt; status=$$?; cat build/model-step-up.txt; exit $$status
+
+# Supply steps of the default settings over seeds 1 to 10 at every corner, three
+# processes; build/model-supply-seeds.txt is generated and has no test of its own
+model-supply-seeds:
+	@mkdir -p build
+	$(PYTHON) -m model.supply_seeds $(foreach c,$(MODEL_CORNERS),model/params/$(c).toml) \
+	  > build/model-supply-seeds.txt; status=$$?; cat build/model-supply-seeds.txt; exit $$status
 
 phase-noise: doc/phase_noise.png
 

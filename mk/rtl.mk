@@ -3,7 +3,7 @@
 RTL_MODULES := feedback_counter band_search fine_search loop_filter dsm lock_detector \
                factor_switch pll_regs startup_sequencer pll_ctrl pll_ctrl_cosim
 RTL_SOURCES := $(RTL_MODULES:%=rtl/%.sv)
-RTL_BENCHES := tb_loop_filter tb_search tb_lock_detector tb_factor_switch tb_cosim
+RTL_BENCHES := tb_loop_filter tb_search tb_lock_detector tb_factor_switch tb_sequencer tb_cosim
 RTL_BUILD   := build/rtl
 COSIM_BUILD := build/cosim
 COSIM_LIB   := $(COSIM_BUILD)/pll_ctrl_cosim.so

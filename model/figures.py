@@ -1,4 +1,4 @@
-"""The model's figures: random jitter by source, tracking bandwidth and relock."""
+"""The model's figures: random jitter by source, tracking bandwidth, supply steps and relock."""
 
 from dataclasses import dataclass, field
 
@@ -9,7 +9,7 @@ from measure.relock import relock_times
 
 from .dco import DCO
 from .loop import FRACTION, T_REF, TRACKING, Gains, Lanes, Noise
-from .service import (CHANGE_LATENCY, FACTORS, RAIL_HIGH, RAIL_LOW, Service,
+from .service import (CHANGE_LATENCY, FACTORS, RAIL_HIGH, RAIL_LOW, SUM_WINDOW, Service,
                       calibrate, corrected_target)
 
 F_OUT = 4.0e9
@@ -22,6 +22,9 @@ RELOCK_WINDOW_S = 10e-12
 DRIFT_VDD = (0.665, 0.735)
 DRIFT_TEMP = (0.0, 105.0)
 SOURCES = ("total", "dco_white", "dco_flicker", "detector", "dither")
+SUPPLY_NOISE_V = 100e-6         # rms, white up to SUPPLY_NOISE_BAND
+SUPPLY_NOISE_BAND = 100e6
+SUPPLY_STEPS_MV = (0.5, 1, 2, 3, 5, 10)
 
 
 def setting_for(dco, frequency):
@@ -76,25 +79,141 @@ class Jitter:
         return 10 * np.log10((2 * np.pi * F_OUT) ** 2 * self.density[source] / 2)
 
 
-def jitter(params, gains, cycles=1 << 16, seed=11, settle=4096):
-    """Integrated jitter at 4.0 GHz, 100 kHz to 100 MHz, by source.
+def primed(loop):
+    """Mark service lanes as locked: two exact windows and 64 balanced decisions."""
+    loop.windows[:] = 2
+    loop.exact[:] = True
+    loop.lead[:] = 1            # the next window starts from the first edge
+    loop.filled[:] = SUM_WINDOW
+    loop.history[:] = np.where(np.arange(SUM_WINDOW) % 2, 1, -1).astype(np.int8)
+    return loop
 
-    One lane for all sources together and one for each alone. The dithering
-    lane has no noise at all, so its jitter is the limit cycle and the
-    modulator's pattern.
-    """
+
+def locked_loop(params, gains, noise, cycles, vdd=None):
+    """Service lanes, one a noise coefficient, locked at 4.0 GHz in the tracking gear."""
     dco = DCO(params)
     band, integral = setting_for(dco, F_OUT)
-    white = np.array([params.white_fm, params.white_fm, 0, 0, 0])
-    flicker = np.array([params.flicker_fm, 0, params.flicker_fm, 0, 0])
-    detector = np.array([params.detector_noise_s, 0, 0, params.detector_noise_s, 0])
+    lanes = max(np.size(noise.white_fm), np.size(noise.flicker_fm), np.size(noise.detector_s),
+                np.size(vdd) if vdd is not None else 1)
+    factor = np.full(lanes, FACTORS.index(N_OUT))
+    loop = Service(dco, factor, band, integral, TRACKING, gains, noise, cycles,
+                   params.detector_offset_s, params.detector_offset_s, vdd=vdd)
+    return primed(loop)
+
+
+def pushing(params):
+    """Supply pushing of the DCO at 4.0 GHz, fractional frequency a volt."""
+    dco = DCO(params)
+    band, _ = setting_for(dco, F_OUT)
+    delta = 1e-3
+    ratios = dco.drift_ratio(band, np.array([params.vdd - delta, params.vdd + delta]))
+    return float((ratios[1] - ratios[0]) / (2 * delta))
+
+
+def supply_sequence(rng, lanes, cycles, rms_v, band=SUPPLY_NOISE_BAND):
+    """Mean supply voltage over each reference cycle for white noise of rms_v up to band.
+
+    Taking the mean over a cycle weights the density by sinc^2(f T_ref).
+    """
+    size = 1 << int(np.ceil(np.log2(max(cycles, 2))))
+    frequencies = np.fft.rfftfreq(size, T_REF)
+    density = (np.where(frequencies <= band, rms_v ** 2 / band, 0.0)
+               * np.sinc(frequencies * T_REF) ** 2)
+    density[0] = 0.0
+    scale = np.sqrt(density * size / (2 * T_REF))
+    spectrum = scale * (rng.standard_normal((lanes, scale.size))
+                        + 1j * rng.standard_normal((lanes, scale.size))) / np.sqrt(2)
+    return np.fft.irfft(spectrum, size, axis=-1)[:, :cycles]
+
+
+def jitter(params, gains, cycles=1 << 16, seed=11, settle=4096, supply_v=SUPPLY_NOISE_V):
+    """Integrated jitter at 4.0 GHz, 100 kHz to 100 MHz, by source.
+
+    The loop runs in service with its lock detector, gears and step-up, from
+    lock in the tracking gear. One lane has all sources together and one each
+    source alone. The dithering lane has no noise at all, so its jitter is the
+    limit cycle and the modulator's pattern. The supply lane adds white supply
+    noise of supply_v rms up to 100 MHz to all sources, acting on the DCO
+    through its measured pushing; it estimates the supply noise that the
+    random jitter allows.
+    """
+    white = np.array([params.white_fm, params.white_fm, 0, 0, 0, params.white_fm])
+    flicker = np.array([params.flicker_fm, 0, params.flicker_fm, 0, 0, params.flicker_fm])
+    detector = np.array([params.detector_noise_s, 0, 0, params.detector_noise_s, 0,
+                         params.detector_noise_s])
     noise = Noise(white, flicker, detector, seed)
-    loop = Lanes(band_oscillator(dco), N_OUT, band, integral, TRACKING, gains, noise,
-                 cycles + settle, params.detector_offset_s, params.detector_offset_s)
-    errors = track(loop, cycles + settle)[:, settle:]
-    frequencies, density = spectrum(errors)
+    total = cycles + settle
+    loop = locked_loop(params, gains, noise, total)
+    modulation = np.zeros((loop.lanes, total))
+    rng = np.random.default_rng(seed + 1000)
+    modulation[-1] = pushing(params) * supply_sequence(rng, 1, total, supply_v)[0]
+    loop.modulation = modulation
+
+    errors = np.empty((loop.lanes, total))
+    for k in range(total):
+        errors[:, k] = loop.step()
+    frequencies, density = spectrum(errors[:, settle:])
     rms = integrated_rms(frequencies, density)
-    return Jitter(dict(zip(SOURCES, rms)), frequencies, dict(zip(SOURCES, density)), cycles, seed)
+    names = SOURCES + ("supply",)
+    return Jitter(dict(zip(names, rms)), frequencies, dict(zip(names, density)), cycles, seed)
+
+
+@dataclass
+class SupplyStep:
+    held_mv: float                  # largest step held at both signs, with every smaller one
+    swing_s: float                  # peak phase error after a 1 mV step, either sign
+    steps_mv: np.ndarray
+    held: np.ndarray = field(repr=False)     # steps by sign (+, -)
+    peaks_s: np.ndarray = field(repr=False)  # steps by sign
+
+
+def supply_step(params, gains, steps_mv=SUPPLY_STEPS_MV, cycles=8000, settle=1024, seed=13,
+                offset=None):
+    """Supply steps of either sign on the DCO of the loop locked at 4.0 GHz.
+
+    One lane a step and sign, each with the corner's own noise, settles for
+    `settle` cycles; then the supply steps and acts on the DCO through the
+    measured supply sensitivity. A step is held when for `cycles` reference
+    cycles no window miscounts, in any gear, and nothing raises LOL (a gear
+    time-out or no band left). The swing is the peak of |t_fb - t_ref| over
+    those cycles after a 1 mV step, the larger of the two signs, noise included.
+    """
+    steps_mv = np.asarray(steps_mv, dtype=float)
+    change = np.concatenate([steps_mv, -steps_mv]) * 1e-3
+    lanes = change.size
+    noise = Noise(np.full(lanes, params.white_fm), np.full(lanes, params.flicker_fm),
+                  np.full(lanes, params.detector_noise_s), seed)
+    loop = locked_loop(params, gains, noise, settle + cycles, vdd=np.full(lanes, params.vdd))
+    if offset is not None:
+        loop.offset[:] = offset
+    for _ in range(settle):
+        loop.step()
+    slips, timeouts, no_band = loop.slips.copy(), loop.timeouts.copy(), loop.no_band.copy()
+
+    loop.vdd[:] = params.vdd + change
+    loop.refresh(loop.everyone)
+    peaks = np.zeros(lanes)
+    for _ in range(cycles):
+        peaks = np.maximum(peaks, np.abs(loop.step()))
+    held = (loop.slips == slips) & (loop.timeouts == timeouts) & (loop.no_band == no_band)
+    held = held.reshape(2, -1).T
+    peaks = peaks.reshape(2, -1).T
+
+    one = np.flatnonzero(np.isclose(steps_mv, 1.0))
+    swing = float(peaks[one].max()) if one.size else float("nan")
+    return SupplyStep(largest_held(steps_mv, held.all(axis=1)), swing, steps_mv, held, peaks)
+
+
+def largest_held(steps_mv, held):
+    """The largest step held together with every smaller one, 0 when the smallest slips."""
+    steps_mv = np.asarray(steps_mv, dtype=float)
+    held = np.asarray(held, dtype=bool)
+    if steps_mv.shape != held.shape or steps_mv.size == 0:
+        raise ValueError("one held flag a step is needed")
+    order = np.argsort(steps_mv)
+    misses = np.flatnonzero(~held[order])
+    reach = order if misses.size == 0 else order[:misses[0]]
+    return float(steps_mv[reach].max()) if reach.size else 0.0
 
 
 def sweep(params, betas, cycles=1 << 16, seed=31, settle=4096, points=None):
@@ -239,6 +358,8 @@ class Relock:
     times_s: np.ndarray = field(repr=False)
     lanes: list = field(repr=False)
     hops: int = 0
+    same_s: float = float("nan")    # worst at the calibration's own conditions
+    drift_s: float = float("nan")   # worst after supply and temperature moved
 
 
 def relock(params, gains, phases=20, seed=21, window_s=2.5e-6, pre_cycles=32,
@@ -275,7 +396,8 @@ def relock(params, gains, phases=20, seed=21, window_s=2.5e-6, pre_cycles=32,
                     lane = (case, active, target, phase, vdd, temp)
                     (lanes if states[case, active] is not None else lost).append(lane)
     if not lanes:
-        return Relock(window_s, len(lost), np.full(len(lost), np.inf), lost)
+        return Relock(window_s, len(lost), np.full(len(lost), np.inf), lost, 0,
+                      *split_worst(lost, np.full(len(lost), np.inf), nominal, window_s))
     table = np.array([lane[:4] for lane in lanes])
     vdd = np.array([lane[4] for lane in lanes])
     temp = np.array([lane[5] for lane in lanes])
@@ -293,9 +415,7 @@ def relock(params, gains, phases=20, seed=21, window_s=2.5e-6, pre_cycles=32,
                    params.detector_offset_s, start_error, vdd, temp)
     loop.offset[:] = offset
     loop.residue[:] = (fraction * FRACTION).astype(np.int64)
-    loop.windows[:] = 2
-    loop.exact[:] = True
-    loop.filled[:] = 64
+    primed(loop)
 
     errors = np.empty((loop.lanes, cycles))
     for k in range(pre_cycles):
@@ -322,4 +442,15 @@ def relock(params, gains, phases=20, seed=21, window_s=2.5e-6, pre_cycles=32,
     times = np.concatenate([np.where(slipped, np.inf, times), np.full(len(lost), np.inf)])
     failures = int(np.count_nonzero(~np.isfinite(times)))
     worst = float(np.max(np.where(np.isfinite(times), times, window * T_REF)))
-    return Relock(worst, failures, times, lanes + lost, int(loop.hops.sum()))
+    return Relock(worst, failures, times, lanes + lost, int(loop.hops.sum()),
+                  *split_worst(lanes + lost, times, nominal, window * T_REF))
+
+
+def split_worst(lanes, times, nominal, window_s):
+    """Worst relock at the calibration's own conditions and in the drift cases, a
+    failure counting as the whole window; nan where a group has no lanes."""
+    same = np.array([np.isclose(lane[4], nominal[0]) and np.isclose(lane[5], nominal[1])
+                     for lane in lanes], dtype=bool)
+    clipped = np.where(np.isfinite(times), times, window_s)
+    return tuple(float(clipped[group].max()) if group.any() else float("nan")
+                 for group in (same, ~same))

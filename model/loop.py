@@ -13,20 +13,39 @@ T_REF = 4e-9
 FRACTION = 1 << 16
 CODE_MAX = (1 << 24) - 1
 
-# (beta, alpha) in fine LSB of the gears before tracking
-ACQUISITION_GEARS = ((16.0, 1.0), (4.0, 1 / 16), (1.0, 1 / 256))
+# (beta, alpha) in fine LSB of the wide acquisition gear and of gears 1 and 2
+GEAR0 = (32.0, 2.0)
+RELOCK_GEARS = ((4.0, 1 / 16), (1.0, 1 / 256))
 TRACKING = 3
+
+# one-sided decisions in a row that step the filter up a gear, the first
+# updates of a gear entered by an advance whose reversals do not arm it, and
+# the run that steps up a gear not yet armed
+STEP_UP = 16
+ARM_DELAY = 2
+STEP_UP_LONG = 64
+STEP_UP_LONG_GEAR1 = 128        # gear 1's pull-in after gear 0 runs longer
+NEVER = 1 << 30                 # a run length never reached
 
 
 @dataclass
 class Gains:
-    """Tracking gear in fine LSB, alpha = beta^2 / 256 by default.
+    """Filter settings in fine LSB: the tracking gear, alpha = beta^2 / 256 by
+    default, gear 0 and the step-up's run length.
 
     The default beta of 1/4 gave the lowest random jitter with the tracking
     bandwidth under 25 MHz at every corner in the model's gain sweep.
     """
     beta: float = 0.25
     alpha: float = None
+    gear0: tuple = GEAR0
+    step_up: int = STEP_UP
+    # In a gear entered by an advance, a reversal arms the step-up only from
+    # the gear's update arm_delay + 1 on, and a run of step_up_long one-sided
+    # decisions steps up unarmed (0 for never).
+    arm_delay: int = ARM_DELAY
+    step_up_long: int = STEP_UP_LONG
+    step_up_long_gear1: int = STEP_UP_LONG_GEAR1
 
     def __post_init__(self):
         if self.alpha is None:
@@ -34,11 +53,10 @@ class Gains:
 
     def units(self):
         """beta and alpha of all four gears in 2^-16 LSB."""
-        gears = list(ACQUISITION_GEARS) + [(self.beta, self.alpha)]
+        gears = [tuple(self.gear0), *RELOCK_GEARS, (self.beta, self.alpha)]
         table = np.array([[b * FRACTION, a * FRACTION] for b, a in gears])
         if not np.allclose(table, np.round(table)):
-            raise ValueError(f"tracking gains {self.beta}, {self.alpha} are not whole "
-                             "multiples of 2^-16 LSB")
+            raise ValueError(f"gains {gears} are not whole multiples of 2^-16 LSB")
         return table.round().astype(np.int64)
 
 
@@ -101,8 +119,19 @@ class Lanes:
         # one gain table, or one a lane
         if isinstance(gains, Gains):
             self.gains = np.broadcast_to(gains.units(), (self.lanes, 4, 2))
+            self.run_limit = np.full(shape, gains.step_up, dtype=np.int64)
+            self.arm_delay = np.full(shape, gains.arm_delay, dtype=np.int64)
+            self.run_long = np.full(shape, gains.step_up_long or NEVER, dtype=np.int64)
+            self.run_long_gear1 = np.full(shape, gains.step_up_long_gear1 or NEVER,
+                                          dtype=np.int64)
         else:
             self.gains = np.stack([item.units() for item in gains])
+            self.run_limit = np.array([item.step_up for item in gains], dtype=np.int64)
+            self.arm_delay = np.array([item.arm_delay for item in gains], dtype=np.int64)
+            self.run_long = np.array([item.step_up_long or NEVER for item in gains],
+                                     dtype=np.int64)
+            self.run_long_gear1 = np.array([item.step_up_long_gear1 or NEVER for item in gains],
+                                           dtype=np.int64)
         self.residue = np.zeros(shape, dtype=np.int64)
         self.fine = np.clip(self.integral >> 16, 0, 255)
         self.decision = np.zeros(shape, dtype=bool)     # early, registered for the next edge
@@ -126,6 +155,8 @@ class Lanes:
                         if flicker.any() else None)
         self.shift = (np.zeros((self.lanes, cycles + 1)) if reference_shift_s is None
                       else np.broadcast_to(reference_shift_s, (self.lanes, cycles + 1)))
+        # fractional frequency from outside the DCO (supply noise), lanes by cycles
+        self.modulation = None
 
         # period of every fine code in each lane's present band
         self.table = np.empty((self.lanes, 256))
@@ -195,6 +226,8 @@ class Lanes:
         cycles = interval / period
         if self.flicker is not None:
             cycles = cycles * (1 + self.flicker[:, self.k])
+        if self.modulation is not None:
+            cycles = cycles * (1 + self.modulation[:, self.k])
         switched = np.zeros(self.lanes, dtype=bool)
         self.switch_fraction = np.zeros(self.lanes)
 

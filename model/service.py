@@ -10,19 +10,24 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .loop import FRACTION, T_REF, TRACKING, Lanes, saturate
+from .loop import FRACTION, NEVER, T_REF, TRACKING, Lanes, saturate
 
 FACTORS = (8, 9, 10, 12, 14, 16)
 W = 128
+LEAD = 2                        # edges from a restart to the first window
 SUM_WINDOW = 64
 SUM_LIMIT = 16
+REVERSALS = 8
 MIN_DWELL = 64
+TIMEOUT = 2048
 RAIL_LOW = 32 * FRACTION
 RAIL_HIGH = 224 * FRACTION
 CLOSE_GEAR = 0
 RELOCK_GEAR = 1
+HOP_GEAR = 1                    # a hop restarts no slower than this gear
 COARSE = 2 * FRACTION           # corrections beyond this relock from gear 0 (QUIET)
-OFFSET_DEFAULT = 0x96 * FRACTION
+OFFSET_DEFAULT = 0x87 * FRACTION
+OFFSET_WINDOW = (16 * FRACTION, 240 * FRACTION)
 REFINE_CYCLES = 256
 RECIPROCAL = {8: 8192, 9: 7282, 10: 6554, 12: 5461, 14: 4681, 16: 4096}
 
@@ -79,8 +84,11 @@ class Service(Lanes):
         factors = np.asarray(factors)
         self.dco = dco
         lanes = factors.size
-        self.vdd = None if vdd is None else np.broadcast_to(np.asarray(vdd, float), (lanes,))
-        self.temp = None if temp is None else np.broadcast_to(np.asarray(temp, float), (lanes,))
+        # copies, so that a supply step can move one lane
+        self.vdd = (None if vdd is None
+                    else np.broadcast_to(np.asarray(vdd, float), (lanes,)).copy())
+        self.temp = (None if temp is None
+                     else np.broadcast_to(np.asarray(temp, float), (lanes,)).copy())
 
         codes = np.arange(256.0)[None, :]
 
@@ -96,11 +104,32 @@ class Service(Lanes):
         self.dwell = np.zeros(shape, dtype=np.int64)
         self.history = np.zeros((lanes, SUM_WINDOW), dtype=np.int8)
         self.filled = np.zeros(shape, dtype=np.int64)
-        self.window_phase = np.full(shape, -1, dtype=np.int64)   # reaches 0 on the first edge
+        # the first edge is the first update after the release
+        self.lead = np.full(shape, LEAD, dtype=np.int64)
+        self.window_phase = np.zeros(shape, dtype=np.int64)
         self.window_start = self.edges + (self.phase >= self.modulus / 2)
         self.windows = np.zeros(shape, dtype=np.int64)
         self.exact = np.zeros((lanes, 2), dtype=bool)
         self.miscounts = np.zeros(shape, dtype=np.int64)
+        self.slips = np.zeros(shape, dtype=np.int64)          # miscounted windows in any gear
+        self.timeouts = np.zeros(shape, dtype=np.int64)
+        self.no_band = np.zeros(shape, dtype=bool)
+        # step-up: decisions of one sign in a row, the last decision, arming
+        self.run = np.zeros(shape, dtype=np.int64)
+        self.last = np.zeros(shape, dtype=bool)
+        self.armed = np.ones(shape, dtype=bool)
+        self.step_ups = np.zeros(shape, dtype=np.int64)
+        self.run_full = np.maximum.reduce([
+            self.run_limit,
+            np.where(self.run_long == NEVER, 0, self.run_long),
+            np.where(self.run_long_gear1 == NEVER, 0, self.run_long_gear1)])
+        # gear time-out: the gear last reached since a load, and its count
+        self.reached = self.gear.copy()
+        self.stall = np.zeros(shape, dtype=np.int64)
+        # The detector presents late while the divider is held, and the
+        # first update after the release uses it.
+        self.decision[:] = False
+        self.has_decision[:] = True
         self.running = np.ones(shape, dtype=bool)
         self.offset = np.full(shape, offset, dtype=np.int64)
         self.hops = np.zeros(shape, dtype=np.int64)
@@ -124,6 +153,7 @@ class Service(Lanes):
         self.load_at = np.full(shape, -1, dtype=np.int64)
         self.target = np.zeros((lanes, 4), dtype=np.int64)   # factor, band, I, gear
         self.target_hop = np.zeros(shape, dtype=bool)
+        self.target_carry = np.zeros(shape, dtype=bool)
         self.target_up = np.zeros(shape, dtype=bool)
         self.switch_edge_time = np.zeros(shape)
         self.time = 0.0
@@ -133,14 +163,23 @@ class Service(Lanes):
         return (self.windows == 2) & self.exact.all(axis=1)
 
     @property
+    def reversals(self):
+        """Sign changes between neighbouring decisions among the last 64."""
+        return np.count_nonzero(self.history[:, 1:] != self.history[:, :-1], axis=1)
+
+    @property
     def balanced(self):
         total = self.history.sum(axis=1)
-        return (self.filled >= SUM_WINDOW) & (np.abs(total) <= SUM_LIMIT)
+        return ((self.filled >= SUM_WINDOW) & (np.abs(total) <= SUM_LIMIT)
+                & (self.reversals >= REVERSALS))
 
-    def request(self, lanes, edge, factor, band, integral, gear, latency, hop=False, up=False):
+    def request(self, lanes, edge, factor, band, integral, gear, latency, hop=False, up=False,
+                carry=False):
         """Start a switch on the given lanes, seen by the sequencer at reference edge `edge`.
 
-        The filter has run on that edge and is frozen from the next one.
+        The filter has run on that edge and is frozen from the next one. hop
+        marks a hop in lock, which refines the offset; carry marks any band hop,
+        whose load keeps the step-up's run of decisions.
         """
         lanes = np.asarray(lanes)
         self.pending[lanes] = True
@@ -154,35 +193,50 @@ class Service(Lanes):
         self.target[lanes, 3] = gear
         self.target_hop[lanes] = hop
         self.target_up[lanes] = up
+        self.target_carry[lanes] = carry
 
     def step(self, hops=True):
         """One reference edge and the cycle after it. Returns the phase error at the edge."""
         error = self.phase_error()
         early = self.decide(error)
-        self._windows()
+
+        # Everything below reads the registers as they were before this edge:
+        # the lock detector's windows and history, I, the gear.
+        lock = self.freq_lock & self.balanced
+        in_lock = (self.gear == TRACKING) & self.freq_lock
+        gear = self.gear.copy()
+        before = self.integral.copy()
+        rails = self._rails(before, gear, in_lock) if hops else None
 
         # loads at the edge after the acknowledgement's second falling-edge sample
         loading = self.switched & (self.load_at == self.k)
         if loading.any():
             self._load(np.flatnonzero(loading))
+            running = self.running & ~loading
+        else:
+            running = self.running.copy()
 
         # filter, gears and decisions on the edges where the loop runs; the
         # filter uses the gear it had before this edge
-        running = self.running & ~loading
-        before = self.integral.copy()
         self.filter(running)
-        self._gears(running)
-        self._decisions(running, early)
+        self._gears(running, lock)
+        self._decisions(running)
         self.decision = early
         self.has_decision[:] = True
+        self._windows(gear)
 
-        # band hops in service; the lock detector sees I as it was before this edge
-        if hops:
-            self._hops(running)
+        # A hop seen on this edge still lets the filter update here, and the
+        # load later overwrites that update.
+        if rails is not None:
+            self._hops(*rails)
         self._refine(running, before)
         self._trend(running, before)
 
         # the next cycle, switching at the fourth feedback edge after the toggle
+        if not self.pending.any():
+            self.advance()
+            self.time += T_REF
+            return error
         before = self.edges.copy()
         armed = self.pending & ~self.switched & (self.k >= self.toggle_at)
         waiting = np.flatnonzero(armed & (self.edges_seen == FEEDBACK_EDGES - 1))
@@ -216,14 +270,23 @@ class Service(Lanes):
         self.refresh(lanes)
         self.gear[lanes] = target[:, 3]
         self.dwell[lanes] = 0
-        self.residue[lanes] = 0
-        self.fine[lanes] = np.clip(code >> 16, 0, 255)
+        self.reached[lanes] = target[:, 3]
+        self.stall[lanes] = 0
+        # the modulator keeps the loaded code's fraction
+        self.residue[lanes] = code & 0xFFFF
+        self.fine[lanes] = code >> 16
         self.history[lanes] = 0
         self.filled[lanes] = 0
         self.pending[lanes] = False
         self.switched[lanes] = False
         self.running[lanes] = True
         self.has_decision[lanes] = False
+        # Every load arms the step-up. Only a hop keeps the run of decisions,
+        # so a pull-in that runs into a rail keeps its count.
+        self.armed[lanes] = True
+        fresh = lanes[~self.target_carry[lanes]]
+        self.run[fresh] = 0
+        self.last[fresh] = False
         # a hop in lock starts a refinement with the trend before it; any
         # other load cancels it; every load restarts the trend
         hop = lanes[self.target_hop[lanes]]
@@ -236,55 +299,110 @@ class Service(Lanes):
         self.trend_timer[lanes] = 0
         self.mark_pending[lanes] = True
 
-    def _gears(self, running):
-        advance = self.freq_lock & self.balanced
-        done = advance & (self.dwell >= MIN_DWELL - 1)
-        step = running & (self.gear != TRACKING) & done
-        self.gear = np.where(step, self.gear + 1, self.gear)
-        self.dwell = np.where(step, 0, np.where(running, self.dwell + 1, self.dwell))
+    def _gears(self, running, lock):
+        # run of one-sided decisions among the filter's updates, saturating
+        decision = self.decision
+        reversal = running & (self.run > 0) & (decision != self.last)
+        run = np.where(reversal | (self.run == 0), 1, np.minimum(self.run + 1, self.run_full))
 
-    def _decisions(self, running, early):
-        value = np.where(early, -1, 1).astype(np.int8)
+        # a step-up wins over an advance on the same edge
+        # a gear not yet armed steps up on a long run, a longer one in gear 1,
+        # whose pull-in after gear 0 can run one-sided for about 50 decisions
+        unarmed = np.where(self.gear == 1, self.run_long_gear1, self.run_long)
+        up = running & (self.gear > 0) & (run >= np.where(self.armed, self.run_limit, unarmed))
+        advance = running & (self.gear != TRACKING) & (self.dwell >= MIN_DWELL - 1) & lock & ~up
+        gear = self.gear - up + advance
+
+        # A reversal at update n of a gear entered by an advance arms the
+        # step-up only from n = arm_delay + 1 on; update 1 has dwell 0.
+        arms = reversal & (self.dwell >= self.arm_delay)
+        self.armed = np.where(up, True, np.where(advance, False, self.armed | arms))
+        self.run = np.where(running, np.where(up, 0, run), self.run)
+        self.last = np.where(running, decision, self.last)
+        self.step_ups += up
+
+        changed = up | advance
+        self.dwell = np.where(changed, 0, np.where(running, np.minimum(self.dwell + 1, TIMEOUT),
+                                                   self.dwell))
+
+        # The time-out restarts at a load, at a step-up out of tracking and at
+        # an advance into a gear not reached since the last load.
+        reached = np.where(up & (self.gear == TRACKING), gear,
+                           np.where(advance & (gear > self.reached), gear, self.reached))
+        self.stall = np.where(reached != self.reached, 0,
+                              np.where(running, np.minimum(self.stall + 1, TIMEOUT), self.stall))
+        self.reached = reached
+        self.gear = gear
+        self.timeouts += running & (gear != TRACKING) & (self.stall == TIMEOUT)
+
+    def _decisions(self, running):
+        # the decision the filter used on this edge
+        value = np.where(self.decision, -1, 1).astype(np.int8)
+        if running.all():
+            self.history[:, 1:] = self.history[:, :-1]
+            self.history[:, 0] = value
+            self.filled = np.minimum(self.filled + 1, SUM_WINDOW)
+            return
         rows = np.flatnonzero(running)
         if rows.size:
             self.history[rows] = np.roll(self.history[rows], 1, axis=1)
             self.history[rows, 0] = value[rows]
-            self.filled[rows] += 1
+            self.filled[rows] = np.minimum(self.filled[rows] + 1, SUM_WINDOW)
 
-    def _windows(self):
-        # The RTL bounds its windows on falling edges, half a cycle from a locked
-        # feedback edge, so an edge is counted with its nearest reference edge.
+    def _windows(self, gear):
+        """Windows of W cycles, bounded on falling edges, half a cycle from a
+        locked feedback edge, so an edge is counted with its nearest reference edge.
+
+        After a restart the first window starts LEAD edges in, and a window's
+        result is registered on the edge that ends it, so the filter sees it
+        on the next edge. gear is the gear before this edge, which arms the
+        miscount.
+        """
         counted = self.edges + (self.phase >= self.modulus / 2)
-        self.window_phase += 1
-        ended = self.window_phase == W
+        leading = self.lead > 0
+        if leading.any():
+            self.window_start = np.where(leading, counted, self.window_start)
+            self.lead = np.where(leading, self.lead - 1, self.lead)
+        ended = ~leading & (self.window_phase == W - 1)
+        self.window_phase = np.where(leading, self.window_phase, (self.window_phase + 1) % W)
         if ended.any():
             exact = counted - self.window_start == W
-            armed = self.gear != 0
-            self.miscounts += ended & armed & ~exact
+            self.miscounts += ended & (gear != 0) & ~exact
+            self.slips += ended & ~exact
             self.exact[ended] = np.column_stack([self.exact[ended, 1], exact[ended]])
             self.windows[ended] = np.minimum(self.windows[ended] + 1, 2)
-            self.window_phase[ended] = 0
             self.window_start[ended] = counted[ended]
 
-    def _hops(self, running):
-        # Hops are taken in any gear in service, so a relock that runs into a
-        # rail moves on to the next band; only a hop in lock refines the offset.
-        enabled = running & ~self.pending
-        whole = self.integral >> 16
+    def _rails(self, integral, gear, in_lock):
+        """Hop requests from I and the gear before this edge, as the sequencer sees them."""
+        whole = integral >> 16
+        near = (whole < 32) | (whole >= 224)
+        if not near.any():
+            return None
+        enabled = self.running & ~self.pending & near
         up = enabled & (whole < 32) & (self.band != 127)
         down = enabled & (whole >= 224) & (self.band != 0)
-        in_lock = (self.gear == TRACKING) & self.freq_lock
+        self.no_band |= enabled & (((whole == 0) & (self.band == 127))
+                                   | ((whole == 255) & (self.band == 0)))
+        return up, down, integral, gear, in_lock
+
+    def _hops(self, up, down, integral, gear, in_lock):
+        # Hops are taken in any gear in service, so a relock that runs into a
+        # rail moves on to the next band; only a hop in lock refines the offset.
         for lanes, sign in ((np.flatnonzero(up), 1), (np.flatnonzero(down), -1)):
             if lanes.size == 0:
                 continue
             self.hops[lanes] += 1
             self.request(lanes, self.k, self.factor[lanes], self.band[lanes] + sign,
-                         self.integral[lanes] + sign * self.offset[lanes], self.gear[lanes],
-                         HOP_LATENCY, hop=in_lock[lanes], up=sign > 0)
+                         integral[lanes] + sign * self.offset[lanes],
+                         np.minimum(gear[lanes], HOP_GEAR), HOP_LATENCY,
+                         hop=in_lock[lanes], up=sign > 0, carry=True)
 
     def _refine(self, running, integral):
         """After REFINE_CYCLES updates the offset takes the change of I less the trend."""
         active = running & (self.refine_left > 0)
+        if not active.any():
+            return
         self.refine_left = np.where(active, self.refine_left - 1, self.refine_left)
         finished = active & (self.refine_left == 0)
         if finished.any():
@@ -296,6 +414,15 @@ class Service(Lanes):
 
     def _trend(self, running, integral):
         """Change of I over each whole block of REFINE_CYCLES updates since a load."""
+        if running.all() and not self.mark_pending.any():
+            closing = self.trend_timer == REFINE_CYCLES - 1
+            self.trend_timer += 1
+            if closing.any():
+                self.trend[closing] = integral[closing] - self.trend_mark[closing]
+                self.trend_valid |= closing
+                self.trend_mark[closing] = integral[closing]
+                self.trend_timer[closing] = 0
+            return
         marking = running & self.mark_pending
         self.trend_mark = np.where(marking, integral, self.trend_mark)
         self.mark_pending &= ~marking
@@ -309,33 +436,68 @@ class Service(Lanes):
 
 
 def settle(loop, cycles):
-    """Run until every lane has locked (tracking, frequency lock, balanced) or cycles pass."""
+    """Run until every lane has locked (tracking, frequency lock, balanced) or failed.
+
+    A lane fails, as the sequencer's lock does, on a miscount or a gear
+    time-out, and also when its I pins at either end of the fine range. Returns
+    the edge of each lane's lock, -1 for a failure or no lock within cycles.
+    """
     locked_at = np.full(loop.lanes, -1)
+    failed = np.zeros(loop.lanes, dtype=bool)
     for _ in range(cycles):
         loop.step(hops=False)
-        good = (loop.gear == TRACKING) & loop.freq_lock & loop.balanced & (locked_at < 0)
+        whole = loop.integral >> 16
+        failed |= (locked_at < 0) & ((loop.miscounts > 0) | (loop.timeouts > 0)
+                                     | (whole == 0) | (whole == 255))
+        good = ((loop.gear == TRACKING) & loop.freq_lock & loop.balanced & (locked_at < 0)
+                & ~failed)
         locked_at[good] = loop.k
-        if np.all(locked_at >= 0):
+        if np.all((locked_at >= 0) | failed):
             break
     return locked_at
 
 
-def calibrate(dco, gains, noise, detector_offset_s=0.0, cycles=3000):
+def search_fine(dco, band, frequency):
+    """The fine search's result: the code under the target's, 0 or 255 beyond the band."""
+    fine = dco.fine_for(band, frequency)
+    if fine is None:
+        return 0 if frequency < dco.frequency(band, 0) else 255
+    return int(fine)
+
+
+def close_codes(dco, frequency):
+    """Band and fine code the sequencer closes the loop from.
+
+    A fine result outside the hop rails is searched once more in the
+    neighbouring band on that side, if there is one, and the result nearer
+    mid-scale is kept, the first on a tie.
+    """
+    band = dco.band_for(frequency)
+    fine = search_fine(dco, band, frequency)
+    low = fine < RAIL_LOW >> 16 and band != 127
+    high = fine >= RAIL_HIGH >> 16 and band != 0
+    if low or high:
+        other = band + 1 if low else band - 1
+        second = search_fine(dco, other, frequency)
+        if abs(second - 128) < abs(fine - 128):
+            return other, second
+    return band, fine
+
+
+def calibrate(dco, gains, noise, detector_offset_s=0.0, cycles=3000, offset_cycles=8192):
     """Band and I of every factor, and the band-hop offset, as the sequencer stores them.
 
     The band is the one whose mid-scale frequency is nearest, as the band search
-    keeps the nearer of two counted bands, and the loop closes from the fine code
-    nearest the target in gear 0. The offset comes from locking the first factor
-    again in the neighbouring band, on the side where its I sits.
+    keeps the nearer of two counted bands, and the loop closes in gear 0 from
+    the fine search's code, with the rail rule of close_codes. After each
+    factor's lock, while the offset is not measured, the loop moves to the
+    neighbouring band on the side where I sits with I moved by the default
+    offset; if that I lies in [16, 240) LSB and the loop locks there, the offset
+    is the change of I, else the next factor is tried and with none the default
+    stays.
     """
     targets = np.array(FACTORS) / T_REF
-    bands = np.array([dco.band_for(f) for f in targets])
-    fines = []
-    for band, f in zip(bands, targets):
-        fine = dco.fine_for(band, f)
-        if fine is None:
-            raise ValueError(f"{f / 1e9:.3f} GHz is outside band {band}")
-        fines.append(int(fine))
+    bands, fines = np.array([close_codes(dco, f) for f in targets]).T
     loop = Service(dco, np.arange(len(FACTORS)), bands, np.array(fines) << 16, CLOSE_GEAR,
                    gains, noise, cycles, detector_offset_s)
     locked_at = settle(loop, cycles)
@@ -345,20 +507,18 @@ def calibrate(dco, gains, noise, detector_offset_s=0.0, cycles=3000):
     # I as stored on the locking edge
     integral = loop.integral.copy()
 
-    # Band-hop offset from the first factor whose I, moved by the default offset
-    # towards the middle, stays inside the sequencer's window in the neighbouring band
     offset = OFFSET_DEFAULT
     for index in range(len(FACTORS)):
         up = bands[index] != 127 and (integral[index] < (128 << 16) or bands[index] == 0)
         start = integral[index] + (OFFSET_DEFAULT if up else -OFFSET_DEFAULT)
-        if not (16 << 16) <= start < (240 << 16):
+        if not OFFSET_WINDOW[0] <= start < OFFSET_WINDOW[1]:
             continue
         neighbour = bands[index] + (1 if up else -1)
         second = Service(dco, np.array([index]), neighbour, int(start), CLOSE_GEAR, gains, noise,
-                         cycles, detector_offset_s)
-        if settle(second, cycles)[0] < 0:
+                         offset_cycles, detector_offset_s)
+        if settle(second, offset_cycles)[0] < 0:
             continue
         change = int(second.integral[0] - integral[index])
-        offset = change if up else -change
+        offset = int(np.clip(change if up else -change, 0, (1 << 24) - 1))
         break
     return Calibration(bands, integral, offset, locked_at)

@@ -1,14 +1,17 @@
 // Glitch-free change of the divide factor and the DCO codes on one feedback edge.
 // A request, for a factor change or a band hop, crosses into the feedback domain
-// by a toggle. The first feedback edge that sees it presents the new P and S, and
+// by a toggle, the first feedback edge that sees it presents the new P and S, and
 // from the next one, where the counters load them, band and fine come from
-// feedback-domain holding registers. The acknowledgement crosses back on the
-// falling reference edge, and on the following rising edge the loop copies the
-// held codes and takes the outputs back.
+// feedback-domain holding registers. The acknowledgement returns on the falling
+// reference edge, the loop copies the held codes on the next rising edge, and the
+// outputs go back to the loop one edge later, when both inputs of the multiplexer
+// agree. The switch is cleared while the counters are held, so a change cut short
+// never completes at the next start.
 module factor_switch (
   input  logic        ref_clk,
   input  logic        fb_clk,
   input  logic        rst_n,
+  input  logic        hold,
 
   // Request in the reference domain
   input  logic        request,
@@ -41,7 +44,9 @@ module factor_switch (
   logic       ack_first;
   logic       ack_second;
   logic       ack_seen;
+  logic       release_pending;
   logic       release_toggle;
+  logic       clear_n;
 
   // Feedback side
   logic       request_first;
@@ -56,17 +61,23 @@ module factor_switch (
   logic [3:0] held_p;
   logic [1:0] held_s;
 
+  // Clear while the counters are held
+  // hold comes from a reference-domain flop, so it is glitch-free, and no
+  // feedback edge comes until the counters restart after it falls.
+  assign clear_n = rst_n && !hold;
+
   // Request
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      request_band   <= 7'd64;
-      request_fine   <= 8'd128;
-      request_p      <= 4'd4;
-      request_s      <= 2'd0;
-      request_toggle <= 1'b0;
-      busy           <= 1'b0;
-      ack_seen       <= 1'b0;
-      release_toggle <= 1'b0;
+  always_ff @(posedge ref_clk or negedge clear_n) begin
+    if (!clear_n) begin
+      request_band    <= 7'd64;
+      request_fine    <= 8'd128;
+      request_p       <= 4'd4;
+      request_s       <= 2'd0;
+      request_toggle  <= 1'b0;
+      busy            <= 1'b0;
+      ack_seen        <= 1'b0;
+      release_pending <= 1'b0;
+      release_toggle  <= 1'b0;
     end else begin
       if (request && !busy) begin
         request_band   <= target_band;
@@ -77,18 +88,23 @@ module factor_switch (
         busy           <= 1'b1;
       end
 
-      // The held codes match the loop's own after the copy on this edge
+      // The loop copies the held codes on this edge and its own codes
+      // settle there, so the select moves one edge later
       if (done) begin
-        ack_seen       <= ack_second;
-        release_toggle <= ~release_toggle;
-        busy           <= 1'b0;
+        ack_seen        <= ack_second;
+        release_pending <= 1'b1;
+      end
+      if (release_pending) begin
+        release_pending <= 1'b0;
+        release_toggle  <= ~release_toggle;
+        busy            <= 1'b0;
       end
     end
   end
 
   // Acknowledgement, flagged on the falling edge, away from a locked feedback edge
-  always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge ref_clk or negedge clear_n) begin
+    if (!clear_n) begin
       ack_first  <= 1'b0;
       ack_second <= 1'b0;
     end else begin
@@ -102,8 +118,8 @@ module factor_switch (
   // Feedback domain
   // The request data have been stable for two feedback cycles when the
   // synchronised toggle is seen, so they are sampled without further care.
-  always_ff @(posedge fb_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge fb_clk or negedge clear_n) begin
+    if (!clear_n) begin
       request_first  <= 1'b0;
       request_second <= 1'b0;
       request_seen   <= 1'b0;

@@ -1,12 +1,25 @@
 // Proportional-integral bang-bang loop filter with gear shifting.
 // On every update edge the detector's decision becomes d = +1 (early low) or -1,
 // the code I + beta*d goes to the modulator and I moves by alpha*d, both
-// saturating in 8.16 fixed point. Gears step from acquisition (beta 16, alpha 1)
-// to tracking with alpha/beta^2 = 1/256 held, either when the lock detector
-// allows it or, in timed mode, after a fixed number of updates.
+// saturating in 8.16 fixed point. Gears step down from the wide acquisition gear
+// to tracking when the lock detector allows it, or in timed mode after a fixed
+// number of updates, and step back up one gear when the last R decisions all
+// have one sign, so a supply step is taken up by a faster integrator. A gear
+// entered by an advance only steps up after a reversal on its update
+// ARM_DELAY + 1 or later, or after a run of STEP_UP_LONG (STEP_UP_LONG_GEAR1 in
+// gear 1, whose pull-in after gear 0 runs longer). A loop that spends
+// TIMEOUT updates outside tracking without reaching a new gear times out.
+// The gear 0 gains and the step-up settings have no defaults here, so that
+// pll_ctrl holds the only ones.
 module loop_filter #(
-  parameter int MIN_DWELL = 64,
-  parameter int TIMEOUT   = 2048
+  parameter int          MIN_DWELL = 64,
+  parameter int          TIMEOUT   = 2048,
+  parameter logic [23:0] GEAR0_BETA,
+  parameter logic [23:0] GEAR0_ALPHA,
+  parameter int          STEP_UP_RUN,
+  parameter int          STEP_UP_LONG,
+  parameter int          STEP_UP_LONG_GEAR1,
+  parameter int          ARM_DELAY
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -18,6 +31,7 @@ module loop_filter #(
   input  logic [23:0] tracking_beta,
   input  logic [23:0] tracking_alpha,
   input  logic        load,
+  input  logic        load_keep_run,
   input  logic [1:0]  load_gear,
   input  logic [6:0]  load_band,
   input  logic [23:0] load_i,
@@ -34,6 +48,14 @@ module loop_filter #(
   localparam logic [1:0]  TRACKING  = 2'd3;
 
   localparam int DWELL_BITS = $clog2(TIMEOUT) + 1;
+  localparam int RUN_LONGEST = STEP_UP_LONG > STEP_UP_LONG_GEAR1 ? STEP_UP_LONG
+                                                                : STEP_UP_LONG_GEAR1;
+  localparam int RUN_LIMIT  = RUN_LONGEST > STEP_UP_RUN ? RUN_LONGEST : STEP_UP_RUN;
+  localparam int RUN_BITS   = $clog2(RUN_LIMIT + 1);
+  localparam logic [RUN_BITS-1:0] RUN_SHORT = RUN_BITS'(STEP_UP_RUN);
+  localparam logic [RUN_BITS-1:0] RUN_LONG  = RUN_BITS'(STEP_UP_LONG);
+  localparam logic [RUN_BITS-1:0] RUN_LONG1 = RUN_BITS'(STEP_UP_LONG_GEAR1);
+  localparam logic [RUN_BITS-1:0] RUN_FULL  = RUN_BITS'(RUN_LIMIT);
 
   logic [23:0] beta;
   logic [23:0] alpha;
@@ -41,6 +63,16 @@ module loop_filter #(
   logic [DWELL_BITS-1:0] dwell;
   logic [DWELL_BITS-1:0] dwell_next;
   logic        dwell_done;
+  logic [RUN_BITS-1:0] run_length;
+  logic [RUN_BITS-1:0] run_next;
+  logic        reversal;
+  logic        armed;
+  logic        step_up;
+  logic        step_down;
+  logic [DWELL_BITS-1:0] stall;
+  logic [DWELL_BITS-1:0] stall_next;
+  logic [1:0]  reached;
+  logic [1:0]  reached_next;
 
   // Add or subtract with clamping at both rails
   function automatic logic [23:0] nudge(input logic [23:0] base,
@@ -59,7 +91,7 @@ module loop_filter #(
   // Gains in 2^-16 fine LSB
   always_comb begin
     case (gear)
-      2'd0:    begin beta = 24'h10_0000; alpha = 24'h01_0000; end
+      2'd0:    begin beta = GEAR0_BETA;  alpha = GEAR0_ALPHA; end
       2'd1:    begin beta = 24'h04_0000; alpha = 24'h00_1000; end
       2'd2:    begin beta = 24'h01_0000; alpha = 24'h00_0100; end
       default: begin beta = tracking_beta; alpha = tracking_alpha; end
@@ -70,8 +102,19 @@ module loop_filter #(
   // is the loaded value itself.
   assign code = load ? load_i : nudge(integ, beta, early);
 
+  // Run of equal decisions, counted from the first update after a load
+  assign reversal = run_length != '0 && early != decision;
+  always_comb begin
+    if (run_length == '0 || reversal)
+      run_next = RUN_BITS'(1);
+    else if (run_length == RUN_FULL)
+      run_next = RUN_FULL;
+    else
+      run_next = run_length + 1'b1;
+  end
+
   // Gear sequencing
-  // The update at the advancing edge still uses the old gear, so comparing the
+  // The update at a changing edge still uses the old gear, so comparing the
   // dwell with the length minus one gives every gear exactly that many updates.
   always_comb begin
     if (timed)
@@ -79,10 +122,17 @@ module loop_filter #(
     else
       dwell_done = advance && dwell >= DWELL_BITS'(MIN_DWELL - 1);
 
+    // A hop's load can carry a run past R into an armed gear, hence >=
+    step_up   = run && !load && !timed && gear != 2'd0
+              && run_next >= (armed ? RUN_SHORT : gear == 2'd1 ? RUN_LONG1 : RUN_LONG);
+    step_down = run && !load && gear != TRACKING && dwell_done;
+
     gear_next = gear;
     if (load)
       gear_next = load_gear;
-    else if (run && gear != TRACKING && dwell_done)
+    else if (step_up)
+      gear_next = gear - 2'd1;
+    else if (step_down)
       gear_next = gear + 2'd1;
 
     dwell_next = dwell;
@@ -90,6 +140,23 @@ module loop_filter #(
       dwell_next = '0;
     else if (run && dwell != DWELL_BITS'(TIMEOUT))
       dwell_next = dwell + 1'b1;
+
+    // The dwell restarts at a step-up, so the timeout keeps its own count. It
+    // restarts at a load, at a step-up out of tracking and at an advance into
+    // a gear not reached before, so gears that trade places never hide a stall.
+    reached_next = reached;
+    if (load)
+      reached_next = load_gear;
+    else if (step_up && gear == TRACKING)
+      reached_next = gear_next;
+    else if (step_down && gear_next > reached)
+      reached_next = gear_next;
+
+    stall_next = stall;
+    if (load || reached_next != reached)
+      stall_next = '0;
+    else if (run && stall != DWELL_BITS'(TIMEOUT))
+      stall_next = stall + 1'b1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -98,20 +165,45 @@ module loop_filter #(
       band         <= MID_BAND;
       gear         <= 2'd0;
       dwell        <= '0;
+      stall        <= '0;
+      reached      <= 2'd0;
       decision     <= 1'b0;
       gear_timeout <= 1'b0;
+      run_length   <= '0;
+      armed        <= 1'b1;
     end else begin
-      gear  <= gear_next;
-      dwell <= dwell_next;
+      gear    <= gear_next;
+      dwell   <= dwell_next;
+      stall   <= stall_next;
+      reached <= reached_next;
       if (load) begin
         integ <= load_i;
         band  <= load_band;
+        armed <= 1'b1;
+        if (!load_keep_run)
+          run_length <= '0;
       end else if (run) begin
         integ    <= nudge(integ, alpha, early);
         decision <= early;
+        // A gear entered by an advance starts disarmed, because the old gear's
+        // limit cycle can leave a one-sided tail that is no reason to step back.
+        // The advancing edge still applies the old beta and throws the phase,
+        // so a reversal among the first ARM_DELAY updates does not arm either.
+        // A run of STEP_UP_LONG still steps up, so a gear that never reverses
+        // is not stuck.
+        if (step_up) begin
+          run_length <= '0;
+          armed      <= 1'b1;
+        end else begin
+          run_length <= run_next;
+          if (step_down)
+            armed <= 1'b0;
+          else if (reversal && dwell >= DWELL_BITS'(ARM_DELAY))
+            armed <= 1'b1;
+        end
       end
       // Timed gears are meant to be held as long as asked, so they never time out
-      gear_timeout <= !timed && gear_next != TRACKING && dwell_next == DWELL_BITS'(TIMEOUT);
+      gear_timeout <= !timed && gear_next != TRACKING && stall_next == DWELL_BITS'(TIMEOUT);
     end
   end
 

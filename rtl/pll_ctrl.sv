@@ -8,7 +8,13 @@
 module pll_ctrl #(
   parameter logic [10:0] TRACKING_BETA  = 11'd64,
   parameter logic [12:0] TRACKING_ALPHA = 13'd16,
-  parameter logic [23:0] HOP_OFFSET     = 24'h87_0000
+  parameter logic [23:0] HOP_OFFSET     = 24'h87_0000,
+  parameter logic [23:0] GEAR0_BETA     = 24'h20_0000,
+  parameter logic [23:0] GEAR0_ALPHA    = 24'h02_0000,
+  parameter int          STEP_UP_RUN    = 16,
+  parameter int          ARM_DELAY      = 2,
+  parameter int          STEP_UP_LONG   = 64,
+  parameter int          STEP_UP_LONG_GEAR1 = 128
 ) (
   input  logic        ref_clk,
   input  logic        fb_clk,
@@ -69,6 +75,7 @@ module pll_ctrl #(
   logic [2:0]  factor_active;
   logic [7:0]  hops;
   logic        offset_measured;
+  logic        recalibrate_pending;
   logic [3:0]  ref_p;
   logic [1:0]  ref_s;
   logic [1:0]  source;
@@ -89,6 +96,7 @@ module pll_ctrl #(
 
   // Filter and modulator
   logic        filter_load;
+  logic        load_keep_run;
   logic [1:0]  load_gear;
   logic [6:0]  load_band;
   logic [23:0] load_i;
@@ -164,6 +172,7 @@ module pll_ctrl #(
     .hops            (hops),
     .freq_lock       (freq_lock),
     .offset_measured (offset_measured),
+    .recalibrate_pending (recalibrate_pending),
     .lol_clear       (lol_clear),
     .hops_clear      (hops_clear),
     .cal_index       (cal_index),
@@ -205,6 +214,7 @@ module pll_ctrl #(
     .factor_active    (factor_active),
     .hops             (hops),
     .offset_measured  (offset_measured),
+    .recalibrate_pending (recalibrate_pending),
     .dco_en           (dco_en),
     .div_rst          (div_rst),
     .p                (ref_p),
@@ -219,6 +229,7 @@ module pll_ctrl #(
     .fine_done        (fine_done),
     .fine_result      (fine_result),
     .filter_load      (filter_load),
+    .load_keep_run    (load_keep_run),
     .load_gear        (load_gear),
     .load_band        (load_band),
     .load_i           (load_i),
@@ -283,7 +294,15 @@ module pll_ctrl #(
     .result (fine_result)
   );
 
-  loop_filter filter (
+  // Gear 0 gains in 2^-16 LSB, step-up after STEP_UP_RUN equal decisions
+  loop_filter #(
+    .GEAR0_BETA   (GEAR0_BETA),
+    .GEAR0_ALPHA  (GEAR0_ALPHA),
+    .STEP_UP_RUN  (STEP_UP_RUN),
+    .STEP_UP_LONG (STEP_UP_LONG),
+    .STEP_UP_LONG_GEAR1 (STEP_UP_LONG_GEAR1),
+    .ARM_DELAY    (ARM_DELAY)
+  ) filter (
     .clk            (ref_clk),
     .rst_n          (rst_n),
     .run            (filter_run),
@@ -294,6 +313,7 @@ module pll_ctrl #(
     .tracking_beta  (tracking_beta),
     .tracking_alpha (tracking_alpha),
     .load           (filter_load),
+    .load_keep_run  (load_keep_run),
     .load_gear      (load_gear),
     .load_band      (load_band),
     .load_i         (load_i),
@@ -357,6 +377,7 @@ module pll_ctrl #(
     .ref_clk     (ref_clk),
     .fb_clk      (fb_clk),
     .rst_n       (rst_n),
+    .hold        (div_rst),
     .request     (switch_request),
     .target_p    (switch_p),
     .target_s    (switch_s),

@@ -45,6 +45,7 @@ module pll_regs #(
   input  logic [7:0]  hops,
   input  logic        freq_lock,
   input  logic        offset_measured,
+  input  logic        recalibrate_pending,
   output logic        lol_clear,
   output logic        hops_clear,
 
@@ -132,7 +133,8 @@ module pll_regs #(
       if (bus_read) begin
         case (bus_addr)
           CTRL:    bus_rdata <= {23'd0, skip_cal, preset_gear, preset_mode, 1'b0, factor, enable};
-          STATUS:  bus_rdata <= {6'd0, offset_measured, freq_lock, hops, gear, factor_active,
+          STATUS:  bus_rdata <= {5'd0, recalibrate_pending, offset_measured, freq_lock, hops,
+                                 gear, factor_active,
                                  busy, cal_errors, |cal_errors, cal_done, lol, locked};
           CODES:   bus_rdata <= {1'b0, live_i, live_band};
           GAINS:   bus_rdata <= {gear_length, alpha_field, beta_field};

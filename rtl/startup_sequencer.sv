@@ -1,13 +1,14 @@
 // Start-up, calibration and service sequencing of the loop.
 // At enable each factor gets a band and a fine search, the loop closes with the
 // DCO and the counters released on one reference edge, and the settled band and
-// I are stored. The first factor whose I can also reach a neighbouring band is
+// I are stored. A fine result beyond the hop rails is searched once more in the
+// neighbouring band, and the result nearer mid-scale is kept. The first factor whose I can also reach a neighbouring band is
 // locked there as well, and the difference of the two values of I becomes the
 // band-hop offset. In service a factor change loads the target's stored codes
 // corrected for drift and restarts the filter in gear 1, or in acquisition when
-// the correction exceeds 2 LSB. A loss of lock re-searches the active factor and
-// leaves the stored codes alone, and a factor that fails two re-searches is
-// marked in cal_errors.
+// the correction exceeds 2 LSB, and a band hop restarts it in gear 1 or in gear 0
+// if it was there. A loss of lock re-searches the active factor and leaves the
+// stored codes alone, and a recalibration asked for while busy waits its turn.
 module startup_sequencer #(
   parameter int RETRIES        = 2,
   parameter int SWITCH_TIMEOUT = 255,
@@ -48,6 +49,7 @@ module startup_sequencer #(
   output logic [2:0]  factor_active,
   output logic [7:0]  hops,
   output logic        offset_measured,
+  output logic        recalibrate_pending,
 
   // DCO and counters
   output logic        dco_en,
@@ -68,6 +70,7 @@ module startup_sequencer #(
 
   // Loop filter
   output logic        filter_load,
+  output logic        load_keep_run,
   output logic [1:0]  load_gear,
   output logic [6:0]  load_band,
   output logic [23:0] load_i,
@@ -139,6 +142,7 @@ module startup_sequencer #(
   logic signed [39:0] target_i;
   logic [1:0]  target_gear;
   logic        target_hop;
+  logic        target_band_hop;
   logic        target_up;
   logic signed [39:0] drift;
   logic signed [39:0] scaled;
@@ -154,9 +158,19 @@ module startup_sequencer #(
   logic        lock_failed;
   logic        lost;
   logic        factor_ok;
+  logic        recalibration;
+  logic        locked_flag;
+  logic        hop_in_lock;
+  logic        switch_expired;
   logic        running;
   logic        prepared;
   logic [23:0] target_code;
+  logic        rail_retried;
+  logic [6:0]  first_band;
+  logic [7:0]  first_fine;
+  logic        fine_low;
+  logic        fine_high;
+  logic        second_nearer;
 
   // Factor table: N = 2P + S
   function automatic logic [3:0] p_of(input logic [2:0] f);
@@ -218,7 +232,18 @@ module startup_sequencer #(
   assign lost        = miscount || gear_timeout || no_band;
   assign factor_ok   = factor < 3'd6 && cal_valid[factor];
 
-  assign locked     = (state == SERVICE || state == PRESET_RUN) && freq_lock && balanced;
+  // A recalibration is taken only in service or parked, and waits otherwise
+  assign recalibration = (recalibrate || recalibrate_pending)
+                       && (state == SERVICE || state == PARKED);
+
+  // Preset runs report the detector directly. In service lock is a flag that
+  // survives a step-up and a band hop, since frequency lock holds across both.
+  assign locked         = state == PRESET_RUN ? freq_lock && balanced : locked_flag;
+  assign switch_expired = state == SWITCH && !switch_done
+                        && switch_timer == 8'(SWITCH_TIMEOUT);
+  assign hop_in_lock    = (state == HOP || state == SWITCH) && target_band_hop && freq_lock
+                        && !switch_expired;
+
   // Hops are taken in any gear, so a relock that runs into a rail moves on to
   // the next band, but only a hop in lock refines the offset.
   assign hop_enable = state == SERVICE;
@@ -227,10 +252,11 @@ module startup_sequencer #(
 
   // The loop takes the held codes on the edge that ends the switch
   always_comb begin
-    filter_load = 1'b0;
-    load_gear   = close_gear;
-    load_band   = close_band;
-    load_i      = close_i;
+    filter_load   = 1'b0;
+    load_keep_run = 1'b0;
+    load_gear     = close_gear;
+    load_band     = close_band;
+    load_i        = close_i;
     if (state == IDLE && enable && preset_mode) begin
       filter_load = 1'b1;
       load_gear   = preset_gear;
@@ -239,10 +265,11 @@ module startup_sequencer #(
     end else if (state == CLOSE) begin
       filter_load = 1'b1;
     end else if (state == SWITCH && switch_done) begin
-      filter_load = 1'b1;
-      load_gear   = target_gear;
-      load_band   = target_band;
-      load_i      = target_code;
+      filter_load   = 1'b1;
+      load_keep_run = target_band_hop;
+      load_gear     = target_gear;
+      load_band     = target_band;
+      load_i        = target_code;
     end
   end
 
@@ -264,6 +291,12 @@ module startup_sequencer #(
   assign product     = scaled * $signed({42'd0, reciprocal_of(target_factor)});
   assign correction  = 40'(product >>> 16);
 
+  // Fine results beyond the hop rails, and which of two lies nearer mid-scale
+  assign fine_low  = fine_result < RAIL_LOW[23:16] && search_band != 7'd127;
+  assign fine_high = fine_result >= RAIL_HIGH[23:16] && search_band != 7'd0;
+  assign second_nearer = (fine_result[7] ? fine_result - 8'd128 : 8'd128 - fine_result)
+                       < (first_fine[7] ? first_fine - 8'd128 : 8'd128 - first_fine);
+
   // Neighbouring band for the offset, on the side where I sits
   assign neighbour_up = band != 7'd127 && (integ[23] == 1'b0 || band == 7'd0);
   assign neighbour_i  = neighbour_up ? $signed({16'd0, integ}) + $signed({16'd0, offset})
@@ -284,43 +317,49 @@ module startup_sequencer #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state           <= IDLE;
-      after_release   <= IDLE;
-      after_switch    <= SERVICE;
-      cal_factor      <= 3'd0;
-      attempts        <= 2'd0;
-      single          <= 1'b0;
-      offset_pending  <= 1'b0;
-      offset_measured <= 1'b0;
-      offset_load     <= 1'b0;
-      offset_value    <= '0;
-      cal_valid       <= '0;
-      cal_errors      <= '0;
-      cal_done        <= 1'b0;
-      lol             <= 1'b0;
-      hops            <= 8'd0;
-      factor_active   <= 3'd0;
-      dco_en          <= 1'b0;
-      div_rst         <= 1'b1;
-      p               <= 4'd4;
-      s               <= 2'd0;
-      search_band     <= 7'd64;
-      band_start      <= 1'b0;
-      fine_start      <= 1'b0;
-      close_band      <= 7'd64;
-      close_i         <= 24'h80_0000;
-      close_gear      <= 2'd0;
-      target_factor   <= 3'd0;
-      target_band     <= 7'd64;
-      target_i        <= '0;
-      target_gear     <= 2'd0;
-      target_hop      <= 1'b0;
-      target_up       <= 1'b0;
-      drift           <= '0;
-      scaled          <= '0;
-      switch_request  <= 1'b0;
-      switch_timer    <= 8'd0;
-      prepared        <= 1'b0;
+      state               <= IDLE;
+      after_release       <= IDLE;
+      after_switch        <= SERVICE;
+      cal_factor          <= 3'd0;
+      attempts            <= 2'd0;
+      single              <= 1'b0;
+      offset_pending      <= 1'b0;
+      offset_measured     <= 1'b0;
+      offset_load         <= 1'b0;
+      offset_value        <= '0;
+      cal_valid           <= '0;
+      cal_errors          <= '0;
+      cal_done            <= 1'b0;
+      lol                 <= 1'b0;
+      hops                <= 8'd0;
+      factor_active       <= 3'd0;
+      dco_en              <= 1'b0;
+      div_rst             <= 1'b1;
+      p                   <= 4'd4;
+      s                   <= 2'd0;
+      search_band         <= 7'd64;
+      band_start          <= 1'b0;
+      fine_start          <= 1'b0;
+      close_band          <= 7'd64;
+      close_i             <= 24'h80_0000;
+      close_gear          <= 2'd0;
+      target_factor       <= 3'd0;
+      target_band         <= 7'd64;
+      target_i            <= '0;
+      target_gear         <= 2'd0;
+      target_hop          <= 1'b0;
+      target_band_hop     <= 1'b0;
+      target_up           <= 1'b0;
+      locked_flag         <= 1'b0;
+      recalibrate_pending <= 1'b0;
+      drift               <= '0;
+      scaled              <= '0;
+      switch_request      <= 1'b0;
+      switch_timer        <= 8'd0;
+      prepared            <= 1'b0;
+      rail_retried        <= 1'b0;
+      first_band          <= 7'd64;
+      first_fine          <= 8'd128;
       for (int i = 0; i < 6; i++) begin
         cal_band[i] <= 7'd64;
         cal_i[i]    <= 24'h80_0000;
@@ -349,21 +388,35 @@ module startup_sequencer #(
         end
       end
 
+      // Lock in service
+      if (!enable || recalibration)
+        locked_flag <= 1'b0;
+      else if (state == SERVICE)
+        locked_flag <= lost || !freq_lock || (factor != factor_active && factor_ok) ? 1'b0
+                     : lock_good || locked_flag;
+      else if (!hop_in_lock)
+        locked_flag <= 1'b0;
+
       if (!enable) begin
-        state    <= IDLE;
-        dco_en   <= 1'b0;
-        div_rst  <= 1'b1;
-        prepared <= 1'b0;
-      end else if (recalibrate && (state == SERVICE || state == PARKED)) begin
-        state          <= PREPARE;
-        cal_factor     <= 3'd0;
-        attempts       <= 2'd0;
-        single         <= 1'b0;
-        offset_pending <= 1'b1;
-        cal_done       <= 1'b0;
-        cal_errors     <= '0;
-        cal_valid      <= '0;
+        state               <= IDLE;
+        dco_en              <= 1'b0;
+        div_rst             <= 1'b1;
+        prepared            <= 1'b0;
+        recalibrate_pending <= 1'b0;
+      end else if (recalibration) begin
+        recalibrate_pending <= 1'b0;
+        state               <= PREPARE;
+        cal_factor          <= 3'd0;
+        attempts            <= 2'd0;
+        single              <= 1'b0;
+        offset_pending      <= 1'b1;
+        cal_done            <= 1'b0;
+        cal_errors          <= '0;
+        cal_valid           <= '0;
       end else begin
+        if (recalibrate && busy)
+          recalibrate_pending <= 1'b1;
+
         case (state)
           // A new enable starts a new record of lock
           IDLE: begin
@@ -408,6 +461,7 @@ module startup_sequencer #(
               dco_en        <= 1'b1;
               div_rst       <= 1'b1;
               prepared      <= 1'b1;
+              rail_retried  <= 1'b0;
             end
           end
 
@@ -432,10 +486,24 @@ module startup_sequencer #(
             end
           end
 
+          // A code beyond the rails would hop at once in service, and gear 0's
+          // wide beta clamps at the ends of the range, so the neighbouring band
+          // gets one search of its own.
           SEARCH_FINE: begin
-            if (fine_done) begin
-              close_band    <= search_band;
-              close_i       <= {fine_result, 16'h0000};
+            if (fine_done && !rail_retried && (fine_low || fine_high)) begin
+              rail_retried <= 1'b1;
+              first_band   <= search_band;
+              first_fine   <= fine_result;
+              search_band  <= fine_low ? search_band + 7'd1 : search_band - 7'd1;
+              fine_start   <= 1'b1;
+            end else if (fine_done) begin
+              if (rail_retried && !second_nearer) begin
+                close_band <= first_band;
+                close_i    <= {first_fine, 16'h0000};
+              end else begin
+                close_band <= search_band;
+                close_i    <= {fine_result, 16'h0000};
+              end
               close_gear    <= CLOSE_GEAR;
               after_release <= LOCK;
               dco_en        <= 1'b0;
@@ -481,16 +549,17 @@ module startup_sequencer #(
           // Neighbouring band for the band-hop offset, if the factor reaches it
           OFFSET_HOP: begin
             if (neighbour_i >= 40'sh10_0000 && neighbour_i < 40'shF0_0000) begin
-              target_factor  <= cal_factor;
-              target_band    <= neighbour_up ? band + 7'd1 : band - 7'd1;
-              target_i       <= neighbour_i;
-              target_gear    <= CLOSE_GEAR;
-              target_hop     <= 1'b0;
-              target_up      <= neighbour_up;
-              switch_request <= 1'b1;
-              switch_timer   <= 8'd0;
-              after_switch   <= OFFSET_LOCK;
-              state          <= SWITCH;
+              target_factor   <= cal_factor;
+              target_band     <= neighbour_up ? band + 7'd1 : band - 7'd1;
+              target_i        <= neighbour_i;
+              target_gear     <= CLOSE_GEAR;
+              target_hop      <= 1'b0;
+              target_band_hop <= 1'b0;
+              target_up       <= neighbour_up;
+              switch_request  <= 1'b1;
+              switch_timer    <= 8'd0;
+              after_switch    <= OFFSET_LOCK;
+              state           <= SWITCH;
             end else begin
               state <= NEXT;
             end
@@ -555,14 +624,15 @@ module startup_sequencer #(
               target_factor <= factor;
               state         <= DRIFT;
             end else if (hop_enable && hop_request) begin
-              target_factor <= factor_active;
-              target_band   <= hop_up ? band + 7'd1 : band - 7'd1;
-              target_i      <= hop_up ? 40'(integ) + 40'(offset) : 40'(integ) - 40'(offset);
-              // A hop with a measured offset stays in the tracking gear
-              target_gear   <= offset_measured ? gear : CLOSE_GEAR;
-              target_hop    <= gear == TRACKING && freq_lock;
-              target_up     <= hop_up;
-              state         <= HOP;
+              target_factor   <= factor_active;
+              target_band     <= hop_up ? band + 7'd1 : band - 7'd1;
+              target_i        <= hop_up ? 40'(integ) + 40'(offset) : 40'(integ) - 40'(offset);
+              // A hop lands a few LSB off, more than tracking can pull in
+              target_gear     <= gear > RELOCK_GEAR ? RELOCK_GEAR : gear;
+              target_hop      <= gear == TRACKING && freq_lock;
+              target_band_hop <= 1'b1;
+              target_up       <= hop_up;
+              state           <= HOP;
             end
           end
 
@@ -581,11 +651,12 @@ module startup_sequencer #(
           // Only a target without drift relocks from gear 1. Drift differs from
           // band to band, so even a small correction may carry a large error.
           CORRECT: begin
-            target_band <= cal_band[target_factor];
-            target_i    <= 40'(cal_i[target_factor]) + correction;
-            target_gear <= correction > QUIET || correction < -QUIET ? CLOSE_GEAR : RELOCK_GEAR;
-            target_hop  <= 1'b0;
-            state       <= NORMALIZE;
+            target_band     <= cal_band[target_factor];
+            target_i        <= 40'(cal_i[target_factor]) + correction;
+            target_gear     <= correction > QUIET || correction < -QUIET ? CLOSE_GEAR : RELOCK_GEAR;
+            target_hop      <= 1'b0;
+            target_band_hop <= 1'b0;
+            state           <= NORMALIZE;
           end
 
           // Bring I back between the hop rails with whole bands

@@ -32,6 +32,7 @@ def test_relock_at_the_same_conditions(params):
     assert result.failures == 0
     assert len(result.lanes) == 30 * 2
     assert 0 <= result.worst_s < 0.5e-6
+    assert result.same_s == result.worst_s and np.isnan(result.drift_s)
 
 
 def test_relock_fails_when_the_bands_run_out(params):
@@ -39,6 +40,19 @@ def test_relock_fails_when_the_bands_run_out(params):
     result = figures.relock(params, Gains(0.5), phases=1, cases=[(0.3, params.temp)])
     assert result.failures >= 5
     assert result.worst_s >= 2e-6
+    assert result.drift_s == result.worst_s and np.isnan(result.same_s)
+
+
+def test_split_worst_by_conditions():
+    nominal = (0.7, 25.0)
+    lanes = [(0, 0, 1, 0, 0.7, 25.0), (1, 0, 1, 0, 0.665, 25.0), (0, 1, 0, 0, 0.7, 25.0),
+             (2, 1, 0, 0, 0.7, 105.0)]
+    times = np.array([3e-7, 1.2e-6, 4e-7, 9e-7])
+    assert figures.split_worst(lanes, times, nominal, 2.5e-6) == (4e-7, 1.2e-6)
+    assert figures.split_worst(lanes[::-1], times[::-1], nominal, 2.5e-6) == (4e-7, 1.2e-6)
+    # a failure counts as the whole window
+    times[0] = np.inf
+    assert figures.split_worst(lanes, times, nominal, 2.5e-6) == (2.5e-6, 1.2e-6)
 
 
 def test_jitter_grows_with_the_dco_noise(params):

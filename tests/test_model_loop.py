@@ -4,7 +4,7 @@ from scipy import signal
 
 from model.dco import DCO
 from model.figures import corner_frequency, integrated_rms
-from model.loop import T_REF, Gains, Noise, flicker_sequence, preset_run
+from model.loop import GEAR0, T_REF, Gains, Noise, flicker_sequence, preset_run
 from model.params import load
 from model.service import FACTORS, Calibration, Service, corrected_target
 
@@ -21,7 +21,9 @@ def linear_periods(lsb_ps=0.025, code=128.0, n=16):
 def test_gain_units():
     assert Gains(0.5).units()[3].tolist() == [32768, 64]
     assert Gains(0.125).units()[3].tolist() == [8192, 4]
-    assert Gains(0.5).units()[0].tolist() == [16 * LSB, LSB]
+    assert Gains(0.5).units()[0].tolist() == [int(GEAR0[0] * LSB), int(GEAR0[1] * LSB)]
+    assert Gains(0.5, gear0=(40, 2.5)).units()[0].tolist() == [40 * LSB, 5 * LSB // 2]
+    assert Gains(0.5).units()[1:3].tolist() == [[4 * LSB, LSB // 16], [LSB, LSB // 256]]
     with pytest.raises(ValueError):
         Gains(1 / 32).units()
 

@@ -7,7 +7,7 @@ import cocotb
 import numpy as np
 
 from model.params import load
-from plant import RATIOS, REF_PERIOD_PS, Plant
+from plant import FACTORS, RATIOS, REF_PERIOD_PS, Plant
 
 CTRL, STATUS, CODES, GAINS, CAL = 0x00, 0x04, 0x08, 0x0C, 0x10
 F_REF = 250e6
@@ -15,9 +15,32 @@ W = 128
 LSB = 1 << 16
 RELOCK_CYCLES = 500
 LOCK_WINDOW_PS = 10.0
+RAIL_LOW = 32
+DEFAULT_OFFSET = 0x87 << 16
 
-# alpha of gears 0 to 2 in 2^-16 LSB, tracking takes its own from GAINS
-ALPHA = (0x10000, 0x1000, 0x100)
+# Drift sweep: LSB a step, cycles held after each step, and the limit on the
+# return to tracking
+SWEEP_STEP_LSB = 16.0
+SWEEP_SETTLE = 64
+SWEEP_RETURN = 3000
+
+# Supply step in lock, and the cycles allowed for the phase to come back
+SUPPLY_STEP_V = 0.003
+SUPPLY_SETTLE = 4000
+
+# Fine codes near the low hop rail: where the factor change lands, a step that
+# gear 2 takes, and a last step under tracking's beta that crosses the rail
+RAIL_START = 32.6
+RAIL_APPROACH = 32.1
+RAIL_CROSSING = 31.95
+
+# Cycles from the factor change to the disable, which lands it after P has
+# moved and before the loop copies the held codes
+DISABLE_DELAY = 7
+
+# alpha of gears 1 and 2 in 2^-16 LSB, gear 0 takes its own from the
+# controller's parameter and tracking from GAINS
+ALPHA = {1: 0x1000, 2: 0x100}
 
 PARAMS = load(os.environ["LOGIC_PARAMS"])
 COLD_STARTS = int(os.environ.get("LOGIC_COLD_STARTS", "2"))
@@ -28,12 +51,15 @@ def ctrl_word(enable=1, factor=0, recalibrate=0, preset=0, gear=0, skip_cal=0):
     return enable | factor << 1 | recalibrate << 4 | preset << 5 | gear << 6 | skip_cal << 8
 
 
-def gains_word(beta, alpha, length):
-    return beta | alpha << 11 | length << 24
-
-
 def cal_word(index, band=0, code=0, store=1):
     return band | (code >> 8) << 7 | index << 23 | store << 31
+
+
+async def set_gear_length(plant, length):
+    """Writes the timed gear length, and the tracking gains back as they are."""
+    word = await plant.read(GAINS)
+    await plant.write(GAINS, word & 0xFF_FFFF | length << 24)
+    return word & 0x7FF, word >> 11 & 0x1FFF
 
 
 # Exact codes from the model
@@ -101,14 +127,38 @@ async def wait_for(plant, condition, limit, step=16):
     return None
 
 
-async def relock_cycles(plant, start, hold=150):
+async def wait_tracking(plant, limit):
+    dut = plant.dut
+    return await wait_for(plant, lambda: dut.locked.value == 1 and dut.gear.value == 3, limit,
+                          step=8)
+
+
+async def wait_settled(plant, limit):
+    """Cycles until the loop is in tracking and its decisions have reversed there, or None."""
+    dut = plant.dut
+    seen = {"last": None, "reversed": False}
+
+    def reversal(plant):
+        decision = int(dut.decision.value) if dut.gear.value == 3 else None
+        if decision is not None and seen["last"] is not None and decision != seen["last"]:
+            seen["reversed"] = True
+        seen["last"] = decision
+
+    plant.watchers.append(reversal)
+    waited = await wait_for(plant, lambda: seen["reversed"] and dut.locked.value == 1
+                            and dut.gear.value == 3, limit, step=8)
+    plant.watchers.remove(reversal)
+    return waited
+
+
+async def relock_cycles(plant, start, hold=150, limit=RELOCK_CYCLES):
     """Cycles from start until the phase error stays within 10 ps for hold cycles, or None."""
     while True:
         errors = plant.phase_errors[start:]
         settled = settled_at(errors)
         if settled is not None and len(errors) - settled >= hold:
             return settled
-        if len(errors) > RELOCK_CYCLES + hold:
+        if len(errors) > limit + hold:
             return None
         await plant.cycles(25)
 
@@ -169,9 +219,9 @@ async def preset_sequence_and_alpha(dut):
     # both signs whatever the loop would do
     plant.forced_decisions = itertools.cycle((0, 0, 1, 0, 1, 1, 1))
     band, code = exact_codes(plant, factor)
-    beta, alpha, length = 128, 64, 40
+    length = 40
     await plant.write(CODES, band | code << 7)
-    await plant.write(GAINS, gains_word(beta, alpha, length))
+    _, alpha = await set_gear_length(plant, length)
 
     watch = Watch(plant, ["view", "integ", "gear", "decision"])
     write_cycle = await plant.write(CTRL, ctrl_word(factor=factor, preset=1, gear=0))
@@ -192,10 +242,11 @@ async def preset_sequence_and_alpha(dut):
     decision = watch.column("decision")
     first = int(np.argmax(cycles == release + 1))
     assert integ[first - 1] == code, "I is not the preset before the first update"
+    alphas = {0: int(dut.ctrl.GEAR0_ALPHA.value), **ALPHA, 3: alpha}
     wrong = 0
     seen = set()
     for k in range(first, len(integ)):
-        step = (alpha if gear[k - 1] == 3 else ALPHA[gear[k - 1]])
+        step = alphas[gear[k - 1]]
         expected = integ[k - 1] + (-step if decision[k] else step)
         if integ[k] != expected:
             wrong += 1
@@ -214,7 +265,7 @@ async def stranded_two_percent(dut):
     band, code = exact_codes(plant, factor)
     plant.set_scale(1.02)
     await plant.write(CODES, band | code << 7)
-    await plant.write(GAINS, gains_word(128, 64, 16))
+    await set_gear_length(plant, 16)
     watch = Watch(plant, ["lol", "locked"])
     await plant.write(CTRL, ctrl_word(factor=factor, preset=1, gear=2))
     await plant.cycles(2 * W + 40)
@@ -254,7 +305,7 @@ async def dither_at_rising_edge(dut):
     factor = 5
     band, code = exact_codes(plant, factor)
     await plant.write(CODES, band | code << 7)
-    await plant.write(GAINS, gains_word(128, 64, 8))
+    await set_gear_length(plant, 8)
     await plant.write(CTRL, ctrl_word(factor=factor, preset=1, gear=1))
     await plant.cycles(40)
     plant.start_dither(2.0)
@@ -364,37 +415,321 @@ async def drift_held_by_hops(dut):
     await load_codes(plant)
     band, code = codes[factor]
     await plant.write(CAL, cal_word(factor, band, code))
-    # The sweep is compressed about a thousand times, so tracking takes a fast
-    # integrator (beta 5.5 LSB, alpha 0.118 LSB) and the sweep holds I's slew
-    # under 40% of alpha.
-    beta, alpha = 1408, 7744
     plant.set_conditions(None, 105.0)
     hot_band, hot_code = exact_codes(plant, factor, None, 105.0)
     plant.set_conditions(None, None)
     span = abs((hot_code - code) - (hot_band - band) * true_offset(plant, factor)) / LSB
-    steps = 240
-    step_cycles = max(50, int(np.ceil(span / (0.4 * alpha / LSB) / steps)))
-    await plant.write(GAINS, gains_word(beta, alpha, 32))
     plant.set_conditions(None, 0.0)
     await plant.write(CTRL, ctrl_word(factor=factor, skip_cal=1))
-    tracking = await wait_for(plant, lambda: dut.locked.value == 1 and dut.gear.value == 3, 3000)
-    assert tracking is not None, "no lock in the tracking gear"
+    assert await wait_tracking(plant, 3000) is not None, "no lock in the tracking gear"
 
+    # The sweep is compressed about a thousand times, far past what the tracking
+    # integrator can follow, so it moves in steps and holds still from each step
+    # until the loop is back in tracking.
+    steps = max(24, int(np.ceil(span / SWEEP_STEP_LSB)))
     for step in range(1, steps + 1):
-        plant.set_conditions(None, 105.0 * step / steps)
-        await plant.cycles(step_cycles)
-        assert dut.lol.value == 0, f"LOL at {105.0 * step / steps:.1f} C"
-    await plant.cycles(1000)
+        temp = 105.0 * step / steps
+        plant.set_conditions(None, temp)
+        await plant.cycles(SWEEP_SETTLE)
+        back = await wait_tracking(plant, SWEEP_RETURN)
+        assert dut.lol.value == 0, f"LOL at {temp:.1f} C"
+        assert back is not None, f"not back in tracking within {SWEEP_RETURN} cycles at {temp:.1f} C"
+    await plant.cycles(500)
     status = await plant.read(STATUS)
     hops = status >> 16 & 0xFF
-    cocotb.log.info(f"{hops} band hops across 0 to 105 C")
+    cocotb.log.info(f"{hops} band hops across 0 to 105 C in {steps} steps of {span / steps:.1f} LSB, "
+                    f"{plant.cycle} cycles")
     assert hops >= 1, "no band hop across the temperature range"
     assert dut.lol.value == 0, "LOL after the sweep"
     assert dut.locked.value == 1, "not locked after the sweep"
 
 
-async def cold_start(dut, seed, ref_start_ps, scale, factor):
+# Service on the shipped gains
+def scale_for(plant, factor, band, fine):
+    """DCO scale that locks the factor at the given fine code in band."""
+    return RATIOS[factor] * F_REF / float(plant.dco.frequency(band, fine))
+
+
+async def enter_service(plant, factor, band, code, offset):
+    """Starts the loop at one factor from the given codes, with the other factors exact."""
+    await load_codes(plant, offset=offset)
+    await plant.write(CAL, cal_word(factor, band, code))
+    await plant.write(CTRL, ctrl_word(factor=factor, skip_cal=1))
+
+
+async def hop_from_tracking(plant, offset_band, name):
+    """Brings I to the low hop rail in tracking and checks the hop that follows."""
+    dut = plant.dut
+    factor, before = 5, 0
+    band = min(exact_codes(plant, factor)[0], plant.dco.band_count - 2)
+    offset = band_offset(plant, offset_band)
+    true = band_offset(plant, band)
+
+    # A change from an exact factor relocks from gear 1, whose swing in I is a
+    # fraction of an LSB, so I reaches the rail without a hop on the way
+    plant.set_scale(scale_for(plant, factor, band, RAIL_START))
+    await load_codes(plant, offset=offset)
+    await plant.write(CAL, cal_word(factor, band, int(round(RAIL_START * LSB))))
+    await plant.write(CTRL, ctrl_word(factor=before, skip_cal=1))
+    if await wait_tracking(plant, 3000) is None:
+        return [f"{name}: no lock in tracking at N = {RATIOS[before]}"]
+    await plant.write(CTRL, ctrl_word(factor=factor, skip_cal=1))
+    await plant.cycles(SWEEP_SETTLE)
+    if await wait_tracking(plant, 3000) is None:
+        return [f"{name}: no lock in tracking after the change"]
+    plant.set_scale(scale_for(plant, factor, band, RAIL_APPROACH))
+    await plant.cycles(SWEEP_SETTLE)
+    if await wait_tracking(plant, 3000) is None:
+        return [f"{name}: not back in tracking at fine code {RAIL_APPROACH}"]
+    await plant.cycles(SWEEP_SETTLE)
+    if (await plant.read(STATUS)) >> 16 & 0xFF:
+        return [f"{name}: a hop before the rail"]
+
+    # A last step smaller than beta, which tracking follows, takes I across the rail
+    watch = Watch(plant, ["view", "gear", "locked", "lol", "integ"])
+    plant.set_scale(scale_for(plant, factor, band, RAIL_CROSSING))
+    hopped = await wait_for(plant, lambda: plant.band != band, 6000)
+    if hopped is None:
+        watch.stop()
+        return [f"{name}: no hop within 6000 cycles"]
+    await plant.cycles(2000)
+    start_error = len(plant.phase_errors)
+    await plant.cycles(64)
+    watch.stop()
+
+    failures = []
+    bands = watch.column("view") & 0x7F
+    gear = watch.column("gear")
+    first = int(np.argmax(bands != band))
+    loaded = first + int(np.argmax(gear[first:] != gear[first]))
+    integ = watch.column("integ")
+    landing = plant.dco.fine_for(band + 1, RATIOS[factor] * F_REF / plant.scale)
+    cocotb.log.info(f"{name}: offset {offset / LSB:.1f} LSB against {true / LSB:.1f}, landed "
+                    f"{integ[loaded] / LSB - landing:+.1f} LSB from the new band's code")
+    if gear[first] != 3 or gear[loaded] != 1:
+        failures.append(f"{name}: gear {gear[first]} at the hop and {gear[loaded]} after it")
+    if watch.column("lol").max():
+        failures.append(f"{name}: LOL after the hop")
+    if watch.column("locked")[first:].min() == 0:
+        failures.append(f"{name}: locked dropped across the hop")
+    if not (dut.locked.value == 1 and dut.gear.value == 3):
+        failures.append(f"{name}: not back in tracking 2000 cycles after the hop")
+    if settled_at(plant.phase_errors[start_error:]) != 0:
+        failures.append(f"{name}: phase error outside 10 ps after the hop")
+    return failures
+
+
+@cocotb.test()
+async def hop_in_tracking(dut):
+    """A hop in tracking restarts in gear 1 and holds lock, with the true offset and another band's (C6)."""
+    failures = []
+    for run, name in enumerate(("true offset", "offset of N = 8's band")):
+        plant = await start(dut, seed=40 + run)
+        band = min(exact_codes(plant, 5)[0], plant.dco.band_count - 2)
+        offset_band = band if run == 0 else exact_codes(plant, 0)[0]
+        failures += await hop_from_tracking(plant, offset_band, name)
+        plant.task.cancel()
+    assert not failures, "; ".join(failures)
+
+
+@cocotb.test()
+async def hop_during_pull_in(dut):
+    """A hop in a gear-0 pull-in stays in gear 0, relocks and leaves the offset alone (D2)."""
+    plant = await start(dut, seed=42)
+    factor = 5
+    band = min(exact_codes(plant, factor)[0], plant.dco.band_count - 2)
+    offset = true_offset(plant, factor)
+
+    # Locks 12 LSB under the hop rail, from a code 40 LSB above it
+    plant.set_scale(scale_for(plant, factor, band, RAIL_LOW - 12))
+    watch = Watch(plant, ["view", "gear", "lol"])
+    await enter_service(plant, factor, band, (RAIL_LOW + 28) * LSB, offset)
+    tracking = await wait_tracking(plant, 4000)
+    watch.stop()
+    await plant.write(CAL, cal_word(6, store=0))
+    word = await plant.read(CAL)
+
+    bands = watch.column("view") & 0x7F
+    gear = watch.column("gear")
+    moved = np.flatnonzero(bands[1:] != bands[:-1]) + 1
+    released = int(np.argmax((watch.column("view") >> 22 & 1) == 0))
+    hops = [k for k in moved if k > released]
+    assert hops, "no hop during the pull-in"
+    first = hops[0]
+    assert gear[first - 1] == 0 and gear[first:first + 8].max() == 0, \
+        f"gear {gear[first - 1]} before the hop and {gear[first:first + 8].max()} after it"
+    assert watch.column("lol").max() == 0, "LOL during the pull-in"
+    assert tracking is not None, "no lock in tracking after the hop"
+    kept = (word >> 7 & 0xFFFF) << 8
+    assert kept == (offset >> 8) << 8, \
+        f"band-hop offset moved from {offset / LSB:.1f} to {kept / LSB:.1f} LSB"
+
+
+@cocotb.test()
+async def supply_step(dut):
+    """Supply steps of +3 mV and -3 mV in lock at 4.0 GHz, held without LOL or a slip (C10)."""
+    plant = await start(dut, seed=43)
+    factor = 5
+    await load_codes(plant)
+    await plant.write(CTRL, ctrl_word(factor=factor, skip_cal=1))
+    assert await wait_tracking(plant, 3000) is not None, "no lock in tracking"
+
+    # Each step comes once tracking's decisions have reversed, as they do in a
+    # settled lock. Right after an advance tracking can run one-sided for a long
+    # time with the step-up disarmed, which the drift sweep meets.
+    nominal = plant.params.vdd
+    steps = (("+3 mV", nominal + SUPPLY_STEP_V), ("-3 mV back to nominal", nominal),
+             ("-3 mV", nominal - SUPPLY_STEP_V))
+    # Between two falling edges in lock there is one feedback edge a cycle, so
+    # the count over the step shows a slip even where gear 0 leaves the
+    # detector's miscount disarmed.
+    failures = []
+    for name, vdd in steps:
+        if await wait_settled(plant, SUPPLY_SETTLE) is None:
+            failures.append(f"{name}: tracking never reversed before the step")
+            break
+        start_error = len(plant.phase_errors)
+        start_cycle = plant.cycle
+        plant.fb_log = []
+        plant.set_conditions(vdd, None)
+        settled = await relock_cycles(plant, start_error, limit=SUPPLY_SETTLE)
+        back = await wait_tracking(plant, 3000)
+        slips = len(plant.fb_log) - (plant.cycle - start_cycle)
+        plant.fb_log = None
+        errors = np.asarray(plant.phase_errors[start_error:])
+        peak = float(np.max(np.abs(errors[np.isfinite(errors)])))
+        cocotb.log.info(f"{name}: phase peak {peak:.0f} ps, within 10 ps after {settled} cycles")
+        if dut.lol.value != 0:
+            failures.append(f"{name}: LOL")
+            break
+        if slips:
+            failures.append(f"{name}: {slips:+d} feedback edges against the reference, peak {peak:.0f} ps")
+        if settled is None:
+            failures.append(f"{name}: phase not within 10 ps in {SUPPLY_SETTLE} cycles")
+        if back is None:
+            failures.append(f"{name}: not back in tracking")
+            break
+    assert not failures, "; ".join(failures)
+
+
+@cocotb.test()
+async def disable_mid_switch(dut):
+    """After a disable in mid-switch the next start runs the requested factor cleanly (C8)."""
+    plant = await start(dut, seed=44)
+    active, target = 5, 0
+    await load_codes(plant)
+    await plant.write(CTRL, ctrl_word(factor=active, skip_cal=1))
+    assert await wait_tracking(plant, 3000) is not None, "no lock in tracking"
+
+    switch_busy = []
+    plant.watchers.append(lambda plant: switch_busy.append(int(plant.dut.ctrl.switcher.busy.value)))
+    watch = Watch(plant, ["view"])
+    await plant.write(CTRL, ctrl_word(factor=target, skip_cal=1))
+    await plant.cycles(DISABLE_DELAY)
+    await plant.write(CTRL, ctrl_word(enable=0, factor=target, skip_cal=1))
+    await plant.cycles(4)
+    view = watch.column("view")
+    held = int(np.argmax(view >> 22 & 1))
+    p_target, s_target = FACTORS[target]
+    presented = (view[held - 1] >> 15 & 0xF) == p_target
+    in_flight = switch_busy[len(switch_busy) - len(view) + held - 1]
+    assert presented and in_flight, \
+        f"the disable did not land in mid-switch (P presented {presented}, switch busy {in_flight})"
+
+    watch.rows.clear()
+    await plant.write(CTRL, ctrl_word(factor=target, skip_cal=1))
+    locked = await wait_tracking(plant, 3000)
+    watch.stop()
+    view = watch.column("view")
+    running = view[(view >> 22 & 1) == 0]
+    band = exact_codes(plant, target)[0]
+    strays = [(row >> 15 & 0xF, row >> 19 & 3, row & 0x7F) for row in running
+              if (row >> 15 & 0xF, row >> 19 & 3) != (p_target, s_target)]
+    assert not strays, f"P, S and band {strays[:3]} after the restart at N = {RATIOS[target]}"
+    assert (running[:64] & 0x7F == band).all(), "the restart did not start in the target's band"
+    assert dut.lol.value == 0, "LOL after the restart"
+    assert locked is not None, "no lock in tracking after the restart"
+
+
+@cocotb.test()
+async def recalibration_while_busy(dut):
+    """A recalibration written during a change is taken after it, and a disable clears it (C15)."""
+    plant = await start(dut, seed=45)
+    await load_codes(plant)
+    await plant.write(CTRL, ctrl_word(factor=5, skip_cal=1))
+    assert await wait_tracking(plant, 3000) is not None, "no lock in tracking"
+
+    # Written while the change runs, taken once it is done
+    watch = Watch(plant, ["view", "cal_done"])
+    await plant.write(CTRL, ctrl_word(factor=3, skip_cal=1))
+    await plant.write(CTRL, ctrl_word(factor=3, recalibrate=1, skip_cal=1))
+    status = await plant.read(STATUS)
+    assert status >> 26 & 1 and status >> 10 & 1, f"not pending while busy, STATUS {status:08x}"
+    taken = await wait_for(plant, lambda: dut.cal_done.value == 0, 200, step=1)
+    watch.stop()
+    assert taken is not None, "the recalibration was lost"
+    view = watch.column("view")
+    cal_done = watch.column("cal_done")
+    changed = np.flatnonzero((view >> 15 & 0xF) == FACTORS[3][0])
+    assert changed.size and changed[0] < np.argmax(cal_done == 0), "taken before the change completed"
+    status = await plant.read(STATUS)
+    assert not status >> 26 & 1, "still pending after it was taken"
+
+    # Written during the calibration, cleared by a disable
+    await plant.write(CTRL, ctrl_word(factor=3, recalibrate=1, skip_cal=1))
+    status = await plant.read(STATUS)
+    assert status >> 26 & 1, "not pending during the calibration"
+    await plant.write(CTRL, ctrl_word(enable=0, factor=3, skip_cal=1))
+    status = await plant.read(STATUS)
+    assert not status >> 26 & 1, "a disable left it pending"
+
+    # The next start goes to service and stays there
+    await load_codes(plant)
+    watch = Watch(plant, ["cal_done"])
+    await plant.write(CTRL, ctrl_word(factor=3, skip_cal=1))
+    locked = await wait_tracking(plant, 3000)
+    watch.stop()
+    assert watch.column("cal_done")[4:].min() == 1, "a recalibration after the restart"
+    assert locked is not None, "no lock in tracking after the restart"
+
+
+@cocotb.test()
+async def step_up_in_gear_0(dut):
+    """R one-sided decisions in a gear-0 pull-in leave the loop in gear 0."""
+    plant = await start(dut, seed=46)
+    factor = 5
+    band, code = exact_codes(plant, factor)
+    stale = code + (60 if code < 128 * LSB else -60) * LSB
+    watch = Watch(plant, ["view", "gear", "decision", "lol"])
+    await enter_service(plant, factor, band, stale, true_offset(plant, factor))
+    tracking = await wait_tracking(plant, 4000)
+    watch.stop()
+
+    gear = watch.column("gear")
+    decision = watch.column("decision")
+    running = (watch.column("view") >> 22 & 1) == 0
+    run = int(dut.ctrl.STEP_UP_RUN.value)
+    longest, length, wrong = 0, 0, []
+    for k in range(1, len(gear)):
+        if not running[k] or gear[k - 1] != 0:
+            length = 0
+            continue
+        length = length + 1 if decision[k] == decision[k - 1] else 1
+        longest = max(longest, length)
+        if length >= run and gear[k] not in (0, 1):
+            wrong.append(int(gear[k]))
+    assert longest >= run, f"longest run in gear 0 was {longest} decisions"
+    assert not wrong, f"gear {wrong[0]} after a run of R in gear 0"
+    assert watch.column("lol").max() == 0, "LOL during the pull-in"
+    assert tracking is not None, "no lock in tracking"
+    cocotb.log.info(f"longest run in gear 0: {longest} decisions")
+
+
+
+async def cold_start(dut, seed, ref_start_ps, scale, factor, modulus_scales=None):
     plant = await start(dut, seed=seed, ref_start_ps=ref_start_ps, scale=scale)
+    if modulus_scales:
+        plant.set_modulus_scales(modulus_scales)
     closings = {"together": 0, "apart": 0, "last": (0, 1)}
 
     # Each start of the DCO should release the counters on the same edge
@@ -484,3 +819,39 @@ async def unreachable_factor(dut):
     errors = status >> 4 & 0x3F
     assert errors == 0b100000, f"cal_error mask {errors:06b}, expected N = 16 alone"
     assert watch.column("locked").max() == 0, "locked at an unreachable factor"
+
+
+@cocotb.test(skip=COLD_STARTS == 0)
+async def cold_start_band_centres(dut):
+    """Cold start with every factor at a band centre keeps the default band-hop offset (D1)."""
+    reference = Plant(dut, PARAMS)
+    scales = {}
+    for index in range(6):
+        target = RATIOS[index] * F_REF
+        band = reference.dco.band_for(target, 128)
+        scales[RATIOS[index]] = target / float(reference.dco.frequency(band, 128.0))
+    factor = 5
+    plant, _, waited = await cold_start(dut, 47, 1700, 1.0, factor, scales)
+    assert waited is not None, "calibration did not finish"
+    failures = []
+    if dut.cal_error.value != 0:
+        failures.append("cal_error")
+    for index in range(6):
+        await plant.write(CAL, cal_word(index, store=0))
+        word = await plant.read(CAL)
+        band, code = word & 0x7F, (word >> 7 & 0xFFFF) << 8
+        f = plant.dco_hz(band, min(code / LSB, 255.0)) * scales[RATIOS[index]]
+        if abs(f / (RATIOS[index] * F_REF) - 1) > 0.001:
+            failures.append(f"factor {RATIOS[index]} stored at {f / 1e9:.4f} GHz")
+    await plant.write(CAL, cal_word(6, store=0))
+    word = await plant.read(CAL)
+    if word >> 26 & 1 or (word >> 7 & 0xFFFF) << 8 != DEFAULT_OFFSET:
+        failures.append(f"band-hop offset {(word >> 7 & 0xFFFF) / 256:.1f} LSB, measured "
+                        f"{word >> 26 & 1}, against the default {DEFAULT_OFFSET / LSB:.0f}")
+    if await wait_tracking(plant, 3000) is None:
+        failures.append("no lock in tracking at the selected factor")
+    await plant.cycles(64)
+    if settled_at(plant.phase_errors[-64:]) != 0:
+        failures.append("phase error outside 10 ps in lock")
+    cocotb.log.info(f"calibration took {plant.cycle * REF_PERIOD_PS / 1e6:.1f} us")
+    assert not failures, "; ".join(failures)

@@ -1,10 +1,7 @@
 // Test top for the cocotb bench: the plant reads band, fine, P, S, dco_en and
-// div_rst as one vector after each edge.
-module logic_top #(
-  parameter logic [10:0] TRACKING_BETA  = 11'd128,
-  parameter logic [12:0] TRACKING_ALPHA = 13'd64,
-  parameter logic [23:0] HOP_OFFSET     = 24'h87_0000
-) (
+// div_rst as one vector after each edge. The controller keeps every default,
+// the reset values of GAINS included.
+module logic_top (
   input  logic        ref_clk,
   input  logic        fb_clk,
   input  logic        rst_n,
@@ -31,11 +28,7 @@ module logic_top #(
   logic       dco_en;
   logic       div_rst;
 
-  pll_ctrl #(
-    .TRACKING_BETA  (TRACKING_BETA),
-    .TRACKING_ALPHA (TRACKING_ALPHA),
-    .HOP_OFFSET     (HOP_OFFSET)
-  ) ctrl (.*);
+  pll_ctrl ctrl (.*);
 
   assign view = {div_rst, dco_en, s, p, fine, band};
 

@@ -25,21 +25,23 @@ class Plant:
     the codes present between edges, the divider takes its modulus from p and s
     at each feedback edge, and the detector decides on the rising reference
     edge and presents the decision on the falling one, as the retiming flop does.
-    Times are in picoseconds.
+    Times are in picoseconds. With detector_noise off the detector decides on the
+    phase error and its offset alone.
     """
 
-    def __init__(self, dut, params, seed=1, ref_start_ps=1000, scale=1.0):
+    def __init__(self, dut, params, seed=1, ref_start_ps=1000, scale=1.0, detector_noise=True):
         self.dut = dut
         self.params = params
         self.dco = DCO(params)
         self.rng = np.random.default_rng(seed)
         self.offset_ps = params.detector_offset_s * 1e12
-        self.noise_ps = params.detector_noise_s * 1e12
+        self.noise_ps = params.detector_noise_s * 1e12 if detector_noise else 0.0
         self.noise = np.zeros(0)
         self.noise_index = 0
 
         # Conditions and plant faults
         self.scale = scale
+        self.modulus_scales = {}
         self.vdd = None
         self.temp = None
         self.cache = {}
@@ -53,6 +55,7 @@ class Plant:
         self.ref_rise = self.now + ref_start_ps
         self.ref_fall = None
         self.ref_high = False
+        self.last_ref_edge = None
         self.pending_early = 0
         self.early = 0
 
@@ -67,6 +70,7 @@ class Plant:
         self.last_fb_rise = -math.inf
         self.modulus = 8
         self.previous_modulus = 8
+        self.switch_armed = dut.ctrl.switcher.armed
         self.dither_rise = None
         self.dither_queue = None
 
@@ -102,6 +106,15 @@ class Plant:
         self.cache = {}
         self._update_frequency()
 
+    def set_modulus_scales(self, scales):
+        """Extra DCO scale for each divide ratio N, applied while the divider presents it.
+
+        A made-up DCO for cases that need every factor at a chosen place in its
+        band, which one band table cannot give.
+        """
+        self.modulus_scales = dict(scales)
+        self._update_frequency()
+
     def dco_hz(self, band, fine):
         key = (band, fine)
         value = self.cache.get(key)
@@ -111,7 +124,8 @@ class Plant:
         return value
 
     def _update_frequency(self):
-        self.frequency = self.dco_hz(self.band, self.fine) * 1e-12
+        extra = self.modulus_scales.get(2 * self.p + self.s, 1.0)
+        self.frequency = self.dco_hz(self.band, self.fine) * extra * 1e-12
 
     def start_dither(self, dither_ps):
         """Feedback edges after the next one sit dither_ps either side of the rising edges."""
@@ -194,6 +208,7 @@ class Plant:
 
     def _ref_rise(self, t):
         self.dut.ref_clk.value = 1
+        self.last_ref_edge = t
         self.ref_high = True
         self.last_ref_rise = t
         self.ref_fall = t + REF_HALF_PS
@@ -220,11 +235,12 @@ class Plant:
     def _ref_fall(self, t):
         dut = self.dut
         dut.ref_clk.value = 0
+        self.last_ref_edge = t
         self.ref_high = False
         if self.pending_early != self.early:
             self.early = self.pending_early
             dut.early.value = self.early
-        self._read_outputs(t)
+        self._read_outputs(t, self.last_ref_rise)
 
         # Bus: a transaction is asserted for one rising edge
         if self.bus_active is not None:
@@ -253,23 +269,27 @@ class Plant:
             self.waiter = None
             event.set()
 
-    # Outputs, read on the falling edge
-    # Codes move on a rising reference edge, or on a feedback edge during a
-    # switch, and are read half a period later. The phase since the change is
-    # corrected here, which is exact as long as no feedback edge fell in between
-    # and close enough otherwise, because the loop keeps its edges near the
-    # rising edge.
-    def _read_outputs(self, t):
+    # Outputs
+    # Codes move on a rising reference edge and are read on the falling one, or
+    # on the switch's load edge and are read at once. The phase since the change
+    # is corrected here. A feedback edge that fell between the rising edge and
+    # the read was placed at the old codes, but the phase after it is right.
+    def _read_outputs(self, t, changed_at):
         view = int(self.dut.view.value)
         band = view & 0x7F
         fine = (view >> 7) & 0xFF
-        self.p = (view >> 15) & 0xF
-        self.s = (view >> 19) & 0x3
+        p = (view >> 15) & 0xF
+        s = (view >> 19) & 0x3
         dco_en = (view >> 21) & 1
         div_rst = (view >> 22) & 1
-        changed_at = max(self.last_ref_rise, self.last_fb_rise)
+        rescaled = bool(self.modulus_scales) and (p, s) != (self.p, self.s)
+        if rescaled and band == self.band and fine == self.fine:
+            # P and S alone move on the feedback edge that presents them
+            changed_at = max(changed_at, self.last_fb_rise)
+        self.p = p
+        self.s = s
 
-        if band != self.band or fine != self.fine:
+        if band != self.band or fine != self.fine or rescaled:
             old = self.frequency
             self.band = band
             self.fine = fine
@@ -333,8 +353,16 @@ class Plant:
                 if int(round(t_low)) > self.fb_pin_time:
                     t, kind = t_low, "fb_low"
 
-            # Edges land on whole picoseconds, the phase stays exact
-            drive_at = max(int(round(t)), self.now)
+            # Edges land on whole picoseconds, the phase stays exact. A feedback
+            # edge within half a picosecond of a reference edge is kept on its own
+            # side of it, because on the same picosecond the RTL would take it as
+            # the earlier of the two, whatever the exact times say.
+            drive_at = int(round(t))
+            if kind == "fb":
+                for edge in (self.last_ref_edge, t_ref):
+                    if edge is not None and drive_at == int(round(edge)) and t != edge:
+                        drive_at += 1 if t > edge else -1
+            drive_at = max(drive_at, self.now)
             if drive_at > self.now:
                 await Timer(drive_at - self.now, unit="ps")
                 self.now = drive_at
@@ -349,13 +377,14 @@ class Plant:
                 else:
                     self._ref_rise(t)
             elif kind == "fb":
-                # On the load edge of a new modulus the codes change too, so they
-                # are read at once, before the next edge is planned
-                if self._fb_rise(t) and self.modulus != self.previous_modulus:
+                # The switch's load edge moves the codes, and a new modulus too,
+                # so they are read at once, before the next edge is planned
+                loading = int(self.switch_armed.value)
+                if self._fb_rise(t) and (loading or self.modulus != self.previous_modulus):
                     await Timer(1, unit="ps")
                     self.now += 1
                     self._advance(self.now)
-                    self._read_outputs(self.now)
+                    self._read_outputs(self.now, t)
                 self.previous_modulus = self.modulus
             elif kind == "start":
                 self.running = True

@@ -7,6 +7,12 @@ module tb_loop_filter;
 
   localparam int MIN_DWELL = 64;
   localparam int TIMEOUT   = 2048;
+  localparam int R         = 16;
+  localparam int LONG      = 64;
+  localparam int LONG1     = 128;
+  localparam int ARM_DELAY = 2;
+  localparam logic [23:0] GEAR0_BETA  = 24'h20_0000;
+  localparam logic [23:0] GEAR0_ALPHA = 24'h02_0000;
   localparam logic [23:0] MID_SCALE = 24'h80_0000;
   localparam logic [23:0] TOP       = 24'hFF_FFFF;
   localparam logic [23:0] TRACK_BETA  = 24'h00_8000;
@@ -20,6 +26,7 @@ module tb_loop_filter;
   logic        timed = 1'b0;
   logic [7:0]  gear_length = 8'd0;
   logic        load = 1'b0;
+  logic        load_keep_run = 1'b0;
   logic [1:0]  load_gear = 2'd0;
   logic [6:0]  load_band = 7'd0;
   logic [23:0] load_i = 24'd0;
@@ -41,10 +48,14 @@ module tb_loop_filter;
 
   always #2 clk = ~clk;
 
-  loop_filter filter (
+  loop_filter #(
+    .GEAR0_BETA (GEAR0_BETA), .GEAR0_ALPHA (GEAR0_ALPHA),
+    .STEP_UP_RUN (R), .STEP_UP_LONG (LONG), .STEP_UP_LONG_GEAR1 (LONG1),
+    .ARM_DELAY (ARM_DELAY)
+  ) filter (
     .clk, .rst_n, .run, .early, .advance, .timed, .gear_length,
     .tracking_beta (TRACK_BETA), .tracking_alpha (TRACK_ALPHA),
-    .load, .load_gear, .load_band, .load_i, .code, .integ, .band, .gear, .decision,
+    .load, .load_keep_run, .load_gear, .load_band, .load_i, .code, .integ, .band, .gear, .decision,
     .gear_timeout
   );
 
@@ -75,7 +86,7 @@ module tb_loop_filter;
   // Gains in 2^-16 fine LSB
   function automatic logic [23:0] beta_of(input int g);
     case (g)
-      0:       return 24'h10_0000;
+      0:       return GEAR0_BETA;
       1:       return 24'h04_0000;
       2:       return 24'h01_0000;
       default: return TRACK_BETA;
@@ -84,7 +95,7 @@ module tb_loop_filter;
 
   function automatic logic [23:0] alpha_of(input int g);
     case (g)
-      0:       return 24'h01_0000;
+      0:       return GEAR0_ALPHA;
       1:       return 24'h00_1000;
       2:       return 24'h00_0100;
       default: return TRACK_ALPHA;
@@ -101,13 +112,50 @@ module tb_loop_filter;
     repeat (count) step_clock();
   endtask
 
-  task automatic do_load(input logic [23:0] value, input int g, input logic [6:0] band_value);
-    load_gear = 2'(g);
-    load_band = band_value;
-    load_i    = value;
-    load      = 1'b1;
+  task automatic do_load(input logic [23:0] value, input int g, input logic [6:0] band_value,
+                         input bit keep_run = 1'b0);
+    load_gear     = 2'(g);
+    load_band     = band_value;
+    load_i        = value;
+    load          = 1'b1;
+    load_keep_run = keep_run;
     step_clock();
-    load      = 1'b0;
+    load          = 1'b0;
+    load_keep_run = 1'b0;
+  endtask
+
+  // Decisions that reverse on every update, so no run builds up
+  task automatic alternate(input int count);
+    repeat (count) begin
+      early = ~early;
+      step_clock();
+    end
+  endtask
+
+  task automatic feed(input logic value, input int count);
+    early = value;
+    run_cycles(count);
+  endtask
+
+  // Updates until the gear changes, at most limit
+  task automatic updates_in_gear(output int count, input int limit);
+    logic [1:0] start_gear;
+    start_gear = gear;
+    count = 0;
+    while (gear == start_gear && count < limit) begin
+      early = ~early;
+      step_clock();
+      count++;
+    end
+  endtask
+
+  // Load gear 1, let it dwell and advance to gear 2 on a reversal
+  task automatic advance_to_gear_2();
+    do_load(MID_SCALE, 1, 7'd9);
+    alternate(70);
+    advance = 1'b1;
+    alternate(1);
+    advance = 1'b0;
   endtask
 
   task automatic reset_all();
@@ -149,6 +197,7 @@ module tb_loop_filter;
   initial begin
     logic [23:0] base;
     int          count;
+    int          ping_pong;
 
     // Reset state
     #1 rst_n = 1'b0;
@@ -241,6 +290,8 @@ module tb_loop_filter;
     end
     run_cycles(TIMEOUT + 10);
     expect_eq(gear, 2'd3, "timed gears end in tracking");
+    feed(1'b1, 3 * R);
+    expect_eq(gear, 2'd3, "no step-up from timed tracking");
     expect_eq(gear_timeout, 1'b0, "timed gears never time out");
     gear_length = 8'd3;
     do_load(MID_SCALE, 2, 7'd9);
@@ -266,18 +317,266 @@ module tb_loop_filter;
     // Timeout after 2048 updates in one gear
     advance = 1'b0;
     do_load(MID_SCALE, 1, 7'd9);
-    run_cycles(TIMEOUT - 1);
+    alternate(TIMEOUT - 1);
     expect_eq(gear_timeout, 1'b0, "no timeout after 2047 updates");
-    step_clock();
+    alternate(1);
     expect_eq(gear_timeout, 1'b1, "timeout after 2048 updates");
     advance = 1'b1;
-    step_clock();
+    alternate(1);
     expect_eq(gear, 2'd2, "late advance takes effect at once");
     expect_eq(gear_timeout, 1'b0, "timeout clears in the next gear");
     advance = 1'b0;
     do_load(MID_SCALE, 3, 7'd9);
-    run_cycles(TIMEOUT + 64);
+    alternate(TIMEOUT + 64);
     expect_eq(gear_timeout, 1'b0, "no timeout in tracking");
+
+    // Step-up after R equal decisions, one gear at a time
+    do_load(MID_SCALE, 2, 7'd9);
+    feed(1'b0, R - 1);
+    expect_eq(gear, 2'd2, "no step-up after R - 1 equal decisions");
+    base = integ;
+    feed(1'b0, 1);
+    expect_eq(gear, 2'd1, "step-up on the R-th equal decision");
+    expect_eq(integ, base + alpha_of(2), "the step-up edge updates with the old gear");
+    feed(1'b0, R - 1);
+    expect_eq(gear, 2'd1, "the run restarts after a step-up");
+    feed(1'b0, 1);
+    expect_eq(gear, 2'd0, "armed at once after a step-up");
+    feed(1'b0, 3 * R);
+    expect_eq(gear, 2'd0, "no step-up past gear 0");
+    feed(1'b1, 3 * R);
+    expect_eq(gear, 2'd0, "no step-up past gear 0 on late decisions");
+
+    // The dwell restarts at a step-up
+    do_load(MID_SCALE, 3, 7'd9);
+    alternate(100);
+    feed(~early, R);
+    expect_eq(gear, 2'd2, "step-up from tracking");
+    advance = 1'b1;
+    updates_in_gear(count, 4 * MIN_DWELL);
+    expect_eq(count, MIN_DWELL, "updates in gear 2 after a step-up with advance high");
+    advance = 1'b0;
+
+    // Not armed after an advance until the gear's first reversal
+    do_load(MID_SCALE, 1, 7'd9);
+    alternate(70);
+    advance = 1'b1;
+    alternate(1);
+    advance = 1'b0;
+    expect_eq(gear, 2'd2, "advance to gear 2");
+    feed(early, 3 * R);
+    expect_eq(gear, 2'd2, "no step-up before the first reversal");
+    feed(~early, R - 1);
+    expect_eq(gear, 2'd2, "no step-up after the reversal and R - 2 more");
+    feed(early, 1);
+    expect_eq(gear, 2'd1, "step-up on the R-th decision from the reversal");
+
+    // A reversal arms only from update ARM_DELAY + 1 of a gear entered by an advance
+    advance_to_gear_2();
+    expect_eq(gear, 2'd2, "advance to gear 2 before a reversal on update 1");
+    alternate(1);
+    feed(early, R - 1);
+    expect_eq(gear, 2'd2, "a reversal on update 1 does not arm");
+    feed(early, 1);
+    expect_eq(gear, 2'd2, "no step-up R + 1 decisions after a reversal on update 1");
+
+    advance_to_gear_2();
+    feed(early, 1);
+    alternate(1);
+    feed(early, R - 1);
+    expect_eq(gear, 2'd2, "a reversal on update 2 does not arm");
+    feed(early, 1);
+    expect_eq(gear, 2'd2, "no step-up R + 1 decisions after a reversal on update 2");
+
+    advance_to_gear_2();
+    feed(early, 2);
+    alternate(1);
+    feed(early, R - 2);
+    expect_eq(gear, 2'd2, "no step-up R - 1 decisions after a reversal on update 3");
+    feed(early, 1);
+    expect_eq(gear, 2'd1, "a reversal on update 3 arms");
+
+    // A later reversal arms after one on update 1 did not
+    advance_to_gear_2();
+    alternate(1);
+    feed(early, 4);
+    alternate(1);
+    feed(early, R - 1);
+    expect_eq(gear, 2'd1, "a second reversal on update 6 arms after one on update 1");
+
+    // A run of LONG from an unarmed reversal still steps up
+    advance_to_gear_2();
+    alternate(1);
+    feed(early, LONG - 2);
+    expect_eq(gear, 2'd2, "no step-up LONG - 1 decisions after a reversal on update 1");
+    feed(early, 1);
+    expect_eq(gear, 2'd1, "step-up LONG decisions after a reversal on update 1");
+
+    // Without a reversal a run of LONG steps up, counted from before the advance
+    do_load(MID_SCALE, 1, 7'd9);
+    alternate(70);
+    feed(~early, 9);
+    advance = 1'b1;
+    feed(early, 1);
+    advance = 1'b0;
+    expect_eq(gear, 2'd2, "advance to gear 2 on the tenth equal decision");
+    feed(early, LONG - 11);
+    expect_eq(gear, 2'd2, "no step-up after a run of LONG - 1 without a reversal");
+    base = integ;
+    feed(early, 1);
+    expect_eq(gear, 2'd1, "step-up on a run of LONG without a reversal");
+    expect_eq(integ, early ? base - alpha_of(2) : base + alpha_of(2),
+              "the long-run step-up edge updates with the old gear");
+    feed(early, R - 1);
+    expect_eq(gear, 2'd1, "the run restarts after a long-run step-up");
+    feed(early, 1);
+    expect_eq(gear, 2'd0, "armed at once after a long-run step-up");
+
+    // The same from tracking, and a reversal before LONG still arms first
+    do_load(MID_SCALE, 2, 7'd9);
+    alternate(70);
+    advance = 1'b1;
+    alternate(1);
+    advance = 1'b0;
+    expect_eq(gear, 2'd3, "advance to tracking");
+    feed(early, LONG - 2);
+    expect_eq(gear, 2'd3, "tracking holds a run of LONG - 1 after an advance");
+    feed(early, 1);
+    expect_eq(gear, 2'd2, "step-up out of tracking on a run of LONG");
+    do_load(MID_SCALE, 2, 7'd9);
+    alternate(70);
+    advance = 1'b1;
+    alternate(1);
+    advance = 1'b0;
+    feed(early, LONG - 10);
+    feed(~early, R - 1);
+    expect_eq(gear, 2'd3, "a late reversal arms for R from itself");
+    feed(early, 1);
+    expect_eq(gear, 2'd2, "step-up R decisions after a late reversal");
+
+    // Gear 1 entered from gear 0 waits for a run of LONG1
+    do_load(MID_SCALE, 0, 7'd9);
+    alternate(70);
+    feed(~early, 9);
+    advance = 1'b1;
+    feed(early, 1);
+    advance = 1'b0;
+    expect_eq(gear, 2'd1, "advance to gear 1 on the tenth equal decision");
+    feed(early, LONG - 10);
+    expect_eq(gear, 2'd1, "gear 1 holds a run of LONG after an advance");
+    feed(early, LONG1 - LONG - 1);
+    expect_eq(gear, 2'd1, "gear 1 holds a run of LONG1 - 1 after an advance");
+    feed(early, 1);
+    expect_eq(gear, 2'd0, "step-up out of gear 1 on a run of LONG1");
+
+    // Armed at once after a load
+    do_load(MID_SCALE, 1, 7'd9);
+    alternate(70);
+    advance = 1'b1;
+    alternate(1);
+    advance = 1'b0;
+    do_load(MID_SCALE, 2, 7'd9);
+    feed(early, R - 1);
+    expect_eq(gear, 2'd2, "no step-up after a load and R - 1 decisions");
+    feed(early, 1);
+    expect_eq(gear, 2'd1, "armed at once after a load");
+
+    // No step-up in timed mode
+    timed = 1'b1;
+    gear_length = 8'd200;
+    do_load(MID_SCALE, 2, 7'd9);
+    feed(1'b0, 3 * R);
+    feed(1'b1, 3 * R);
+    expect_eq(gear, 2'd2, "no step-up in a timed gear");
+    timed = 1'b0;
+
+    // Step-up takes priority over an advance on the same edge
+    advance = 1'b1;
+    do_load(MID_SCALE, 2, 7'd9);
+    alternate(MIN_DWELL - R);
+    feed(~early, R);
+    expect_eq(gear, 2'd1, "step-up wins over an advance on the same edge");
+    updates_in_gear(count, 4 * MIN_DWELL);
+    expect_eq(count, MIN_DWELL, "updates in gear 1 after the step-up with advance high");
+    advance = 1'b0;
+
+    // A step-up does not restart the timeout
+    do_load(MID_SCALE, 2, 7'd9);
+    alternate(1000);
+    feed(~early, R);
+    expect_eq(gear, 2'd1, "step-up from gear 2 after 1000 updates");
+    alternate(TIMEOUT - 1000 - R - 1);
+    expect_eq(gear_timeout, 1'b0, "no timeout 2047 updates after the load");
+    alternate(1);
+    expect_eq(gear_timeout, 1'b1, "timeout 2048 updates after the load across a step-up");
+
+    // Gears 0 and 1 trading places time out 2048 updates after gear 1 was first reached
+    do_load(MID_SCALE, 0, 7'd9);
+    advance = 1'b1;
+    updates_in_gear(count, 4 * MIN_DWELL);
+    count = 0;
+    ping_pong = 0;
+    while (count < TIMEOUT + 10 && !(gear_timeout && count < TIMEOUT)) begin
+      if (gear == 2'd1) begin
+        advance = 1'b0;
+        feed(early, ARM_DELAY);
+        count += ARM_DELAY;
+        if (gear == 2'd1) begin
+          alternate(1);
+          count++;
+          for (int k = 0; k < R && gear == 2'd1; k++) begin
+            feed(early, 1);
+            count++;
+          end
+          ping_pong++;
+        end
+      end else begin
+        advance = 1'b1;
+        alternate(1);
+        count++;
+      end
+      if (count == TIMEOUT - 1)
+        expect_eq(gear_timeout, 1'b0, "no timeout 2047 updates after reaching gear 1");
+    end
+    advance = 1'b0;
+    check(ping_pong > 10, $sformatf("%0d returns to gear 0 in the ping-pong", ping_pong));
+    check(gear_timeout && count >= TIMEOUT,
+          $sformatf("timeout after %0d updates of gears 0 and 1 trading places", count));
+
+    // A step-up out of tracking starts a fresh count
+    do_load(MID_SCALE, 3, 7'd9);
+    alternate(3000);
+    feed(~early, R);
+    expect_eq(gear, 2'd2, "step-up out of tracking after 3000 updates");
+    alternate(TIMEOUT - 1);
+    expect_eq(gear_timeout, 1'b0, "no timeout 2047 updates after leaving tracking");
+    alternate(1);
+    expect_eq(gear_timeout, 1'b1, "timeout 2048 updates after leaving tracking");
+
+    // A hop's load keeps the run and its last decision, any other load restarts it
+    do_load(MID_SCALE, 2, 7'd9);
+    feed(1'b0, 10);
+    do_load(MID_SCALE, 1, 7'd10, 1'b1);
+    feed(1'b0, R - 11);
+    expect_eq(gear, 2'd1, "no step-up one short of R across a hop load");
+    feed(1'b0, 1);
+    expect_eq(gear, 2'd0, "step-up on the R-th decision across a hop load");
+
+    do_load(MID_SCALE, 2, 7'd9);
+    feed(1'b0, 10);
+    do_load(MID_SCALE, 1, 7'd10);
+    feed(1'b0, R - 1);
+    expect_eq(gear, 2'd1, "a plain load restarts the run");
+    feed(1'b0, 1);
+    expect_eq(gear, 2'd0, "step-up R decisions after a plain load");
+
+    do_load(MID_SCALE, 2, 7'd9);
+    feed(1'b0, 10);
+    do_load(MID_SCALE, 1, 7'd10, 1'b1);
+    feed(1'b1, R - 1);
+    expect_eq(gear, 2'd1, "a reversal after a hop load restarts the run");
+    feed(1'b1, 1);
+    expect_eq(gear, 2'd0, "step-up R decisions after the reversal");
 
     // Modulator averages
     check_modulator(24'h00_8000, 1);

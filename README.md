@@ -106,15 +106,40 @@ sweep on the committed full-table sets). With the ring at 2 mW and beta = 1/4
 the slow corner meets the plan's 1.5 ps target, so the DCO's power was not
 raised further. At beta = 3/8 the bandwidth passes 25 MHz.
 
-Relock from stored codes at the calibration's own conditions stays within
-±10 ps for every pair and phase. After the supply or temperature moves, the
-drift correction misses where bands drift by unequal shares: the corrected
-codes land up to 148 LSB off (16 to 8 after 0.735 V and 105 °C at typical),
-while gear 0 pulls in about 60 LSB without a slip, so those changes do not
-relock within 2 µs. The model's band hops follow the RTL (in any gear in
-service, with the offset refined only after a hop in lock, less the trend of I
-before it) and it restarts in gear 0 above the RTL's 2 LSB of correction. This
-is the open item of the design (see `doc/failures.md`).
+### Gears and the step-up
+
+The loop filter has four gears. A gear advances on the lock detector after at
+least 64 updates, once the feedback count is exact in two windows of 128 cycles
+and the last 64 decisions are balanced (within ±16, with at least 8 reversals).
+
+| gear | beta (LSB) | alpha (LSB) | entered by |
+|---|---|---|---|
+| 0 | 32 | 2 | calibration, a factor change with drift, a step-up |
+| 1 | 4 | 1/16 | an advance, a factor change without drift, a band hop, a step-up |
+| 2 | 1 | 1/256 | an advance, a step-up |
+| 3, tracking | 1/4 (GAINS) | 1/4096 (GAINS) | an advance |
+
+The ring's pushing is about 250 %/V, so 1 mV moves the frequency by about 8 fine
+LSB, which tracking alone cannot follow. When the last 16 decisions all have one
+sign, the filter steps up one gear, and `locked` stays set. A gear entered by an
+advance is armed for this only by a reversal from its third update on, because
+the advancing edge still applies the old gear's beta and throws the phase; a run
+of 64 one-sided decisions (128 in gear 1) steps it up all the same. A band hop
+restarts in gear 1, or stays in gear 0. Gear 0, the run of 16 and the arming
+rule were chosen with the model's relock sweep on the committed parameter sets
+(`make model-gear0`, `make model-step-up`), where (32, 2) and its four
+neighbours in beta and alpha relock every lane at every corner within 0.5 us at
+the calibration's own conditions and 1.5 us after the drift cases. The tables
+and the reasons are in `model/README.md`.
+
+A 3 mV supply step is held at every corner by the model bench's figure
+(`supply_step_mv`, a row of our own), but without margin: over ten noise seeds
+it slipped in one lane of 20 at slow and at fast (`make model-supply-seeds`),
+and the logic bench's −3 mV step back to nominal at slow peaks at 2.02 ns and
+slips one cycle, which is listed in `signoff/pending`. With 100 uV rms of white
+supply noise up to 100 MHz the model's random jitter at slow rises from 0.76 to
+about 2.6 ps (`rj_supply_noise_ps`), so the DCO's supply needs a regulator or a
+filter that keeps its noise at that level or below.
 
 ![Phase noise by source at slow](doc/phase_noise.png)
 
@@ -247,8 +272,8 @@ The logic sits on a simple synchronous bus clocked by the reference.
 
 | register | fields |
 |---|---|
-| `CTRL` 0x0 | [0] enable, [3:1] factor (0 to 5 for N = 8, 9, 10, 12, 14, 16), [4] recalibrate, [5] preset mode, [7:6] preset start gear, [8] skip calibration (use the codes written to CAL) |
-| `STATUS` 0x4 | [0] locked, [1] loss of lock (sticky, write 1 to clear), [2] calibration done, [3] calibration error, [9:4] calibration error of each factor, [10] busy, [13:11] active factor, [15:14] gear, [23:16] band hops (write 1 to bit 16 to clear), [24] frequency lock, [25] band-hop offset measured |
+| `CTRL` 0x0 | [0] enable, [3:1] factor (0 to 5 for N = 8, 9, 10, 12, 14, 16), [4] recalibrate (held while the sequencer is busy, cleared by a disable), [5] preset mode, [7:6] preset start gear, [8] skip calibration (use the codes written to CAL) |
+| `STATUS` 0x4 | [0] locked, [1] loss of lock (sticky, write 1 to clear), [2] calibration done, [3] calibration error, [9:4] calibration error of each factor, [10] busy, [13:11] active factor, [15:14] gear, [23:16] band hops (write 1 to bit 16 to clear), [24] frequency lock, [25] band-hop offset measured, [26] recalibration pending |
 | `CODES` 0x8 | [6:0] band, [30:7] I (8.16); written as the preset in preset mode, read live |
 | `GAINS` 0xC | [10:0] tracking beta in 2^-8 LSB (reset 64, 1/4 LSB), [23:11] tracking alpha in 2^-16 LSB (reset 16, 1/4096 LSB), [31:24] preset gear length (reset 32) |
 | `CAL` 0x10 | [6:0] band, [22:7] I (8.8), [25:23] index (factor 0 to 5, or 6 for the band-hop offset), [26] valid, [31] store; a write with [31] clear selects the index to read |

@@ -153,27 +153,87 @@ the smoke deck, 5 ps in the loop).
 reset held low from time zero was never seen as a falling edge. The library is
 built with `--x-initial-edge`.
 
-**Relock after drift misses (open).** Before a factor change the stored codes
-are corrected by the drift seen at the active factor, scaled by N_active /
+**Relock after drift missed.** Before a factor change the stored codes are
+corrected by the drift seen at the active factor, scaled by N_active /
 N_target. That holds only while every band drifts by the same share. On our DCO,
 0.735 V with 105 °C moves the 4 GHz band by -0.6% and the 2 GHz band by +0.9% at
-typical, so the change from 16 to 8 lands about 150 LSB off and slips cycles in
-the acquisition gear. Three attempts are recorded. The plan's restart in the
-tracking path failed first. Restarting every large correction in gear 0 (over
-8 LSB, then over 2 LSB) slipped as well. Allowing band hops in every gear, so
-that a correction that crosses a band is taken by a hop, left 583 of 5400 model
-lanes failing at typical, 580 at slow and 254 at fast (`signoff sim
-signoff/bbpll.toml model` and `make model-params`), and the logic bench's 16 to
-8 change after 0.735 V and 105 °C at typical and slow (`python3
-benches/logic.py`, case `drift_then_change`). A correction from the
-feedback count of the first window after the change is the next step.
-The model's band hops now follow the RTL (any gear in service, refinement only
-after a hop in lock, less the trend of I before it) and its restart threshold is
-the RTL's 2 LSB; with that, 249 of 5400 lanes fail at typical (`python3
-benches/model.py --corner typical`, 2026-12-21). The corrected codes land up to
-148 LSB off (0.735 V and 105 °C, 16 to 8), while gear 0 pulls in about 60 LSB
-without a slip, so a wider acquisition gear, or a frequency count at the
-target, is what it takes.
+typical, so the change from 16 to 8 lands up to 148 LSB off. Three attempts
+failed: a restart in the tracking path, a restart of every large correction in
+gear 0 (over 8 LSB, then over 2 LSB), and band hops in every gear, which still
+left 249 of 5400 model lanes failing at typical, because gear 0 at (16, 1)
+pulled in only about 60 LSB without a slip. Gear 0 is now (32, 2) LSB, chosen on
+the model's relock sweep over the committed parameter sets (`make model-gear0`),
+and every lane relocks at every corner, the drift cases within 1.14, 1.06 and
+1.32 us at typical, slow and fast.
+
+**The tracking gear slipped on a 0.3 mV supply step.** The ring's pushing is
+about 270 %/V, so 1 mV moves the frequency by about 8 fine LSB, while tracking
+moves I by 1/4096 LSB a cycle. In the model the locked loop swung 1.6 ns on a
+0.1 mV step. The filter now steps up one gear after 16 one-sided decisions in a
+row, and the model bench holds a 3 mV step at every corner (`supply_step_mv`).
+
+**Calibration hung once the step-up was in.** A step-up restarted the gear's
+dwell, so a loop that went back and forth between gears 0 and 1 never timed
+out (the cold start at slow stayed in factor 3 for ever). The time-out now
+counts updates spent outside tracking, and restarts only at a load, at a
+step-up out of tracking, or at an advance into a gear not reached before
+(`tests/rtl/tb_loop_filter.sv`).
+
+**No relock plateau with the first arming rule.** A gear entered by an advance
+was armed by its first reversal. The advancing edge still applies the old
+gear's beta, which throws the phase by about 30 ps after gear 0, and gear 0's
+limit cycle often turns on the very next update, so gear 1 was armed at once and
+stepped back up after 16 decisions. Some lanes repeated this for the whole
+2.5 us, and no gear 0 setting on the grid relocked every lane with its
+neighbours (`make model-gear0` with R = 16, 24 and 32). Reversals on a gear's
+first two updates no longer arm it.
+
+**Tracking entered off balance never armed.** In the logic bench's temperature
+sweep (`drift_held_by_hops`) gear 2 advanced while its decisions were still
+40 to 24 one way, tracking then ran one-sided for over 200 updates without a
+reversal, and the loop slipped and raised LOL at every corner. A run of 64
+one-sided decisions now steps up a gear that is not armed. Runs of 128 and 96
+were too long (LOL in `drift_held_by_hops`, and `hop_in_tracking` hopped from
+gear 1). A run of 64 in gear 1 cut some pull-ins after gear 0 short: the model
+bench at typical left two of 5400 lanes failing (9 to 16 after 0.665 V and
+105 °C), and the relock sweep lost its plateau. Gear 1 waits for a run of 128,
+and every lane relocks again, within 1.02, 0.92 and 0.74 us on the bench's own
+parameter sets at typical, slow and fast.
+
+**Gear 0 clamped at the ends of the fine range.** At slow the fine search left
+factor 3 at 13 LSB in band 8, where gear 0's beta takes the code to 0 on every
+early decision, so the loop could not settle, timed out and searched again.
+When the fine search ends beyond the hop rails (below 32 or from 224 LSB) it now
+runs once more in the neighbouring band, and the loop closes with the result
+nearer mid-scale (`tests/rtl/tb_sequencer.sv`).
+
+**The logic bench's plant was late on code changes.** Codes that changed on a
+rising edge were integrated only from the next feedback edge, a hop's load edge
+was read at the next falling edge, and a feedback edge within a picosecond of a
+reference edge was rounded onto it. Part of the `drift_then_change` misses came
+from the plant, not the logic. The plant now integrates from the rising edge,
+reads the switch's load edge at once and keeps such edges on their own side.
+
+**The model did not follow the RTL edge by edge.** A scenario run through both
+(`tests/test_model_mirror.py`) first differed at edge 257. The model's first
+lock window started two edges early, its balance history held the present
+decision instead of the one the filter used, its modulator emptied on a load
+while the RTL keeps the loaded fraction, and it saw a rail of I one edge early.
+With all four mirrored, 52,742 edges agree in gear, band and I.
+
+**A 3 mV supply step held without margin (open).** In the logic bench the
+step from -3 mV back to nominal at slow peaks at 2.02 ns and slips one cycle
+(`supply_step`, both simulators). The step-up climbs one gear for every 16
+one-sided decisions, and gears 2 and 1 do little against 24 LSB of frequency
+error, so the phase runs for about 48 cycles before gear 0 catches it. Three
+attempts are recorded: an unarmed run of 128 passed this case but failed ten
+others (above); R = 12 moved the slip to fast (2.03 ns); and a second step-up
+after 4 more one-sided decisions held 5 mV in 29 of 30 model runs (ten seeds
+at three corners) but raised the
+random jitter with 100 uV of supply noise from 3 to 8 ps, took the relock at
+the calibration's own conditions to 544 ns at fast, and failed
+`hop_in_tracking` at slow and fast. The model's fixed-seed figure holds 3 mV at
+every corner.
 
 **Reset test did not build in the sign-off run.** When the two whole-logic
 testbenches took their port list from `tests/rtl/pll_ctrl_ports.svh`, the make

@@ -12,16 +12,82 @@ The committed sets in `model/params/` measure all 128 bands (`make model-params`
 
 ## Service mode
 
-`model/service.py` follows the RTL's sequencer, lock detector and factor switch. A factor change corrects the target's stored codes by the drift seen at the active factor (hops counted at the band-hop offset, scaled by N_active/N_target with the sequencer's rounded reciprocals), freezes the filter, and switches the codes and the divider's modulus on the fourth feedback edge after the request reaches the feedback domain. The filter takes the held codes on the rising edge after two falling-edge samples of the acknowledgement. Gears advance on frequency lock (exactly 128 feedback edges in each of the last two windows) and balance (64 decisions within ±16), after at least 64 cycles. Calibration locks each factor from its nearest band and stores I on the locking edge, and the band-hop offset comes from locking the first factor again in the neighbouring band.
+`model/service.py` follows the RTL's sequencer, lock detector and factor switch edge by edge, and a noiseless run agrees with the RTL on every edge (see "Agreement with the RTL" below). A factor change corrects the target's stored codes by the drift seen at the active factor (hops counted at the band-hop offset, scaled by N_active/N_target with the sequencer's rounded reciprocals), freezes the filter, and switches the codes and the divider's modulus on the fourth feedback edge after the request reaches the feedback domain. The filter takes the held codes on the rising edge after two falling-edge samples of the acknowledgement. The modulator keeps the fraction of the loaded code as its residue, and the fine code on the load edge is the loaded code's integer part.
+
+Every reader of the lock detector sees its registers as they were before the edge. After a release the first window of 128 cycles starts two edges in, and a window's result is registered on the edge that ends it, so with a clean start the second window ends on edge 258 and gear 0 can advance on edge 259 at the earliest. The balance history holds the decision that the filter used on each update, which on the first update after a release is the late that the detector presents while the divider is held.
+
+### Gears and the step-up
+
+The filter has four gears, with (β, α) in fine LSB:
+
+| gear | β | α | left by |
+|---|---|---|---|
+| 0 | 32 | 2 | advance, never a step-up |
+| 1 | 4 | 1/16 | advance or step-up |
+| 2 | 1 | 1/256 | advance or step-up |
+| 3, tracking | 1/4 | 1/4096 | step-up |
+
+Gear 0 is one constant pair (`GEAR0` in `model/loop.py`). A gear advances on the lock detector after at least 64 updates: frequency lock (exactly 128 feedback edges in each of the last two windows) and balance, which needs 64 decisions summing within ±16 with at least 8 reversals among them. The time-out counts updates and restarts only at a load, at a step-up out of tracking and at an advance into a gear not reached since the last load, so gears that trade places cannot hide a stall. When it reaches 2048 outside tracking the loop has lost lock.
+
+The step-up counts equal decisions in a row among the filter's updates, and a reversal sets the count to 1. When the count reaches R (16, `STEP_UP`), the filter drops one gear on that edge, never past gear 0, and the update on that edge still uses the old gear. The count then restarts from 0, so another step-up needs R more one-sided decisions, and the dwell restarts too. A step-up wins over an advance on the same edge. A gear entered by a step-up or a load (close, factor change, band hop) is armed at once. A gear entered by an advance is armed by a reversal on its update 3 or later (`ARM_DELAY` = 2), where update 1 is the first update in the new gear, on the edge after the advancing edge, and a reversal on update n means that the decision used there differs from the one used on update n - 1. A run of 64 (`STEP_UP_LONG`) steps up a gear that is not armed, counted across the advance, and in gear 1 the run is 128 (`STEP_UP_LONG_GEAR1`), because gear 1's pull-in after gear 0 can run one-sided for about 50 decisions. The count saturates at the longest of these runs, as the RTL's counter does.
+
+We use the step-up because the ring's pushing is about 250 %/V at typical, so 1 mV moves the frequency by about 8 fine LSB, far beyond what the tracking gear's integrator can follow. A supply step shows up as a long one-sided run, and the faster gears take it up before the phase slips.
+
+### Band hops and calibration
+
+A band hop restarts the filter in gear min(gear, 1), so a pull-in in gear 0 stays in gear 0 and nothing restarts in gear 2 or tracking. The sequencer sees the rail in the registered I, one edge after the update that crossed it, and the filter still updates on that edge. The hop's I (the registered I moved by the offset) and gear are taken from before that update, which the load later overwrites. The hop's load keeps the step-up's count and its last decision, while every other load clears them. Only a hop taken in tracking with frequency lock refines the offset. The default offset is 0x87 LSB, as in the RTL's registers.
+
+Calibration closes each factor in gear 0 from the fine search's code in its nearest band. A code outside the hop rails [32, 224) LSB is searched once more in the neighbouring band on that side (one band up below 32, one down from 224), if that band exists, and the loop closes with whichever code lies nearer 128, the first on a tie. I is stored on the locking edge. While the offset is not measured, the loop then moves to the neighbouring band on the side where I sits (up when I < 128 LSB or in band 0, never past 127) with I moved by the default offset. If that I lies in [16, 240) LSB and the loop locks there, the offset is the change of I. A lock fails on a miscount, a gear time-out or I pinned at 0 or 255 LSB, and then the next factor is tried. With no factor in reach the default stays until the first hop in tracking refines it.
 
 ## Figures
 
 | figure | how it is made |
 |---|---|
-| random jitter by source | tracking at 4.0 GHz for 2^16 reference cycles after 4,096 to settle, phase error integrated from 100 kHz to 100 MHz (Welch, Hann, 2^14 points); one lane with all sources and one for each alone, and a noiseless lane for the dithering and limit cycle |
-| tracking bandwidth | 0.5 ps sinusoidal reference modulation, one frequency a lane with the corner's own noise, the last fall of the jitter transfer through -3 dB |
-| relock | all 30 ordered pairs, 20 start phases, calibrated at the corner's own point and then at each far end of supply and temperature, alone and together; time from the request to the edge after which the phase error stays within ±10 ps, without noise (a locked loop with noise leaves ±10 ps now and then by itself); a cycle slip, a drift past the last band or no settling within 2.5 µs is a failure |
+| random jitter by source | the loop in service (gears, lock detector and step-up) from lock in tracking at 4.0 GHz, 2^16 reference cycles after 4,096 to settle, phase error integrated from 100 kHz to 100 MHz (Welch, Hann, 2^14 points); one lane with all sources and one for each alone, and a noiseless lane for the dithering and limit cycle |
+| `rj_supply_noise_ps` | the same run with 100 µV rms of white supply noise up to 100 MHz added to all sources, acting on the DCO through the measured pushing; the mean over each reference cycle weights the noise by sinc²(f·T_ref). It is an estimate for the datasheet's supply requirement, not a limit |
+| `supply_step_mv` | the loop locked at 4.0 GHz with the corner's noise settles for 1,024 cycles, then the supply steps by 0.5, 1, 2, 3, 5 or 10 mV of either sign through the DCO's measured supply sensitivity; a step is held when for 8,000 cycles no window miscounts (in any gear) and nothing times out or runs out of bands. The figure is the largest step held at both signs with every smaller step held too |
+| `supply_step_swing_ps` | the peak of the phase error over those 8,000 cycles after a 1 mV step, the larger of the two signs, noise included |
+| tracking bandwidth | 0.5 ps sinusoidal reference modulation, one frequency a lane with the corner's own noise, the tracking gear held, the last fall of the jitter transfer through -3 dB |
+| relock | all 30 ordered pairs, 20 start phases, calibrated at the corner's own point and then at each far end of supply and temperature, alone and together; time from the request to the edge after which the phase error stays within ±10 ps, without noise (a locked loop with noise leaves ±10 ps now and then by itself); a cycle slip, a drift past the last band or no settling within 2.5 µs is a failure. `relock_same_max_ns` is the worst at the calibration's own conditions, `relock_drift_max_ns` the worst in the drift cases, `relock_failed_lanes` the failures of the 5,400 lanes, and `relock_max_ns` the worst of all, with a failure counted as 2.5 µs |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The DCO's coefficients come from charge kicks into `outp` in one transient (the timing shift per unit charge against the phase of the cycle) and from `.noise` with the ring held at 16 bias points of its cycle, each device's flicker noise taken as one slow source that follows the bias. The eight ring nodes are taken alike.
 
 The drift state before a factor change is found quasi-statically: the loop is taken as settled at each small move of supply and temperature, it hops at a rail of I, and the offset is refined to the settled change. The loop does not track a fast drift, so this is the slow drift of service.
+
+## Choice of gear 0 and R
+
+`make model-gear0` runs the relock figure over a grid of gear 0 (β from 24 to 56 LSB in steps of 8, α from 1.5 to 4.5 LSB in steps of 0.5) with the committed parameter sets, and `make model-step-up` runs a set of R against the supply step, the random jitter and the relock. We look for a point whose neighbours one step away in β and in α also relock every lane at every corner, within 0.5 µs at the calibration's own conditions and 1.5 µs in the drift cases. The chosen point must also hold a 3 mV supply step at every corner with random jitter within 1.5 ps at slow.
+
+The arming delay comes from the advance out of gear 0. Its last update still uses gear 0's β, so the phase is thrown up to about 30 ps away, and gear 1 needs about 50 one-sided decisions to walk it back. If the turn of gear 0's limit cycle on the edge after the advance armed the step-up, the loop would go back to gear 0 after R decisions, and some lanes would repeat this for the whole 2.5 µs window. With the reversals of a gear's first two updates ignored this no longer happens. The run that steps up a gear that is not armed is a safety net for a gear that never reverses, for example tracking entered off balance during a drift, or a supply step that comes on the advancing edge. The logic bench needs it at 64 in tracking (at 96 and 128 its temperature sweep slipped), while a run of 64 in gear 1 cuts some of the pull-ins after gear 0 short, which left two of 5,400 lanes failing in the model bench at typical. So gear 1 has its own run of 128.
+
+With that rule, `make model-gear0` on the committed sets gave (failing lanes / worst at the calibration's own conditions / worst in the drift cases, in ns, at typical, slow and fast):
+
+| β0 (LSB) | α0 = 1.5 | α0 = 2 | α0 = 2.5 | α0 = 3 |
+|---|---|---|---|---|
+| 24 | 0/52/1580, 0/48/1524, 0/48/1796 | 0/52/1328, 0/212/1308, 0/48/1328 | 0/52/1176, 0/268/1096, 0/48/1156 | 0/52/1044, 0/268/1148, 0/48/1180 |
+| 32 | 0/52/1416, 0/52/1048, 0/48/1296 | **0/52/1136, 0/268/1028, 0/48/1320** | 0/52/1044, 0/136/940, 0/48/1144 | 0/56/1484, 0/52/1176, 0/48/1020 |
+| 40 | 0/52/1532, 0/280/1620, 0/48/1592 | 0/52/1476, 0/260/948, 0/48/908 | 0/52/1244, 0/52/892, 0/48/928 | 0/52/1388, 0/52/1540, 0/48/1112 |
+
+The grid runs β0 from 24 to 56 LSB and α0 from 1.5 to 4.5 LSB; beyond α0 = 3 or β0 = 40 lanes start to fail. (32, 2) and (32, 2.5) are the points whose four neighbours also meet the targets at every corner, and we use (32, 2), whose neighbourhood has the lower worst drift relock. Before gear 1 had its own run, the same sweep with a run of 64 everywhere had no such point ((40, 2) took 1.90 µs at typical and (32, 1.5) 1.60 µs at fast), and with the first arming rule, a reversal from update 1 on, no point of the grid relocked every lane for R = 16, 24 or 32.
+
+With gear 0 at (32, 2), `make model-step-up MODEL_ARGS="--runs 12 16 24"` gave:
+
+| R | supply step, typical / slow / fast (mV) | swing of 1 mV at typical (ps) | rj at slow (ps) | rj with 100 µV of supply noise at slow (ps) | failing relock lanes | worst drift relock (ns) |
+|---|---|---|---|---|---|---|
+| 12 | 3 / 5 / 3 | 306 | 0.882 | 2.68 | 0 / 0 / 0 | 1304 |
+| 16 | 3 / 3 / 3 | 435 | 0.783 | 2.58 | 0 / 0 / 0 | 1320 |
+| 24 | 2 / 3 / 2 | 643 | 0.749 | 2.84 | 0 / 0 / 0 | 1136 |
+
+R = 24 holds only 2 mV at typical and fast, and R = 12 raises the random jitter at slow by 13%, so we use R = 16. With `make model-supply-seeds` (seeds 1 to 10, both signs, so 20 lanes a step at each corner) the supply steps slipped in these lanes:
+
+| corner | 0.5 mV | 1 mV | 2 mV | 3 mV | 5 mV | 10 mV | held step by seed (mV) |
+|---|---|---|---|---|---|---|---|
+| typical | 0 | 0 | 0 | 0 | 17 | 20 | 3 at every seed |
+| slow | 0 | 0 | 0 | 1 | 17 | 20 | 2 at seed 5, else 3 |
+| fast | 0 | 0 | 0 | 1 | 18 | 20 | 2 at seed 6, else 3 |
+
+So a 3 mV step is held at typical, and slips in one lane of 20 at slow and at fast. The default seed of the figure (13) holds 3 mV at every corner. The step-up climbs one gear for every 16 one-sided decisions, and gears 2 and 1 do little against the 24 LSB of a 3 mV step, so the phase runs for about 48 cycles before gear 0 takes it up. These figures are the ones the choice was made on, not a held-out check.
+
+## Agreement with the RTL
+
+The mirror test runs the RTL in cocotb and the model side by side without noise, from the same state at a release, through drift, a factor change, a band hop and a supply step with step-ups, and compares I, gear and band on every edge. With the model's defaults equal to the RTL's (gear 0 at (32, 2), R = 16, arming delay 2, unarmed runs of 64 and of 128 in gear 1), all 52,742 edges agreed, including the hop at edge 45,013 and the three step-ups after the supply step (`tests/test_model_mirror.py`). The bench places a feedback edge that lies within half a picosecond of a reference edge on its own side of it, since its edges land on whole picoseconds and the RTL would otherwise take the two as simultaneous.
