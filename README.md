@@ -37,8 +37,10 @@ Figures marked schematic come from ASAP7 BSIM-CMG transistors in ngspice 45,
 and those marked model from the z-domain model with parameters measured on the
 schematic. Nothing is drawn on ASAP7, so no figure is from an extracted layout.
 Unless a table says otherwise, its figures come from the whole `signoff run` of
-`.ci/run` on a clean clone of commit 8648722 on 2026-12-21, whose bench logs name the run. What is
-not met or not built yet is listed, with its reason, in `signoff/pending`.
+`.ci/run` on a clean clone of commit ff42024 on 2026-12-21, whose bench logs
+name the run. The circuit benches printed the same figures there as in the
+earlier clean-clone runs. What is not met or not built yet is listed, with its
+reason, in `signoff/pending`.
 
 ### DCO (schematic)
 
@@ -80,24 +82,40 @@ mismatch seeds with 20 mV sigma on two fins, scaled by sqrt(2/nfin).
 
 From the `model` bench, which measures a slice of the band table (the bands
 near each factor), the drift, the DCO's noise and the detector at the corner,
-then runs the model with tracking beta 1/4 and alpha 1/4096. Random jitter and
-phase noise are estimates from simulated sensitivities and device noise, since
-ngspice's devices are silent in transient. The parts by source are each one
-source alone in the loop, so they do not add in quadrature, and the dithering
-part is the noiseless limit cycle and modulator pattern.
+then runs the model with the gears below and tracking beta 1/4 and alpha
+1/4096. The figures come from the clean-clone sign-off run of commit ff42024 on
+2026-12-21. Random jitter and phase noise are estimates from simulated
+sensitivities and device noise, since ngspice's devices are silent in
+transient. The parts by source are each one source alone in the loop, so they
+do not add in quadrature, and the dithering part is the noiseless limit cycle
+and modulator pattern. The jitter runs in service mode, with the lock detector
+and the step-up live.
 
 | figure | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|
-| random jitter at 4.0 GHz, 100 kHz to 100 MHz (ps rms) | 0.54 | 0.72 | 0.44 | 0.72 | ≤ 5 at slow |
-| from DCO white noise alone (ps) | 0.53 | 0.71 | 0.44 | 0.71 | |
+| random jitter at 4.0 GHz, 100 kHz to 100 MHz (ps rms) | 0.56 | 0.76 | 0.45 | 0.76 | ≤ 5 at slow |
+| from DCO white noise alone (ps) | 0.56 | 0.76 | 0.44 | 0.75 | |
 | from DCO flicker noise alone (ps) | 0.42 | 0.42 | 0.37 | 0.43 | |
 | from detector noise alone (ps) | 0.40 | 0.44 | 0.35 | 0.44 | |
 | dithering and limit cycle, noiseless (ps) | 0.42 | 0.43 | 0.36 | 0.47 | |
+| with 100 uV rms of white supply noise added, estimate (ps) | 2.87 | 2.58 | 2.88 | 2.59 | |
 | tracking bandwidth (MHz) | 16.1 | 21.0 | 17.3 | 19.9 | < 25 |
 | DCO random walk per reference cycle (ps) | 0.245 | 0.346 | 0.188 | 0.348 | |
 | tracking step per reference cycle (ps) | 0.195 | 0.264 | 0.171 | 0.261 | |
-| relock, worst of 30 pairs and 20 phases with the drift cases (ns) | 2520, not met | 2520, not met | 2500, not met | 2500 | ≤ 2000 |
-| lanes that fail to relock, of 5400 | 249 | 220 | 120 | 343 | |
+| DCO supply pushing at 4.0 GHz (%/V) | 250 | 239 | 237 | 239 | |
+| relock, worst of 30 pairs and 20 phases with the drift cases (ns) | 1016 | 920 | 736 | 952 | ≤ 2000 |
+| relock at the calibration's own conditions (ns) | 48 | 216 | 48 | 312 | |
+| lanes that fail to relock, of 5400 | 0 | 0 | 0 | 0 | |
+| largest supply step held at 4.0 GHz, either sign (mV) | 3 | 3 | 3 | 3 | ≥ 3 (our own) |
+| phase swing of a 1 mV step (ps) | 444 | 379 | 413 | 386 | |
+
+Relock covers every ordered pair of factors from 20 start phases, with the
+change made at the calibration's own supply and temperature and after the
+supply, the temperature or both have moved to a far end of their ranges. The
+drift correction misses where bands drift by unequal shares, so after 0.735 V
+and 105 °C the 16 to 8 change lands up to 148 LSB off, and gear 0 at (32, 2)
+pulls that in without a slip. The plan's targets of 0.5 us at the calibration's
+own conditions and 1.5 us after drift are met at every corner.
 
 The first cut's tracking beta of 1/8 LSB moved the phase 0.096 ps a cycle
 against a walk of 0.25 ps at typical and 0.35 ps at slow, so tracking was
@@ -147,14 +165,31 @@ filter that keeps its noise at that level or below.
 
 From the `logic` bench: the cocotb cases in Icarus and Verilator around the
 model with each corner's committed parameter set (`model/params/*.toml`, written
-by `make model-params`), and the Icarus reset test.
+by `make model-params`), and the Icarus reset test, in the clean-clone sign-off
+run of commit ff42024. The controller runs with its shipped defaults, GAINS
+included; a case that needs other gear lengths writes them over the bus.
 
 | figure | value | limit |
 |---|---|---|
-| cases run, both simulators, three corners | 48 | |
-| cases failed | 4 (`drift_then_change` at typical and slow, both simulators) | 0 |
+| cases run, both simulators, three corners | 87 | |
+| cases failed | 2 (`supply_step` at slow, both simulators), listed | 0 |
 | outputs unknown after reset | 0 | 0 |
-| cold start of all six factors (Verilator case log of `python3 benches/logic.py`) | 138 to 141 µs | |
+| cold start of all six factors (Verilator case logs) | 139 to 159 µs | |
+
+Beside the factor changes, drift, dither, slip and cold-start cases, the bench
+takes band hops in tracking with the true offset and with another factor's, a
+hop during a gear-0 pull-in, supply steps of ±3 mV in lock, a disable in the
+middle of a factor change, a recalibration written while the sequencer is busy,
+a cold start with every factor at a band centre and a long one-sided run in
+gear 0. The temperature sweep holds still while the loop is out of tracking.
+The cold start of 159 µs (start 0 with the slow parameter set) is over the
+plan's 150 µs target; its cause has not been traced yet, and the other starts
+took 139 to 142 µs.
+
+`tests/test_model_mirror.py` runs one scenario (drift, a factor change, a band
+hop in tracking and a supply step with three step-ups) through the RTL in
+cocotb and through the model, without noise, and compares gear, band and I on
+every one of 52,742 reference edges. They agree on every edge.
 
 ### Closed loop (schematic, with a behavioural DCO and divider where marked)
 
@@ -167,7 +202,9 @@ The run started in lock is the whole core on transistors with the logic,
 4 ps from the detector's balance in the tracking gear, for ten cycles. Both are
 at N = 16 (4.0 GHz). The figures are from the clean-clone sign-off run of
 commit 7d99f98 on 2026-12-21, which repeated to the last digit the runs made by
-hand with `python3 benches/loop.py --corner C` (and `--corner slow --wire 2`).
+hand with `python3 benches/loop.py --corner C` (and `--corner slow --wire 2`),
+and the run of ff42024 printed them again. Both runs are in preset mode, whose
+gears follow their lengths with no step-up.
 
 | figure | run | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|---|
@@ -230,6 +267,14 @@ figures and took 180.0 core-minutes in 46.0 minutes, every bench about 10%
 slower on the same machine, so the margin to the budget is about 20
 core-minutes. CI fails a run over the budget unless `signoff/pending` lists it.
 
+The clean-clone run of commit ff42024 took 129.1 core-minutes in 30.6 minutes.
+Its loop bench, unchanged, took 14 to 15 CPU minutes a corner and 25 at fast,
+about a quarter less than in the runs above, so the machine's own speed moves
+the total by that much. The benches changed there grew by about 2 core-minutes
+in all: the model bench's model part from about 15 to 33 CPU seconds a run (its
+jitter now runs in service mode, and it adds the supply steps), and the logic
+bench from 94 to 152 CPU seconds with its new cases.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
@@ -259,6 +304,9 @@ make check    # pytest, the RTL testbenches, the synthesis check, the d_cosim sm
 | `make dco-plots` | the dco bench at three corners and `doc/dco_tuning_*.png` |
 | `make model-params` | all 128 bands and the noise at three corners into `model/params/*.toml`, about 35 CPU minutes a corner |
 | `make model-gains` | random jitter and tracking bandwidth against the tracking beta, from the committed sets |
+| `make model-gear0` | relock of every lane over a grid of gear 0's beta and alpha, from the committed sets, failing when no point has a plateau |
+| `make model-step-up` | supply step, random jitter and relock against the step-up's run length (`MODEL_ARGS="--runs 12 16 24"`) |
+| `make model-supply-seeds` | the supply steps over ten noise seeds at every corner |
 | `make phase-noise` | `doc/phase_noise.png` from the slow set |
 | `make rtl-test rtl-synth cosim-smoke` | unit testbenches in Icarus and Verilator, Yosys synthesis, the d_cosim library and its smoke deck |
 
