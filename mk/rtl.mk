@@ -24,7 +24,7 @@ RTL_PASS_LINE := ^[0-9]+ passed, 0 failed$$
 rtl-test: rtl-test-icarus rtl-test-verilator rtl-reset
 
 # Icarus
-$(RTL_BUILD)/icarus/%.vvp: tests/rtl/%.sv tests/rtl/pll_ctrl_ports.svh $(RTL_SOURCES)
+$(RTL_BUILD)/icarus/%.vvp: tests/rtl/%.sv tests/rtl/pll_ctrl_ports.svh tests/rtl/checks.svh $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wno-timescale -I tests/rtl -s $* -o $@ $< $(RTL_SOURCES)
 
@@ -38,7 +38,7 @@ rtl-test-icarus: $(RTL_BENCHES:%=$(RTL_BUILD)/icarus/%.vvp)
 	done; exit $$status
 
 # Verilator
-$(RTL_BUILD)/verilator/%: tests/rtl/%.sv tests/rtl/pll_ctrl_ports.svh $(RTL_SOURCES)
+$(RTL_BUILD)/verilator/%: tests/rtl/%.sv tests/rtl/pll_ctrl_ports.svh tests/rtl/checks.svh $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(VERILATOR) --binary --timing -j $(RTL_JOBS) -Wno-fatal -Wno-lint -Itests/rtl --top-module $* \
 	  --Mdir $(@D)/obj_$* -o ../$* $< $(RTL_SOURCES) > $(@D)/$*.build.log 2>&1 \

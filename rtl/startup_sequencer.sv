@@ -159,6 +159,7 @@ module startup_sequencer #(
   logic        lost;
   logic        factor_ok;
   logic        recalibration;
+  logic        calibration;
   logic        locked_flag;
   logic        hop_in_lock;
   logic        switch_expired;
@@ -235,6 +236,7 @@ module startup_sequencer #(
   // A recalibration is taken only in service or parked, and waits otherwise
   assign recalibration = (recalibrate || recalibrate_pending)
                        && (state == SERVICE || state == PARKED);
+  assign calibration   = recalibration || (state == IDLE && !preset_mode && !skip_cal);
 
   // Preset runs report the detector directly. In service lock is a flag that
   // survives a step-up and a band hop, since frequency lock holds across both.
@@ -403,7 +405,10 @@ module startup_sequencer #(
         div_rst             <= 1'b1;
         prepared            <= 1'b0;
         recalibrate_pending <= 1'b0;
-      end else if (recalibration) begin
+      end else if (calibration) begin
+        // A new enable also starts a new record of lock
+        if (state == IDLE)
+          lol <= 1'b0;
         recalibrate_pending <= 1'b0;
         state               <= PREPARE;
         cal_factor          <= 3'd0;
@@ -430,15 +435,6 @@ module startup_sequencer #(
             end else if (skip_cal) begin
               cal_done <= 1'b1;
               state    <= ENTER;
-            end else begin
-              state          <= PREPARE;
-              cal_factor     <= 3'd0;
-              attempts       <= 2'd0;
-              single         <= 1'b0;
-              offset_pending <= 1'b1;
-              cal_done       <= 1'b0;
-              cal_errors     <= '0;
-              cal_valid      <= '0;
             end
           end
 

@@ -13,8 +13,6 @@ module tb_cosim;
   int          mismatches = 0;
   int          samples = 0;
 
-  int passed = 0;
-  int failed = 0;
 
   always #2 ref_clk = ~ref_clk;
   always #1.9 fb_clk = ~fb_clk;
@@ -35,14 +33,7 @@ module tb_cosim;
       mismatches++;
   end
 
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %0t ns: %s", $time, what);
-    end
-  endtask
+  `include "checks.svh"
 
   task automatic write(input logic [4:0] address, input logic [31:0] data);
     @(negedge ref_clk);

@@ -39,8 +39,6 @@ module tb_factor_switch;
   int         release_edge;
   int         dones = 0;
 
-  int passed = 0;
-  int failed = 0;
 
   always #2 ref_clk = ~ref_clk;
 
@@ -85,14 +83,7 @@ module tb_factor_switch;
   end
 
   // Checks
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %0t ns: %s", $time, what);
-    end
-  endtask
+  `include "checks.svh"
 
   // The loop takes the held codes on the edge that flags done
   always @(posedge ref_clk) begin

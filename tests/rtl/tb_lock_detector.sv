@@ -43,8 +43,6 @@ module tb_lock_detector;
   int          seed = 7;
   int          miscounts = 0;
 
-  int passed = 0;
-  int failed = 0;
 
   always #2 ref_clk = ~ref_clk;
 
@@ -84,14 +82,7 @@ module tb_lock_detector;
   );
 
   // Checks
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %0t ns: %s", $time, what);
-    end
-  endtask
+  `include "checks.svh"
 
   task automatic cycles(input int count);
     repeat (count) @(negedge ref_clk);

@@ -43,8 +43,6 @@ module tb_loop_filter;
   logic [23:0] probe_code = 24'd0;
   logic [7:0]  probe_fine;
 
-  int passed = 0;
-  int failed = 0;
 
   always #2 clk = ~clk;
 
@@ -69,19 +67,7 @@ module tb_loop_filter;
   );
 
   // Checks
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %0t ns: %s", $time, what);
-    end
-  endtask
-
-  task automatic expect_eq(input logic [63:0] actual, input logic [63:0] expected,
-                           input string what);
-    check(actual === expected, $sformatf("%s is %h, expected %h", what, actual, expected));
-  endtask
+  `include "checks.svh"
 
   // Gains in 2^-16 fine LSB
   function automatic logic [23:0] beta_of(input int g);

@@ -30,8 +30,6 @@ module tb_search;
   logic [7:0]  fine_code;
   real         top_hz = 6.8e9;
 
-  int passed = 0;
-  int failed = 0;
 
   always #2 ref_clk = ~ref_clk;
 
@@ -65,14 +63,7 @@ module tb_search;
   end
 
   // Checks
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %0t ns: %s", $time, what);
-    end
-  endtask
+  `include "checks.svh"
 
   // Fine code that reaches a frequency in a band, fractional and unclamped
   function automatic real fine_for(input int b, input real target);

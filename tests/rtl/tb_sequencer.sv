@@ -21,8 +21,6 @@ module tb_sequencer;
   int          cycles = 0;
   int          waited;
 
-  int passed = 0;
-  int failed = 0;
 
   pll_ctrl dut (.*);
 
@@ -103,19 +101,7 @@ module tb_sequencer;
     early <= one_sided ? 1'b1 : ~early;
 
   // Checks
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL at %0t ns: %s", $time, what);
-    end
-  endtask
-
-  task automatic expect_eq(input logic [63:0] actual, input logic [63:0] expected,
-                           input string what);
-    check(actual === expected, $sformatf("%s is %h, expected %h", what, actual, expected));
-  endtask
+  `include "checks.svh"
 
   task automatic bus_cycle(input logic [4:0] address, input logic [31:0] data, input logic write);
     @(negedge ref_clk);

@@ -145,19 +145,21 @@ the advancing edge still applies the old gear's beta and throws the phase; a run
 of 64 one-sided decisions (128 in gear 1) steps it up all the same. A band hop
 restarts in gear 1, or stays in gear 0. Gear 0, the run of 16 and the arming
 rule were chosen with the model's relock sweep on the committed parameter sets
-(`make model-gear0`, `make model-step-up`), where (32, 2) and its four
+(model, `make model-gear0` and `make model-step-up`, run on 2026-12-21), where (32, 2) and its four
 neighbours in beta and alpha relock every lane at every corner within 0.5 us at
 the calibration's own conditions and 1.5 us after the drift cases. The tables
 and the reasons are in `model/README.md`.
 
 A 3 mV supply step is held at every corner by the model bench's figure
-(`supply_step_mv`, a row of our own), but without margin: over ten noise seeds
-it slipped in one lane of 20 at slow and at fast (`make model-supply-seeds`),
-and the logic bench's −3 mV step back to nominal at slow peaks at 2.02 ns and
-slips one cycle, which is listed in `signoff/pending`. With 100 uV rms of white
-supply noise up to 100 MHz the model's random jitter at slow rises from 0.76 to
-about 2.6 ps (`rj_supply_noise_ps`), so the DCO's supply needs a regulator or a
-filter that keeps its noise at that level or below.
+(`supply_step_mv`, a row of our own, model, clean-clone run of ff42024), but
+without margin. Over ten noise seeds it slipped in one lane of 20 at slow and at
+fast (model, `make model-supply-seeds` on the committed sets), and in the same
+clean-clone run the logic bench's −3 mV step back to nominal at slow (the RTL
+around the model) peaks at 2.02 ns and slips one cycle, which is listed in
+`signoff/pending`. With 100 uV rms of white supply noise up to 100 MHz the
+random jitter at slow rises from 0.76 to 2.58 ps (`rj_supply_noise_ps`, model,
+same run), so the DCO's supply needs a regulator or a filter that keeps its
+noise at that level or below.
 
 ![Phase noise by source at slow](doc/phase_noise.png)
 
