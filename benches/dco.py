@@ -20,8 +20,10 @@ import spicerun  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.overlap import (add_point, check_table, fine_range, fine_steps,  # noqa: E402
-                             largest_step, overlaps, reach, reachable_count, settled_period,
-                             smallest, startup_delay, window_frequency, write_table)
+                             held_apart, largest_step, overlaps, reach, reachable_count,
+                             settled_period, smallest, startup_delay, window_frequency,
+                             write_table)
+from measure.loop import mean_power_mw  # noqa: E402
 from measure.rawfile import read_raw, require  # noqa: E402
 
 BAND_BITS = 7
@@ -44,6 +46,12 @@ T_ENABLE = 0.3e-9
 T_FIRST = 0.5e-9
 CODE_EDGE = 20e-12
 STARTUP_LIMIT = 2e-9
+# The start-up runs raise en 2.6 ns after the ramp, well after the held state
+# has settled (under 1 ns). A start timed from an earlier en is only the ring
+# settling from the ramp. The held current is the mean over HELD_WINDOW, given
+# as times before en.
+T_START_ENABLE = T_RAMP + 2.6e-9
+HELD_WINDOW = (1.5e-9, 0.1e-9)
 # The new code reaches the ring through two inverters and a line driver, so
 # timing starts this long after a code edge.
 SETTLE = 100e-12
@@ -108,7 +116,8 @@ def instance():
     return f"Xdco vdd 0 en {bands} {fines} outp outn dco"
 
 
-def deck_text(title, header, netlist, settings, starts, stop, max_step):
+def deck_text(title, header, netlist, settings, starts, stop, max_step, enable=T_ENABLE,
+              probes=()):
     bands = [band for band, _ in settings]
     turn_on = [start for start, before, after in zip(starts[1:], bands, bands[1:])
                if after & ~before]
@@ -122,7 +131,7 @@ def deck_text(title, header, netlist, settings, starts, stop, max_step):
              "* supply ramp, enable after it",
              f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})",
              f"Vload vload 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})",
-             f"Ven en_source 0 pwl(0 0 {T_ENABLE:.6g} 0 {T_ENABLE + CODE_EDGE:.6g} {{vdd}})",
+             f"Ven en_source 0 pwl(0 0 {enable:.6g} 0 {enable + CODE_EDGE:.6g} {{vdd}})",
              "Ren en_source en {1k*rscale}",
              "",
              "* codes"]
@@ -136,7 +145,7 @@ def deck_text(title, header, netlist, settings, starts, stop, max_step):
     lines += ["", instance(), "", LOADS,
               f".tran 0.5p {stop:.7g} 0 {max_step:.4g} uic",
               ".control", "set filetype=binary", "run",
-              "write run.raw v(outp) v(outn) i(vdd)",
+              " ".join(["write run.raw v(outp) v(outn) i(vdd)", *probes]),
               "echo SIM_END", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -259,36 +268,52 @@ def max_step(periods, steps, spread=GROUP_SPREAD):
 
 # start-up
 
-def startup(bench, name, setting, longest, step):
-    """Start-up delay and settled period of one setting held from time zero.
+@dataclass
+class Startup:
+    delay: float
+    period: float
+    apart: bool
+    gap: float
+    held_power: float
 
-    The supply ramps with no initial conditions and en rises after the ramp. The
-    delay runs from en to the first of four full differential swings of
-    alternating sign; None if there are not four, or if they are not spaced by
-    about the settled period. longest bounds the period, for the run's length.
+
+def startup(bench, name, setting, longest, step):
+    """Held state, start-up delay and settled period of one setting held from time zero.
+
+    The supply ramps with no initial conditions and en rises well after the
+    ramp. The delay runs from en to the first of four full differential swings
+    of alternating sign; None if there are not four, if they are not spaced by
+    about the settled period, or if a1 and b1 were not held apart at en. longest
+    bounds the period, for the run's length.
     """
-    stop = T_ENABLE + STARTUP_LIMIT + 2 * longest
+    stop = T_START_ENABLE + STARTUP_LIMIT + 2 * longest
     folder = spicerun.prepare(bench.run_dir / name)
     header = folder / "header.sp"
     header.write_text(bench.header_text)
     deck = folder / "dco.sp"
     deck.write_text(deck_text(f"DCO start-up {name}", header.resolve(), bench.netlist,
-                              [setting], [0.0], stop, step))
+                              [setting], [0.0], stop, step, enable=T_START_ENABLE,
+                              probes=("v(xdco.a1)", "v(xdco.b1)")))
     spicerun.run(deck, folder)
     _, data = read_raw(folder / "run.raw")
-    require(data, ["time", "v(outp)", "v(outn)"])
+    require(data, ["time", "v(outp)", "v(outn)", "i(vdd)", "v(xdco.a1)", "v(xdco.b1)"])
     bench.points += len(data["time"])
     time_axis = data["time"]
     if time_axis[-1] < stop * 0.999:
         raise MeasurementError(f"{name}: waveform ends at {time_axis[-1]:.4g} s")
 
-    period = settled_period(time_axis, data["v(outp)"], bench.vdd, T_ENABLE)
-    if period is None:
-        return None, None
-    # en low holds the outputs apart, so only swings after en count
-    delay = startup_delay(time_axis, data["v(outp)"], data["v(outn)"], bench.vdd,
-                          T_ENABLE + CODE_EDGE / 2, period)
-    return delay, period
+    enable = T_START_ENABLE + CODE_EDGE / 2
+    held = (data["v(xdco.a1)"], data["v(xdco.b1)"])
+    apart, gap = held_apart(time_axis, *held, bench.vdd, enable)
+    held_power = 1e-3 * mean_power_mw(time_axis, data["i(vdd)"], bench.vdd,
+                                      T_START_ENABLE - HELD_WINDOW[0],
+                                      T_START_ENABLE - HELD_WINDOW[1])
+    period = settled_period(time_axis, data["v(outp)"], bench.vdd, T_START_ENABLE)
+    delay = None
+    if period is not None:
+        delay = startup_delay(time_axis, data["v(outp)"], data["v(outn)"], bench.vdd,
+                              enable, period, held=held)
+    return Startup(delay, period, apart, gap, held_power)
 
 
 # figures
@@ -305,7 +330,7 @@ def fine_code_for(points, target):
     return roots[0]
 
 
-def figures(table, power, carries, drift, startups):
+def figures(table, power, carries, drift, startups, vdd):
     out = {}
     check_table(table)
     out["band0_top_ghz"] = fine_range(table, 0)[1] / 1e9
@@ -362,12 +387,17 @@ def figures(table, power, carries, drift, startups):
     out["dfdt_pct_per_c"] = 100 * (drift["temp_high"] - drift["temp_low"]) / middle / (
         TEMPERATURE_RANGE[1] - TEMPERATURE_RANGE[0])
 
-    # start-up
-    delays = list(startups.values())
+    # start-up, and the held state before it
+    delays = [run.delay for run in startups.values()]
     started = all(d is not None and d <= STARTUP_LIMIT for d in delays)
     out["starts"] = 1 if started else 0
     if all(d is not None for d in delays):
         out["startup_ns"] = max(delays) * 1e9
+    out["held_apart"] = 1 if all(run.apart for run in startups.values()) else 0
+    out["held_apart_pct"] = 100 * min(run.gap for run in startups.values()) / vdd
+    held_power = max(run.held_power for run in startups.values())
+    out["held_power_mw"] = 1e3 * held_power
+    out["held_current_ua"] = 1e6 * held_power / vdd
     return out
 
 
@@ -422,16 +452,15 @@ def main():
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             started = dict(zip(ends, pool.map(lambda item: startup(bench, item[0], *item[1]),
                                               ends.items())))
-        delays = {name: delay for name, (delay, _) in started.items()}
-        if any(period is None for _, period in started.values()):
+        if any(run.period is None for run in started.values()):
             print("starts = 0")
             print("dco bench failed: the ring did not oscillate", file=sys.stderr)
             return 1
         # Band 0 at fine 0 is slower than at fine 255 by its fine range. The
         # larger guess sets band 0's period at fine 0 and the smaller one the
         # step down to fine 255, so that both err on the long side.
-        fastest = (1 + FINE_RANGE_GUESS[1]) * started["startup_fast"][1]
-        slowest = started["startup_slow"][1]
+        fastest = (1 + FINE_RANGE_GUESS[1]) * started["startup_fast"].period
+        slowest = started["startup_slow"].period
 
         def period_of(band, fine):
             slowest_in_band = fastest + (slowest - fastest) * band / (BANDS - 1)
@@ -482,7 +511,7 @@ def main():
     write_table(run_dir / "dco_carries.csv", carry_table)
 
     try:
-        out = figures(table, power, carries, drift, delays)
+        out = figures(table, power, carries, drift, started, vdd)
     except MeasurementError as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1

@@ -28,6 +28,8 @@ from model.dco import DCO  # noqa: E402
 from model.loop import Noise  # noqa: E402
 from model.service import calibrate  # noqa: E402
 
+import detector as detector_bench  # noqa: E402
+
 T_REF = 4e-9
 FACTORS = (8, 9, 10, 12, 14, 16)
 T_RAMP = 0.2e-9
@@ -118,18 +120,19 @@ def read_ports(netlist):
         PORTS[match.group(1).lower()] = [port.lower() for port in match.group(2).split()]
 
 
-def dco_with_loads(band_bits):
+def dco_with_loads(band_bits, probe=False):
     """The DCO with the first stages of the spine driver, the dummy and the
     prescaler on its outputs, their own next gates lumped into capacitors.
 
     With the whole spine driver and prescaler here, steps longer than 2 ps stopped
     on "timestep too small"; the lumped gates keep every edge slow enough for a
-    fiftieth of a period.
+    fiftieth of a period. With probe, the DCO is the copy whose rails are ports.
     """
     bands = " ".join(f"band{bit}" for bit in reversed(range(band_bits)))
     fines = " ".join(f"fine{bit}" for bit in reversed(range(8)))
+    cell = f"{' '.join(RAILS)} dco_probe" if probe else "dco"
     return [
-        f"Xdco vdd 0 en {bands} {fines} outp outn dco",
+        f"Xdco vdd 0 en {bands} {fines} outp outn {cell}",
         f"Nspn spine1 outp 0 0 nmos_rvt l=20n nfin=4 {junction(4)}",
         f"Nspp spine1 outp vload vload pmos_rvt l=20n nfin=4 {junction(4)}",
         f"Ndmn dummy outn 0 0 nmos_rvt l=20n nfin=4 {junction(4)}",
@@ -340,11 +343,21 @@ def drift(corner, bands, periods_now):
 # DCO noise: ISF from charge kicks, device noise from .noise at bias points
 
 ISF_STEP = 2e-12                # 125 steps a cycle at 4.0 GHz
-ISF_KICKS = 16
+# Sixteen kicks and bias points a cycle left the white FM 0.4 dB low at typical
+# against 32, because the ISF and the noise both peak at the edges.
+ISF_KICKS = 32
 ISF_SPACING = 2                 # cycles from one kick to the next
 KICK_SHARE = 0.02               # kick charge as a share of one node's swing charge
-BIAS_POINTS = 16
+KICK_LIMIT = 0.05               # of the supply for a kicked node's step, of a cycle for the shift
+RAIL_KICKS = 8
+# A rail holds far more charge than a ring node, and a kick of a ring node's
+# size moved the edges by only 85 fs at typical, against a period that wanders
+# by 4 fs a cycle, so the rails take four times the charge (a 12 mV step).
+RAIL_KICK_SCALE = 4
+BIAS_POINTS = 32
 RING_NODES = 8                  # four pseudo-differential stages
+RAILS = ("vdd_ring", "vss_ring")
+NOISE_AT = 1e9
 
 
 def code_levels(band_bits, band, fine, ramp=True):
@@ -359,22 +372,30 @@ def code_levels(band_bits, band, fine, ramp=True):
     return lines
 
 
-def ring_run(corner, folder, name, band, fine, stop, kicks=(), save_all=False):
-    """The DCO at one setting from a supply ramp, with optional charge kicks into outp.
+def ring_run(corner, folder, name, band, fine, stop, node="outp", kicks=(), save_all=False):
+    """The DCO at one setting from a supply ramp, its rails brought out as ports,
+    with optional charge kicks into one node.
 
-    kicks are (time, charge) pairs, each a 2 ps triangle of current.
+    kicks are (time, charge) pairs, each a 2 ps triangle of current. save_all
+    keeps every named node of the DCO rather than every vector, whose raw file
+    took 5 s to read.
     """
-    lines = [f"DCO ring run ({name})", f".include {corner.header}", f".include {corner.netlist}"]
+    lines = [f"DCO ring run ({name})", f".include {corner.header}", f".include {corner.netlist}",
+             probe_subcircuit(corner.netlist, list(RAILS))]
     lines += supply_and_enable(ISF_STEP)
     lines += code_levels(corner.band_bits, band, fine)
-    lines += dco_with_loads(corner.band_bits)
+    lines += dco_with_loads(corner.band_bits, probe=True)
     if kicks:
         points = ["0 0"]
         for when, charge in kicks:
             peak = charge / 1e-12
             points += [f"{when - 1e-12:.6g} 0", f"{when:.6g} {peak:.6g}", f"{when + 1e-12:.6g} 0"]
-        lines.append(f"Ikick 0 outp pwl({' '.join(points)})")
-    saved = "all" if save_all else "v(outp) i(vdd)"
+        lines.append(f"Ikick 0 {node} pwl({' '.join(points)})")
+    saved = [f"v({node})" for node in ("outp", *RAILS)] + ["i(vdd)"]
+    if save_all:
+        inner = [f"v(xdco.{node})" for node in dco_inner_nodes(corner.netlist)]
+        saved = inner + ["v(outn)"] + saved
+    saved = " ".join(saved)
     lines += [f".tran {ISF_STEP / 2:.4g} {stop:.6g} 0 {ISF_STEP:.4g} uic",
               ".control", "set filetype=binary", "run", f"write {name}.raw {saved}",
               "echo SIM_END", ".endc", ".end"]
@@ -414,67 +435,185 @@ def probe_subcircuit(netlist, inner):
     return "\n".join([f".subckt dco_probe {' '.join(ports + inner)}", body.strip(), ".ends dco_probe"])
 
 
-def bias_noise(corner, folder, band, fine, nodes, times, period, edge):
-    """Device noise currents into outp with the ring held at each bias point.
+def dco_elements(netlist):
+    """Devices and capacitors of the dco subcircuit: name -> (kind, nodes), lower case.
 
-    Every ring node is held at its transient value through a noiseless 1 ohm
-    resistor, so the noise voltage on outp reads as its short-circuit noise
-    current in A/sqrt(Hz). The 1 Gohm shunts let the operating point converge
-    on the first Newton run; with 1 Tohm it fell back to gmin and source
-    stepping and a transient op, 20 s a point, for the same noise.
+    A device's nodes are drain, gate, source and bulk; a capacitor's its two ends.
+    """
+    text = Path(netlist).read_text()
+    match = re.search(r"^\s*\.subckt\s+dco\s+.*?$(.*?)^\s*\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise spicerun.SimulationError("no dco subcircuit to read")
+    elements = {}
+    for line in match.group(1).splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0][0] in "*.+":
+            continue
+        kind = words[0][0].lower()
+        count = {"n": 4, "c": 2, "r": 2}.get(kind)
+        if count is None:
+            raise MeasurementError(f"dco element of unknown kind: {line.strip()}")
+        if len(words) < count + 1:
+            raise MeasurementError(f"dco element with too few nodes: {line.strip()}")
+        elements[words[0].lower()] = (kind, [node.lower() for node in words[1:count + 1]])
+    return elements
+
+
+def dco_inner_nodes(netlist):
+    """Named nodes inside the dco subcircuit that are not its ports."""
+    match = re.search(r"^\s*\.subckt\s+dco\s+(.*)$", Path(netlist).read_text(), re.M | re.I)
+    if not match:
+        raise spicerun.SimulationError("no dco subcircuit to read")
+    ports = {port.lower() for port in match.group(1).split()}
+    nodes = {node for _, terminals in dco_elements(netlist).values() for node in terminals}
+    return sorted(nodes - ports - set(RAILS))
+
+
+def noise_owners(elements, ring, stops):
+    """The ring node whose noise each device carries, or None for a device shared by all.
+
+    A device belongs to the ring nodes that its channel reaches through other
+    channels and capacitors without crossing a ring node, a rail or a supply, so
+    a bank switch belongs to the node of its capacitor. A device that reaches
+    two ring nodes is not one node's and stops the count.
+    """
+    links = {}
+    for kind, nodes in elements.values():
+        ends = (nodes[0], nodes[2]) if kind == "n" else tuple(nodes)
+        for a, b in (ends, ends[::-1]):
+            links.setdefault(a, set()).add(b)
+    owners = {}
+    for name, (kind, nodes) in elements.items():
+        if kind != "n":
+            continue
+        reached = set()
+        seen = set()
+        todo = [nodes[0], nodes[2]]
+        while todo:
+            node = todo.pop()
+            if node in seen:
+                continue
+            seen.add(node)
+            if node in ring:
+                reached.add(node)
+            elif node not in stops:
+                todo.extend(links.get(node, ()))
+        if len(reached) > 1:
+            raise MeasurementError(f"dco device {name} reaches ring nodes {sorted(reached)}")
+        owners[name] = reached.pop() if reached else None
+    return owners
+
+
+def bias_noise(corner, folder, band, fine, nodes, rails, times, period, edge):
+    """Device noise currents into outp and into each rail with the ring held at
+    each bias point.
+
+    Every ring node and both rails are held at their transient values through
+    noiseless 1 ohm resistors, so the noise voltage across a hold reads as the
+    short-circuit noise current into that node in A/sqrt(Hz). Returns the bias
+    phases and, for each output node, device -> (white, flicker) rows over the
+    bias points.
+
+    The 1 Gohm shunts let the operating point converge; with 1 Tohm it fell
+    back to gmin and source stepping and a transient op, 20 s a point, for the
+    same noise. gmin stepping is skipped because the fine bank's varactors make
+    the first Newton run singular at every point and source stepping then
+    reaches the same point three times faster. The bank's flicker noise is
+    1/f (the kit sets no other exponent), so one frequency gives both parts.
     """
     inner = [name.split(".", 1)[1] for name, _ in nodes if name.startswith("xdco.")]
     ports = {name: (name if not name.startswith("xdco.") else "r_" + name.split(".", 1)[1])
              for name, _ in nodes}
+    ports.update({rail: f"r_{rail}" for rail in RAILS})
     bands = " ".join(f"band{bit}" for bit in reversed(range(corner.band_bits)))
     fines = " ".join(f"fine{bit}" for bit in reversed(range(8)))
-    lines = [f"DCO device noise at bias points", f".include {corner.header}",
-             f".include {corner.netlist}", probe_subcircuit(corner.netlist, inner),
-             ".options rshunt=1e9 sparse", "Vdd vdd 0 {vdd}", "Vload vload 0 {vdd}",
-             "Ven en 0 {vdd}"]
+    lines = ["DCO device noise at bias points", f".include {corner.header}",
+             f".include {corner.netlist}", probe_subcircuit(corner.netlist, inner + list(RAILS)),
+             ".options rshunt=1e9 sparse gminsteps=0 itl1=400", "Vdd vdd 0 {vdd}",
+             "Vload vload 0 {vdd}", "Ven en 0 {vdd}"]
     lines += code_levels(corner.band_bits, band, fine, ramp=False)
     lines.append(f"Xdco vdd 0 en {bands} {fines} outp outn "
-                 + " ".join(ports[f"xdco.{name}"] for name in inner) + " dco_probe")
+                 + " ".join(ports[f"xdco.{name}"] for name in inner)
+                 + " " + " ".join(ports[rail] for rail in RAILS) + " dco_probe")
     lines += dco_with_loads(corner.band_bits)[1:]
     phases = (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS
     instants = edge + phases * period
     levels = {name: np.interp(instants, times, values) for name, values in nodes}
+    for rail, values in rails.items():
+        levels[rail] = np.interp(instants, times, values)
     for name, node in ports.items():
         ac = " ac 1" if name == "outp" else ""
         lines.append(f"Vf_{node} f_{node} 0 dc {levels[name][0]:.6g}{ac}")
         lines.append(f"Rf_{node} {node} f_{node} 1 noisy=0")
+    outputs = {"outp": "outp", **{rail: ports[rail] for rail in RAILS}}
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for index in range(BIAS_POINTS):
         for name, node in ports.items():
             lines.append(f"alter vf_{node} dc={levels[name][index]:.6g}")
-        lines += ["noise v(outp) vf_outp dec 1 1e4 1e9 1", "setplot noise1",
-                  f"wrdata bias{index}.txt all", "destroy all"]
+        for label, node in outputs.items():
+            lines += [f"noise v({node}) vf_outp lin 1 {NOISE_AT:g} {NOISE_AT:g} 1",
+                      "setplot noise1", f"wrdata bias{index}_{label}.txt all", "destroy all"]
     lines += ["echo SIM_END", ".endc", ".end"]
     deck = Path(folder) / "dco_noise.sp"
     deck.write_text("\n".join(lines) + "\n")
     corner.run(deck, folder)
 
-    white, flicker = [], []
-    names = None
-    for index in range(BIAS_POINTS):
-        devices = noise.device_noise(noise.read_wrdata(Path(folder) / f"bias{index}.txt"),
-                                     white_at=1e9, flicker_at=1e4)
-        if names is None:
-            names = sorted(devices)
-        elif sorted(devices) != names:
+    tables = {}
+    for label in outputs:
+        rows = []
+        for index in range(BIAS_POINTS):
+            rows.append(noise.device_noise(
+                noise.read_wrdata(Path(folder) / f"bias{index}_{label}.txt"),
+                white_at=NOISE_AT, flicker_at=NOISE_AT))
+        names = sorted(rows[0])
+        if any(sorted(row) != names for row in rows):
             raise MeasurementError("bias points list different devices")
-        white.append([devices[name][0] for name in names])
-        flicker.append([devices[name][1] for name in names])
-    return phases, np.array(white).T, np.array(flicker).T
+        tables[label] = {name: (np.array([row[name][0] for row in rows]),
+                                np.array([row[name][1] for row in rows])) for name in names}
+    if len({tuple(sorted(table)) for table in tables.values()}) != 1:
+        raise MeasurementError("the noise outputs list different devices")
+    return phases, tables
+
+
+def kick_size(times, values, kick_times, period):
+    """Largest step of a kicked node across its kicks (V), less the same stretch a cycle earlier."""
+    steps = []
+    for when in kick_times:
+        now = np.interp([when - 1e-12, when + 1.5e-12], times, values)
+        before = np.interp([when - period - 1e-12, when - period + 1.5e-12], times, values)
+        steps.append(abs((now[1] - now[0]) - (before[1] - before[0])))
+    return float(max(steps))
+
+
+def node_lags(data, ring, vdd, edge, period):
+    """Share of a cycle by which each ring node's rising edge follows outp's."""
+    lags = {}
+    for node in ring:
+        values = data.get("v(outp)" if node == "outp" else
+                          "v(outn)" if node == "outn" else f"v(xdco.{node})")
+        if values is None:
+            raise MeasurementError(f"ring node {node} was not saved")
+        rises = crossings(data["time"], values, vdd / 2, "rise")
+        rises = rises[rises >= edge - 0.01 * period]
+        if rises.size == 0:
+            raise MeasurementError(f"ring node {node} never rises after {edge:.4g} s")
+        lags[node] = float(((rises[0] - edge) / period) % 1)
+    return lags
 
 
 def dco_noise(corner, band, fine, guess):
-    """ISF of outp and device noise at one setting, as white and flicker FM coefficients."""
+    """ISFs of outp and both rails and device noise at one setting, as white and flicker FM.
+
+    Ring devices are counted at outp once for each of the eight ring nodes, and
+    shared devices (header, footer, their gate drivers) once, each with the ISFs
+    of the held nodes that its current enters.
+    """
     folder = corner.workers[0]
     settle = T_LEAD + 0.8e-9
     reference = ring_run(corner, folder, "isf_reference", band, fine,
                          settle + 9 * guess, save_all=True)
     outp, current = require(reference, ["v(outp)", "i(vdd)"])
+    rails = dict(zip(RAILS, require(reference, [f"v({rail})" for rail in RAILS])))
     edges = crossings(reference["time"], outp, corner.vdd / 2, "rise")
     edges = edges[edges > settle]
     if edges.size < 5:
@@ -484,32 +623,134 @@ def dco_noise(corner, band, fine, guess):
     supply = -np.trapezoid(current[window], reference["time"][window]) / (edges[-1] - edges[0])
     nodes = ring_nodes(reference, corner.vdd, edges[0])
 
-    # kicks, each one ISF_SPACING cycles after the last, at phases across the cycle
+    # ring nodes: those that swing and reach a rail through a channel
+    elements = dco_elements(corner.netlist)
+    swinging = {name.split(".", 1)[-1] for name, _ in nodes}
+    ring = {node for kind, terminals in elements.values() if kind == "n"
+            for node, other in ((terminals[0], terminals[2]), (terminals[2], terminals[0]))
+            if node in swinging and other in RAILS}
+    if len(ring) != RING_NODES or "outp" not in ring:
+        raise MeasurementError(f"found ring nodes {sorted(ring)}, expected {RING_NODES} with outp")
+    lags = node_lags(reference, ring, corner.vdd, edges[-3], period)
+
+    # Kicks, each ISF_SPACING cycles after the last, at phases across the cycle.
+    # The period has settled to a few fs a cycle two cycles after `settle`.
     swing_charge = supply * period / RING_NODES
     charge = KICK_SHARE * swing_charge
-    first = edges[-1] + period
-    kick_phases = (np.arange(ISF_KICKS) + 0.5) / ISF_KICKS
-    kick_times = first + (np.arange(ISF_KICKS) * ISF_SPACING + kick_phases) * period
-    stop = kick_times[-1] + (ISF_SPACING + 0.5) * period
+    first = edges[1] + period
+    kick_phases = {"outp": (np.arange(ISF_KICKS) + 0.5) / ISF_KICKS}
+    # The rails' ISF is nearly flat, so fewer kicks do; they alternate between
+    # the two halves of each eighth of a cycle, where the ring's edges fall.
+    count = np.arange(RAIL_KICKS)
+    kick_phases.update({rail: (2 * count + count % 2 + 0.5) / (2 * RAIL_KICKS) for rail in RAILS})
+    charges = {"outp": charge, **{rail: RAIL_KICK_SCALE * charge for rail in RAILS}}
+    kick_times = {node: first + (np.arange(phases.size) * ISF_SPACING + phases) * period
+                  for node, phases in kick_phases.items()}
 
-    def kicked(folder):
-        data = ring_run(corner, folder, "isf_kicked", band, fine, stop,
-                        kicks=[(t, charge) for t in kick_times])
-        outp, = require(data, ["v(outp)"])
-        return crossings(data["time"], outp, corner.vdd / 2, "rise")
+    def kicked(node):
+        def run(folder):
+            times = kick_times[node]
+            stop = times[-1] + (ISF_SPACING + 0.5) * period
+            data = ring_run(corner, folder, f"isf_kicked_{node}", band, fine, stop, node=node,
+                            kicks=[(t, charges[node]) for t in times])
+            outp, = require(data, ["v(outp)"])
+            edges = crossings(data["time"], outp, corner.vdd / 2, "rise")
+            kicked_node, = require(data, [f"v({node})"])
+            return edges, kick_size(data["time"], kicked_node, times, period)
+        return run
 
     def biased(folder):
-        return bias_noise(corner, folder, band, fine, nodes, reference["time"], period,
+        return bias_noise(corner, folder, band, fine, nodes, rails, reference["time"], period,
                           edges[-2])
 
-    kicked_edges, (bias_phases, white, flicker) = parallel(corner, [kicked, biased])
-    isf_phases, isf = noise.isf_from_edges(kicked_edges, period, kick_times, charge,
-                                           after=ISF_SPACING)
-    white_fm, flicker_fm = noise.frequency_noise(isf_phases, isf, bias_phases, white, flicker,
-                                                 nodes=RING_NODES)
-    return {"period": period, "supply_a": supply, "nodes": len(nodes), "charge": charge,
-            "isf_phases": isf_phases, "isf": isf, "white_fm": white_fm,
-            "flicker_fm": flicker_fm}
+    kick_nodes = ("outp",) + RAILS
+    *runs, (bias_phases, tables) = parallel(corner, [kicked(node) for node in kick_nodes]
+                                            + [biased])
+    isfs = {}
+    steps = {}
+    for node, (kicked_edges, step) in zip(kick_nodes, runs):
+        isfs[node] = noise.isf_from_edges(kicked_edges, period, kick_times[node], charges[node],
+                                          after=ISF_SPACING)
+        steps[node] = step
+        # A kick must move its node by a few percent of the supply at most, as a
+        # ring node's kick of 2% of its swing charge does, and the next edges by a
+        # small part of a cycle.
+        if step > KICK_LIMIT * corner.vdd:
+            raise MeasurementError(f"a kick moved {node} by {step * 1e3:.1f} mV, "
+                                   "too far for a linear response")
+        if np.max(np.abs(isfs[node][1])) * charges[node] > KICK_LIMIT * period:
+            raise MeasurementError(f"a kick into {node} moved the edges by more than "
+                                   f"{KICK_LIMIT:.0%} of a cycle")
+
+    result = count_noise(elements, ring, lags, isfs, bias_phases, tables)
+    power = supply * corner.vdd
+    return {"period": period, "supply_a": supply, "power_w": power, "nodes": len(nodes),
+            "charges": charges, "isfs": isfs, "kick_step_v": steps, "lags": lags, **result}
+
+
+def count_noise(elements, ring, lags, isfs, bias_phases, tables):
+    """White and flicker FM of the DCO, coherently, with the white FM's shares.
+
+    A device whose channel carries one ring node's noise is counted at outp,
+    once for each ring node's lag: the same device at another node sees outp's
+    ISF moved by that node's lag against the rails. Its current enters the ring
+    node and leaves the rail it connects to. Every other device is counted
+    once, and its current's direction at the held nodes is taken as the worse
+    of the two. Devices of other ring nodes are the copies already counted at
+    outp. We assume the eight ring nodes are alike, not that the rails' ISF
+    repeats every eighth of a cycle, so the rails' ISF is read at each node's
+    own lag; `rail_isf_spread` says how far the rails are from that symmetry.
+    The hold devices of stage 1 are off while the ring runs, have no copy at
+    outp and are left out.
+    """
+    owners = noise_owners(elements, ring, set(RAILS) | {"vdd", "vss"})
+    shares = {"ring": [0.0, 0.0], **{rail: [0.0, 0.0] for rail in RAILS}}
+    devices = sorted(tables["outp"])
+    counted = 0
+    for device in devices:
+        local = device.split(".", 2)[-1] if device.startswith("n.xdco.") else None
+        owner = owners.get(local) if local else None
+        if local is not None and local not in owners:
+            raise MeasurementError(f"noise data names {device}, which is not in the dco netlist")
+        if owner is not None and owner != "outp":
+            continue
+        white = {node: tables[node][device][0] for node in tables}
+        flicker = {node: tables[node][device][1] for node in tables}
+        if owner == "outp":
+            _, terminals = elements[local]
+            rails = {terminals[0], terminals[2]} & set(RAILS)
+            signs = {node: (1 if node == "outp" else -1 if node in rails else 0) for node in tables}
+            keep = [node for node, sign in signs.items() if sign]
+            white_fm, flicker_fm = noise.coherent_fm(
+                isfs, bias_phases, {node: white[node] for node in keep},
+                {node: flicker[node] for node in keep}, signs={node: signs[node] for node in keep},
+                lags=sorted(lags.values()), own="outp")
+            group = "ring"
+        else:
+            white_fm, flicker_fm = noise.coherent_fm(isfs, bias_phases, white, flicker)
+            reach = {node: float(np.sum(white[node])) for node in tables}
+            group = max(reach, key=reach.get)
+            group = group if group in RAILS else "ring"
+        shares[group][0] += white_fm
+        shares[group][1] += flicker_fm
+        counted += 1
+    white_fm = sum(value[0] for value in shares.values())
+    flicker_fm = sum(value[1] for value in shares.values())
+    if not white_fm > 0:
+        raise MeasurementError("the DCO's devices gave no white noise")
+
+    # the rails' ISF across the eight lags, against its own rms
+    spread = 0.0
+    grid = (np.arange(720) + 0.5) / 720
+    for rail in RAILS:
+        phases, values = isfs[rail]
+        moved = np.array([noise.periodic(phases, values, (grid + lag) % 1)
+                          for lag in lags.values()])
+        spread = max(spread, float(np.sqrt(np.mean(moved.var(axis=0)) / np.mean(moved ** 2))))
+    return {"white_fm": white_fm, "flicker_fm": flicker_fm, "devices": counted,
+            "white_share": {group: value[0] / white_fm for group, value in shares.items()},
+            "flicker_by_group": {group: value[1] for group, value in shares.items()},
+            "rail_isf_spread": spread}
 
 
 # Detector: offset without mismatch, and noise of the sampler
@@ -518,8 +759,23 @@ def dco_noise(corner, band, fine, guess):
 # so breakpoints hold the step there and through the ramp, and it may grow between.
 DETECTOR_STEP = 10e-12
 DETECTOR_PERIOD = 2e-9
-DETECTOR_CYCLES = 9
 SAMPLER_NODES = ("fb_true", "fb_comp", "clock", "early_b", "late_b")
+# fb reaches the detector through the program counter's last two stages, as in
+# the loop and the detector bench, which puts the flip near -20 ps at the source.
+FLIP_CENTRE = -20e-12
+FLIP_SPAN = 40e-12
+FLIP_STEPS = 10                 # 80 ps / 2^10 = 0.078 ps bracket
+PRIOR_DELAY = 40e-12            # fb displacement of the prior decision from the centre
+DECISION_READ = 0.75            # of a period after the test edge, past the retiming fall
+DECISION_PERIOD = 0.5e-9        # the sampler resets within a few tens of ps
+DECISION_FIRST = 0.3e-9
+# Edges that set the sampling instant: output, input, and the share of a
+# shift that reaches the decision (None: the sampler inputs' own slopes decide).
+TIMING_EDGES = (("ref_b", "ref", 1.0), ("clock", "ref_b", 1.0),
+                ("fb_delay_b", "fb", 1.0), ("fb_delayed", "fb_delay_b", 1.0),
+                ("fb_b", "fb_delayed", "fb_true"), ("fb_true", "fb_b", "fb_true"),
+                ("fb_pass", "fb_delayed", "fb_comp"), ("fb_comp", "fb_pass", "fb_comp"))
+EDGE_POINTS = 4
 
 
 def pace(edges, before=20e-12, after=80e-12, step=1e-12, ramp=1.2e-9):
@@ -531,37 +787,45 @@ def pace(edges, before=20e-12, after=80e-12, step=1e-12, ramp=1.2e-9):
     return [f"Vpace pace 0 pwl({' '.join(f'{t:.6g} 0' for t in times)})", "Rpace pace 0 1k"]
 
 
-def detector_run(corner, folder, name, delays, save=()):
-    """The detector with fb displaced by delays[k] (s) at reference edge k + 1.
+def detector_run(corner, folder, name, delays, save=(), start=1, read=0.95, tail=1.0,
+                 period=DETECTOR_PERIOD, first=1e-9, max_step=None):
+    """The detector with fb displaced by delays[k] (s) at reference edge k + start.
 
-    Returns the early level sampled late in each cycle, and the waveforms.
+    Returns the early level sampled `read` of a period after each of those
+    edges, and the waveforms, which run `tail` of a period past the last read.
+    Without max_step, breakpoints hold the step near the edges and it grows to
+    DETECTOR_STEP between them; a short run is cheaper at max_step throughout.
     """
-    period = DETECTOR_PERIOD
-    first = 1e-9
     edge = 20e-12
     ref = f"pulse(0 {{vdd}} {first:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})"
     points = ["0 0"]
     for k, delay in enumerate(delays):
-        rise = first + (k + 1) * period + delay
+        rise = first + (k + start) * period + delay
         fall = rise + period / 2
         points += [f"{rise:.9g} 0", f"{rise + edge:.9g} {{vdd}}",
                    f"{fall:.9g} {{vdd}}", f"{fall + edge:.9g} 0"]
-    stop = first + (len(delays) + 1.95) * period
+    stop = first + (len(delays) - 1 + start + read + tail) * period
     edges = first + np.arange(0, len(delays) + 2, 0.5) * period
     lines = [f"Detector decisions ({name})", f".include {corner.header}", f".include {corner.netlist}",
              ".options method=trap rshunt=1e12",
              f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})",
              f"Vref ref_src 0 {ref}", "Rref ref_src ref {200*rscale}",
-             f"Vfb fb_src 0 pwl({' '.join(points)})", "Rfb fb_src fb {200*rscale}",
-             "Cwref ref 0 {0.15f*wire*cscale}", "Cwfb fb 0 {0.15f*wire*cscale}",
+             f"Vfb fb_src 0 pwl({' '.join(points)})", "Rfb fb_src fb_in {200*rscale}",
+             detector_bench.device("Nfbnn", "fbn", "fb_in", "0", "n", 1),
+             detector_bench.device("Nfbnp", "fbn", "fb_in", "vdd", "p", 1),
+             detector_bench.device("Nfbon", "fb", "fbn", "0", "n", 3),
+             detector_bench.device("Nfbop", "fb", "fbn", "vdd", "p", 3),
+             "Cwref ref 0 {0.15f*wire*cscale}", "Cwfbn fbn 0 {0.15f*wire*cscale}",
+             "Cwfb fb 0 {0.15f*wire*cscale}",
              "Xdut vdd 0 ref fb early bbpd",
              f"Nlon early_load early 0 0 nmos_rvt l=20n nfin=2 {junction(2)}",
              f"Nlop early_load early vdd vdd pmos_rvt l=20n nfin=2 {junction(2)}",
              "Cwearly early 0 {0.15f*wire*cscale}", "Cwload early_load 0 {0.15f*wire*cscale}"]
-    lines += pace(edges)
-    lines += [f".tran 0.5p {stop:.6g} 0 {DETECTOR_STEP:.4g} uic",
+    if max_step is None:
+        lines += pace(edges)
+    lines += [f".tran 0.5p {stop:.6g} 0 {max_step or f'{DETECTOR_STEP:.4g}'} uic",
               ".control", "set filetype=binary", "run",
-              f"write {name}.raw v(early) v(ref) {' '.join(save)}",
+              f"write {name}.raw v(early) v(ref) v(fb) {' '.join(save)}",
               "echo SIM_END", ".endc", ".end"]
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -569,38 +833,75 @@ def detector_run(corner, folder, name, delays, save=()):
     _, data = read_raw(Path(folder) / f"{name}.raw")
     early, = require(data, ["v(early)"])
     # retimed on the falling edge, read just before the next rising edge
-    instants = first + (np.arange(len(delays)) + 1.95) * period
+    instants = first + (np.arange(len(delays)) + start + read) * period
     levels = np.interp(instants, data["time"], early) > corner.vdd / 2
     return levels, data, first
 
 
-def flip(delays, levels):
-    """Midpoint between the last early decision and the first late one of a sweep."""
-    delays = np.asarray(delays)
-    levels = np.asarray(levels, dtype=bool)
-    order = np.argsort(delays)
-    delays, levels = delays[order], levels[order]
-    if not levels[0] or levels[-1]:
-        raise MeasurementError("the detector does not flip inside the sweep")
-    last_early = np.flatnonzero(levels)[-1]
-    first_late = np.flatnonzero(~levels)[0]
-    if first_late < last_early:
-        raise MeasurementError("the detector flips more than once inside a sweep")
-    return 0.5 * (delays[last_early] + delays[first_late])
+class FlipSearch(detector_bench.Detector):
+    """Decisions of the detector bench's bisection, each a test edge after a set prior one.
+
+    Every run has a prior decision on the first reference edge and the test on
+    the next, read after the test edge's retiming, so the state that the prior
+    decision leaves is the one the flip point is found after. A run that stops
+    on a time step too small is run again at the detector bench's next step.
+    """
+
+    def __init__(self, corner, folder, prior):
+        self.corner = corner
+        self.run_dir = folder
+        self.prior = prior
+        self.runs = 0
+        self.retries = 0
+
+    def decide(self, delay):
+        for attempt, max_step in enumerate(detector_bench.MAX_STEPS):
+            self.runs += 1
+            try:
+                levels, data, first = detector_run(
+                    self.corner, self.run_dir, "flip", [self.prior, delay], start=0,
+                    read=DECISION_READ, tail=0.05, period=DECISION_PERIOD,
+                    first=DECISION_FIRST, max_step=max_step)
+                break
+            except spicerun.SimulationError:
+                if attempt == len(detector_bench.MAX_STEPS) - 1:
+                    raise
+                self.retries += 1
+        if levels[0] != (self.prior < FLIP_CENTRE):
+            raise MeasurementError(f"the prior decision at {self.prior * 1e12:+.0f} ps "
+                                   "came out the wrong way")
+        return bool(levels[1]), pin_delay(data, self.corner.vdd, first + DECISION_PERIOD)
+
+
+def pin_delay(data, vdd, reference_edge):
+    """fb's rise at the detector's pin less ref's, at the given reference edge."""
+    ref = crossings(data["time"], require(data, ["v(ref)"])[0], vdd / 2, "rise")
+    fb = crossings(data["time"], require(data, ["v(fb)"])[0], vdd / 2, "rise")
+    if ref.size == 0 or fb.size == 0:
+        raise MeasurementError("ref or fb never rose in a decision run")
+    ref_edge = ref[np.argmin(np.abs(ref - reference_edge))]
+    fb_edge = fb[np.argmin(np.abs(fb - ref_edge))]
+    if abs(fb_edge - ref_edge) > DECISION_PERIOD / 4:
+        raise MeasurementError("no fb edge near the tested reference edge")
+    return float(fb_edge - ref_edge)
 
 
 def detector_offset(corner):
-    """Flip point after early decisions (rising sweep) and after late ones (falling
-    sweep), in 1.5 ps steps; the offset is their mean."""
-    delays = np.linspace(-6e-12, 6e-12, DETECTOR_CYCLES)
+    """Flip point at the pins after an early and after a late decision, each
+    bisected to under 0.1 ps; the offset is their mean. Also returns the
+    source delay at the flip, which the noise run is balanced at."""
 
-    def sweep(name, values):
-        return lambda folder: detector_run(corner, folder, name, values)[0]
+    def search(prior):
+        def run(folder):
+            finder = FlipSearch(corner, folder, prior)
+            pin, source = finder.bracketed_flip(FLIP_CENTRE, FLIP_SPAN, FLIP_STEPS)
+            return pin, source, finder.runs
+        return run
 
-    up, down = parallel(corner, [sweep("offset_up", delays), sweep("offset_down", delays[::-1])])
-    after_early = flip(delays, up)
-    after_late = flip(delays[::-1], down)
-    return 0.5 * (after_early + after_late), after_early, after_late
+    (after_early, early_source, early_runs), (after_late, late_source, late_runs) = parallel(
+        corner, [search(FLIP_CENTRE - PRIOR_DELAY), search(FLIP_CENTRE + PRIOR_DELAY)])
+    return (0.5 * (after_early + after_late), after_early, after_late, early_runs + late_runs,
+            0.5 * (early_source + late_source))
 
 
 def probe_copy(netlist, cell, inner):
@@ -613,8 +914,9 @@ def probe_copy(netlist, cell, inner):
                       match.group(2).strip(), f".ends {cell}_probe"])
 
 
-def detector_noise(corner, offset, points=6):
-    """rms timing noise of the sampler at balance (s).
+def detector_noise(corner, balance, points=6):
+    """rms timing noise of the sampler at balance and of the edges that set
+    its sampling instant (s), each alone.
 
     The sampler is held at bias points across its integration window, from the
     transient at balance: the clock and both outputs through noiseless 1 ohm
@@ -625,10 +927,12 @@ def detector_noise(corner, offset, points=6):
     (input slope * sum(g dt)).
     """
     folder = corner.workers[0]
+    edge_nodes = {name for edge in TIMING_EDGES for name in edge[:2]} - {"ref", "fb"}
     saved = [f"v(xdut.{node})" for node in SAMPLER_NODES]
-    delays = np.full(3, offset)
+    saved += [f"v(xdut.{node})" for node in sorted(edge_nodes - set(SAMPLER_NODES))]
+    delays = np.full(3, balance)
     _, data, first = detector_run(corner, folder, "balanced", delays, save=saved)
-    vectors = dict(zip(SAMPLER_NODES, require(data, saved)))
+    vectors = dict(zip(SAMPLER_NODES, require(data, saved[:len(SAMPLER_NODES)])))
     time_axis = data["time"]
     half = corner.vdd / 2
 
@@ -692,8 +996,109 @@ def detector_noise(corner, offset, points=6):
     step = integration / points
     charge_noise = math.sqrt(0.5 * sum(current) * step)
     signal = slope * sum(transconductance) * step
-    return charge_noise / signal, {"integration_s": integration, "slope_v_per_s": slope,
-                                   "sampler_gm_a_per_v": max(transconductance)}
+    buffers, edges = edge_noise(corner, folder, data, first + 3 * DETECTOR_PERIOD)
+    return charge_noise / signal, buffers, {
+        "integration_s": integration, "slope_v_per_s": slope,
+        "sampler_gm_a_per_v": max(transconductance), "edges": edges}
+
+
+def edge_noise(corner, folder, data, reference_edge):
+    """rms timing noise of the buffer and delay edges at one balanced reference edge (s).
+
+    Each edge's output is held at bias points from where it leaves its rail by
+    a tenth of the supply to its mid-supply crossing, with every other node of
+    the path held too. .noise gives the noise current S_i into the output and,
+    at 1 GHz and 1 THz, its admittance, whose rise gives the node's capacitance
+    C. The charge sqrt(sum(S_i dt) / 2) collected over the edge moves the
+    crossing by that over C times the slope. A shift of one sampler input
+    moves the decision by its share of the two inputs' slopes. The edges are
+    added in power.
+    """
+    time_axis = data["time"]
+    half = corner.vdd / 2
+    names = sorted({name for edge in TIMING_EDGES for name in edge[:2]})
+    waves = {}
+    for name in names:
+        waves[name], = require(data, [f"v({name})" if name in ("ref", "fb") else f"v(xdut.{name})"])
+    held = [name for name in names if name not in ("ref", "fb")] + ["early_b", "late_b"]
+    for name in ("early_b", "late_b"):
+        waves[name], = require(data, [f"v(xdut.{name})"])
+
+    # each output's crossing, slope and window at this edge
+    crossing, slope, instants = {}, {}, {}
+    for output, _, _ in TIMING_EDGES:
+        values = waves[output]
+        found = []
+        for direction in ("rise", "fall"):
+            times = crossings(time_axis, values, half, direction)
+            times = times[np.abs(times - reference_edge) < 0.3e-9]
+            found += [(when, direction) for when in times]
+        if len(found) != 1:
+            raise MeasurementError(f"{output} crosses mid-supply {len(found)} times "
+                                   "at the balanced edge")
+        when, direction = found[0]
+        level = 0.1 * corner.vdd if direction == "rise" else 0.9 * corner.vdd
+        starts = crossings(time_axis, values, level, direction)
+        starts = starts[(starts < when) & (starts > when - 0.3e-9)]
+        if starts.size == 0:
+            raise MeasurementError(f"{output} has no start of its edge before {when:.4g} s")
+        crossing[output] = when
+        slope[output] = abs(float(np.interp(when, time_axis, np.gradient(values, time_axis))))
+        instants[output] = starts[-1] + (np.arange(EDGE_POINTS) + 0.5) / EDGE_POINTS * (
+            when - starts[-1])
+
+    inner = " ".join(f"r_{name}" for name in held)
+    lines = ["Buffer and delay edges that set the sampling instant", f".include {corner.header}",
+             f".include {corner.netlist}", probe_copy(corner.netlist, "bbpd", held),
+             ".options rshunt=1e9 sparse", "Vdd vdd 0 {vdd}", "Vref ref 0 0", "Vfb fb 0 0",
+             f"Xdut vdd 0 ref fb early {inner} bbpd_probe",
+             f"Nlon early_load early 0 0 nmos_rvt l=20n nfin=2 {junction(2)}",
+             f"Nlop early_load early vdd vdd pmos_rvt l=20n nfin=2 {junction(2)}"]
+    for name in held:
+        lines += [f"Vf_{name} f_{name} 0 dc 0 ac 1", f"Rf_{name} r_{name} f_{name} 1 noisy=0"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for number, (output, _, _) in enumerate(TIMING_EDGES):
+        for index, when in enumerate(instants[output]):
+            for name in names + ["early_b", "late_b"]:
+                source = f"v{name}" if name in ("ref", "fb") else f"vf_{name}"
+                lines.append(f"alter {source} dc={np.interp(when, time_axis, waves[name]):.6g}")
+            lines += [f"noise v(r_{output}, f_{output}) vf_{output} lin 2 1e9 1e12",
+                      "setplot noise1",
+                      f"wrdata edge{number}_{index}.txt inoise_spectrum onoise_spectrum",
+                      "destroy all"]
+    lines += ["echo SIM_END", ".endc", ".end"]
+    deck = Path(folder) / "edge_noise.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    corner.run(deck, folder)
+
+    sides = {name: slope[name] / (slope["fb_true"] + slope["fb_comp"])
+             for name in ("fb_true", "fb_comp")}
+    total = 0.0
+    edges = {}
+    for number, (output, _, share) in enumerate(TIMING_EDGES):
+        current, capacitance = [], []
+        for index in range(EDGE_POINTS):
+            columns = noise.read_wrdata(Path(folder) / f"edge{number}_{index}.txt")
+            if "inoise_spectrum" not in columns or "onoise_spectrum" not in columns:
+                raise MeasurementError(f"edge noise run of {output} gave no noise")
+            out, referred = columns["onoise_spectrum"], columns["inoise_spectrum"]
+            if out.size != 2:
+                raise MeasurementError(f"edge noise run of {output} lacks its two frequencies")
+            admittance = out / referred
+            current.append(out[0] ** 2)
+            capacitance.append(math.sqrt(max(admittance[1] ** 2 - admittance[0] ** 2, 0.0))
+                               / (2 * math.pi * 1e12))
+        capacitance = float(np.mean(capacitance))
+        if not capacitance > 0:
+            raise MeasurementError(f"no capacitance found at {output}")
+        step = (instants[output][1] - instants[output][0])
+        charge = math.sqrt(0.5 * sum(current) * step)
+        weight = sides[share] if isinstance(share, str) else share
+        sigma = weight * charge / (capacitance * slope[output])
+        edges[output] = {"sigma_s": sigma, "capacitance_f": capacitance,
+                         "slope_v_per_s": slope[output], "window_s": step * EDGE_POINTS}
+        total += sigma ** 2
+    return math.sqrt(total), edges
 
 
 def factor_bands(bands, periods128):
@@ -747,8 +1152,9 @@ def measure_blocks(corner, full_table=False):
     dco = dco_noise(corner, band, fine, target)
     stage("dco_noise")
 
-    offset, after_early, after_late = detector_offset(corner)
-    detector_sigma, detector_details = detector_noise(corner, offset)
+    offset, after_early, after_late, flip_runs, balance = detector_offset(corner)
+    sampler_sigma, buffer_sigma, detector_details = detector_noise(corner, balance)
+    detector_sigma = math.hypot(sampler_sigma, buffer_sigma)
     stage("detector")
 
     steps = 100 * (p0 / p255 - 1) / 255
@@ -764,8 +1170,38 @@ def measure_blocks(corner, full_table=False):
         ["band table slice: bands between the measured ones are interpolated in log period"])
     details = {"stages": stages, "dco": dco, "noise_band": band, "noise_fine": fine,
                "detector_after_early_s": after_early, "detector_after_late_s": after_late,
-               **detector_details}
+               "detector_flip_runs": flip_runs, "detector_sampler_s": sampler_sigma,
+               "detector_buffer_s": buffer_sigma, **detector_details}
     return params, details
+
+
+def block_figures(corner, details):
+    """The DCO's noise against the ideal ring and the detector's noise by part."""
+    dco = details["dco"]
+    white, flicker, power = dco["white_fm"], dco["flicker_fm"], dco["power_w"]
+    bound = noise.ring_bound(power, corner.temp)
+    level = noise.phase_noise_dbc(white, flicker, 1e6, figures.F_OUT)
+    figures_out = [
+        ("dco_white_fm", white),
+        ("dco_flicker_fm", flicker),
+        ("dco_power_mw", power * 1e3),
+        ("dco_fm_bound", bound),
+        ("dco_bound_margin_db", 10 * math.log10(white / bound)),
+        ("dco_l1mhz_dbc", level),
+        ("dco_fom_db", noise.figure_of_merit(level, 1e6, figures.F_OUT, power)),
+    ]
+    figures_out += [(f"dco_white_share_{group}", share)
+                    for group, share in dco["white_share"].items()]
+    figures_out += [
+        ("dco_rail_isf_spread", dco["rail_isf_spread"]),
+        ("dco_kick_mv", max(dco["kick_step_v"].values()) * 1e3),
+        ("detector_sampler_noise_ps", details["detector_sampler_s"] * 1e12),
+        ("detector_buffer_noise_ps", details["detector_buffer_s"] * 1e12),
+        ("detector_offset_after_early_ps", details["detector_after_early_s"] * 1e12),
+        ("detector_offset_after_late_ps", details["detector_after_late_s"] * 1e12),
+        ("detector_flip_runs", details["detector_flip_runs"]),
+    ]
+    return figures_out
 
 
 def cpu_seconds():
@@ -824,6 +1260,8 @@ def main():
     params, details = measure_blocks(corner, full_table=bool(args.extract))
     for name, seconds in details["stages"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
+    for name, value in block_figures(corner, details):
+        print(f"{name} = {value:.6g}")
     model_params.dump(params, run_dir / "params.toml", "python3 benches/model.py",
                       f"block measurements in {run_dir}")
     if args.extract:
@@ -841,6 +1279,9 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"cpu_model_s = {cpu_seconds() - model_start:.1f}")
     print(f"cpu_s = {cpu_seconds() - start:.1f}")
+    # A white FM below the ideal ring's bound means a source was not counted. The
+    # check comes last so that the run still prints every figure.
+    noise.check_bound(details["dco"]["white_fm"], details["dco"]["power_w"], corner.temp)
     return 0
 
 

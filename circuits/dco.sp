@@ -2,12 +2,23 @@
 .subckt dco vdd vss en band6 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn
 
 * enable
-Nenn en_b en vss vss nmos_rvt l=20n nfin=60 aseo=7.128e-14 adeo=7.128e-14 pseo=3.328e-06 pdeo=3.328e-06 $ a quarter of the 240-fin hold device it drives
-Nenp en_b en vdd vdd pmos_rvt l=20n nfin=60 aseo=7.128e-14 adeo=7.128e-14 pseo=3.328e-06 pdeo=3.328e-06 $ as above
+* The header and footer are off while en is low, so the hold devices below
+* do not fight stage 1 on live rails. The ring's switching kicks their gates
+* through the overlap, so each gate has a wide driver and a decoupling
+* capacitor to the rail it would otherwise be tied to. That keeps the kick and
+* the drivers' own noise off the header and footer.
+Nen1n en_x en vss vss nmos_rvt l=20n nfin=24 aseo=2.8512e-14 adeo=2.8512e-14 pseo=1.384e-06 pdeo=1.384e-06 $ light load on the en pin
+Nen1p en_x en vdd vdd pmos_rvt l=20n nfin=24 aseo=2.8512e-14 adeo=2.8512e-14 pseo=1.384e-06 pdeo=1.384e-06 $ as above
+Nen2n en_d en_x vss vss nmos_rvt l=20n nfin=120 aseo=1.4256e-13 adeo=1.4256e-13 pseo=6.568e-06 pdeo=6.568e-06 $ an eighth of the 950 gate fins on en_d
+Nen2p en_d en_x vdd vdd pmos_rvt l=20n nfin=120 aseo=1.4256e-13 adeo=1.4256e-13 pseo=6.568e-06 pdeo=6.568e-06 $ holds the footer's gate at vdd when running
+Nen3n en_b en_d vss vss nmos_rvt l=20n nfin=120 aseo=1.4256e-13 adeo=1.4256e-13 pseo=6.568e-06 pdeo=6.568e-06 $ holds the header's gate at 0 V when running
+Nen3p en_b en_d vdd vdd pmos_rvt l=20n nfin=120 aseo=1.4256e-13 adeo=1.4256e-13 pseo=6.568e-06 pdeo=6.568e-06 $ as above
+Cdhead en_b vss {100f*cscale} $ five times the header's 20 fF gate
+Cdfoot en_d vdd {100f*cscale} $ as above, to vdd like the footer's old gate
 
-* ring rails, lightly starved
-Nhead vdd_ring vss vdd vdd pmos_rvt l=20n nfin=470 aseo=5.5836e-13 adeo=5.5836e-13 pseo=2.5468e-05 pdeo=2.5468e-05 $ 2.94 times a main inverter, sets band 0 at slow just above the range
-Nfoot vss_ring vdd vss vss nmos_rvt l=20n nfin=470 aseo=5.5836e-13 adeo=5.5836e-13 pseo=2.5468e-05 pdeo=2.5468e-05 $ matches the header
+* ring rails, lightly starved, off while en is low
+Nhead vdd_ring en_b vdd vdd pmos_rvt l=20n nfin=470 aseo=5.5836e-13 adeo=5.5836e-13 pseo=2.5468e-05 pdeo=2.5468e-05 $ 2.94 times a main inverter, sets band 0 at slow just above the range
+Nfoot vss_ring en_d vss vss nmos_rvt l=20n nfin=470 aseo=5.5836e-13 adeo=5.5836e-13 pseo=2.5468e-05 pdeo=2.5468e-05 $ matches the header
 
 * stage 1, crossed input closes the ring
 Nm1an a1 outn vss_ring vss nmos_rvt l=40n nfin=160 aseo=1.9008e-13 adeo=1.9008e-13 pseo=8.728e-06 pdeo=8.728e-06 $ 160 fins set the drive for about 2 mW at 4 GHz, l=40n for flicker noise
@@ -50,10 +61,12 @@ Nx4bn outn outp vss_ring vss nmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068
 Nx4bp outn outp vdd_ring vdd pmos_rvt l=40n nfin=110 aseo=1.3068e-13 adeo=1.3068e-13 pseo=6.028e-06 pdeo=6.028e-06 $ coupling inverter
 
 * hold stage 1 apart while en is low
-* The ring's odd inversion makes stage 1 fight these devices, so each outdrives a
-* starved main inverter. Their drains are alike, which keeps a1 and b1 balanced.
-Nhoap a1 en vdd vdd pmos_rvt l=20n nfin=240 aseo=2.8512e-13 adeo=2.8512e-13 pseo=1.3048e-05 pdeo=1.3048e-05 $ 1.5 times a main inverter at l=20n
-Nhobn b1 en_b vss vss nmos_rvt l=20n nfin=240 aseo=2.8512e-13 adeo=2.8512e-13 pseo=1.3048e-05 pdeo=1.3048e-05 $ as above
+* With the rails off the ring is still fed through stage 1's cross-coupled
+* pair (a1 to vdd_ring, b1 to vss_ring), and the ring's odd inversion makes
+* stage 1 fight the hold devices on those rails. The held current therefore
+* flows through four devices in series and changes little with the hold size.
+Nhoap a1 en_d vdd vdd pmos_rvt l=20n nfin=240 aseo=2.8512e-13 adeo=2.8512e-13 pseo=1.3048e-05 pdeo=1.3048e-05 $ 240 fins hold a1 and b1 apart by over 80% of the supply; half the size saves only a quarter of the held current and raises f by 0.3 to 0.4%
+Nhobn b1 en_b vss vss nmos_rvt l=20n nfin=240 aseo=2.8512e-13 adeo=2.8512e-13 pseo=1.3048e-05 pdeo=1.3048e-05 $ drain like Nhoap's, which keeps a1 and b1 balanced
 
 * band lines
 * Two inversions per bit, so that a high band bit turns its switches on. The
@@ -250,6 +263,8 @@ Nfn7_a2 fine_line7 a2 fine_line7 vdd pmos_rvt l=20n nfin=574 aseo=6.81912e-13 ad
 Nfn7_b2 fine_line7 b2 fine_line7 vdd pmos_rvt l=20n nfin=574 aseo=6.81912e-13 adeo=6.81912e-13 pseo=3.1084e-05 pdeo=3.1084e-05 $ 1148 fins, 4 under 128 LSB to even the 127 to 128 step
 
 * wire loads
+Cwen_x en_x vss {0.15f*wire*cscale}
+Cwen_d en_d vss {0.15f*wire*cscale}
 Cwen_b en_b vss {0.15f*wire*cscale}
 Cwvdd_ring vdd_ring vss {0.15f*wire*cscale}
 Cwvss_ring vss_ring vss {0.15f*wire*cscale}

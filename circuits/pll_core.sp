@@ -3,12 +3,12 @@
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 p3 p2 p1 p0 s1 s0 spine fb early
 
 * enable driver
-* The ring's 240-fin hold devices sit on the DCO's enable, and a1 kicks them
-* through their gate overlap. Driven straight through the logic's 1k line that
-* node stalled transients on a time step too small, so two inverters drive it.
+* Two inverters buffer the logic's 1k line, so the DCO's enable gets a sharp
+* edge. Driven straight through that line, the pin stalled transients on a time
+* step too small while the hold devices still sat on it.
 Nenan en_b en vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ light load on the logic's line
 Nenap en_b en vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
-Nenbn en_dco en_b vss vss nmos_rvt l=20n nfin=16 aseo=1.9008e-14 adeo=1.9008e-14 pseo=9.52e-07 pdeo=9.52e-07  $ drives the hold devices in about 10 ps
+Nenbn en_dco en_b vss vss nmos_rvt l=20n nfin=16 aseo=1.9008e-14 adeo=1.9008e-14 pseo=9.52e-07 pdeo=9.52e-07  $ two thirds of the DCO's 24-fin enable inverter
 Nenbp en_dco en_b vdd vdd pmos_rvt l=20n nfin=16 aseo=1.9008e-14 adeo=1.9008e-14 pseo=9.52e-07 pdeo=9.52e-07  $ as above
 Cwen_b en_b vss {0.15f*wire*cscale}
 Cwen_dco en_dco vss {0.15f*wire*cscale}

@@ -303,13 +303,17 @@ transistor run are rebuilt.
        rails were never kicked and a share of the header and footer was
        counted eight times as independent.
      - random_jitter optimistic
-     - A shared source gets its own sensitivity and counts once; the model
-       bench is to fail a white FM below 14.66 kT/P. Pending.
+     - Both rails are kicked for their own ISF and held in ``.noise``; a ring
+       device counts once a node, a shared one once. The ``model`` bench fails
+       a white FM below 14.66 kT/P, which it now clears by 0.1 to 0.4 dB, not
+       the 3 to 6 dB expected (see the design-failure notes).
    * - C5
      - Doubling the walk per cycle and the spectrum's density in a copy left
        the model's tests passing.
      - tests too loose
-     - Known-answer tests of the spectrum's level and the walk. Pending.
+     - Known-answer tests of the spectrum's level and the walk with a
+       relative tolerance only (``tests/test_model_levels.py``); each failed
+       in a scratch copy with that figure doubled.
    * - C6
      - A band hop in lock stayed in tracking and landed 3 to 10 LSB off, which
        tracking cannot pull in, and the logic bench hid it with other gains.
@@ -348,22 +352,27 @@ transistor run are rebuilt.
      - While disabled, the hold devices fought stage 1's main inverters and
        the DCO drew 3.8 mW against 2.1 mW running.
      - power while disabled
-     - Header and footer off while ``en`` is low. Pending.
+     - Header and footer off while ``en`` is low. The ring is still fed
+       through stage 1's cross-coupled pair, so a held DCO draws about half of
+       its running power; the ``dco`` bench prints ``held_power_mw``.
    * - C12
      - The DCO bench raised ``en`` before the held state was set, so its
        start-up figure was power-up settling.
      - dco_startup figure wrong
-     - Enable well after the ramp and reject a start whose sides were not held
-       apart. Pending.
+     - The start-up runs raise ``en`` 2.6 ns after the ramp and count a start
+       only if a1 and b1 were 70% of the supply apart at the enable.
    * - C13
      - The detector's noise deck held its inputs through 1 ohm, so the buffers
        that set the sampling instant added nothing.
      - random_jitter optimistic
-     - Noise across each buffer's edge over its slope. Pending.
+     - ``.noise`` across each buffer's edge over its slope, added in power to
+       the sampler's. The edges add about as much as the sampler.
    * - C14
      - The model bench found the detector's offset on a 1.5 ps grid.
      - model parameter coarse
-     - Bisect to 0.1 ps. Pending.
+     - Bisected to 0.08 ps with the detector bench's bisection, and fb
+       driven through the program counter's last two stages as in that
+       bench.
    * - C15
      - A recalibration written while the sequencer was busy was lost.
      - register write lost

@@ -178,14 +178,39 @@ def settled_period(time, outp, vdd, after, count=2):
     return (rises[-1] - rises[-1 - count]) / count
 
 
-def startup_delay(time, outp, outn, vdd, enable, period, level=0.6):
+def held_apart(time, side_a, side_b, vdd, enable, share=0.7, span=50e-12):
+    """Whether two sides stayed apart by share*vdd over span before enable.
+
+    Returns the verdict and the smallest |side_a - side_b| in that span.
+    """
+    time = np.asarray(time, dtype=float)
+    difference = np.asarray(side_a, dtype=float) - np.asarray(side_b, dtype=float)
+    if time.ndim != 1 or time.shape != difference.shape:
+        raise MeasurementError(f"time {time.shape} and sides {difference.shape} do not match")
+    if time.size < 2 or time[0] > enable - span or time[-1] < enable:
+        raise MeasurementError("waveform does not cover the span before enable")
+    before = (time >= enable - span) & (time < enable)
+    if np.count_nonzero(before) < 2:
+        raise MeasurementError("fewer than two samples in the span before enable")
+    if not np.all(np.isfinite(difference[before])):
+        raise MeasurementError("sides are not finite before enable")
+    smallest_gap = float(np.min(np.abs(difference[before])))
+    return smallest_gap >= share * vdd, smallest_gap
+
+
+def startup_delay(time, outp, outn, vdd, enable, period, level=0.6, held=None):
     """Time from enable to the first of four differential swings in opposition.
 
     A swing is outp - outn passing +level*vdd upwards or -level*vdd downwards.
     The first four swings after enable must alternate in sign, and the first two
     of one sign must be about a period apart. None if the ring did not start so.
+    With held, a pair of waveforms, the start also needs that pair apart just
+    before enable (held_apart), since a ring that was not held can look started
+    while it is still settling from the supply ramp.
     """
     time = np.asarray(time, dtype=float)
+    if held is not None and not held_apart(time, *held, vdd, enable)[0]:
+        return None
     difference = np.asarray(outp, dtype=float) - np.asarray(outn, dtype=float)
     after = time >= enable
     if np.count_nonzero(after) < 2:

@@ -6,6 +6,7 @@ unit charge against the phase of the cycle (the ISF, here in s/C), and `.noise`
 at bias points of the cycle gives each device's noise current into the node.
 """
 
+import itertools
 from pathlib import Path
 
 import numpy as np
@@ -117,32 +118,94 @@ def periodic(phases, values, grid):
     return np.interp(grid, extended, np.tile(values, 3))
 
 
-def frequency_noise(isf_phases, isf, bias_phases, white, flicker, nodes=8, grid=720):
-    """White and flicker FM coefficients of the DCO, S_y(f) = white_fm + flicker_fm / f.
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
 
-    isf in s/C at isf_phases. white and flicker are arrays (devices by bias
-    points) of one node's device noise, A^2/Hz and A^2. The ring's `nodes` nodes
-    are taken alike, each with its own independent devices. A device's flicker
-    noise is one slow source whose strength follows the bias, so it enters
-    through the mean of isf * sqrt(K) over the cycle, and white noise through
-    the mean of isf^2 * S.
+
+def coherent_fm(isfs, bias_phases, white, flicker, signs=None, lags=(0.0,), own=None, grid=720):
+    """White and flicker FM of one device whose noise current reaches several held nodes.
+
+    isfs maps a node to (phases, ISF in s/C). white and flicker map a node to
+    the device's current into it at each bias point, as density (A^2/Hz) and
+    flicker coefficient K (A^2). signs gives the current's direction at each
+    node (+1 into it); None tries every combination and keeps the worst for
+    white and for flicker apart. The device is counted once for each lag, and
+    every node but `own` has its ISF read that share of a cycle later, which is
+    how the same device at another ring node sees the shared rails.
     """
-    white = np.atleast_2d(np.asarray(white, dtype=float))
-    flicker = np.atleast_2d(np.asarray(flicker, dtype=float))
-    if white.shape != flicker.shape or white.shape[1] != np.size(bias_phases):
-        raise MeasurementError("noise tables do not match the bias points")
-    if np.any(white < 0) or np.any(flicker < 0):
-        raise MeasurementError("negative noise density")
+    nodes = sorted(white)
+    if not nodes or sorted(flicker) != nodes:
+        raise MeasurementError("white and flicker noise name different nodes")
+    missing = [node for node in nodes if node not in isfs]
+    if missing:
+        raise MeasurementError(f"no ISF for {missing}")
     phase = (np.arange(grid) + 0.5) / grid
-    h = periodic(isf_phases, isf, phase)
-    white_fm = 0.0
-    flicker_fm = 0.0
-    for white_row, flicker_row in zip(white, flicker):
-        density = periodic(bias_phases, white_row, phase)
-        strength = np.sqrt(periodic(bias_phases, flicker_row, phase))
-        white_fm += np.mean(h ** 2 * density)
-        flicker_fm += np.mean(h * strength) ** 2
-    return nodes * white_fm, nodes * flicker_fm
+    density = {}
+    strength = {}
+    for node in nodes:
+        rows = np.asarray(white[node], dtype=float), np.asarray(flicker[node], dtype=float)
+        if any(row.shape != np.shape(bias_phases) for row in rows):
+            raise MeasurementError(f"noise at {node} does not match the bias points")
+        if np.any(rows[0] < 0) or np.any(rows[1] < 0) or not np.all(np.isfinite(rows)):
+            raise MeasurementError(f"negative or missing noise density at {node}")
+        density[node] = np.sqrt(periodic(bias_phases, rows[0], phase))
+        strength[node] = np.sqrt(periodic(bias_phases, rows[1], phase))
+    if signs is None:
+        choices = [dict(zip(nodes, (1,) + combo))
+                   for combo in itertools.product((1, -1), repeat=len(nodes) - 1)]
+    else:
+        choices = [{node: signs[node] for node in nodes}]
+    best_white = best_flicker = 0.0
+    for choice in choices:
+        white_fm = flicker_fm = 0.0
+        for lag in lags:
+            amplitude = np.zeros(grid)
+            slow = np.zeros(grid)
+            for node in nodes:
+                shift = 0.0 if node == own else lag
+                phases, values = isfs[node]
+                h = choice[node] * periodic(phases, values, (phase + shift) % 1)
+                amplitude += h * density[node]
+                slow += h * strength[node]
+            white_fm += np.mean(amplitude ** 2)
+            flicker_fm += np.mean(slow) ** 2
+        best_white = max(best_white, white_fm)
+        best_flicker = max(best_flicker, flicker_fm)
+    return float(best_white), float(best_flicker)
+
+
+def ring_bound(power, temp_c):
+    """The ideal ring oscillator's white FM, S_y = 14.66 kT/P (1/Hz)."""
+    if not power > 0:
+        raise MeasurementError(f"oscillator power {power!r} W is not positive")
+    kelvin = temp_c + ZERO_CELSIUS
+    if not kelvin > 0:
+        raise MeasurementError(f"temperature {temp_c!r} C is below absolute zero")
+    return 14.66 * BOLTZMANN * kelvin / power
+
+
+def check_bound(white_fm, power, temp_c):
+    """Margin of white FM over the ideal ring's bound in dB; below the bound is an error."""
+    bound = ring_bound(power, temp_c)
+    if not white_fm > 0:
+        raise MeasurementError(f"white FM {white_fm!r} is not positive")
+    margin = 10 * np.log10(white_fm / bound)
+    if white_fm < bound:
+        raise MeasurementError(f"white FM {white_fm:.4g}/Hz is {-margin:.2f} dB below the ideal "
+                               f"ring's bound {bound:.4g}/Hz at {power * 1e3:.3g} mW, "
+                               "so a noise source is missing from the count")
+    return float(margin)
+
+
+def phase_noise_dbc(white_fm, flicker_fm, offset, carrier):
+    """L(offset) of a free-running oscillator with S_y = white_fm + flicker_fm / f (dBc/Hz)."""
+    density = white_fm + flicker_fm / offset
+    return float(10 * np.log10(density / 2 * (carrier / offset) ** 2))
+
+
+def figure_of_merit(l_dbc, offset, carrier, power):
+    """The usual oscillator FoM, L - 20 log(f0 / df) + 10 log(P / 1 mW), in dB."""
+    return float(l_dbc - 20 * np.log10(carrier / offset) + 10 * np.log10(power / 1e-3))
 
 
 def walk_per_cycle(white_fm, interval):

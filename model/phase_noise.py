@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 
 from . import figures  # noqa: E402
 from .loop import Gains  # noqa: E402
+from .noise import phase_noise_dbc  # noqa: E402
 from .params import load  # noqa: E402
 
 LABELS = {"total": "total", "dco_white": "DCO white FM", "dco_flicker": "DCO flicker FM",
@@ -51,6 +52,11 @@ def main():
         axes.semilogx(centres, level,
                       linewidth=2.0 if source == "total" else 1.0,
                       label=f"{LABELS[source]}: {rms:.2f} ps rms")
+    offsets = np.geomspace(1e5, 1.25e8, 200)
+    axes.semilogx(offsets, [phase_noise_dbc(params.white_fm, params.flicker_fm, offset,
+                                            figures.F_OUT) for offset in offsets],
+                  color="0.4", linestyle="--", linewidth=1.0,
+                  label="free-running DCO, white and flicker FM")
     axes.axvspan(figures.JITTER_LOW, figures.JITTER_HIGH, color="0.93", zorder=0)
     axes.set_xlabel("offset from 4.0 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")

@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.overlap import (fine_steps, largest_step, overlaps, reach, reachable_count,
-                             read_table, settled_period, smallest, startup_delay,
-                             window_frequency, write_table)
+from measure.overlap import (fine_steps, held_apart, largest_step, overlaps, reach,
+                             reachable_count, read_table, settled_period, smallest,
+                             startup_delay, window_frequency, write_table)
 
 CASES = Path(__file__).parent / "cases"
 GHZ = 1e9
@@ -202,6 +202,62 @@ def test_no_start_in_phase_or_truncated():
 def test_wrong_period_is_no_start():
     time, outp, outn = started_clock(250 * PS, 700 * PS, 300 * PS, 3000 * PS)
     assert startup_delay(time, outp, outn, 0.7, 300 * PS, 500 * PS) is None
+
+
+def test_start_needs_the_sides_held_apart():
+    time, outp, outn = started_clock(250 * PS, 700 * PS, 300 * PS, 3000 * PS)
+    delay = startup_delay(time, outp, outn, 0.7, 300 * PS, 250 * PS, held=(outp, outn))
+    assert delay == pytest.approx(700 * PS + 62.5 * PS - 300 * PS, abs=6 * PS)
+
+    # both sides at mid-supply until the enable, as while the supply settles
+    loose = np.where(time < 300 * PS, 0.35, outn)
+    assert startup_delay(time, outp, outn, 0.7, 300 * PS, 250 * PS, held=(outp, loose)) is None
+
+
+def test_held_apart_known_answer():
+    time = np.arange(0.0, 1000 * PS, 1 * PS)
+    side_a = np.full(time.size, 0.60)
+    side_b = np.where(time < 950 * PS, 0.05, 0.30)
+    apart, gap = held_apart(time, side_a, side_b, 0.7, 900 * PS)
+    assert apart and gap == pytest.approx(0.55, abs=1e-9)
+    # the gap is a magnitude, so the sides may come in either order
+    assert held_apart(time, side_b, side_a, 0.7, 900 * PS) == (True, pytest.approx(0.55))
+    # after the enable the sides close in, which the span must not see
+    assert held_apart(time, side_a, side_b, 0.7, 990 * PS)[1] == pytest.approx(0.30)
+
+
+def test_held_apart_takes_the_smallest_gap_in_the_span():
+    time = np.arange(0.0, 1000 * PS, 1 * PS)
+    side_a = np.full(time.size, 0.60)
+    dip_late = np.where((time > 880 * PS) & (time < 890 * PS), 0.20, 0.05)
+    dip_early = np.where((time > 860 * PS) & (time < 870 * PS), 0.20, 0.05)
+    for side_b in (dip_late, dip_early):
+        apart, gap = held_apart(time, side_a, side_b, 0.7, 900 * PS)
+        assert not apart and gap == pytest.approx(0.40, abs=1e-9)
+
+
+def test_held_apart_share_of_the_supply():
+    time = np.arange(0.0, 1000 * PS, 1 * PS)
+    # 0.45 V is 64% of 0.7 V and 75% of 0.6 V
+    side_a, side_b = np.full(time.size, 0.45), np.zeros(time.size)
+    assert held_apart(time, side_a, side_b, 0.7, 900 * PS) == (False, pytest.approx(0.45))
+    assert held_apart(time, side_a, side_b, 0.6, 900 * PS) == (True, pytest.approx(0.45))
+    assert held_apart(time, side_a, side_b, 0.7, 900 * PS, share=0.6)[0]
+
+
+def test_held_apart_bad_input_fails():
+    time = np.arange(0.0, 1000 * PS, 1 * PS)
+    side = np.full(time.size, 0.6)
+    with pytest.raises(MeasurementError, match="cover"):
+        held_apart(time, side, 0 * side, 0.7, 1200 * PS)
+    with pytest.raises(MeasurementError, match="cover"):
+        held_apart(time[500:], side[500:], 0 * side[500:], 0.7, 520 * PS)
+    with pytest.raises(MeasurementError, match="match"):
+        held_apart(time, side[:-1], side[:-1], 0.7, 900 * PS)
+    garbled = side.copy()
+    garbled[880] = np.nan
+    with pytest.raises(MeasurementError, match="finite"):
+        held_apart(time, garbled, 0 * side, 0.7, 900 * PS)
 
 
 def test_settled_period():

@@ -5,6 +5,15 @@ from model import figures
 from model.loop import Gains
 from model.params import load
 
+
+def approx(expected, **tolerance):
+    """pytest.approx without its default absolute tolerance of 1e-12, which
+    would pass any pair of figures in seconds or 1/Hz."""
+    tolerance.setdefault("rel", 1e-6)
+    tolerance.setdefault("abs", 0.0)
+    return pytest.approx(expected, **tolerance)
+
+
 SMALL = __import__("pathlib").Path(__file__).parent / "cases" / "model_params_small.toml"
 
 
@@ -63,11 +72,11 @@ def test_jitter_grows_with_the_dco_noise(params):
     assert noisy.rms_s["dco_white"] > 1.5 * quiet.rms_s["dco_white"]
     assert quiet.rms_s["dither"] < quiet.rms_s["total"]
     # same seed, same noiseless lane
-    assert noisy.rms_s["dither"] == pytest.approx(quiet.rms_s["dither"])
+    assert noisy.rms_s["dither"] == approx(quiet.rms_s["dither"])
 
 
 def test_tracking_step_and_walk(params):
     # 16 cycles x beta x one fine step of about 0.0094% of 250 ps
     step = figures.tracking_step(params, Gains(0.5))
-    assert step == pytest.approx(16 * 0.5 * 250e-12 * 0.024 / 256, rel=0.1)
-    assert figures.dco_walk(params) == pytest.approx(np.sqrt(1e-16 / 2 * 4e-9))
+    assert step == approx(16 * 0.5 * 250e-12 * 0.024 / 256, rel=0.1)
+    assert figures.dco_walk(params) == approx(np.sqrt(1e-16 / 2 * 4e-9))

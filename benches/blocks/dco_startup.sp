@@ -2,9 +2,9 @@ DCO start-up from a supply ramp, no initial conditions
 .include header.sp
 .include cells.sp
 
-.param enable_at=1n
+.param enable_at=2.8n
 
-* supply ramp, enable well after it
+* supply ramp, enable well after the held state has settled
 Vdd vdd 0 pwl(0 0 200p {vdd})
 Vload vddl 0 pwl(0 0 200p {vdd})
 Ven enable 0 pwl(0 0 {enable_at} 0 {enable_at+20p} {vdd})
@@ -34,7 +34,7 @@ Vhalf half 0 {vdd/2}
 Vtest enable_test 0 {enable_at}
 
 .options method=trap
-.tran 0.5p 3.2n 0 1p uic
+.tran 0.5p 5n 0 1p uic
 
 .control
 run
@@ -62,9 +62,13 @@ let start_slow_ns = (full_swing_slow - ten)*1e9
 let start_fast_ns = (full_swing_fast - ten)*1e9
 let starts_slow = (full_swing_slow lt window_end) & (diff_max_slow gt full) & (diff_min_slow lt -full)
 let starts_fast = (full_swing_fast lt window_end) & (diff_max_fast gt full) & (diff_min_fast lt -full)
-let starts = starts_slow & starts_fast
+let apart_slow = (hold_a1_slow - hold_b1_slow) gt 1.4*vh
+let apart_fast = (hold_a1_fast - hold_b1_fast) gt 1.4*vh
+let starts = starts_slow & starts_fast & apart_slow & apart_fast
 echo "start_slow_ns = $&start_slow_ns"
 echo "start_fast_ns = $&start_fast_ns"
+echo "held_apart_slow = $&apart_slow"
+echo "held_apart_fast = $&apart_fast"
 echo "starts = $&starts"
 echo SIM_END
 .endc

@@ -109,9 +109,9 @@ async def start(dut, seed=1, ref_start_ps=1000, scale=1.0):
     return plant
 
 
-async def load_codes(plant, factors=range(6), offset=None):
+async def load_codes(plant, factors=range(6), offset=None, vdd=None, temp=None):
     for factor in factors:
-        band, code = exact_codes(plant, factor)
+        band, code = exact_codes(plant, factor, vdd, temp)
         await plant.write(CAL, cal_word(factor, band, code))
     await plant.write(CAL, cal_word(6, 0, offset if offset is not None else true_offset(plant, 5)))
 

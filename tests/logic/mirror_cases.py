@@ -137,7 +137,7 @@ def exact_fine(dco, factor, band, vdd, temp):
 
 def supply_for(dco, factor, band, fine, vdd, temp):
     """Supply that puts the factor's exact code in band at fine, by bisection."""
-    low, high = vdd - 5e-4, vdd + 5e-4
+    low, high = vdd - 1e-3, vdd + 1e-3
     rising = exact_fine(dco, factor, band, high, temp) > exact_fine(dco, factor, band, low, temp)
     for _ in range(60):
         middle = 0.5 * (low + high)
@@ -147,20 +147,39 @@ def supply_for(dco, factor, band, fine, vdd, temp):
             low = middle
     vdd = 0.5 * (low + high)
     reached = exact_fine(dco, factor, band, vdd, temp)
-    assert abs(reached - fine) < 0.01, f"no supply within 0.5 mV puts N = {RATIOS[factor]} " \
+    assert abs(reached - fine) < 0.01, f"no supply within 1 mV puts N = {RATIOS[factor]} " \
                                        f"at fine {fine:.2f} in band {band}"
     return vdd
 
 
-def rail_codes(dco, factor):
-    """Band and I (2^-16 LSB) where the factor sits nearest above the low hop rail."""
+def rail_conditions(dco, factor, vdd, temp, above=8.0, step=0.5):
+    """Band, I (2^-16 LSB) and temperature at which the factor sits `above` LSB
+    over the low hop rail, at the temperature nearest temp in 0 to 105 C.
+
+    Whether a band holds a factor near its rail at the corner's own temperature
+    depends on the band table, so the case moves its temperature instead. The
+    8 LSB keep the factor change's pull-in clear of the rail.
+    """
+    target = RAIL + above
+    grid = np.arange(0.0, 105.0 + step / 2, step)
     best = None
     for band in range(dco.band_count):
-        fine = dco.fine_for(band, RATIOS[factor] * REF_RATE)
-        if fine is not None and fine >= RAIL + 2 and (best is None or fine < best[1]):
-            best = (band, fine)
-    assert best is not None and best[1] < RAIL + 8, f"N = {RATIOS[factor]} has no band near the rail"
-    return best[0], int(round(best[1] * LSB))
+        codes = [dco.fine_for(band, RATIOS[factor] * REF_RATE, vdd, t) for t in grid]
+        for low, high, code_low, code_high in zip(grid, grid[1:], codes, codes[1:]):
+            if code_low is None or code_high is None or (code_low - target) * (code_high - target) > 0:
+                continue
+            for _ in range(40):
+                middle = 0.5 * (low + high)
+                code = dco.fine_for(band, RATIOS[factor] * REF_RATE, vdd, middle)
+                if (code - target) * (code_low - target) > 0:
+                    low, code_low = middle, code
+                else:
+                    high = middle
+            found = 0.5 * (low + high)
+            if best is None or abs(found - temp) < abs(best[2] - temp):
+                best = (band, int(round(target * LSB)), found)
+    assert best is not None, f"N = {RATIOS[factor]} comes near the rail in no band from 0 to 105 C"
+    return best
 
 
 async def settle(plant, limit=LOCK_LIMIT):
@@ -224,12 +243,13 @@ async def mirror_service(dut):
     """Lock, drift and a factor change, a hop at the rail and a supply step, RTL against model."""
     plant = await start(dut)
     dco = plant.dco
-    nominal = (PARAMS.vdd, PARAMS.temp)
+    # The target's band near the low rail, at a temperature that puts it there
+    rail_band, rail_code, rail_temp = rail_conditions(dco, TARGET, PARAMS.vdd, PARAMS.temp)
+    nominal = (PARAMS.vdd, rail_temp)
     plant.set_conditions(*nominal)
 
     # Stored codes, the target's in the band where it sits near the low rail
-    await load_codes(plant)
-    rail_band, rail_code = rail_codes(dco, TARGET)
+    await load_codes(plant, vdd=nominal[0], temp=nominal[1])
     await plant.write(CAL, cal_word(TARGET, rail_band, rail_code))
     bands, integrals = [], []
     for index in range(7):

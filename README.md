@@ -54,10 +54,23 @@ From the `dco` bench (`python3 benches/dco.py --corner C`).
 | smallest band overlap (%) | 51.1 | 31.5 | 69.2 | 28.0 | ≥ 20 |
 | smallest overlap at a band-bit carry (%) | 54.7 | 36.7 | 73.6 | 28.0 | |
 | largest fine step (%) | 0.0346 | 0.0291 | 0.0392 | 0.0281 | ≤ 0.05 |
-| start after `en` on a ramped supply (ns) | 0.46 | 0.14 | 0.27 | 0.14 | ≤ 2 |
+| start after `en`, raised 2.6 ns after the supply ramp (ns) | 0.51 | 0.90 | 0.30 | 0.90 | ≤ 2 |
 | DCO power near 4.0 GHz (mW) | 2.03 | 1.22 | 3.33 | 1.23 | |
+| DCO current while held, `en` low (µA) | 1503 | 940 | 2281 | 940 | |
+| DCO power while held (mW) | 1.05 | 0.62 | 1.68 | 0.62 | |
+| a1 and b1 apart while held (% of the supply) | 87 | 88 | 86 | 88 | ≥ 70 (our own) |
 | band and fine code for 4.0 GHz | 13, 98.4 | 0, 54.8 | 38, 100.9 | 0, 114.2 | |
 | df/dV (%/V), df/dT (%/°C) | 271, −0.105 | 278, −0.100 | 244, −0.111 | 278, −0.100 | |
+
+The start-up and held rows come from `signoff sim signoff/bbpll.toml dco --corner C`
+on the schematic, after the header and footer were gated from `en`. The other
+rows are from the clean-clone run. The same `signoff sim` runs repeated band 0
+and band 127 within 0.06%, the fine step within 0.002 points and the power
+within 0.2%, except at typical, where the power read 2.08 mW over the single
+period after a band change. A start counts only if a1 and b1 were held apart by
+70% of the supply just before `en` rises, so that the figure times the ring's
+start and not its settling from the supply ramp. While held, the ring is still fed through stage 1's cross-coupled
+pair, which draws about half of the running power (see `doc/failures.md`).
 
 The plan's design targets of 4.4 GHz in band 0 at slow, 1.8 GHz in band 127 at
 fast and a 0.035% fine step at fast are missed by about 4%, 6% and 0.004%. The
@@ -191,7 +204,7 @@ took 139 to 142 µs.
 `tests/test_model_mirror.py` runs one scenario (drift, a factor change, a band
 hop in tracking and a supply step with three step-ups) through the RTL in
 cocotb and through the model, without noise, and compares gear, band and I on
-every one of 52,742 reference edges. They agree on every edge.
+every one of 98,862 reference edges. They agree on every edge.
 
 ### Closed loop (schematic, with a behavioural DCO and divider where marked)
 

@@ -31,6 +31,29 @@ opposition within 0.4 ns at every corner (`benches/blocks/dco_startup.sp` at
 typical, slow, fast and slow with doubled wires), so the 24-fin hold devices
 were kept.
 
+**A held DCO drew more than a running one.** While `en` was low, the 240-fin
+hold devices overpowered stage 1's main inverters on live rails, so both sides
+conducted and the DCO drew 3.76 mW against 2.12 mW running at typical (the dco
+bench's start-up deck with `en` raised at 3 ns, band 13 and fine 98,
+schematic). The header and footer are now gated from `en` through the DCO's own
+enable inverters, so the rails are off while it is held. The ring is then still
+fed through stage 1's cross-coupled pair from a1 and b1, and stage 1 fights the
+hold devices on those rails through four devices in series. The held power fell
+to 1.05 mW at typical, 0.62 mW at slow and 1.68 mW at fast, about half of the
+running power near 4.0 GHz, with a1 and b1 held 86 to 88% of the supply apart
+(`held_power_mw` and `held_apart_pct`, `signoff sim signoff/bbpll.toml dco
+--corner C`, schematic). In the same deck at each corner, hold devices of 120
+fins cut the held power by only a quarter, left a1 and b1 80% of the supply
+apart and raised the frequency by 0.3 to 0.4%, so the 240-fin hold devices were
+kept.
+
+**The start-up figure was power-up settling.** The dco bench raised `en` 0.1 ns
+after the supply ramp, before the held state had set, so its 0.14 ns at slow
+timed the ring settling from the ramp. The start-up runs now raise `en` 2.6 ns
+after the ramp and count a start only if a1 and b1 were apart by 70% of the
+supply just before it. The starts now come 0.51, 0.90 and 0.30 ns after `en` at
+typical, slow and fast (`startup_ns`, same runs).
+
 **Band range missed the corners with 6 bits.** At slow, band 0 of the first cut
 topped out at 4.11 GHz, and at fast band 63 bottomed out at 2.37 GHz, because
 the ideal band capacitors move by ±20% on top of the device spread. The bank now
@@ -233,7 +256,10 @@ at three corners) but raised the
 random jitter with 100 uV of supply noise from 3 to 8 ps, took the relock at
 the calibration's own conditions to 544 ns at fast, and failed
 `hop_in_tracking` at slow and fast. The model's fixed-seed figure holds 3 mV at
-every corner.
+every corner. With the parameter sets regenerated after the DCO's hold and
+noise changes, the same case slips at fast instead, on the +3 mV step (peak
+1.98 ns, both simulators), and passes at slow (`signoff sim signoff/bbpll.toml
+logic`, 2026-12-21).
 
 **Reset test did not build in the sign-off run.** When the two whole-logic
 testbenches took their port list from `tests/rtl/pll_ctrl_ports.svh`, the make
@@ -272,6 +298,64 @@ the same noise.
 **Tracking beta of 1/2 was too wide.** Against the ring's measured walk of
 0.25 ps a cycle it gave a 42 MHz tracking bandwidth at typical. Beta = 1/4 gives
 16 MHz and 0.51 ps (`make model-gains`), so it is the GAINS default.
+
+**Shared rail noise counted eight times, the rails never kicked.** The DCO's
+white FM sat at the ideal ring's bound (FoM -164.3, -165.1 and -165.3 dB at
+slow, typical and fast). `vdd_ring` and `vss_ring` were neither kicked nor held,
+so the header and footer entered only as a share of the noise at `outp`, and
+that share was multiplied by the eight ring nodes as if it were eight
+independent sources. The rails now have their own ISFs from kicks, are held in
+`.noise`, and every device is counted coherently: a ring device once for each
+node with its node's and its rail's ISF, a shared device once (see the model's
+README). At typical the recount alone lowered the white FM from 3.01e-17 to
+2.82e-17 per Hz, 0.05 dB under the bound at 2.12 mW, and the bench failed
+there. The cause was the sampling, not a missing device: the ISF and the noise
+both peak at the ring's edges, and with 32 kicks and bias points a cycle
+instead of 16 the white FM rose by 0.39 dB, and by 0.04 dB more with 64. An
+injected white current of known density into `outp` in a 50 ns transient at
+typical spread the edges 1.2 times as fast as the ISF predicts, which is within
+the ±30% that its 20 windows allow. With 32 points the white FM is 6.19e-17,
+3.08e-17 and 1.79e-17 per Hz at slow, typical and fast, 0.11, 0.34 and 0.40 dB
+above the bound (FoM -163.7, -164.2 and -164.4 dB at 1 MHz, flicker included),
+and the header and footer with their gate drivers carry 7% of it. So the 3 to
+6 dB that a pseudo-differential ring with cross-coupled pairs was expected to
+lose is not seen. The random jitter at slow went from 0.76 to 0.80 ps (model
+bench runs by hand, `python3 benches/model.py --corner C`, schematic,
+2026-12-21).
+
+**Detector noise and offset too coarse.** The sampler's noise deck held `ref`,
+`fb` and the clock through 1 Ω, so the buffer and delay inverters that set the
+sampling instant added nothing, and the offset came from sweeps on a 1.5 ps
+grid, so every parameter set held 0.75 ps (2.25 ps at slow with doubled wires).
+Each of those edges now gets `.noise` across it, added in power to the
+sampler's, and the offset is bisected to 0.09 ps after an early and after a
+late decision with the detector bench's bisection. The edges add about as much
+as the sampler: the detector's noise went from 0.133, 0.084 and 0.050 ps to
+0.190, 0.123 and 0.090 ps at slow, typical and fast. With fb from an ideal
+source the bisected offsets came out 1.17, 0.70 and 0.05 ps, against 0.76, 1.58
+and 1.38 ps from the detector bench's nominal flip point, whose fb comes
+through the program counter's last two stages. The model bench now drives fb
+through the same two stages and reads the flip point at the pins, which gives
+0.89, 1.66 and 1.38 ps at slow, typical and fast (`make model-params`,
+schematic), within 0.13 ps of the detector bench. The bisection's runs are
+short transients at a 0.5 ns period, and the detector stage costs about 35 s
+a corner against 44 s before.
+
+**Relock after a hot drift at fast misses with the full band table (open).**
+With the parameter sets regenerated after the DCO's hold and noise changes, the
+relock at fast on the full band table (`make model-params`) took 2.46 us, over
+the limit of 2 us, against 1.32 us on the previous fast set. All 40 slow lanes
+are the changes from 16 to 8 and from 14 to 8 after 0.735 V and 105 °C. At the
+active factor the loop has hopped nine bands by then, and the drift correction
+scales that to the target with the band-hop offset refined at the active
+factor's bands, so the target lands 21 bands away with a code that its band
+does not hold (before, it landed 119 LSB off inside the band). Gear 0 then
+pulls it in across the bands. The model bench's own run interpolates the bands
+it does not measure and gave 988 ns at fast, so the signed-off row passes while
+the fuller table does not. Gear 0 at (40, 3) gave 1.62 us, and (32, 3) and
+(48, 4) each left lanes failing, so a gear 0 change alone has no margin. The
+correction itself must take the target's own band step, and this is listed in
+`signoff/pending`.
 
 ## Loop bench
 

@@ -50,9 +50,41 @@ Calibration closes each factor in gear 0 from the fine search's code in its near
 | tracking bandwidth | 0.5 ps sinusoidal reference modulation, one frequency a lane with the corner's own noise, the tracking gear held, the last fall of the jitter transfer through -3 dB |
 | relock | all 30 ordered pairs, 20 start phases, calibrated at the corner's own point and then at each far end of supply and temperature, alone and together; time from the request to the edge after which the phase error stays within ±10 ps, without noise (a locked loop with noise leaves ±10 ps now and then by itself); a cycle slip, a drift past the last band or no settling within 2.5 µs is a failure. `relock_same_max_ns` is the worst at the calibration's own conditions, `relock_drift_max_ns` the worst in the drift cases, `relock_failed_lanes` the failures of the 5,400 lanes, and `relock_max_ns` the worst of all, with a failure counted as 2.5 µs |
 
-Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient. The DCO's coefficients come from charge kicks into `outp` in one transient (the timing shift per unit charge against the phase of the cycle) and from `.noise` with the ring held at 16 bias points of its cycle, each device's flicker noise taken as one slow source that follows the bias. The eight ring nodes are taken alike.
-
 The drift state before a factor change is found quasi-statically: the loop is taken as settled at each small move of supply and temperature, it hops at a rail of I, and the offset is refined to the settled change. The loop does not track a fast drift, so this is the slow drift of service.
+
+Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice's devices are silent in transient.
+
+### DCO noise
+
+The DCO's coefficients come from the ISF of three nodes and from device noise at bias points of the cycle. Charge kicks give the ISF, the timing shift of `outp` per unit charge against the phase of the cycle: 32 kicks into `outp` and 8 into each of the rails `vdd_ring` and `vss_ring`, each node in its own transient. Both the ISF and the noise peak at the ring's edges, and 16 kicks and bias points a cycle left the white FM 0.4 dB lower than 32 at typical. The rails are brought out as ports of a probe copy of the `dco` subcircuit. A rail holds far more charge than a ring node, so its kicks carry four times the charge (a step of about 12 mV at typical), and the bench fails if a kick moves its node by more than 5% of the supply or the edges by more than 5% of a cycle. In trial runs at typical the rails' ISF was nearly flat, about -45 s/C on `vdd_ring` and +28 s/C on `vss_ring` against peaks of ±290 s/C on `outp`, and kicks of one and of four times the charge gave the same rail ISF within 10%, the accuracy of the smaller kick.
+
+`.noise` then runs with the eight ring nodes, the bank nodes that swing and both rails held at their transient values through noiseless 1 Ω resistors, at 32 bias points, and reads the noise current into `outp` and into each rail. We count coherently. A device's channel noise between two held nodes A and B enters A and leaves B, so its timing effect is (h_A - h_B) i. A device that carries one ring node's noise (its channel touches that node, or reaches it through a bank capacitor) is counted at `outp`, once for each of the eight ring nodes, with `outp`'s ISF and the rail's ISF read at that node's lag behind `outp`. We assume the eight nodes are alike, not that the rails' ISF repeats every eighth of a cycle. The bench prints how far the rails are from that symmetry (`dco_rail_isf_spread`, the rms spread of a rail's ISF over the eight lags against its own rms), which was 5% at typical and 6% at slow in the bench runs below. A device that touches no ring node (the header, the footer, their gate drivers) is one source shared by all stages and is counted once, with the ISFs of the nodes its current reaches. Where the direction of its current at two nodes is not set by its channel, the worse of the two is taken. White noise enters through the mean of h² S over the cycle and flicker noise, one slow source that follows the bias, through the mean of h √K.
+
+Two parts are left out. The hold devices of stage 1 are off while the ring runs and have no copy at `outp`. The drivers of the band and fine lines act on every node through the banks' gates, and with the ring held their noise goes into the holds; they move the frequency by far less than the ring's own devices.
+
+A ring oscillator can't do better than the ideal ring, S_y = 14.66 kT/P (L = 7.33 kT/P (f0/Δf)²), with P the DCO's own power from the reference transient at the noise setting and T the corner's temperature. A white FM below it means a source was not counted, so the bench fails there (`model.noise.check_bound`). The bench prints the white and flicker FM, the power, the bound and the margin over it, L(1 MHz) of the free-running DCO at 4.0 GHz, the usual FoM (L - 20 log(f0/Δf) + 10 log(P / 1 mW), from that L) and the shares of the white FM from the ring nodes and from each rail.
+
+### Detector noise and offset
+
+The detector's timing noise is the sampler's, from `.noise` across its integration window, added in power to that of the edges that set the sampling instant: the two reference buffer stages up to the sampler's clock and, on the fb side, the delay pair, the buffer and the pass gate and inverter of the complement side up to the sampler's inputs. Each edge is held at four bias points from where its output leaves the rail by a tenth of the supply to its mid-supply crossing, with the rest of the path held too. Its noise current S, integrated as charge over the edge, sqrt(Σ S Δt / 2), over the node's capacitance (from the rise of its admittance between 1 GHz and 1 THz) and its slope gives the shift of its crossing. A shift of one sampler input counts by that input's share of the two inputs' slopes.
+
+The offset is the flip point at the detector's pins, bisected to 0.08 ps (the fb source from -60 to +20 ps in 10 steps) with the detector bench's own bisection, once after an early and once after a late decision, and is their mean. As in the loop and in the detector bench, fb reaches the detector through the program counter's last two stages. Each step is a short transient with the prior decision on the first reference edge and the test on the next, at a 0.5 ns period and a 2 ps step. The noise run is balanced at the source delay of the flip.
+
+The committed parameter sets (`make model-params`, full band table, schematic, 2026-12-21) and the model bench at slow with doubled wires (`signoff sim signoff/bbpll.toml model --corner slow`, same day) gave:
+
+| figure | typical | slow | fast | slow, wire 2 |
+|---|---|---|---|---|
+| white FM (1/Hz) | 3.08e-17 | 6.19e-17 | 1.79e-17 | 6.31e-17 |
+| ideal ring's bound, 14.66 kT/P (1/Hz) | 2.85e-17 | 6.04e-17 | 1.63e-17 | 6.04e-17 |
+| margin over the bound (dB) | 0.34 | 0.11 | 0.39 | 0.19 |
+| DCO power at the noise setting (mW) | 2.12 | 1.27 | 3.38 | 1.27 |
+| free-running L(1 MHz) at 4.0 GHz (dBc/Hz) | -95.5 | -92.7 | -97.7 | -92.6 |
+| FoM at 1 MHz (dB) | -164.2 | -163.7 | -164.5 | -163.6 |
+| share of the white FM from the rails (%) | 7.2 | 7.3 | 6.5 | 7.1 |
+| detector noise, sampler and edges (ps) | 0.087, 0.087 | 0.134, 0.139 | 0.057, 0.064 | 0.152, 0.147 |
+| detector offset (ps) | 1.66 | 0.89 | 1.38 | 1.12 |
+
+The detector bench's nominal flip point was 1.58, 0.76 and 1.38 ps at typical, slow and fast in runs of the same day, within 0.13 ps of these.
 
 ## Choice of gear 0 and R
 
@@ -90,4 +122,4 @@ So a 3 mV step is held at typical, and slips in one lane of 20 at slow and at fa
 
 ## Agreement with the RTL
 
-The mirror test runs the RTL in cocotb and the model side by side without noise, from the same state at a release, through drift, a factor change, a band hop and a supply step with step-ups, and compares I, gear and band on every edge. With the model's defaults equal to the RTL's (gear 0 at (32, 2), R = 16, arming delay 2, unarmed runs of 64 and of 128 in gear 1), all 52,742 edges agreed, including the hop at edge 45,013 and the three step-ups after the supply step (`tests/test_model_mirror.py`). The bench places a feedback edge that lies within half a picosecond of a reference edge on its own side of it, since its edges land on whole picoseconds and the RTL would otherwise take the two as simultaneous.
+The mirror test runs the RTL in cocotb and the model side by side without noise, from the same state at a release, through drift, a factor change, a band hop and a supply step with step-ups, and compares I, gear and band on every edge. With the model's defaults equal to the RTL's (gear 0 at (32, 2), R = 16, arming delay 2, unarmed runs of 64 and of 128 in gear 1), all 98,862 edges agreed, including the hop at edge 91,150 and the three step-ups after the supply step. The case moves its temperature so that the target factor sits 8 LSB above the low rail in its band, because whether a band puts it there at the corner's own temperature depends on the band table (`tests/test_model_mirror.py`). The bench places a feedback edge that lies within half a picosecond of a reference edge on its own side of it, since its edges land on whole picoseconds and the RTL would otherwise take the two as simultaneous.
