@@ -86,6 +86,13 @@ T_SETTLE = 20e-9
 # use the loop's own step, because trap integration shifts a ring's frequency
 # with the step by more than a fine LSB.
 LOOP_STEP = os.environ.get("LOOP_STEP", "2.5p")
+TRAP = "method=trap xmu=0.45"
+# A settling run in lock can stall on a time step too small where ref and fb
+# meet within a picosecond and the sampler resolves slowly (at fast, 248 ns into
+# the run, and again at 240 ns with a 2.4 ps step). Gear integration damps the
+# sampler's regeneration enough to go through, so a stalled settling run, whose
+# DCO is behavioural, is run again with it.
+SETTLING_RETRY = "method=gear"
 
 
 def gains_word(start_cycles=START_GEAR_CYCLES, beta=TRACKING_BETA, alpha=TRACKING_ALPHA):
@@ -104,14 +111,14 @@ def codes_word(band, preset_code):
 
 # deck pieces
 
-def deck_head(title, header, netlist):
+def deck_head(title, header, netlist, integration=TRAP):
     # Supply ramp and no initial conditions, as at power-up. The 1 Tohm shunt
     # gives the floating band-capacitor plates and dynamic nodes a DC path, and
     # trap is damped a little (xmu), after closed runs at slow and at fast
     # stopped on a time step too small.
     return [title, f".include {header}", f".include {netlist}",
             f".include {ROOT / 'circuits' / 'pll_core.sp'}",
-            ".options method=trap xmu=0.45 rshunt=1e12", f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})"]
+            f".options {integration} rshunt=1e12", f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})"]
 
 
 def level_sources(name, bits, value):
@@ -356,9 +363,10 @@ def bus_program(run_dir, writes):
 
 
 def closed_loop_deck(path, header, netlist, preset, ref_edges, stop, core, saved,
-                     start_gear=START_GEAR):
+                     start_gear=START_GEAR, integration=TRAP):
     """Closed-loop deck around the given core lines, with the logic in d_cosim."""
-    lines = deck_head("Closed loop at N = 16 with the loop logic in d_cosim", header, netlist)
+    lines = deck_head("Closed loop at N = 16 with the loop logic in d_cosim", header, netlist,
+                       integration)
     lines += reference_source(ref_edges)
     lines += core
 
@@ -461,12 +469,26 @@ def placed_edges(preset, initial_error, cycles):
 
 
 def closed_run(run_dir, name, header, netlist, vdd, preset, core, saves, initial_error, cycles,
-               start_gear):
-    """A closed run: its data, reference edges, step, stop and first decision's index."""
+               start_gear, integrations=(TRAP,)):
+    """A closed run: its data, reference edges, step, stop and first decision's index.
+
+    A run that stalls on a time step too small is run again with the next of
+    integrations.
+    """
     edges, step, stop = placed_edges(preset, initial_error, cycles)
     deck = run_dir / f"{name}.sp"
-    saved = closed_loop_deck(deck, header, netlist, preset, edges, stop, core, saves, start_gear)
-    spicerun.run(deck, run_dir)
+    for index, integration in enumerate(integrations):
+        saved = closed_loop_deck(deck, header, netlist, preset, edges, stop, core, saves,
+                                 start_gear, integration)
+        try:
+            spicerun.run(deck, run_dir)
+            break
+        except spicerun.SimulationError:
+            log = (run_dir / f"{name}.log").read_text(errors="replace").lower()
+            if index == len(integrations) - 1 or "timestep too small" not in log:
+                raise
+            print(f"{name}: time step too small with {integration}, run again with "
+                  f"{integrations[index + 1]}", file=sys.stderr)
     _, data = read_raw(run_dir / f"{name}.raw")
     require(data, ["time"] + saved)
     ref = edge_times(data, "v(ref)", vdd)
@@ -542,7 +564,7 @@ def two_runs(run_dir, header, netlist, vdd, preset, detector_offset_s):
     data, ref, step, stop, first = closed_run(
         run_dir, "loop_settling", header, netlist, vdd, preset,
         behavioural_core(preset.behaviour()), ["v(cycles)"], INITIAL_ERROR, SETTLING_CYCLES,
-        START_GEAR)
+        START_GEAR, (TRAP, SETTLING_RETRY))
     bands = code_at(data, ref[first:] + T_REF / 2, vdd, "band", BAND_BITS)
     if np.any(bands != preset.band):
         raise MeasurementError(f"the settling run left band {preset.band}, which is the only "
