@@ -37,10 +37,9 @@ Figures marked schematic come from ASAP7 BSIM-CMG transistors in ngspice 45,
 and those marked model from the z-domain model with parameters measured on the
 schematic. Nothing is drawn on ASAP7, so no figure is from an extracted layout.
 Unless a table says otherwise, its figures come from the whole `signoff run` of
-`.ci/run` on a clean clone of commit ff42024 on 2026-12-21, whose bench logs
-name the run. The circuit benches printed the same figures there as in the
-earlier clean-clone runs. What is not met or not built yet is listed, with its
-reason, in `signoff/pending`.
+`.ci/run` on a clean clone of commit 5b147d2 on 2026-12-21, whose bench logs
+name the run. What is not met or not built yet is listed, with its reason, in
+`signoff/pending`.
 
 ### DCO (schematic)
 
@@ -51,26 +50,23 @@ From the `dco` bench (`python3 benches/dco.py --corner C`).
 | factors reachable, 10% of the fine range spare | 6 | 6 | 6 | 6 | 6 |
 | band 0 top (GHz) | 5.93 | 4.22 | 7.75 | 4.15 | |
 | band 127 bottom (GHz) | 1.107 | 0.623 | 1.913 | 0.623 | |
-| smallest band overlap (%) | 51.1 | 31.5 | 69.2 | 28.0 | ≥ 20 |
-| smallest overlap at a band-bit carry (%) | 54.7 | 36.7 | 73.6 | 28.0 | |
-| largest fine step (%) | 0.0346 | 0.0291 | 0.0392 | 0.0281 | ≤ 0.05 |
+| smallest band overlap (%) | 50.2 | 32.1 | 69.0 | 28.1 | ≥ 20 |
+| smallest overlap at a band-bit carry (%) | 55.2 | 36.5 | 73.8 | 28.1 | |
+| largest fine step (%) | 0.0366 | 0.0276 | 0.0390 | 0.0272 | ≤ 0.05 |
 | start after `en`, raised 2.6 ns after the supply ramp (ns) | 0.51 | 0.90 | 0.30 | 0.90 | ≤ 2 |
-| DCO power near 4.0 GHz (mW) | 2.03 | 1.22 | 3.33 | 1.23 | |
+| DCO power near 4.0 GHz (mW) | 2.08 | 1.23 | 3.33 | 1.23 | |
 | DCO current while held, `en` low (µA) | 1503 | 940 | 2281 | 940 | |
 | DCO power while held (mW) | 1.05 | 0.62 | 1.68 | 0.62 | |
 | a1 and b1 apart while held (% of the supply) | 87 | 88 | 86 | 88 | ≥ 70 (our own) |
-| band and fine code for 4.0 GHz | 13, 98.4 | 0, 54.8 | 38, 100.9 | 0, 114.2 | |
-| df/dV (%/V), df/dT (%/°C) | 271, −0.105 | 278, −0.100 | 244, −0.111 | 278, −0.100 | |
+| band and fine code for 4.0 GHz | 13, 99.0 | 0, 55.5 | 38, 100.8 | 0, 115.5 | |
+| df/dV (%/V), df/dT (%/°C) | 270, −0.105 | 278, −0.100 | 245, −0.111 | 277, −0.100 | |
 
-The start-up and held rows come from `signoff sim signoff/bbpll.toml dco --corner C`
-on the schematic, after the header and footer were gated from `en`. The other
-rows are from the clean-clone run. The same `signoff sim` runs repeated band 0
-and band 127 within 0.06%, the fine step within 0.002 points and the power
-within 0.2%, except at typical, where the power read 2.08 mW over the single
-period after a band change. A start counts only if a1 and b1 were held apart by
-70% of the supply just before `en` rises, so that the figure times the ring's
-start and not its settling from the supply ramp. While held, the ring is still fed through stage 1's cross-coupled
-pair, which draws about half of the running power (see `doc/failures.md`).
+While `en` is low the header and footer are off and the hold devices keep a1
+and b1 apart. A start counts only if they were 70% of the supply apart just
+before `en` rises, so that the figure times the ring's start and not its
+settling from the supply ramp. The ring is still fed through stage 1's
+cross-coupled pair while held, so a held DCO draws about half of its running
+power (see `doc/failures.md`).
 
 The plan's design targets of 4.4 GHz in band 0 at slow, 1.8 GHz in band 127 at
 fast and a 0.035% fine step at fast are missed by about 4%, 6% and 0.004%. The
@@ -96,8 +92,7 @@ mismatch seeds with 20 mV sigma on two fins, scaled by sqrt(2/nfin).
 From the `model` bench, which measures a slice of the band table (the bands
 near each factor), the drift, the DCO's noise and the detector at the corner,
 then runs the model with the gears below and tracking beta 1/4 and alpha
-1/4096. The figures come from the clean-clone sign-off run of commit ff42024 on
-2026-12-21. Random jitter and phase noise are estimates from simulated
+1/4096. Random jitter and phase noise are estimates from simulated
 sensitivities and device noise, since ngspice's devices are silent in
 transient. The parts by source are each one source alone in the loop, so they
 do not add in quadrature, and the dithering part is the noiseless limit cycle
@@ -106,29 +101,59 @@ and the step-up live.
 
 | figure | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|
-| random jitter at 4.0 GHz, 100 kHz to 100 MHz (ps rms) | 0.56 | 0.76 | 0.45 | 0.76 | ≤ 5 at slow |
-| from DCO white noise alone (ps) | 0.56 | 0.76 | 0.44 | 0.75 | |
-| from DCO flicker noise alone (ps) | 0.42 | 0.42 | 0.37 | 0.43 | |
-| from detector noise alone (ps) | 0.40 | 0.44 | 0.35 | 0.44 | |
-| dithering and limit cycle, noiseless (ps) | 0.42 | 0.43 | 0.36 | 0.47 | |
-| with 100 uV rms of white supply noise added, estimate (ps) | 2.87 | 2.58 | 2.88 | 2.59 | |
-| tracking bandwidth (MHz) | 16.1 | 21.0 | 17.3 | 19.9 | < 25 |
-| DCO random walk per reference cycle (ps) | 0.245 | 0.346 | 0.188 | 0.348 | |
-| tracking step per reference cycle (ps) | 0.195 | 0.264 | 0.171 | 0.261 | |
-| DCO supply pushing at 4.0 GHz (%/V) | 250 | 239 | 237 | 239 | |
-| relock, worst of 30 pairs and 20 phases with the drift cases (ns) | 1016 | 920 | 736 | 952 | ≤ 2000 |
-| relock at the calibration's own conditions (ns) | 48 | 216 | 48 | 312 | |
+| random jitter at 4.0 GHz, 100 kHz to 100 MHz (ps rms) | 0.56 | 0.79 | 0.43 | 0.81 | ≤ 5 at slow |
+| from DCO white noise alone (ps) | 0.55 | 0.80 | 0.41 | 0.80 | |
+| from DCO flicker noise alone (ps) | 0.32 | 0.52 | 0.27 | 0.54 | |
+| from detector noise alone (ps) | 0.33 | 0.50 | 0.28 | 0.51 | |
+| dithering and limit cycle, noiseless (ps) | 0.32 | 0.52 | 0.28 | 0.55 | |
+| with 100 uV rms of white supply noise added, estimate (ps) | 3.05 | 2.67 | 2.85 | 2.61 | |
+| tracking bandwidth (MHz) | 16.1 | 16.2 | 18.7 | 15.1 | < 25 |
+| DCO random walk per reference cycle (ps) | 0.248 | 0.352 | 0.189 | 0.355 | |
+| tracking step per reference cycle (ps) | 0.195 | 0.259 | 0.171 | 0.260 | |
+| DCO supply pushing at 4.0 GHz (%/V) | 256 | 238 | 237 | 239 | |
+| detector offset at its pins (ps) | 1.66 | 0.89 | 1.38 | 1.12 | |
+| detector timing noise, sampler and edges (ps rms) | 0.087, 0.087 | 0.134, 0.139 | 0.057, 0.064 | 0.152, 0.147 | |
+| relock, worst of 30 pairs and 20 phases with the drift cases (ns) | 1088 | 920 | 988 | 988 | ≤ 2000 |
+| relock at the calibration's own conditions (ns) | 56 | 300 | 0 | 296 | |
 | lanes that fail to relock, of 5400 | 0 | 0 | 0 | 0 | |
 | largest supply step held at 4.0 GHz, either sign (mV) | 3 | 3 | 3 | 3 | ≥ 3 (our own) |
-| phase swing of a 1 mV step (ps) | 444 | 379 | 413 | 386 | |
+| phase swing of a 1 mV step (ps) | 460 | 374 | 408 | 381 | |
+
+The DCO's noise is estimated from the ISFs of `outp` and of both ring rails and
+from `.noise` at 32 bias points of the cycle, each device counted once and
+coherently (`model/README.md`). The ideal ring's bound, L(Δf) = 7.33 kT/P
+(f0/Δf)², with P the DCO's own power and T the corner's temperature, is the
+floor that a ring can't beat, and the model bench fails a white FM below it.
+These figures are estimates, from the same run as the table above.
+
+| estimate at 4.0 GHz | typical | slow | fast | slow, wire 2 |
+|---|---|---|---|---|
+| free-running DCO, L(1 MHz) (dBc/Hz) | −95.5 | −92.7 | −97.7 | −92.6 |
+| DCO power at that setting (mW) | 2.12 | 1.27 | 3.39 | 1.27 |
+| DCO FoM at 1 MHz (dB) | −164.2 | −163.7 | −164.4 | −163.6 |
+| white FM over the ideal ring's bound (dB) | 0.34 | 0.11 | 0.40 | 0.19 |
+| share of the white FM from the header, footer and rails (%) | 7.2 | 7.3 | 6.5 | 7.1 |
+| PLL jitter-power FoM, 10 log(σ² P / 1 mW), P the core's power (dB) | −241.2 | −240.1 | −241.7 | −239.9 |
+
+The plan expected the ring with its cross-coupled pairs and its header to land
+3 to 6 dB above the bound, and it lands 0.1 to 0.4 dB above it. We found no
+source left out beyond two small ones that `model/README.md` names, and an
+injected white current into `outp` spread the edges as the ISF predicts within
+the ±30% that the check allows, so we take the figure as it stands. The core's
+power for the jitter FoM is the loop bench's `power_mw` of the same run.
 
 Relock covers every ordered pair of factors from 20 start phases, with the
 change made at the calibration's own supply and temperature and after the
 supply, the temperature or both have moved to a far end of their ranges. The
 drift correction misses where bands drift by unequal shares, so after 0.735 V
-and 105 °C the 16 to 8 change lands up to 148 LSB off, and gear 0 at (32, 2)
-pulls that in without a slip. The plan's targets of 0.5 us at the calibration's
-own conditions and 1.5 us after drift are met at every corner.
+and 105 °C the 16 to 8 change lands far off, and gear 0 at (32, 2) pulls that
+in without a slip. The plan's targets of 0.5 us at the calibration's
+own conditions and 1.5 us after drift are met at every corner in these runs.
+With the full band table at fast (`make model-params`, model) the same change
+lands 21 bands away with a code outside its band and takes 2.46 us, over the
+limit. The bench's slice interpolates the bands it does not measure and misses
+it, so the case is listed in `signoff/pending` and described in
+`doc/failures.md`.
 
 The first cut's tracking beta of 1/8 LSB moved the phase 0.096 ps a cycle
 against a walk of 0.25 ps at typical and 0.35 ps at slow, so tracking was
@@ -164,14 +189,14 @@ the calibration's own conditions and 1.5 us after the drift cases. The tables
 and the reasons are in `model/README.md`.
 
 A 3 mV supply step is held at every corner by the model bench's figure
-(`supply_step_mv`, a row of our own, model, clean-clone run of ff42024), but
+(`supply_step_mv`, a row of our own, model, clean-clone run of 5b147d2), but
 without margin. Over ten noise seeds it slipped in one lane of 20 at slow and at
-fast (model, `make model-supply-seeds` on the committed sets), and in the same
-clean-clone run the logic bench's −3 mV step back to nominal at slow (the RTL
-around the model) peaks at 2.02 ns and slips one cycle, which is listed in
-`signoff/pending`. With 100 uV rms of white supply noise up to 100 MHz the
-random jitter at slow rises from 0.76 to 2.58 ps (`rj_supply_noise_ps`, model,
-same run), so the DCO's supply needs a regulator or a filter that keeps its
+fast (model, `make model-supply-seeds` on the parameter sets before the DCO's
+hold change), and in the same clean-clone run the logic bench's +3 mV step at
+fast (the RTL around the model) peaks at 1.98 ns and slips one cycle, which is
+listed in `signoff/pending`. With 100 uV rms of white supply noise up to
+100 MHz the random jitter at slow rises from 0.79 to 2.67 ps
+(`rj_supply_noise_ps`, model, same run), so the DCO's supply needs a regulator or a filter that keeps its
 noise at that level or below.
 
 ![Phase noise by source at slow](doc/phase_noise.png)
@@ -181,15 +206,15 @@ noise at that level or below.
 From the `logic` bench: the cocotb cases in Icarus and Verilator around the
 model with each corner's committed parameter set (`model/params/*.toml`, written
 by `make model-params`), and the Icarus reset test, in the clean-clone sign-off
-run of commit ff42024. The controller runs with its shipped defaults, GAINS
+run of commit 5b147d2. The controller runs with its shipped defaults, GAINS
 included; a case that needs other gear lengths writes them over the bus.
 
 | figure | value | limit |
 |---|---|---|
 | cases run, both simulators, three corners | 87 | |
-| cases failed | 2 (`supply_step` at slow, both simulators), listed | 0 |
+| cases failed | 2 (`supply_step` at fast, both simulators), listed | 0 |
 | outputs unknown after reset | 0 | 0 |
-| cold start of all six factors (Verilator case logs) | 139 to 159 µs | |
+| cold start of all six factors (Verilator case logs) | 139 to 160 µs | |
 
 Beside the factor changes, drift, dither, slip and cold-start cases, the bench
 takes band hops in tracking with the true offset and with another factor's, a
@@ -197,9 +222,9 @@ hop during a gear-0 pull-in, supply steps of ±3 mV in lock, a disable in the
 middle of a factor change, a recalibration written while the sequencer is busy,
 a cold start with every factor at a band centre and a long one-sided run in
 gear 0. The temperature sweep holds still while the loop is out of tracking.
-The cold start of 159 µs (start 0 with the slow parameter set) is over the
+The cold start of 160 µs (start 1 with the slow parameter set) is over the
 plan's 150 µs target; its cause has not been traced yet, and the other starts
-took 139 to 142 µs.
+took 139 to 143 µs.
 
 `tests/test_model_mirror.py` runs one scenario (drift, a factor change, a band
 hop in tracking and a supply step with three step-ups) through the RTL in
@@ -216,23 +241,23 @@ transistor core), the detector on transistors and the whole logic in d_cosim.
 The run started in lock is the whole core on transistors with the logic,
 4 ps from the detector's balance in the tracking gear, for ten cycles. Both are
 at N = 16 (4.0 GHz). The figures are from the clean-clone sign-off run of
-commit 7d99f98 on 2026-12-21, which repeated to the last digit the runs made by
-hand with `python3 benches/loop.py --corner C` (and `--corner slow --wire 2`),
-and the run of ff42024 printed them again. Both runs are in preset mode, whose
-gears follow their lengths with no step-up.
+commit 5b147d2. At fast the settling run stalled on a time step too small in
+lock and was run again with gear integration, as the bench does whenever that
+happens (`doc/failures.md`). Both runs are in preset mode, whose gears follow
+their lengths with no step-up.
 
 | figure | run | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|---|
 | locked (both runs) | both | 1 | 1 | 1 | 1 | 1 |
-| decision reversals in tracking before the measured cycles | settling | 22 | 15 | 10 | 10 | ≥ 3 |
-| static phase error at the detector inputs (ps) | settling | 0.82 (fb late) | 1.11 (fb late) | 0.08 (fb early) | 1.94 (fb late) | ≤ 10 |
-| worst phase error in the measured cycles (ps) | settling | 1.22 | 1.84 | 0.42 | 2.51 | |
-| model agreement, share of the initial error (%) | settling | 7.3 | 9.9 | 6.9 | 7.3 | ≤ 20 |
-| initial phase error (ps) | settling | 21.1 | 21.4 | 21.1 | 23.8 | ≥ 20 |
-| lock code against the preset (fine LSB) | settling | 0.008 | 0.006 | 0.009 | 0.031 | |
+| decision reversals in tracking before the measured cycles | settling | 14 | 14 | 12 | 9 | ≥ 3 |
+| static phase error at the detector inputs (ps) | settling | 0.86 (fb late) | 1.16 (fb late) | 0.13 (fb early) | 1.93 (fb late) | ≤ 10 |
+| worst phase error in the measured cycles (ps) | settling | 1.46 | 1.74 | 0.47 | 3.19 | |
+| model agreement, share of the initial error (%) | settling | 8.1 | 8.7 | 7.6 | 6.8 | ≤ 20 |
+| initial phase error (ps) | settling | 21.4 | 21.2 | 21.4 | 23.6 | ≥ 20 |
+| preset error (fine LSB) | settling | 0.014 | 0.006 | 0.005 | 0.033 | < 0.2 |
 | every cycle held exactly 16 DCO cycles | in lock | yes | yes | yes | yes | |
-| phase correction over the ten cycles (ps), model | in lock | −1.24, −1.20 | −2.66, −2.05 | −1.21, −1.14 | −1.63, −1.45 | right sign |
-| DJ of the spine, peak-to-peak (ps) | in lock | 2.18 | 2.83 | 1.60 | 2.58 | ≤ 10 |
+| phase correction over the ten cycles (ps), model | in lock | −1.87, −1.18 | −2.46, −1.94 | −1.64, −1.15 | −1.57, −1.47 | right sign |
+| DJ of the spine, peak-to-peak (ps) | in lock | 1.85 | 2.49 | 2.01 | 1.87 | ≤ 10 |
 | core power at 4.0 GHz (mW) | in lock | 2.39 | 1.55 | 3.66 | 1.55 | ≤ 30 at typical |
 
 The run in lock starts late of balance, so the loop must raise the fine code and
@@ -281,6 +306,14 @@ commit 36c9f60, whose benches differ only in one shared helper, printed the same
 figures and took 180.0 core-minutes in 46.0 minutes, every bench about 10%
 slower on the same machine, so the margin to the budget is about 20
 core-minutes. CI fails a run over the budget unless `signoff/pending` lists it.
+
+The clean-clone run of commit 5b147d2 took 114.4 core-minutes in 22.5 minutes.
+The loop bench took 12 to 14 CPU minutes a corner and 18 at fast, where the
+settling run's gear retry replaced the rest of a trap run, the model bench 5.3
+to 6.8 and the dco bench about 4. In the model bench the DCO's noise stage grew
+from about 48 to 100 CPU seconds a corner with the rail kicks and 32 bias
+points, and the detector stage fell from about 43 to 33 with the short
+bisection runs.
 
 The clean-clone run of commit ff42024 took 129.1 core-minutes in 30.6 minutes.
 Its loop bench, unchanged, took 14 to 15 CPU minutes a corner and 25 at fast,

@@ -359,6 +359,16 @@ correction itself must take the target's own band step, and this is listed in
 
 ## Loop bench
 
+**The settling run stalled in lock at fast.** After the DCO's hold change the
+preset search at fast chose band 39 at fine 158, and the settling run stopped
+on a time step too small 248 ns into the run, in the tracking gear with ref and
+fb 0.3 ps apart, where the sampler regenerates from almost nothing. The same
+deck with a 2.4 ps step stopped at 240 ns, and with 2.0 ps at 18 ns. With gear
+integration at 2.5 ps the whole run took about 3 minutes, against about 10 for
+the trap run's first 248 ns (decks run by hand on 2026-12-21), and locked, so a settling run that stalls is run again with gear integration. Its
+DCO and divider are behavioural, so the damping of gear touches only the
+detector. The runs in lock on transistors keep trap.
+
 **The tracking gear stalled after a 20 ps start.** With a tracking beta of 1/8
 LSB, pulling in 22 ps wound the integrator up by as much as the tracking step,
 and the phase then sat on one side of balance. The first loop dodged it with a
