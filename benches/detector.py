@@ -99,13 +99,7 @@ def deck_text(header, cell_file, delay, max_step, vdd_name="{vdd}"):
         "",
         "* fb through the program counter's last two stages",
         f"Vfb fb_src 0 {fb}",
-        "Rfb fb_src fb_in {200*rscale}",
-        device("Nfbnn", "fbn", "fb_in", "0", "n", 1),
-        device("Nfbnp", "fbn", "fb_in", "vdd", "p", 1),
-        device("Nfbon", "fb", "fbn", "0", "n", 3),
-        device("Nfbop", "fb", "fbn", "vdd", "p", 3),
-        "Cwfbn fbn 0 {0.15f*wire*cscale}",
-        "Cwfb fb 0 {0.15f*wire*cscale}",
+        *feedback_stages(),
         "",
         "Xdut vdd 0 ref fb early bbpd",
         "",
@@ -125,6 +119,17 @@ def deck_text(header, cell_file, delay, max_step, vdd_name="{vdd}"):
         "echo SIM_END",
         ".endc",
         ".end", ""])
+
+
+def feedback_stages():
+    """fb from fb_src through 200 ohm and the program counter's last two stages."""
+    return ["Rfb fb_src fb_in {200*rscale}",
+            device("Nfbnn", "fbn", "fb_in", "0", "n", 1),
+            device("Nfbnp", "fbn", "fb_in", "vdd", "p", 1),
+            device("Nfbon", "fb", "fbn", "0", "n", 3),
+            device("Nfbop", "fb", "fbn", "vdd", "p", 3),
+            "Cwfbn fbn 0 {0.15f*wire*cscale}",
+            "Cwfb fb 0 {0.15f*wire*cscale}"]
 
 
 def device(name, drain, gate, source, kind, nfin):

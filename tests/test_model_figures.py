@@ -4,14 +4,7 @@ import pytest
 from model import figures
 from model.loop import Gains
 from model.params import load
-
-
-def approx(expected, **tolerance):
-    """pytest.approx without its default absolute tolerance of 1e-12, which
-    would pass any pair of figures in seconds or 1/Hz."""
-    tolerance.setdefault("rel", 1e-6)
-    tolerance.setdefault("abs", 0.0)
-    return pytest.approx(expected, **tolerance)
+from strict import approx
 
 
 SMALL = __import__("pathlib").Path(__file__).parent / "cases" / "model_params_small.toml"

@@ -1,18 +1,10 @@
 from types import SimpleNamespace
 
 import numpy as np
-import pytest
 
 from model import figures
 from model.loop import FRACTION, T_REF, TRACKING, Gains, Lanes, Noise
-
-
-def approx(expected, **tolerance):
-    """pytest.approx without its default absolute tolerance of 1e-12, which
-    would pass any pair of figures in seconds or 1/Hz."""
-    tolerance.setdefault("rel", 1e-6)
-    tolerance.setdefault("abs", 0.0)
-    return pytest.approx(expected, **tolerance)
+from strict import approx
 
 
 PERIOD = 250e-12

@@ -5,14 +5,7 @@ from measure import MeasurementError
 from model.noise import (check_bound, coherent_fm, device_noise, figure_of_merit, integrate_band,
                          isf_from_edges, periodic, phase_noise_dbc, read_wrdata,
                          ring_bound, walk_per_cycle)
-
-
-def approx(expected, **tolerance):
-    """pytest.approx without its default absolute tolerance of 1e-12, which
-    would pass any pair of figures in seconds or 1/Hz."""
-    tolerance.setdefault("rel", 1e-6)
-    tolerance.setdefault("abs", 0.0)
-    return pytest.approx(expected, **tolerance)
+from strict import approx
 
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
