@@ -313,7 +313,10 @@ settling run's gear retry replaced the rest of a trap run, the model bench 5.3
 to 6.8 and the dco bench about 4. In the model bench the DCO's noise stage grew
 from about 48 to 100 CPU seconds a corner with the rail kicks and 32 bias
 points, and the detector stage fell from about 43 to 33 with the short
-bisection runs.
+bisection runs. The clean-clone run of commit e4db3db, whose benches write the
+same decks, printed every figure again and took 69.9 core-minutes in 13.5
+minutes, every bench about 40% faster, so the machine's own load and speed
+still move the total by that much.
 
 The clean-clone run of commit ff42024 took 129.1 core-minutes in 30.6 minutes.
 Its loop bench, unchanged, took 14 to 15 CPU minutes a corner and 25 at fast,
