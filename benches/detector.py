@@ -97,7 +97,7 @@ def deck_text(header, cell_file, delay, max_step, vdd_name="{vdd}"):
         "Rref ref_src ref {200*rscale}",
         "Cwref ref 0 {0.15f*wire*cscale}",
         "",
-        "* fb through the program counter's last two stages",
+        "* fb through the program counter's output stage",
         f"Vfb fb_src 0 {fb}",
         *feedback_stages(),
         "",
@@ -115,20 +115,28 @@ def deck_text(header, cell_file, delay, max_step, vdd_name="{vdd}"):
         "let half = supply/2",
         f"meas tran early_level find v(early) at={T_READ - 1e-12:.6g}",
         f"meas tran ref_edge when v(ref)=half rise=1",
-        f"meas tran fb_edge when v(fb)=half rise=1",
+        # fb can cross half the supply once during the ramp, so the test edge is the last rise
+        f"meas tran fb_edge when v(fb)=half rise=last",
         "echo SIM_END",
         ".endc",
         ".end", ""])
 
 
 def feedback_stages():
-    """fb from fb_src through 200 ohm and the program counter's last two stages."""
+    """fb from fb_src through 200 ohm and the program counter's output stage, p0 low as at N = 16."""
+    # fbq_late is low at every rising fb edge, and p0 low keeps the hold stack off
     return ["Rfb fb_src fb_in {200*rscale}",
-            device("Nfbnn", "fbn", "fb_in", "0", "n", 1),
-            device("Nfbnp", "fbn", "fb_in", "vdd", "p", 1),
-            device("Nfbon", "fb", "fbn", "0", "n", 3),
-            device("Nfbop", "fb", "fbn", "vdd", "p", 3),
-            "Cwfbn fbn 0 {0.15f*wire*cscale}",
+            device("Nfopa", "fb_out_u", "fb_in", "vdd", "p", 2),
+            device("Nfopb", "fb_out_b", "0", "fb_out_u", "p", 1),
+            device("Nfopc", "fb_out_b", "0", "fb_out_u", "p", 1),
+            device("Nfona", "fb_out_b", "fb_in", "0", "n", 1),
+            device("Nfonb", "fb_out_b", "0", "fb_out_m", "n", 1),
+            device("Nfonc", "fb_out_m", "0", "0", "n", 1),
+            device("Nfbon", "fb", "fb_out_b", "0", "n", 3),
+            device("Nfbop", "fb", "fb_out_b", "vdd", "p", 3),
+            "Cwfb_out_u fb_out_u 0 {0.15f*wire*cscale}",
+            "Cwfb_out_b fb_out_b 0 {0.15f*wire*cscale}",
+            "Cwfb_out_m fb_out_m 0 {0.15f*wire*cscale}",
             "Cwfb fb 0 {0.15f*wire*cscale}"]
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Divider on the DCO at its fastest setting: every factor, and the restart after divrst."""
+"""Divider on the DCO at its fastest setting: every factor, fb's high and low times, and the
+restart after divrst."""
 
 import argparse
 import os
@@ -18,6 +19,7 @@ import spicerun  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.rawfile import read_raw, require  # noqa: E402
+from model.feedback import HIGH_SHARE  # noqa: E402
 
 # Three runs of about the same length, so a stalled run costs little to repeat.
 WORKERS = [[(4, 0), (8, 0)], [(4, 1), (7, 0)], [(5, 0), (6, 0)]]
@@ -203,6 +205,45 @@ def release_correct(cycles, n):
     return n - 1 < cycles <= n + 0.25
 
 
+def fb_halves(rises, falls, t_release, t_end):
+    """fb's high and low times over the first whole period after the release.
+
+    The period runs from the first rising fb edge after the release to the next,
+    with exactly one falling edge between them. Returns None when fewer than two
+    rising edges lie in the window, which the counts report as a miscount.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    inside = rises[(rises > t_release) & (rises < t_end)]
+    if inside.size < 2:
+        return None
+    first, second = inside[:2]
+    between = falls[(falls > first) & (falls < second)]
+    if between.size != 1:
+        raise MeasurementError(f"{between.size} falling fb edges in the period from "
+                               f"{first * 1e9:.4f} ns, one expected")
+    return float(between[0] - first), float(second - between[0])
+
+
+def share_figures(halves):
+    """Smallest half of the fb period at any factor, and the largest gap between the
+    high share and the model's, both in percent of the period.
+
+    halves maps N to fb's (high, low) times in seconds, at every factor of the model.
+    """
+    if set(halves) != set(HIGH_SHARE):
+        raise MeasurementError(f"fb halves at N = {sorted(halves)}, "
+                               f"the model has N = {sorted(HIGH_SHARE)}")
+    shares = {}
+    for n, (high, low) in halves.items():
+        if not (np.isfinite(high) and np.isfinite(low) and high > 0 and low > 0):
+            raise MeasurementError(f"fb at N = {n} is high {high} s and low {low} s")
+        shares[n] = high / (high + low)
+    smallest = min(min(share, 1 - share) for share in shares.values())
+    gap = max(abs(share - HIGH_SHARE[n]) for n, share in shares.items())
+    return 100 * smallest, 100 * gap
+
+
 def ring_period(data, vdd, start):
     edges = crossings(data[0], data[1], vdd / 2, "rise", hysteresis=0.1 * vdd, min_count=3)
     edges = edges[edges > start]
@@ -216,10 +257,12 @@ def judge(data, vdd, events):
     dco = crossings(time, outn, vdd / 2, "rise", hysteresis=0.1 * vdd)
     clock = crossings(time, pclk, vdd / 2, "rise", hysteresis=0.1 * vdd)
     feedback = crossings(time, fb, vdd / 2, "rise", hysteresis=0.1 * vdd, min_count=0)
+    feedback_falls = crossings(time, fb, vdd / 2, "fall", hysteresis=0.1 * vdd, min_count=0)
     releases = crossings(time, rst, vdd / 2, "fall", hysteresis=0.1 * vdd, min_count=len(events))
     if releases.size != len(events):
         raise MeasurementError(f"{releases.size} releases of rst, {len(events)} expected")
-    return [(p, s, factor_counts(dco, clock, feedback, t_release, t_end))
+    return [(p, s, factor_counts(dco, clock, feedback, t_release, t_end),
+             fb_halves(feedback, feedback_falls, t_release, t_end))
             for (p, s, _, _, t_end), t_release in zip(events, releases)]
 
 
@@ -255,11 +298,16 @@ def main():
 
     correct = released = 0
     frequencies = []
+    halves = {}
     for events, data, retried in runs:
         retries += retried
         frequencies.append(1 / ring_period(data, vdd, T_FIRST_RELEASE))
-        for p, s, counts in judge(data, vdd, events):
+        for p, s, counts, times in judge(data, vdd, events):
             n = 2 * p + s
+            if times is not None:
+                halves[n] = times
+                print(f"fb_high_ns_n{n} = {times[0] * 1e9:.5f}")
+                print(f"fb_low_ns_n{n} = {times[1] * 1e9:.5f}")
             if counts is None:
                 print(f"n_{p}_{s} = -1")
                 continue
@@ -275,6 +323,13 @@ def main():
     print(f"dco_fastest_ghz = {np.mean(frequencies) / 1e9:.4f}")
     print(f"retried_runs = {retries}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+    # The ring runs at its fastest here, so an fb period is N ring periods and not
+    # T_ref. We judge shares of that period: the counts give the same share in
+    # lock, while a skew between fb's rising and falling edges weighs more here.
+    smallest, gap = share_figures(halves)
+    print(f"fb_half_min_pct = {smallest:.3f}")
+    print(f"fb_share_model_gap_pct = {gap:.3f}")
     return 0
 
 

@@ -35,35 +35,45 @@ MIN_REVERSALS = 3
 
 # gears and gains as written to GAINS
 START_GEAR = 2                  # beta = 1 LSB, alpha = 1/256 LSB
-START_GEAR_CYCLES = 40
+START_GEAR_CYCLES = 32          # GAINS' reset value
 TRACKING_BETA = 64              # 2^-8 LSB units, 1/4 LSB
 TRACKING_ALPHA = 16             # 2^-16 LSB units, 1/4096 LSB
 CLOSED_CYCLES = 72              # from the first decision on a real feedback edge
 
 # The whole closed run on transistors takes about 35 CPU minutes a corner, so
-# signoff runs the two-run form: the same run with a behavioural DCO and
-# divider fitted to the preset runs (the settling run), and ten tracking
-# cycles on transistors started in lock, 4 ps from the detector's balance.
-LOCKED_CYCLES = 10
-LOCKED_ERROR = 4e-12
-TRACKING_GEAR = 3
+# signoff runs the two-run form. The settling run is the closed run with a
+# behavioural DCO and divider fitted to the preset runs, and shows the settling
+# and lock from the preset. The run on transistors starts from a phase step in
+# the third gear, reaches tracking after its timed gear length, and gives the
+# transistor figures from its cycles after the third reversal in tracking.
 # The third gear can leave the phase a few ps from the detector's balance, which
 # tracking closes at 0.2 ps a cycle, so the settling run gives tracking 40
 # cycles before the measured 16.
-SETTLING_CYCLES = 96
+SETTLING_CYCLES = START_GEAR_CYCLES + 40 + WINDOW
 BEHAVIOURAL = ROOT / "benches" / "models" / "dco_divider.sp"
 # reference at 0.55 vdd 1 ps after its edge, adc 1 ps, d_cosim 5 ps, half the
 # dac's 20 ps edge
 BEHAVIOURAL_ENABLE = 17e-12
 
-# reference edges e_k = T_FIRST_REF + k T_REF; CODES, GAINS and CTRL are taken
-# on e1, e2 and e3, and the logic starts the DCO and releases the divider on e5.
-# The DCO's start and the divider's delay put the feedback edges about 1 ns
-# behind the reference, so the periods ending at e6 and e7 are stretched by
-# half of that each, and e7 is the first edge that sees a feedback edge.
+# run on transistors
+PULL_GEAR = 2
+STEP_MIN = 6e-12
+STEP_LIMIT_CYCLES = 5           # phase step, in limit-cycle amplitudes (half peak-to-peak) of the pull gear
+MEASURED_MIN = 8                # cycles after the third reversal, about one tracking limit cycle
+RUN_MARGIN = 2                  # cycles beyond the model's plan
+
+# Reference edges e_k: CODES, GAINS and CTRL are taken on e1, e2 and e3, and the
+# logic starts the DCO and releases the divider on e5. Up to e4 the reference
+# runs at SETUP_PERIOD, because the held core costs as much a simulated ns as a
+# running one, and e4 to e5 is a whole period, so that the codes arrive one
+# period before the release as in the release run. The DCO's start and the
+# divider's delay put the feedback edges about 1 ns behind the reference, so the
+# periods ending at e6 and e7 are stretched by half of that each, and e7 is the
+# first edge that sees a feedback edge.
 T_RAMP = 0.2e-9
 T_FIRST_REF = 0.2e-9
-T_RESET = 1.0e-9
+SETUP_PERIOD = 1.2e-9
+T_RESET = 0.6e-9
 RELEASE_EDGE = 5
 STRETCHED = 2
 FIRST_DECISION_EDGE = RELEASE_EDGE + STRETCHED
@@ -81,18 +91,19 @@ T_RELEASE_DWELL = 9.5e-9        # two feedback periods after the release
 T_SETTLE = 20e-9
 
 # 100 steps a DCO cycle at 4.0 GHz, half the usual count for jitter, because
-# the whole core costs about 7 CPU seconds a simulated ns even so. At 4 ps
+# the whole core costs about 3 CPU seconds a simulated ns even so. At 4 ps
 # steps a closed run stopped on a time step too small. The preset runs must
 # use the loop's own step, because trap integration shifts a ring's frequency
 # with the step by more than a fine LSB.
 LOOP_STEP = os.environ.get("LOOP_STEP", "2.5p")
 TRAP = "method=trap xmu=0.45"
 # A settling run in lock can stall on a time step too small where ref and fb
-# meet within a picosecond and the sampler resolves slowly (at fast, 248 ns into
-# the run, and again at 240 ns with a 2.4 ps step). Gear integration damps the
-# sampler's regeneration enough to go through, so a stalled settling run, whose
-# DCO is behavioural, is run again with it.
-SETTLING_RETRY = "method=gear"
+# meet within a picosecond and the sampler resolves slowly. At fast it stalled
+# with trap at 248 ns, and with the program counter's output stage in front of
+# the detector with gear at 145 ns, and each went through with the other method
+# or a 2.2 ps step. Its DCO is behavioural, so its step and method don't move a
+# ring's frequency, and a stalled settling run is run again with the next of these.
+SETTLING_INTEGRATIONS = ((TRAP, LOOP_STEP), ("method=gear", LOOP_STEP), ("method=gear", "2.2p"))
 
 
 def gains_word(start_cycles=START_GEAR_CYCLES, beta=TRACKING_BETA, alpha=TRACKING_ALPHA):
@@ -141,28 +152,33 @@ TRANSISTOR_SAVES = ["v(spine)", "v(xcore.outp)", "i(vdd)"]
 
 
 def behavioural_core(fit):
-    """The settling run's core: behavioural DCO and divider, detector on transistors."""
+    """The settling run's core: behavioural DCO and divider, fb stages and detector on transistors."""
     params = " ".join(f"{key}={value:.9g}" for key, value in fit.items())
     return [f".include {BEHAVIOURAL}",
-            "Xosc en divrst fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 fb cycles "
+            "Xosc en divrst fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 fb_src cycles "
             f"dco_divider vdd={{vdd}} n={N_RATIO} {params}",
+            *detector.feedback_stages(),
             "Xbbpd vdd 0 ref fb early bbpd"]
 
 
 def reference_edges(count, step=0.0):
     """Rising edges e_k, with the STRETCHED periods after the release sharing step."""
-    edges = T_FIRST_REF + T_REF * np.arange(count)
+    index = np.arange(count)
+    setup = RELEASE_EDGE - 1
+    edges = T_FIRST_REF + np.where(index <= setup, index * SETUP_PERIOD,
+                                   setup * SETUP_PERIOD + (index - setup) * T_REF)
     for k in range(STRETCHED):
         edges[RELEASE_EDGE + 1 + k:] += step / STRETCHED
     return edges
 
 
 def reference_source(edges, edge=20e-12):
-    """Real 20 ps edges through 200 ohm, high for half a period after each rising edge."""
+    """Real 20 ps edges through 200 ohm, high for half of each period."""
     points = [(0.0, 0)]
-    for rise in edges:
+    periods = np.append(np.diff(edges), T_REF)
+    for rise, period in zip(edges, periods):
         for t, level in ((rise - edge / 2, 0), (rise + edge / 2, 1),
-                         (rise + T_REF / 2 - edge / 2, 1), (rise + T_REF / 2 + edge / 2, 0)):
+                         (rise + period / 2 - edge / 2, 1), (rise + period / 2 + edge / 2, 0)):
             points.append((t, level))
     pwl = " ".join(f"{t:.6g} {'{vdd}' if v else '0'}" for t, v in points)
     return [f"Vref ref_src 0 pwl({pwl})", "Rref ref_src ref {200*rscale}"]
@@ -243,16 +259,18 @@ class Preset:
     def period_of_code(self, fine):
         return np.interp(fine, self.codes, self.periods)
 
-    def behaviour(self):
+    def behaviour(self, stage_delay=0.0):
         """Parameters of the behavioural DCO and divider, fitted to the preset runs.
 
         The period is a straight line through the six exact codes. The start
         phase puts feedback edge STRETCHED where the transistor core would have
-        it in the closed run, BEHAVIOURAL_ENABLE after the release edge.
+        it in the closed run, BEHAVIOURAL_ENABLE after the release edge, and
+        stage_delay earlier for the stages between it and the detector.
         """
         codes, periods = self.exact
         slope, at_code = np.polyfit(np.asarray(codes) - self.code, periods, 1)
-        delay = LOGIC_DELAY + self.feedback[STRETCHED - 1] - BEHAVIOURAL_ENABLE
+        delay = (LOGIC_DELAY + self.feedback[STRETCHED - 1] - BEHAVIOURAL_ENABLE
+                 - stage_delay)
         start = N_RATIO * STRETCHED - delay / at_code
         return {"c0": self.code, "p0": at_code, "p1": slope, "start": start}
 
@@ -325,6 +343,28 @@ def detector_offset(run_dir, header, netlist, vdd):
     return pin
 
 
+def stage_delay(run_dir, header, netlist, vdd):
+    """Rising delay of the program counter's output stage into the detector, from fb_src."""
+    lines = ["Program counter output stage into the detector", f".include {header}",
+             f".include {netlist}", ".options method=trap rshunt=1e12",
+             "Vdd vdd 0 {vdd}", "Vref ref 0 0",
+             "Vfb fb_src 0 pwl(0 0 100p 0 120p {vdd})", *detector.feedback_stages(),
+             "Xbbpd vdd 0 ref fb early bbpd",
+             ".tran 0.1p 300p 0 0.5p",
+             ".control", "set filetype=binary", "run", "write stage.raw v(fb_src) v(fb)",
+             "echo SIM_END", ".endc", ".end"]
+    deck = Path(run_dir) / "stage.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    spicerun.run(deck, run_dir)
+    _, data = read_raw(Path(run_dir) / "stage.raw")
+    require(data, ["time", "v(fb_src)", "v(fb)"])
+    source = edge_times(data, "v(fb_src)", vdd)
+    output = edge_times(data, "v(fb)", vdd)
+    if source.size != 1 or output.size != 1:
+        raise MeasurementError(f"the output stage gave {output.size} edges for {source.size}")
+    return float(output[0] - source[0])
+
+
 # closed loop
 
 def cosim_nodes():
@@ -343,7 +383,7 @@ def cosim_nodes():
 def bus_program(run_dir, writes):
     """d_source file for reset and the register writes, one write a reference cycle.
 
-    Each word is presented half a cycle before the rising edge that takes it.
+    Each word is presented half a setup period before the rising edge that takes it.
     """
     columns = ["d_rst_n"] + [f"d_addr{bit}" for bit in range(5)] \
         + [f"d_wdata{bit}" for bit in range(32)] + ["d_write", "d_read"]
@@ -353,17 +393,21 @@ def bus_program(run_dir, writes):
             + [(data >> b) & 1 for b in range(32)] + [write, 0]
         return f"{t:.6e} " + " ".join(f"{b}s" for b in bits)
 
+    if len(writes) > RELEASE_EDGE - 2:
+        raise MeasurementError(f"{len(writes)} register writes do not fit before the release")
+    edges = reference_edges(len(writes) + 2)
     lines = [row(0.0, 0), row(T_RESET, 1)]
     for k, (address, data) in enumerate(writes):
-        lines.append(row(T_FIRST_REF + (k + 0.5) * T_REF, 1, address, data, 1))
-    lines.append(row(T_FIRST_REF + (len(writes) + 0.5) * T_REF, 1))
+        lines.append(row(edges[k + 1] - SETUP_PERIOD / 2, 1, address, data, 1))
+    lines.append(row(edges[len(writes) + 1] - SETUP_PERIOD / 2, 1))
     path = Path(run_dir) / "bus.txt"
     path.write_text("\n".join(lines) + "\n")
     return path, columns
 
 
 def closed_loop_deck(path, header, netlist, preset, ref_edges, stop, core, saved,
-                     start_gear=START_GEAR, integration=TRAP):
+                     start_gear=START_GEAR, integration=TRAP, gear_length=START_GEAR_CYCLES,
+                     max_step=LOOP_STEP):
     """Closed-loop deck around the given core lines, with the logic in d_cosim."""
     lines = deck_head("Closed loop at N = 16 with the loop logic in d_cosim", header, netlist,
                        integration)
@@ -381,7 +425,7 @@ def closed_loop_deck(path, header, netlist, preset, ref_edges, stop, core, saved
     lines.append("Aearly [early] [d_early] to_digital")
 
     # reset and register writes
-    writes = [(0x8, codes_word(preset.band, preset.code)), (0xC, gains_word()),
+    writes = [(0x8, codes_word(preset.band, preset.code)), (0xC, gains_word(gear_length)),
               (0x0, ctrl_word(start_gear))]
     bus_file, columns = bus_program(Path(path).parent, writes)
     lines.append(f".model bus d_source input_file=\"{bus_file.name}\"")
@@ -404,7 +448,7 @@ def closed_loop_deck(path, header, netlist, preset, ref_edges, stop, core, saved
     saved = saved + ["v(ref)", "v(fb)", "v(early)", "v(en)", "v(divrst)", "v(gear0)", "v(gear1)"]
     saved += [f"v(fine{bit})" for bit in range(8)] + [f"v(band{bit})" for bit in range(BAND_BITS)]
     lines += [f".save {' '.join(saved)}",
-              f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
+              f".tran 0.5p {stop:.6g} 0 {max_step} uic",
               # With an XSPICE device in the circuit ngspice cuts trtol from 7
               # to 1 for the whole run unless xtrtol is set. The preset runs
               # have none, so without it the closed run took shorter steps,
@@ -457,8 +501,8 @@ def placed_edges(preset, initial_error, cycles):
     if preset.feedback.size < STRETCHED:
         raise MeasurementError(f"{preset.feedback.size} feedback edges after the release, "
                                f"need {STRETCHED}")
-    release = T_FIRST_REF + RELEASE_EDGE * T_REF
     plain = reference_edges(FIRST_DECISION_EDGE + 1)
+    release = plain[RELEASE_EDGE]
     target_fb = release + LOGIC_DELAY + preset.feedback[STRETCHED - 1]
     step = target_fb - initial_error - plain[FIRST_DECISION_EDGE]
     if abs(step) > 0.2 * T_REF * STRETCHED:
@@ -469,17 +513,18 @@ def placed_edges(preset, initial_error, cycles):
 
 
 def closed_run(run_dir, name, header, netlist, vdd, preset, core, saves, initial_error, cycles,
-               start_gear, integrations=(TRAP,)):
-    """A closed run: its data, reference edges, step, stop and first decision's index.
+               start_gear, integrations=((TRAP, LOOP_STEP),), gear_length=START_GEAR_CYCLES):
+    """A closed run: its data, reference edges from the release on, step, stop and
+    the first decision's index among them.
 
     A run that stalls on a time step too small is run again with the next of
-    integrations.
+    integrations, each an integration method and a largest step.
     """
     edges, step, stop = placed_edges(preset, initial_error, cycles)
     deck = run_dir / f"{name}.sp"
-    for index, integration in enumerate(integrations):
+    for index, (integration, max_step) in enumerate(integrations):
         saved = closed_loop_deck(deck, header, netlist, preset, edges, stop, core, saves,
-                                 start_gear, integration)
+                                 start_gear, integration, gear_length, max_step)
         try:
             spicerun.run(deck, run_dir)
             break
@@ -487,55 +532,187 @@ def closed_run(run_dir, name, header, netlist, vdd, preset, core, saves, initial
             log = (run_dir / f"{name}.log").read_text(errors="replace").lower()
             if index == len(integrations) - 1 or "timestep too small" not in log:
                 raise
-            print(f"{name}: time step too small with {integration}, run again with "
-                  f"{integrations[index + 1]}", file=sys.stderr)
+            print(f"{name}: time step too small with {integration} at {max_step}, run again "
+                  "with {} at {}".format(*integrations[index + 1]), file=sys.stderr)
     _, data = read_raw(run_dir / f"{name}.raw")
     require(data, ["time"] + saved)
     ref = edge_times(data, "v(ref)", vdd)
+    ref = ref[ref > edges[RELEASE_EDGE] - 0.5 * T_REF]
     first = int(np.argmin(np.abs(ref - edges[FIRST_DECISION_EDGE])))
     return data, ref, step, stop, first
 
 
-def settling_figures(data, ref, fb, spine, dco, stop, first, cycles, vdd, preset,
-                     period_of_code, detector_offset_s):
-    """Lock figures of a run from the third gear, and the same run in the model."""
+def decisions_and_gear(data, ref, vdd):
+    """Decision in force at each reference edge, and whether the logic tracks after it."""
     decisions = np.interp(ref - 0.1e-9, data["time"], data["v(early)"]) > vdd / 2
     tracking = ((np.interp(ref + 1e-9, data["time"], data["v(gear0)"]) > vdd / 2)
                 & (np.interp(ref + 1e-9, data["time"], data["v(gear1)"]) > vdd / 2))
     if not tracking.any():
         raise MeasurementError("the logic never entered the tracking gear")
-    t_track = ref[np.argmax(tracking)] + 0.5 * T_REF
-    report = lock_report(ref, fb, spine, dco, N_RATIO, t_stop=stop, window=WINDOW,
-                         tolerance_ps=10.0, decisions=decisions.astype(int),
-                         settle_from=t_track, min_reversals=MIN_REVERSALS)
+    return decisions.astype(int), int(np.argmax(tracking))
 
-    # lock code from the window: mean code corrected for the phase drift
+
+def third_reversal(decisions, begin):
+    """Index of the decision that makes the third sign change from begin on, or None."""
+    turns = np.flatnonzero(np.diff(np.asarray(decisions[begin:], dtype=int)) != 0)
+    return begin + int(turns[2]) + 1 if turns.size >= 3 else None
+
+
+def lock_code(data, ref, fb, report, vdd, preset):
+    """Mean fine code over the measured window, corrected for the phase drift there."""
     window_ref = ref[(ref >= report.window_start - 1e-12) & (ref <= report.window_end + 1e-12)]
     codes = code_at(data, window_ref[:-1] + T_REF / 2, vdd)
     window_errors = phase_errors(window_ref, fb)
     drift = window_errors[-1] - window_errors[0]
-    lock_code = codes.mean() + drift / (len(codes) * N_RATIO * preset.lsb_period)
+    return codes.mean() + drift / (len(codes) * N_RATIO * preset.lsb_period)
 
-    # the same run in the model
+
+def run_period_curve(data, ref, dco, first, vdd):
+    """Straight line of DCO period against fine code, from the cycles of this run.
+
+    Each reference cycle gives the mean period of its DCO edges from 0.4 ns after
+    the reference edge, by when the new code has reached the ring, to 50 ps
+    before the next.
+    """
+    codes, periods = [], []
+    for k in range(first, ref.size - 1):
+        inside = dco[(dco > ref[k] + 0.4e-9) & (dco < ref[k + 1] - 50e-12)]
+        if inside.size < 8:
+            raise MeasurementError(f"{inside.size} DCO edges in reference cycle {k - first}")
+        periods.append((inside[-1] - inside[0]) / (inside.size - 1))
+        codes.append(code_at(data, [ref[k] + T_REF / 2], vdd)[0])
+    codes, periods = np.array(codes), np.array(periods)
+    if np.unique(codes).size < 2:
+        raise MeasurementError("the run held one fine code, so its period curve has no slope")
+    slope, at_zero = np.polyfit(codes, periods, 1)
+    if slope >= 0:
+        raise MeasurementError(f"the period rises with the fine code ({slope * 1e12:.4f} ps a code)")
+    return (lambda fine: at_zero + slope * np.asarray(fine, dtype=float)), -slope
+
+
+def model_response(period_of_code, offset, preset, start_gear, pull_cycles, initial, cycles,
+                   decision=None):
+    return preset_run(period_of_code, offset, preset.band, preset.code, start_gear,
+                      [pull_cycles, 1 << 20], TRACKING_BETA / 256, TRACKING_ALPHA / 65536,
+                      initial, cycles, n=N_RATIO, decision=decision)
+
+
+def plan_transistor_run(preset, offset):
+    """Phase step, timed length of the pull gear and cycle count, from the model.
+
+    The step is at least STEP_MIN and STEP_LIMIT_CYCLES times the amplitude,
+    half the peak-to-peak, of the pull gear's limit cycle. The gear length is
+    the one after which the tracking gear has reversed three times soonest, in
+    the worst of a preset 0.1 LSB off either way and a start 0.4 ps off either
+    way. The logic counts the gear from the release, two edges before the
+    first decision.
+    """
+    settled = model_response(preset.period_of_code, offset, preset, PULL_GEAR, 1 << 20, offset, 200)
+    pull_cycle = float(np.ptp(settled[100:]))
+    step = max(STEP_MIN, STEP_LIMIT_CYCLES * pull_cycle / 2)
+
+    plan = None
+    for pull in range(2, 40):
+        worst = 0
+        for code_error in (-0.1, 0.0, 0.1):
+            curve = lambda fine, shift=code_error: preset.period_of_code(np.asarray(fine) - shift)
+            for start_error in (-0.4e-12, 0.0, 0.4e-12):
+                # the edge before the first decision sees the same late feedback
+                errors = model_response(curve, offset, preset, PULL_GEAR, pull,
+                                        offset + step + start_error, 80, decision=False)
+                decisions = (errors < offset).astype(int)
+                turned = np.any(np.diff(decisions[:pull]) != 0)
+                third = third_reversal(decisions, pull)
+                if not turned or third is None:
+                    worst = None
+                    break
+                worst = max(worst, third)
+            if worst is None:
+                break
+        if worst is not None and (plan is None or worst < plan[1]):
+            plan = (pull, worst)
+    if plan is None:
+        raise MeasurementError(f"no length of the pull gear up to 39 cycles gives the model three "
+                               f"tracking reversals after a {step * 1e12:.1f} ps step")
+    pull, third = plan
+    # decision i is in force from reference edge first + i + 1, and the measured
+    # cycles start one edge after the reversal
+    cycles = third + 2 + MEASURED_MIN + RUN_MARGIN
+    return step, pull_cycle, pull + STRETCHED, cycles
+
+
+def settling_figures(data, ref, fb, spine, dco, stop, first, vdd, preset):
+    """Lock figures of the settling run, from the preset in the start gear."""
+    decisions, tracking = decisions_and_gear(data, ref, vdd)
+    report = lock_report(ref, fb, spine, dco, N_RATIO, t_stop=stop, window=WINDOW,
+                         tolerance_ps=10.0, decisions=decisions,
+                         settle_from=ref[tracking] + 0.5 * T_REF, min_reversals=MIN_REVERSALS)
     errors = phase_errors(ref, fb)
-    measured = errors[first:first + cycles]
-    initial = measured[0]
-    modelled = preset_run(period_of_code, detector_offset_s, preset.band, preset.code,
-                          START_GEAR, [START_GEAR_CYCLES, 1 << 20],
-                          TRACKING_BETA / 256, TRACKING_ALPHA / 65536, initial,
-                          measured.size, n=N_RATIO)
-    agreement = model_agreement_pct(measured, modelled, initial)
+    return report, [
+        f"settling_initial_phase_error_ps = {errors[first] * 1e12:.3f}",
+        f"settling_preset_error_lsb = {abs(preset.code - lock_code(data, ref, fb, report, vdd, preset)):.4f}",
+        f"settling_tracking_from_cycle = {tracking - first}",
+        f"settling_reversals_tracking = {report.reversals_before_window}",
+        f"settling_static_phase_error_ps = {report.static_phase_error_ps:.3f}",
+        f"settling_worst_phase_error_ps = {report.worst_phase_error_ps:.3f}",
+        f"settling_locked = {report.locked}"]
 
-    figures = [f"initial_phase_error_ps = {initial * 1e12:.3f}",
-               f"preset_error_lsb = {abs(preset.code - lock_code):.4f}",
-               f"tracking_from_cycle = {int(np.argmax(tracking)) - first}",
-               f"reversals_tracking = {report.reversals_before_window}",
-               f"static_phase_error_ps = {report.static_phase_error_abs_ps:.3f}",
-               f"static_phase_error_signed_ps = {report.static_phase_error_ps:.3f}",
-               f"worst_phase_error_ps = {report.worst_phase_error_ps:.3f}",
-               f"model_error_pct = {agreement:.2f}"]
-    record = np.column_stack([ref[first:first + measured.size], measured * 1e12, modelled * 1e12])
-    return report, figures, record
+
+def transistor_figures(run_dir, data, ref, stop, first, vdd, preset, offset, start_gear,
+                       window=None):
+    """Figures of a closed run on transistors, and its response against the model.
+
+    The measured cycles are the last window cycles, or with no window all those
+    after the third reversal in tracking (at least MEASURED_MIN).
+    """
+    fb, spine, dco = core_edges(data, vdd)
+    decisions, tracking = decisions_and_gear(data, ref, vdd)
+    settle_from = ref[tracking] + 0.5 * T_REF
+    last = int(np.searchsorted(ref, stop, side="right")) - 1
+    if window is None:
+        third = third_reversal(decisions, tracking + 1)
+        window = MEASURED_MIN if third is None else max(MEASURED_MIN, last - third - 1)
+    report = lock_report(ref, fb, spine, dco, N_RATIO, t_stop=stop, window=window,
+                         tolerance_ps=10.0, decisions=decisions, settle_from=settle_from,
+                         min_reversals=MIN_REVERSALS)
+    power = mean_power_mw(data["time"], data["i(vdd)"], vdd, report.window_start,
+                          report.window_end)
+
+    # response against the model, with this run's own period curve and gear change
+    measured = phase_errors(ref, fb)[first:last]
+    curve, run_lsb = run_period_curve(data, ref[:last + 1], dco, first, vdd)
+    modelled = model_response(curve, offset, preset, start_gear, tracking - first, measured[0],
+                              measured.size, decision=bool(decisions[first]))
+    agreement = model_agreement_pct(measured, modelled, measured[0] - offset)
+    np.savetxt(run_dir / "phase_error_ps.txt",
+               np.column_stack([ref[first:last], measured * 1e12, modelled * 1e12]),
+               header="reference edge (s), phase error at the detector (ps): "
+                      "schematic, model with the run's own period curve")
+
+    # the step is late of balance, so the error must first fall
+    fall = measured[min(4, measured.size - 1)] - measured[0]
+    right_sign = int(measured[0] > offset and fall < 0)
+    return report, [
+        f"initial_phase_error_ps = {measured[0] * 1e12:.3f}",
+        f"phase_step_ps = {(measured[0] - offset) * 1e12:.3f}",
+        f"right_sign = {right_sign}",
+        f"tracking_from_cycle = {tracking - first}",
+        f"reversals_tracking = {report.reversals_before_window}",
+        f"measured_cycles = {window}",
+        f"counts_held = {int(np.all(report.cycle_counts == N_RATIO))}",
+        f"preset_error_lsb = {abs(preset.code - lock_code(data, ref, fb, report, vdd, preset)):.4f}",
+        f"static_phase_error_ps = {report.static_phase_error_abs_ps:.3f}",
+        f"static_phase_error_signed_ps = {report.static_phase_error_ps:.3f}",
+        f"worst_phase_error_ps = {report.worst_phase_error_ps:.3f}",
+        f"dj_pp_ps = {report.dj_pp_ps:.3f}",
+        f"power_mw = {power:.4f}",
+        f"run_fine_lsb_ps = {run_lsb * 1e12:.5f}",
+        f"model_error_pct = {agreement:.2f}"], right_sign
+
+
+SETTLING_SOURCE = ("  settling_*: settling run (behavioural DCO and divider, fb stages, detector "
+                   "and logic on transistors)")
+TRANSISTOR_SOURCE = "  every other figure: {} (the whole core on transistors with the logic)"
 
 
 def full_run(run_dir, header, netlist, vdd, preset, detector_offset_s):
@@ -543,72 +720,49 @@ def full_run(run_dir, header, netlist, vdd, preset, detector_offset_s):
     data, ref, step, stop, first = closed_run(
         run_dir, "loop_closed", header, netlist, vdd, preset, [core_instance()],
         TRANSISTOR_SAVES, INITIAL_ERROR, CLOSED_CYCLES, START_GEAR)
-    fb, spine, dco = core_edges(data, vdd)
-    report, figures, record = settling_figures(data, ref, fb, spine, dco, stop, first,
-                                               CLOSED_CYCLES, vdd, preset, preset.period_of_code,
-                                               detector_offset_s)
-    power = mean_power_mw(data["time"], data["i(vdd)"], vdd, report.window_start,
-                          report.window_end)
-    np.savetxt(run_dir / "phase_error_ps.txt", record,
-               header="reference edge (s), phase error at the detector (ps): schematic, model")
+    report, figures, _ = transistor_figures(run_dir, data, ref, stop, first, vdd, preset,
+                                            detector_offset_s, START_GEAR, window=WINDOW)
+    print("figures by run:", TRANSISTOR_SOURCE.format("loop_closed"), sep="\n")
     return [f"reference_step_ps = {step * 1e12:.2f}"] + figures + [
         f"locked = {report.locked}",
-        f"dj_pp_ps = {report.dj_pp_ps:.3f}",
-        f"power_mw = {power:.4f}",
         f"detector_offset_ps = {detector_offset_s * 1e12:.3f}"]
 
 
 def two_runs(run_dir, header, netlist, vdd, preset, detector_offset_s):
-    """The settling run and the run started in lock, as printed lines."""
-    # settling run: behavioural DCO and divider, detector and logic as built
+    """The settling run and the run on transistors, as printed lines."""
+    # settling run: behavioural DCO and divider, fb stages, detector and logic as built
+    delay = stage_delay(run_dir, header, netlist, vdd)
     data, ref, step, stop, first = closed_run(
         run_dir, "loop_settling", header, netlist, vdd, preset,
-        behavioural_core(preset.behaviour()), ["v(cycles)"], INITIAL_ERROR, SETTLING_CYCLES,
-        START_GEAR, (TRAP, SETTLING_RETRY))
+        behavioural_core(preset.behaviour(delay)), ["v(cycles)"], INITIAL_ERROR, SETTLING_CYCLES,
+        START_GEAR, SETTLING_INTEGRATIONS)
     bands = code_at(data, ref[first:] + T_REF / 2, vdd, "band", BAND_BITS)
     if np.any(bands != preset.band):
         raise MeasurementError(f"the settling run left band {preset.band}, which is the only "
                                "band its behavioural DCO models")
     fb = edge_times(data, "v(fb)", vdd)
     dco = cycle_edges(data["time"], data["v(cycles)"])
-    settled, figures, record = settling_figures(data, ref, fb, dco, dco, stop, first,
-                                                SETTLING_CYCLES, vdd, preset,
-                                                preset.behavioural_period, detector_offset_s)
-    np.savetxt(run_dir / "phase_error_ps.txt", record,
-               header="reference edge (s), phase error at the detector (ps): "
-                      "settling run (behavioural DCO and divider), model")
+    settled, settling = settling_figures(data, ref, fb, dco, dco, stop, first, vdd, preset)
 
-    # run started in lock: the whole core on transistors in the tracking gear
+    # run on transistors: a phase step in the pull gear, then tracking
+    phase_step, pull_cycle, gear_length, cycles = plan_transistor_run(preset, detector_offset_s)
     data, ref, _, stop, first = closed_run(
         run_dir, "loop_locked", header, netlist, vdd, preset, [core_instance()],
-        TRANSISTOR_SAVES, detector_offset_s + LOCKED_ERROR, LOCKED_CYCLES, TRACKING_GEAR)
-    fb, spine, dco = core_edges(data, vdd)
-    held = lock_report(ref, fb, spine, dco, N_RATIO, t_stop=stop, window=LOCKED_CYCLES,
-                       tolerance_ps=10.0, min_reversals=0)
-    power = mean_power_mw(data["time"], data["i(vdd)"], vdd, held.window_start, held.window_end)
-
-    # The feedback starts late, so the code must rise and the error fall. The
-    # model's run from the same start gives the size.
-    errors = phase_errors(ref, fb)[first:first + LOCKED_CYCLES + 1]
-    correction = errors[-1] - errors[0]
-    expected = preset_run(preset.period_of_code, detector_offset_s, preset.band, preset.code,
-                          TRACKING_GEAR, [1 << 20], TRACKING_BETA / 256,
-                          TRACKING_ALPHA / 65536, errors[0], errors.size, n=N_RATIO)
-    expected_correction = expected[-1] - expected[0]
-    right_sign = int(errors[0] > detector_offset_s and correction < 0
-                     and correction <= 0.5 * expected_correction)
+        TRANSISTOR_SAVES, detector_offset_s + phase_step, cycles, PULL_GEAR,
+        gear_length=gear_length)
+    held, figures, right_sign = transistor_figures(run_dir, data, ref, stop, first, vdd, preset,
+                                                   detector_offset_s, PULL_GEAR)
     locked = int(settled.locked and held.locked and right_sign)
 
-    return figures + [
-        f"settling_locked = {settled.locked}",
-        f"locked_run_counts_held = {held.locked}",
-        f"locked_run_initial_error_ps = {errors[0] * 1e12:.3f}",
-        f"locked_run_correction_ps = {correction * 1e12:.3f}",
-        f"locked_run_model_correction_ps = {expected_correction * 1e12:.3f}",
-        f"locked_run_right_sign = {right_sign}",
+    print("figures by run:", SETTLING_SOURCE, TRANSISTOR_SOURCE.format("loop_locked"),
+          "  locked: both runs", sep="\n")
+    return [f"output_stage_delay_ps = {delay * 1e12:.3f}"] + settling + [
+        f"pull_gear_limit_cycle_ps = {pull_cycle * 1e12:.3f}",
+        f"planned_step_ps = {phase_step * 1e12:.3f}",
+        f"gear_length = {gear_length}",
+        f"run_cycles = {cycles}"] + figures + [
+        f"locked_run_locked = {held.locked}",
         f"locked = {locked}",
-        f"dj_pp_ps = {held.dj_pp_ps:.3f}",
-        f"power_mw = {power:.4f}",
         f"detector_offset_ps = {detector_offset_s * 1e12:.3f}"]
 
 

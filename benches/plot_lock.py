@@ -41,7 +41,7 @@ def main():
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     top.plot(cycles, errors, "o-", markersize=3, label="schematic")
-    top.plot(cycles, modelled, "-", color="tab:orange", label="model, same preset and start")
+    top.plot(cycles, modelled, "-", color="tab:orange", label="model, same start, the run's own period curve")
     top.legend(fontsize=7)
     top.axhline(0, color="grey", linewidth=0.5)
     top.axhspan(-10, 10, color="tab:green", alpha=0.08)

@@ -7,12 +7,19 @@
 * stored inverted (c = NOT count, cb = count), and only K up to 4 is decoded,
 * which covers P from 2 to 9.
 
+* For odd P the output stage also holds fb high for half a clock period after fbq
+* falls, through a latch that is open while the clock is low. Both halves are then
+* K + 1/2 clock periods (2K + 1 ring periods), and the rising edge, which the loop
+* locks on, comes straight from fbq as for even P. The counter's own gates read
+* fb_inner, which comes before that delay.
+
 * In reset the prescaler holds the clock low, and the count is forced to 0 and fbq
 * to 1. The node first stays high until the next clock edge, and while it does the
 * fb flop holds instead of toggling and load is asserted. The edge that ends the
 * reset therefore loads K and S with fb staying high, which is the state just after
 * a rising fb edge, so the next rising fb edge comes P clock periods (N ring
-* periods) later. fb is high throughout the reset.
+* periods) later. fb is high throughout the reset, and the latch, open while the
+* clock is held low, holds fbq_late high as well.
 
 * reset
 Nrsbp rstb rst vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, four small gates
@@ -99,13 +106,13 @@ Ntbp termb term vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo
 Ntbn termb term vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 
 * fb flop, toggles at the terminal count
-Nxfpa xfa fb vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, three PMOS deep including the clock
+Nxfpa xfa fb_inner vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, three PMOS deep including the clock
 Nxfpr xfa first_b vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ holds xf high until the first edge
 Nxfpb xfa term vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nxfpc xfb fbn xfa vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nxfpd xfb termb xfa vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nxfpk xf clk xfb vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
-Nxfna xf fb xfm vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, two deep
+Nxfna xf fb_inner xfm vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, two deep
 Nxfnb xfm term xff vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 Nxfnr xff first_b vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, cuts the fb-and-term branch until the first edge
 Nxfnc xf fbn xfk vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
@@ -118,15 +125,38 @@ Nffnq fbq ffy ffc vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1
 Nffnk2 ffc clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nfbnp fbn fbq vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin to keep the dynamic fbq lightly loaded
 Nfbnn fbn fbq vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
-Nfbp fb fbn vdd vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ 3 fins, drives the detector and the feedback gates
-Nfbn fb fbn vss vss nmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
+Nfip fb_inner fbn vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, drives the toggle and load gates and the latch, under half of fb's load
+Nfin fb_inner fbn vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+
+* fbq_late, latch open while the clock is low
+* fbq only moves after a rising clock edge, so each of its edges reaches fbq_late
+* on the next falling one, a ring period later.
+Nlbpd late_bu fb_inner vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, two PMOS in series time the falling fbq_late
+Nlbpk late_b clk late_bu vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nlbn late_b fb_inner vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, late_b has the clock-high phase to fall
+Nlqpd late_u late_b vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, fb is already high when fbq_late rises
+Nlqpk fbq_late clk late_u vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nlqn fbq_late late_b vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, the falling fbq_late sets fb's falling edge for odd P
+
+* output stage, fb = fbq + p0 fbq_late
+* fbq's PMOS is placed at the supply. When fbq falls while fbq_late still holds fb
+* high, the node between the stacks then charges from the supply and shares no
+* charge with fb_out_b.
+Nfopa fb_out_u fbq vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, in series with the pair below
+Nfopb fb_out_b p0 fb_out_u vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, keeps fb_out_b as light as the fbn node was for the rising edge
+Nfopc fb_out_b fbq_late fb_out_u vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nfona fb_out_b fbq vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, as the fbn inverter, so the rising fb edge keeps its timing
+Nfonb fb_out_b p0 fb_out_m vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, only holds fb high, p0 at the output to cut the stack off for even P
+Nfonc fb_out_m fbq_late vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nfbp fb fb_out_b vdd vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ 3 fins, drives the detector
+Nfbn fb fb_out_b vss vss nmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
 
 * swallow load, at the end of the fb-low half
 Nldpa lds termb vdd vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ 3 fins, two PMOS in series, load goes to the swallow counter
-Nldpb load fb lds vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
+Nldpb load fb_inner lds vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
 Nldpr load first_b lds vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ asserts load until the first edge
 Nldna load termb vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, single pull-downs
-Nldnb load fb ldf vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nldnb load fb_inner ldf vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nldnr ldf first_b vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 
 * wire loads
@@ -176,6 +206,14 @@ Cwffb ffb vss {0.15f*wire*cscale}
 Cwffc ffc vss {0.15f*wire*cscale}
 Cwfbq fbq vss {0.15f*wire*cscale}
 Cwfbn fbn vss {0.15f*wire*cscale}
+Cwfb_inner fb_inner vss {0.15f*wire*cscale}
+Cwlate_bu late_bu vss {0.15f*wire*cscale}
+Cwlate_b late_b vss {0.15f*wire*cscale}
+Cwlate_u late_u vss {0.15f*wire*cscale}
+Cwfbq_late fbq_late vss {0.15f*wire*cscale}
+Cwfb_out_u fb_out_u vss {0.15f*wire*cscale}
+Cwfb_out_b fb_out_b vss {0.15f*wire*cscale}
+Cwfb_out_m fb_out_m vss {0.15f*wire*cscale}
 Cwlds lds vss {0.15f*wire*cscale}
 Cwxff xff vss {0.15f*wire*cscale}
 Cwldf ldf vss {0.15f*wire*cscale}

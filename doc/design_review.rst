@@ -268,8 +268,7 @@ The calibrated loop was read at its landing with a clean-clone CI run, runs of
 the DCO's ends at the crossings and short model runs on the committed parameter
 sets, and the fixes became revision 3 of the plan, which one more reader then
 worked through by arithmetic (D1 to D5). Rows marked pending are open in
-``signoff/pending`` until the DCO's hold state, its noise and the loop bench's
-transistor run are rebuilt.
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -284,20 +283,25 @@ transistor run are rebuilt.
        started 4 ps late and never reversed, so it measured the correction ramp
        (2.18 ps at typical) and not a limit cycle (1.01 ps in the whole run).
      - limit_cycle_jitter on the wrong run
-     - The run in lock must start near balance and reverse at least three
-       times before its measured cycles. Pending.
+     - The run on transistors starts from a phase step in the third gear,
+       reaches tracking by its gear length and takes DJ and the static phase
+       error from the cycles after its third reversal there. The ``loop``
+       bench at every corner prints the reversals (row
+       ``tracking_reversals``).
    * - C2
      - The model agreement compared the model with the settling run, whose
        DCO and divider are the same straight line the model is given.
      - model_agreement not against transistors
-     - The agreement is to come from the transistor run's response to a phase
-       step against the model run from the same start and codes. Pending.
+     - The agreement comes from the run on transistors against the model run
+       from the same start, with the period against code fitted to that run's
+       own cycles and its own gear change. ``loop`` bench.
    * - C3
      - The settling run's feedback reached the detector from an ideal source,
        and the static phase error came from it.
      - ideal source between blocks
-     - Feedback through the program counter's own output stage, and static
-       phase error from the transistor run. Pending.
+     - The settling run's fb reaches the detector through the program
+       counter's output stage on transistors, and the static phase error comes
+       from the run on transistors. ``loop`` bench.
    * - C4
      - The DCO's white FM sat at the ideal ring's bound, because the ring's
        rails were never kicked and a share of the header and footer was
@@ -389,7 +393,10 @@ transistor run are rebuilt.
      - The clean-clone runs took 160 to 180 of the 200 core-minutes before the
        flow, the driver and the faults.
      - risks every landing
-     - Savings from the costliest runs first. Pending; CI prints the total.
+     - The settling run runs with the reset gear length, goes on to another
+       method only when it stalls, and the closed runs take their register
+       writes on a faster reference. The README's CPU table comes from a
+       clean-clone run, and CI prints the total.
    * - D1
      - At slow a first factor's code often lies where no neighbouring band
        reaches it, so the band-hop offset could not be measured there.
@@ -415,9 +422,14 @@ transistor run are rebuilt.
      - Nothing measured the feedback pulse's width, which sets the detector's
        capture range.
      - risks supply_step and relock
-     - The ``divider`` bench is to print fb's high and low times. Pending.
+     - The ``divider`` bench prints fb's high and low times at every factor,
+       and the model's capture range takes fb's high share from the program
+       counter's counts (rows ``fb_half_share`` and ``fb_share_model``). N = 10
+       came out at 39.7%, so the program counter now holds fb half a clock
+       longer for odd P.
    * - D5
      - The CPU table summed to 192 of 200 core-minutes before the flow, the
        driver, the logic bench and the faults.
      - blocks landing on 2 cores
-     - About 50 core-minutes to be cut from the costliest runs. Pending.
+     - Costed from the clean-clone run in the README's CPU table, with the
+       cuts of C17.

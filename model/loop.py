@@ -9,6 +9,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .feedback import high_share
+
 T_REF = 4e-9
 FRACTION = 1 << 16
 CODE_MAX = (1 << 24) - 1
@@ -182,8 +184,14 @@ class Lanes:
         return self.table[lanes, self.fine[lanes]]
 
     def phase_error(self):
-        """t_fb - t_ref at this reference edge, from the nearest feedback edge."""
-        cycles = np.where(self.phase < self.modulus / 2, -self.phase, self.modulus - self.phase)
+        """t_fb - t_ref at this reference edge, as the detector sees it.
+
+        The detector samples fb's level, so it takes the last feedback edge as
+        early while fb is still high, at most t_high before the reference edge,
+        and the next one as late from then on.
+        """
+        high = high_share(self.modulus) * self.modulus
+        cycles = np.where(self.phase <= high, -self.phase, self.modulus - self.phase)
         return cycles * self.period()
 
     def decide(self, error):
@@ -261,7 +269,7 @@ class Lanes:
 
 def preset_run(period_of_code, detector_offset_s, band, i_start, start_gear, gear_lengths,
                tracking_beta, tracking_alpha, initial_error_s, cycles, n=16, seed=1,
-               noise=None):
+               noise=None, decision=None):
     """Phase error at each reference edge (s) of the preset-mode run of the loop bench.
 
     period_of_code(fine) gives the DCO period at the preset band for a fine code.
@@ -269,6 +277,8 @@ def preset_run(period_of_code, detector_offset_s, band, i_start, start_gear, gea
     and the modulator emptied, in start_gear; gear g lasts gear_lengths[g -
     start_gear] reference cycles before the next one, as in preset mode, where
     the gears do not wait for the lock detector. Noiseless unless noise is given.
+    With decision (True for early) the first edge's update applies it, as when
+    the detector had decided on the edge before.
     """
     gains = Gains(tracking_beta, tracking_alpha)
     periods = np.asarray(period_of_code(np.arange(256.0)), dtype=float)
@@ -276,6 +286,9 @@ def preset_run(period_of_code, detector_offset_s, band, i_start, start_gear, gea
     integral = int(round(i_start * FRACTION))
     loop = Lanes(oscillator, n, band, integral, start_gear, gains, noise or Noise(seed=seed),
                  cycles, detector_offset_s, initial_error_s)
+    if decision is not None:
+        loop.decision[:] = decision
+        loop.has_decision[:] = True
 
     # gear schedule
     changes = np.cumsum(gear_lengths)

@@ -7,6 +7,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, Timer
 
 from model.dco import DCO
+from model.feedback import high_share
 
 REF_PERIOD_PS = 4000
 REF_HALF_PS = 2000
@@ -215,8 +216,8 @@ class Plant:
         self.ref_rise += REF_PERIOD_PS
         self.cycle += 1
 
-        # The sampler sees fb high for half a reference period after its edge
-        if self.fb_high and t - self.last_fb_rise >= REF_HALF_PS:
+        # The sampler sees fb high for the program counter's high share of T_ref
+        if self.fb_high and t - self.last_fb_rise >= high_share(self.modulus) * REF_PERIOD_PS:
             self.fb_high = False
         error = self._phase_error(t)
         self.phase_errors.append(error)

@@ -1,0 +1,135 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasurementError
+from strict import approx
+
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+
+
+# third reversal
+
+def test_third_reversal_known_answer():
+    decisions = [1, 1, 0, 0, 1, 1, 0, 0, 0]
+    assert loop.third_reversal(decisions, 0) == 6
+    assert loop.third_reversal([1 - d for d in decisions], 0) == 6
+
+
+def test_third_reversal_counts_from_begin():
+    decisions = [1, 0, 1, 0, 0, 1, 1, 0, 1]
+    assert loop.third_reversal(decisions, 0) == 3
+    assert loop.third_reversal(decisions, 3) == 8
+    assert loop.third_reversal(decisions, 6) is None
+
+
+# the run's own period curve
+
+def synthetic_run(codes, lsb=0.05 * PS, at_100=250 * PS):
+    """Reference edges, DCO edges and fine lines of a run holding codes[k] in cycle k."""
+    ref = 10 * NS + 4 * NS * np.arange(len(codes) + 1)
+    dco = []
+    for start, code in zip(ref[:-1], codes):
+        period = at_100 - lsb * (code - 100)
+        dco.extend(start + 0.01 * NS + period * np.arange(16))
+    time, held = [0.0], [codes[0]]
+    for start, before, code in zip(ref, [codes[0]] + list(codes), codes):
+        time += [start + 0.05 * NS, start + 0.051 * NS]
+        held += [before, code]
+    time.append(ref[-1] + NS)
+    held.append(codes[-1])
+    time, held = np.array(time), np.array(held)
+    data = {"time": time}
+    for bit in range(8):
+        data[f"v(fine{bit})"] = 0.7 * ((held.astype(int) >> bit) & 1)
+    return data, ref, np.array(dco)
+
+
+def test_period_curve_known_answer():
+    codes = [99, 100, 101, 100, 102, 99, 101, 100]
+    data, ref, dco = synthetic_run(codes)
+    curve, lsb = loop.run_period_curve(data, ref, dco, 0, 0.7)
+    assert lsb == approx(0.05 * PS, rel=1e-3)
+    assert curve(100) == approx(250 * PS, rel=1e-6)
+    assert curve(102) == approx(249.9 * PS, rel=1e-6)
+
+
+def test_period_curve_of_one_code_fails():
+    data, ref, dco = synthetic_run([100] * 6)
+    with pytest.raises(MeasurementError, match="one fine code"):
+        loop.run_period_curve(data, ref, dco, 0, 0.7)
+
+
+def test_period_rising_with_code_fails():
+    data, ref, dco = synthetic_run([99, 100, 101, 100], lsb=-0.05 * PS)
+    with pytest.raises(MeasurementError, match="rises"):
+        loop.run_period_curve(data, ref, dco, 0, 0.7)
+
+
+def test_period_curve_with_missing_edges_fails():
+    data, ref, dco = synthetic_run([99, 100, 101, 100])
+    with pytest.raises(MeasurementError, match="DCO edges"):
+        loop.run_period_curve(data, ref, dco[dco < ref[2]], 0, 0.7)
+
+
+# reference and bus
+
+def test_setup_edges_then_reference_period():
+    edges = loop.reference_edges(10, step=1 * NS)
+    setup = np.diff(edges[:loop.RELEASE_EDGE])
+    assert setup == approx(np.full(loop.RELEASE_EDGE - 1, loop.SETUP_PERIOD))
+    assert edges[loop.RELEASE_EDGE] - edges[loop.RELEASE_EDGE - 1] == approx(loop.T_REF)
+    stretched = np.diff(edges[loop.RELEASE_EDGE:loop.FIRST_DECISION_EDGE + 1])
+    assert stretched == approx(np.full(loop.STRETCHED, loop.T_REF + 0.5 * NS))
+    assert edges[-1] - edges[-2] == approx(loop.T_REF)
+
+
+def test_reference_source_is_monotonic_and_half_high():
+    edges = loop.reference_edges(9)
+    line = loop.reference_source(edges)[0]
+    values = line.split("pwl(")[1].rstrip(")").split()
+    times = np.array([float(t) for t in values[0::2]])
+    assert np.all(np.diff(times) > 0)
+    falls = times[4::4]
+    assert falls[0] - edges[0] == approx(loop.SETUP_PERIOD / 2 + 10 * PS)
+
+
+def test_bus_words_come_in_order_before_their_edges(tmp_path):
+    path, _ = loop.bus_program(tmp_path, [(0x8, 1), (0xC, 2), (0x0, 3)])
+    times = [float(line.split()[0]) for line in path.read_text().splitlines()]
+    assert np.all(np.diff(times) > 0)
+    assert times[1] == approx(loop.T_RESET)
+    edges = loop.reference_edges(5)
+    assert times[2:5] == approx(edges[1:4] - loop.SETUP_PERIOD / 2)
+
+
+def test_too_many_writes_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="before the release"):
+        loop.bus_program(tmp_path, [(0x8, 1)] * 4)
+
+
+# plan of the run on transistors
+
+def test_plan_steps_past_the_limit_cycle():
+    lsb, code, offset = 0.0457 * PS, 87.85, 1.5 * PS
+    codes = np.arange(0, 256, 8.0)
+    preset = loop.Preset(13, code, lsb, codes, 250 * PS - (codes - code) * lsb,
+                         np.array([1 * NS, 5 * NS]))
+    step, cycle, length, cycles = loop.plan_transistor_run(preset, offset)
+    assert cycle > 0
+    assert step >= loop.STEP_MIN
+    assert step >= loop.STEP_LIMIT_CYCLES * cycle / 2 * (1 - 1e-9)
+
+    # the nominal model run reverses three times in tracking before the measured cycles
+    pull = length - loop.STRETCHED
+    errors = loop.model_response(preset.period_of_code, offset, preset, loop.PULL_GEAR, pull,
+                                 offset + step, cycles, decision=False)
+    third = loop.third_reversal((errors < offset).astype(int), pull)
+    assert third is not None
+    assert third + 2 + loop.MEASURED_MIN <= cycles

@@ -128,7 +128,25 @@ junction areas did not cure it. The divider bench drives `en` through a 2 and
 16-fin inverter pair, which cut the repeated runs at fast from five to one, and
 `pll_core` now has the same pair between the logic's line and the DCO.
 
+**fb high for under 40% of its period at N = 10.** The program counter counts
+each half of the fb period from K = P/2 prescaler cycles, and for odd P the low
+half runs one cycle longer. At N = 10 (P = 5) fb was high for 4 of 10 ring
+periods, and the 3.5 to 5.5 ps between fb's rise and fall took that to 39.7%
+at every corner (39.5% with doubled wires), below the 40% that keeps the
+detector's capture range wide. N = 14 gave 42.6%. A latch that is open while
+the prescaler clock is low now copies the toggle flop's output, and an AOI21
+holds fb high until it falls for odd P, so both halves are 2K + 1 ring periods.
+The rising edge, which the loop locks on, moved by under 1 ps. The smallest
+share is now N = 9's low half, 44.7% (divider bench at three corners). The
+latch and the gate add 14 devices.
+
 ## Detector
+
+**The pin delay took a crossing of the supply ramp.** With the AOI21 output
+stage in front of the detector, fb crosses half the supply once while the
+supply ramps, and the bench's `rise=1` measure took that crossing as the test
+edge (an offset of -118 ps at typical with doubled wires). The measure now takes
+the last rise.
 
 **Pass gates miswired.** The always-on pass gates in the complement paths had
 their gate and source pins swapped, so the complement nets never switched. The
@@ -344,7 +362,8 @@ a corner against 44 s before.
 **Relock after a hot drift at fast misses with the full band table (open).**
 With the parameter sets regenerated after the DCO's hold and noise changes, the
 relock at fast on the full band table (`make model-params`) took 2.46 us, over
-the limit of 2 us, against 1.32 us on the previous fast set. All 40 slow lanes
+the limit of 2 us, against 1.32 us on the previous fast set, and 2.43 us on the
+sets made again after the program counter's output stage changed. All 40 slow lanes
 are the changes from 16 to 8 and from 14 to 8 after 0.735 V and 105 °C. At the
 active factor the loop has hopped nine bands by then, and the drift correction
 scales that to the target with the band-hop offset refined at the active
@@ -359,6 +378,30 @@ correction itself must take the target's own band step, and this is listed in
 
 ## Loop bench
 
+**Ten cycles in lock measured a correction ramp.** The run on transistors
+started 4 ps late in the tracking gear and ran ten cycles, so every decision had
+one sign and its DJ (2.18 ps at typical) was the correction, not the limit cycle
+(1.01 ps in the whole closed run). The agreement with the model came from the
+settling run, whose DCO is the straight line the model is given, and the static
+phase error from a settling run whose fb came from an ideal source. The run on
+transistors now starts from a phase step in the third gear, moves to tracking
+by its gear length and is measured after three reversals there, and it gives
+all four figures. The settling run's fb reaches the detector through the
+program counter's output stage.
+
+**The run on transistors is longer than planned.** The plan gave it about 25
+cycles. The step must be at least 6 ps and five times the third gear's
+limit-cycle amplitude, 7 to 12 ps here, which the third gear closes at about
+0.7 ps a cycle, and the modulator's pattern in tracking holds one sign for 4 or
+5 cycles, so three reversals take about 10 cycles. With 8 measured cycles and a
+gear length chosen for the worst of a slightly wrong preset or start, the run
+takes 35 to 45 cycles.
+
+**The settling run started 10 ps late.** With the output stage in front of the
+detector the settling run's first error was 30 to 38 ps instead of 22, because
+the stage's delay was taken as a fixed 10 ps. It is 20 to 35 ps with the AOI21
+and doubled wires, so the bench now measures it at the corner in a short run.
+
 **The settling run stalled in lock at fast.** After the DCO's hold change the
 preset search at fast chose band 39 at fine 158, and the settling run stopped
 on a time step too small 248 ns into the run, in the tracking gear with ref and
@@ -367,7 +410,10 @@ deck with a 2.4 ps step stopped at 240 ns, and with 2.0 ps at 18 ns. With gear
 integration at 2.5 ps the whole run took about 3 minutes, against about 10 for
 the trap run's first 248 ns (decks run by hand on 2026-12-21), and locked, so a settling run that stalls is run again with gear integration. Its
 DCO and divider are behavioural, so the damping of gear touches only the
-detector. The runs in lock on transistors keep trap.
+detector. The runs on transistors keep trap. With the program counter's output
+stage in front of the detector, trap went through at fast and gear stalled at
+145 ns instead (gear at 2.2 ps went through), so a stalled settling run now
+goes on to gear and then to gear at 2.2 ps.
 
 **The tracking gear stalled after a 20 ps start.** With a tracking beta of 1/8
 LSB, pulling in 22 ps wound the integrator up by as much as the tracking step,

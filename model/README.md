@@ -4,7 +4,7 @@ The model runs the bang-bang loop one reference cycle at a time on many independ
 
 ## One reference cycle
 
-At each rising reference edge the phase error is taken from the nearest feedback edge (t_fb - t_ref, so positive means the feedback is late). The detector calls it early when the error plus Gaussian noise is below its offset. The filter acts on the decision of the previous edge, which is the one reference cycle of latency of the RTL: code = I + β·d and I ← I + α·d with d = -1 for early, both saturating, and the first-order modulator turns the code into the fine code for the next cycle. The DCO then runs for one reference period at the period of its band and fine code, with white and flicker frequency noise added, and the counter wraps at the modulus to give the feedback edges.
+At each rising reference edge the phase error (t_fb - t_ref, so positive means the feedback is late) is taken from the last feedback edge while fb is still high and from the next one once fb is low, because the detector samples fb's level. fb is high for half of the divide cycle at every factor but N = 9, where the swallowed cycle makes it 5/9 (`model/feedback.py`). The detector calls it early when the error plus Gaussian noise is below its offset. The filter acts on the decision of the previous edge, which is the one reference cycle of latency of the RTL: code = I + β·d and I ← I + α·d with d = -1 for early, both saturating, and the first-order modulator turns the code into the fine code for the next cycle. The DCO then runs for one reference period at the period of its band and fine code, with white and flicker frequency noise added, and the counter wraps at the modulus to give the feedback edges.
 
 The DCO comes from a parameter set (`model/params.py`). In each band the period is a parabola through fine codes 0, 128 and 255, and supply and temperature scale the frequency by the ratios measured at two bands, linear in band between them. The noise is S_y(f) = white_fm + flicker_fm / f in fractional frequency.
 
