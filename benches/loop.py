@@ -60,13 +60,14 @@ PULL_GEAR = 2
 STEP_MIN = 6e-12
 STEP_LIMIT_CYCLES = 5           # phase step, in limit-cycle amplitudes (half peak-to-peak) of the pull gear
 MEASURED_MIN = 8                # cycles after the third reversal, about one tracking limit cycle
-RUN_MARGIN = 2                  # cycles beyond the model's plan
+RUN_MARGIN = 2                  # cycles beyond the measured ones
+RUN_CAP = 12                    # cycles past the model's plan before the run gives up
 
 # Reference edges e_k: CODES, GAINS and CTRL are taken on e1, e2 and e3, and the
 # logic starts the DCO and releases the divider on e5. Up to e4 the reference
-# runs at SETUP_PERIOD, because the held core costs as much a simulated ns as a
-# running one, and e4 to e5 is a whole period, so that the codes arrive one
-# period before the release as in the release run. The DCO's start and the
+# runs at SETUP_PERIOD, because the core steps at LOOP_STEP whether the DCO runs
+# or not, and e4 to e5 is a whole period, so that the codes arrive one period
+# before the release as in the release run. The DCO's start and the
 # divider's delay put the feedback edges about 1 ns behind the reference, so the
 # periods ending at e6 and e7 are stretched by half of that each, and e7 is the
 # first edge that sees a feedback edge.
@@ -405,10 +406,60 @@ def bus_program(run_dir, writes):
     return path, columns
 
 
+def reversal_stop(cycles):
+    """Digital lines that raise stop_flag `cycles` reference edges after the third
+    reversal of the decision in tracking.
+
+    The decision in force is taken on each reference edge, and a change counts from
+    the second edge after the logic entered tracking, as the bench counts them.
+    """
+    # XSPICE gates default to 1 ns delays, which would reach the next edge
+    lines = [".model stop_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p "
+             "fall_delay=1p",
+             ".model stop_xor d_xor rise_delay=1p fall_delay=1p",
+             ".model stop_and d_and rise_delay=1p fall_delay=1p",
+             ".model stop_or d_or rise_delay=1p fall_delay=1p",
+             ".model stop_dac dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p"]
+
+    def flop(name, data):
+        lines.append(f"A{name} {data} d_ref NULL NULL {name} {name}_n stop_flop")
+
+    # decisions and tracking, one and two edges back
+    flop("stop_q0", "d_early")
+    flop("stop_q1", "stop_q0")
+    lines.append("Astop_rev [stop_q0 stop_q1] stop_rev stop_xor")
+    lines.append("Astop_trk [d_gear0 d_gear1] stop_trk stop_and")
+    flop("stop_tq1", "stop_trk")
+    flop("stop_tq2", "stop_tq1")
+    lines.append("Astop_inc [stop_rev stop_tq2] stop_inc stop_and")
+
+    # three reversals, as a thermometer
+    previous = None
+    for count in (1, 2, 3):
+        step = "stop_inc"
+        if previous:
+            lines.append(f"Astop_m{count} [stop_inc {previous}] stop_m{count} stop_and")
+            step = f"stop_m{count}"
+        lines.append(f"Astop_n{count} [{step} stop_t{count}] stop_n{count} stop_or")
+        flop(f"stop_t{count}", f"stop_n{count}")
+        previous = f"stop_t{count}"
+
+    # then the cycles to measure
+    for stage in range(1, cycles + 1):
+        flop(f"stop_s{stage}", previous)
+        previous = f"stop_s{stage}"
+    lines.append(f"Astop_flag [{previous}] [stop_flag] stop_dac")
+    return lines
+
+
 def closed_loop_deck(path, header, netlist, preset, ref_edges, stop, core, saved,
                      start_gear=START_GEAR, integration=TRAP, gear_length=START_GEAR_CYCLES,
-                     max_step=LOOP_STEP):
-    """Closed-loop deck around the given core lines, with the logic in d_cosim."""
+                     max_step=LOOP_STEP, stop_after=None):
+    """Closed-loop deck around the given core lines, with the logic in d_cosim.
+
+    With stop_after the run ends that many reference edges after the third
+    decision reversal in tracking, or at stop.
+    """
     lines = deck_head("Closed loop at N = 16 with the loop logic in d_cosim", header, netlist,
                        integration)
     lines += reference_source(ref_edges)
@@ -444,9 +495,14 @@ def closed_loop_deck(path, header, netlist, preset, ref_edges, stop, core, saved
         lines.append(f"A{node} [{digital}] [{node}_drv] to_analog")
         lines.append(f"R{node} {node}_drv {node} {{1k*rscale}}")
     lines.append("Agearout [d_gear0 d_gear1] [gear0 gear1] to_analog")
+    if stop_after:
+        lines += reversal_stop(stop_after)
 
     saved = saved + ["v(ref)", "v(fb)", "v(early)", "v(en)", "v(divrst)", "v(gear0)", "v(gear1)"]
     saved += [f"v(fine{bit})" for bit in range(8)] + [f"v(band{bit})" for bit in range(BAND_BITS)]
+    if stop_after:
+        # stop when reads only saved vectors
+        saved.append("v(stop_flag)")
     lines += [f".save {' '.join(saved)}",
               f".tran 0.5p {stop:.6g} 0 {max_step} uic",
               # With an XSPICE device in the circuit ngspice cuts trtol from 7
@@ -454,7 +510,8 @@ def closed_loop_deck(path, header, netlist, preset, ref_edges, stop, core, saved
               # have none, so without it the closed run took shorter steps,
               # which moves a ring's frequency, and stopped at fast on a time
               # step too small at 156 ns.
-              ".control", "set filetype=binary", "set xtrtol=7", "run",
+              ".control", "set filetype=binary", "set xtrtol=7",
+              *(["stop when v(stop_flag) > 0.5"] if stop_after else []), "run",
               f"write {Path(path).stem}.raw {' '.join(saved)}",
               "echo SIM_END", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -513,18 +570,21 @@ def placed_edges(preset, initial_error, cycles):
 
 
 def closed_run(run_dir, name, header, netlist, vdd, preset, core, saves, initial_error, cycles,
-               start_gear, integrations=((TRAP, LOOP_STEP),), gear_length=START_GEAR_CYCLES):
+               start_gear, integrations=((TRAP, LOOP_STEP),), gear_length=START_GEAR_CYCLES,
+               stop_after=None):
     """A closed run: its data, reference edges from the release on, step, stop and
     the first decision's index among them.
 
     A run that stalls on a time step too small is run again with the next of
-    integrations, each an integration method and a largest step.
+    integrations, each an integration method and a largest step. A run with
+    stop_after that stopped early has its stop half a period before its end, so
+    that the last reference edge judged has its feedback edge.
     """
     edges, step, stop = placed_edges(preset, initial_error, cycles)
     deck = run_dir / f"{name}.sp"
     for index, (integration, max_step) in enumerate(integrations):
         saved = closed_loop_deck(deck, header, netlist, preset, edges, stop, core, saves,
-                                 start_gear, integration, gear_length, max_step)
+                                 start_gear, integration, gear_length, max_step, stop_after)
         try:
             spicerun.run(deck, run_dir)
             break
@@ -536,6 +596,9 @@ def closed_run(run_dir, name, header, netlist, vdd, preset, core, saves, initial
                   "with {} at {}".format(*integrations[index + 1]), file=sys.stderr)
     _, data = read_raw(run_dir / f"{name}.raw")
     require(data, ["time"] + saved)
+    end = float(data["time"][-1])
+    if stop_after and end < stop - 0.5 * T_REF:
+        stop = end - 0.5 * T_REF
     ref = edge_times(data, "v(ref)", vdd)
     ref = ref[ref > edges[RELEASE_EDGE] - 0.5 * T_REF]
     first = int(np.argmin(np.abs(ref - edges[FIRST_DECISION_EDGE])))
@@ -748,8 +811,9 @@ def two_runs(run_dir, header, netlist, vdd, preset, detector_offset_s):
     phase_step, pull_cycle, gear_length, cycles = plan_transistor_run(preset, detector_offset_s)
     data, ref, _, stop, first = closed_run(
         run_dir, "loop_locked", header, netlist, vdd, preset, [core_instance()],
-        TRANSISTOR_SAVES, detector_offset_s + phase_step, cycles, PULL_GEAR,
-        gear_length=gear_length)
+        TRANSISTOR_SAVES, detector_offset_s + phase_step, cycles + RUN_CAP, PULL_GEAR,
+        gear_length=gear_length, stop_after=MEASURED_MIN + RUN_MARGIN)
+    run_cycles = int(np.searchsorted(ref, stop, side="right")) - 1 - first
     held, figures, right_sign = transistor_figures(run_dir, data, ref, stop, first, vdd, preset,
                                                    detector_offset_s, PULL_GEAR)
     locked = int(settled.locked and held.locked and right_sign)
@@ -760,7 +824,8 @@ def two_runs(run_dir, header, netlist, vdd, preset, detector_offset_s):
         f"pull_gear_limit_cycle_ps = {pull_cycle * 1e12:.3f}",
         f"planned_step_ps = {phase_step * 1e12:.3f}",
         f"gear_length = {gear_length}",
-        f"run_cycles = {cycles}"] + figures + [
+        f"planned_cycles = {cycles}",
+        f"run_cycles = {run_cycles}"] + figures + [
         f"locked_run_locked = {held.locked}",
         f"locked = {locked}",
         f"detector_offset_ps = {detector_offset_s * 1e12:.3f}"]

@@ -134,7 +134,7 @@ def run(deck, run_dir, end_marker="SIM_END", timeout=None):
     if end_marker not in text:
         raise SimulationError(f"{deck} stopped before its end, see {log}")
     for bad in ("timestep too small", "simulation(s) aborted", "Error on line",
-                "Error during"):
+                "Error during", "no such node"):
         if bad.lower() in text.lower():
             raise SimulationError(f"{deck}: '{bad}' in {log}")
     return text

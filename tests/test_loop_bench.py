@@ -133,3 +133,28 @@ def test_plan_steps_past_the_limit_cycle():
     third = loop.third_reversal((errors < offset).astype(int), pull)
     assert third is not None
     assert third + 2 + loop.MEASURED_MIN <= cycles
+
+
+# reversal counter in the deck
+
+def test_stop_comes_ten_edges_after_the_third_tracking_reversal(tmp_path):
+    # decisions in force at edges 1 ns + 4 ns k, tracking after edge 5: the bench
+    # counts reversals at edges 7, 9 and 12, so the flag rises on edge 23
+    in_force = [0] * 7 + [1, 1, 0, 0, 0] + [1] * 18
+    rows = [f"0 {in_force[0]}s 0s 0s"]
+    for k in range(len(in_force) - 1):
+        tracking = int(k >= 5)
+        rows.append(f"{1e-9 + 4e-9 * k + 50e-12:.6e} {in_force[k + 1]}s {tracking}s {tracking}s")
+    (tmp_path / "source.txt").write_text("\n".join(rows) + "\n")
+    lines = ["Reversal counter", "Vref ref 0 pulse(0 1 1n 10p 10p 2n 4n)",
+             ".model adc adc_bridge in_low=0.45 in_high=0.55 rise_delay=1p fall_delay=1p",
+             "Aref [ref] [d_ref] adc", '.model source d_source input_file="source.txt"',
+             "Asource [d_early d_gear0 d_gear1] source", *loop.reversal_stop(10),
+             ".tran 1p 150n 0 20p", ".control", "stop when v(stop_flag) > 0.5", "run",
+             "let stopped = time[length(time) - 1]", "print stopped", "echo SIM_END",
+             ".endc", ".end"]
+    deck = tmp_path / "counter.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    text = loop.spicerun.run(deck, tmp_path)
+    stopped = float(text.split("stopped =")[1].split()[0])
+    assert stopped == approx(1e-9 + 4e-9 * 23, abs=20e-12)

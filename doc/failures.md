@@ -397,6 +397,14 @@ limit-cycle amplitude, 7 to 12 ps here, which the third gear closes at about
 gear length chosen for the worst of a slightly wrong preset or start, the run
 takes 35 to 45 cycles.
 
+**The run on transistors stopped before its measured cycles.** Its length came
+from the model's worst case, and in the clean-clone run of commit af55e53 the
+run at slow with doubled wires reversed only twice in tracking before its last
+8 cycles, where the code sat so close to the right frequency that the phase
+crept 0.01 ps a cycle for 9 cycles. A chain of XSPICE flip-flops in the deck now
+counts the reversals in tracking, and ngspice's `stop when` ends the run ten
+reference edges after the third.
+
 **The settling run started 10 ps late.** With the output stage in front of the
 detector the settling run's first error was 30 to 38 ps instead of 22, because
 the stage's delay was taken as a fixed 10 ps. It is 20 to 35 ps with the AOI21
