@@ -37,7 +37,7 @@ Figures marked schematic come from ASAP7 BSIM-CMG transistors in ngspice 45,
 and those marked model from the z-domain model with parameters measured on the
 schematic. Nothing is drawn on ASAP7, so no figure is from an extracted layout.
 Unless a table says otherwise, its figures come from the whole `signoff run` of
-`.ci/run` on a clean clone of commit 5b147d2 on 2026-12-21, whose bench logs
+`.ci/run` on a clean clone of commit 0eb922d on 2026-12-21, whose bench logs
 name the run. What is not met or not built yet is listed, with its reason, in
 `signoff/pending`.
 
@@ -84,8 +84,24 @@ mismatch seeds with 20 mV sigma on two fins, scaled by sqrt(2/nfin).
 | factors divided correctly at the DCO's fastest setting | 6 | 6 | 6 | 6 | 6 |
 | DCO's fastest setting (GHz) | 5.93 | 4.22 | 7.75 | 4.15 | |
 | first feedback edge N DCO cycles after the reset's release | 6 of 6 | 6 of 6 | 6 of 6 | 6 of 6 | |
-| detector offset, 3 sigma about the mean (ps) | 1.99 | 2.48 | 1.82 | 2.91 | ≤ 6 |
-| detector offset, mean of the seeds (ps) | 1.73 | 0.86 | 1.51 | 1.09 | |
+| fb's shorter half, share of its period, any factor (%) | 44.7 | 44.7 | 44.7 | 45.0 | ≥ 40 (our own) |
+| largest gap between fb's high share and the model's (%) | 0.29 | 0.34 | 0.29 | 0.62 | ≤ 1 (our own) |
+| detector offset, 3 sigma about the mean (ps) | 1.97 | 2.51 | 1.77 | 2.94 | ≤ 6 |
+| detector offset, mean of the seeds (ps) | 1.65 | 0.65 | 1.31 | 0.79 | |
+
+The detector calls fb early only while fb is high, so fb's high and low times
+set its capture range, and the model takes fb's high share from the program
+counter's counts (`model/feedback.py`). For odd P the program counter holds fb
+high for half a clock more, so both halves are 2K + 1 ring periods and every
+factor but N = 9 runs at 50%. At N = 9 the swallowed cycle falls in the high
+half, 5 of 9 ring periods. The bench drives the divider from the DCO at its
+fastest setting, so its fb period is N ring periods there and the table gives
+shares, which are the same in lock. At typical, in ns at the fastest setting:
+
+| N | 8 | 9 | 10 | 12 | 14 | 16 |
+|---|---|---|---|---|---|---|
+| fb high (ns) | 0.670 | 0.839 | 0.845 | 1.007 | 1.183 | 1.344 |
+| fb low (ns) | 0.678 | 0.678 | 0.840 | 1.015 | 1.178 | 1.352 |
 
 ### Model
 
@@ -101,23 +117,23 @@ and the step-up live.
 
 | figure | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|
-| random jitter at 4.0 GHz, 100 kHz to 100 MHz (ps rms) | 0.56 | 0.79 | 0.43 | 0.81 | ≤ 5 at slow |
+| random jitter at 4.0 GHz, 100 kHz to 100 MHz (ps rms) | 0.56 | 0.80 | 0.43 | 0.81 | ≤ 5 at slow |
 | from DCO white noise alone (ps) | 0.55 | 0.80 | 0.41 | 0.80 | |
 | from DCO flicker noise alone (ps) | 0.32 | 0.52 | 0.27 | 0.54 | |
 | from detector noise alone (ps) | 0.33 | 0.50 | 0.28 | 0.51 | |
 | dithering and limit cycle, noiseless (ps) | 0.32 | 0.52 | 0.28 | 0.55 | |
-| with 100 uV rms of white supply noise added, estimate (ps) | 3.05 | 2.67 | 2.85 | 2.61 | |
-| tracking bandwidth (MHz) | 16.1 | 16.2 | 18.7 | 15.1 | < 25 |
+| with 100 uV rms of white supply noise added, estimate (ps) | 3.05 | 2.67 | 2.84 | 2.64 | |
+| tracking bandwidth (MHz) | 16.1 | 15.0 | 18.8 | 15.9 | < 25 |
 | DCO random walk per reference cycle (ps) | 0.248 | 0.352 | 0.189 | 0.355 | |
 | tracking step per reference cycle (ps) | 0.195 | 0.259 | 0.171 | 0.260 | |
 | DCO supply pushing at 4.0 GHz (%/V) | 256 | 238 | 237 | 239 | |
-| detector offset at its pins (ps) | 1.66 | 0.89 | 1.38 | 1.12 | |
-| detector timing noise, sampler and edges (ps rms) | 0.087, 0.087 | 0.134, 0.139 | 0.057, 0.064 | 0.152, 0.147 | |
-| relock, worst of 30 pairs and 20 phases with the drift cases (ns) | 1088 | 920 | 988 | 988 | ≤ 2000 |
-| relock at the calibration's own conditions (ns) | 56 | 300 | 0 | 296 | |
+| detector offset at its pins (ps) | 1.58 | 0.68 | 1.22 | 0.81 | |
+| detector timing noise, sampler and edges (ps rms) | 0.086, 0.087 | 0.134, 0.140 | 0.053, 0.064 | 0.146, 0.148 | |
+| relock, worst of 30 pairs and 20 phases with the drift cases (ns) | 1064 | 928 | 880 | 984 | ≤ 2000 |
+| relock at the calibration's own conditions (ns) | 56 | 276 | 0 | 308 | |
 | lanes that fail to relock, of 5400 | 0 | 0 | 0 | 0 | |
 | largest supply step held at 4.0 GHz, either sign (mV) | 3 | 3 | 3 | 3 | ≥ 3 (our own) |
-| phase swing of a 1 mV step (ps) | 460 | 374 | 408 | 381 | |
+| phase swing of a 1 mV step (ps) | 460 | 373 | 409 | 382 | |
 
 The DCO's noise is estimated from the ISFs of `outp` and of both ring rails and
 from `.noise` at 32 bias points of the cycle, each device counted once and
@@ -133,7 +149,7 @@ These figures are estimates, from the same run as the table above.
 | DCO FoM at 1 MHz (dB) | −164.2 | −163.7 | −164.4 | −163.6 |
 | white FM over the ideal ring's bound (dB) | 0.34 | 0.11 | 0.40 | 0.19 |
 | share of the white FM from the header, footer and rails (%) | 7.2 | 7.3 | 6.5 | 7.1 |
-| PLL jitter-power FoM, 10 log(σ² P / 1 mW), P the core's power (dB) | −241.2 | −240.1 | −241.7 | −239.9 |
+| PLL jitter-power FoM, 10 log(σ² P / 1 mW), P the core's power (dB) | −241.2 | −240.1 | −241.8 | −239.9 |
 
 The plan expected the ring with its cross-coupled pairs and its header to land
 3 to 6 dB above the bound, and it lands 0.1 to 0.4 dB above it. We found no
@@ -150,7 +166,7 @@ and 105 °C the 16 to 8 change lands far off, and gear 0 at (32, 2) pulls that
 in without a slip. The plan's targets of 0.5 us at the calibration's
 own conditions and 1.5 us after drift are met at every corner in these runs.
 With the full band table at fast (`make model-params`, model) the same change
-lands 21 bands away with a code outside its band and takes 2.46 us, over the
+lands 21 bands away with a code outside its band and takes 2.43 us, over the
 limit. The bench's slice interpolates the bands it does not measure and misses
 it, so the case is listed in `signoff/pending` and described in
 `doc/failures.md`.
@@ -189,13 +205,15 @@ the calibration's own conditions and 1.5 us after the drift cases. The tables
 and the reasons are in `model/README.md`.
 
 A 3 mV supply step is held at every corner by the model bench's figure
-(`supply_step_mv`, a row of our own, model, clean-clone run of 5b147d2), but
+(`supply_step_mv`, a row of our own, model, clean-clone run of 0eb922d), but
 without margin. Over ten noise seeds it slipped in one lane of 20 at slow and at
 fast (model, `make model-supply-seeds` on the parameter sets before the DCO's
-hold change), and in the same clean-clone run the logic bench's +3 mV step at
-fast (the RTL around the model) peaks at 1.98 ns and slips one cycle, which is
-listed in `signoff/pending`. With 100 uV rms of white supply noise up to
-100 MHz the random jitter at slow rises from 0.79 to 2.67 ps
+hold change), and in the same clean-clone run the logic bench's -3 mV step back
+to nominal at slow (the RTL around the model) peaks at 2.01 ns and slips one
+cycle, which is listed in `signoff/pending`. With the parameter sets before the
+program counter's output stage changed it was the +3 mV step at fast instead.
+With 100 uV rms of white supply noise up to 100 MHz the random jitter at slow
+rises from 0.80 to 2.67 ps
 (`rj_supply_noise_ps`, model, same run), so the DCO's supply needs a regulator or a filter that keeps its
 noise at that level or below.
 
@@ -206,15 +224,15 @@ noise at that level or below.
 From the `logic` bench: the cocotb cases in Icarus and Verilator around the
 model with each corner's committed parameter set (`model/params/*.toml`, written
 by `make model-params`), and the Icarus reset test, in the clean-clone sign-off
-run of commit 5b147d2. The controller runs with its shipped defaults, GAINS
+run of commit 0eb922d. The controller runs with its shipped defaults, GAINS
 included; a case that needs other gear lengths writes them over the bus.
 
 | figure | value | limit |
 |---|---|---|
 | cases run, both simulators, three corners | 87 | |
-| cases failed | 2 (`supply_step` at fast, both simulators), listed | 0 |
+| cases failed | 2 (`supply_step` at slow, both simulators), listed | 0 |
 | outputs unknown after reset | 0 | 0 |
-| cold start of all six factors (Verilator case logs) | 139 to 160 µs | |
+| cold start of all six factors (Verilator case logs) | 140 to 159 µs | |
 
 Beside the factor changes, drift, dither, slip and cold-start cases, the bench
 takes band hops in tracking with the true offset and with another factor's, a
@@ -222,9 +240,9 @@ hop during a gear-0 pull-in, supply steps of ±3 mV in lock, a disable in the
 middle of a factor change, a recalibration written while the sequencer is busy,
 a cold start with every factor at a band centre and a long one-sided run in
 gear 0. The temperature sweep holds still while the loop is out of tracking.
-The cold start of 160 µs (start 1 with the slow parameter set) is over the
+The cold start of 159 µs (start 1 with the slow parameter set) is over the
 plan's 150 µs target; its cause has not been traced yet, and the other starts
-took 139 to 143 µs.
+took 140 µs.
 
 `tests/test_model_mirror.py` runs one scenario (drift, a factor change, a band
 hop in tracking and a supply step with three step-ups) through the RTL in
@@ -233,57 +251,67 @@ every one of 98,862 reference edges. They agree on every edge.
 
 ### Closed loop (schematic, with a behavioural DCO and divider where marked)
 
-The `loop` bench runs the specification's two-run form, because the whole
-closed run on transistors takes about 35 CPU minutes a corner. The settling run
-is the closed loop from the preset, 22 ps from balance in the third gear, with
-the DCO and divider behavioural (fitted to the bench's own preset runs on the
-transistor core), the detector on transistors and the whole logic in d_cosim.
-The run started in lock is the whole core on transistors with the logic,
-4 ps from the detector's balance in the tracking gear, for ten cycles. Both are
-at N = 16 (4.0 GHz). The figures are from the clean-clone sign-off run of
-commit 5b147d2. At fast the settling run stalled on a time step too small in
-lock and was run again with gear integration, as the bench does whenever that
-happens (`doc/failures.md`). Both runs are in preset mode, whose gears follow
-their lengths with no step-up.
+The `loop` bench runs the specification's two-run form at N = 16 (4.0 GHz),
+both runs in preset mode with the tracking gains that GAINS resets to. The
+settling run is the closed loop from the preset, 22 ps from balance in the third
+gear for its reset length of 32 cycles, with the DCO and divider behavioural
+(fitted to the bench's own preset runs on the transistor core), fb through the
+program counter's output stage, and the detector and the whole logic as built.
+The run on transistors is the whole core with the logic, from a phase step in
+the third gear into tracking, and gives every transistor figure. Its form and
+length are described under "The loop bench" below. The bench prints which run
+made each figure, and the table names it.
 
 | figure | run | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|---|
 | locked (both runs) | both | 1 | 1 | 1 | 1 | 1 |
-| decision reversals in tracking before the measured cycles | settling | 14 | 14 | 12 | 9 | ≥ 3 |
-| static phase error at the detector inputs (ps) | settling | 0.86 (fb late) | 1.16 (fb late) | 0.13 (fb early) | 1.93 (fb late) | ≤ 10 |
-| worst phase error in the measured cycles (ps) | settling | 1.46 | 1.74 | 0.47 | 3.19 | |
-| model agreement, share of the initial error (%) | settling | 8.1 | 8.7 | 7.6 | 6.8 | ≤ 20 |
-| initial phase error (ps) | settling | 21.4 | 21.2 | 21.4 | 23.6 | ≥ 20 |
-| preset error (fine LSB) | settling | 0.014 | 0.006 | 0.005 | 0.033 | < 0.2 |
-| every cycle held exactly 16 DCO cycles | in lock | yes | yes | yes | yes | |
-| phase correction over the ten cycles (ps), model | in lock | −1.87, −1.18 | −2.46, −1.94 | −1.64, −1.15 | −1.57, −1.47 | right sign |
-| DJ of the spine, peak-to-peak (ps) | in lock | 1.85 | 2.49 | 2.01 | 1.87 | ≤ 10 |
-| core power at 4.0 GHz (mW) | in lock | 2.39 | 1.55 | 3.66 | 1.55 | ≤ 30 at typical |
+| static phase error at the detector inputs (ps) | transistors | 1.92 (fb late) | 1.01 (fb late) | 1.27 (fb late) | 1.07 (fb late) | ≤ 10 |
+| limit-cycle DJ of the spine, peak-to-peak (ps) | transistors | 0.63 | 0.88 | 0.57 | 1.26 | ≤ 10 |
+| core power at 4.0 GHz (mW) | transistors | 2.39 | 1.55 | 3.66 | 1.56 | ≤ 30 at typical |
+| model agreement, share of the phase step (%) | transistors | 6.5 | 11.6 | 14.6 | 6.9 | ≤ 20 |
+| decision reversals in tracking before the measured cycles | transistors | 3 | 3 | 3 | 3 | ≥ 3 |
+| measured cycles, after the third reversal | transistors | 9 | 9 | 9 | 9 | ≥ 8 (our own) |
+| every measured cycle held exactly 16 DCO cycles | transistors | yes | yes | yes | yes |  |
+| phase step from the detector's balance (ps) | transistors | 9.7 | 12.8 | 7.2 | 14.0 | ≥ 6 (our own) |
+| third gear's limit cycle, peak-to-peak (ps) | model | 3.82 | 4.81 | 2.95 | 4.56 |  |
+| third gear's length from the release (cycles) | model | 17 | 18 | 17 | 16 |  |
+| cycles from the first decision to the last measured | transistors | 39 | 38 | 37 | 44 |  |
+| preset error, from the lock code (fine LSB) | transistors | 0.065 | 0.027 | 0.038 | 0.039 |  |
+| fine LSB from the run's own cycles (ps) | transistors | 0.0455 | 0.0632 | 0.0427 | 0.0635 |  |
+| fine LSB from the preset runs (ps) | preset | 0.0457 | 0.0661 | 0.0436 | 0.0659 |  |
+| locked | settling | 1 | 1 | 1 | 1 | 1 |
+| decision reversals in tracking before the last 16 cycles | settling | 13 | 14 | 16 | 10 | ≥ 3 |
+| static phase error (ps) | settling | 1.83 (fb late) | 1.00 (fb late) | 1.00 (fb late) | 1.06 (fb late) |  |
+| initial phase error (ps) | settling | 22.9 | 23.0 | 23.7 | 25.5 |  |
+| fb output stage's delay (ps) | stage | 20.9 | 27.5 | 16.9 | 35.3 |  |
+| detector offset at its pins (ps) | detector | 1.50 | 0.53 | 1.14 | 0.63 |  |
 
-The run in lock starts late of balance, so the loop must raise the fine code and
-the error must fall. `locked` holds only if the settling run locked, every
-cycle of the run in lock held exactly 16 DCO cycles within ±10 ps, and its
-error fell by at least half of what the model predicts from the same start. Its
-DJ includes that correction, so it reads higher than the limit cycle alone. The
-power covers the DCO, divider, detector and spine driver with its 100 fF spine,
-and not the logic.
+The run on transistors takes 37 to 44 cycles from its first decision, not the
+25 that the plan expected. The step is at least 6 ps and five times the third
+gear's limit-cycle amplitude, 7 to 14 ps here, which the third gear closes at
+0.7 to 1 ps a cycle. In tracking the preset's fraction in the modulator holds
+one sign for 4 to 10 cycles at a time, so three reversals take 10 to 20 cycles,
+and the run stops ten edges after the third, which leaves 9 measured cycles.
+The power covers the DCO, divider, detector and spine driver with its 100 fF
+spine, and not the logic.
 
 The whole closed run on transistors (`make lock`, or `python3 benches/loop.py
---form full`) gave these figures in the clean-clone sign-off run of 2026-12-21
-(commit 8648722), when it was still the loop bench.
+--form full`) ran once at typical by hand on 2026-12-21, on the circuits and
+logic of commit af55e53. It locked, with the static phase error and DJ taken
+over its last 16 cycles.
 
-| figure | typical | slow | fast | slow, wire 2 | limit |
-|---|---|---|---|---|---|
-| locked | 1 | 1 | 1 | 1 | 1 |
-| decision reversals in tracking before the measured cycles | 6 | 3 | 5 | 9 | ≥ 3 |
-| static phase error at the detector inputs (ps) | 1.16 (fb late) | 0.21 (fb late) | 0.90 (fb late) | 0.59 (fb late) | ≤ 10 |
-| worst phase error in the measured cycles (ps) | 1.66 | 1.12 | 1.13 | 1.75 | |
-| limit-cycle DJ of the spine, peak-to-peak (ps) | 1.01 | 1.85 | 0.82 | 2.02 | ≤ 10 |
-| model agreement, share of the initial error (%) | 7.0 | 7.2 | 6.5 | 4.4 | ≤ 20 |
-| initial phase error (ps) | 22.2 | 22.9 | 22.0 | 25.0 | ≥ 20 |
-| preset error (fine LSB) | 0.068 | 0.026 | 0.031 | 0.014 | < 0.2 |
-| core power at 4.0 GHz (mW) | 2.39 | 1.55 | 3.66 | 1.55 | ≤ 30 at typical |
-| CPU of the bench (min) | 44.2 | 42.7 | 44.4 | 42.0 | |
+| figure | typical | limit |
+|---|---|---|
+| locked | 1 | 1 |
+| decision reversals in tracking before the measured cycles | 7 | ≥ 3 |
+| static phase error at the detector inputs (ps) | 1.77 (fb late) | ≤ 10 |
+| worst phase error in the measured cycles (ps) | 2.19 | |
+| limit-cycle DJ of the spine, peak-to-peak (ps) | 0.77 | ≤ 10 |
+| model agreement, share of the phase step (%) | 3.9 | ≤ 20 |
+| initial phase error, and step from the detector's balance (ps) | 22.3, 20.9 | |
+| preset error, from the lock code (fine LSB) | 0.092 | |
+| core power at 4.0 GHz (mW) | 2.39 | ≤ 30 |
+| CPU of the run with its preset search (min) | 16.3 | |
 
 With the preset moved by 8 fine LSB (`make loop-offset8`, the whole closed run
 on the schematic at typical, run by hand on 2026-12-21) the loop did not lock. The third gear's
@@ -293,38 +321,46 @@ run (static phase error −352 ps, lock code 8.5 LSB from the preset). This is
 listed in `signoff/pending`.
 
 In both forms the phase error sits within about 2 ps of the reference edge,
-because the detector's own offset is 0.8 to 1.6 ps at these corners
+because the detector's own offset is 0.5 to 1.5 ps at these corners
 (`detector_offset_ps` of the same runs).
 
-The clean-clone sign-off run of commit 7d99f98 took 160.3 core-minutes of CPU
-in 41.5 minutes on 8 cores, within its budget of 200. The loop bench took 18 to
-20 CPU minutes a corner and 35 at fast, where the sampler regenerates slowly
-from the small inputs near balance and the settling run takes short steps. The
-model bench took 5.5 to 8, the dco bench 5 to 6, the divider 2 to 3 and the
-detector about 1.5 a corner, and the logic bench 2.6. The clean-clone run of
-commit 36c9f60, whose benches differ only in one shared helper, printed the same
-figures and took 180.0 core-minutes in 46.0 minutes, every bench about 10%
-slower on the same machine, so the margin to the budget is about 20
-core-minutes. CI fails a run over the budget unless `signoff/pending` lists it.
+### CPU
 
-The clean-clone run of commit 5b147d2 took 114.4 core-minutes in 22.5 minutes.
-The loop bench took 12 to 14 CPU minutes a corner and 18 at fast, where the
-settling run's gear retry replaced the rest of a trap run, the model bench 5.3
-to 6.8 and the dco bench about 4. In the model bench the DCO's noise stage grew
-from about 48 to 100 CPU seconds a corner with the rail kicks and 32 bias
-points, and the detector stage fell from about 43 to 33 with the short
-bisection runs. The clean-clone run of commit e4db3db, whose benches write the
-same decks, printed every figure again and took 69.9 core-minutes in 13.5
-minutes, every bench about 40% faster, so the machine's own load and speed
-still move the total by that much.
+CI prints the CPU of the whole `signoff run` in core-minutes against a budget of
+200, so that CI ends inside its 120 minutes on a 2-core machine, and the flow,
+the driver bench and the four planted faults must still fit. The clean-clone
+run of commit 0eb922d took 81.6 core-minutes in 17.2 minutes. By
+bench and corner, in CPU minutes:
 
-The clean-clone run of commit ff42024 took 129.1 core-minutes in 30.6 minutes.
-Its loop bench, unchanged, took 14 to 15 CPU minutes a corner and 25 at fast,
-about a quarter less than in the runs above, so the machine's own speed moves
-the total by that much. The benches changed there grew by about 2 core-minutes
-in all: the model bench's model part from about 15 to 33 CPU seconds a run (its
-jitter now runs in service mode, and it adds the supply steps), and the logic
-bench from 94 to 152 CPU seconds with its new cases.
+| bench | typical | slow | fast | slow, wire 2 | all |
+|---|---|---|---|---|---|
+| dco | 2.3 | 2.2 | 2.4 | 2.0 | 8.9 |
+| detector | 0.8 | 0.8 | 0.7 | 0.7 | 3.1 |
+| divider | 1.4 | 0.9 | 2.1 | 0.8 | 5.2 |
+| logic | 1.8 |  |  |  | 1.8 |
+| loop | 11.8 | 11.1 | 14.6 | 11.9 | 49.3 |
+| model | 3.3 | 3.1 | 3.7 | 2.9 | 13.0 |
+| all benches | | | | | 81.2 |
+
+The benches' own CPU lines sum to 81.2, and the rest is signoff's own work. The
+logic bench runs once, with no corner.
+
+The loop bench is the costliest. Its preset search takes about 3 CPU minutes a
+corner, its settling run about 1.5, and its run on transistors about 7 (the
+core costs about 3 CPU seconds a simulated ns). The run on transistors grew
+from 10 to 37 to 44 cycles, and to pay for it the settling run now runs 88
+cycles instead of 96 (the gear length out of reset is 32, not 40), and the
+closed runs take their register writes on a 1.2 ns reference instead of 4 ns.
+The settling run at fast was not cut: in this run it stalled on a time step too
+small with trap and with gear at 2.5 ps, and went through with gear at 2.2 ps,
+4.6 CPU minutes in all, as much as its trap run and gear retry took before. The
+preset search was left whole, because the run on transistors needs its preset
+within a tenth of a fine LSB and the ring's period settles for 30 ns after a
+start. The model bench's band slices were left as they are, because thinner
+slices would interpolate bands that a relock crosses. The clean-clone runs of
+commits 5b147d2 and e4db3db, whose benches wrote the same decks, took 114.4 and
+69.9 core-minutes, so the machine's own load moves the total by up to about
+60%.
 
 ## Sign-off
 
@@ -350,7 +386,7 @@ make check    # pytest, the RTL testbenches, the synthesis check, the d_cosim sm
 
 | target | what it does |
 |---|---|
-| `make lock` | the whole closed run on transistors at typical (or `CORNER=slow`), about 45 CPU minutes, and `doc/lock_transient.png`, failing unless the loop locked |
+| `make lock` | the whole closed run on transistors at typical (or `CORNER=slow`), about 16 CPU minutes at typical, and `doc/lock_transient.png`, failing unless the loop locked |
 | `make loop-offset8` | the same with the preset moved by 8 fine LSB |
 | `make dco-plots` | the dco bench at three corners and `doc/dco_tuning_*.png` |
 | `make model-params` | all 128 bands and the noise at three corners into `model/params/*.toml`, about 35 CPU minutes a corner |
@@ -392,7 +428,10 @@ start, because the ring's period still shortens by about a third of a fine LSB
 over that time.
 
 A closed run writes CODES, GAINS and CTRL over the bus, and the logic starts the
-DCO and releases the divider on one reference edge. The feedback edges come
+DCO and releases the divider on one reference edge. Until the logic has taken
+its codes the reference runs at 1.2 ns, because the whole core steps at 2.5 ps
+whether the DCO runs or not, and the codes still arrive one whole period before
+the release, as in the release run. The feedback edges come
 about 1 ns behind the reference after the release, because of the ring's start
 and the divider's delay, so the two reference periods after the release are
 stretched to put the second feedback edge at the wanted phase error. Every
@@ -402,36 +441,52 @@ shorter steps than the preset runs, and trap integration moves the ring's
 frequency with its step, by about a quarter of a fine LSB at typical.
 
 The whole closed run on transistors starts 22 ps from balance in the third gear
-(beta = 1 LSB, alpha = 1/256 LSB), runs 40 cycles there and then moves to
-tracking (beta = 1/4, alpha = 1/4096) by itself, 72 cycles in all. That takes
-about 35 CPU minutes a corner, so under signoff two runs serve in its place, as
-the specification allows.
+(beta = 1 LSB, alpha = 1/256 LSB), runs there for the 32 cycles that GAINS
+gives the gear out of reset, and then moves to tracking (beta = 1/4, alpha =
+1/4096) by itself, 72 cycles in all. That takes about 16 CPU minutes at
+typical with the preset search, too long for four configurations in CI, so
+under signoff two runs serve in its place, as the specification allows. Both
+write the tracking gains that GAINS resets to.
 
 - The settling run is the same closed run with `benches/models/dco_divider.sp`
   in place of the DCO and the divider. Its period is a straight line in the
-  fine code through the six exact periods, and its phase starts so that the
-  feedback edges after the release fall where the transistor core put them. It
-  runs 96 cycles, because the third gear can end a few ps from the detector's
-  balance, which tracking closes at about 0.2 ps a cycle.
-- The run started in lock is the whole core on transistors, with the logic
-  preset in the tracking gear at the preset code and the phase 4 ps late of the
-  detector's balance, for ten cycles. It shows the count of 16 and a correction
-  of the right sign, and gives the spine's jitter and the core's power.
+  fine code through the six exact periods. Its fb reaches the detector through
+  a copy of the program counter's output stage on transistors, whose delay the
+  bench measures at the corner in a short run, so that the feedback edges after
+  the release fall where the transistor core put them. It runs 88 cycles, 40 of
+  them in tracking before the last 16, because the third gear can end a few ps
+  from the detector's balance, which tracking closes at about 0.2 ps a cycle.
+  It shows the settling and lock from the preset, and its figures are printed
+  as `settling_*`. A settling run that stalls on a time step too small is run
+  again with gear integration, and then with gear at a 2.2 ps step.
+- The run on transistors is the whole core with the logic. It starts in the
+  third gear at the preset code, late of the detector's balance by at least
+  6 ps and five times the amplitude (half the peak-to-peak) of that gear's
+  limit cycle, which the model gives at the bench's own preset. The logic moves
+  it to tracking after the gear length that the bench writes to GAINS, chosen
+  with the model as the length after which tracking reverses three times
+  soonest in the worst of a preset 0.1 LSB off and a start 0.4 ps off either
+  way. A few XSPICE flip-flops in the deck count the decision's reversals in
+  tracking, and ngspice's `stop when` ends the run ten reference edges after
+  the third, or 12 cycles past the model's plan if the third never comes. The
+  cycles after the third reversal, 9 when the run stops by itself, give the
+  static phase error, the spine's DJ and the core's power.
 
-A loop counts as locked when every one of the last 16 cycles of the settling
-run holds exactly 16 DCO cycles, every phase error at the detector inputs is
-within ±10 ps, and the decisions reversed at least three times in tracking
-before those 16 cycles. The settling run also goes through the model, from the
-same preset, detector offset and initial error, with the same period against
-code. The agreement is the largest gap between the 8-cycle running means of the
-two phase-error records, as a share of the initial error. The whole closed run
-is judged the same way against the model, with the DCO's period taken from the
-preset runs.
+The run on transistors also goes through the model from the same phase error,
+preset code and decision in force, with the period against code fitted to the
+run's own cycles and the gear change on the cycle where the logic made it. The
+agreement is the largest gap between the 8-cycle running means of the two
+phase-error records, as a share of the phase step. `locked` holds only if the
+settling run's last 16 cycles and the measured cycles of the run on transistors
+each held exactly 16 DCO cycles with every phase error at the detector inputs
+within ±10 ps, both reversed at least three times in tracking first, and the
+error of the run on transistors fell over its first four cycles. The whole
+closed run is judged the same way over its last 16 cycles.
 
 Closed runs step at 2.5 ps, 100 steps a DCO cycle, which is half the count
 usually taken for jitter. At 1.25 ps the whole closed run would take about an
 hour of CPU a corner, and 4 and 5 ps steps stopped on a time step too small
-(see `doc/failures.md`). The jitter that the run in lock measures is a few
-picoseconds against a 10 ps limit.
+(see `doc/failures.md`). The jitter that the run on transistors measures is
+about a picosecond against a 10 ps limit.
 
 ![Lock transient](doc/lock_transient.png)

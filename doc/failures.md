@@ -391,11 +391,10 @@ program counter's output stage.
 
 **The run on transistors is longer than planned.** The plan gave it about 25
 cycles. The step must be at least 6 ps and five times the third gear's
-limit-cycle amplitude, 7 to 12 ps here, which the third gear closes at about
-0.7 ps a cycle, and the modulator's pattern in tracking holds one sign for 4 or
-5 cycles, so three reversals take about 10 cycles. With 8 measured cycles and a
-gear length chosen for the worst of a slightly wrong preset or start, the run
-takes 35 to 45 cycles.
+limit-cycle amplitude, 7 to 14 ps here, which the third gear closes at 0.7 to
+1 ps a cycle, and the modulator's pattern in tracking holds one sign for 4 to 10
+cycles, so three reversals take 10 to 20 cycles. With 9 measured cycles the run
+takes 37 to 44 cycles (clean-clone run of 0eb922d).
 
 **The run on transistors stopped before its measured cycles.** Its length came
 from the model's worst case, and in the clean-clone run of commit af55e53 the
