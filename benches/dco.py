@@ -387,7 +387,13 @@ def figures(table, power, carries, drift, startups, vdd):
     out["dfdt_pct_per_c"] = 100 * (drift["temp_high"] - drift["temp_low"]) / middle / (
         TEMPERATURE_RANGE[1] - TEMPERATURE_RANGE[0])
 
-    # start-up, and the held state before it
+    out.update(startup_figures(startups, vdd))
+    return out
+
+
+def startup_figures(startups, vdd):
+    """Start-up, and the held state before it."""
+    out = {}
     delays = [run.delay for run in startups.values()]
     started = all(d is not None and d <= STARTUP_LIMIT for d in delays)
     out["starts"] = 1 if started else 0
@@ -399,6 +405,47 @@ def figures(table, power, carries, drift, startups, vdd):
     out["held_power_mw"] = 1e3 * held_power
     out["held_current_ua"] = 1e6 * held_power / vdd
     return out
+
+
+def end_jobs(period_of):
+    """Bands 0 and 127 over their fine codes, in the band table's order."""
+    jobs = []
+    for band in (0, BANDS - 1):
+        codes = (0, FINE_MID, FINE_TOP) if band % 2 == 0 else (FINE_TOP, FINE_MID, 0)
+        jobs.append(staircase(f"ends{band}", [(band, fine) for fine in codes], period_of,
+                              TABLE_PERIODS, steps=TABLE_STEPS_PER_CYCLE))
+    return jobs
+
+
+def end_figures(results):
+    table = {}
+    for result in results.values():
+        for (band, fine), freq in result.freq.items():
+            add_point(table, band, fine, freq)
+    out = {}
+    for band in (0, BANDS - 1):
+        low, high = fine_range(table, band)
+        out[f"band{band}_bottom_ghz"] = low / 1e9
+        out[f"band{band}_top_ghz"] = high / 1e9
+        out[f"fine_range_band{band}_pct"] = 100 * (high - low) / low
+    return out
+
+
+def report(out, bench, cpu_before, wall_before):
+    cpu_after = os.times()
+    out["cpu_s"] = (cpu_after.children_user - cpu_before.children_user
+                    + cpu_after.children_system - cpu_before.children_system)
+    out["time_points"] = bench.points
+    out["wall_s"] = time.time() - wall_before
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+
+
+def parts(text):
+    chosen = set(text.split(","))
+    if not chosen or not chosen <= {"startup", "ends"}:
+        raise argparse.ArgumentTypeError(f"'{text}' is not startup, ends or startup,ends")
+    return chosen
 
 
 def groups_by_period(period_of, spread=GROUP_SPREAD):
@@ -421,6 +468,9 @@ def main():
     parser.add_argument("--out", help="run folder (default build/dco/CORNER)")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("DCO_JOBS", "2")),
                         help="ngspice runs at once")
+    parser.add_argument("--only", type=parts,
+                        help="startup, ends or both: the start-up runs, or the fine ranges "
+                             "of bands 0 and 127, and nothing else")
     args = parser.parse_args()
     cpu_before = os.times()
     wall_before = time.time()
@@ -466,6 +516,16 @@ def main():
             slowest_in_band = fastest + (slowest - fastest) * band / (BANDS - 1)
             fine_range = FINE_RANGE_GUESS[0] * fastest / slowest_in_band
             return slowest_in_band / (1 + fine_range * fine / FINE_TOP)
+
+        # short form, for runs outside signoff
+        if args.only:
+            out = {}
+            if "ends" in args.only:
+                out.update(end_figures(bench.run_all(end_jobs(period_of))))
+            if "startup" in args.only:
+                out.update(startup_figures(started, vdd))
+            report(out, bench, cpu_before, wall_before)
+            return 0
 
         # band table, carries and drift
         jobs = []
@@ -515,13 +575,7 @@ def main():
     except MeasurementError as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1
-    cpu_after = os.times()
-    out["cpu_s"] = (cpu_after.children_user - cpu_before.children_user
-                    + cpu_after.children_system - cpu_before.children_system)
-    out["time_points"] = bench.points
-    out["wall_s"] = time.time() - wall_before
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
+    report(out, bench, cpu_before, wall_before)
     return 0
 
 

@@ -240,6 +240,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--wire", type=float)
     parser.add_argument("--seeds", type=int, default=SEEDS)
+    parser.add_argument("--nominal", action="store_true",
+                        help="the offset without mismatch alone, no seeds")
     args = parser.parse_args()
 
     # run folder and views
@@ -251,6 +253,12 @@ def main():
     nominal = Detector(Path(run_dir) / "nominal", header, vdd)
     nominal.use(cell)
     nominal_pin, nominal_source = nominal.bracketed_flip(-20e-12, 40e-12, NOMINAL_STEPS)
+    if args.nominal:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"offset_nominal_ps = {nominal_pin * 1e12:.3f}")
+        print(f"retried_runs = {nominal.retries}")
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+        return 0
 
     # seeds, split over the workers
     seeds = [FIRST_SEED + k for k in range(args.seeds)]

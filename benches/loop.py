@@ -775,7 +775,7 @@ def transistor_figures(run_dir, data, ref, stop, first, vdd, preset, offset, sta
 
 SETTLING_SOURCE = ("  settling_*: settling run (behavioural DCO and divider, fb stages, detector "
                    "and logic on transistors)")
-TRANSISTOR_SOURCE = "  every other figure: {} (the whole core on transistors with the logic)"
+TRANSISTOR_SOURCE = "  {}: {} (the whole core on transistors with the logic)"
 
 
 def full_run(run_dir, header, netlist, vdd, preset, detector_offset_s):
@@ -785,7 +785,7 @@ def full_run(run_dir, header, netlist, vdd, preset, detector_offset_s):
         TRANSISTOR_SAVES, INITIAL_ERROR, CLOSED_CYCLES, START_GEAR)
     report, figures, _ = transistor_figures(run_dir, data, ref, stop, first, vdd, preset,
                                             detector_offset_s, START_GEAR, window=WINDOW)
-    print("figures by run:", TRANSISTOR_SOURCE.format("loop_closed"), sep="\n")
+    print("figures by run:", TRANSISTOR_SOURCE.format("every figure", "loop_closed"), sep="\n")
     return [f"reference_step_ps = {step * 1e12:.2f}"] + figures + [
         f"locked = {report.locked}",
         f"detector_offset_ps = {detector_offset_s * 1e12:.3f}"]
@@ -818,7 +818,8 @@ def two_runs(run_dir, header, netlist, vdd, preset, detector_offset_s):
                                                    detector_offset_s, PULL_GEAR)
     locked = int(settled.locked and held.locked and right_sign)
 
-    print("figures by run:", SETTLING_SOURCE, TRANSISTOR_SOURCE.format("loop_locked"),
+    print("figures by run:", SETTLING_SOURCE,
+          TRANSISTOR_SOURCE.format("every other figure", "loop_locked"),
           "  locked: both runs", sep="\n")
     return [f"output_stage_delay_ps = {delay * 1e12:.3f}"] + settling + [
         f"pull_gear_limit_cycle_ps = {pull_cycle * 1e12:.3f}",

@@ -78,7 +78,9 @@ Review of the architecture
        typical falls below 20% at slow.
      - blocks factors_reachable, band_overlap
      - A band bank budgeted at slow and fast with both spreads (7 bits now).
-     - The ``dco`` bench at every corner; the crossings are pending.
+     - The ``dco`` bench at every corner, and the whole dco bench by hand at
+       the four crossings (``doc/margins.md``), where the smallest overlap is
+       21.2% at ss, 0 °C and 0.665 V.
    * - R8
      - A preset from a straight-line fine curve is 15 to 24 LSB off, so the
        loop could not lock. A 20% comparison of a 20 ps step is smaller than
@@ -89,7 +91,10 @@ Review of the architecture
        the error. The run starts in the third gear, and the comparison uses
        8-cycle running means.
      - ``loop`` bench at every corner, printing ``preset_error_lsb`` and
-       ``model_error_pct``. The run with the preset moved by 8 LSB is pending.
+       ``model_error_pct``. With the preset moved by 8 LSB (``make
+       loop-offset8``, run once with the present logic) the loop does not
+       lock, because the third gear cannot hold that frequency error; the
+       README records it.
    * - R9
      - The ring's common-mode state is a DC solution, so a bench starting from
        initial conditions would pass a ring that never starts.
@@ -214,8 +219,9 @@ Review of the first loop and of revision 2
    * - L6
      - The DCO sweep deck's operating point failed at ss, 0.665 V and 0 °C.
      - risks the crossings
-     - Every transient starts from a supply ramp with ``uic``. The crossings
-       themselves are pending.
+     - Every transient starts from a supply ramp with ``uic``. ``make
+       crossings`` ran every block's short bench at the four crossings, and the
+       dco bench went through at ss, 0 °C and 0.665 V.
    * - L7
      - With every bench, stretch rows and faults, CI would pass 120 minutes on
        a 2-core machine.

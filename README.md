@@ -314,15 +314,53 @@ over its last 16 cycles.
 | CPU of the run with its preset search (min) | 16.3 | |
 
 With the preset moved by 8 fine LSB (`make loop-offset8`, the whole closed run
-on the schematic at typical, run by hand on 2026-12-21) the loop did not lock. The third gear's
-beta of 1 LSB cannot hold an 8 LSB frequency error, and its alpha of 1/256 LSB
-would need about 2000 cycles to take it up, so the phase slipped through the
-run (static phase error −352 ps, lock code 8.5 LSB from the preset). This is
-listed in `signoff/pending`.
+on the schematic at typical, run by hand on 2026-12-22 on the circuits, logic
+and benches of commit 0eb922d) the loop did not lock. An 8 LSB frequency error
+moves the phase about 6 ps a cycle, the third gear's beta of 1 LSB moves it
+0.7 ps, and its alpha of 1/256 LSB would need about 2000 cycles to take the
+error up, so the phase slipped through the run (static phase error −358 ps over
+the last 16 cycles, lock code 8.6 LSB from the preset, no reversal in
+tracking). The two-run form with the same offset (`python3 benches/loop.py
+--offset-lsb 8`, same day and commit) did the same: its settling run, with the
+behavioural DCO and divider, slipped about 6 ps a cycle from its first decision
+to −476 ps after 88 cycles, and the bench stopped before its run on
+transistors, because the model found no length of the third gear after which
+tracking reverses. A preset this far off needs an acquisition gear, which
+preset mode can start in (CTRL's preset gear) but which these runs do not use.
 
 In both forms the phase error sits within about 2 ps of the reference edge,
 because the detector's own offset is 0.5 to 1.5 ps at these corners
 (`detector_offset_ps` of the same runs).
+
+### Doubled wire loads (layout step)
+
+Every wire capacitor in the netlists stands in for the layout's wiring, so the
+benches run a fourth time at slow with all of them doubled. From the same
+sign-off run, schematic except the model rows; `doc/margins.md` gives each
+margin and its move, and the runs at the crossings of the ranges.
+
+| row at slow | wire 1 | wire 2 | limit |
+|---|---|---|---|
+| factors reachable; band 0 top (GHz) | 6; 4.220 | 6; 4.152 | 6 |
+| smallest band overlap (%) | 32.1 | 28.1 | ≥ 20 |
+| largest fine step (%) | 0.028 | 0.027 | ≤ 0.05 |
+| DCO start-up (ns) | 0.90 | 0.90 | ≤ 2 |
+| factors divided at the DCO's fastest setting | 6 | 6 | 6 |
+| detector offset, 3 sigma (ps) | 2.51 | 2.94 | ≤ 6 |
+| relock (ns), model | 928 | 984 | ≤ 2000 |
+| random jitter (ps rms), model | 0.80 | 0.81 | ≤ 5 |
+| tracking bandwidth (MHz), model | 15.0 | 15.9 | < 25 |
+| closed loop locked | 1 | 1 | 1 |
+| static phase error (ps) | 1.01 | 1.07 | ≤ 10 |
+| limit-cycle DJ (ps) | 0.88 | 1.26 | ≤ 10 |
+| model agreement (%) | 11.6 | 6.9 | ≤ 20 |
+
+Power, stated at typical, moves from 2.395 to 2.401 mW with doubled wires.
+
+At the crossings of the ranges (`make crossings`, outside CI) every block
+works and meets every row that its short bench measures. The tightest case is
+the band overlap at ss, 0 °C and 0.665 V, 21.2% against 20%, where the fine
+range of the slow bands is narrow next to their band step.
 
 ### CPU
 
@@ -389,6 +427,7 @@ make check    # pytest, the RTL testbenches, the synthesis check, the d_cosim sm
 | `make lock` | the whole closed run on transistors at typical (or `CORNER=slow`), about 16 CPU minutes at typical, and `doc/lock_transient.png`, failing unless the loop locked |
 | `make loop-offset8` | the same with the preset moved by 8 fine LSB |
 | `make dco-plots` | the dco bench at three corners and `doc/dco_tuning_*.png` |
+| `make crossings` | each block's shortest bench (DCO start-up and end bands, divider, detector offset without mismatch, spine driver) at the four crossings of the supply, temperature and passive ranges, about 6 CPU minutes, into `build/crossings/results.txt` |
 | `make model-params` | all 128 bands and the noise at three corners into `model/params/*.toml`, about 35 CPU minutes a corner |
 | `make model-gains` | random jitter and tracking bandwidth against the tracking beta, from the committed sets |
 | `make model-gear0` | relock of every lane over a grid of gear 0's beta and alpha, from the committed sets, failing when no point has a plateau |

@@ -509,7 +509,9 @@ preset moved by 8 fine LSB (`make loop-offset8`, 2026-12-21) slipped cycles
 through the run, with the lock code 8.5 LSB from the preset. It starts in the
 third gear, where beta is 1 LSB and alpha 1/256 LSB, so the frequency error
 outruns the proportional path and the integrator would need about 2000 cycles.
-Not fixed yet. A start in an acquisition gear is the likely cure.
+Run again on 2026-12-22 with the present logic (commit 0eb922d) it slipped the
+same way, and so did the settling run of the two-run form with the same offset.
+A start in an acquisition gear is the likely cure, and was not tried.
 
 **Time step too small at slow.** A closed run at slow stopped at 14.2 ns on a
 time step too small, at a falling reference edge. The loop decks carry a 1 Tohm
