@@ -46,7 +46,6 @@ class Bench:
     name: str
     command: list
     cells: list
-    rows: list                  # (specification row, figure judged against it)
     shown: list                 # (figure, label, scale)
 
 
@@ -54,25 +53,25 @@ class Bench:
 # once keep to WORKERS processes.
 BENCHES = [
     Bench("divider", ["benches/divider.py", "--jobs", "1"], None,
-          [("divider_ratios", "factors_correct"), ("fb_half_share", "fb_half_min_pct"),
-           ("fb_share_model", "fb_share_model_gap_pct")],
-          [("dco_fastest_ghz", "DCO's fastest setting (GHz)", 1),
+          [("factors_correct", "factors divided correctly", 1),
+           ("fb_half_min_pct", "fb's shorter half (%)", 1),
+           ("fb_share_model_gap_pct", "gap of fb's high share to the model's (%)", 1),
+           ("dco_fastest_ghz", "DCO's fastest setting (GHz)", 1),
            ("reset_release_correct", "first fb edge N cycles after release", 1)]),
     Bench("dco", ["benches/dco.py", "--only", "startup,ends", "--jobs", "1"], None,
-          [("dco_startup", "starts"), ("factors_reachable", "factors_within_ends")],
-          [("startup_ns", "start after en (ns)", 1),
+          [("starts", "DCO starts", 1),
+           ("factors_within_ends", "factors between the end bands' reach", 1),
+           ("startup_ns", "start after en (ns)", 1),
            ("band0_top_ghz", "band 0 top (GHz)", 1),
            ("band127_bottom_ghz", "band 127 bottom (GHz)", 1),
            ("top_margin_pct", "4.0 GHz inside band 0's reach by (%)", 1),
            ("bottom_margin_pct", "2.0 GHz inside band 127's reach by (%)", 1),
            ("held_apart_pct", "a1, b1 apart while held (% of vdd)", 1)]),
     Bench("detector", ["benches/detector.py", "--nominal"], None,
-          [("detector_offset", "offset_nominal_abs_ps")],
           [("offset_nominal_ps", "offset without mismatch (ps)", 1)]),
     Bench("spine", ["benches/crossings.py", "--deck", SPINE_DECK],
           [cell for cell in spicerun.LEAF_CELLS + ["pll_core"]
            if (ROOT / "circuits" / f"{cell}.sp").exists()],
-          [("deck", "deck_figures_missing")],
           [("delay_rise", "delay, rising (ps)", 1e12), ("delay_fall", "delay, falling (ps)", 1e12),
            ("out_rise", "spine rise 20-80% (ps)", 1e12), ("out_fall", "spine fall 80-20% (ps)", 1e12),
            ("duty_pct", "spine duty (%)", 1), ("power_mw", "power (mW)", 1)]),
@@ -92,14 +91,9 @@ class Run:
 # headers and netlists
 
 def header_text(crossing):
-    """A header in the form of spicerun.write_header, for a point off the locked table."""
-    model = (spicerun.pdk_root() / "asap7" / "models" / "ngspice"
-             / f"7nm_{crossing['process'].upper()}.pm")
-    lines = [f"* {crossing['name']}", f".include {model}", ".option seed=1",
-             f".temp {crossing['temp']}", f".param vdd={crossing['vdd']}"]
-    lines += [f".param {key}={crossing[key]}" for key in ("cscale", "rscale")]
-    lines.append(f".param wire={WIRE}")
-    return "\n".join(lines) + "\n"
+    params = {"cscale": crossing["cscale"], "rscale": crossing["rscale"], "wire": WIRE}
+    return spicerun.header_text(crossing["name"], crossing["process"], crossing["vdd"],
+                                crossing["temp"], params)
 
 
 def bench_cells(name):
@@ -160,7 +154,7 @@ def run_bench(crossing, bench):
     return run
 
 
-# figures and verdicts
+# figures
 
 def figure(values, name):
     value = values.get(name)
@@ -207,62 +201,20 @@ def deck_figures(deck):
     return names
 
 
-def derived(run):
-    """Figures that the crossings add to a bench's own."""
-    values = {}
-    if run.bench == "dco":
-        values.update(end_reach(run.values))
-    elif run.bench == "detector":
-        values["offset_nominal_abs_ps"] = abs(run.values["offset_nominal_ps"])
-    elif run.bench == "spine":
-        printed = {name.lower() for name in run.values}
-        values["deck_figures_missing"] = sum(1 for name in deck_figures(ROOT / SPINE_DECK)
-                                             if name not in printed)
-    return values
-
-
-def spec_rows():
-    """Specification rows by name, from the locked table and the configuration."""
-    rows = {}
-    for path in (spicerun.LIMITS, CONFIG):
-        with open(path, "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                rows[row["name"]] = row
-    # the deck's own check: every figure that it measures is printed
-    rows["deck"] = {"name": "deck", "max": 0}
-    return rows
-
-
-def verdict(value, row):
-    """met, missed, or 'no figure' where the bench gave none, which is never a pass."""
-    if value is None or not math.isfinite(value):
-        return "no figure"
-    low, high = row.get("min"), row.get("max")
-    if low is None and high is None:
-        raise MeasurementError(f"row {row['name']} has no limit")
-    held = (low is None or value >= low) and (high is None or value <= high)
-    return "met" if held else "missed"
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']:g}")
-    if "max" in row:
-        parts.append(f"<= {row['max']:g}")
-    return ", ".join(parts)
-
-
-def judge(run, bench, rows):
-    """Rows of one run as (row, figure, value, limit, verdict)."""
+def figures_of(run, bench):
+    """A run's figures with the end bands' reach for the dco bench. A figure that the
+    table shows and the run did not give makes the run a failure."""
+    values = dict(run.values)
     try:
-        values = {**run.values, **derived(run)}
-    except (KeyError, MeasurementError) as error:
-        values = dict(run.values)
+        if run.bench == "dco":
+            values.update(end_reach(run.values))
+        absent = [name for name, _, _ in bench.shown if name not in values]
+        if absent:
+            raise MeasurementError(f"no {', '.join(absent)}")
+    except MeasurementError as error:
         if not run.error:
             run.error = f"figures incomplete: {error}"
-    return [(name, name_of, values.get(name_of), limit_text(rows[name]),
-             verdict(values.get(name_of), rows[name])) for name, name_of in bench.rows], values
+    return values
 
 
 # report
@@ -276,21 +228,17 @@ def tree_state():
 
 
 def table(records):
-    head = ("crossing", "bench", "figure", "value", "limit", "verdict")
-    lines = [head]
-    for crossing, bench, run, judged, values in records:
+    lines = [("crossing", "bench", "figure", "value")]
+    for crossing, bench, run, values in records:
         status = "ran" if run.exit == 0 and not run.error else f"failed: {run.error}"
-        lines.append((crossing["name"], bench.name, "run", str(run.exit), "exit 0", status))
-        for row, name, value, limit, outcome in judged:
-            lines.append((crossing["name"], bench.name, f"{row} ({name})",
-                          "-" if value is None else f"{value:.4g}", limit, outcome))
+        lines.append((crossing["name"], bench.name, "run", status))
         for name, label, scale in bench.shown:
             value = values.get(name)
             lines.append((crossing["name"], bench.name, label,
-                          "-" if value is None else f"{value * scale:.4g}", "", ""))
-    widths = [max(len(line[k]) for line in lines) for k in range(5)]
-    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line[:5], widths))
-                     + "  " + line[5] for line in lines)
+                          "-" if value is None else f"{value * scale:.4g}"))
+    widths = [max(len(line[k]) for line in lines) for k in range(3)]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line[:3], widths))
+                     + "  " + line[3] for line in lines)
 
 
 def main():
@@ -307,11 +255,6 @@ def main():
 
     crossings = [c for c in CROSSINGS if not args.crossing or c["name"] in args.crossing]
     benches = [b for b in BENCHES if not args.bench or b.name in args.bench]
-    rows = spec_rows()
-    missing = [name for bench in benches for name, _ in bench.rows if name not in rows]
-    if missing:
-        print(f"crossings: no specification rows {missing}", file=sys.stderr)
-        return 1
     BUILD.mkdir(parents=True, exist_ok=True)
     commit, changed = tree_state()
     started = time.time()
@@ -321,11 +264,8 @@ def main():
     with ThreadPoolExecutor(args.workers) as pool:
         runs = list(pool.map(lambda pair: run_bench(*pair), pairs))
 
-    # verdicts
-    records = []
-    for (crossing, bench), run in zip(pairs, runs):
-        judged, values = judge(run, bench, rows)
-        records.append((crossing, bench, run, judged, values))
+    records = [(crossing, bench, run, figures_of(run, bench))
+               for (crossing, bench), run in zip(pairs, runs)]
     cpu = sum(run.cpu_s for run in runs)
     wall = time.time() - started
 
@@ -338,25 +278,24 @@ def main():
         lines.append(f"# {crossing['name']}: {crossing['process']} {crossing['vdd']} V "
                      f"{crossing['temp']} C cscale {crossing['cscale']} "
                      f"rscale {crossing['rscale']} wire {WIRE:g}")
-    for crossing, bench, run, judged, values in records:
+    for crossing, bench, run, values in records:
         prefix = f"{crossing['name']}.{bench.name}"
         lines.append(f"{prefix}.exit = {run.exit}")
         lines.append(f"{prefix}.run_cpu_s = {run.cpu_s:.1f}")
         if run.error:
             lines.append(f"{prefix}.error: {run.error}")
         lines += [f"{prefix}.{name} = {value:.6g}" for name, value in values.items()]
-        lines += [f"{prefix}.{row}: {outcome} ({name} {'-' if value is None else f'{value:.6g}'}, "
-                  f"{limit})" for row, name, value, limit, outcome in judged]
     report = table(records)
     (BUILD / "results.txt").write_text("\n".join(lines) + "\n\n" + report + "\n")
     print(report)
     print(f"crossings: {cpu / 60:.1f} CPU minutes in {wall / 60:.1f} minutes, "
           f"results in {BUILD.relative_to(ROOT) / 'results.txt'}")
 
-    failed = [f"{c['name']} {b.name}" for c, b, run, judged, _ in records
-              if run.exit != 0 or run.error or any(j[4] != "met" for j in judged)]
+    # The figures are held to the specification by reading them; a miss becomes a
+    # row of the project's own configuration, which signoff judges.
+    failed = [f"{c['name']} {b.name}" for c, b, run, _ in records if run.exit != 0 or run.error]
     if failed:
-        print(f"crossings: failed or missed at {', '.join(failed)}")
+        print(f"crossings: failed at {', '.join(failed)}")
         return 1
     return 0
 

@@ -34,16 +34,22 @@ def corner_table():
         return {c["name"]: c for c in tomllib.load(handle)["corner"]}
 
 
+def header_text(name, process, vdd, temp, params):
+    """A header like signoff's: the kit's models for the process, temperature and params."""
+    model = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{process.upper()}.pm"
+    lines = [f"* {name}", f".include {model}", ".option seed=1", f".temp {temp}",
+             f".param vdd={vdd}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
 def write_header(path, corner_name, overrides=None):
     """A header like signoff's for one corner of the locked table."""
     corner = corner_table()[corner_name]
     params = dict(corner.get("params", {}))
     params.update(overrides or {})
-    model = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{corner['process'].upper()}.pm"
-    lines = [f"* {corner_name}", f".include {model}", ".option seed=1",
-             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in params.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
+    Path(path).write_text(header_text(corner_name, corner["process"], corner["vdd"],
+                                      corner["temp"], params))
 
 
 def write_netlist(path, cells=LEAF_CELLS):

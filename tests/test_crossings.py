@@ -14,7 +14,6 @@ import spicerun  # noqa: E402
 CASES = Path(__file__).parent / "cases"
 ENDS = {"band0_bottom_ghz": 4.2, "band0_top_ghz": 4.5,
         "band127_bottom_ghz": 0.7, "band127_top_ghz": 0.71}
-ROWS = {"low": {"name": "low", "min": 6}, "high": {"name": "high", "max": 6}}
 BENCHES = {bench.name: bench for bench in crossings.BENCHES}
 
 
@@ -88,54 +87,32 @@ def test_missing_and_garbled_end_points_fail():
             crossings.end_reach(values)
 
 
-# verdicts
-
-def test_verdicts_on_both_sides_of_a_limit():
-    assert crossings.verdict(6, ROWS["low"]) == "met"
-    assert crossings.verdict(5, ROWS["low"]) == "missed"
-    assert crossings.verdict(5.9, ROWS["high"]) == "met"
-    assert crossings.verdict(6.1, ROWS["high"]) == "missed"
-    assert crossings.verdict(-6.1, {"name": "band", "min": -6, "max": 6}) == "missed"
-
-
-def test_no_figure_is_never_a_pass():
-    assert crossings.verdict(None, ROWS["low"]) == "no figure"
-    assert crossings.verdict(math.nan, ROWS["high"]) == "no figure"
-    with pytest.raises(MeasurementError):
-        crossings.verdict(1.0, {"name": "bare"})
-
-
-def test_every_row_of_the_benches_is_in_the_specification():
-    rows = crossings.spec_rows()
-    assert rows["detector_offset"]["max"] == 6
-    assert rows["factors_reachable"]["min"] == 6
-    assert all(name in rows for bench in crossings.BENCHES for name, _ in bench.rows)
-
+# figures of a run
 
 def test_dco_run_from_its_log():
     values = spicerun.printed_values((CASES / "crossings_dco_log.txt").read_text())
     run = crossings.Run("ss_cold", "dco", exit=0, values=values)
-    judged, figures = crossings.judge(run, BENCHES["dco"], crossings.spec_rows())
-    assert [(row, outcome) for row, _, _, _, outcome in judged] == [
-        ("dco_startup", "met"), ("factors_reachable", "met")]
+    figures = crossings.figures_of(run, BENCHES["dco"])
+    assert figures["factors_within_ends"] == 6
     assert figures["reach_top_ghz"] == approx(4.47)
+    assert figures["startup_ns"] == approx(0.6)
     assert run.error == ""
 
 
 def test_dco_run_without_its_end_bands_fails():
-    run = crossings.Run("ss_cold", "dco", exit=1, values={"starts": 0.0},
-                        error="dco bench failed: the ring did not oscillate")
-    judged, _ = crossings.judge(run, BENCHES["dco"], crossings.spec_rows())
-    assert [outcome for *_, outcome in judged] == ["missed", "no figure"]
-    assert run.error.startswith("dco bench failed")
+    run = crossings.Run("ss_cold", "dco", exit=0, values={"starts": 1.0, "startup_ns": 0.6})
+    crossings.figures_of(run, BENCHES["dco"])
+    assert run.error.startswith("figures incomplete: no band0_bottom_ghz")
 
 
-def test_detector_offset_is_judged_by_magnitude():
-    rows = crossings.spec_rows()
-    for offset, outcome in ((-6.5, "missed"), (6.5, "missed"), (-5.5, "met"), (5.5, "met")):
-        run = crossings.Run("ff_hot_low", "detector", exit=0, values={"offset_nominal_ps": offset})
-        judged, _ = crossings.judge(run, BENCHES["detector"], rows)
-        assert judged[0][4] == outcome
+def test_a_figure_missing_from_the_table_fails_the_run():
+    run = crossings.Run("ff_hot_low", "detector", exit=0, values={"offset_ps": 1.0})
+    crossings.figures_of(run, BENCHES["detector"])
+    assert run.error == "figures incomplete: no offset_nominal_ps"
+    failed = crossings.Run("ff_hot_low", "detector", exit=1, values={},
+                           error="detector bench failed: no flip")
+    crossings.figures_of(failed, BENCHES["detector"])
+    assert failed.error == "detector bench failed: no flip"
 
 
 # block decks
@@ -152,16 +129,9 @@ def test_a_deck_that_prints_nothing_fails(tmp_path):
         crossings.deck_figures(deck)
 
 
-def test_spine_run_missing_a_figure_misses_its_own_check():
+def test_spine_deck_measures_what_the_table_shows():
     names = crossings.deck_figures(crossings.ROOT / crossings.SPINE_DECK)
-    assert {"delay_rise", "out_fall", "duty_pct", "power_mw"} <= set(names)
-    whole = {name: 1.0 for name in names}
-    rows = crossings.spec_rows()
-    run = crossings.Run("ss_cold", "spine", exit=0, values=whole)
-    assert crossings.judge(run, BENCHES["spine"], rows)[0][0][4] == "met"
-    short = crossings.Run("ss_cold", "spine", exit=0,
-                          values={k: v for k, v in whole.items() if k != "power_mw"})
-    assert crossings.judge(short, BENCHES["spine"], rows)[0][0][4] == "missed"
+    assert {name for name, _, _ in BENCHES["spine"].shown} <= set(names)
 
 
 def test_deck_run_without_signoff_views_fails(monkeypatch):

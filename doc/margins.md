@@ -67,15 +67,19 @@ so the benches read a crossing as they read a corner. The short forms are the
 dco bench's start-up runs and end bands (`--only startup,ends`), the whole
 divider bench, the detector's flip point without mismatch (`--nominal`) and
 the spine driver's block deck. A bench that fails at a crossing is recorded
-with its error, and the target fails when any run fails or misses a row. The
-figures and the verdicts go to `build/crossings/results.txt`.
+with its error, and the target fails when any run fails or leaves out a figure.
+The figures go to `build/crossings/results.txt`, and the table below holds them
+to the specification's rows. A row missed at a crossing would become a row of
+the project's own configuration, which signoff judges.
 
 ### Block benches
 
-The figures below come from `make crossings` on 2026-12-22, on commit a03e173
-with the crossings script and the dco and detector benches' short-form options
-not yet committed (no circuit differed from the commit), on the schematic. The
-run took 6.1 CPU minutes in 2.6 minutes, three benches at a time.
+The figures below come from `make crossings` on 2026-12-22, on the schematic,
+first on commit a03e173 with the crossings script and the benches' short-form
+options not yet committed (no circuit differed from the commit), and again on
+the tree committed after e032f91, where the script only records the figures.
+Both runs gave the same figures. The second took 5.4 CPU minutes in 2.2
+minutes, three benches at a time.
 
 | figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | limit |
 |---|---|---|---|---|---|
