@@ -14,7 +14,7 @@ deps:
 include $(wildcard mk/*.mk)
 
 # tests and sign-off
-check: deps all pytest rtl-test rtl-synth cosim-smoke signoff
+check: deps all pytest driver-test rtl-test rtl-synth cosim-smoke signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

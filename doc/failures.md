@@ -529,3 +529,66 @@ ramps the supply from 0 V in 200 ps and starts with `uic`.
 **Power figure taken for a missing unit prefix.** signoff read 0.52 mW against a
 30 mW limit as a possible unit slip and failed the row. The figure is right, so
 the loop bench lists `power_mw` under `as_printed`.
+
+## Driver
+
+**cocotb's bridge was not where 1.x kept it.** In cocotb 2.1 `bridge` and
+`resume` live in `cocotb.task`, not on the top-level module, and `bridge()` on a
+ctypes function stopped with `'_FuncPtr' object has no attribute
+'__qualname__'`. The bench wraps the C call in a plain Python function before
+bridging it.
+
+**Errors in a ctypes callback vanished.** ctypes drops an exception raised in a
+callback and returns 0 to C, so a failed bus access read as a register of
+zeros. The callbacks catch and record every exception, and a case fails on any
+recorded error.
+
+**Lock seen at the old factor.** Right after a CTRL write, STATUS can still show
+lock at the old factor for a cycle, because the sequencer takes the write on the
+next edge. The driver counts lock only with the requested factor active.
+
+## Planted faults
+
+**Slips in the tuning range stop the model bench.** A band unit at half its
+size stopped the model bench at fast with "calibration did not lock", because
+the shorter range no longer reaches N = 8 to 12, and a fine bank with doubled
+loads stopped it at slow because 4.0 GHz left band 0 (3.89 GHz). A bench that
+stops fails its rows, which is right for the product, but a fault must be
+caught by a failing figure, so neither could serve. The fault on the model's
+rows is a detector slip instead (its fb delay pair at 1 fin), which moves the
+detector's offset to -12 to -27 ps, so no relock lane comes within 10 ps.
+
+**A swapped S bus stopped the divider bench.** With s1 and s0 swapped, N = 9
+divides by 10, and the fb-share measurement window, sized for N = 9, held only
+one fb edge, so the bench exited after printing the count. The planted fault
+is bit 0 loading from s1, which divides N = 9 by 8 and keeps the bench running.
+
+## Logic layout
+
+**Reset recovery into the feedback domain.** The first routed block missed by
+3.4 ns at floorplan and 134 ps after the clock tree, because `rst_n`'s
+1000 ps input delay counted inside the 1000 ps bound of the crossing into the
+feedback domain, on an unbuffered fanout of about 1,100. While `rst_n` is low
+the DCO is off and the counters are held, and they stay held for cycles after
+its release, so the reset paths into the feedback domain are false paths with
+that reason, and the reset's input delay is 400 ps, because the falling-edge
+registers' recovery checks get only half a period.
+
+**Half-cycle path on RVT cells.** The path from the falling-edge samples of the
+feedback count through the Gray decode and the band search missed setup by
+77 ps at slow after routing, and resizing could not close it. The flow now maps
+to RVT and LVT cells (about 10% LVT), which gives it +111 ps. Leakage was not
+evaluated.
+
+**Detailed routing costs most of the flow.** Its first pass leaves about 3,300
+violations, mostly M2 end-of-line spacing and pin access, although global
+routing shows no congestion, and five passes take 31 to 39 of the flow's 46 CPU
+minutes. Utilisation of 40% instead of 50%, or a site of padding on every
+cell, changed the count by under 6%. Because a planted fault reruns its check
+whole, the constraint slip is caught by the flow's short test (`flow/run.py
+--early`, placement and setup at both corners, about 5 CPU minutes) instead of
+a second routed run.
+
+**The flow's exit code was lost.** The stock `make run` pipes through `tee`, so
+a failing openroad session returned 0. The timing script calls openroad
+directly and checks its exit code.
