@@ -113,6 +113,19 @@ def number(value):
     return f"{value:.4g}" if value is not None else ""
 
 
+def measured_at(row, values):
+    """A row's values by place, and those at the binding corners."""
+    measured = values.get(row["name"])
+    if measured is None:
+        raise FiguresError(f"row {row['name']} has no value in the run")
+    return measured, {where: value for where, value in measured.items() if where in CORNERS}
+
+
+def place_text(binding, place):
+    """' at PLACE' where the corners differ, else nothing."""
+    return f" at {place}" if len(set(binding.values())) > 1 else ""
+
+
 def table(rows, values):
     """Markdown lines, one for each binding row, with its stretch twin's value at slow, wire 2."""
     twins = {row["figure"]: row for row in rows if row.get("stretch")}
@@ -121,10 +134,7 @@ def table(rows, values):
     for row in rows:
         if row.get("stretch"):
             continue
-        measured = values.get(row["name"])
-        if measured is None:
-            raise FiguresError(f"row {row['name']} has no value in the run")
-        binding = {where: value for where, value in measured.items() if where in CORNERS}
+        measured, binding = measured_at(row, values)
         place, value = worst(row, binding)
         doubled = measured.get(DOUBLED)
         twin = twins.get(row["figure"])
@@ -135,7 +145,7 @@ def table(rows, values):
         name = row["name"] + " (our own)" * row["own"]
         cells = [name, f"`{row['figure']}`", limit_text(row) + unit]
         cells += [number(binding.get(corner)) for corner in CORNERS] + [number(doubled)]
-        cells += [f"{margin(row, value):.4g}{unit} at {place}", bench, SOURCES.get(bench, "")]
+        cells += [f"{margin(row, value):.4g}{unit}{place_text(binding, place)}", bench, SOURCES.get(bench, "")]
         lines.append("| " + " | ".join(cells) + " |")
     return lines
 
@@ -146,14 +156,11 @@ def summary(rows, values):
     for row in rows:
         if row.get("stretch"):
             continue
-        measured = values.get(row["name"])
-        if measured is None:
-            raise FiguresError(f"row {row['name']} has no value in the run")
-        place, value = worst(row, {where: value for where, value in measured.items() if where in CORNERS})
+        _, binding = measured_at(row, values)
+        place, value = worst(row, binding)
         unit = f" {row['unit']}" if row.get("unit") else ""
-        where = f" at {place}" if len([w for w in measured if w in CORNERS]) > 1 else ""
         bench = row["figure"].split(".", 1)[0]
-        lines.append(f"| {row.get('about') or row['name']} | {number(value)}{unit}{where} "
+        lines.append(f"| {row['name']} | {number(value)}{unit}{place_text(binding, place)} "
                      f"| {limit_text(row)}{unit} | {SOURCES.get(bench, '')} |")
     return lines
 

@@ -94,7 +94,7 @@ Review of the architecture
        ``model_error_pct``. With the preset moved by 8 LSB (``make
        loop-offset8``, run once with the present logic) the loop does not
        lock, because the third gear cannot hold that frequency error; the
-       README records it.
+       datasheet records it.
    * - R9
      - The ring's common-mode state is a DC solution, so a bench starting from
        initial conditions would pass a ring that never starts.
@@ -401,7 +401,7 @@ worked through by arithmetic (D1 to D5). Rows marked pending are open in
      - risks every landing
      - The settling run runs with the reset gear length, goes on to another
        method only when it stalls, and the closed runs take their register
-       writes on a faster reference. The README's CPU table comes from a
+       writes on a faster reference. The CPU table in doc/verification.md comes from a
        clean-clone run, and CI prints the total.
    * - D1
      - At slow a first factor's code often lies where no neighbouring band
@@ -437,5 +437,5 @@ worked through by arithmetic (D1 to D5). Rows marked pending are open in
      - The CPU table summed to 192 of 200 core-minutes before the flow, the
        driver, the logic bench and the faults.
      - blocks landing on 2 cores
-     - Costed from the clean-clone run in the README's CPU table, with the
+     - Costed from the clean-clone run in the CPU table of doc/verification.md, with the
        cuts of C17.

@@ -58,6 +58,12 @@ def test_summary_gives_the_worst_corner():
     assert lines[4] == "| overlap | 30 % at slow | ≥ 20 % | schematic |"
 
 
+def test_place_is_named_only_where_corners_differ():
+    assert figures.place_text({"typical": 6.0, "slow": 6.0, "fast": 6.0}, "typical") == ""
+    assert figures.place_text({"typical": 6.0}, "typical") == ""
+    assert figures.place_text({"typical": 6.0, "slow": 7.0}, "typical") == " at typical"
+
+
 def test_doubled_margins_are_shares_of_the_limit():
     found = figures.doubled_margins(rows(), figures.load_values(CASES / "values.csv"))
     assert found == [("jitter", pytest.approx(20.0), pytest.approx(10.0))]

@@ -582,9 +582,12 @@ evaluated.
 
 **Detailed routing costs most of the flow.** Its first pass leaves about 3,300
 violations, mostly M2 end-of-line spacing and pin access, although global
-routing shows no congestion, and five passes take 31 to 39 of the flow's 46 CPU
-minutes. Utilisation of 40% instead of 50%, or a site of padding on every
-cell, changed the count by under 6%. Because a planted fault reruns its check
+routing shows no congestion, and five passes take 31 to 39 of the flow's 46 to
+52 CPU minutes. Utilisation of 40% instead of 50%, or a site of padding on
+every cell, changed the count by under 6%, and so did synthesis for area
+(`ABC_AREA`, 14,019 cells against 13,922) at 40% and at 30% utilisation with a
+placement density of 0.4 (3,389 and 3,211 after the first pass, runs by hand
+stopped there). Because a planted fault reruns its check
 whole, the constraint slip is caught by the flow's short test (`flow/run.py
 --early`, placement and setup at both corners, about 5 CPU minutes) instead of
 a second routed run.

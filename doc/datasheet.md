@@ -1,0 +1,616 @@
+# Fabric clock generator
+
+The fabric clock generator is a bang-bang digital PLL on ASAP7 at 0.7 V that
+multiplies a 250 MHz reference by N = 8, 9, 10, 12, 14 or 16, giving 2.0 to
+4.0 GHz on the network-on-chip clock spine of a switch ASIC. Software picks the
+factor at run time to follow traffic load. A four-stage pseudo-differential ring
+DCO is tuned by a 7-bit switched-capacitor band bank and an 8-bit switched-load
+fine bank. A TSPC divide-by-2/3 prescaler with swallow and program counters
+feeds a StrongARM bang-bang detector, and logic at 250 MHz calibrates the bands,
+filters the decisions, drives the fine code through a first-order delta-sigma
+modulator and changes the factor.
+
+```
+ ref 250 MHz ──► bbpd ──early──► logic (250 MHz) ──band[6:0], fine[7:0], en──► dco ──► spine_driver ──► spine (100 fF)
+                  ▲                  │  P[3:0], S[1:0], divrst                        │
+                  └──── fb ◄── program_counter ◄── swallow_counter ◄── prescaler23 ◄──┘
+```
+
+What sets the design apart is its factor memory. At enable the logic locks every
+factor once and stores its band and integrator, so a factor change applies the
+stored codes on the feedback edge at which the counters start the new modulus,
+and only a short pull-in is left. While locked, the loop follows slow supply and
+temperature drift by hopping to the next band with a matching offset in the
+integrator, so it never searches again in service.
+
+Figures marked schematic come from ASAP7 BSIM-CMG transistors in ngspice 45,
+and those marked model from the z-domain model with parameters measured on the
+schematic at the same corner. Nothing analog is drawn on ASAP7, so no analog
+figure is from an extracted layout; doubled wire loads stand in for the layout
+(see "Doubled wire loads"). The logic's timing is from its routed layout. Random
+jitter and phase noise are estimates from simulated sensitivities and device
+noise, because ngspice has no periodic noise analysis and its devices are silent
+in transient. Every table names the run that made its figures.
+
+## Ports
+
+The IP is the analog core `pll_core` (`circuits/pll_core.sp`) and the logic
+`pll_ctrl` (`rtl/pll_ctrl.sv`). The SoC sees the ports below.
+
+| port | direction | width | description |
+|---|---|---|---|
+| `vdd`, `vss` | supply | 1 | 0.7 V ± 5% core supply of the analog core and the logic |
+| `ref` | in | 1 | 250 MHz reference, to the detector and to the logic's `ref_clk` |
+| `spine` | out | 1 | 2.0 to 4.0 GHz clock spine, driven for a 100 fF load |
+| `rst_n` | in | 1 | asynchronous reset of the logic, active low |
+| `bus_addr` | in | 5 | register address, sampled on the rising reference edge |
+| `bus_wdata` | in | 32 | write data |
+| `bus_write` | in | 1 | write strobe; the write takes effect on the edge that samples it |
+| `bus_read` | in | 1 | read strobe; `bus_rdata` is registered on the edge that samples it |
+| `bus_rdata` | out | 32 | read data |
+| `locked` | out | 1 | in lock (also STATUS[0]) |
+| `lol` | out | 1 | loss of lock, sticky (also STATUS[1]) |
+| `cal_done` | out | 1 | calibration of all factors finished |
+| `cal_error` | out | 1 | some factor could not be reached by the bands |
+| `gear` | out | 2 | loop filter's gear, 3 is tracking |
+| `integ` | out | 24 | integrator I, 8.16 fine LSB, for observation |
+| `decision` | out | 1 | detector decision in use, for observation |
+
+Between the core and the logic, inside the IP:
+
+| net | from | to | description |
+|---|---|---|---|
+| `band[6:0]` | logic | DCO | band code, 0 is the fastest band |
+| `fine[7:0]` | logic | DCO | fine code from the delta-sigma modulator, higher is faster |
+| `en` | logic (`dco_en`) | DCO | DCO enable; low holds stage 1 apart and turns the rails off |
+| `divrst` | logic (`div_rst`) | divider | holds the counters, released on a reference edge |
+| `p[3:0]`, `s[1:0]` | logic | divider | program and swallow counts, N = 2P + S |
+| `fb` | divider | detector, logic (`fb_clk`) | feedback clock, about 50% duty |
+| `early` | detector | logic | decision, retimed on the falling reference edge |
+
+## Factors
+
+| CTRL factor | N | P | S | output (GHz) |
+|---|---|---|---|---|
+| 0 | 8 | 4 | 0 | 2.00 |
+| 1 | 9 | 4 | 1 | 2.25 |
+| 2 | 10 | 5 | 0 | 2.50 |
+| 3 | 12 | 6 | 0 | 3.00 |
+| 4 | 14 | 7 | 0 | 3.50 |
+| 5 | 16 | 8 | 0 | 4.00 |
+
+## Registers
+
+The logic sits on a simple synchronous bus clocked by the reference.
+
+| register | fields |
+|---|---|
+| `CTRL` 0x0 | [0] enable, [3:1] factor (0 to 5 for N = 8, 9, 10, 12, 14, 16), [4] recalibrate (held while the sequencer is busy, cleared by a disable), [5] preset mode, [7:6] preset start gear, [8] skip calibration (use the codes written to CAL) |
+| `STATUS` 0x4 | [0] locked, [1] loss of lock (sticky, write 1 to clear), [2] calibration done, [3] calibration error, [9:4] calibration error of each factor, [10] busy, [13:11] active factor, [15:14] gear, [23:16] band hops (write 1 to bit 16 to clear), [24] frequency lock, [25] band-hop offset measured, [26] recalibration pending |
+| `CODES` 0x8 | [6:0] band, [30:7] I (8.16); written as the preset in preset mode, read live |
+| `GAINS` 0xC | [10:0] tracking beta in 2^-8 LSB (reset 64, 1/4 LSB), [23:11] tracking alpha in 2^-16 LSB (reset 16, 1/4096 LSB), [31:24] preset gear length (reset 32) |
+| `CAL` 0x10 | [6:0] band, [22:7] I (8.8), [25:23] index (factor 0 to 5, or 6 for the band-hop offset), [26] valid, [31] store; a write with [31] clear selects the index to read |
+
+
+## Operation
+
+### Bring-up
+
+After reset the DCO is held and the divider is stopped. Software writes the
+factor with `enable` set in CTRL, and the sequencer calibrates every factor in
+turn: a 7-step band search that counts feedback edges for 128 reference cycles,
+a check of the two nearest bands, an 8-step fine search over 512 cycles, and a
+closed-loop lock whose settled band and integrator are stored in CAL. At the
+first factor whose code also lies in a neighbouring band, the loop locks in
+that band as well, and the difference of the two integrators becomes the
+band-hop offset. The sequencer then moves to the selected factor, sets
+`cal_done` and, once the detector sees lock, `locked`. Calibration of all six
+factors took 140 to 159 µs in the logic bench's cold starts (RTL around the
+model). A factor that the bands cannot reach after two re-searches sets its bit
+of `cal_error`, and the others are still calibrated.
+
+The C driver in `driver/` does this bring-up, selects factors and reports each
+error with its own code (see "Software").
+
+### Factor change
+
+A write of a new factor to CTRL while locked takes the target's stored band and
+integrator, corrects them for the drift that the active factor has seen since
+calibration (scaled by N_active/N_target, because the fine step in LSB is
+proportional to frequency), and applies them on the feedback edge at which the
+counters start the new modulus. The loop then pulls in from gear 1, or from
+gear 0 when the correction exceeds 2 LSB. In the model bench, on its slice of
+the band table, relock takes at most 0.31 µs at the calibration's own
+conditions and at most 1.06 µs after the drift cases (see "Model"). On the
+whole band table one change at fast takes 2.43 µs, which is an open item.
+
+### Band hops and loss of lock
+
+When the integrator nears a rail of the fine range, the lock detector asks for
+a hop to the neighbouring band with the band-hop offset moved into I, and the
+loop restarts in gear 1, or stays in gear 0. A hop taken in tracking refines the
+offset. STATUS counts the hops. `lol` is raised when a window of 128 reference
+cycles miscounts the feedback edges, when no band is left, or when a gear runs
+past 2048 updates without advancing. A loss of lock searches the active factor
+again and leaves the other stored codes alone.
+
+### Gears and the step-up
+
+The loop filter has four gears. A gear advances on the lock detector after at
+least 64 updates, once the feedback count is exact in two windows of 128 cycles
+and the last 64 decisions are balanced (within ±16, with at least 8 reversals).
+
+| gear | beta (LSB) | alpha (LSB) | entered by |
+|---|---|---|---|
+| 0 | 32 | 2 | calibration, a factor change with drift, a step-up |
+| 1 | 4 | 1/16 | an advance, a factor change without drift, a band hop, a step-up |
+| 2 | 1 | 1/256 | an advance, a step-up |
+| 3, tracking | 1/4 (GAINS) | 1/4096 (GAINS) | an advance |
+
+The ring's pushing is about 250 %/V, so 1 mV moves the frequency by about 8 fine
+LSB, which tracking alone cannot follow. When the last 16 decisions all have one
+sign, the filter steps up one gear, and `locked` stays set. A gear entered by an
+advance is armed for this only by a reversal from its third update on, because
+the advancing edge still applies the old gear's beta and throws the phase; a run
+of 64 one-sided decisions (128 in gear 1) steps it up all the same. A band hop
+restarts in gear 1, or stays in gear 0. Gear 0, the run of 16 and the arming
+rule were chosen with the model's relock sweep on the committed parameter sets
+(model, `make model-gear0` and `make model-step-up`, run on 2026-12-21), where (32, 2) and its four
+neighbours in beta and alpha relock every lane at every corner within 0.5 us at
+the calibration's own conditions and 1.5 us after the drift cases. The tables
+and the reasons are in `model/README.md`.
+
+## Characteristics
+
+Unless a table says otherwise, its figures come from the whole `signoff run` of
+`.ci/run` on a clean clone of commit c1ab1b7 on 2026-12-22, whose bench logs name the run.
+Its circuits, model and benches were those of the runs of commits 0eb922d and
+e032f91, and every analog and model figure came out the same. The table below
+has every row of the specification and every row of our own, at each corner,
+with the least margin over the corners that the row binds. It was written by
+`benches/datasheet_figures.py` from that run's `spec/values.csv`. The logic,
+driver and flow benches have no corner, and signoff files their figures under
+typical. The only row missed is the logic bench's, which "Open items"
+describes.
+
+| row | figure | limit | typical | slow | fast | slow, wire 2 | least margin | bench | source |
+|---|---|---|---|---|---|---|---|---|---|
+| factors_reachable | `dco.factors_reachable` | ≥ 6 | 6 | 6 | 6 | 6 | 0 | dco | schematic |
+| band_overlap | `dco.band_overlap_min_pct` | ≥ 20 % | 50.23 | 32.1 | 68.95 | 28.08 | 12.1 % at slow | dco | schematic |
+| fine_step | `dco.fine_step_max_pct` | ≤ 0.05 % | 0.03664 | 0.02757 | 0.03901 | 0.0272 | 0.01099 % at fast | dco | schematic |
+| dco_startup | `dco.starts` | ≥ 1 | 1 | 1 | 1 | 1 | 0 | dco | schematic |
+| divider_ratios | `divider.factors_correct` | ≥ 6 | 6 | 6 | 6 | 6 | 0 | divider | schematic |
+| detector_offset | `detector.offset_3sigma_ps` | ≤ 6 ps | 1.966 | 2.512 | 1.772 | 2.94 | 3.488 ps at slow | detector | schematic, mismatch seeds |
+| relock | `model.relock_max_ns` | ≤ 2000 ns | 1064 | 928 | 880 | 984 | 936 ns at typical | model | model |
+| random_jitter | `model.rj_rms_ps` | ≤ 5 ps |  | 0.798 |  | 0.8078 | 4.202 ps | model | model |
+| tracking_bandwidth | `model.tracking_bw_mhz` | ≤ 25 MHz | 16.1 | 14.98 | 18.79 | 15.89 | 6.208 MHz at fast | model | model |
+| lock_typical | `loop.locked` | ≥ 1 | 1 |  |  | 1 | 0 | loop | schematic |
+| lock_corners | `loop.locked` | ≥ 1 | 1 | 1 | 1 | 1 | 0 | loop | schematic |
+| static_phase_error | `loop.static_phase_error_ps` | ≤ 10 ps | 1.924 | 1.006 | 1.267 | 1.069 | 8.076 ps at typical | loop | schematic |
+| limit_cycle_jitter | `loop.dj_pp_ps` | ≤ 10 ps | 0.634 | 0.88 | 0.57 | 1.257 | 9.12 ps at slow | loop | schematic |
+| power | `loop.power_mw` | ≤ 30 mW | 2.395 |  |  |  | 27.61 mW | loop | schematic |
+| model_agreement | `loop.model_error_pct` | ≤ 20 % | 6.54 | 11.63 | 14.55 | 6.91 | 5.45 % at fast | loop | schematic |
+| logic_bench | `logic.failures` | ≤ 0 | 2 |  |  |  | -2 | logic | RTL around the model |
+| logic_reset | `logic.reset_unknown_outputs` | ≤ 0 | 0 |  |  |  | 0 | logic | RTL around the model |
+| driver_lock | `driver.factors_locked` | ≥ 6 | 6 |  |  |  | 0 | driver | C driver, RTL around the model |
+| driver_saturation | `driver.saturation_errors_reported` | ≥ 1 | 3 |  |  |  | 2 | driver | C driver, RTL around the model |
+| driver_bench | `driver.failures` | ≤ 0 | 0 |  |  |  | 0 | driver | C driver, RTL around the model |
+| flow_violations | `flow.route_violations` | ≤ 0 | 0 |  |  |  | 0 | flow | routed logic |
+| setup_slack_slow | `flow.setup_slack_slow_ns` | ≥ 0 ns | 0.111 |  |  |  | 0.111 ns | flow | routed logic |
+| hold_slack_slow | `flow.hold_slack_slow_ns` | ≥ 0 ns | 0.0597 |  |  |  | 0.0597 ns | flow | routed logic |
+| setup_slack_fast | `flow.setup_slack_fast_ns` | ≥ 0 ns | 0.3249 |  |  |  | 0.3249 ns | flow | routed logic |
+| hold_slack_fast | `flow.hold_slack_fast_ns` | ≥ 0 ns | 0.0207 |  |  |  | 0.0207 ns | flow | routed logic |
+| tracking_reversals (our own) | `loop.reversals_tracking` | ≥ 3 | 3 | 3 | 3 |  | 0 | loop | schematic |
+| fb_half_share (our own) | `divider.fb_half_min_pct` | ≥ 40 % | 44.68 | 44.73 | 44.7 |  | 4.682 % at typical | divider | schematic |
+| fb_share_model (our own) | `divider.fb_share_model_gap_pct` | ≤ 1 % | 0.291 | 0.341 | 0.294 |  | 0.659 % at slow | divider | schematic |
+| supply_step (our own) | `model.supply_step_mv` | ≥ 3 mV | 3 | 3 | 3 |  | 0 mV | model | model |
+
+### DCO (schematic)
+
+From the `dco` bench (`python3 benches/dco.py --corner C`).
+
+| figure | typical | slow | fast | slow, wire 2 | limit |
+|---|---|---|---|---|---|
+| factors reachable, 10% of the fine range spare | 6 | 6 | 6 | 6 | 6 |
+| band 0 top (GHz) | 5.93 | 4.22 | 7.75 | 4.15 | |
+| band 127 bottom (GHz) | 1.107 | 0.623 | 1.913 | 0.623 | |
+| smallest band overlap (%) | 50.2 | 32.1 | 69.0 | 28.1 | ≥ 20 |
+| smallest overlap at a band-bit carry (%) | 55.2 | 36.5 | 73.8 | 28.1 | |
+| largest fine step (%) | 0.0366 | 0.0276 | 0.0390 | 0.0272 | ≤ 0.05 |
+| start after `en`, raised 2.6 ns after the supply ramp (ns) | 0.51 | 0.90 | 0.30 | 0.90 | ≤ 2 |
+| DCO power near 4.0 GHz (mW) | 2.08 | 1.23 | 3.33 | 1.23 | |
+| DCO current while held, `en` low (µA) | 1503 | 940 | 2281 | 940 | |
+| DCO power while held (mW) | 1.05 | 0.62 | 1.68 | 0.62 | |
+| a1 and b1 apart while held (% of the supply) | 87 | 88 | 86 | 88 | ≥ 70 (our own) |
+| band and fine code for 4.0 GHz | 13, 99.0 | 0, 55.5 | 38, 100.8 | 0, 115.5 | |
+| df/dV (%/V), df/dT (%/°C) | 270, −0.105 | 278, −0.100 | 245, −0.111 | 277, −0.100 | |
+
+While `en` is low the header and footer are off and the hold devices keep a1
+and b1 apart. A start counts only if they were 70% of the supply apart just
+before `en` rises, so that the figure times the ring's start and not its
+settling from the supply ramp. The ring is still fed through stage 1's
+cross-coupled pair while held, so a held DCO draws about half of its running
+power (see `doc/failures.md`).
+
+Our design targets of 4.4 GHz in band 0 at slow, 1.8 GHz in band 127 at
+fast and a 0.035% fine step at fast are missed by about 4%, 6% and 0.004%. The
+specification's limits hold at every corner.
+
+![DCO tuning at the slow corner](dco_tuning_slow.png)
+
+The tuning curves at the other corners are in [typical](dco_tuning_typical.png)
+and [fast](dco_tuning_fast.png) (`make dco-plots`, schematic).
+
+### Divider and detector (schematic)
+
+From the `divider` and `detector` benches. The detector bench takes 30 fixed
+mismatch seeds with 20 mV sigma on two fins, scaled by sqrt(2/nfin).
+
+| figure | typical | slow | fast | slow, wire 2 | limit |
+|---|---|---|---|---|---|
+| factors divided correctly at the DCO's fastest setting | 6 | 6 | 6 | 6 | 6 |
+| DCO's fastest setting (GHz) | 5.93 | 4.22 | 7.75 | 4.15 | |
+| first feedback edge N DCO cycles after the reset's release | 6 of 6 | 6 of 6 | 6 of 6 | 6 of 6 | |
+| fb's shorter half, share of its period, any factor (%) | 44.7 | 44.7 | 44.7 | 45.0 | ≥ 40 (our own) |
+| largest gap between fb's high share and the model's (%) | 0.29 | 0.34 | 0.29 | 0.62 | ≤ 1 (our own) |
+| detector offset, 3 sigma about the mean (ps) | 1.97 | 2.51 | 1.77 | 2.94 | ≤ 6 |
+| detector offset, mean of the seeds (ps) | 1.65 | 0.65 | 1.31 | 0.79 | |
+
+The detector calls fb early only while fb is high, so fb's high and low times
+set its capture range, and the model takes fb's high share from the program
+counter's counts (`model/feedback.py`). For odd P the program counter holds fb
+high for half a clock more, so both halves are 2K + 1 ring periods and every
+factor but N = 9 runs at 50%. At N = 9 the swallowed cycle falls in the high
+half, 5 of 9 ring periods. The bench drives the divider from the DCO at its
+fastest setting, so its fb period is N ring periods there and the table gives
+shares, which are the same in lock. At typical, in ns at the fastest setting:
+
+| N | 8 | 9 | 10 | 12 | 14 | 16 |
+|---|---|---|---|---|---|---|
+| fb high (ns) | 0.670 | 0.839 | 0.845 | 1.007 | 1.183 | 1.344 |
+| fb low (ns) | 0.678 | 0.678 | 0.840 | 1.015 | 1.178 | 1.352 |
+
+### Model
+
+From the `model` bench, which measures a slice of the band table (the bands
+near each factor), the drift, the DCO's noise and the detector at the corner,
+then runs the model with the gears of "Gears and the step-up" and tracking beta 1/4 and alpha
+1/4096. Random jitter and phase noise are estimates from simulated
+sensitivities and device noise, since ngspice's devices are silent in
+transient. The parts by source are each one source alone in the loop, so they
+do not add in quadrature, and the dithering part is the noiseless limit cycle
+and modulator pattern. The jitter runs in service mode, with the lock detector
+and the step-up live.
+
+| figure | typical | slow | fast | slow, wire 2 | limit |
+|---|---|---|---|---|---|
+| random jitter at 4.0 GHz, 100 kHz to 100 MHz (ps rms) | 0.56 | 0.80 | 0.43 | 0.81 | ≤ 5 at slow |
+| from DCO white noise alone (ps) | 0.55 | 0.80 | 0.41 | 0.80 | |
+| from DCO flicker noise alone (ps) | 0.32 | 0.52 | 0.27 | 0.54 | |
+| from detector noise alone (ps) | 0.33 | 0.50 | 0.28 | 0.51 | |
+| dithering and limit cycle, noiseless (ps) | 0.32 | 0.52 | 0.28 | 0.55 | |
+| with 100 uV rms of white supply noise added, estimate (ps) | 3.05 | 2.67 | 2.84 | 2.64 | |
+| tracking bandwidth (MHz) | 16.1 | 15.0 | 18.8 | 15.9 | < 25 |
+| DCO random walk per reference cycle (ps) | 0.248 | 0.352 | 0.189 | 0.355 | |
+| tracking step per reference cycle (ps) | 0.195 | 0.259 | 0.171 | 0.260 | |
+| DCO supply pushing at 4.0 GHz (%/V) | 256 | 238 | 237 | 239 | |
+| detector offset at its pins (ps) | 1.58 | 0.68 | 1.22 | 0.81 | |
+| detector timing noise, sampler and edges (ps rms) | 0.086, 0.087 | 0.134, 0.140 | 0.053, 0.064 | 0.146, 0.148 | |
+| relock, worst of 30 pairs and 20 phases with the drift cases (ns) | 1064 | 928 | 880 | 984 | ≤ 2000 |
+| relock at the calibration's own conditions (ns) | 56 | 276 | 0 | 308 | |
+| lanes that fail to relock, of 5400 | 0 | 0 | 0 | 0 | |
+| largest supply step held at 4.0 GHz, either sign (mV) | 3 | 3 | 3 | 3 | ≥ 3 (our own) |
+| phase swing of a 1 mV step (ps) | 460 | 373 | 409 | 382 | |
+
+The DCO's noise is estimated from the ISFs of `outp` and of both ring rails and
+from `.noise` at 32 bias points of the cycle, each device counted once and
+coherently (`model/README.md`). The ideal ring's bound, L(Δf) = 7.33 kT/P
+(f0/Δf)², with P the DCO's own power and T the corner's temperature, is the
+floor that a ring can't beat, and the model bench fails a white FM below it.
+These figures are estimates, from the same run as the table above.
+
+| estimate at 4.0 GHz | typical | slow | fast | slow, wire 2 |
+|---|---|---|---|---|
+| free-running DCO, L(1 MHz) (dBc/Hz) | −95.5 | −92.7 | −97.7 | −92.6 |
+| DCO power at that setting (mW) | 2.12 | 1.27 | 3.39 | 1.27 |
+| DCO FoM at 1 MHz (dB) | −164.2 | −163.7 | −164.4 | −163.6 |
+| white FM over the ideal ring's bound (dB) | 0.34 | 0.11 | 0.40 | 0.19 |
+| share of the white FM from the header, footer and rails (%) | 7.2 | 7.3 | 6.5 | 7.1 |
+| PLL jitter-power FoM, 10 log(σ² P / 1 mW), P the core's power (dB) | −241.2 | −240.1 | −241.8 | −239.9 |
+
+We expected the ring with its cross-coupled pairs and its header to land
+3 to 6 dB above the bound, and it lands 0.1 to 0.4 dB above it. We found no
+source left out beyond two small ones that `model/README.md` names, and an
+injected white current into `outp` spread the edges as the ISF predicts within
+the ±30% that the check allows, so we take the figure as it stands. The core's
+power for the jitter FoM is the loop bench's `power_mw` of the same run.
+
+Relock covers every ordered pair of factors from 20 start phases, with the
+change made at the calibration's own supply and temperature and after the
+supply, the temperature or both have moved to a far end of their ranges. The
+drift correction misses where bands drift by unequal shares, so after 0.735 V
+and 105 °C the 16 to 8 change lands far off, and gear 0 at (32, 2) pulls that
+in without a slip. Our targets of 0.5 us at the calibration's
+own conditions and 1.5 us after drift are met at every corner in these runs.
+With the full band table at fast (`make model-params`, model) the same change
+lands 21 bands away with a code outside its band and takes 2.43 us, over the
+limit. The bench's slice interpolates the bands it does not measure and misses
+it, so the case is listed in `signoff/pending` and described in
+`doc/failures.md`.
+
+The first cut's tracking beta of 1/8 LSB moved the phase 0.096 ps a cycle
+against a walk of 0.25 ps at typical and 0.35 ps at slow, so tracking was
+slew-limited and gave 0.65 and 0.94 ps (`make model-gains`, which runs the
+sweep on the committed full-table sets). With the ring at 2 mW and beta = 1/4
+the slow corner meets our 1.5 ps target, so the DCO's power was not
+raised further. At beta = 3/8 the bandwidth passes 25 MHz.
+
+![Phase noise by source at slow](phase_noise.png)
+
+### Supply
+
+The ring pushes 237 to 256 %/V at 4.0 GHz (model bench, `dco_pushing_pct_per_v`),
+so 1 mV on the supply moves the frequency by about 8 fine LSB. The loop rides
+small steps by stepping up a gear, and the supply must be regulated or filtered
+for anything larger.
+
+A 3 mV supply step is held at every corner by the model bench's figure
+(`supply_step_mv`, a row of our own, model, the clean-clone run of c1ab1b7), but
+without margin. Over ten noise seeds it slipped in one lane of 20 at slow and at
+fast (model, `make model-supply-seeds` on the parameter sets before the DCO's
+hold change), and in the same clean-clone run the logic bench's -3 mV step back
+to nominal at slow (the RTL around the model) peaks at 2.01 ns and slips one
+cycle, which is listed in `signoff/pending`. With the parameter sets before the
+program counter's output stage changed it was the +3 mV step at fast instead.
+With 100 uV rms of white supply noise up to 100 MHz the random jitter at slow
+rises from 0.80 to 2.67 ps (`rj_supply_noise_ps`, model, same run), so the
+DCO's supply needs a regulator or a filter that keeps its noise at that level
+or below.
+
+### Logic
+
+From the `logic` bench: the cocotb cases in Icarus and Verilator around the
+model with each corner's committed parameter set (`model/params/*.toml`, written
+by `make model-params`), and the Icarus reset test, in the clean-clone sign-off
+run of commit c1ab1b7. The controller runs with its shipped defaults, GAINS
+included; a case that needs other gear lengths writes them over the bus.
+
+| figure | value | limit |
+|---|---|---|
+| cases run, both simulators, three corners | 87 | |
+| cases failed | 2 (`supply_step` at slow, both simulators), listed | 0 |
+| outputs unknown after reset | 0 | 0 |
+| cold start of all six factors (Verilator case logs) | 140 to 159 µs | |
+
+Beside the factor changes, drift, dither, slip and cold-start cases, the bench
+takes band hops in tracking with the true offset and with another factor's, a
+hop during a gear-0 pull-in, supply steps of ±3 mV in lock, a disable in the
+middle of a factor change, a recalibration written while the sequencer is busy,
+a cold start with every factor at a band centre and a long one-sided run in
+gear 0. The temperature sweep holds still while the loop is out of tracking.
+The cold start of 159 µs (start 1 with the slow parameter set) is over the
+150 µs target; its cause has not been traced yet, and the other starts
+took 140 µs.
+
+`tests/test_model_mirror.py` runs one scenario (drift, a factor change, a band
+hop in tracking and a supply step with three step-ups) through the RTL in
+cocotb and through the model, without noise, and compares gear, band and I on
+every one of 98,862 reference edges. They agree on every edge.
+
+### Closed loop (schematic, with a behavioural DCO and divider where marked)
+
+The `loop` bench runs the specification's two-run form at N = 16 (4.0 GHz),
+both runs in preset mode with the tracking gains that GAINS resets to. The
+settling run is the closed loop from the preset, 22 ps from balance in the third
+gear for its reset length of 32 cycles, with the DCO and divider behavioural
+(fitted to the bench's own preset runs on the transistor core), fb through the
+program counter's output stage, and the detector and the whole logic as built.
+The run on transistors is the whole core with the logic, from a phase step in
+the third gear into tracking, and gives every transistor figure. Its form and
+length are described under "The loop bench" in `doc/verification.md`. The bench prints which run
+made each figure, and the table names it.
+
+| figure | run | typical | slow | fast | slow, wire 2 | limit |
+|---|---|---|---|---|---|---|
+| locked (both runs) | both | 1 | 1 | 1 | 1 | 1 |
+| static phase error at the detector inputs (ps) | transistors | 1.92 (fb late) | 1.01 (fb late) | 1.27 (fb late) | 1.07 (fb late) | ≤ 10 |
+| limit-cycle DJ of the spine, peak-to-peak (ps) | transistors | 0.63 | 0.88 | 0.57 | 1.26 | ≤ 10 |
+| core power at 4.0 GHz (mW) | transistors | 2.39 | 1.55 | 3.66 | 1.56 | ≤ 30 at typical |
+| model agreement, share of the phase step (%) | transistors | 6.5 | 11.6 | 14.6 | 6.9 | ≤ 20 |
+| decision reversals in tracking before the measured cycles | transistors | 3 | 3 | 3 | 3 | ≥ 3 |
+| measured cycles, after the third reversal | transistors | 9 | 9 | 9 | 9 | ≥ 8 (our own) |
+| every measured cycle held exactly 16 DCO cycles | transistors | yes | yes | yes | yes |  |
+| phase step from the detector's balance (ps) | transistors | 9.7 | 12.8 | 7.2 | 14.0 | ≥ 6 (our own) |
+| third gear's limit cycle, peak-to-peak (ps) | model | 3.82 | 4.81 | 2.95 | 4.56 |  |
+| third gear's length from the release (cycles) | model | 17 | 18 | 17 | 16 |  |
+| cycles from the first decision to the last measured | transistors | 39 | 38 | 37 | 44 |  |
+| preset error, from the lock code (fine LSB) | transistors | 0.065 | 0.027 | 0.038 | 0.039 |  |
+| fine LSB from the run's own cycles (ps) | transistors | 0.0455 | 0.0632 | 0.0427 | 0.0635 |  |
+| fine LSB from the preset runs (ps) | preset | 0.0457 | 0.0661 | 0.0436 | 0.0659 |  |
+| locked | settling | 1 | 1 | 1 | 1 | 1 |
+| decision reversals in tracking before the last 16 cycles | settling | 13 | 14 | 16 | 10 | ≥ 3 |
+| static phase error (ps) | settling | 1.83 (fb late) | 1.00 (fb late) | 1.00 (fb late) | 1.06 (fb late) |  |
+| initial phase error (ps) | settling | 22.9 | 23.0 | 23.7 | 25.5 |  |
+| fb output stage's delay (ps) | stage | 20.9 | 27.5 | 16.9 | 35.3 |  |
+| detector offset at its pins (ps) | detector | 1.50 | 0.53 | 1.14 | 0.63 |  |
+
+The run on transistors takes 37 to 44 cycles from its first decision, not the
+25 that we expected. The step is at least 6 ps and five times the third
+gear's limit-cycle amplitude, 7 to 14 ps here, which the third gear closes at
+0.7 to 1 ps a cycle. In tracking the preset's fraction in the modulator holds
+one sign for 4 to 10 cycles at a time, so three reversals take 10 to 20 cycles,
+and the run stops ten edges after the third, which leaves 9 measured cycles.
+The power covers the DCO, divider, detector and spine driver with its 100 fF
+spine, and not the logic.
+
+The whole closed run on transistors (`make lock`, or `python3 benches/loop.py
+--form full`) ran once at typical by hand on 2026-12-21, on the circuits and
+logic of commit af55e53. It locked, with the static phase error and DJ taken
+over its last 16 cycles.
+
+| figure | typical | limit |
+|---|---|---|
+| locked | 1 | 1 |
+| decision reversals in tracking before the measured cycles | 7 | ≥ 3 |
+| static phase error at the detector inputs (ps) | 1.77 (fb late) | ≤ 10 |
+| worst phase error in the measured cycles (ps) | 2.19 | |
+| limit-cycle DJ of the spine, peak-to-peak (ps) | 0.77 | ≤ 10 |
+| model agreement, share of the phase step (%) | 3.9 | ≤ 20 |
+| initial phase error, and step from the detector's balance (ps) | 22.3, 20.9 | |
+| preset error, from the lock code (fine LSB) | 0.092 | |
+| core power at 4.0 GHz (mW) | 2.39 | ≤ 30 |
+| CPU of the run with its preset search (min) | 16.3 | |
+
+With the preset moved by 8 fine LSB (`make loop-offset8`, the whole closed run
+on the schematic at typical, run by hand on 2026-12-22 on the circuits, logic
+and benches of commit 0eb922d) the loop did not lock. An 8 LSB frequency error
+moves the phase about 6 ps a cycle, the third gear's beta of 1 LSB moves it
+0.7 ps, and its alpha of 1/256 LSB would need about 2000 cycles to take the
+error up, so the phase slipped through the run (static phase error −358 ps over
+the last 16 cycles, lock code 8.6 LSB from the preset, no reversal in
+tracking). The two-run form with the same offset (`python3 benches/loop.py
+--offset-lsb 8`, same day and commit) did the same: its settling run, with the
+behavioural DCO and divider, slipped about 6 ps a cycle from its first decision
+to −476 ps after 88 cycles, and the bench stopped before its run on
+transistors, because the model found no length of the third gear after which
+tracking reverses. A preset this far off needs an acquisition gear, which
+preset mode can start in (CTRL's preset gear) but which these runs do not use.
+
+In both forms the phase error sits within about 2 ps of the reference edge,
+because the detector's own offset is 0.5 to 1.5 ps at these corners
+(`detector_offset_ps` of the same runs).
+
+![Lock transient](lock_transient.png)
+
+### Logic implementation (routed layout)
+
+The logic goes through the stock OpenROAD-flow-scripts on the asap7 platform
+by `flow/run.py`, with `flow/config.mk` and the constraints in
+`flow/constraint.sdc`. Synthesis maps to the slow corner's libraries with RVT
+and LVT cells, and the flow repairs timing at the slow and fast corners. The
+routed block is then timed one corner at a time, on that corner's Liberty and
+the extracted parasitics, with a derate of 5% either way. The flow's own
+`make lvs` fails as installed on this machine, so it is not run, and no LVS of
+the logic is claimed.
+
+The reference clock is constrained at 250 MHz. The feedback clock is
+constrained at 1 GHz, because the band search counts fb with the DCO in its
+fastest bands, up to 7.75 GHz in band 0 at fast, which gives about 970 MHz at
+N = 8. The feedback count and the factor switch's handshake cross between the
+two clocks, and each crossing is bounded by one feedback period with a written
+reason in the constraints.
+
+From the `flow` bench of the same run (routed logic):
+
+| figure | value | limit |
+|---|---|---|
+| route violations after detailed routing | 0 | 0 |
+| worst setup slack at slow (ns) | 0.111 | ≥ 0 |
+| worst hold slack at slow (ns) | 0.060 | ≥ 0 |
+| worst setup slack at fast (ns) | 0.325 | ≥ 0 |
+| worst hold slack at fast (ns) | 0.021 | ≥ 0 |
+| cells, less fill and tap cells | 15,306 | |
+| standard-cell area (µm²) | 1,798 | |
+| die (µm) | 66.6 × 66.6, 40% utilisation | |
+| CPU of the flow (min) | 51.5 | |
+
+The worst setup paths at slow are the half-cycle path from the falling-edge
+samples of the feedback count into the band search, and the crossing from the
+feedback domain into `fine`. On RVT cells alone the half-cycle path missed by
+77 ps after routing, which is why LVT cells are allowed. Hold at fast is the
+smallest margin, about the flow's own 20 ps hold margin.
+
+![Routed loop logic](logic_layout.png)
+
+### Doubled wire loads (layout step)
+
+Every wire capacitor in the netlists stands in for the layout's wiring, so the
+benches run a fourth time at slow with all of them doubled. From the same
+sign-off run, schematic except the model rows; `doc/margins.md` gives each
+margin and its move, and the runs at the crossings of the ranges.
+
+| row at slow | wire 1 | wire 2 | limit |
+|---|---|---|---|
+| factors reachable; band 0 top (GHz) | 6; 4.220 | 6; 4.152 | 6 |
+| smallest band overlap (%) | 32.1 | 28.1 | ≥ 20 |
+| largest fine step (%) | 0.028 | 0.027 | ≤ 0.05 |
+| DCO start-up (ns) | 0.90 | 0.90 | ≤ 2 |
+| factors divided at the DCO's fastest setting | 6 | 6 | 6 |
+| detector offset, 3 sigma (ps) | 2.51 | 2.94 | ≤ 6 |
+| relock (ns), model | 928 | 984 | ≤ 2000 |
+| random jitter (ps rms), model | 0.80 | 0.81 | ≤ 5 |
+| tracking bandwidth (MHz), model | 15.0 | 15.9 | < 25 |
+| closed loop locked | 1 | 1 | 1 |
+| static phase error (ps) | 1.01 | 1.07 | ≤ 10 |
+| limit-cycle DJ (ps) | 0.88 | 1.26 | ≤ 10 |
+| model agreement (%) | 11.6 | 6.9 | ≤ 20 |
+
+Power, stated at typical, moves from 2.395 to 2.401 mW with doubled wires.
+
+At the crossings of the ranges (`make crossings`, outside CI) every block
+works and meets every row that its short bench measures. The tightest case is
+the band overlap at ss, 0 °C and 0.665 V, 21.2% against 20%, where the fine
+range of the slow bands is narrow next to their band step.
+
+![Margins at slow with nominal and doubled wire loads](margins.png)
+
+The plot was drawn by `benches/datasheet_figures.py --plot` from the
+clean-clone run of c1ab1b7. Rows whose figure is a count at its limit (factors
+reached and divided, start-up, lock) have no bar.
+
+## Software
+
+The C driver in `driver/` brings the PLL up, changes its factor and runs the
+attack/decay frequency policy, through a small bus interface that an SoC fills
+with its own register access and the driver bench fills with calls into the
+RTL. Every time-out is a count of polls at a known spacing in reference cycles.
+`driver/README.md` has the API and the policy's choices.
+
+| result | returned when |
+|---|---|
+| `PLL_OK` | the loop is locked at the requested factor |
+| `PLL_INVALID_FACTOR` | N is not one of 8, 9, 10, 12, 14, 16; nothing is written |
+| `PLL_UNREACHABLE` | STATUS reports a calibration error for this factor, so no band reaches it |
+| `PLL_CAL_TIMEOUT` | calibration did not finish within the allowed polls |
+| `PLL_LOCK_TIMEOUT` | no lock at the factor within the allowed polls |
+| `PLL_LOSS_OF_LOCK` | LOL was set during the wait, or before a factor change |
+| `PLL_READBACK` | CTRL read back differently from what was written |
+| `PLL_NOT_ENABLED` | a factor change was asked for before bring-up |
+| `PLL_INVALID_ARGUMENT` | `pll_init` got a missing callback or too short a poll spacing |
+
+The policy keeps a target between 2.0 and 4.0 GHz. A change of queue
+occupancy of more than 1.7% of the queue's depth in a tick raises the target by
+7%, and otherwise it decays by 0.17% a tick. The driver requests the nearest
+factor only when it differs from the current one, and a target exactly midway
+between two factors takes the faster one. From 4.0 GHz an idle queue brings
+the request for 3.5 GHz on the 38th tick.
+
+From the `driver` bench of the same run (the C driver through ctypes, RTL
+around the model):
+
+| figure | value | limit |
+|---|---|---|
+| factors brought from reset to lock, at all three parameter sets | 6 | 6 |
+| unreachable-factor errors reported with band 0 cut to 3.9 GHz, one a set | 3 | ≥ 1 |
+| factor requests of the policy on the synthetic occupancy trace | 7 | |
+| cases failed | 0 of 7 | 0 |
+
+A factor counts as locked only if the driver reported lock and the plant's
+phase error at the detector then stayed within ±10 ps for 128 cycles. The
+bring-ups took 141 to 148 µs and each factor change locked 204 reference cycles
+after its request (bench logs of a run by hand on the same sources).
+
+## Open items
+
+The items below are known and open. `signoff/pending` lists the ones that the
+sign-off prints as unmet.
+
+| item | state |
+|---|---|
+| relock on the whole band table | On the bench's slice of measured bands every relock is met. On the whole table at fast (`make model-params`, model) the change from 16 to 8 after 0.735 V and 105 °C lands 21 bands away and takes 2.43 µs, over the 2 µs limit, because the drift correction mixes a band-hop offset refined at the drifted conditions with codes stored at calibration. With the corner's own noise the worst relock on the whole table was 1.75, 2.36 and 2.47 µs at typical, slow and fast (model, one noise seed, in a run made at the design review of revision 3 and not repeated here). |
+| supply step in the logic bench | 2 of 87 cases fail: the −3 mV step back to nominal at slow peaks at 2.01 ns and slips one cycle (RTL around the model). Three recorded attempts at the step-up rule failed other cases. |
+| loss of lock under a supply slope | In service a gear that runs past 2048 updates raises LOL. In the model a supply slope of 30 mV/ms held for 100 µs at 4.0 GHz keeps the loop in gear 2 or 1 and raises LOL at typical and fast without a miscounted window, while 10 mV/ms holds (model with the shipped logic, in a run made at the design review of revision 3 and not repeated here). A factor change or a recalibration during such a slope can fail. |
+| whole closed run at fast | `make lock CORNER=fast` on a clean clone of commit a8a2158 stopped on a time step too small at 245 ns of the closed run (schematic, run at the design review of revision 3). The sign-off's two-run form locks at every corner. |
+| phase-noise basis | The DCO's white FM lands 0.1 to 0.4 dB above the ideal ring's bound, which assumes long-channel noise; `.noise` of the kit's nmos_rvt (10 fins, 0.5 V gate, 0.35 V drain, 25 °C, run at the design review of revision 3) gives a channel-noise factor of 0.99. The jitter figures are estimates and keep a margin of six times. |
+| supply | The ring pushes about 250 %/V. With 100 µV rms of white supply noise up to 100 MHz the random jitter at slow rises from 0.80 to 2.67 ps (model), so the DCO's supply needs a regulator or a filter that holds its noise to that level or below. |
+| logic LVS | The flow's `make lvs` fails as installed, so no LVS of the routed logic was run. |

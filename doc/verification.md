@@ -1,0 +1,185 @@
+# Verification
+
+Each figure of the datasheet comes from one bench, run by `signoff run` at the
+typical, slow and fast corners and at slow with doubled wire loads, or once for
+the logic, the driver and the flow. No bench reads another's results. The block
+benches and the loop bench run ngspice on one thread in their own run folder,
+and every transient starts from a supply ramp with `uic`, because the operating
+point of the ring and the TSPC nodes fails at some corners.
+
+| bench | runs | figures |
+|---|---|---|
+| `dco` | f at fine codes 0, 128 and 255 in all 128 bands, every bit carry, the drift ends and a start-up from a ramped supply | reach, band overlap, fine step, start-up |
+| `divider` | the DCO at its fastest setting into the divider at each factor | factors divided, fb's high and low times |
+| `detector` | 30 fixed mismatch seeds, the offset bisected at the pins | offset at 3 sigma |
+| `model` | a slice of the band table, drift, the DCO's ISF and `.noise`, the detector, then the z-domain model | relock, random jitter, tracking bandwidth, supply step |
+| `loop` | the preset search, the settling run and the run on transistors with the whole logic in d_cosim, and the model from the same start | lock, static phase error, DJ, power, model agreement |
+| `logic` | cocotb cases in Icarus and Verilator around the model with each corner's committed parameter set, and the Icarus reset test | failures, unknown outputs after reset |
+| `driver` | the C driver through ctypes in a cocotb bench around the model | factors locked, saturation errors reported, failures |
+| `flow` | the logic through OpenROAD-flow-scripts to a routed layout, timed at slow and fast | route violations, setup and hold slack |
+
+## The loop bench
+
+The loop bench runs the whole core with the whole `pll_ctrl` in d_cosim. It
+first finds its preset on its own netlist. Three short open-loop runs on
+transistors at the loop's own step, with the codes stepped through a staircase,
+give the band at mid-scale fine, the fine curve in that band, and the exact
+periods of six codes around the target. The step must be the loop's own,
+because trap integration moves a ring's frequency with the step by more than a
+fine LSB. The last of these runs also releases the DCO and the divider
+together, one period after taking the codes, as the logic does, and times the
+feedback edges that follow. The exact codes are timed only 30 ns after that
+start, because the ring's period still shortens by about a third of a fine LSB
+over that time.
+
+A closed run writes CODES, GAINS and CTRL over the bus, and the logic starts the
+DCO and releases the divider on one reference edge. Until the logic has taken
+its codes the reference runs at 1.2 ns, because the whole core steps at 2.5 ps
+whether the DCO runs or not, and the codes still arrive one whole period before
+the release, as in the release run. The feedback edges come
+about 1 ns behind the reference after the release, because of the ring's start
+and the divider's delay, so the two reference periods after the release are
+stretched to put the second feedback edge at the wanted phase error. Every
+closed run sets ngspice's `xtrtol` to 7. With an XSPICE device in a circuit
+ngspice otherwise cuts trtol to 1 for the whole run, the closed run then takes
+shorter steps than the preset runs, and trap integration moves the ring's
+frequency with its step, by about a quarter of a fine LSB at typical.
+
+The whole closed run on transistors starts 22 ps from balance in the third gear
+(beta = 1 LSB, alpha = 1/256 LSB), runs there for the 32 cycles that GAINS
+gives the gear out of reset, and then moves to tracking (beta = 1/4, alpha =
+1/4096) by itself, 72 cycles in all. That takes about 16 CPU minutes at
+typical with the preset search, too long for four configurations in CI, so
+under signoff two runs serve in its place, as the specification allows. Both
+write the tracking gains that GAINS resets to.
+
+- The settling run is the same closed run with `benches/models/dco_divider.sp`
+  in place of the DCO and the divider. Its period is a straight line in the
+  fine code through the six exact periods. Its fb reaches the detector through
+  a copy of the program counter's output stage on transistors, whose delay the
+  bench measures at the corner in a short run, so that the feedback edges after
+  the release fall where the transistor core put them. It runs 88 cycles, 40 of
+  them in tracking before the last 16, because the third gear can end a few ps
+  from the detector's balance, which tracking closes at about 0.2 ps a cycle.
+  It shows the settling and lock from the preset, and its figures are printed
+  as `settling_*`. A settling run that stalls on a time step too small is run
+  again with gear integration, and then with gear at a 2.2 ps step.
+- The run on transistors is the whole core with the logic. It starts in the
+  third gear at the preset code, late of the detector's balance by at least
+  6 ps and five times the amplitude (half the peak-to-peak) of that gear's
+  limit cycle, which the model gives at the bench's own preset. The logic moves
+  it to tracking after the gear length that the bench writes to GAINS, chosen
+  with the model as the length after which tracking reverses three times
+  soonest in the worst of a preset 0.1 LSB off and a start 0.4 ps off either
+  way. A few XSPICE flip-flops in the deck count the decision's reversals in
+  tracking, and ngspice's `stop when` ends the run ten reference edges after
+  the third, or 12 cycles past the model's plan if the third never comes. The
+  cycles after the third reversal, 9 when the run stops by itself, give the
+  static phase error, the spine's DJ and the core's power.
+
+The run on transistors also goes through the model from the same phase error,
+preset code and decision in force, with the period against code fitted to the
+run's own cycles and the gear change on the cycle where the logic made it. The
+agreement is the largest gap between the 8-cycle running means of the two
+phase-error records, as a share of the phase step. `locked` holds only if the
+settling run's last 16 cycles and the measured cycles of the run on transistors
+each held exactly 16 DCO cycles with every phase error at the detector inputs
+within ±10 ps, both reversed at least three times in tracking first, and the
+error of the run on transistors fell over its first four cycles. The whole
+closed run is judged the same way over its last 16 cycles.
+
+Closed runs step at 2.5 ps, 100 steps a DCO cycle, which is half the count
+usually taken for jitter. At 1.25 ps the whole closed run would take about an
+hour of CPU a corner, and 4 and 5 ps steps stopped on a time step too small
+(see `doc/failures.md`). The jitter that the run on transistors measures is
+about a picosecond against a 10 ps limit.
+
+## Planted faults
+
+Four slips that a designer could make are kept as patches in `tests/faults/`.
+signoff applies each to a copy of the project and reruns the check named in its
+`[[fault]]` entry, which must then fail. In the clean-clone run of commit
+c1ab1b7 every one was caught.
+
+| fault | slip | caught by | figure under the fault |
+|---|---|---|---|
+| `weak_fb_delay_pair` | the detector's fb delay pair drawn with 1 fin where 8 were meant, so the detector's offset moves to −12 to −27 ps | `relock` (model) at every corner | 2500 ns, no lane within 10 ps, against 2000 |
+| `swallow_bit0_reads_s1` | the swallow counter's bit 0 loading from s1, so N = 9 divides by 8 | `divider_ratios` (schematic) at every corner | 5 factors divided, against 6 |
+| `feedback_count_rising_edge` | the feedback count sampled on the rising reference edge, where a locked feedback edge sits, so windows miscount | `driver_lock` (RTL around the model) | 0 factors locked, against 6 |
+| `fb_period_dropped_zero` | the feedback clock constrained at 100 ps where 1000 ps was meant | the flow's short test, `flow/run.py --early` | setup slack −0.538 ns at slow and −0.261 ns at fast on the placed block |
+
+The constraint slip is caught by the flow's short test, which places the block
+and times it at both corners with ideal clocks, because a second routed run
+would cost 46 to 52 CPU minutes. On the clean copy that test gives +0.045 ns at
+slow and +0.329 ns at fast. With the slip the routed block also misses, by
+−0.469 ns at slow and −0.307 ns at fast (`signoff sim` of the flow bench on a
+patched copy, run by hand).
+
+## CPU
+
+CI prints the CPU of the whole `signoff run` in core-minutes against a budget of
+200, so that CI ends inside its 120 minutes on a 2-core machine. The clean-clone
+run of commit c1ab1b7 on 2026-12-22 took 180.1 core-minutes in 42.5 minutes on
+8 cores. By bench and corner, in CPU minutes:
+
+| bench | typical | slow | fast | slow, wire 2 | all |
+|---|---|---|---|---|---|
+| dco | 2.5 | 2.5 | 2.7 | 2.5 | 10.2 |
+| detector | 0.8 | 0.8 | 0.9 | 0.9 | 3.3 |
+| divider | 1.5 | 1.0 | 2.4 | 1.0 | 5.9 |
+| loop | 14.6 | 13.8 | 17.8 | 14.3 | 60.5 |
+| model | 3.9 | 3.6 | 4.4 | 3.5 | 15.4 |
+| logic, no corner | | | | | 2.2 |
+| driver, no corner | | | | | 0.8 |
+| flow, no corner | | | | | 51.5 |
+| all benches | | | | | 149.8 |
+
+The remaining 30 core-minutes are the four planted faults (561 s of the run)
+and signoff's own work. A fault reruns its row's bench at every corner of the
+row on a patched copy: the detector slip reruns the model bench at three
+corners (about 12 CPU minutes), the swallow-counter slip the divider bench
+(about 4), the logic slip the driver bench (about 1), and the constraint slip
+runs the flow's short test on a clean copy and on the patched one (about 5
+each). The same benches took 81.2 core-minutes in the clean-clone run of commit
+0eb922d, where the loop bench took 49.3, so the machine moves the total by
+about 20% between runs.
+
+The flow and the loop bench are the costliest. The flow spends 31 to 39 of its
+CPU minutes in detailed routing (see `doc/failures.md`). The loop bench's
+preset search takes about 3 CPU minutes a corner, its settling run about 1.5,
+and its run on transistors about 7 (the core costs about 3 CPU seconds a
+simulated ns). The run on transistors grew from 10 to 37 to 44 cycles, and to
+pay for it the settling run runs 88 cycles instead of 96 (the gear length out
+of reset is 32, not 40), and the closed runs take their register writes on a
+1.2 ns reference instead of 4 ns. The preset search was left whole, because
+the run on transistors needs its preset within a tenth of a fine LSB and the
+ring's period settles for 30 ns after a start. The model bench's band slices
+were left as they are, because thinner slices would interpolate bands that a
+relock crosses.
+
+## Make targets
+
+Longer sweeps run outside CI, and their results are recorded in the datasheet,
+in `doc/margins.md` and in `model/README.md`.
+
+| target | what it does |
+|---|---|
+| `make lock` | the whole closed run on transistors at typical (or `CORNER=slow`), about 16 CPU minutes at typical, and `doc/lock_transient.png`, failing unless the loop locked |
+| `make loop-offset8` | the same with the preset moved by 8 fine LSB |
+| `make dco-plots` | the dco bench at three corners and `doc/dco_tuning_*.png` |
+| `make crossings` | each block's shortest bench (DCO start-up and end bands, divider, detector offset without mismatch, spine driver) at the four crossings of the supply, temperature and passive ranges, about 6 CPU minutes, into `build/crossings/results.txt` |
+| `make model-params` | all 128 bands and the noise at three corners into `model/params/*.toml`, about 35 CPU minutes a corner |
+| `make model-gains` | random jitter and tracking bandwidth against the tracking beta, from the committed sets |
+| `make model-gear0` | relock of every lane over a grid of gear 0's beta and alpha, from the committed sets, failing when no point has a plateau |
+| `make model-step-up` | supply step, random jitter and relock against the step-up's run length (`MODEL_ARGS="--runs 12 16 24"`) |
+| `make model-supply-seeds` | the supply steps over ten noise seeds at every corner |
+| `make phase-noise` | `doc/phase_noise.png` from the slow set |
+| `make flow` | the logic through the OpenROAD flow by hand into `build/flow`, about 26 minutes and 46 to 52 CPU minutes on two cores, with 5 GB in detailed routing |
+| `make logic-layout` | `doc/logic_layout.png` from the flow's final GDS |
+| `make driver driver-test` | the driver's libraries and its known-answer tests |
+| `make rtl-test rtl-synth cosim-smoke` | unit testbenches in Icarus and Verilator, Yosys synthesis, the d_cosim library and its smoke deck |
+
+Every bench also runs by hand at one corner, for example `python3
+benches/dco.py --corner slow`, and the block decks in `benches/blocks/` run with
+`python3 benches/spicerun.py DECK --corner C`.
+
