@@ -20,7 +20,7 @@ sys.path[:0] = [str(CASES), str(ROOT / "tests" / "logic"), str(ROOT / "benches")
 
 import cocotb_tools.runner as runner  # noqa: E402
 import logic  # noqa: E402
-from logic import BenchError, read_results  # noqa: E402
+from logic import BenchError, cpu_seconds, read_results  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
 FACTORS = (8, 9, 10, 12, 14, 16)
@@ -109,9 +109,7 @@ def main():
 
     for name in missed:
         print(f"# missed: {name}")
-    now = os.times()
-    cpu = (time.process_time() - start) + (now.children_user - children.children_user) \
-        + (now.children_system - children.children_system)
+    cpu = cpu_seconds(start, children)
     print(f"factors_locked = {locked}")
     print(f"saturation_errors_reported = {reports}")
     print(f"policy_requests = {requests}")

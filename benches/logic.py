@@ -91,6 +91,13 @@ def read_results(path):
     return total - skipped, failed, names
 
 
+def cpu_seconds(start, children):
+    """CPU of this process and its children since process_time() and os.times() gave start and children."""
+    now = os.times()
+    return (time.process_time() - start) + (now.children_user - children.children_user) \
+        + (now.children_system - children.children_system)
+
+
 def reset_test(folder):
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "tb_reset.vvp"
@@ -133,9 +140,7 @@ def main():
 
     for name in missed:
         print(f"# missed: {name}")
-    now = os.times()
-    cpu = (time.process_time() - start) + (now.children_user - children.children_user) \
-        + (now.children_system - children.children_system)
+    cpu = cpu_seconds(start, children)
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"reset_unknown_outputs = {unknown}")

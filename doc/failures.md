@@ -592,6 +592,13 @@ whole, the constraint slip is caught by the flow's short test (`flow/run.py
 --early`, placement and setup at both corners, about 5 CPU minutes) instead of
 a second routed run.
 
+**A short test on the synthesised netlist missed on the clean design.** The
+first form of the flow's short test timed `1_synth.odb` with ideal clocks and
+gave −1.82 ns at slow on the clean tree, because `rst_n` drives about 1,100
+recovery checks unbuffered until placement's repair. The short test now runs
+through placement and its buffering and times the placed block with wires
+estimated from placement, +0.045 ns at slow on the clean tree.
+
 **The flow's exit code was lost.** The stock `make run` pipes through `tee`, so
 a failing openroad session returned 0. The timing script calls openroad
 directly and checks its exit code.
