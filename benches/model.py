@@ -1113,7 +1113,93 @@ def slice_bands(corner, guess, spread=1):
     return sorted(chosen)
 
 
-def measure_blocks(corner, full_table=False):
+# The first pass takes its bands from the drift ratios, a later one from the rows measured.
+DRIFT_TABLE_PASSES = 3
+DRIFT_TABLE_MARGIN = 1.05       # on the modelled period, for the dwells
+# A timed window of 2.6 guesses holds three rising edges only about seven times in
+# ten, so nearly every staircase of band_table fails once and runs again with
+# dwells and step 1.6 times as long. The drift table starts from that scale and
+# dwells three guesses, which leaves about 3.3 periods to time in each setting.
+DRIFT_TABLE_SCALE = 1.6
+DRIFT_TABLE_CYCLES = 3.0
+
+
+def relock_bands(params, gains, lanes=True):
+    """Bands that relock needs at each drift case and that are not yet measured there.
+
+    A relock lane runs in the band where its factors sit after a slow drift
+    from calibration, or one either side after a correction or a hop. With
+    lanes, the bands that the noiseless relock run found unmeasured are added,
+    which catches a correction that lands two bands away.
+    """
+    dco = DCO(params)
+    calibration = calibrate(dco, gains, Noise(seed=21), params.detector_offset_s)
+    nominal = (params.vdd, params.temp)
+    cases = figures.drift_cases(params)
+    wanted = {case: set() for case in cases}
+    for vdd, temp in cases:
+        for factor in range(len(FACTORS)):
+            state = figures.drifted_state(dco, calibration, factor, vdd, temp, nominal)
+            # a drift past the last band is a failing lane of its own
+            if state is None:
+                continue
+            near = np.arange(state[0] - 1, state[0] + 2)
+            near = near[(near >= 0) & (near < dco.band_count)]
+            missing = near[~dco.measured(near, np.full(near.size, vdd), np.full(near.size, temp))]
+            wanted[vdd, temp].update(missing.tolist())
+    if lanes:
+        result = figures.relock(params, gains, calibration=calibration)
+        if result.loop is not None:
+            for vdd, temp, band in result.loop.dco.missed:
+                case = next((case for case in cases
+                             if abs(case[0] - vdd) <= model_params.MATCH
+                             and abs(case[1] - temp) <= model_params.MATCH), None)
+                if case is not None:
+                    wanted[case].add(band)
+    return {point: sorted(bands) for point, bands in wanted.items() if bands}
+
+
+def drift_table(corner, wanted, dco, label="relock", group_size=18):
+    """Rows of vdd, temp, band and the periods at fine 0, 128 and 255, from
+    staircases on headers moved to each point.
+
+    The dwells come from the model's period at the point, and settings of
+    similar period share a transient, as in band_table.
+    """
+    jobs = []
+    for number, ((vdd, temp), bands) in enumerate(sorted(wanted.items())):
+        own_vdd = abs(vdd - corner.vdd) <= model_params.MATCH
+        own_temp = abs(temp - corner.temp) <= model_params.MATCH
+        settings = [(band, fine)
+                    for band in sorted(bands, key=lambda band: dco.period(band, 128, vdd, temp))
+                    for fine in (0, 128, 255)]
+        for index, group in enumerate(chunks(settings, math.ceil(len(settings) / group_size))):
+            guesses = np.array([dco.period(band, fine, vdd, temp) for band, fine in group])
+
+            def job(folder, point=(vdd, temp), group=group, guesses=guesses,
+                    name=f"{label}_{number}_{index}", own=(own_vdd, own_temp)):
+                header = None
+                if not all(own):
+                    header = corner.shifted_header(folder, vdd=None if own[0] else point[0],
+                                                   temp=None if own[1] else point[1])
+                periods = retried(lambda scale: staircase(
+                    corner, folder, name, group,
+                    guesses * DRIFT_TABLE_MARGIN * DRIFT_TABLE_SCALE * scale, header=header,
+                    cycles=DRIFT_TABLE_CYCLES))
+                return {(*point, *setting): period for setting, period in zip(group, periods)}
+            jobs.append(job)
+
+    found = {}
+    for result in parallel(corner, jobs):
+        found.update(result)
+    rows = []
+    for (vdd, temp), bands in sorted(wanted.items()):
+        for band in bands:
+            rows.append([vdd, temp, band] + [found[vdd, temp, band, fine] for fine in (0, 128, 255)])
+    return rows
+
+
+def measure_blocks(corner, gains, full_table=False):
     """Everything the model needs from the transistors at this corner."""
     stages = {}
     clock = cpu_seconds()
@@ -1163,7 +1249,22 @@ def measure_blocks(corner, full_table=False):
         fine_step_max_pct=float(steps.max()), time_step_s=float(min(p255) / STEPS_PER_CYCLE),
         notes=[] if full_table else
         ["band table slice: bands between the measured ones are interpolated in log period"])
+
+    # bands of the relock lanes at each drift case, until the check finds none missing
+    rows = []
+    passes = 0
+    wanted = relock_bands(params, gains, lanes=False)
+    while wanted and passes < DRIFT_TABLE_PASSES:
+        rows += drift_table(corner, wanted, DCO(params), f"relock{passes}")
+        params.drift_periods = np.array(rows)
+        params.check()
+        passes += 1
+        wanted = relock_bands(params, gains)
+    stage("drift_table")
+
     details = {"stages": stages, "dco": dco, "noise_band": band, "noise_fine": fine,
+               "drift_table_rows": len(rows), "drift_table_passes": passes,
+               "drift_table_missing": sum(len(bands) for bands in wanted.values()),
                "detector_after_early_s": after_early, "detector_after_late_s": after_late,
                "detector_flip_runs": flip_runs, "detector_sampler_s": sampler_sigma,
                "detector_buffer_s": buffer_sigma, **detector_details}
@@ -1171,7 +1272,8 @@ def measure_blocks(corner, full_table=False):
 
 
 def block_figures(corner, details):
-    """The DCO's noise against the ideal ring and the detector's noise by part."""
+    """The DCO's noise against the ideal ring, the detector's noise by part and the
+    drift table's rows and passes."""
     dco = details["dco"]
     white, flicker, power = dco["white_fm"], dco["flicker_fm"], dco["power_w"]
     bound = noise.ring_bound(power, corner.temp)
@@ -1195,6 +1297,9 @@ def block_figures(corner, details):
         ("detector_offset_after_early_ps", details["detector_after_early_s"] * 1e12),
         ("detector_offset_after_late_ps", details["detector_after_late_s"] * 1e12),
         ("detector_flip_runs", details["detector_flip_runs"]),
+        ("drift_table_rows", details["drift_table_rows"]),
+        ("drift_table_passes", details["drift_table_passes"]),
+        ("drift_table_missing", details["drift_table_missing"]),
     ]
     return figures_out
 
@@ -1205,19 +1310,45 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+RELOCK_SEEDS = (1, 2, 3)
+# a landing must lie within gear 0's slip-free pull-in at its factor with this margin
+LANDING_MARGIN = 1.5
+
+
 def run_model(params, gains, relock_phases=20):
     """The model's figures at this corner, as (name, value) pairs."""
     jitter = figures.jitter(params, gains)
     bandwidth, _, _ = figures.bandwidth(params, gains)
-    # one calibration, noiseless as in the relock run, for the relock and the supply steps
+    # one calibration, noiseless, for the relocks and the supply steps
     calibration = calibrate(DCO(params), gains, Noise(seed=21), params.detector_offset_s)
-    relock = figures.relock(params, gains, phases=relock_phases, calibration=calibration)
+    quiet = figures.relock(params, gains, phases=relock_phases, calibration=calibration)
+    noisy = [figures.relock(params, gains, phases=relock_phases, calibration=calibration,
+                            noise=Noise.of(params, seed), seed=seed)
+             for seed in RELOCK_SEEDS]
+    worst = max(noisy, key=lambda result: result.worst_s)
     step = figures.supply_step(params, gains, offset=calibration.offset)
+
+    # landings against gear 0's pull-in at each target factor
+    reach = figures.pull_in(params, gains)
+    landing = {}
+    for result in [quiet, *noisy]:
+        for n, error in figures.landing_by_factor(result).items():
+            landing[n] = max(landing.get(n, 0.0), error)
+    share = max(landing[n] * LANDING_MARGIN / max(reach[n], 1) for n in landing)
+    landing_rows = []
+    for n in FACTORS:
+        landing_rows += [(f"relock_landing_lsb_n{n}", landing.get(n, float("nan"))),
+                         (f"gear0_pull_in_lsb_n{n}", reach[n])]
     return [
-        ("relock_max_ns", relock.worst_s * 1e9),
-        ("relock_same_max_ns", relock.same_s * 1e9),
-        ("relock_drift_max_ns", relock.drift_s * 1e9),
-        ("relock_failed_lanes", relock.failures),
+        ("relock_max_ns", worst.worst_s * 1e9),
+        ("relock_same_max_ns", max(result.same_s for result in noisy) * 1e9),
+        ("relock_drift_max_ns", max(result.drift_s for result in noisy) * 1e9),
+        ("relock_failed_lanes", max(result.failures for result in noisy)),
+        ("relock_unmeasured_lanes", max(result.unmeasured for result in [quiet, *noisy])),
+        ("relock_noiseless_max_ns", quiet.worst_s * 1e9),
+        ("relock_noiseless_failed_lanes", quiet.failures),
+        ("relock_landing_share", share),
+        *landing_rows,
         ("supply_step_mv", step.held_mv),
         ("supply_step_swing_ps", step.swing_s * 1e12),
         ("rj_rms_ps", jitter.rms_s["total"] * 1e12),
@@ -1252,7 +1383,8 @@ def main():
     run_dir, header, netlist = spicerun.views("model", args.corner, args.wire)
     corner = Corner(args.corner, header, netlist, run_dir, args.workers)
 
-    params, details = measure_blocks(corner, full_table=bool(args.extract))
+    params, details = measure_blocks(corner, figures.Gains(args.beta),
+                                     full_table=bool(args.extract))
     for name, seconds in details["stages"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     for name, value in block_figures(corner, details):

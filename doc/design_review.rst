@@ -439,3 +439,79 @@ worked through by arithmetic (D1 to D5). Rows marked pending are open in
      - blocks landing on 2 cores
      - Costed from the clean-clone run in the CPU table of doc/verification.md, with the
        cuts of C17.
+
+Review of the gears, the DCO's noise and the loop figures
+---------------------------------------------------------
+
+The loop after revision 3 was read with its clean-clone sign-off repeated and
+with model runs that no bench made, the relock on the whole band table with the
+corner's own noise among them. One more reader then worked revision 4 through
+by arithmetic (the F rows). The rows of loss of lock in service, the noise
+basis and the whole closed run at fast (E3 to E6, F4) follow with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - case
+     - failing case
+     - severity
+     - fix and cover
+   * - E1
+     - On the whole band table at fast the change from 16 to 8 after 0.735 V
+       and 105 °C landed about 210 LSB from the target's true code and took
+       2.43 us, because the hops at the active factor were counted at the
+       band-hop offset refined during the drift (43.6 LSB) while the target's
+       codes were stored in calibration LSB (71.3 LSB a band). The bench's
+       band slice interpolated the bands it did not measure and read 988 ns.
+     - relock missed at fast while the row read met
+     - The drift is counted and normalised at the band step measured at
+       calibration, and a coarse correction is measured at the landed code by
+       an open run timed to the first slip, then closed in gear 0. The model
+       bench's relock (rows ``relock``, ``relock_after_drift``,
+       ``relock_landing``), ``make model-relock`` on the whole table at every
+       corner, the mirror test's case of that change on the fast set and the
+       logic bench's case of it.
+   * - E2
+     - Relock ran without noise. With the corner's noise on the whole table
+       the worst was 1.75 to 2.47 us.
+     - relock optimistic
+     - The bench runs relock with the corner's noise at seeds 1, 2 and 3 and
+       takes the worst, with the noiseless figure printed beside it
+       (``relock_noiseless_max_ns``). The noisy runs showed tracking entered
+       unarmed drifting past 10 ps, so tracking is now armed as soon as it is
+       entered. Row ``relock_failing_lanes`` must read 0.
+   * - F1
+     - A count of feedback edges over a fixed window at every change would
+       open the loop, miscount the windows and raise LOL, and put 0.5 us at the
+       calibration's own conditions out of reach.
+     - relock and a false LOL
+     - Only a correction over 2 LSB, or one that moves bands, opens the loop.
+       The open run holds LOL and the windows, ends at the first slip or after
+       80 cycles, and closes on a reference edge. Row
+       ``relock_same_conditions`` (at most 500 ns) and the logic bench's
+       change after drift.
+   * - F2
+     - A band step learned at calibration says nothing of how the target's
+       bands drift, and the model took the drift of every band from a line
+       through two measured bands.
+     - relock after drift
+     - The arithmetic uses one set of units, and the bands' unequal drift is
+       left to the open run, which measures it. The model bench measures each
+       factor's band and its neighbours at every drift case
+       (``relock_unmeasured_lanes``).
+   * - F3
+     - "Within one band" is wider than gear 0 pulls in without a slip.
+     - acceptance rule too loose
+     - The bench measures gear 0's slip-free pull-in at each factor with the
+       corner's noise (``gear0_pull_in_lsb_nN``) and prints the worst landing
+       beside it (``relock_landing_lsb_nN``). Row ``relock_landing`` holds
+       every landing within two thirds of the pull-in.
+   * - F5
+     - Measuring the bands that relock visits would cost about 15 CPU minutes
+       a corner in the bench's slice form.
+     - CI budget
+     - The bench measures only each factor's drifted band and its neighbours,
+       in staircases at the three fine codes, fails a lane that reaches any
+       other band, and keeps the whole table as ``make model-params``. CPU in
+       doc/verification.md and the README.

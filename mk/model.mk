@@ -3,9 +3,11 @@
 MODEL_CORNERS := typical slow fast
 MODEL_BUILD   := build/model-params
 
-.PHONY: model-params model-gains model-gear0 model-step-up model-supply-seeds phase-noise model-bench
+.PHONY: model-params model-gains model-gear0 model-step-up model-supply-seeds model-relock phase-noise model-bench
 
-# All 128 bands at each corner; about 20 CPU minutes a corner on two ngspice runs at a time
+# All 128 bands at each corner, and the bands of the relock lanes at each drift case
+# at that supply and temperature; about 20 CPU minutes a corner on two ngspice runs
+# at a time
 model-params:
 	@mkdir -p $(MODEL_BUILD)
 	for corner in $(MODEL_CORNERS); do \
@@ -39,6 +41,15 @@ model-supply-seeds:
 	@mkdir -p build
 	$(PYTHON) -m model.supply_seeds $(foreach c,$(MODEL_CORNERS),model/params/$(c).toml) \
 	  > build/model-supply-seeds.txt; status=$$?; cat build/model-supply-seeds.txt; exit $$status
+
+# Relock on the whole band table at every corner, noiseless and with seeds 1 to 3,
+# with the landings against gear 0's pull-in; MODEL_ARGS=--arithmetic-only lands
+# every change by the drift arithmetic alone. Fails on a failing lane or a landing
+# outside the margin.
+model-relock:
+	@mkdir -p build
+	$(PYTHON) -m model.relock_table $(foreach c,$(MODEL_CORNERS),model/params/$(c).toml) $(MODEL_ARGS) \
+	  > build/model-relock.txt; status=$$?; cat build/model-relock.txt; exit $$status
 
 phase-noise: doc/phase_noise.png
 

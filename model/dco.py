@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .params import ParameterError
+from .params import MATCH, ParameterError
 
 FINE_POINTS = np.array([0.0, 128.0, 255.0])
 
@@ -19,28 +19,55 @@ class DCO:
         if p.bands.max() >= band_count:
             raise ParameterError(f"band {p.bands.max()} in a bank of {band_count}")
 
+        # Drift rows by point. Rows at the corner's own point add to the nominal
+        # table, where a band of the table keeps its own periods.
+        bands = p.bands.tolist()
+        table = np.column_stack([p.period_fine0_s, p.period_fine128_s,
+                                 p.period_fine255_s]).tolist()
+        self.points = []
+        shifted = []
+        for vdd, temp, band, *periods in p.drift_periods.tolist():
+            band = int(band)
+            if band >= band_count:
+                raise ParameterError(f"drift row of band {band} in a bank of {band_count}")
+            if self._at((p.vdd, p.temp), vdd, temp):
+                if band not in bands:
+                    bands.append(band)
+                    table.append(periods)
+                continue
+            slot = next((k for k, point in enumerate(self.points)
+                         if self._at(point, vdd, temp)), len(self.points))
+            if slot == len(self.points):
+                self.points.append((vdd, temp))
+                shifted.append(np.full((band_count, 3), np.nan))
+            shifted[slot][band] = periods
+        self.shifted = np.array(shifted).reshape(len(self.points), band_count, 3)
+        order = np.argsort(bands)
+        bands = np.array(bands)[order]
+        table = np.array(table)[order]
+        self.measured_mask = np.isin(every, bands)
+        # (vdd, temp, band) that measured() answered False, for the bench's check
+        self.missed = set()
+
         # Bands missing from a slice are interpolated linearly in period between
         # their measured neighbours, and extended past the ends with the end
         # bands' step, as the period of a capacitor bank is close to linear in its
         # code; a committed table measures all of them.
-        table = np.column_stack([p.period_fine0_s, p.period_fine128_s, p.period_fine255_s])
-        self.measured = np.isin(every, p.bands)
         columns = []
         for k in range(3):
-            column = np.interp(every, p.bands, table[:, k])
-            if p.bands.size > 1:
-                low = (table[1, k] - table[0, k]) / (p.bands[1] - p.bands[0])
-                high = (table[-1, k] - table[-2, k]) / (p.bands[-1] - p.bands[-2])
-                column = np.where(every < p.bands[0], table[0, k] + low * (every - p.bands[0]),
+            column = np.interp(every, bands, table[:, k])
+            if bands.size > 1:
+                low = (table[1, k] - table[0, k]) / (bands[1] - bands[0])
+                high = (table[-1, k] - table[-2, k]) / (bands[-1] - bands[-2])
+                column = np.where(every < bands[0], table[0, k] + low * (every - bands[0]),
                                   column)
-                column = np.where(every > p.bands[-1],
-                                  table[-1, k] + high * (every - p.bands[-1]), column)
+                column = np.where(every > bands[-1],
+                                  table[-1, k] + high * (every - bands[-1]), column)
             columns.append(column)
         self.table = np.column_stack(columns)
         if np.any(self.table <= 0):
             raise ParameterError("the band table extends to a period that is not positive")
 
-        # Lagrange weights of the period's parabola through the three codes
         x0, x1, x2 = FINE_POINTS
         self._denominators = np.array([(x0 - x1) * (x0 - x2), (x1 - x0) * (x1 - x2),
                                        (x2 - x0) * (x2 - x1)])
@@ -54,13 +81,45 @@ class DCO:
             raise ParameterError("fine code outside 0..255")
         return band.astype(int), fine
 
+    @staticmethod
+    def _at(point, vdd, temp):
+        return (np.abs(vdd - point[0]) <= MATCH) & (np.abs(temp - point[1]) <= MATCH)
+
+    def _point(self, vdd, temp):
+        """vdd and temp as arrays, None standing for the corner's own point."""
+        p = self.params
+        return (np.asarray(p.vdd if vdd is None else vdd, dtype=float),
+                np.asarray(p.temp if temp is None else temp, dtype=float))
+
+    def measured(self, band, vdd=None, temp=None):
+        """Whether each band was measured at its supply and temperature, rather than
+        filled in between measured bands or carried there by the drift ratios."""
+        band = np.asarray(band, dtype=int)
+        inside = (band >= 0) & (band < self.band_count)
+        band = np.clip(band, 0, self.band_count - 1)
+        vdd, temp = self._point(vdd, temp)
+        p = self.params
+        found = self._at((p.vdd, p.temp), vdd, temp) & self.measured_mask[band]
+        for slot, point in enumerate(self.points):
+            found = found | (self._at(point, vdd, temp) & ~np.isnan(self.shifted[slot, band, 0]))
+        found = found & inside
+        if not found.all():
+            vdd, temp, band = np.broadcast_arrays(vdd, temp, band)
+            lost = ~found & np.broadcast_to(inside, found.shape)
+            self.missed.update(zip(np.round(vdd[lost], 6).tolist(),
+                                   np.round(temp[lost], 6).tolist(), band[lost].tolist()))
+        return found
+
+    def _weights(self, fine):
+        """Lagrange weights of the period's parabola through the three codes."""
+        x0, x1, x2 = FINE_POINTS
+        return (np.stack([(fine - x1) * (fine - x2), (fine - x0) * (fine - x2),
+                          (fine - x0) * (fine - x1)], axis=-1) / self._denominators)
+
     def period_nominal(self, band, fine):
         """Period at the calibration supply and temperature (s)."""
         band, fine = self._codes(band, fine)
-        x0, x1, x2 = FINE_POINTS
-        weights = (np.stack([(fine - x1) * (fine - x2), (fine - x0) * (fine - x2),
-                             (fine - x0) * (fine - x1)], axis=-1) / self._denominators)
-        return np.sum(self.table[band] * weights, axis=-1)
+        return np.sum(self.table[band] * self._weights(fine), axis=-1)
 
     def drift_ratio(self, band, vdd=None, temp=None):
         """Frequency at (vdd, temp) over frequency at the corner's own point."""
@@ -91,7 +150,19 @@ class DCO:
         return low + weight * (high - low)
 
     def period(self, band, fine, vdd=None, temp=None):
-        return self.period_nominal(band, fine) / self.drift_ratio(band, vdd, temp)
+        """Period (s), from a row measured at (vdd, temp) where there is one, else
+        from the nominal table and the drift ratios."""
+        modelled = self.period_nominal(band, fine) / self.drift_ratio(band, vdd, temp)
+        if not self.points or (vdd is None and temp is None):
+            return modelled
+        band, fine = self._codes(band, fine)
+        vdd, temp = self._point(vdd, temp)
+        rows = np.full(np.broadcast_shapes(band.shape, vdd.shape, temp.shape) + (3,), np.nan)
+        for slot, point in enumerate(self.points):
+            here = self._at(point, vdd, temp)[..., None]
+            rows = np.where(here & np.isnan(rows), self.shifted[slot, band], rows)
+        measured = np.sum(rows * self._weights(fine), axis=-1)
+        return np.where(np.isnan(measured), modelled, measured)
 
     def frequency(self, band, fine, vdd=None, temp=None):
         """f in Hz for band 0..127 and fine 0..255 (fine may be fractional)."""

@@ -9,8 +9,8 @@ from measure.relock import relock_times
 
 from .dco import DCO
 from .loop import FRACTION, T_REF, TRACKING, Gains, Lanes, Noise
-from .service import (CHANGE_LATENCY, FACTORS, RAIL_HIGH, RAIL_LOW, SUM_WINDOW, Service,
-                      calibrate, corrected_target)
+from .service import (CHANGE_LATENCY, CLOSE_GEAR, FACTORS, RAIL_HIGH, RAIL_LOW, SUM_WINDOW,
+                      Service, calibrate, corrected_target, slip_scale)
 
 F_OUT = 4.0e9
 N_OUT = 16
@@ -308,6 +308,43 @@ def drift_cases(params):
     return list(dict.fromkeys((round(v, 6), round(t, 6)) for v, t in cases))
 
 
+class DriftPath:
+    """The DCO along a slow drift from the calibration point to a drift case.
+
+    The drift ratios carry the band table along the way, and the gap between
+    them and the periods measured at the case grows in step with the drift, so
+    the path ends on the measured periods without a jump. A jump there would
+    read as a hop's error and refine the band-hop offset to nonsense.
+    """
+
+    CODES = np.linspace(0, 255, 1021)
+
+    def __init__(self, dco, nominal, case):
+        self.dco = dco
+        self.nominal = nominal
+        self.case = case
+
+    def period(self, band, fine, fraction):
+        dco = self.dco
+        vdd = self.nominal[0] + fraction * (self.case[0] - self.nominal[0])
+        temp = self.nominal[1] + fraction * (self.case[1] - self.nominal[1])
+        table = dco.period_nominal(band, fine)
+        modelled = table / dco.drift_ratio(band, vdd, temp)
+        at_case = table / dco.drift_ratio(band, *self.case)
+        measured = dco.period(band, fine, *self.case)
+        return modelled * (1 + fraction * (measured / at_case - 1))
+
+    def frequency(self, band, fine, fraction):
+        return 1.0 / self.period(band, fine, fraction)
+
+    def fine_for(self, band, frequency, fraction):
+        """Fractional fine code giving frequency in band, None outside the band."""
+        f = self.frequency(np.full(self.CODES.shape, band), self.CODES, fraction)
+        if not f[0] <= frequency <= f[-1]:
+            return None
+        return float(np.interp(frequency, f, self.CODES))
+
+
 def drifted_state(dco, cal, factor, vdd, temp, nominal, steps=200):
     """Band, I and band-hop offset that tracking reaches while conditions move slowly.
 
@@ -318,17 +355,16 @@ def drifted_state(dco, cal, factor, vdd, temp, nominal, steps=200):
     band, where the lock detector raises LOL.
     """
     target = FACTORS[factor] / T_REF
+    path = DriftPath(dco, nominal, (vdd, temp))
     band = int(cal.band[factor])
     integral = int(cal.integral[factor])
     offset = int(cal.offset)
     hops = 0
     for fraction in np.linspace(0, 1, steps + 1)[1:]:
-        v = nominal[0] + fraction * (vdd - nominal[0])
-        t = nominal[1] + fraction * (temp - nominal[1])
         for _ in range(16):
-            exact = dco.fine_for(band, target, v, t)
+            exact = path.fine_for(band, target, fraction)
             if exact is None:
-                high = dco.frequency(band, 255, v, t) < target
+                high = path.frequency(band, 255, fraction) < target
             else:
                 integral = int(round(exact * FRACTION))
                 if RAIL_LOW <= integral < RAIL_HIGH:
@@ -342,7 +378,7 @@ def drifted_state(dco, cal, factor, vdd, temp, nominal, steps=200):
             hops += 1
             if not 0 <= band <= dco.band_count - 1:
                 return None
-            exact = dco.fine_for(band, target, v, t)
+            exact = path.fine_for(band, target, fraction)
             if exact is None:
                 continue
             integral = int(round(exact * FRACTION))
@@ -360,22 +396,28 @@ class Relock:
     hops: int = 0
     same_s: float = float("nan")    # worst at the calibration's own conditions
     drift_s: float = float("nan")   # worst after supply and temperature moved
+    loop: object = field(default=None, repr=False)      # the lanes' loop after the run
+    requested: int = 0                                  # the request's edge in that loop
+    landing_lsb: np.ndarray = field(default=None, repr=False)   # code error at the landing
+    unmeasured: int = 0                                 # lanes that reached an unmeasured band
 
 
 def relock(params, gains, phases=20, seed=21, window_s=2.5e-6, pre_cycles=32,
-           calibration=None, gear=None, noise=None, cases=None):
+           calibration=None, gear=None, noise=None, cases=None, open_run=True):
     """Worst relock over all ordered pairs of factors, start phases and drift cases.
 
     Each lane calibrates at the corner's own point, moves to its drift case while
     locked at the active factor, then asks for the target factor; the time runs
     from that request to the edge after which the phase error stays within
-    +-10 ps. A lane that miscounts (a cycle slip raises LOL), runs out of bands
-    or never settles counts as a failure.
+    +-10 ps. A lane that miscounts (a cycle slip raises LOL), runs out of bands,
+    runs in a band not measured at its supply and temperature, or never settles
+    counts as a failure. A coarse correction lands for an open run unless
+    open_run is False.
 
-    The loop runs without noise unless noise is given. With the corner's noise a
-    locked loop's phase error leaves +-10 ps now and then by itself, which is its
-    jitter and not a relock; the start phases spread the state of the limit
-    cycle and the modulator instead.
+    The loop runs without noise unless noise is given. With the corner's noise
+    the tracking loop stays within about 5 ps, so the 10 ps window still marks
+    the end of the relock; the start phases spread the state of the limit cycle
+    and the modulator.
     """
     dco = DCO(params)
     noise = noise or Noise(seed=seed)
@@ -423,27 +465,102 @@ def relock(params, gains, phases=20, seed=21, window_s=2.5e-6, pre_cycles=32,
 
     # the request, with the sequencer's drift correction
     new_band, new_integral, moves, new_gear = corrected_target(cal, active, target, loop.band,
-                                                               loop.integral, loop.offset)
+                                                               loop.integral)
     if gear is not None:
         new_gear[:] = gear
+    # a coarse correction lands for an open run that times the phase's run
+    scales = slip_scale(cal) if open_run else None
+    scale = np.zeros(loop.lanes, dtype=np.int64)
+    if scales is not None:
+        scale = np.where(new_gear == CLOSE_GEAR,
+                         np.array([scales[FACTORS[t]] for t in target], dtype=np.int64), 0)
     everyone = np.arange(loop.lanes)
     for count in np.unique(moves):
         chosen = everyone[moves == count]
         loop.request(chosen, loop.k - 1, target[chosen], new_band[chosen],
-                     new_integral[chosen], new_gear[chosen], CHANGE_LATENCY + count)
+                     new_integral[chosen], new_gear[chosen], CHANGE_LATENCY + count,
+                     scale=scale[chosen], step=cal.offset)
     requested = loop.k - 1
     miscounts = loop.miscounts.copy()
     for k in range(pre_cycles, cycles):
         errors[:, k] = loop.step(hops=True)
 
-    # relock from the request edge
+    # relock from the request edge; a lane that ran in a band not measured at
+    # its conditions fails too, since its figure would rest on a filled band
     times = relock_times(errors[:, requested:], T_REF, RELOCK_WINDOW_S)
     slipped = loop.miscounts > miscounts
-    times = np.concatenate([np.where(slipped, np.inf, times), np.full(len(lost), np.inf)])
+    times = np.where(slipped | loop.unmeasured, np.inf, times)
+    times = np.concatenate([times, np.full(len(lost), np.inf)])
     failures = int(np.count_nonzero(~np.isfinite(times)))
     worst = float(np.max(np.where(np.isfinite(times), times, window * T_REF)))
+    landing = landing_error(dco, loop.landed[:, 0], loop.landed[:, 1],
+                            np.asarray(FACTORS)[target], vdd, temp)
+    landing = np.concatenate([landing, np.full(len(lost), np.nan)])
     return Relock(worst, failures, times, lanes + lost, int(loop.hops.sum()),
-                  *split_worst(lanes + lost, times, nominal, window * T_REF))
+                  *split_worst(lanes + lost, times, nominal, window * T_REF), loop, requested,
+                  landing, int(np.count_nonzero(loop.unmeasured)))
+
+
+def landing_error(dco, band, integral, factor, vdd, temp):
+    """Code error in fine LSB of the landed codes against the factor's true code at
+    (vdd, temp), from the period and its local slope; positive means too slow."""
+    fine = np.clip(np.asarray(integral) / FRACTION, 0, 255)
+    above = np.minimum(fine + 1, 255)
+    below = np.maximum(fine - 1, 0)
+    slope = ((dco.period(band, above, vdd, temp) - dco.period(band, below, vdd, temp))
+             / (above - below))
+    return (T_REF / np.asarray(factor) - dco.period(band, fine, vdd, temp)) / slope
+
+
+def landing_by_factor(result):
+    """Worst landing error magnitude (LSB) of the relock lanes at each target factor."""
+    worst = {}
+    for lane, error in zip(result.lanes, result.landing_lsb):
+        if np.isfinite(error):
+            n = FACTORS[lane[2]]
+            worst[n] = max(worst.get(n, 0.0), abs(float(error)))
+    return worst
+
+
+PULL_IN_STEP = 20                # LSB
+PULL_IN_MAX = 300
+
+
+def pull_in(params, gains, seed=21, phases=4, cycles=750, step=PULL_IN_STEP, top=PULL_IN_MAX):
+    """Gear 0's slip-free pull-in at each factor (LSB), with the corner's own noise.
+
+    Every factor closes in gear 0 at its own conditions from its true code moved by
+    plus and minus each multiple of step up to top, with the feedback edge on the
+    reference edge as after a close, and start phases spread over the modulator's
+    residue. The figure is the largest magnitude that no lane at it or below it
+    slipped (a miscounted window in any gear).
+    """
+    dco = DCO(params)
+    magnitudes = np.arange(step, top + 1, step)
+    offsets = np.concatenate([-magnitudes, magnitudes])
+    factor, offset, phase = (grid.ravel() for grid in np.meshgrid(
+        np.arange(len(FACTORS)), offsets, np.arange(phases), indexing="ij"))
+    band = np.empty(factor.size, dtype=np.int64)
+    integral = np.empty(factor.size, dtype=np.int64)
+    for index, n in enumerate(FACTORS):
+        home, code = setting_for(dco, n / T_REF)
+        band[factor == index] = home
+        integral[factor == index] = code
+    loop = Service(dco, factor, band, integral + offset * FRACTION, CLOSE_GEAR, gains,
+                   Noise.of(params, seed), cycles, params.detector_offset_s, 0.0)
+    loop.residue[:] = phase * FRACTION // phases
+    for _ in range(cycles):
+        loop.step(hops=True)
+    result = {}
+    for index, n in enumerate(FACTORS):
+        held = 0
+        for magnitude in magnitudes:
+            chosen = (factor == index) & (np.abs(offset) == magnitude)
+            if loop.slips[chosen].any():
+                break
+            held = int(magnitude)
+        result[n] = held
+    return result
 
 
 def split_worst(lanes, times, nominal, window_s):

@@ -105,7 +105,7 @@ def main():
           f"{Gains().beta:g} LSB, step-up after {args.step_up} one-sided decisions, armed after "
           f"an advance by a reversal from update {args.arm_delay + 1} of the gear on"
           + (f" or a run of {args.step_up_long} ({Gains().step_up_long_gear1} in gear 1)"
-             if args.step_up_long else "") + "; "
+             if args.step_up_long else "") + ", tracking armed at once; "
           f"{', '.join(args.params)}")
     print("Each corner: failing lanes / worst at the calibration's own conditions (ns) / "
           "worst in the drift cases (ns). A point passes with no failing lane, "

@@ -223,9 +223,10 @@ class Lanes:
     def advance(self, switch=None):
         """Run the DCO to the next reference edge.
 
-        switch, if given, is (lanes, modulus, band, fine): at those lanes' next
-        feedback edge in this cycle the divider takes the new modulus and the DCO
-        the new codes, on the same edge. Returns a mask of lanes that switched.
+        switch, if given, is (lanes, modulus, band, fine) or (lanes, modulus, band,
+        fine, skip): at those lanes' next feedback edge in this cycle, or the one
+        skip edges after it, the divider takes the new modulus and the DCO the new
+        codes, on the same edge. Returns a mask of lanes that switched.
         """
         interval = T_REF + self.shift[:, self.k + 1] - self.shift[:, self.k]
         period = self.period()
@@ -240,10 +241,13 @@ class Lanes:
         self.switch_fraction = np.zeros(self.lanes)
 
         if switch is not None:
-            lanes, modulus, band, fine = switch
+            lanes, modulus, band, fine, *rest = switch
             lanes = np.asarray(lanes)
-            to_edge = self.modulus[lanes] - self.phase[lanes]
+            # feedback edges that pass before the switching one
+            skip = np.asarray(rest[0]) if rest else np.zeros(lanes.size, dtype=np.int64)
+            to_edge = self.modulus[lanes] * (1 + skip) - self.phase[lanes]
             hits = to_edge <= cycles[lanes]
+            skip = skip[hits]
             lanes = lanes[hits]
             if lanes.size:
                 fraction_left = 1 - to_edge[hits] / cycles[lanes]
@@ -253,7 +257,7 @@ class Lanes:
                 self.band[lanes] = np.asarray(band)[hits] if np.ndim(band) else band
                 self.fine[lanes] = np.asarray(fine)[hits] if np.ndim(fine) else fine
                 self.refresh(lanes)
-                self.edges[lanes] += 1
+                self.edges[lanes] += 1 + skip
                 new_period = self.period(lanes)
                 self.phase[lanes] = 0.0
                 cycles[lanes] = fraction_left * cycles[lanes] * old_period / new_period

@@ -9,6 +9,8 @@ import numpy as np
 
 ARRAY_FIELDS = ("bands", "period_fine0_s", "period_fine128_s", "period_fine255_s",
                 "drift_bands", "vdd_points", "vdd_ratio", "temp_points", "temp_ratio")
+DRIFT_COLUMNS = 6              # vdd, temp, band, period at fine 0, 128 and 255
+MATCH = 1e-6                    # largest gap in V or C within one point
 
 
 class ParameterError(ValueError):
@@ -45,6 +47,9 @@ class ParameterSet:
     white_fm: float
     flicker_fm: float
 
+    # periods measured at other supplies and temperatures, a row per point and band
+    drift_periods: np.ndarray = field(default_factory=lambda: np.zeros((0, DRIFT_COLUMNS)))
+
     fine_step_max_pct: float = math.nan
     time_step_s: float = math.nan
     provisional: bool = False
@@ -57,6 +62,19 @@ class ParameterSet:
             setattr(self, name, np.asarray(getattr(self, name), dtype=float))
         self.bands = self.bands.astype(int)
         self.drift_bands = self.drift_bands.astype(int)
+        # numpy would read a quoted number as a number, so the rows from a file are
+        # checked item by item; a short row makes a ragged list that numpy refuses.
+        rows = self.drift_periods
+        if isinstance(rows, list) and not all(
+                isinstance(row, list) and all(isinstance(item, (int, float))
+                                              and not isinstance(item, bool) for item in row)
+                for row in rows):
+            raise ParameterError("drift_periods holds a row that is not a list of numbers")
+        try:
+            rows = np.asarray(rows, dtype=float)
+        except (TypeError, ValueError):
+            raise ParameterError("drift_periods holds a row that is not six numbers") from None
+        self.drift_periods = rows.reshape(0, DRIFT_COLUMNS) if rows.size == 0 else rows
         self.check()
 
     def check(self):
@@ -87,12 +105,34 @@ class ParameterSet:
                 raise ParameterError(f"{what}_ratio must be {drift} by {points.size}")
             if not np.all(np.isfinite(ratio) & (ratio > 0)):
                 raise ParameterError(f"{what}_ratio holds a value that is not positive")
+        self._check_drift_periods()
         for name in ("detector_offset_s", "detector_noise_s", "white_fm", "flicker_fm"):
             if not math.isfinite(getattr(self, name)):
                 raise ParameterError(f"{name} is not a number")
         for name in ("detector_noise_s", "white_fm", "flicker_fm"):
             if getattr(self, name) < 0:
                 raise ParameterError(f"{name} is negative")
+
+    def _check_drift_periods(self):
+        rows = self.drift_periods
+        if rows.ndim != 2 or rows.shape[1] != DRIFT_COLUMNS:
+            raise ParameterError("drift_periods must hold rows of six numbers")
+        if not np.all(np.isfinite(rows)):
+            raise ParameterError("drift_periods holds a value that is not a number")
+        vdd, temp, band, slow, _, fast = rows.T
+        if np.any(vdd <= 0):
+            raise ParameterError("drift_periods holds a supply that is not positive")
+        if np.any(band < 0) or np.any(band != np.round(band)):
+            raise ParameterError("drift_periods holds a band that is not a whole code")
+        if np.any(rows[:, 3:] <= 0):
+            raise ParameterError("drift_periods holds a period that is not positive")
+        if np.any(fast >= slow):
+            raise ParameterError("drift_periods has a band where fine code 255 is not faster "
+                                 "than code 0")
+        same = ((np.abs(vdd[:, None] - vdd) <= MATCH) & (np.abs(temp[:, None] - temp) <= MATCH)
+                & (band[:, None] == band))
+        if np.count_nonzero(same) > len(rows):
+            raise ParameterError("drift_periods measures a band twice at one point")
 
     @property
     def walk_per_second(self):
@@ -159,7 +199,18 @@ GROUPS = {
     "drift": ("drift_bands", "vdd_points", "vdd_ratio", "temp_points", "temp_ratio"),
     "detector": ("detector_offset_s", "detector_noise_s"),
     "dco_noise": ("white_fm", "flicker_fm"),
+    "drift_table": ("drift_periods",),
 }
+
+
+def _rows(rows):
+    """drift_periods a row a line, the band as a whole code."""
+    if len(rows) == 0:
+        return "[]"
+    lines = [f"  [{_value(vdd)}, {_value(temp)}, {int(band)}, "
+             + ", ".join(_value(period) for period in periods) + "]"
+             for vdd, temp, band, *periods in np.asarray(rows).tolist()]
+    return "[\n" + ",\n".join(lines) + ",\n]"
 
 
 def dump(params, path, generator, run):
@@ -172,5 +223,10 @@ def dump(params, path, generator, run):
         lines.append(f"{item.name} = {_value(getattr(params, item.name))}")
     for group, names in GROUPS.items():
         lines += ["", f"[{group}]"]
-        lines += [f"{name} = {_value(getattr(params, name))}" for name in names]
+        for name in names:
+            if name == "drift_periods":
+                lines += ["# vdd (V), temp (C), band, period at fine 0, 128 and 255 (s)",
+                          f"{name} = {_rows(params.drift_periods)}"]
+            else:
+                lines.append(f"{name} = {_value(getattr(params, name))}")
     Path(path).write_text("\n".join(lines) + "\n")

@@ -31,6 +31,15 @@ OFFSET_WINDOW = (16 * FRACTION, 240 * FRACTION)
 REFINE_CYCLES = 256
 RECIPROCAL = {8: 8192, 9: 7282, 10: 6554, 12: 5461, 14: 4681, 16: 4096}
 
+# Open run after a coarse correction: the filter holds the landed code and the
+# sequencer times the first feedback edge that the falling-edge count misses or
+# gains, which comes when the phase has run half a reference period away.
+OPEN_LIMIT = 80                 # reference cycles without a slip: the code is near enough
+OPEN_LEAD = 3                   # cycles from the switching feedback edge to the run's start
+# from the count that shows the slip to the release, one more for each band that
+# the correction moves: the count's two edges to the sequencer, hold, close, release
+CLOSE_EDGES = 5
+
 # reference edges from the request to the toggle into the feedback domain
 CHANGE_LATENCY = 5              # DRIFT, SCALE, CORRECT, NORMALIZE, request register
 HOP_LATENCY = 2                 # HOP, request register
@@ -45,23 +54,35 @@ class Calibration:
     cycles: np.ndarray          # reference cycles each factor took to lock
 
 
-def corrected_target(cal, active, target, band_now, integral_now, offset):
+def corrected_target(cal, active, target, band_now, integral_now):
     """Band, I and gear for the target factor after the drift seen at the active one.
 
     Integer arithmetic as the sequencer's DRIFT, SCALE, CORRECT and NORMALIZE
-    states; active and target are indices into FACTORS. A correction over 2 LSB,
-    or one that moves bands, restarts the filter in gear 0, any other in gear 1.
-    Returns band, I, the number of whole bands NORMALIZE moved, and the gear.
+    states; active and target are indices into FACTORS. The stored codes are in
+    the LSB of calibration, so the hops since calibration and the target's
+    normalisation count whole bands at the band step measured at calibration,
+    cal.offset, not at the offset refined since. A correction over 2 LSB, or one
+    that moves bands, restarts the filter in gear 0 after an open run, any other
+    in gear 1. Returns band, I, the number of whole bands NORMALIZE moved, and
+    the gear.
     """
     active = np.asarray(active)
     target = np.asarray(target)
+    step = cal.offset
     n_active = np.asarray(FACTORS)[active]
     reciprocal = np.array([RECIPROCAL[n] for n in FACTORS])[target]
     band_change = np.asarray(band_now, dtype=np.int64) - cal.band[active]
-    drift = np.asarray(integral_now, dtype=np.int64) - cal.integral[active] - band_change * offset
+    drift = np.asarray(integral_now, dtype=np.int64) - cal.integral[active] - band_change * step
     correction = (drift * n_active * reciprocal) >> 16
-    band = cal.band[target].astype(np.int64).copy()
-    integral = cal.integral[target] + correction
+    band, integral, moves = normalized(cal.band[target], cal.integral[target] + correction, step)
+    coarse = (np.abs(correction) > COARSE) | (moves > 0)
+    return band, integral, moves, np.where(coarse, CLOSE_GEAR, RELOCK_GEAR)
+
+
+def normalized(band, integral, step):
+    """I brought back between the hop rails with whole bands of the given step."""
+    band = np.array(band, dtype=np.int64, copy=True)
+    integral = np.array(integral, dtype=np.int64, copy=True)
     moves = np.zeros_like(band)
     for _ in range(256):
         high = (integral >= RAIL_HIGH) & (band != 0)
@@ -69,10 +90,31 @@ def corrected_target(cal, active, target, band_now, integral_now, offset):
         if not (high.any() or low.any()):
             break
         band = band - high + low
-        integral = integral - high * offset + low * offset
+        integral = integral - high * step + low * step
         moves += high | low
-    coarse = (np.abs(correction) > COARSE) | (moves > 0)
-    return band, integral, moves, np.where(coarse, CLOSE_GEAR, RELOCK_GEAR)
+    return band, integral, moves
+
+
+def slip_scale(cal):
+    """LSB (2^-16) of code error per reference cycle of the phase's run to half a
+    period, at each factor: C_N = 8 D / N, with D = T_ref / 16 in calibration
+    LSB from the stored codes of factors 8 and 16.
+
+    A code e LSB off moves the feedback phase by N s e a reference cycle (s the
+    LSB's period), so it reaches T_ref / 2 after j = T_ref / (2 N s e) cycles and
+    e = 8 D / (N j). None while factor 8 or 16 has no stored codes.
+    """
+    low, high = FACTORS.index(8), FACTORS.index(16)
+    if cal.integral[low] is None or cal.integral[high] is None:
+        return None
+    d = (int(cal.band[low]) - int(cal.band[high])) * int(cal.offset) \
+        - (int(cal.integral[low]) - int(cal.integral[high]))
+    return {n: (8 * d * RECIPROCAL[n]) >> 16 for n in FACTORS}
+
+
+# 2^16 / (j + OPEN_LEAD - 1/2) for a slip seen j cycles into the open run
+RUN_RECIPROCAL = np.array([0] + [int(round(FRACTION / (j + OPEN_LEAD - 0.5)))
+                                 for j in range(1, OPEN_LIMIT + 1)], dtype=np.int64)
 
 
 class Service(Lanes):
@@ -91,11 +133,16 @@ class Service(Lanes):
                      else np.broadcast_to(np.asarray(temp, float), (lanes,)).copy())
 
         codes = np.arange(256.0)[None, :]
+        # lanes that ran in a band not measured at their supply and temperature
+        self.unmeasured = np.zeros(lanes, dtype=bool)
 
         def oscillator(band_code, index):
-            vdd_now = None if self.vdd is None else self.vdd[index][:, None]
-            temp_now = None if self.temp is None else self.temp[index][:, None]
-            return dco.period(np.asarray(band_code)[:, None], codes, vdd_now, temp_now)
+            vdd_now = None if self.vdd is None else self.vdd[index]
+            temp_now = None if self.temp is None else self.temp[index]
+            self.unmeasured[index] |= ~dco.measured(band_code, vdd_now, temp_now)
+            return dco.period(np.asarray(band_code)[:, None], codes,
+                              None if vdd_now is None else vdd_now[:, None],
+                              None if temp_now is None else temp_now[:, None])
 
         super().__init__(oscillator, np.asarray(FACTORS)[factors], band, integral, gear, gains,
                          noise, cycles, detector_offset_s, phase_error_s)
@@ -157,6 +204,18 @@ class Service(Lanes):
         self.target_up = np.zeros(shape, dtype=bool)
         self.switch_edge_time = np.zeros(shape)
         self.time = 0.0
+        # open run after a coarse correction: its scale (2^-16 LSB a cycle), the
+        # band step of the normalisation, and the count's baseline
+        self.target_scale = np.zeros(shape, dtype=np.int64)
+        self.target_step = np.zeros(shape, dtype=np.int64)
+        self.opening = np.zeros(shape, dtype=bool)
+        self.open_base = np.zeros(shape, dtype=np.int64)
+        self.open_k = np.zeros(shape, dtype=np.int64)
+        self.close_at = np.full(shape, -1, dtype=np.int64)
+        self.close_code = np.zeros((lanes, 2), dtype=np.int64)     # band, I
+        self.open_runs = np.full(shape, -1, dtype=np.int64)       # cycles to the slip, 0 for none
+        self.landed = np.zeros((lanes, 2), dtype=np.int64)        # band, I at the close
+        self.closed_now = np.zeros(0, dtype=np.int64)
 
     @property
     def freq_lock(self):
@@ -174,7 +233,7 @@ class Service(Lanes):
                 & (self.reversals >= REVERSALS))
 
     def request(self, lanes, edge, factor, band, integral, gear, latency, hop=False, up=False,
-                carry=False):
+                carry=False, scale=0, step=0):
         """Start a switch on the given lanes, seen by the sequencer at reference edge `edge`.
 
         The filter has run on that edge and is frozen from the next one. hop
@@ -194,6 +253,9 @@ class Service(Lanes):
         self.target_hop[lanes] = hop
         self.target_up[lanes] = up
         self.target_carry[lanes] = carry
+        # a scale turns on the open run after the load
+        self.target_scale[lanes] = scale
+        self.target_step[lanes] = step
 
     def step(self, hops=True):
         """One reference edge and the cycle after it. Returns the phase error at the edge."""
@@ -216,6 +278,9 @@ class Service(Lanes):
         else:
             running = self.running.copy()
 
+        if self.opening.any() or (self.close_at >= 0).any():
+            running = self._open_run(running)
+
         # filter, gears and decisions on the edges where the loop runs; the
         # filter uses the gear it had before this edge
         self.filter(running)
@@ -223,6 +288,10 @@ class Service(Lanes):
         self._decisions(running)
         self.decision = early
         self.has_decision[:] = True
+        if self.closed_now.size:
+            # the detector presents late while the divider is held
+            self.decision[self.closed_now] = False
+            self.closed_now = self.closed_now[:0]
         self._windows(gear)
 
         # A hop seen on this edge still lets the filter update here, and the
@@ -239,12 +308,15 @@ class Service(Lanes):
             return error
         before = self.edges.copy()
         armed = self.pending & ~self.switched & (self.k >= self.toggle_at)
-        waiting = np.flatnonzero(armed & (self.edges_seen == FEEDBACK_EDGES - 1))
+        # Two feedback edges can fall in one reference cycle while the phase runs
+        # through a slip, so a lane one edge short switches at the second of them.
+        waiting = np.flatnonzero(armed & (self.edges_seen >= FEEDBACK_EDGES - 2))
         switch = None
         if waiting.size:
             target = self.target[waiting]
             switch = (waiting, np.asarray(FACTORS)[target[:, 0]], target[:, 1],
-                      np.clip(saturate(target[:, 2]) >> 16, 0, 255))
+                      np.clip(saturate(target[:, 2]) >> 16, 0, 255),
+                      FEEDBACK_EDGES - 1 - self.edges_seen[waiting])
         start_time = self.time
         switched = self.advance(switch)
         self.time = start_time + T_REF
@@ -298,6 +370,92 @@ class Service(Lanes):
         self.trend_valid[lanes] = False
         self.trend_timer[lanes] = 0
         self.mark_pending[lanes] = True
+        change = lanes[~self.target_carry[lanes]]
+        self.landed[change, 0] = self.band[change]
+        self.landed[change, 1] = self.integral[change]
+        # a coarse correction holds the filter for the open run
+        opening = lanes[self.target_scale[lanes] > 0]
+        if opening.size:
+            self.running[opening] = False
+            self.opening[opening] = True
+            self.open_k[opening] = self.k
+            ahead = (self.modulus[opening] - self.phase[opening]) * self.period(opening)
+            self.open_base[opening] = self.edges[opening] + (ahead <= T_REF / 2)
+
+    def _open_run(self, running):
+        """The open run's count and the close that ends it, on this edge.
+
+        The filter holds the landed code while the falling-edge count of
+        feedback edges keeps pace with the reference; the first edge it misses
+        or gains shows that the phase has run half a reference period, after j
+        cycles, and the code moves by scale / (j + OPEN_LEAD - 1/2) towards the
+        target. The count is the one that the sequencer sees two edges later.
+        The corrected code is loaded in gear 0 one edge before the release, on
+        which the DCO and the counters restart together, as at calibration.
+        close_at holds the release's edge.
+        """
+        # The count is taken exactly half a reference period after this edge,
+        # since far from lock half a feedback period is a cycle off.
+        ahead = (self.modulus - self.phase) * self.period()
+        counted = self.edges + (ahead <= T_REF / 2)
+        # the detector still runs on the load's own edge
+        held = (self.opening & (self.open_k != self.k)) | (self.close_at >= 0)
+        closing = np.flatnonzero(self.close_at == self.k + 1)
+        if closing.size:
+            self._close(closing)
+        releasing = np.flatnonzero(self.close_at == self.k)
+        self.closed_now = releasing
+        if releasing.size:
+            self.phase[releasing] = 0.0
+            self.close_at[releasing] = -1
+            self.running[releasing] = True
+        lanes = np.flatnonzero(self.opening)
+        if lanes.size:
+            elapsed = self.k - self.open_k[lanes]
+            slip = counted[lanes] - self.open_base[lanes] - elapsed
+            done = (slip != 0) | (elapsed >= OPEN_LIMIT)
+            lanes, slip, elapsed = lanes[done], slip[done], elapsed[done]
+            if lanes.size:
+                run = np.clip(elapsed, 1, OPEN_LIMIT)
+                move = (self.target_scale[lanes] * RUN_RECIPROCAL[run]) >> 16
+                move = np.where(slip > 0, -move, np.where(slip < 0, move, 0))
+                band, integral, moves = normalized(self.band[lanes],
+                                                   self.integral[lanes] + move,
+                                                   self.target_step[lanes])
+                self.close_code[lanes, 0] = band
+                self.close_code[lanes, 1] = saturate(integral)
+                self.open_runs[lanes] = np.where(slip != 0, elapsed, 0)
+                self.opening[lanes] = False
+                self.close_at[lanes] = self.k + CLOSE_EDGES + moves
+        # The windows are held while the loop is open and start afresh at the
+        # release, keeping the record of exact windows. An edge of the inactive
+        # detector leaves the lead at LEAD, and _windows takes one off it here.
+        self.lead[held] = LEAD + 1
+        self.window_phase[held] = 0
+        return running & ~held
+
+    def _close(self, lanes):
+        """Corrected codes loaded in gear 0 while the DCO and the counters are held."""
+        code = self.close_code[lanes, 1]
+        self.landed[lanes] = self.close_code[lanes]
+        self.integral[lanes] = code
+        self.band[lanes] = self.close_code[lanes, 0]
+        self.refresh(lanes)
+        self.gear[lanes] = CLOSE_GEAR
+        self.reached[lanes] = CLOSE_GEAR
+        self.dwell[lanes] = 0
+        self.stall[lanes] = 0
+        self.residue[lanes] = code & 0xFFFF
+        self.fine[lanes] = code >> 16
+        self.history[lanes] = 0
+        self.filled[lanes] = 0
+        self.armed[lanes] = True
+        self.run[lanes] = 0
+        self.last[lanes] = False
+        self.refine_left[lanes] = 0
+        self.trend_valid[lanes] = False
+        self.trend_timer[lanes] = 0
+        self.mark_pending[lanes] = True
 
     def _gears(self, running, lock):
         # run of one-sided decisions among the filter's updates, saturating
@@ -315,8 +473,12 @@ class Service(Lanes):
 
         # A reversal at update n of a gear entered by an advance arms the
         # step-up only from n = arm_delay + 1 on; update 1 has dwell 0.
+        # Tracking is armed as soon as it is entered: a bias left by gear 2 that
+        # tracking can't hold shows up as a one-sided run, and waiting for a
+        # reversal let the phase run past 10 ps with the corner's noise.
         arms = reversal & (self.dwell >= self.arm_delay)
-        self.armed = np.where(up, True, np.where(advance, False, self.armed | arms))
+        fresh = up | (advance & (gear == TRACKING))
+        self.armed = np.where(fresh, True, np.where(advance, False, self.armed | arms))
         self.run = np.where(running, np.where(up, 0, run), self.run)
         self.last = np.where(running, decision, self.last)
         self.step_ups += up

@@ -4,11 +4,12 @@
 // saturating in 8.16 fixed point. Gears step down from the wide acquisition gear
 // to tracking when the lock detector allows it, or in timed mode after a fixed
 // number of updates, and step back up one gear when the last R decisions all
-// have one sign, so a supply step is taken up by a faster integrator. A gear
-// entered by an advance only steps up after a reversal on its update
+// have one sign, so a supply step is taken up by a faster integrator. Gears 1
+// and 2 entered by an advance only step up after a reversal on their update
 // ARM_DELAY + 1 or later, or after a run of STEP_UP_LONG (STEP_UP_LONG_GEAR1 in
-// gear 1, whose pull-in after gear 0 runs longer). A loop that spends
-// TIMEOUT updates outside tracking without reaching a new gear times out.
+// gear 1, whose pull-in after gear 0 runs longer), while tracking is armed as
+// soon as it is entered. A loop that spends TIMEOUT updates outside tracking
+// without reaching a new gear times out.
 // The gear 0 gains and the step-up settings have no defaults here, so that
 // pll_ctrl holds the only ones.
 module loop_filter #(
@@ -185,19 +186,20 @@ module loop_filter #(
       end else if (run) begin
         integ    <= nudge(integ, alpha, early);
         decision <= early;
-        // A gear entered by an advance starts disarmed, because the old gear's
-        // limit cycle can leave a one-sided tail that is no reason to step back.
-        // The advancing edge still applies the old beta and throws the phase,
-        // so a reversal among the first ARM_DELAY updates does not arm either.
-        // A run of STEP_UP_LONG still steps up, so a gear that never reverses
-        // is not stuck.
+        // Gears 1 and 2 entered by an advance start disarmed, because the old
+        // gear's limit cycle can leave a one-sided tail that is no reason to
+        // step back. The advancing edge still applies the old beta and throws
+        // the phase, so a reversal among the first ARM_DELAY updates does not
+        // arm either. A run of STEP_UP_LONG still steps up, so a gear that never
+        // reverses is not stuck. Tracking starts armed, because a bias left by
+        // gear 2 that tracking can't hold shows up only as a one-sided run.
         if (step_up) begin
           run_length <= '0;
           armed      <= 1'b1;
         end else begin
           run_length <= run_next;
           if (step_down)
-            armed <= 1'b0;
+            armed <= gear_next == TRACKING;
           else if (reversal && dwell >= DWELL_BITS'(ARM_DELAY))
             armed <= 1'b1;
         end

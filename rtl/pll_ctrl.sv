@@ -185,9 +185,12 @@ module pll_ctrl #(
     .cal_rvalid      (cal_rvalid)
   );
 
-  startup_sequencer sequencer (
+  startup_sequencer #(
+    .OFFSET_DEFAULT (HOP_OFFSET)
+  ) sequencer (
     .clk              (ref_clk),
     .rst_n            (rst_n),
+    .edges            (edges),
     .enable           (enable),
     .factor           (factor),
     .recalibrate      (recalibrate),

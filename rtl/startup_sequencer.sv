@@ -2,21 +2,28 @@
 // At enable each factor gets a band and a fine search, the loop closes with the
 // DCO and the counters released on one reference edge, and the settled band and
 // I are stored. A fine result beyond the hop rails is searched once more in the
-// neighbouring band, and the result nearer mid-scale is kept. The first factor whose I can also reach a neighbouring band is
-// locked there as well, and the difference of the two values of I becomes the
-// band-hop offset. In service a factor change loads the target's stored codes
-// corrected for drift and restarts the filter in gear 1, or in acquisition when
-// the correction exceeds 2 LSB, and a band hop restarts it in gear 1 or in gear 0
-// if it was there. A loss of lock re-searches the active factor and leaves the
-// stored codes alone, and a recalibration asked for while busy waits its turn.
+// neighbouring band, and the result nearer mid-scale is kept. The first factor
+// whose I can also reach a neighbouring band is locked there as well, and the
+// difference of the two values of I becomes the band-hop offset. In service a
+// factor change loads the target's stored codes corrected for drift and
+// restarts the filter in gear 1, or in acquisition when the correction exceeds
+// 2 LSB. After such a coarse change, with factors 8 and 16 stored, we hold the
+// landed code and count feedback edges against the reference until the first
+// missing or extra edge, whose timing gives the code's remaining error, and the
+// loop then closes from the corrected code as at calibration. A band hop
+// restarts the filter in gear 1 or in gear 0 if it was there. A loss of lock
+// re-searches the active factor and leaves the stored codes alone, and a
+// recalibration asked for while busy waits its turn.
 module startup_sequencer #(
   parameter int RETRIES        = 2,
   parameter int SWITCH_TIMEOUT = 255,
   parameter logic [1:0] CLOSE_GEAR  = 2'd0,
-  parameter logic [1:0] RELOCK_GEAR = 2'd1
+  parameter logic [1:0] RELOCK_GEAR = 2'd1,
+  parameter logic [23:0] OFFSET_DEFAULT = 24'h87_0000
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic [11:0] edges,
 
   // Control
   input  logic        enable,
@@ -111,7 +118,7 @@ module startup_sequencer #(
   typedef enum logic [4:0] {
     IDLE, PRESET_RUN, PREPARE, SEARCH_BAND, SEARCH_FINE, CLOSE, RELEASE, LOCK,
     OFFSET_HOP, OFFSET_LOCK, NEXT, ENTER, SERVICE, DRIFT, SCALE, CORRECT,
-    NORMALIZE, HOP, SWITCH, PARKED
+    NORMALIZE, HOP, SWITCH, OPEN, PARKED
   } state_t;
 
   localparam logic [1:0] SOURCE_LOOP = 2'd0;
@@ -123,6 +130,7 @@ module startup_sequencer #(
   localparam logic signed [39:0] RAIL_HIGH = 40'shE0_0000;
   localparam logic signed [39:0] TOP       = 40'shFF_FFFF;
   localparam logic signed [39:0] QUIET     = 40'sh02_0000;
+  localparam logic [6:0]         OPEN_LIMIT = 7'd80;
 
   state_t      state;
   state_t      after_release;
@@ -147,12 +155,24 @@ module startup_sequencer #(
   logic signed [39:0] drift;
   logic signed [39:0] scaled;
   logic signed [8:0]  band_change;
+  logic signed [39:0] band_product;
   logic signed [39:0] drift_next;
+  logic signed [39:0] sixteenth_next;
   logic signed [39:0] scaled_next;
+  logic signed [39:0] multiplicand;
+  logic [15:0]        multiplier;
   logic signed [55:0] product;
   logic signed [39:0] correction;
+  logic [23:0] cal_step;
+  logic        closing;
+  logic        open_ready;
+  logic [1:0]  open_lead;
+  logic [6:0]  open_cycles;
+  logic [11:0] open_expected;
+  logic [11:0] open_slip;
   logic               neighbour_up;
   logic signed [39:0] neighbour_i;
+  logic [23:0]        measured_step;
   logic [7:0]  switch_timer;
   logic        lock_good;
   logic        lock_failed;
@@ -204,6 +224,33 @@ module startup_sequencer #(
     endcase
   endfunction
 
+  // 2^16 / (j + 2.5), rounded, for the first slip seen j cycles into the open run
+  function automatic logic [15:0] run_reciprocal(input logic [6:0] j);
+    case (j)
+      1: return 16'd18725;   2: return 16'd14564;   3: return 16'd11916;   4: return 16'd10082;
+      5: return 16'd8738;    6: return 16'd7710;    7: return 16'd6899;    8: return 16'd6242;
+      9: return 16'd5699;    10: return 16'd5243;   11: return 16'd4855;   12: return 16'd4520;
+      13: return 16'd4228;   14: return 16'd3972;   15: return 16'd3745;   16: return 16'd3542;
+      17: return 16'd3361;   18: return 16'd3197;   19: return 16'd3048;   20: return 16'd2913;
+      21: return 16'd2789;   22: return 16'd2675;   23: return 16'd2570;   24: return 16'd2473;
+      25: return 16'd2383;   26: return 16'd2300;   27: return 16'd2222;   28: return 16'd2149;
+      29: return 16'd2081;   30: return 16'd2016;   31: return 16'd1956;   32: return 16'd1900;
+      33: return 16'd1846;   34: return 16'd1796;   35: return 16'd1748;   36: return 16'd1702;
+      37: return 16'd1659;   38: return 16'd1618;   39: return 16'd1579;   40: return 16'd1542;
+      41: return 16'd1507;   42: return 16'd1473;   43: return 16'd1440;   44: return 16'd1409;
+      45: return 16'd1380;   46: return 16'd1351;   47: return 16'd1324;   48: return 16'd1298;
+      49: return 16'd1273;   50: return 16'd1248;   51: return 16'd1225;   52: return 16'd1202;
+      53: return 16'd1181;   54: return 16'd1160;   55: return 16'd1140;   56: return 16'd1120;
+      57: return 16'd1101;   58: return 16'd1083;   59: return 16'd1066;   60: return 16'd1049;
+      61: return 16'd1032;   62: return 16'd1016;   63: return 16'd1001;   64: return 16'd986;
+      65: return 16'd971;    66: return 16'd957;    67: return 16'd943;    68: return 16'd930;
+      69: return 16'd917;    70: return 16'd904;    71: return 16'd892;    72: return 16'd880;
+      73: return 16'd868;    74: return 16'd857;    75: return 16'd846;    76: return 16'd835;
+      77: return 16'd824;    78: return 16'd814;    79: return 16'd804;    80: return 16'd794;
+      default: return 16'd0;
+    endcase
+  endfunction
+
   function automatic logic [23:0] clamp_code(input logic signed [39:0] value);
     if (value < 0)
       clamp_code = 24'h00_0000;
@@ -222,10 +269,12 @@ module startup_sequencer #(
   assign source       = state == SEARCH_BAND ? SOURCE_BAND
                       : state == SEARCH_FINE ? SOURCE_FINE : SOURCE_LOOP;
 
-  assign detector_restart = !detector_active;
+  // The open run and its close hold the windows, so the record of exact windows
+  // survives to the release.
+  assign detector_restart = !detector_active && state != OPEN && !closing;
   assign detector_active  = running || state == OFFSET_HOP || state == DRIFT || state == SCALE
-                          || state == CORRECT || state == NORMALIZE || state == HOP
-                          || state == SWITCH;
+                          || state == CORRECT || (state == NORMALIZE && !closing)
+                          || state == HOP || state == SWITCH;
   assign detector_armed   = detector_active && gear != 2'd0;
 
   assign lock_good   = gear == TRACKING && freq_lock && balanced;
@@ -286,12 +335,30 @@ module startup_sequencer #(
   assign switch_fine = target_code[23:16];
 
   // Drift arithmetic in 2^-16 LSB
-  assign band_change = $signed({2'b00, band}) - $signed({2'b00, cal_band[factor_active]});
-  assign drift_next  = $signed({16'd0, integ}) - $signed({16'd0, cal_i[factor_active]})
-                     - band_change * $signed({16'd0, offset});
-  assign scaled_next = drift * $signed({35'd0, n_of(factor_active)});
-  assign product     = scaled * $signed({42'd0, reciprocal_of(target_factor)});
-  assign correction  = 40'(product >>> 16);
+  // The stored codes are in the LSB of calibration, so whole bands count at the
+  // band step measured then. The band product gives the hops since calibration
+  // in DRIFT, and in SCALE the span from factor 8's band to factor 16's.
+  assign band_change    = state == SCALE
+                        ? $signed({2'b00, cal_band[0]}) - $signed({2'b00, cal_band[5]})
+                        : $signed({2'b00, band}) - $signed({2'b00, cal_band[factor_active]});
+  assign band_product   = band_change * $signed({16'd0, cal_step});
+  assign drift_next     = $signed({16'd0, integ}) - $signed({16'd0, cal_i[factor_active]})
+                        - band_product;
+  assign sixteenth_next = band_product - ($signed({16'd0, cal_i[0]}) - $signed({16'd0, cal_i[5]}));
+  assign scaled_next    = drift * $signed({35'd0, n_of(factor_active)});
+
+  // One product: the correction in CORRECT, the open run's scale 8 D / N in
+  // NORMALIZE and the open run's move in OPEN
+  assign multiplicand = state == NORMALIZE ? drift <<< 3 : scaled;
+  assign multiplier   = state == OPEN ? run_reciprocal(open_cycles)
+                                      : {2'b00, reciprocal_of(target_factor)};
+  assign product      = multiplicand * $signed({40'd0, multiplier});
+  assign correction   = 40'(product >>> 16);
+
+  // Open run after a coarse change, with factors 8 and 16 stored
+  assign open_ready = after_switch == SERVICE && !target_band_hop && target_gear == CLOSE_GEAR
+                    && cal_valid[0] && cal_valid[5] && scaled > 0;
+  assign open_slip  = edges - open_expected;
 
   // Fine results beyond the hop rails, and which of two lies nearer mid-scale
   assign fine_low  = fine_result < RAIL_LOW[23:16] && search_band != 7'd127;
@@ -300,9 +367,11 @@ module startup_sequencer #(
                        < (first_fine[7] ? first_fine - 8'd128 : 8'd128 - first_fine);
 
   // Neighbouring band for the offset, on the side where I sits
-  assign neighbour_up = band != 7'd127 && (integ[23] == 1'b0 || band == 7'd0);
-  assign neighbour_i  = neighbour_up ? $signed({16'd0, integ}) + $signed({16'd0, offset})
-                                     : $signed({16'd0, integ}) - $signed({16'd0, offset});
+  assign neighbour_up  = band != 7'd127 && (integ[23] == 1'b0 || band == 7'd0);
+  assign neighbour_i   = neighbour_up ? $signed({16'd0, integ}) + $signed({16'd0, offset})
+                                      : $signed({16'd0, integ}) - $signed({16'd0, offset});
+  assign measured_step = clamp_code(target_up ? 40'(integ) - 40'(cal_i[cal_factor])
+                                              : 40'(cal_i[cal_factor]) - 40'(integ));
 
   // Calibration memory read port, index 6 is the band-hop offset
   always_comb begin
@@ -356,6 +425,11 @@ module startup_sequencer #(
       recalibrate_pending <= 1'b0;
       drift               <= '0;
       scaled              <= '0;
+      cal_step            <= OFFSET_DEFAULT;
+      closing             <= 1'b0;
+      open_lead           <= 2'd0;
+      open_cycles         <= 7'd0;
+      open_expected       <= 12'd0;
       switch_request      <= 1'b0;
       switch_timer        <= 8'd0;
       prepared            <= 1'b0;
@@ -387,6 +461,7 @@ module startup_sequencer #(
           offset_value    <= cal_wi;
           offset_load     <= 1'b1;
           offset_measured <= 1'b1;
+          cal_step        <= cal_wi;
         end
       end
 
@@ -405,6 +480,7 @@ module startup_sequencer #(
         div_rst             <= 1'b1;
         prepared            <= 1'b0;
         recalibrate_pending <= 1'b0;
+        closing             <= 1'b0;
       end else if (calibration) begin
         // A new enable also starts a new record of lock
         if (state == IDLE)
@@ -514,6 +590,7 @@ module startup_sequencer #(
           RELEASE: begin
             dco_en  <= 1'b1;
             div_rst <= 1'b0;
+            closing <= 1'b0;
             state   <= after_release;
           end
 
@@ -563,8 +640,8 @@ module startup_sequencer #(
 
           OFFSET_LOCK: begin
             if (lock_good) begin
-              offset_value    <= clamp_code(target_up ? 40'(integ) - 40'(cal_i[cal_factor])
-                                                      : 40'(cal_i[cal_factor]) - 40'(integ));
+              offset_value    <= measured_step;
+              cal_step        <= measured_step;
               offset_load     <= 1'b1;
               offset_measured <= 1'b1;
               offset_pending  <= 1'b0;
@@ -632,15 +709,18 @@ module startup_sequencer #(
             end
           end
 
-          // Drift since calibration in 2^-16 LSB, with hops counted at the offset
+          // Drift since calibration in 2^-16 LSB, with hops counted at the band step
           DRIFT: begin
             drift <= drift_next;
             state <= SCALE;
           end
 
-          // The relative fine step grows with f, so drift in LSB scales by N_active / N_target
+          // The relative fine step grows with f, so drift in LSB scales by
+          // N_active / N_target. The drift register is free from here on and
+          // takes D = T_ref / 16 in calibration LSB, for the open run's scale.
           SCALE: begin
             scaled <= scaled_next;
+            drift  <= sixteenth_next;
             state  <= CORRECT;
           end
 
@@ -655,16 +735,26 @@ module startup_sequencer #(
             state           <= NORMALIZE;
           end
 
-          // Bring I back between the hop rails with whole bands
+          // Bring I back between the hop rails with whole bands, then switch, or
+          // close after an open run
           NORMALIZE: begin
+            scaled <= correction;
             if (target_i >= RAIL_HIGH && target_band != 7'd0) begin
               target_band <= target_band - 7'd1;
-              target_i    <= target_i - 40'(offset);
+              target_i    <= target_i - 40'(cal_step);
               target_gear <= CLOSE_GEAR;
             end else if (target_i < RAIL_LOW && target_band != 7'd127) begin
               target_band <= target_band + 7'd1;
-              target_i    <= target_i + 40'(offset);
+              target_i    <= target_i + 40'(cal_step);
               target_gear <= CLOSE_GEAR;
+            end else if (closing) begin
+              close_band    <= target_band;
+              close_i       <= target_code;
+              close_gear    <= CLOSE_GEAR;
+              after_release <= SERVICE;
+              dco_en        <= 1'b0;
+              div_rst       <= 1'b1;
+              state         <= CLOSE;
             end else begin
               switch_request <= 1'b1;
               switch_timer   <= 8'd0;
@@ -687,7 +777,8 @@ module startup_sequencer #(
               p             <= p_of(target_factor);
               s             <= s_of(target_factor);
               factor_active <= target_factor;
-              state         <= after_switch;
+              open_lead     <= 2'd2;
+              state         <= state_t'(open_ready ? OPEN : after_switch);
             end else if (switch_timer == 8'(SWITCH_TIMEOUT)) begin
               // No feedback edges: restart the factor from a search
               lol        <= after_switch == SERVICE ? 1'b1 : lol;
@@ -697,6 +788,26 @@ module startup_sequencer #(
               state      <= state_t'(after_switch == SERVICE ? PREPARE : NEXT);
             end else begin
               switch_timer <= switch_timer + 8'd1;
+            end
+          end
+
+          // The count reaches us two edges late, so the baseline is taken two
+          // edges after the load. The first missed (or extra) edge after j
+          // cycles moves the held code up (or down) by C_N / (j + 2.5).
+          OPEN: begin
+            if (open_lead != 2'd0) begin
+              open_lead     <= open_lead - 2'd1;
+              open_expected <= edges + 12'd1;
+              open_cycles   <= 7'd1;
+            end else if (open_slip != 12'd0 || open_cycles == OPEN_LIMIT) begin
+              target_band <= band;
+              target_i    <= open_slip == 12'd0 ? 40'(integ)
+                           : open_slip[11] ? 40'(integ) + correction : 40'(integ) - correction;
+              closing     <= 1'b1;
+              state       <= NORMALIZE;
+            end else begin
+              open_expected <= open_expected + 12'd1;
+              open_cycles   <= open_cycles + 7'd1;
             end
           end
 

@@ -1,12 +1,15 @@
 """Results reading of the logic bench."""
 
 import importlib.util
+import os
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+LOGIC = ROOT / "tests" / "logic"
 
 
 def bench():
@@ -42,3 +45,21 @@ def test_uncounted_failure_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(module.BenchError):
         module.read_results(path)
+
+
+# Helpers of the cases
+def logic_cases():
+    os.environ.setdefault("LOGIC_PARAMS", str(ROOT / "model" / "params" / "typical.toml"))
+    for path in (str(LOGIC), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    import logic_cases
+    return logic_cases
+
+
+def test_held_spans():
+    cases = logic_cases()
+    assert cases.held_spans([1, 1, 0, 0, 1, 0, 1]) == [(2, 3), (5, 5)]
+    assert cases.held_spans([0, 1, 1, 0]) == [(0, 0), (3, 3)]
+    assert cases.held_spans([1, 1, 1]) == []
+

@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 import sys
 from pathlib import Path
 from xml.etree import ElementTree
@@ -12,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "tests" / "logic"
 PARAMS = ROOT / "model" / "params" / "typical.toml"
 
-CASES = ("mirror_service",)
+CASES = ("mirror_service", "mirror_open_run")
 
 # Cases that differ on the tree as it stands, each with its reason
 KNOWN_MISSES = {}
@@ -176,3 +177,16 @@ def test_garbled_row_fails():
         mirror.first_difference([(1, 0)], [(1, 0, 2)])
     with pytest.raises(ValueError):
         mirror.first_difference([(1.5, 0, 2)], [(1, 0, 2)])
+
+
+# Constants that the sequencer holds as the model does
+def test_run_reciprocal_table_matches_the_model():
+    from model.service import OPEN_LIMIT, RUN_RECIPROCAL
+    text = (ROOT / "rtl" / "startup_sequencer.sv").read_text()
+    body = re.search(r"function automatic logic \[15:0\] run_reciprocal.*?endfunction", text,
+                     re.S).group(0)
+    table = {int(j): int(value) for j, value in re.findall(r"(\d+): return 16'd(\d+);", body)}
+    assert table == {j: int(RUN_RECIPROCAL[j]) for j in range(1, OPEN_LIMIT + 1)}
+    limit = re.search(r"OPEN_LIMIT = 7'd(\d+);", text)
+    assert limit and int(limit.group(1)) == OPEN_LIMIT
+

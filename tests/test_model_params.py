@@ -67,3 +67,77 @@ def test_fine_255_must_be_faster(tmp_path):
     params.period_fine255_s[5] = params.period_fine0_s[5] * 1.01
     with pytest.raises(ParameterError):
         params.check()
+
+
+# drift rows
+
+DRIFT = CASES / "model_params_drift.toml"
+
+
+def test_drift_rows_load_as_written():
+    params = load(DRIFT)
+    assert params.drift_periods.shape == (4, 6)
+    assert params.drift_periods[1].tolist() == [0.735, 25.0, 41, 2.68e-10, 2.65e-10, 2.62e-10]
+    assert params.drift_periods[2, :3].tolist() == [0.665, 0.0, 40]
+
+
+def test_a_set_without_drift_rows_has_none():
+    assert load(SMALL).drift_periods.shape == (0, 6)
+
+
+def test_drift_rows_round_trip(tmp_path):
+    params = load(DRIFT)
+    path = tmp_path / "again.toml"
+    dump(params, path, "tests/test_model_params.py", "none")
+    assert np.array_equal(load(path).drift_periods, params.drift_periods)
+    assert "[drift_table]" in path.read_text()
+    assert "  [0.665, 0.0, 40, 2.8e-10, 2.76e-10, 2.73e-10]," in path.read_text()
+
+
+def test_no_drift_rows_round_trip(tmp_path):
+    path = tmp_path / "again.toml"
+    dump(load(SMALL), path, "tests/test_model_params.py", "none")
+    assert "drift_periods = []" in path.read_text()
+    assert load(path).drift_periods.shape == (0, 6)
+
+
+@pytest.mark.parametrize("name", ["model_params_drift_garbled.toml",
+                                  "model_params_drift_truncated.toml"])
+def test_bad_drift_row_files_fail(name):
+    with pytest.raises(ParameterError):
+        load(CASES / name)
+
+
+def edited_drift(tmp_path, old, new):
+    text = DRIFT.read_text()
+    assert old in text
+    path = tmp_path / "edited.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+ROW = "[0.735, 25.0, 40, 2.64e-10, 2.61e-10, 2.58e-10]"
+
+
+@pytest.mark.parametrize("new", [
+    "[0.735, 25.0, 40, 2.64e-10, 2.61e-10, 2.58e-10, 2.5e-10]",    # seven values
+    "[0.735, 25.0, 40.5, 2.64e-10, 2.61e-10, 2.58e-10]",           # half a band
+    "[0.735, 25.0, -1, 2.64e-10, 2.61e-10, 2.58e-10]",             # below band 0
+    "[0.735, 25.0, 40, 2.64e-10, 2.61e-10, 2.66e-10]",             # 255 slower than 0
+    "[0.735, 25.0, 40, 2.64e-10, 0.0, 2.58e-10]",                  # no period
+    "[0.0, 25.0, 40, 2.64e-10, 2.61e-10, 2.58e-10]",               # no supply
+    "[0.735, 25.0, 40, 2.64e-10, nan, 2.58e-10]",
+    "[0.7350000004, 25.0, 41, 2.64e-10, 2.61e-10, 2.58e-10]",      # band 41 twice at one point
+    '[0.735, 25.0, 40, 2.64e-10, "2.61e-10", 2.58e-10]',
+])
+def test_bad_drift_rows_fail(tmp_path, new):
+    with pytest.raises(ParameterError):
+        load(edited_drift(tmp_path, ROW, new))
+
+
+def test_a_file_cut_inside_the_rows_fails(tmp_path):
+    text = DRIFT.read_text()
+    path = tmp_path / "cut.toml"
+    path.write_text(text[:text.index("2.65e-10")])
+    with pytest.raises(ParameterError):
+        load(path)

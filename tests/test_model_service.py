@@ -5,8 +5,9 @@ from model.dco import DCO
 from model.figures import setting_for
 from model.loop import T_REF, TRACKING, Gains, Noise
 from model.params import load
-from model.service import (FACTORS, HOP_LATENCY, OFFSET_DEFAULT, SUM_WINDOW, TIMEOUT, W,
-                           Service, close_codes)
+from model.service import (CLOSE_EDGES, CLOSE_GEAR, FACTORS, HOP_LATENCY, LEAD, OFFSET_DEFAULT,
+                           OPEN_LIMIT, RUN_RECIPROCAL, SUM_WINDOW, TIMEOUT, W, Calibration,
+                           Service, close_codes, slip_scale)
 
 SMALL = __import__("pathlib").Path(__file__).parent / "cases" / "model_params_small.toml"
 LSB = 65536
@@ -295,3 +296,96 @@ def test_rail_rule_keeps_the_nearer_or_the_first(monkeypatch):
     # a target beyond the neighbouring band searches out to its end
     monkeypatch.setattr(bands, "fine_for", lambda band, frequency: 0.0 if band == 40 else None)
     assert close_codes(bands, bands.frequency(41, 0) + 300) == (41, 255)
+
+
+# Open run after a coarse change
+def test_run_reciprocals_known():
+    # 2^16 / (j + 2.5), rounded, as the sequencer's table holds them
+    assert RUN_RECIPROCAL.size == OPEN_LIMIT + 1 and RUN_RECIPROCAL[0] == 0
+    known = {1: 18725, 2: 14564, 3: 11916, 10: 5243, 40: 1542, 79: 804, 80: 794}
+    assert {j: int(RUN_RECIPROCAL[j]) for j in known} == known
+
+
+def test_slip_scale_known_answers():
+    # 60 bands of 70 LSB between 8 and 16, and I of 8 30 LSB under I of 16
+    cal = Calibration(band=np.array([100, 90, 80, 60, 50, 40]),
+                      integral=np.array([90, 100, 110, 120, 130, 120]) * LSB,
+                      offset=70 * LSB, cycles=np.zeros(6))
+    scale = slip_scale(cal)
+    # D = 60 * 70 + 30 = 4230 LSB, a sixteenth of T_ref, and C_N = 8 D / N
+    assert scale[8] == 4230 * LSB and scale[16] == 2115 * LSB
+    assert scale[12] == 8 * 4230 * 5461 and scale[9] == 8 * 4230 * 7282
+    # the band step is the calibration's, whatever the others' codes
+    cal.integral[2] = 0
+    assert slip_scale(cal)[8] == 4230 * LSB
+    cal.integral = np.array([None, 1, 2, 3, 4, 5], dtype=object)
+    assert slip_scale(cal) is None
+
+
+def open_run(dco, error_lsb, cycles=400):
+    """A lane at N = 16 switched to its own exact code moved by error_lsb, with an
+    open run; the state after each edge."""
+    loop = service(dco, cycles=cycles + 2 * W + 10)
+    band, exact = loop.band[0], loop.integral[0]
+    # two windows in lock first, for a record of exact windows
+    for _ in range(2 * W + 4):
+        loop.step(hops=False)
+    assert loop.freq_lock[0]
+    step = dco.period(band, 127.5) - dco.period(band, 128.5)
+    scale = int(round(T_REF / (2 * 16 * step) * LSB))
+    loop.request(np.array([0]), loop.k, FACTORS.index(16), band, exact + error_lsb * LSB,
+                 CLOSE_GEAR, 2, scale=scale, step=100 * LSB)
+    rows = []
+    for _ in range(cycles):
+        loop.step(hops=False)
+        rows.append(dict(k=loop.k - 1, pending=bool(loop.pending[0]),
+                         opening=bool(loop.opening[0]), close_at=int(loop.close_at[0]),
+                         running=bool(loop.running[0]), integral=int(loop.integral[0]),
+                         gear=int(loop.gear[0]), decision=bool(loop.decision[0]),
+                         lead=int(loop.lead[0]), windows=int(loop.windows[0]),
+                         exact=bool(loop.exact[0].all()), run=int(loop.open_runs[0])))
+    return loop, exact, rows
+
+
+def test_open_run_edges_follow_the_sequencer(dco):
+    loop, exact, rows = open_run(dco, 90)
+    load = next(row for row in rows if not row["pending"])
+    # the load holds the landed code, with the filter stopped
+    assert load["opening"] and not load["running"] and load["gear"] == CLOSE_GEAR
+    assert load["integral"] == exact + 90 * LSB
+    seen = next(row for row in rows if row["close_at"] >= 0)
+    assert seen["run"] == seen["k"] - load["k"] > 0
+    release = seen["close_at"]
+    assert release == seen["k"] + CLOSE_EDGES
+    by_edge = {row["k"]: row for row in rows}
+    # I holds through the open run and takes the corrected code one edge before the release
+    assert all(by_edge[k]["integral"] == exact + 90 * LSB for k in range(load["k"], release - 1))
+    closed = by_edge[release - 1]["integral"]
+    assert closed < exact + 90 * LSB and not by_edge[release - 1]["running"]
+    # the release restarts the loop, and the first update after it uses a late
+    assert by_edge[release]["running"] and not by_edge[release]["decision"]
+    assert by_edge[release]["integral"] == closed
+    assert by_edge[release + 1]["integral"] == closed + 2 * LSB
+    # the windows start two edges after the release and keep their record
+    assert by_edge[release]["lead"] == LEAD and by_edge[release - 1]["lead"] == LEAD
+    assert by_edge[release]["windows"] == 2 and by_edge[release]["exact"]
+    assert loop.miscounts[0] == 0
+
+
+def test_open_run_moves_towards_the_code_by_sign(dco):
+    landings = {}
+    for error in (-90, 90):
+        loop, exact, _ = open_run(dco, error)
+        assert loop.open_runs[0] > 0, error
+        landings[error] = (int(loop.landed[0, 1]) - exact) / LSB
+    # a slow code (below the exact one) misses an edge and moves up, a fast one down
+    assert 0 > landings[-90] > -90 * 0.5 and 0 < landings[90] < 90 * 0.5
+
+
+def test_open_run_without_a_slip_keeps_the_code(dco):
+    loop, exact, rows = open_run(dco, 1, cycles=OPEN_LIMIT + 40)
+    seen = next(row for row in rows if row["close_at"] >= 0)
+    load = next(row for row in rows if not row["pending"])
+    assert seen["k"] - load["k"] == OPEN_LIMIT and loop.open_runs[0] == 0
+    assert loop.landed[0].tolist() == [loop.band[0], exact + LSB]
+

@@ -171,6 +171,16 @@ def test_offset_measured_at_the_first_factor_that_reaches_its_neighbour(dco):
     assert cal.offset != OFFSET_DEFAULT
 
 
+def test_tracking_is_armed_when_an_advance_enters_it(dco):
+    loop = service(dco)
+    # gear 2 advances into tracking armed, so R one-sided decisions step it up
+    gears = rule(loop, [True] * R, gear=2, armed=False, run=0, dwell=100, lock=[0])
+    assert gears == [TRACKING] * (R - 1) + [2]
+    # gear 1 advances into gear 2 disarmed, and the same run does not
+    gears = rule(loop, [True] * R, gear=1, armed=True, run=0, dwell=100, lock=[0])
+    assert gears == [2] * R and not loop.armed[0]
+
+
 def test_arm_delay_skips_the_reversals_of_the_first_updates(dco):
     loop = service(dco, gains=Gains(step_up=R, arm_delay=2))
     # entered by an advance: a reversal at the gear's second update does not arm it

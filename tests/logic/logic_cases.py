@@ -1,12 +1,15 @@
 """Loop logic cases in closed loop around the model's DCO and detector."""
 
+import functools
 import itertools
 import os
 
 import cocotb
 import numpy as np
 
+from model.loop import Gains, Noise
 from model.params import load
+from model.service import calibrate
 from plant import FACTORS, RATIOS, REF_PERIOD_PS, Plant
 
 CTRL, STATUS, CODES, GAINS, CAL = 0x00, 0x04, 0x08, 0x0C, 0x10
@@ -23,6 +26,12 @@ DEFAULT_OFFSET = 0x87 << 16
 SWEEP_STEP_LSB = 16.0
 SWEEP_SETTLE = 64
 SWEEP_RETURN = 3000
+SWEEP_STEPS = 24
+
+# A coarse change after the far end of supply and temperature, and the limit on
+# its relock through the open run
+FAR_END = (0.735, 105.0)
+OPEN_RELOCK_CYCLES = 375
 
 # Supply step in lock, and the cycles allowed for the phase to come back
 SUPPLY_STEP_V = 0.003
@@ -116,6 +125,36 @@ async def load_codes(plant, factors=range(6), offset=None, vdd=None, temp=None):
     await plant.write(CAL, cal_word(6, 0, offset if offset is not None else true_offset(plant, 5)))
 
 
+async def store_calibration(plant, factors=range(6)):
+    """Stores the model's noiseless calibration at the plant's conditions: the
+    given factors' codes and the band-hop offset."""
+    found = calibrate(plant.dco, Gains(), Noise(), plant.params.detector_offset_s)
+    for index in factors:
+        await plant.write(CAL, cal_word(index, int(found.band[index]), int(found.integral[index])))
+    await plant.write(CAL, cal_word(6, 0, found.offset))
+    return found
+
+
+def sweep_steps(plant, factor, start, end, step_lsb=SWEEP_STEP_LSB):
+    """Steps of a move of (vdd, temp) from start to end, each moving the factor's
+    exact code by at most step_lsb with whole bands at the true band step."""
+    band, code = exact_codes(plant, factor, *start)
+    far_band, far_code = exact_codes(plant, factor, *end)
+    span = abs((far_code - code) - (far_band - band) * true_offset(plant, factor)) / LSB
+    return max(SWEEP_STEPS, int(np.ceil(span / step_lsb)))
+
+
+def held_spans(dco_en):
+    """(first, last) indices of each run of samples with the DCO held."""
+    held = np.flatnonzero(np.asarray(dco_en) == 0)
+    if held.size == 0:
+        return []
+    breaks = np.flatnonzero(np.diff(held) > 1)
+    firsts = np.concatenate([held[:1], held[breaks + 1]])
+    lasts = np.concatenate([held[breaks], held[-1:]])
+    return list(zip(firsts.tolist(), lasts.tolist()))
+
+
 async def wait_for(plant, condition, limit, step=16):
     """Cycles until condition() holds, checked every step cycles, or None."""
     waited = 0
@@ -174,21 +213,23 @@ def settled_at(errors, window_ps=LOCK_WINDOW_PS):
 
 
 class Watch:
-    """Per-cycle samples of a few outputs."""
+    """Per-cycle samples of a few outputs, or of inner signals by dotted names,
+    after each falling edge or, with rising, as each rising edge takes them."""
 
-    def __init__(self, plant, names):
+    def __init__(self, plant, names, rising=False):
         self.names = names
         self.rows = []
         self.plant = plant
-        plant.watchers.append(self)
+        self.hooks = plant.rise_watchers if rising else plant.watchers
+        self.hooks.append(self)
 
     def __call__(self, plant):
         dut = plant.dut
-        self.rows.append([plant.cycle] + [int(getattr(dut, name).value)
-                                          for name in self.names])
+        values = [functools.reduce(getattr, name.split("."), dut).value for name in self.names]
+        self.rows.append([plant.cycle] + [int(value) for value in values])
 
     def stop(self):
-        self.plant.watchers.remove(self)
+        self.hooks.remove(self)
 
     def column(self, name):
         index = self.names.index(name) + 1
@@ -442,6 +483,108 @@ async def drift_held_by_hops(dut):
     assert hops >= 1, "no band hop across the temperature range"
     assert dut.lol.value == 0, "LOL after the sweep"
     assert dut.locked.value == 1, "not locked after the sweep"
+
+
+@cocotb.test()
+async def open_run_after_far_drift(dut):
+    """16 to 8 after a sweep to 0.735 V and 105 C: open run and relock within 1.5 us (E1)."""
+    plant = await start(dut, seed=18)
+    active, target = 5, 0
+    nominal = (PARAMS.vdd, PARAMS.temp)
+    await store_calibration(plant)
+    await plant.write(CTRL, ctrl_word(factor=active, skip_cal=1))
+    assert await wait_tracking(plant, 3000) is not None, "no lock in the tracking gear"
+
+    # Steps that the loop follows back to tracking, as in the drift sweep, with
+    # hops wherever the sweep moves N = 16 to another band
+    steps = sweep_steps(plant, active, nominal, FAR_END)
+    crossing = exact_codes(plant, active, *nominal)[0] != exact_codes(plant, active, *FAR_END)[0]
+    for step in range(1, steps + 1):
+        conditions = tuple(a + step / steps * (b - a) for a, b in zip(nominal, FAR_END))
+        plant.set_conditions(*conditions)
+        await plant.cycles(SWEEP_SETTLE)
+        back = await wait_tracking(plant, SWEEP_RETURN)
+        assert dut.lol.value == 0, f"LOL at {conditions[0]:.3f} V and {conditions[1]:.1f} C"
+        assert back is not None, f"not back in tracking after sweep step {step} of {steps}"
+    assert await wait_settled(plant, SWEEP_RETURN) is not None, "tracking never reversed"
+    hops = (await plant.read(STATUS)) >> 16 & 0xFF
+    assert hops or not crossing, "no band hop in a sweep across bands"
+
+    # The change, with the detector's miscount taken as each edge takes it
+    watch = Watch(plant, ["view", "lol"])
+    windows = Watch(plant, ["ctrl.miscount"], rising=True)
+    start_error = len(plant.phase_errors)
+    await plant.write(CTRL, ctrl_word(factor=target, skip_cal=1))
+    settled = await relock_cycles(plant, start_error, limit=OPEN_RELOCK_CYCLES)
+    back = await wait_tracking(plant, 3000)
+    watch.stop()
+    windows.stop()
+
+    held = held_spans(watch.column("view") >> 21 & 1)
+    cocotb.log.info(f"{hops} hops in {steps} steps, DCO held at {held} after the change, "
+                    f"relock after {settled} cycles")
+    failures = []
+    if not held:
+        failures.append("no close after the change, so no open run")
+    if settled is None or settled > OPEN_RELOCK_CYCLES:
+        failures.append(f"relock at cycle {settled}")
+    if watch.column("lol").max():
+        failures.append("LOL after the change")
+    if windows.column("ctrl.miscount").max():
+        failures.append("a window miscounted after the change")
+    if back is None:
+        failures.append("not back in tracking")
+    assert not failures, "; ".join(failures)
+
+
+@cocotb.test()
+async def coarse_change_without_factor_16(dut):
+    """With factor 16 never stored a coarse change closes in gear 0 at once, with no open run."""
+    plant = await start(dut, seed=19)
+    active, target = 4, 0
+
+    # Codes stored for N = 8 to 14 alone, as after a calibration that could not reach 16
+    await load_codes(plant, factors=range(5))
+    plant.set_conditions(*FAR_END)
+    band, code = exact_codes(plant, active, *FAR_END)
+    await plant.write(CAL, cal_word(active, band, code))
+    await plant.write(CAL, cal_word(5, store=0))
+    stored = await plant.read(CAL)
+    assert not stored >> 26 & 1, "factor 16 is stored"
+    await plant.write(CTRL, ctrl_word(factor=active, skip_cal=1))
+    assert await wait_for(plant, lambda: dut.locked.value == 1, 3000) is not None, \
+        "no lock at the active factor"
+    await plant.cycles(64)
+    band, code = exact_codes(plant, active)
+    await plant.write(CAL, cal_word(active, band, code))
+
+    # The filter runs on the edge after the write and is frozen from the next
+    # one, so I first moves again at the load
+    watch = Watch(plant, ["view", "gear", "integ", "lol", "ctrl.filter_run"])
+    start_error = len(plant.phase_errors)
+    written = await plant.write(CTRL, ctrl_word(factor=target, skip_cal=1))
+    settled = await relock_cycles(plant, start_error)
+    watch.stop()
+
+    cycles = np.array([row[0] for row in watch.rows])
+    integ = watch.column("integ")
+    frozen = int(np.flatnonzero(cycles == written + 1)[0])
+    moved = np.flatnonzero(integ[frozen + 1:] != integ[frozen]) + frozen + 1
+    assert moved.size, "the change never loaded the filter"
+    load = int(moved[0])
+    gear = watch.column("gear")
+    failures = []
+    if gear[load] != 0:
+        failures.append(f"loaded in gear {gear[load]}, so the correction was not coarse")
+    if not watch.column("ctrl.filter_run")[load]:
+        failures.append("the filter held the code after the load")
+    if held_spans(watch.column("view") >> 21 & 1):
+        failures.append("the DCO was held after the change")
+    if settled is None or settled > RELOCK_CYCLES:
+        failures.append(f"relock at cycle {settled}")
+    if watch.column("lol").max():
+        failures.append("LOL after the change")
+    assert not failures, "; ".join(failures)
 
 
 # Service on the shipped gains

@@ -1,12 +1,17 @@
 """The model's service loop against the RTL, edge by edge, without noise."""
 
+from pathlib import Path
+
 import numpy as np
 import cocotb
 
-from logic_cases import CAL, CTRL, GAINS, LSB, PARAMS, cal_word, ctrl_word, load_codes, wait_for
+from logic_cases import (CAL, CTRL, FAR_END, GAINS, LSB, PARAMS, cal_word, ctrl_word, load_codes,
+                         store_calibration, sweep_steps, wait_for)
 from model.dco import DCO
 from model.loop import Gains, Noise
-from model.service import CHANGE_LATENCY, Calibration, Service, corrected_target
+from model.params import load
+from model.service import (CHANGE_LATENCY, CLOSE_GEAR, FACTORS, Calibration, Service,
+                           corrected_target, slip_scale)
 from plant import RATIOS, REF_PERIOD_PS, START_DELAY_PS, Plant
 
 ACTIVE, TARGET = 0, 1           # factor indices, N = 8 then N = 9
@@ -19,6 +24,13 @@ RAIL = 32                       # hop rail, whole LSB
 PAST_RAIL_LSB = 1.0
 STEP_LSB = 10.0                 # supply step at N = 9, as a move of the exact code
 REF_RATE = 1e12 / REF_PERIOD_PS
+
+# Open run: 16 to 8 after the supply and temperature moved with hops, on the
+# fast set, whose whole band table drifts the two factors' bands apart the most.
+# The sweep's steps stay within what gear 1 holds, so no hop comes in gear 0.
+FAST = load(Path(__file__).resolve().parents[2] / "model" / "params" / "fast.toml")
+SWEEP_LSB = 5.0
+SWEEP_SETTLE = 64
 
 FIELDS = ("I", "gear", "band")
 
@@ -111,9 +123,9 @@ class MirrorPlant(Plant):
                                 int(ctrl.filter_run.value), int(ctrl.filter_load.value))
 
 
-async def start(dut):
+async def start(dut, params=PARAMS):
     dut.rst_n.value = 0
-    plant = MirrorPlant(dut, PARAMS)
+    plant = MirrorPlant(dut, params)
     plant.task = cocotb.start_soon(plant.run())
     await plant.cycles(3)
     dut.rst_n.value = 1
@@ -182,13 +194,13 @@ def rail_conditions(dco, factor, vdd, temp, above=8.0, step=0.5):
     return best
 
 
-async def settle(plant, limit=LOCK_LIMIT):
-    """Waits for lock in the tracking gear, then HOLD edges more."""
+async def settle(plant, limit=LOCK_LIMIT, hold=HOLD):
+    """Waits for lock in the tracking gear, then hold edges more."""
     dut = plant.dut
     waited = await wait_for(plant, lambda: dut.locked.value == 1 and dut.gear.value == 3, limit)
     if waited is None:
         return None
-    await plant.cycles(HOLD)
+    await plant.cycles(hold)
     return plant.cycle
 
 
@@ -217,6 +229,19 @@ def run_model(params, gains, calibration, start, conditions, changes, steps):
     fines = [int(loop.fine[0])]
     decisions = []
     errors = []
+
+    # The plant starts the DCO START_DELAY_PS after a release edge, where the
+    # model starts it on the edge, so a close after an open run is moved to match
+    open_run = loop._open_run
+
+    def delayed(running):
+        running = open_run(running)
+        lanes = loop.closed_now
+        loop.phase[lanes] = -START_DELAY_PS * 1e-12 / loop.period(lanes)
+        return running
+
+    loop._open_run = delayed
+    scales = slip_scale(calibration)
     for k in range(steps):
         if k in conditions:
             vdd, temp = conditions[k]
@@ -230,14 +255,106 @@ def run_model(params, gains, calibration, start, conditions, changes, steps):
         if k in changes:
             target = changes[k]
             band, integral, moves, gear = corrected_target(
-                calibration, loop.factor, np.array([target]), loop.band, loop.integral,
-                loop.offset)
+                calibration, loop.factor, np.array([target]), loop.band, loop.integral)
+            coarse = scales is not None and gear[0] == CLOSE_GEAR
             loop.request(np.array([0]), loop.k - 1, target, band[0], integral[0], gear[0],
-                         CHANGE_LATENCY + int(moves[0]))
-    return rows, fines, decisions, errors
+                         CHANGE_LATENCY + int(moves[0]),
+                         scale=scales[FACTORS[target]] if coarse else 0,
+                         step=calibration.offset)
+    return rows, fines, decisions, errors, loop
 
 
-# Case
+async def stored_codes(plant):
+    """The calibration memory as read back, every factor valid."""
+    bands, integrals = [], []
+    for index in range(7):
+        await plant.write(CAL, cal_word(index, store=0))
+        word = await plant.read(CAL)
+        assert index == 6 or word >> 26 & 1, f"factor {RATIOS[index]} is not stored"
+        bands.append(word & 0x7F)
+        integrals.append((word >> 7 & 0xFFFF) << 8)
+    return Calibration(np.array(bands[:6]), np.array(integrals[:6], dtype=np.int64),
+                       integrals[6], np.zeros(6))
+
+
+def released_at(plant, written):
+    """The first edge after cycle `written` with the DCO running."""
+    return min(cycle for cycle in plant.states if cycle > written and plant.states[cycle][4])
+
+
+def rtl_edges(plant, release, last):
+    """The recorded edges from the release to last, every one of them present."""
+    cycles = range(release, last + 1)
+    missing = [cycle for cycle in cycles
+               if cycle not in plant.states or cycle not in plant.decisions]
+    assert not missing, f"RTL record misses edges {missing[:5]}"
+    return cycles
+
+
+def against_model(plant, params, gains, calibration, stages, release, last, factor, nominal,
+                  changes, name):
+    """Runs the model from the RTL's own state at the release and compares every edge.
+
+    stages are (cycle, name) pairs for the message, changes maps the cycle of a
+    change's last filter update to its target factor. Returns the model's loop
+    after the run.
+    """
+    states = plant.states
+    cycles = rtl_edges(plant, release, last)
+    rtl = [states[cycle][:3] for cycle in cycles]
+    rtl_fines = [states[cycle][3] for cycle in cycles]
+    rtl_decisions = [plant.decisions[cycle][0] for cycle in cycles[1:]]
+    rtl_errors = [plant.decisions[cycle][1] for cycle in cycles[1:]]
+
+    # The model from the RTL's own state at the release. The DCO starts
+    # START_DELAY_PS after the release edge with the divider released, and its
+    # codes reach it on the rising edge that sets them, so at the first update
+    # (the next rising edge) it has run one period less that delay.
+    t_start = REF_PERIOD_PS - START_DELAY_PS
+    period = float(plant.dco.period(states[release][2], states[release][3], *nominal)) * 1e12
+    phase = t_start / period
+    plant_phase = RATIOS[factor] - plant.decisions[release + 1][2]
+    assert abs(phase - plant_phase) < 1e-9, \
+        f"start phase {phase:.12f} against the plant's {plant_phase:.12f} cycles"
+    start_state = {"factor": factor, "band": states[release][2], "I": states[release][0],
+                   "gear": states[release][1], "fine": states[release][3],
+                   "residue": states[release][5], "phase": phase, "vdd": nominal[0],
+                   "temp": nominal[1]}
+    conditions = {cycle - release - 1: value for cycle, value in plant.applied.items()}
+    steps = {cycle - release - 1: target for cycle, target in changes.items()}
+    model, model_fines, model_decisions, model_errors, loop = run_model(
+        params, gains, calibration, start_state, conditions, steps, len(rtl) - 1)
+
+    names = [label for _, label in stages]
+    marks = [cycle for cycle, _ in stages]
+    for cycle, label in stages:
+        cocotb.log.info(f"{label}: edge {cycle - release}")
+    cocotb.log.info(f"{len(rtl)} edges compared")
+    # both records, for a closer look at a difference
+    np.savez(f"{name}_record.npz", rtl=np.array(rtl), model=np.array(model),
+             rtl_fines=rtl_fines, model_fines=model_fines, rtl_decisions=rtl_decisions,
+             model_decisions=model_decisions, rtl_errors=rtl_errors, model_errors=model_errors,
+             release=release, stages=marks)
+    found = first_difference(rtl, model)
+    if found is not None:
+        index, fields = found
+        stage = names[max(i for i, mark in enumerate(marks) if mark <= release + index or i == 0)]
+        what = ", ".join(f"{field} {a} in the RTL, {b} in the model"
+                         for field, (a, b) in fields.items())
+        fine = first_mismatch(rtl_fines, model_fines)
+        decision = first_mismatch(rtl_decisions, model_decisions)
+        if decision is None:
+            decided = "decisions agree"
+        else:
+            decided = (f"decisions first differ at edge {decision + 1}, phase error "
+                       f"{rtl_errors[decision]:.6f} ps in the RTL's plant and "
+                       f"{model_errors[decision]:.6f} ps in the model")
+        raise AssertionError(f"edge {index} after the release ({stage}): {what}; fine codes "
+                             f"first differ at edge {fine}, {decided}")
+    return loop
+
+
+# Cases
 @cocotb.test()
 async def mirror_service(dut):
     """Lock, drift and a factor change, a hop at the rail and a supply step, RTL against model."""
@@ -251,21 +368,14 @@ async def mirror_service(dut):
     # Stored codes, the target's in the band where it sits near the low rail
     await load_codes(plant, vdd=nominal[0], temp=nominal[1])
     await plant.write(CAL, cal_word(TARGET, rail_band, rail_code))
-    bands, integrals = [], []
-    for index in range(7):
-        await plant.write(CAL, cal_word(index, store=0))
-        word = await plant.read(CAL)
-        bands.append(word & 0x7F)
-        integrals.append((word >> 7 & 0xFFFF) << 8)
-    calibration = Calibration(np.array(bands[:6]), np.array(integrals[:6], dtype=np.int64),
-                              integrals[6], np.zeros(6))
+    calibration = await stored_codes(plant)
+    bands = calibration.band
     gains = controller_gains(dut.ctrl, await plant.read(GAINS))
     ramp_edges = lambda lsb: int(np.ceil(lsb / (RAMP_SLEW * gains.alpha) / RAMP_STEP)) * RAMP_STEP
 
     # Lock at the active factor from its stored codes
     stages = []
-    stages.append((plant.cycle, f"release at N = {RATIOS[ACTIVE]}"))
-    await plant.write(CTRL, ctrl_word(factor=ACTIVE, skip_cal=1))
+    written = await plant.write(CTRL, ctrl_word(factor=ACTIVE, skip_cal=1))
     assert await settle(plant) is not None, f"no lock at N = {RATIOS[ACTIVE]}"
 
     # Drift of supply and temperature that both slow the DCO, then the change
@@ -300,19 +410,11 @@ async def mirror_service(dut):
     assert await settle(plant) is not None, "no lock after the supply step"
     last = plant.cycle - 1
 
-    # RTL record from the release edge
-    states = plant.states
-    release = min(cycle for cycle in states if cycle > stages[0][0] and states[cycle][4])
-    stages[0] = (release, stages[0][1])
-    cycles = range(release, last + 1)
-    missing = [cycle for cycle in cycles if cycle not in states or cycle not in plant.decisions]
-    assert not missing, f"RTL record misses edges {missing[:5]}"
-    rtl = [states[cycle][:3] for cycle in cycles]
-    rtl_fines = [states[cycle][3] for cycle in cycles]
-    rtl_decisions = [plant.decisions[cycle][0] for cycle in cycles[1:]]
-    rtl_errors = [plant.decisions[cycle][1] for cycle in cycles[1:]]
-
     # Scenario reached: the change taken on the edge after the write, a hop, a step-up
+    release = released_at(plant, written)
+    stages.insert(0, (release, f"release at N = {RATIOS[ACTIVE]}"))
+    cycles = rtl_edges(plant, release, last)
+    states = plant.states
     run = {cycle: plant.decisions[cycle][3] for cycle in cycles}
     assert run.get(change + 1) == 1 and run.get(change + 2) == 0, \
         "the change was not taken on the edge after the write"
@@ -322,51 +424,65 @@ async def mirror_service(dut):
     step_ups = [cycle for cycle in cycles[1:] if cycle >= stages[4][0]
                 and states[cycle][1] < states[cycle - 1][1] and not plant.decisions[cycle][4]]
     assert step_ups, "no step-up after the supply step"
-
-    # The model from the RTL's own state at the release. The DCO starts
-    # START_DELAY_PS after the release edge with the divider released, and its
-    # codes reach it on the rising edge that sets them, so at the first update
-    # (the next rising edge) it has run one period less that delay.
-    t_start = REF_PERIOD_PS - START_DELAY_PS
-    period = float(dco.period(states[release][2], states[release][3], *nominal)) * 1e12
-    phase = t_start / period
-    modulus = RATIOS[ACTIVE]
-    plant_phase = modulus - plant.decisions[release + 1][2]
-    assert abs(phase - plant_phase) < 1e-9, \
-        f"start phase {phase:.12f} against the plant's {plant_phase:.12f} cycles"
-    residue = states[release][5]
-    start_state = {"factor": ACTIVE, "band": states[release][2], "I": states[release][0],
-                   "gear": states[release][1], "fine": states[release][3], "residue": residue,
-                   "phase": phase, "vdd": nominal[0], "temp": nominal[1]}
-    conditions = {cycle - release - 1: value for cycle, value in plant.applied.items()}
-    changes = {change + 1 - release - 1: TARGET}
-    model, model_fines, model_decisions, model_errors = run_model(PARAMS, gains, calibration, start_state,
-                                                    conditions, changes, len(rtl) - 1)
-
-    names = [name for _, name in stages]
-    marks = [cycle for cycle, _ in stages]
-    for cycle, name in stages:
-        cocotb.log.info(f"{name}: edge {cycle - release}")
     cocotb.log.info(f"hops at edges {[c - release for c in hop_cycles]}, step-ups at "
-                    f"{[c - release for c in step_ups]}, {len(rtl)} edges compared")
-    # both records, for a closer look at a difference
-    np.savez("mirror_record.npz", rtl=np.array(rtl), model=np.array(model),
-             rtl_fines=rtl_fines, model_fines=model_fines, rtl_decisions=rtl_decisions,
-             model_decisions=model_decisions, rtl_errors=rtl_errors, model_errors=model_errors,
-             release=release, stages=marks)
-    found = first_difference(rtl, model)
-    if found is not None:
-        index, fields = found
-        stage = names[max(i for i, mark in enumerate(marks) if mark <= release + index or i == 0)]
-        what = ", ".join(f"{name} {a} in the RTL, {b} in the model"
-                         for name, (a, b) in fields.items())
-        fine = first_mismatch(rtl_fines, model_fines)
-        decision = first_mismatch(rtl_decisions, model_decisions)
-        if decision is None:
-            decided = "decisions agree"
-        else:
-            decided = (f"decisions first differ at edge {decision + 1}, phase error "
-                       f"{rtl_errors[decision]:.6f} ps in the RTL's plant and "
-                       f"{model_errors[decision]:.6f} ps in the model")
-        raise AssertionError(f"edge {index} after the release ({stage}): {what}; fine codes "
-                             f"first differ at edge {fine}, {decided}")
+                    f"{[c - release for c in step_ups]}")
+
+    against_model(plant, PARAMS, gains, calibration, stages, release, last, ACTIVE, nominal,
+                  {change + 1: TARGET}, "mirror_service")
+
+
+@cocotb.test()
+async def mirror_open_run(dut):
+    """16 to 8 after a sweep to 0.735 V and 105 C on the fast set, RTL against model."""
+    active, target = FACTORS.index(16), FACTORS.index(8)
+    plant = await start(dut, FAST)
+    nominal = (FAST.vdd, FAST.temp)
+    plant.set_conditions(*nominal)
+    gains = controller_gains(dut.ctrl, await plant.read(GAINS))
+
+    # Stored codes from the model's calibration at the corner's own point
+    await store_calibration(plant)
+    calibration = await stored_codes(plant)
+
+    stages = []
+    written = await plant.write(CTRL, ctrl_word(factor=active, skip_cal=1))
+    assert await settle(plant) is not None, f"no lock at N = {RATIOS[active]}"
+
+    # The far end of supply and temperature in steps that the loop follows with hops
+    steps = sweep_steps(plant, active, nominal, FAR_END, SWEEP_LSB)
+    stages.append((plant.cycle + 2, f"sweep to {FAR_END[0]} V and {FAR_END[1]:.0f} C"))
+    for step in range(1, steps + 1):
+        share = step / steps
+        plant.schedule[plant.cycle + 2] = tuple(a + share * (b - a)
+                                                for a, b in zip(nominal, FAR_END))
+        await plant.cycles(SWEEP_SETTLE)
+        assert await settle(plant, hold=0) is not None, \
+            f"no lock after sweep step {step} of {steps}"
+    await plant.cycles(HOLD)
+
+    # The lock flag drops once the change is taken
+    change = await plant.write(CTRL, ctrl_word(factor=target, skip_cal=1))
+    stages.append((change + 1, f"change to N = {RATIOS[target]}"))
+    await plant.cycles(4)
+    assert dut.locked.value == 0, "still locked after the change"
+    assert await settle(plant) is not None, f"no lock after the change to N = {RATIOS[target]}"
+    last = plant.cycle - 1
+
+    # Scenario reached: hops in the sweep, and an open run whose close held the DCO
+    release = released_at(plant, written)
+    stages.insert(0, (release, f"release at N = {RATIOS[active]}"))
+    cycles = rtl_edges(plant, release, last)
+    states = plant.states
+    hops = [cycle for cycle in cycles[1:] if stages[1][0] <= cycle < stages[2][0]
+            and states[cycle][2] != states[cycle - 1][2]]
+    assert hops, "no band hop in the sweep"
+    held = [cycle for cycle in cycles if cycle > change and not states[cycle][4]]
+    assert held, "no close after the change, so no open run"
+
+    loop = against_model(plant, FAST, gains, calibration, stages, release, last, active, nominal,
+                         {change + 1: target}, "mirror_open_run")
+    cocotb.log.info(f"{len(hops)} hops in {steps} sweep steps, open run of "
+                    f"{int(loop.open_runs[0])} cycles, DCO held at edges "
+                    f"{held[0] - release} to {held[-1] - release}, landed in band "
+                    f"{int(loop.landed[0, 0])} at {loop.landed[0, 1] / LSB:.1f} LSB")
+

@@ -90,6 +90,7 @@ class Plant:
         self.bus_active = None
         self.waiter = None
         self.watchers = []
+        self.rise_watchers = []
         self.fb_pin = False
         self.fb_pin_time = 0
         self.last_ref_rise = 0.0
@@ -208,6 +209,9 @@ class Plant:
         return True
 
     def _ref_rise(self, t):
+        # Signals read here hold their values from before this edge
+        for watcher in self.rise_watchers:
+            watcher(self)
         self.dut.ref_clk.value = 1
         self.last_ref_edge = t
         self.ref_high = True
@@ -324,6 +328,9 @@ class Plant:
                 self.to_rise = None
                 self.fb_high = False
             else:
+                # The divider restarts at the present P and S, so its first edge
+                # is no change of modulus, whatever the last edge before the hold had
+                self.modulus = self.previous_modulus = 2 * self.p + self.s
                 self.to_rise = float(2 * self.p + self.s)
                 if self.running:
                     self.to_rise -= self.frequency * (t - max(self.last_ref_rise, self.t_start))

@@ -418,27 +418,28 @@ module tb_loop_filter;
     feed(early, 1);
     expect_eq(gear, 2'd0, "armed at once after a long-run step-up");
 
-    // The same from tracking, and a reversal before LONG still arms first
+    // Tracking is armed as soon as an advance enters it, a reversal among its
+    // first updates included
     do_load(MID_SCALE, 2, 7'd9);
     alternate(70);
     advance = 1'b1;
     alternate(1);
     advance = 1'b0;
     expect_eq(gear, 2'd3, "advance to tracking");
-    feed(early, LONG - 2);
-    expect_eq(gear, 2'd3, "tracking holds a run of LONG - 1 after an advance");
+    feed(early, R - 2);
+    expect_eq(gear, 2'd3, "tracking holds a run of R - 1 after an advance");
     feed(early, 1);
-    expect_eq(gear, 2'd2, "step-up out of tracking on a run of LONG");
+    expect_eq(gear, 2'd2, "step-up out of tracking on a run of R after an advance");
     do_load(MID_SCALE, 2, 7'd9);
     alternate(70);
     advance = 1'b1;
     alternate(1);
     advance = 1'b0;
-    feed(early, LONG - 10);
-    feed(~early, R - 1);
-    expect_eq(gear, 2'd3, "a late reversal arms for R from itself");
+    alternate(1);
+    feed(early, R - 2);
+    expect_eq(gear, 2'd3, "a reversal on tracking's first update restarts the run");
     feed(early, 1);
-    expect_eq(gear, 2'd2, "step-up R decisions after a late reversal");
+    expect_eq(gear, 2'd2, "step-up R decisions after a reversal on tracking's first update");
 
     // Gear 1 entered from gear 0 waits for a run of LONG1
     do_load(MID_SCALE, 0, 7'd9);

@@ -115,14 +115,28 @@ error with its own code (see "Software").
 ### Factor change
 
 A write of a new factor to CTRL while locked takes the target's stored band and
-integrator, corrects them for the drift that the active factor has seen since
-calibration (scaled by N_active/N_target, because the fine step in LSB is
-proportional to frequency), and applies them on the feedback edge at which the
-counters start the new modulus. The loop then pulls in from gear 1, or from
-gear 0 when the correction exceeds 2 LSB. In the model bench, on its slice of
-the band table, relock takes at most 0.31 µs at the calibration's own
-conditions and at most 1.06 µs after the drift cases (see "Model"). On the
-whole band table one change at fast takes 2.43 µs, which is an open item.
+integrator and corrects them for the drift that the active factor has seen since
+calibration. Its band hops count at the band step measured at calibration, and
+the drift scales by N_active/N_target, because the fine step in LSB is
+proportional to frequency. The codes are applied on the feedback edge at which
+the counters start the new modulus, and the loop pulls in from gear 1 when the
+correction is at most 2 LSB.
+
+A larger correction can't be trusted to gear 0 as it stands, because the two
+ends of the band table drift by up to about 1% apart. The filter then holds the
+landed code for an open run of at most 80 reference cycles, in which the
+sequencer times the first feedback edge that the count misses or gains and
+corrects the integrator by the code error that this time shows. The DCO and the
+counters are then held for a few reference cycles and released together on a
+reference edge, and the loop pulls in from gear 0. The output clock pauses while
+they are held and gives no short pulse. LOL is not raised during the open
+run. The open run needs the stored codes of factors 8 and 16, and without them a
+large correction goes straight to gear 0.
+
+With the corner's own noise (model bench, three seeds, runs by hand of
+`signoff sim` at each corner on 2026-12-22) relock took at most 0.31 µs at the
+calibration's own conditions and at most 1.14 µs after the drift cases, with
+every landing within two thirds of gear 0's slip-free pull-in (see "Model").
 
 ### Band hops and loss of lock
 
@@ -149,10 +163,12 @@ and the last 64 decisions are balanced (within ±16, with at least 8 reversals).
 
 The ring's pushing is about 250 %/V, so 1 mV moves the frequency by about 8 fine
 LSB, which tracking alone cannot follow. When the last 16 decisions all have one
-sign, the filter steps up one gear, and `locked` stays set. A gear entered by an
-advance is armed for this only by a reversal from its third update on, because
-the advancing edge still applies the old gear's beta and throws the phase; a run
-of 64 one-sided decisions (128 in gear 1) steps it up all the same. A band hop
+sign, the filter steps up one gear, and `locked` stays set. Gears 1 and 2
+entered by an advance are armed for this only by a reversal from their third
+update on, because the advancing edge still applies the old gear's beta and
+throws the phase; a run of 64 one-sided decisions (128 in gear 1) steps them up
+all the same. Tracking is armed as soon as it is entered, so a bias that gear 2
+leaves and tracking can't hold steps back up after 16 decisions. A band hop
 restarts in gear 1, or stays in gear 0. Gear 0, the run of 16 and the arming
 rule were chosen with the model's relock sweep on the committed parameter sets
 (model, `make model-gear0` and `make model-step-up`, run on 2026-12-21), where (32, 2) and its four
@@ -327,16 +343,14 @@ power for the jitter FoM is the loop bench's `power_mw` of the same run.
 
 Relock covers every ordered pair of factors from 20 start phases, with the
 change made at the calibration's own supply and temperature and after the
-supply, the temperature or both have moved to a far end of their ranges. The
-drift correction misses where bands drift by unequal shares, so after 0.735 V
-and 105 °C the 16 to 8 change lands far off, and gear 0 at (32, 2) pulls that
-in without a slip. Our targets of 0.5 us at the calibration's
-own conditions and 1.5 us after drift are met at every corner in these runs.
-With the full band table at fast (`make model-params`, model) the same change
-lands 21 bands away with a code outside its band and takes 2.43 us, over the
-limit. The bench's slice interpolates the bands it does not measure and misses
-it, so the case is listed in `signoff/pending` and described in
-`doc/failures.md`.
+supply, the temperature or both have moved to a far end of their ranges, with
+the corner's own noise at three seeds. Every band a lane runs in is measured at
+its supply and temperature. Our targets of 0.5 us at the calibration's own
+conditions and 1.5 us after drift are rows of our own (`relock_same_conditions`,
+`relock_after_drift`), and `relock_landing` holds every landing within two
+thirds of gear 0's slip-free pull-in at its factor. On the whole band table
+(`make model-relock`, model, 2026-12-22) the worst relock was 1.16, 0.98 and
+1.08 µs at typical, slow and fast.
 
 The first cut's tracking beta of 1/8 LSB moved the phase 0.096 ps a cycle
 against a walk of 0.25 ps at typical and 0.35 ps at slow, so tracking was
@@ -607,7 +621,6 @@ sign-off prints as unmet.
 
 | item | state |
 |---|---|
-| relock on the whole band table | On the bench's slice of measured bands every relock is met. On the whole table at fast (`make model-params`, model) the change from 16 to 8 after 0.735 V and 105 °C lands 21 bands away and takes 2.43 µs, over the 2 µs limit, because the drift correction mixes a band-hop offset refined at the drifted conditions with codes stored at calibration. With the corner's own noise the worst relock on the whole table was 1.75, 2.36 and 2.47 µs at typical, slow and fast (model, one noise seed, in a run made at the design review of revision 3 and not repeated here). |
 | supply step in the logic bench | 2 of 87 cases fail: the −3 mV step back to nominal at slow peaks at 2.01 ns and slips one cycle (RTL around the model). Three recorded attempts at the step-up rule failed other cases. |
 | loss of lock under a supply slope | In service a gear that runs past 2048 updates raises LOL. In the model a supply slope of 30 mV/ms held for 100 µs at 4.0 GHz keeps the loop in gear 2 or 1 and raises LOL at typical and fast without a miscounted window, while 10 mV/ms holds (model with the shipped logic, in a run made at the design review of revision 3 and not repeated here). A factor change or a recalibration during such a slope can fail. |
 | whole closed run at fast | `make lock CORNER=fast` on a clean clone of commit a8a2158 stopped on a time step too small at 245 ns of the closed run (schematic, run at the design review of revision 3). The sign-off's two-run form locks at every corner. |

@@ -359,7 +359,7 @@ schematic), within 0.13 ps of the detector bench. The bisection's runs are
 short transients at a 0.5 ns period, and the detector stage costs about 35 s
 a corner against 44 s before.
 
-**Relock after a hot drift at fast misses with the full band table (open).**
+**Relock after a hot drift at fast misses with the full band table.**
 With the parameter sets regenerated after the DCO's hold and noise changes, the
 relock at fast on the full band table (`make model-params`) took 2.46 us, over
 the limit of 2 us, against 1.32 us on the previous fast set, and 2.43 us on the
@@ -373,8 +373,48 @@ pulls it in across the bands. The model bench's own run interpolates the bands
 it does not measure and gave 988 ns at fast, so the signed-off row passes while
 the fuller table does not. Gear 0 at (40, 3) gave 1.62 us, and (32, 3) and
 (48, 4) each left lanes failing, so a gear 0 change alone has no margin. The
-correction itself must take the target's own band step, and this is listed in
-`signoff/pending`.
+correction now counts hops and normalises at the band step measured at
+calibration, which cut that landing from 210 to 128 LSB, and the rest, the
+bands' unequal drift, is measured at the landed code by an open run timed to
+the first slip (see the model's README). The worst landing is now 58 LSB at
+fast, and the whole-table relock 1.08 us with the corner's noise (`make
+model-relock`, model, 2026-12-22).
+
+**Arithmetic alone can't land at slow.** With hops counted at the
+calibration's band step, every landing was within 146 LSB on the two-band
+drift, and at fast and typical gear 0 pulls that in without a slip. At slow the
+change from 16 to 8 after 0.735 V and 105 °C still landed 120 LSB off against a
+slip-free pull-in of 100 LSB at N = 8, and 170 LSB off once the bands at the
+drift cases were measured (`make model-relock MODEL_ARGS=--arithmetic-only`),
+which took the worst relock there to 1.52 us. The error is the two ends of the band table drifting
+about 1% apart, with opposite signs for supply and temperature, which nothing
+seen at the active factor can tell apart. The open run measures it at the
+landed code.
+
+**An open run that restarted the windows cost over a microsecond.** The first
+form of the open run closed the loop with the lock detector's windows
+restarted, as calibration's close does, so gear 0 could not advance before two
+new windows of 128 cycles, and every coarse change took 1.61 to 1.75 us
+without noise. The windows are now held through the open run and the close and
+keep their record of exact windows, as they do across a switch.
+
+**The drift path jumped onto the measured periods.** The first bench run with
+the bands measured at the drift cases failed 22 lanes at slow, all changes to
+16 after 0.735 V and 0 °C. The slow drift from calibration to a case took the
+two-band drift ratios on the way and the measured rows at the end, so its last
+step jumped, the jump read as a hop's error, and the band-hop offset was
+refined to 68 LSB against a true step of 171. The loop then hopped back and
+forth between bands 8 and 9 and never settled. The path now closes the gap
+between the ratios and the measured rows in step with the drift.
+
+**Tracking entered unarmed drifted out of 10 ps with noise.** With the
+corner's noise the worst relock was 1.76, 2.10 and 1.92 us at fast, slow and
+typical, in a few lanes each. Gear 2 advanced with a decision bias near the 1/4
+that balance allows, which leaves tracking a frequency error above the 1/4 LSB
+that its proportional step can hold, and tracking, entered unarmed, ran
+one-sided for 64 decisions before stepping up. The phase reached 10 to 13 ps
+on the way. Tracking is now armed as soon as it is entered, and the same runs
+gave 0.99, 0.92 and 1.03 us with the random jitter unchanged.
 
 ## Loop bench
 

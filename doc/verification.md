@@ -103,10 +103,19 @@ c1ab1b7 every one was caught.
 
 | fault | slip | caught by | figure under the fault |
 |---|---|---|---|
-| `weak_fb_delay_pair` | the detector's fb delay pair drawn with 1 fin where 8 were meant, so the detector's offset moves to −12 to −27 ps | `relock` (model) at every corner | 2500 ns, no lane within 10 ps, against 2000 |
+| `weak_fb_delay_pair` | the detector's fb delay pair drawn with 1 fin where 8 were meant, so the detector's offset moves to −12 to −27 ps | `detector_flip_point` (schematic) at every corner | −17.2 ps at typical, against ±5 ps |
 | `swallow_bit0_reads_s1` | the swallow counter's bit 0 loading from s1, so N = 9 divides by 8 | `divider_ratios` (schematic) at every corner | 5 factors divided, against 6 |
 | `feedback_count_rising_edge` | the feedback count sampled on the rising reference edge, where a locked feedback edge sits, so windows miscount | `driver_lock` (RTL around the model) | 0 factors locked, against 6 |
 | `fb_period_dropped_zero` | the feedback clock constrained at 100 ps where 1000 ps was meant | the flow's short test, `flow/run.py --early` | setup slack −0.538 ns at slow and −0.261 ns at fast on the placed block |
+
+The detector slip used to be caught by the relock row, which reruns the model
+bench at three corners. With the bands measured at the drift cases that bench
+costs 6.5 to 10.5 CPU minutes a corner, so the slip is now caught where it is
+made, by the detector bench's flip point at its pins, which the pair exists to
+hold near zero. Under the slip the relock row still misses (2500 ns, no lane
+within 10 ps, in the clean-clone run of commit c1ab1b7), and the detector's
+own mismatch row misses at typical too (3 sigma 6.76 ps against 6, `signoff
+sim` of the detector bench on a patched copy, run by hand).
 
 The constraint slip is caught by the flow's short test, which places the block
 and times it at both corners with ideal clocks, because a second routed run

@@ -6,13 +6,13 @@ The model runs the bang-bang loop one reference cycle at a time on many independ
 
 At each rising reference edge the phase error (t_fb - t_ref, so positive means the feedback is late) is taken from the last feedback edge while fb is still high and from the next one once fb is low, because the detector samples fb's level. fb is high for half of the divide cycle at every factor but N = 9, where the swallowed cycle makes it 5/9 (`model/feedback.py`). The detector calls it early when the error plus Gaussian noise is below its offset. The filter acts on the decision of the previous edge, which is the one reference cycle of latency of the RTL: code = I + β·d and I ← I + α·d with d = -1 for early, both saturating, and the first-order modulator turns the code into the fine code for the next cycle. The DCO then runs for one reference period at the period of its band and fine code, with white and flicker frequency noise added, and the counter wraps at the modulus to give the feedback edges.
 
-The DCO comes from a parameter set (`model/params.py`). In each band the period is a parabola through fine codes 0, 128 and 255, and supply and temperature scale the frequency by the ratios measured at two bands, linear in band between them. The noise is S_y(f) = white_fm + flicker_fm / f in fractional frequency.
+The DCO comes from a parameter set (`model/params.py`). In each band the period is a parabola through fine codes 0, 128 and 255. At the drift cases (below) the set holds the periods measured at that supply and temperature for the bands that relock uses, and the model takes them wherever the supply, temperature and band match a row. Anywhere else, supply and temperature scale the frequency by the ratios measured at two bands, linear in band between them, which serves the slow drift from the calibration point to a case. Along that path the gap between the ratios and the rows measured at the case grows in step with the drift, so the path ends on the measured periods without a jump that would read as a hop's error. The noise is S_y(f) = white_fm + flicker_fm / f in fractional frequency.
 
-The committed sets in `model/params/` measure all 128 bands (`make model-params`). The signoff bench measures only the bands nearest each factor and their neighbours, to stay within its CPU budget, and the model fills the other bands linearly in period, since the period of a capacitor bank is close to linear in its code. A band reached only by drift in the bench's relock run is such a filled band, so the bank's carries are not in that run.
+The committed sets in `model/params/` measure all 128 bands at the corner's own point (`make model-params`). The signoff bench measures only the bands nearest each factor and their neighbours, to stay within its CPU budget, and the model fills the other bands linearly in period, since the period of a capacitor bank is close to linear in its code. Both measure, at every drift case, the band that each factor sits in after the drift and its two neighbours (`drift_table` in the bench), check with those rows which bands the factors reach and which bands a noiseless relock run visits, and measure any missing ones in a further pass. A relock lane that runs in a band not measured at its supply and temperature fails, so no relock figure rests on a filled band. The rows cost 2.5 to 6.6 CPU minutes a corner in the bench (155 rows at typical, whose nine drift cases are the most). A staircase that falls back to half its time step reads a period up to 0.6% differently, about 60 LSB, which is the spread between repeated runs of the same row.
 
 ## Service mode
 
-`model/service.py` follows the RTL's sequencer, lock detector and factor switch edge by edge, and a noiseless run agrees with the RTL on every edge (see "Agreement with the RTL" below). A factor change corrects the target's stored codes by the drift seen at the active factor (hops counted at the band-hop offset, scaled by N_active/N_target with the sequencer's rounded reciprocals), freezes the filter, and switches the codes and the divider's modulus on the fourth feedback edge after the request reaches the feedback domain. The filter takes the held codes on the rising edge after two falling-edge samples of the acknowledgement. The modulator keeps the fraction of the loaded code as its residue, and the fine code on the load edge is the loaded code's integer part.
+`model/service.py` follows the RTL's sequencer, lock detector and factor switch edge by edge, and a noiseless run agrees with the RTL on every edge (see "Agreement with the RTL" below). A factor change corrects the target's stored codes by the drift seen at the active factor (below), freezes the filter, and switches the codes and the divider's modulus on the fourth feedback edge after the request reaches the feedback domain. The filter takes the held codes on the rising edge after two falling-edge samples of the acknowledgement. The modulator keeps the fraction of the loaded code as its residue, and the fine code on the load edge is the loaded code's integer part.
 
 Every reader of the lock detector sees its registers as they were before the edge. After a release the first window of 128 cycles starts two edges in, and a window's result is registered on the edge that ends it, so with a clean start the second window ends on edge 258 and gear 0 can advance on edge 259 at the earliest. The balance history holds the decision that the filter used on each update, which on the first update after a release is the late that the detector presents while the divider is held.
 
@@ -29,7 +29,7 @@ The filter has four gears, with (β, α) in fine LSB:
 
 Gear 0 is one constant pair (`GEAR0` in `model/loop.py`). A gear advances on the lock detector after at least 64 updates: frequency lock (exactly 128 feedback edges in each of the last two windows) and balance, which needs 64 decisions summing within ±16 with at least 8 reversals among them. The time-out counts updates and restarts only at a load, at a step-up out of tracking and at an advance into a gear not reached since the last load, so gears that trade places cannot hide a stall. When it reaches 2048 outside tracking the loop has lost lock.
 
-The step-up counts equal decisions in a row among the filter's updates, and a reversal sets the count to 1. When the count reaches R (16, `STEP_UP`), the filter drops one gear on that edge, never past gear 0, and the update on that edge still uses the old gear. The count then restarts from 0, so another step-up needs R more one-sided decisions, and the dwell restarts too. A step-up wins over an advance on the same edge. A gear entered by a step-up or a load (close, factor change, band hop) is armed at once. A gear entered by an advance is armed by a reversal on its update 3 or later (`ARM_DELAY` = 2), where update 1 is the first update in the new gear, on the edge after the advancing edge, and a reversal on update n means that the decision used there differs from the one used on update n - 1. A run of 64 (`STEP_UP_LONG`) steps up a gear that is not armed, counted across the advance, and in gear 1 the run is 128 (`STEP_UP_LONG_GEAR1`), because gear 1's pull-in after gear 0 can run one-sided for about 50 decisions. The count saturates at the longest of these runs, as the RTL's counter does.
+The step-up counts equal decisions in a row among the filter's updates, and a reversal sets the count to 1. When the count reaches R (16, `STEP_UP`), the filter drops one gear on that edge, never past gear 0, and the update on that edge still uses the old gear. The count then restarts from 0, so another step-up needs R more one-sided decisions, and the dwell restarts too. A step-up wins over an advance on the same edge. A gear entered by a step-up or a load (close, factor change, band hop) is armed at once, and so is tracking when an advance enters it. Gears 1 and 2 entered by an advance are armed by a reversal on their update 3 or later (`ARM_DELAY` = 2), where update 1 is the first update in the new gear, on the edge after the advancing edge, and a reversal on update n means that the decision used there differs from the one used on update n - 1. A run of 64 (`STEP_UP_LONG`) steps up a gear that is not armed, counted across the advance, and in gear 1 the run is 128 (`STEP_UP_LONG_GEAR1`), because gear 1's pull-in after gear 0 can run one-sided for about 50 decisions. The count saturates at the longest of these runs, as the RTL's counter does.
 
 We use the step-up because the ring's pushing is about 250 %/V at typical, so 1 mV moves the frequency by about 8 fine LSB, far beyond what the tracking gear's integrator can follow. A supply step shows up as a long one-sided run, and the faster gears take it up before the phase slips.
 
@@ -38,6 +38,14 @@ We use the step-up because the ring's pushing is about 250 %/V at typical, so 1 
 A band hop restarts the filter in gear min(gear, 1), so a pull-in in gear 0 stays in gear 0 and nothing restarts in gear 2 or tracking. The sequencer sees the rail in the registered I, one edge after the update that crossed it, and the filter still updates on that edge. The hop's I (the registered I moved by the offset) and gear are taken from before that update, which the load later overwrites. The hop's load keeps the step-up's count and its last decision, while every other load clears them. Only a hop taken in tracking with frequency lock refines the offset. The default offset is 0x87 LSB, as in the RTL's registers.
 
 Calibration closes each factor in gear 0 from the fine search's code in its nearest band. A code outside the hop rails [32, 224) LSB is searched once more in the neighbouring band on that side (one band up below 32, one down from 224), if that band exists, and the loop closes with whichever code lies nearer 128, the first on a tie. I is stored on the locking edge. While the offset is not measured, the loop then moves to the neighbouring band on the side where I sits (up when I < 128 LSB or in band 0, never past 127) with I moved by the default offset. If that I lies in [16, 240) LSB and the loop locks there, the offset is the change of I. A lock fails on a miscount, a gear time-out or I pinned at 0 or 255 LSB, and then the next factor is tried. With no factor in reach the default stays until the first hop in tracking refines it.
+
+### Drift correction and the open run
+
+The target's stored codes were taken at calibration, so the correction works in calibration LSB throughout. The drift at the active factor is its I now less its stored I, less its hops since calibration counted at the band step measured at calibration (the offset the sequencer stored then, not the one the lock detector has refined since). The relative fine step grows with f, so that drift scales by N_active/N_target with the sequencer's rounded reciprocals, and the target's I is brought back between the hop rails with whole bands at the same step. A correction of at most 2 LSB that moves no band relocks from gear 1.
+
+That arithmetic is exact only if every band drifts by the same ratio, and it doesn't, because the band capacitors are ideal while the ring's own capacitance and drive drift. On the whole table at fast the band nearest 2.0 GHz and the one nearest 4.0 GHz drift 1.0 to 1.3% apart at the far ends, with opposite signs for supply and temperature, which is 100 to 150 LSB at N = 8. No correction from the active factor alone can know that share, so a coarse correction is measured at the landed code. The filter holds the landed code after the switch, and the sequencer compares the falling-edge count of feedback edges with the reference cycles since the load. A code e LSB off moves the feedback phase by N·s·e a cycle (s the LSB's period), so the count misses or gains an edge after j = T_ref/(2·N·s·e) cycles, when the phase has run half a reference period. The sequencer then moves I by C_N/(j + 2.5) toward the target, with C_N = 8·D/N and D = T_ref/16 in calibration LSB, taken from the stored codes of factors 8 and 16 (their band distance at the calibration band step less their I difference). The 2.5 (`OPEN_LEAD` less a half) stands for the cycles the phase has already run between the switching feedback edge and the start of the count, and for the count's sampling on the falling edge. With no slip in 80 cycles the code is within C_N/82.5 (47 to 70 LSB at N = 8 and 23 to 35 at N = 16 across the corners) and is kept. The loop then closes as calibration does, with the DCO and the counters held and released together on one reference edge, and restarts in gear 0 from the corrected code with the feedback edge on the reference edge.
+
+While the loop is open, and through the close, the filter does not update, no hop is asked for, LOL is not raised and the lock detector's windows are held. The windows start afresh at the release and keep their record of exact windows, as they do across a switch, so gear 0 can advance as soon as it is balanced rather than after two new windows. Without factor 8 or 16 in the calibration memory there is no open run, and a coarse correction goes straight to gear 0.
 
 ## Figures
 
@@ -48,7 +56,8 @@ Calibration closes each factor in gear 0 from the fine search's code in its near
 | `supply_step_mv` | the loop locked at 4.0 GHz with the corner's noise settles for 1,024 cycles, then the supply steps by 0.5, 1, 2, 3, 5 or 10 mV of either sign through the DCO's measured supply sensitivity; a step is held when for 8,000 cycles no window miscounts (in any gear) and nothing times out or runs out of bands. The figure is the largest step held at both signs with every smaller step held too |
 | `supply_step_swing_ps` | the peak of the phase error over those 8,000 cycles after a 1 mV step, the larger of the two signs, noise included |
 | tracking bandwidth | 0.5 ps sinusoidal reference modulation, one frequency a lane with the corner's own noise, the tracking gear held, the last fall of the jitter transfer through -3 dB |
-| relock | all 30 ordered pairs, 20 start phases, calibrated at the corner's own point and then at each far end of supply and temperature, alone and together; time from the request to the edge after which the phase error stays within ±10 ps, without noise (a locked loop with noise leaves ±10 ps now and then by itself); a cycle slip, a drift past the last band or no settling within 2.5 µs is a failure. `relock_same_max_ns` is the worst at the calibration's own conditions, `relock_drift_max_ns` the worst in the drift cases, `relock_failed_lanes` the failures of the 5,400 lanes, and `relock_max_ns` the worst of all, with a failure counted as 2.5 µs |
+| relock | all 30 ordered pairs, 20 start phases, calibrated at the corner's own point and then at each far end of supply and temperature, alone and together; time from the request to the edge after which the phase error stays within ±10 ps. It runs without noise and with the corner's own noise at seeds 1, 2 and 3, and the figures are the worst of the noisy runs; with noise the tracking loop stays within about 5 ps, so the window still marks the end of the relock. A cycle slip, a drift past the last band, a band not measured at the lane's supply and temperature, or no settling within 2.5 µs is a failure. `relock_same_max_ns` is the worst at the calibration's own conditions, `relock_drift_max_ns` the worst in the drift cases, `relock_failed_lanes` the failures of the 5,400 lanes (the worst seed), `relock_unmeasured_lanes` those that reached an unmeasured band, `relock_noiseless_max_ns` the noiseless worst, and `relock_max_ns` the worst of all, with a failure counted as 2.5 µs |
+| landing | the code error of each relock lane where its loop closes for the pull-in (after the open run, or at the switch), in fine LSB at the lane's supply and temperature; `relock_landing_lsb_nN` is the worst at target factor N, `gear0_pull_in_lsb_nN` gear 0's slip-free pull-in there (`figures.pull_in`: every factor closed in gear 0 at its true code moved by ±20 to ±300 LSB in steps of 20, four start phases, the corner's noise, the largest magnitude that no lane at or below it slipped), and `relock_landing_share` the worst landing times 1.5 over the pull-in at its factor, which must stay below 1 |
 
 The drift state before a factor change is found quasi-statically: the loop is taken as settled at each small move of supply and temperature, it hops at a rail of I, and the offset is refined to the settled change. The loop does not track a fast drift, so this is the slow drift of service.
 
@@ -102,6 +111,8 @@ With that rule, `make model-gear0` on the committed sets gave (failing lanes / w
 
 The grid runs β0 from 24 to 56 LSB and α0 from 1.5 to 4.5 LSB; beyond α0 = 3 or β0 = 40 lanes start to fail. (32, 2) and (32, 2.5) are the points whose four neighbours also meet the targets at every corner, and we use (32, 2), whose neighbourhood has the lower worst drift relock. Before gear 1 had its own run, the same sweep with a run of 64 everywhere had no such point ((40, 2) took 1.90 µs at typical and (32, 1.5) 1.60 µs at fast), and with the first arming rule, a reversal from update 1 on, no point of the grid relocked every lane for R = 16, 24 or 32.
 
+That table was made before the drift correction gained its open run and tracking its arming at once, and without noise. After both, `make model-gear0` on the sets of 2026-12-22 gave 0/52/960, 0/284/932 and 0/48/1032 at (32, 2), and its plateau holds (32, 2) and (40, 2), whose four neighbours also pass. (32, 2) is chosen again, by the same rule. Beyond α0 = 3 lanes fail at every β0, as before.
+
 With gear 0 at (32, 2), `make model-step-up MODEL_ARGS="--runs 12 16 24"` gave:
 
 | R | supply step, typical / slow / fast (mV) | swing of 1 mV at typical (ps) | rj at slow (ps) | rj with 100 µV of supply noise at slow (ps) | failing relock lanes | worst drift relock (ns) |
@@ -120,6 +131,23 @@ R = 24 holds only 2 mV at typical and fast, and R = 12 raises the random jitter 
 
 So a 3 mV step is held at typical, and slips in one lane of 20 at slow and at fast. The default seed of the figure (13) holds 3 mV at every corner. The step-up climbs one gear for every 16 one-sided decisions, and gears 2 and 1 do little against the 24 LSB of a 3 mV step, so the phase runs for about 48 cycles before gear 0 takes it up. These figures are the ones the choice was made on, not a held-out check.
 
+## Choice of the drift correction
+
+We chose the correction with the model on the committed whole-table sets, by the landing error against gear 0's slip-free pull-in and by the relock with the corner's noise. Before, the sequencer counted the active factor's hops at the band-hop offset refined during the drift, while the target's codes were stored at calibration. At fast the change from 16 to 8 after 0.735 V and 105 °C then landed 210 LSB from the target's true code (the refined offset was 43.6 LSB, the calibration's band step 71.3), and the worst landings were 146 and 120 LSB at typical and slow. These and the trial figures in the first four rows below come from runs of the model by hand on the sets of 2026-12-21, which had no rows measured at the drift cases, and whose scripts were not kept. The last two rows are `make model-relock` on the sets of 2026-12-22, which have them (worst of seeds 1 to 3).
+
+| correction | worst landing, typical / slow / fast (LSB) | worst relock with noise, typical / slow / fast (ns) |
+|---|---|---|
+| arithmetic, hops at the refined offset | 146 / 120 / 210 | not run |
+| arithmetic in calibration units, the old arming of tracking | 146 / 120 / 128 | 1924 / 2096 / 1764 |
+| open run with the windows restarted at the close | not kept | 1724 / 1612 / 1752 (noiseless) |
+| open run with a count of 128 cycles, windows held, tracking armed at once | 45 / 32 / 56 | 1384 / 1220 / 1348 (seeds 0 to 5) |
+| arithmetic in calibration units, tracking armed at once (`--arithmetic-only`) | 117 / 170 / 122 | 924 / 1520 / 916 |
+| open run timed to the first slip (chosen) | 59 / 54 / 58 | 1156 / 984 / 1084 |
+
+Arithmetic in calibration units lands within gear 0's pull-in at fast and typical but not at slow, where 170 LSB at N = 8 meets a pull-in of 100, and the slips there take the worst relock to 1.52 µs. At fast and typical it relocks the fastest, but it leaves little margin, and the measured rows at the drift cases moved its landings by up to 50 LSB against the two-band drift. A count over a fixed window resolves ±0.5 count, 30 to 45 LSB at N = 8, and costs 128 cycles on every coarse change. Restarting the windows at the close made gear 0 wait for two new windows (over 1 µs) in every open-run lane. Timing the first slip resolves a large error best, where it is needed, and a small one ends the run at 80 cycles with the code already within the bound above. So we use it, with the windows held.
+
+The tracking gear's arming came out of the same runs. With the corner's noise, a gear 2 that advances with a decision bias near the 1/4 that balance allows leaves tracking a frequency error it can't hold, and tracking entered unarmed ran one-sided for 64 decisions before stepping up, which took the phase 10 to 13 ps out at slow and typical and set the worst relock at 1.7 to 2.1 µs. Armed at once, it steps up after 16 decisions. The random jitter of the trial runs did not move (0.806 against 0.798 ps at slow, 0.565 against 0.562 at typical) and the supply step stayed at 3 mV at every corner.
+
 ## Agreement with the RTL
 
-The mirror test runs the RTL in cocotb and the model side by side without noise, from the same state at a release, through drift, a factor change, a band hop and a supply step with step-ups, and compares I, gear and band on every edge. With the model's defaults equal to the RTL's (gear 0 at (32, 2), R = 16, arming delay 2, unarmed runs of 64 and of 128 in gear 1), all 98,862 edges agreed, including the hop at edge 91,150 and the three step-ups after the supply step. The case moves its temperature so that the target factor sits 8 LSB above the low rail in its band, because whether a band puts it there at the corner's own temperature depends on the band table (`tests/test_model_mirror.py`). The bench places a feedback edge that lies within half a picosecond of a reference edge on its own side of it, since its edges land on whole picoseconds and the RTL would otherwise take the two as simultaneous.
+The mirror test runs the RTL in cocotb and the model side by side without noise, from the same state at a release, and compares I, gear and band on every edge. Its first case runs through drift, a factor change, a band hop and a supply step with step-ups. With the model's defaults equal to the RTL's (gear 0 at (32, 2), R = 16, arming delay 2, unarmed runs of 64 and of 128 in gear 1, tracking armed at once), all 98,830 edges agreed, including the hop and the three step-ups after the supply step. That case moves its temperature so that the target factor sits 8 LSB above the low rail in its band, because whether a band puts it there at the corner's own temperature depends on the band table (`tests/test_model_mirror.py`). The second case runs on the fast whole-table set: calibration, a drift to 0.735 V and 105 °C at factor 16 with ten hops, then the change to factor 8, whose open run slips after 38 cycles and closes in band 101 at 41.3 LSB. All 51,098 edges agreed. The model's open run follows the RTL's timing: the count that shows a slip reaches the sequencer two edges later, the corrected code is loaded one edge before the release, and the release comes five edges after that count, one more for each band that the normalisation moves. A switch whose third and fourth feedback edges fall in one reference cycle switches on the fourth, as the feedback domain does. The bench places a feedback edge that lies within half a picosecond of a reference edge on its own side of it, since its edges land on whole picoseconds and the RTL would otherwise take the two as simultaneous.
