@@ -621,7 +621,8 @@ sign-off prints as unmet.
 
 | item | state |
 |---|---|
-| supply step in the logic bench | 2 of 87 cases fail: the −3 mV step back to nominal at slow peaks at 2.01 ns and slips one cycle (RTL around the model). Three recorded attempts at the step-up rule failed other cases. |
+| logic bench | In the clean-clone run of commit 910dc0d the supply steps of the logic bench passed at every corner (RTL around the model, which has flipped with ps-level changes before), and 2 of 99 cases failed: the case of a change after the far drift at typical saw no band hop in its drift sweep with the parameter sets that gained the rows measured at the drift cases. |
+| CPU and the flow's short test | The same run took 205.4 core-minutes against 200, and the flow's short test, which catches the planted constraint slip, gave −0.022 ns at slow on the clean tree while the routed block meets timing. |
 | loss of lock under a supply slope | In service a gear that runs past 2048 updates raises LOL. In the model a supply slope of 30 mV/ms held for 100 µs at 4.0 GHz keeps the loop in gear 2 or 1 and raises LOL at typical and fast without a miscounted window, while 10 mV/ms holds (model with the shipped logic, in a run made at the design review of revision 3 and not repeated here). A factor change or a recalibration during such a slope can fail. |
 | whole closed run at fast | `make lock CORNER=fast` on a clean clone of commit a8a2158 stopped on a time step too small at 245 ns of the closed run (schematic, run at the design review of revision 3). The sign-off's two-run form locks at every corner. |
 | phase-noise basis | The DCO's white FM lands 0.1 to 0.4 dB above the ideal ring's bound, which assumes long-channel noise; `.noise` of the kit's nmos_rvt (10 fins, 0.5 V gate, 0.35 V drain, 25 °C, run at the design review of revision 3) gives a channel-noise factor of 0.99. The jitter figures are estimates and keep a margin of six times. |
