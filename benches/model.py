@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -233,14 +234,26 @@ def chunks(items, count):
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
+# A timed window of 2.6 guesses holds three rising edges only about seven times in
+# ten, so a staircase of a dozen settings at the plain guesses nearly always
+# fails once. Staircases start with dwells and step 1.6 times as long.
+FIRST_SCALE = 1.6
+
+
+RETRIES = {"count": 0}
+RETRY_LOCK = threading.Lock()
+
+
 def retried(run, tries=3):
     """run(scale) with the dwells scaled up after a setting gave too few edges."""
     for attempt in range(tries):
         try:
-            return run(1.6 ** attempt)
+            return run(FIRST_SCALE * 1.6 ** attempt)
         except MeasurementError:
             if attempt == tries - 1:
                 raise
+            with RETRY_LOCK:
+                RETRIES["count"] += 1
 
 
 def band_table(corner, bands, coarse_periods=None, group_size=18):
@@ -1116,11 +1129,8 @@ def slice_bands(corner, guess, spread=1):
 # The first pass takes its bands from the drift ratios, a later one from the rows measured.
 DRIFT_TABLE_PASSES = 3
 DRIFT_TABLE_MARGIN = 1.05       # on the modelled period, for the dwells
-# A timed window of 2.6 guesses holds three rising edges only about seven times in
-# ten, so nearly every staircase of band_table fails once and runs again with
-# dwells and step 1.6 times as long. The drift table starts from that scale and
-# dwells three guesses, which leaves about 3.3 periods to time in each setting.
-DRIFT_TABLE_SCALE = 1.6
+# Staircases start at FIRST_SCALE; the drift table dwells three guesses, which
+# leaves about 3.3 periods to time in each setting.
 DRIFT_TABLE_CYCLES = 3.0
 
 
@@ -1184,7 +1194,7 @@ def drift_table(corner, wanted, dco, label="relock", group_size=18):
                                                    temp=None if own[1] else point[1])
                 periods = retried(lambda scale: staircase(
                     corner, folder, name, group,
-                    guesses * DRIFT_TABLE_MARGIN * DRIFT_TABLE_SCALE * scale, header=header,
+                    guesses * DRIFT_TABLE_MARGIN * scale, header=header,
                     cycles=DRIFT_TABLE_CYCLES))
                 return {(*point, *setting): period for setting, period in zip(group, periods)}
             jobs.append(job)
@@ -1387,6 +1397,7 @@ def main():
                                      full_table=bool(args.extract))
     for name, seconds in details["stages"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"staircase_retries = {RETRIES['count']}")
     for name, value in block_figures(corner, details):
         print(f"{name} = {value:.6g}")
     model_params.dump(params, run_dir / "params.toml", "python3 benches/model.py",

@@ -37,11 +37,14 @@ RECIPROCAL = {8: 8192, 9: 7282, 10: 6554, 12: 5461, 14: 4681, 16: 4096}
 OPEN_LIMIT = 80                 # reference cycles without a slip: the code is near enough
 OPEN_LEAD = 3                   # cycles from the switching feedback edge to the run's start
 # from the count that shows the slip to the release, one more for each band that
-# the correction moves: the count's two edges to the sequencer, hold, close, release
-CLOSE_EDGES = 5
+# the correction moves: the count's two edges to the sequencer, four of the
+# multiplier, the move, hold, close, release
+CLOSE_EDGES = 10
 
 # reference edges from the request to the toggle into the feedback domain
-CHANGE_LATENCY = 5              # DRIFT, SCALE, CORRECT, NORMALIZE, request register
+# DRIFT, SCALE, four of the multiplier, CORRECT, four more for the open run's
+# scale, NORMALIZE, request register
+CHANGE_LATENCY = 13
 HOP_LATENCY = 2                 # HOP, request register
 FEEDBACK_EDGES = 4              # two synchronisers, present P and S, load edge
 

@@ -30,6 +30,9 @@ module band_search #(
   logic [11:0]          start_edges;
   logic [11:0]          count;
   logic [11:0]          count_low;
+  logic [12:0]          low_above;
+  logic signed [13:0]   low_below;
+  logic                 low_nearer;
   logic                 measured;
   logic [6:0]           kept;
   logic [6:0]           nearer;
@@ -41,7 +44,14 @@ module band_search #(
 
   assign busy     = stage != IDLE;
   assign kept     = count >= 12'(W) ? band : trial;
-  assign nearer   = distance(count_low) <= distance(count) ? trial : trial + 7'd1;
+  // Band c is kept when |count_low - W| <= |count - W|, that is when count lies
+  // at or beyond W + d or at or below W - d with d = |count_low - W|. The two
+  // bounds come from registers, so the count, which arrives half a cycle after
+  // its falling-edge sample, meets one subtraction and one comparison.
+  assign low_above  = 13'(W) + 13'(distance(count_low));
+  assign low_below  = 14'(W) - 14'(distance(count_low));
+  assign low_nearer = {1'b0, count} >= low_above || $signed({2'b00, count}) <= low_below;
+  assign nearer     = low_nearer ? trial : trial + 7'd1;
   assign count    = edges - start_edges;
   assign measured = busy && timer == TIMER_BITS'(GUARD + W);
 

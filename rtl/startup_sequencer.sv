@@ -118,7 +118,7 @@ module startup_sequencer #(
   typedef enum logic [4:0] {
     IDLE, PRESET_RUN, PREPARE, SEARCH_BAND, SEARCH_FINE, CLOSE, RELEASE, LOCK,
     OFFSET_HOP, OFFSET_LOCK, NEXT, ENTER, SERVICE, DRIFT, SCALE, CORRECT,
-    NORMALIZE, HOP, SWITCH, OPEN, PARKED
+    NORMALIZE, HOP, SWITCH, OPEN, LAND, MULTIPLY, PARKED
   } state_t;
 
   localparam logic [1:0] SOURCE_LOOP = 2'd0;
@@ -159,9 +159,12 @@ module startup_sequencer #(
   logic signed [39:0] drift_next;
   logic signed [39:0] sixteenth_next;
   logic signed [39:0] scaled_next;
-  logic signed [39:0] multiplicand;
-  logic [15:0]        multiplier;
-  logic signed [55:0] product;
+  logic signed [39:0] mul_a;
+  logic [15:0]        mul_b;
+  logic signed [55:0] mul_acc;
+  logic signed [55:0] mul_next;
+  logic [1:0]         mul_left;
+  state_t             after_multiply;
   logic signed [39:0] correction;
   logic [23:0] cal_step;
   logic        closing;
@@ -170,6 +173,8 @@ module startup_sequencer #(
   logic [6:0]  open_cycles;
   logic [11:0] open_expected;
   logic [11:0] open_slip;
+  logic        open_moved;
+  logic        open_missed;
   logic               neighbour_up;
   logic signed [39:0] neighbour_i;
   logic [23:0]        measured_step;
@@ -273,7 +278,7 @@ module startup_sequencer #(
   // survives to the release.
   assign detector_restart = !detector_active && state != OPEN && !closing;
   assign detector_active  = running || state == OFFSET_HOP || state == DRIFT || state == SCALE
-                          || state == CORRECT || (state == NORMALIZE && !closing)
+                          || state == CORRECT || ((state == NORMALIZE || state == MULTIPLY) && !closing)
                           || state == HOP || state == SWITCH;
   assign detector_armed   = detector_active && gear != 2'd0;
 
@@ -345,15 +350,24 @@ module startup_sequencer #(
   assign drift_next     = $signed({16'd0, integ}) - $signed({16'd0, cal_i[factor_active]})
                         - band_product;
   assign sixteenth_next = band_product - ($signed({16'd0, cal_i[0]}) - $signed({16'd0, cal_i[5]}));
-  assign scaled_next    = drift * $signed({35'd0, n_of(factor_active)});
+  // drift N for N = 8, 9, 10, 12, 14 or 16, with one adder
+  always_comb begin
+    case (n_of(factor_active))
+      5'd9:    scaled_next = (drift <<< 3) + drift;
+      5'd10:   scaled_next = (drift <<< 3) + (drift <<< 1);
+      5'd12:   scaled_next = (drift <<< 3) + (drift <<< 2);
+      5'd14:   scaled_next = (drift <<< 4) - (drift <<< 1);
+      5'd16:   scaled_next = drift <<< 4;
+      default: scaled_next = drift <<< 3;
+    endcase
+  end
 
-  // One product: the correction in CORRECT, the open run's scale 8 D / N in
-  // NORMALIZE and the open run's move in OPEN
-  assign multiplicand = state == NORMALIZE ? drift <<< 3 : scaled;
-  assign multiplier   = state == OPEN ? run_reciprocal(open_cycles)
-                                      : {2'b00, reciprocal_of(target_factor)};
-  assign product      = multiplicand * $signed({40'd0, multiplier});
-  assign correction   = 40'(product >>> 16);
+  // One multiplier, four bits a cycle from the top: the correction for CORRECT,
+  // the open run's scale 8 D / N for NORMALIZE and the open run's move for LAND.
+  // These run once a factor change, so four cycles cost 16 ns where a whole
+  // 40 by 16 array would take a quarter of the logic.
+  assign mul_next   = (mul_acc <<< 4) + mul_a * $signed({1'b0, mul_b[15:12]});
+  assign correction = 40'(mul_acc >>> 16);
 
   // Open run after a coarse change, with factors 8 and 16 stored
   assign open_ready = after_switch == SERVICE && !target_band_hop && target_gear == CLOSE_GEAR
@@ -425,6 +439,13 @@ module startup_sequencer #(
       recalibrate_pending <= 1'b0;
       drift               <= '0;
       scaled              <= '0;
+      mul_a               <= '0;
+      mul_b               <= '0;
+      mul_acc             <= '0;
+      mul_left            <= 2'd0;
+      after_multiply      <= CORRECT;
+      open_moved          <= 1'b0;
+      open_missed         <= 1'b0;
       cal_step            <= OFFSET_DEFAULT;
       closing             <= 1'b0;
       open_lead           <= 2'd0;
@@ -719,9 +740,22 @@ module startup_sequencer #(
           // N_active / N_target. The drift register is free from here on and
           // takes D = T_ref / 16 in calibration LSB, for the open run's scale.
           SCALE: begin
-            scaled <= scaled_next;
-            drift  <= sixteenth_next;
-            state  <= CORRECT;
+            scaled         <= scaled_next;
+            drift          <= sixteenth_next;
+            mul_a          <= scaled_next;
+            mul_b          <= {2'b00, reciprocal_of(target_factor)};
+            mul_acc        <= '0;
+            mul_left       <= 2'd3;
+            after_multiply <= CORRECT;
+            state          <= MULTIPLY;
+          end
+
+          MULTIPLY: begin
+            mul_acc  <= mul_next;
+            mul_b    <= mul_b << 4;
+            mul_left <= mul_left - 2'd1;
+            if (mul_left == 2'd0)
+              state <= after_multiply;
           end
 
           // Only a target without drift relocks from gear 1. Drift differs from
@@ -732,13 +766,19 @@ module startup_sequencer #(
             target_gear     <= correction > QUIET || correction < -QUIET ? CLOSE_GEAR : RELOCK_GEAR;
             target_hop      <= 1'b0;
             target_band_hop <= 1'b0;
-            state           <= NORMALIZE;
+            mul_a           <= drift <<< 3;
+            mul_b           <= {2'b00, reciprocal_of(target_factor)};
+            mul_acc         <= '0;
+            mul_left        <= 2'd3;
+            after_multiply  <= NORMALIZE;
+            state           <= MULTIPLY;
           end
 
           // Bring I back between the hop rails with whole bands, then switch, or
           // close after an open run
           NORMALIZE: begin
-            scaled <= correction;
+            if (!closing)
+              scaled <= correction;
             if (target_i >= RAIL_HIGH && target_band != 7'd0) begin
               target_band <= target_band - 7'd1;
               target_i    <= target_i - 40'(cal_step);
@@ -800,15 +840,28 @@ module startup_sequencer #(
               open_expected <= edges + 12'd1;
               open_cycles   <= 7'd1;
             end else if (open_slip != 12'd0 || open_cycles == OPEN_LIMIT) begin
-              target_band <= band;
-              target_i    <= open_slip == 12'd0 ? 40'(integ)
-                           : open_slip[11] ? 40'(integ) + correction : 40'(integ) - correction;
-              closing     <= 1'b1;
-              state       <= NORMALIZE;
+              // Only the slip's sign is taken here, half a cycle after the
+              // falling-edge count; the move follows from the multiplier.
+              open_moved     <= open_slip != 12'd0;
+              open_missed    <= open_slip[11];
+              mul_a          <= scaled;
+              mul_b          <= run_reciprocal(open_cycles);
+              mul_acc        <= '0;
+              mul_left       <= 2'd3;
+              after_multiply <= LAND;
+              closing        <= 1'b1;
+              state          <= MULTIPLY;
             end else begin
               open_expected <= open_expected + 12'd1;
               open_cycles   <= open_cycles + 7'd1;
             end
+          end
+
+          LAND: begin
+            target_band <= band;
+            target_i    <= !open_moved ? 40'(integ)
+                         : open_missed ? 40'(integ) + correction : 40'(integ) - correction;
+            state       <= NORMALIZE;
           end
 
           default: state <= IDLE;

@@ -9,7 +9,7 @@ import numpy as np
 
 from model.loop import Gains, Noise
 from model.params import load
-from model.service import calibrate
+from model.service import CHANGE_LATENCY, calibrate
 from plant import FACTORS, RATIOS, REF_PERIOD_PS, Plant
 
 CTRL, STATUS, CODES, GAINS, CAL = 0x00, 0x04, 0x08, 0x0C, 0x10
@@ -44,8 +44,9 @@ RAIL_APPROACH = 32.1
 RAIL_CROSSING = 31.95
 
 # Cycles from the factor change to the disable, which lands it after P has
-# moved and before the loop copies the held codes
-DISABLE_DELAY = 7
+# moved and before the loop copies the held codes: two after the sequencer's
+# request reaches the feedback domain
+DISABLE_DELAY = CHANGE_LATENCY + 2
 
 # alpha of gears 1 and 2 in 2^-16 LSB, gear 0 takes its own from the
 # controller's parameter and tracking from GAINS
@@ -498,7 +499,10 @@ async def open_run_after_far_drift(dut):
     # Steps that the loop follows back to tracking, as in the drift sweep, with
     # hops wherever the sweep moves N = 16 to another band
     steps = sweep_steps(plant, active, nominal, FAR_END)
-    crossing = exact_codes(plant, active, *nominal)[0] != exact_codes(plant, active, *FAR_END)[0]
+    # A hop is due only where the far end puts the stored band's code past a rail
+    home = exact_codes(plant, active, *nominal)[0]
+    far = plant.dco.fine_for(home, RATIOS[active] * F_REF / plant.scale, *FAR_END)
+    crossing = far is None or not 32 <= far < 224
     for step in range(1, steps + 1):
         conditions = tuple(a + step / steps * (b - a) for a, b in zip(nominal, FAR_END))
         plant.set_conditions(*conditions)

@@ -303,6 +303,16 @@ refinement now subtracts the trend of I over the 256 updates before the hop
 pointed outside the band. It now gives up as soon as I is pinned, and slow
 calibration is back to 139 us.
 
+**A hop expected where none was due.** The logic bench case of a change from 16
+to 8 after 0.735 V and 105 °C (`open_run_after_far_drift`) asserted a band hop
+in the drift sweep whenever the band nearest mid-scale moved between the two
+conditions. With the parameter sets that gained the bands measured at the
+drift cases, the stored band of factor 16 at typical still reaches the far end
+with its code inside the hop rails, so the loop rightly made no hop and the
+case failed at typical under Icarus and Verilator (clean-clone run of 910dc0d).
+The case now expects a hop only where the far end puts the stored band's code
+past a rail (`signoff sim signoff/bbpll.toml logic`, 99 of 99 cases pass).
+
 ## Model
 
 **Wrong detector noise.** One bias point gave 25 ps, because the inputs sat below
@@ -642,3 +652,26 @@ estimated from placement, +0.045 ns at slow on the clean tree.
 **The flow's exit code was lost.** The stock `make run` pipes through `tee`, so
 a failing openroad session returned 0. The timing script calls openroad
 directly and checks its exit code.
+
+**The short test missed on the clean tree after the open run.** With the open
+run in the sequencer the placed block missed setup by 21.6 ps at slow in the
+clean-clone run of 910dc0d (+0.334 ns at fast), so the planted constraint slip
+had no clean pass to stand against. Two half-cycle paths from the falling-edge
+samples of the feedback count were at fault. The band search's choice between
+two bands took the count through a subtraction, two distances and their
+comparison, which had not changed but now lay further apart in a block 22%
+larger. The open run's landing took the slip's sign into a single adder,
+because synthesis had merged the add and the subtract of the correction and
+let the sign pick the operand. The band search now compares the count with two
+bounds held in registers (the same choice for every 12-bit count, checked
+exhaustively in Python), and the open run takes only the slip's sign from the
+count and lands after the multiplier. The short test then gave +78.3 ps at
+slow and +336 ps at fast (`flow/run.py --early`, by hand, 2026-12-22).
+
+**A whole multiplier for a few products a change.** The correction, the open
+run's scale and its move each took a 40 by 16 product in one cycle, about a
+quarter of the logic's cells in a generic Yosys synthesis (4,300 of 16,800),
+while detailed routing, whose time follows the cell count, took 47 of the
+flow's 63 CPU minutes (clean-clone run of fd104d5). The sequencer now has one multiplier that takes four bits of its
+operand a cycle, and drift times N is one adder. A factor change reaches the
+switch eight cycles later (13 in all) and an open run closes five cycles later.
