@@ -479,7 +479,7 @@ def relock(params, gains, phases=20, seed=21, window_s=2.5e-6, pre_cycles=32,
         chosen = everyone[moves == count]
         loop.request(chosen, loop.k - 1, target[chosen], new_band[chosen],
                      new_integral[chosen], new_gear[chosen], CHANGE_LATENCY + count,
-                     scale=scale[chosen], step=cal.offset)
+                     scale=scale[chosen], step=cal.offset, runs=True)
     requested = loop.k - 1
     miscounts = loop.miscounts.copy()
     for k in range(pre_cycles, cycles):

@@ -198,6 +198,7 @@ class Service(Lanes):
         # switch in progress: reference edges to the toggle, then feedback edges
         self.pending = np.zeros(shape, dtype=bool)
         self.toggle_at = np.zeros(shape, dtype=np.int64)
+        self.freeze_at = np.zeros(shape, dtype=np.int64)
         self.edges_seen = np.zeros(shape, dtype=np.int64)
         self.switched = np.zeros(shape, dtype=bool)
         self.load_at = np.full(shape, -1, dtype=np.int64)
@@ -236,17 +237,21 @@ class Service(Lanes):
                 & (self.reversals >= REVERSALS))
 
     def request(self, lanes, edge, factor, band, integral, gear, latency, hop=False, up=False,
-                carry=False, scale=0, step=0):
+                carry=False, scale=0, step=0, runs=False):
         """Start a switch on the given lanes, seen by the sequencer at reference edge `edge`.
 
-        The filter has run on that edge and is frozen from the next one. hop
-        marks a hop in lock, which refines the offset; carry marks any band hop,
-        whose load keeps the step-up's run of decisions.
+        The filter has run on that edge and is frozen from the next one, or with
+        runs (a factor change) from the request register's edge, since it keeps
+        running through the sequencer's arithmetic. hop marks a hop in lock,
+        which refines the offset; carry marks any band hop, whose load keeps the
+        step-up's run of decisions.
         """
         lanes = np.asarray(lanes)
         self.pending[lanes] = True
-        self.running[lanes] = False
         self.toggle_at[lanes] = edge + latency
+        self.freeze_at[lanes] = edge + latency
+        if not runs:
+            self.running[lanes] = False
         self.edges_seen[lanes] = 0
         self.switched[lanes] = False
         self.target[lanes, 0] = factor
@@ -262,6 +267,9 @@ class Service(Lanes):
 
     def step(self, hops=True):
         """One reference edge and the cycle after it. Returns the phase error at the edge."""
+        freezing = self.pending & self.running & (self.k >= self.freeze_at)
+        if freezing.any():
+            self.running[freezing] = False
         error = self.phase_error()
         early = self.decide(error)
 

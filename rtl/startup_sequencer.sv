@@ -266,8 +266,11 @@ module startup_sequencer #(
   endfunction
 
   // Decoded controls
+  // The loop keeps running through a factor change's arithmetic, so the phase
+  // carries no frozen proportional step into the switch.
   assign running = state == LOCK || state == OFFSET_LOCK || state == SERVICE
-                 || state == PRESET_RUN;
+                 || state == PRESET_RUN || state == DRIFT || state == SCALE || state == CORRECT
+                 || ((state == MULTIPLY || state == NORMALIZE) && !closing);
 
   assign filter_run   = running;
   assign filter_timed = state == PRESET_RUN;
@@ -277,9 +280,7 @@ module startup_sequencer #(
   // The open run and its close hold the windows, so the record of exact windows
   // survives to the release.
   assign detector_restart = !detector_active && state != OPEN && !closing;
-  assign detector_active  = running || state == OFFSET_HOP || state == DRIFT || state == SCALE
-                          || state == CORRECT || ((state == NORMALIZE || state == MULTIPLY) && !closing)
-                          || state == HOP || state == SWITCH;
+  assign detector_active  = running || state == OFFSET_HOP || state == HOP || state == SWITCH;
   assign detector_armed   = detector_active && gear != 2'd0;
 
   assign lock_good   = gear == TRACKING && freq_lock && balanced;

@@ -562,8 +562,8 @@ async def coarse_change_without_factor_16(dut):
     band, code = exact_codes(plant, active)
     await plant.write(CAL, cal_word(active, band, code))
 
-    # The filter runs on the edge after the write and is frozen from the next
-    # one, so I first moves again at the load
+    # The filter runs through the sequencer's arithmetic and is frozen from the
+    # request register, so I first moves again at the load
     watch = Watch(plant, ["view", "gear", "integ", "lol", "ctrl.filter_run"])
     start_error = len(plant.phase_errors)
     written = await plant.write(CTRL, ctrl_word(factor=target, skip_cal=1))
@@ -572,7 +572,9 @@ async def coarse_change_without_factor_16(dut):
 
     cycles = np.array([row[0] for row in watch.rows])
     integ = watch.column("integ")
-    frozen = int(np.flatnonzero(cycles == written + 1)[0])
+    taken = int(np.flatnonzero(cycles == written + 1)[0])
+    running = watch.column("ctrl.filter_run")
+    frozen = int(np.flatnonzero(running[taken:] == 0)[0]) + taken
     moved = np.flatnonzero(integ[frozen + 1:] != integ[frozen]) + frozen + 1
     assert moved.size, "the change never loaded the filter"
     load = int(moved[0])

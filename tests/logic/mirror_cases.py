@@ -260,7 +260,7 @@ def run_model(params, gains, calibration, start, conditions, changes, steps):
             loop.request(np.array([0]), loop.k - 1, target, band[0], integral[0], gear[0],
                          CHANGE_LATENCY + int(moves[0]),
                          scale=scales[FACTORS[target]] if coarse else 0,
-                         step=calibration.offset)
+                         step=calibration.offset, runs=True)
     return rows, fines, decisions, errors, loop
 
 
@@ -416,7 +416,11 @@ async def mirror_service(dut):
     cycles = rtl_edges(plant, release, last)
     states = plant.states
     run = {cycle: plant.decisions[cycle][3] for cycle in cycles}
-    assert run.get(change + 1) == 1 and run.get(change + 2) == 0, \
+    # The loop runs through the sequencer's arithmetic and stops at the request
+    # register, CHANGE_LATENCY edges after the one that took the change, more
+    # if the normalisation moved bands
+    frozen = next(cycle for cycle in cycles if cycle > change and run.get(cycle) == 0)
+    assert CHANGE_LATENCY <= frozen - (change + 1) < CHANGE_LATENCY + 8, \
         "the change was not taken on the edge after the write"
     hop_cycles = [cycle for cycle in cycles[1:] if stages[3][0] <= cycle < stages[4][0]
                   and states[cycle][2] != states[cycle - 1][2]]

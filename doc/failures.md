@@ -675,3 +675,13 @@ while detailed routing, whose time follows the cell count, took 47 of the
 flow's 63 CPU minutes (clean-clone run of fd104d5). The sequencer now has one multiplier that takes four bits of its
 operand a cycle, and drift times N is one adder. A factor change reaches the
 switch eight cycles later (13 in all) and an open run closes five cycles later.
+
+**A loop frozen through the arithmetic.** The filter stood still from the edge
+that took a factor change to the load, so the eight cycles of the multiplier
+also held the last proportional step eight cycles longer. On the whole band
+table at typical with the corner's noise (seed 3) the relocks at the
+calibration's own conditions went from 52 to about 100 ns, and one lane of 600
+drifted 21 ps, stepped up to gear 0 and took 596 ns (model, runs by hand of
+`figures.relock`, 2026-12-22). The loop now keeps running through the
+arithmetic and is frozen only from the request register, and the same lanes
+stay within ±10 ps throughout (0 ns).
