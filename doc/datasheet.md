@@ -118,8 +118,9 @@ A write of a new factor to CTRL while locked takes the target's stored band and
 integrator and corrects them for the drift that the active factor has seen since
 calibration. Its band hops count at the band step measured at calibration, and
 the drift scales by N_active/N_target, because the fine step in LSB is
-proportional to frequency. The codes are applied on the feedback edge at which
-the counters start the new modulus, and the loop pulls in from gear 1 when the
+proportional to frequency. This arithmetic takes 12 reference cycles, through
+which the loop keeps running at the active factor. The codes are applied on the
+feedback edge at which the counters start the new modulus, and the loop pulls in from gear 1 when the
 correction is at most 2 LSB.
 
 A larger correction can't be trusted to gear 0 as it stands, because the two
@@ -349,8 +350,9 @@ its supply and temperature. Our targets of 0.5 us at the calibration's own
 conditions and 1.5 us after drift are rows of our own (`relock_same_conditions`,
 `relock_after_drift`), and `relock_landing` holds every landing within two
 thirds of gear 0's slip-free pull-in at its factor. On the whole band table
-(`make model-relock`, model, 2026-12-22) the worst relock was 1.16, 0.98 and
-1.08 µs at typical, slow and fast.
+(`make model-relock`, model, 2026-12-22) the worst relock was 1.16, 1.08 and
+1.13 µs at typical, slow and fast, and at most 0.34 µs at the calibration's own
+conditions.
 
 The first cut's tracking beta of 1/8 LSB moved the phase 0.096 ps a cycle
 against a walk of 0.25 ps at typical and 0.35 ps at slow, so tracking was

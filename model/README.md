@@ -143,8 +143,11 @@ We chose the correction with the model on the committed whole-table sets, by the
 | open run with a count of 128 cycles, windows held, tracking armed at once | 45 / 32 / 56 | 1384 / 1220 / 1348 (seeds 0 to 5) |
 | arithmetic in calibration units, tracking armed at once (`--arithmetic-only`) | 117 / 170 / 122 | 924 / 1520 / 916 |
 | open run timed to the first slip (chosen) | 59 / 54 / 58 | 1156 / 984 / 1084 |
+| the same with the sequencer's multiplier, the loop running through it | 59 / 54 / 58 | 1156 / 1076 / 1132 |
 
 Arithmetic in calibration units lands within gear 0's pull-in at fast and typical but not at slow, where 170 LSB at N = 8 meets a pull-in of 100, and the slips there take the worst relock to 1.52 µs. At fast and typical it relocks the fastest, but it leaves little margin, and the measured rows at the drift cases moved its landings by up to 50 LSB against the two-band drift. A count over a fixed window resolves ±0.5 count, 30 to 45 LSB at N = 8, and costs 128 cycles on every coarse change. Restarting the windows at the close made gear 0 wait for two new windows (over 1 µs) in every open-run lane. Timing the first slip resolves a large error best, where it is needed, and a small one ends the run at 80 cycles with the code already within the bound above. So we use it, with the windows held.
+
+The last row is `make model-relock` after the sequencer gained its four-cycle multiplier, which moves the request eight edges later and the open run's close five, with the loop running through the arithmetic (2026-12-22). With noise the worst relock at the calibration's own conditions is 0, 336 and 0 ns at typical, slow and fast (seeds 1 to 3), no lane fails, and the landings are unchanged. The `make model-gear0` runs above predate the multiplier and were not repeated.
 
 The tracking gear's arming came out of the same runs. With the corner's noise, a gear 2 that advances with a decision bias near the 1/4 that balance allows leaves tracking a frequency error it can't hold, and tracking entered unarmed ran one-sided for 64 decisions before stepping up, which took the phase 10 to 13 ps out at slow and typical and set the worst relock at 1.7 to 2.1 µs. Armed at once, it steps up after 16 decisions. The random jitter of the trial runs did not move (0.806 against 0.798 ps at slow, 0.565 against 0.562 at typical) and the supply step stayed at 3 mV at every corner.
 
