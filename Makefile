@@ -29,10 +29,11 @@ signoff: all
 
 # closed loop at one corner, lock transient as a PNG
 LOCK_RUN = build/loop/$(CORNER)
+lock: SHELL := /bin/bash
 lock: deps all
 	@mkdir -p $(LOCK_RUN)
-	SIGNOFF_DIR=$(CURDIR)/$(LOCK_RUN) $(PYTHON) benches/loop.py --corner $(CORNER) --form full \
-	  | tee $(LOCK_RUN).txt
+	set -o pipefail; SIGNOFF_DIR=$(CURDIR)/$(LOCK_RUN) $(PYTHON) benches/loop.py --corner $(CORNER) \
+	  --form full | tee $(LOCK_RUN).txt
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/lock_transient.png \
 	  --title "Closed loop at 4.0 GHz, $(CORNER) corner (schematic, make lock)"
 	grep -q '^locked = 1' $(LOCK_RUN).txt

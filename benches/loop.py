@@ -105,6 +105,12 @@ TRAP = "method=trap xmu=0.45"
 # or a 2.2 ps step. Its DCO is behavioural, so its step and method don't move a
 # ring's frequency, and a stalled settling run is run again with the next of these.
 SETTLING_INTEGRATIONS = ((TRAP, LOOP_STEP), ("method=gear", LOOP_STEP), ("method=gear", "2.2p"))
+# The whole closed run meets the same stall (at fast with trap at 245 ns). Its
+# ring is on transistors, and gear moved the ring 15 fine LSB from the preset
+# timed with trap, which the run could not pull in (688 ps static error at
+# fast). So a stalled whole run is repeated with trap at the next step, preset
+# search included.
+FULL_STEPS = ("2.5p", "2.2p", "2.0p")
 
 
 def gains_word(start_cycles=START_GEAR_CYCLES, beta=TRACKING_BETA, alpha=TRACKING_ALPHA):
@@ -782,7 +788,7 @@ def full_run(run_dir, header, netlist, vdd, preset, detector_offset_s):
     """The whole closed run on transistors, as printed lines."""
     data, ref, step, stop, first = closed_run(
         run_dir, "loop_closed", header, netlist, vdd, preset, [core_instance()],
-        TRANSISTOR_SAVES, INITIAL_ERROR, CLOSED_CYCLES, START_GEAR)
+        TRANSISTOR_SAVES, INITIAL_ERROR, CLOSED_CYCLES, START_GEAR, ((TRAP, LOOP_STEP),))
     report, figures, _ = transistor_figures(run_dir, data, ref, stop, first, vdd, preset,
                                             detector_offset_s, START_GEAR, window=WINDOW)
     print("figures by run:", TRANSISTOR_SOURCE.format("every figure", "loop_closed"), sep="\n")
@@ -851,16 +857,32 @@ def main():
         raise spicerun.SimulationError(f"missing {COSIM}: run make first")
     vdd = spicerun.header_params(header)["vdd"]
 
-    # preset and detector offset on this netlist
-    preset = find_preset(run_dir, header, netlist, vdd)
-    preset.code += args.offset_lsb
+    global LOOP_STEP
+    steps = [LOOP_STEP]
+    if args.form == "full":
+        steps += [step for step in FULL_STEPS if float(step[:-1]) < float(LOOP_STEP[:-1])]
     offset = detector_offset(run_dir, header, netlist, vdd)
+    for index, LOOP_STEP in enumerate(steps):
+        # preset on this netlist, at the run's own step
+        preset = find_preset(run_dir, header, netlist, vdd)
+        preset.code += args.offset_lsb
+        try:
+            if args.form == "full":
+                lines = full_run(run_dir, header, netlist, vdd, preset, offset)
+            else:
+                lines = two_runs(run_dir, header, netlist, vdd, preset, offset)
+            break
+        except spicerun.SimulationError as error:
+            if index == len(steps) - 1 or "timestep too small" not in str(error).lower() + \
+                    (run_dir / "loop_closed.log").read_text(errors="replace").lower():
+                raise
+            print(f"loop_closed: time step too small at {LOOP_STEP}, preset and run again "
+                  f"at {steps[index + 1]}", file=sys.stderr)
+    print(f"loop_step_ps = {float(LOOP_STEP[:-1]):g}")
     print(f"preset_band = {preset.band}")
     print(f"preset_fine = {preset.code:.4f}")
     print(f"fine_lsb_ps = {preset.lsb_period * 1e12:.5f}")
-
-    run = full_run if args.form == "full" else two_runs
-    for line in run(run_dir, header, netlist, vdd, preset, offset):
+    for line in lines:
         print(line)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")

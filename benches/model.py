@@ -766,6 +766,34 @@ def count_noise(elements, ring, lags, isfs, bias_phases, tables):
             "rail_isf_spread": spread}
 
 
+# The ideal ring's bound takes long-channel channel noise (gamma = 2/3). The
+# kit's own gamma comes from one device at a typical ring bias.
+GAMMA_FINS = 10
+GAMMA_GATE_V = 0.5
+GAMMA_DRAIN_V = 0.35
+
+
+def channel_gamma(corner, folder):
+    """S_id / (4 k T g_m) of one nmos_rvt at the corner's models and temperature."""
+    lines = ["Channel noise of one nmos_rvt", f".include {corner.header}",
+             f"Vg g 0 dc {GAMMA_GATE_V:g} ac 1", f"Vd supply 0 dc {GAMMA_DRAIN_V:g}",
+             "Rd supply d 1 noisy=0",
+             f"Nmeasured d g 0 0 nmos_rvt l=20n nfin={GAMMA_FINS}",
+             ".control", "op", "let gm = @nmeasured[gm]", "print gm",
+             f"noise v(d) vg lin 1 {NOISE_AT:g} {NOISE_AT:g} 1", "setplot noise1",
+             "let sid = onoise_spectrum ^ 2", "print sid", "echo SIM_END", ".endc", ".end"]
+    deck = Path(folder) / "channel_gamma.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    values = spicerun.printed_values(corner.run(deck, folder))
+    if "gm" not in values or "sid" not in values:
+        raise MeasurementError(f"{deck} printed no gm or no noise")
+    if not values["gm"] > 0:
+        raise MeasurementError(f"{deck}: g_m {values['gm']!r} is not positive")
+    # the 1 ohm hold makes the drain's noise voltage read as its current
+    kelvin = corner.temp + noise.ZERO_CELSIUS
+    return values["sid"] / (4 * noise.BOLTZMANN * kelvin * values["gm"])
+
+
 # Detector: offset without mismatch, and noise of the sampler
 
 # Steps over 1 ps at the clock edges stop on "timestep too small" at the ref node,
@@ -1337,6 +1365,7 @@ def run_model(params, gains, relock_phases=20):
              for seed in RELOCK_SEEDS]
     worst = max(noisy, key=lambda result: result.worst_s)
     step = figures.supply_step(params, gains, offset=calibration.offset)
+    slope = figures.supply_slope(params, gains, offset=calibration.offset)
 
     # landings against gear 0's pull-in at each target factor
     reach = figures.pull_in(params, gains)
@@ -1345,6 +1374,15 @@ def run_model(params, gains, relock_phases=20):
         for n, error in figures.landing_by_factor(result).items():
             landing[n] = max(landing.get(n, 0.0), error)
     share = max(landing[n] * LANDING_MARGIN / max(reach[n], 1) for n in landing)
+    held = slope.held.all(axis=1) & (slope.slopes <= slope.held_mv_per_ms)
+    slope_rows = [("supply_slope_mv_per_ms", slope.held_mv_per_ms),
+                  ("supply_slope_phase_ps", slope.phase_s * 1e12),
+                  ("supply_slope_dj_ps", slope.dj_s * 1e12),
+                  ("supply_slope_hops", int(slope.hops[held].max()) if held.any() else 0)]
+    for index, rate in enumerate(slope.slopes):
+        for column, sign in enumerate(("rise", "fall")):
+            slope_rows.append((f"supply_slope_held_{sign}_{rate:g}",
+                               int(slope.held[index, column])))
     landing_rows = []
     for n in FACTORS:
         landing_rows += [(f"relock_landing_lsb_n{n}", landing.get(n, float("nan"))),
@@ -1361,6 +1399,7 @@ def run_model(params, gains, relock_phases=20):
         *landing_rows,
         ("supply_step_mv", step.held_mv),
         ("supply_step_swing_ps", step.swing_s * 1e12),
+        *slope_rows,
         ("rj_rms_ps", jitter.rms_s["total"] * 1e12),
         ("rj_dco_white_ps", jitter.rms_s["dco_white"] * 1e12),
         ("rj_dco_flicker_ps", jitter.rms_s["dco_flicker"] * 1e12),
@@ -1400,6 +1439,7 @@ def main():
     print(f"staircase_retries = {RETRIES['count']}")
     for name, value in block_figures(corner, details):
         print(f"{name} = {value:.6g}")
+    print(f"nmos_channel_gamma = {channel_gamma(corner, corner.workers[0]):.4g}")
     model_params.dump(params, run_dir / "params.toml", "python3 benches/model.py",
                       f"block measurements in {run_dir}")
     if args.extract:

@@ -446,8 +446,7 @@ Review of the gears, the DCO's noise and the loop figures
 The loop after revision 3 was read with its clean-clone sign-off repeated and
 with model runs that no bench made, the relock on the whole band table with the
 corner's own noise among them. One more reader then worked revision 4 through
-by arithmetic (the F rows). The rows of loss of lock in service, the noise
-basis and the whole closed run at fast (E3 to E6, F4) follow with that work.
+by arithmetic (the F rows).
 
 .. list-table::
    :header-rows: 1
@@ -481,6 +480,35 @@ basis and the whole closed run at fast (E3 to E6, F4) follow with that work.
        (``relock_noiseless_max_ns``). The noisy runs showed tracking entered
        unarmed drifting past 10 ps, so tracking is now armed as soon as it is
        entered. Row ``relock_failing_lanes`` must read 0.
+   * - E3
+     - The sequencer raised LOL on a gear time-out in service. A slope of
+       30 mV/ms held for 100 us at 4.0 GHz kept the loop in gear 2 or 1 and
+       timed out without a miscounted window at typical and fast.
+     - false LOL under ordinary supply movement
+     - In service a time-out raises LOL only before the loop has locked, and
+       lock drops at the first inexact window. It still fails a calibration
+       step or a relock. Row ``supply_slope`` (at least 100 mV/ms), logic
+       bench ``droop_in_lock`` (10 mV over 10 us, recovered over 100 us at
+       4.0 GHz, no LOL and no slip), and ``stuck_detector``, ``stopped_dco``
+       and ``fine_code_pinned_in_band_0``, which still raise LOL.
+       ``tb_sequencer`` and the model's tests of LOL before and after lock.
+   * - E4
+     - The ring pushes about 250 %/V, so the 3 mV step is the most the loop
+       holds, tracking follows only about 8 mV/ms, and 100 uV rms of supply
+       noise raises the random jitter at slow from 0.80 to 2.67 ps.
+     - supply sensitivity limits every supply row
+     - Kept as it stands until the specification is built, then a supply
+       compensated or regulated ring. Row ``supply_step`` (at least 3 mV) and
+       the datasheet's supply requirement.
+   * - E5
+     - The DCO's white FM lands 0.1 to 0.4 dB above the ideal ring's bound,
+       which takes long-channel channel noise (gamma = 2/3), while the kit's
+       nmos_rvt gives a gamma near 1.
+     - phase noise possibly optimistic by 1.5 to 3 dB
+     - The model bench prints ``nmos_channel_gamma`` from one ``.noise`` run
+       of a single device (0.96 to 1.04 over the corners), and the model's
+       notes and the datasheet call the phase noise an estimate with that
+       caveat. The random jitter keeps about six times its margin.
    * - F1
      - A count of feedback edges over a fixed window at every change would
        open the loop, miscount the windows and raise LOL, and put 0.5 us at the
@@ -507,6 +535,19 @@ basis and the whole closed run at fast (E3 to E6, F4) follow with that work.
        corner's noise (``gear0_pull_in_lsb_nN``) and prints the worst landing
        beside it (``relock_landing_lsb_nN``). Row ``relock_landing`` holds
        every landing within two thirds of the pull-in.
+   * - F4
+     - Gear 2 can neither follow nor advance between about 17 and 69 mV/ms,
+       and above that it cannot follow at all, so a factor change or a
+       recalibration during a slope timed out.
+     - false LOL and false cal_error under a droop
+     - A loop that has gone 1024 updates without a new gear (``FOLLOW``), with
+       exact windows and at least 8 reversals in 64 decisions, advances without
+       balance and is locked in any gear but 0. Without a slope no advance
+       waits that long, so relock, supply step and random jitter did not
+       move. Logic bench ``change_during_slope`` (16 to 8 and back at
+       100 mV/ms) and ``recalibration_during_slope``, ``tb_loop_filter``,
+       ``tb_lock_detector`` and the model's test of a change during a steep
+       slope.
    * - F5
      - Measuring the bands that relock visits would cost about 15 CPU minutes
        a corner in the bench's slice form.

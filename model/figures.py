@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import signal
 
+from measure.edges import peak_to_peak
 from measure.relock import relock_times
 
 from .dco import DCO
@@ -25,6 +26,8 @@ SOURCES = ("total", "dco_white", "dco_flicker", "detector", "dither")
 SUPPLY_NOISE_V = 100e-6         # rms, white up to SUPPLY_NOISE_BAND
 SUPPLY_NOISE_BAND = 100e6
 SUPPLY_STEPS_MV = (0.5, 1, 2, 3, 5, 10)
+SUPPLY_SLOPES_MV_PER_MS = (3, 10, 30, 100, 300, 1000)
+SLOPE_CYCLES = 25_000           # 100 us
 
 
 def setting_for(dco, frequency):
@@ -214,6 +217,92 @@ def largest_held(steps_mv, held):
     misses = np.flatnonzero(~held[order])
     reach = order if misses.size == 0 else order[:misses[0]]
     return float(steps_mv[reach].max()) if reach.size else 0.0
+
+
+def losses(loop):
+    """LOL raised so far on each lane.
+
+    A loop that keeps its own `lol` count is read as it is. Otherwise we add up
+    the causes of the sequencer's `lost`: miscounts, gear time-outs and no band
+    left.
+    """
+    own = getattr(loop, "lol", None)
+    if own is not None:
+        return np.asarray(own, dtype=np.int64).copy()
+    return loop.miscounts + loop.timeouts + loop.no_band.astype(np.int64)
+
+
+@dataclass
+class SupplySlope:
+    held_mv_per_ms: float           # steepest slope held at both signs, with every gentler one
+    phase_s: float                  # worst |t_fb - t_ref| over the held slopes' ramps
+    dj_s: float                     # worst peak-to-peak of t_fb - t_ref over those ramps
+    slopes: np.ndarray
+    held: np.ndarray = field(repr=False)        # slopes by sign (rise, fall), every draw held
+    slipped: np.ndarray = field(repr=False)     # slopes by sign, a window miscounted on any draw
+    peaks_s: np.ndarray = field(repr=False)     # slopes by sign, worst draw
+    spans_s: np.ndarray = field(repr=False)     # slopes by sign, worst draw
+    hops: np.ndarray = field(repr=False)        # slopes by sign, most over the draws
+    tracking: np.ndarray = field(repr=False)    # share of the ramp in tracking, least over draws
+
+
+def supply_slope(params, gains, slopes=SUPPLY_SLOPES_MV_PER_MS, cycles=SLOPE_CYCLES,
+                 settle=1024, draws=3, seed=17, offset=None):
+    """Supply ramps of either sign under the loop locked at 4.0 GHz.
+
+    Every slope (mV/ms) and sign has `draws` lanes, each with its own draw of
+    the corner's noise. A lane settles for `settle` cycles, then the supply
+    ramps for `cycles` reference cycles and acts on the DCO through the drift
+    ratio of its present band, so a hop sees the new band's sensitivity. A
+    slope is held when on every draw, over the ramp, no window miscounts in any
+    gear and no LOL is raised. Hops are allowed. The phase and its
+    peak-to-peak are the worst over the held slopes, nan when none is held.
+    """
+    slopes = np.asarray(slopes, dtype=float)
+    rate = np.tile(np.concatenate([slopes, -slopes]), draws)      # V/s, from mV/ms
+    lanes = rate.size
+    noise = Noise(np.full(lanes, params.white_fm), np.full(lanes, params.flicker_fm),
+                  np.full(lanes, params.detector_noise_s), seed)
+    loop = locked_loop(params, gains, noise, settle + cycles)
+    if offset is not None:
+        loop.offset[:] = offset
+    for _ in range(settle):
+        loop.step()
+    slips, lost, hops = loop.slips.copy(), losses(loop), loop.hops.copy()
+
+    # The ramp enters as the DCO's fractional frequency, and the detector's
+    # error is read back in the DCO's own period on that cycle. The ratios
+    # of the rest of the ramp are taken again for a lane that hops.
+    dco = DCO(params)
+    vdd = params.vdd + rate[:, None] * (np.arange(cycles) + 0.5) * T_REF
+    band = loop.band.copy()
+    ratios = dco.drift_ratio(band[:, None], vdd)
+    loop.modulation = np.zeros((lanes, settle + cycles))
+    errors = np.empty((lanes, cycles))
+    tracking = np.zeros(lanes)
+    for k in range(cycles):
+        hopped = np.flatnonzero(loop.band != band)
+        if hopped.size:
+            band[hopped] = loop.band[hopped]
+            ratios[hopped, k:] = dco.drift_ratio(band[hopped, None], vdd[hopped, k:])
+        loop.modulation[:, loop.k] = ratios[:, k] - 1
+        errors[:, k] = loop.step() / ratios[:, k]
+        tracking += loop.gear == TRACKING
+
+    # worst draw, then slopes by sign
+    shape = (draws, 2, slopes.size)
+    slipped = (loop.slips > slips).reshape(shape).any(axis=0).T
+    held = ~slipped & (losses(loop) == lost).reshape(shape).all(axis=0).T
+    peaks = np.abs(errors).max(axis=1).reshape(shape).max(axis=0).T
+    spans = np.array([peak_to_peak(row) for row in errors]).reshape(shape).max(axis=0).T
+    hops = (loop.hops - hops).reshape(shape).max(axis=0).T
+    tracking = (tracking / cycles).reshape(shape).min(axis=0).T
+
+    steepest = largest_held(slopes, held.all(axis=1))
+    chosen = held.all(axis=1) & (slopes <= steepest)
+    phase = float(peaks[chosen].max()) if chosen.any() else float("nan")
+    dj = float(spans[chosen].max()) if chosen.any() else float("nan")
+    return SupplySlope(steepest, phase, dj, slopes, held, slipped, peaks, spans, hops, tracking)
 
 
 def sweep(params, betas, cycles=1 << 16, seed=31, settle=4096, points=None):

@@ -20,6 +20,11 @@ SUM_LIMIT = 16
 REVERSALS = 8
 MIN_DWELL = 64
 TIMEOUT = 2048
+# Updates without reaching a new gear after which a loop whose windows are exact
+# and whose decisions reverse is taken as following a supply slope: it may then
+# advance and complete without the balance of the sum. The slowest advance of
+# the relock, the supply steps and the noise runs comes at about 600.
+FOLLOW = 1024
 RAIL_LOW = 32 * FRACTION
 RAIL_HIGH = 224 * FRACTION
 CLOSE_GEAR = 0
@@ -164,6 +169,13 @@ class Service(Lanes):
         self.slips = np.zeros(shape, dtype=np.int64)          # miscounted windows in any gear
         self.timeouts = np.zeros(shape, dtype=np.int64)
         self.no_band = np.zeros(shape, dtype=bool)
+        # the filter's time-out flag, and this edge's miscount and pinned code
+        self.timed_out = np.zeros(shape, dtype=bool)
+        self.miscounted = np.zeros(shape, dtype=bool)
+        self.pinned = np.zeros(shape, dtype=bool)
+        # the sequencer's lock flag in service, and the edges on which it raises LOL
+        self.locked = np.zeros(shape, dtype=bool)
+        self.lol = np.zeros(shape, dtype=np.int64)
         # step-up: decisions of one sign in a row, the last decision, arming
         self.run = np.zeros(shape, dtype=np.int64)
         self.last = np.zeros(shape, dtype=bool)
@@ -231,10 +243,28 @@ class Service(Lanes):
         return np.count_nonzero(self.history[:, 1:] != self.history[:, :-1], axis=1)
 
     @property
+    def reversing(self):
+        return (self.filled >= SUM_WINDOW) & (self.reversals >= REVERSALS)
+
+    @property
     def balanced(self):
         total = self.history.sum(axis=1)
-        return ((self.filled >= SUM_WINDOW) & (np.abs(total) <= SUM_LIMIT)
-                & (self.reversals >= REVERSALS))
+        return self.reversing & (np.abs(total) <= SUM_LIMIT)
+
+    @property
+    def following(self):
+        """No new gear for FOLLOW updates, as a loop held in a faster gear by a slope."""
+        return self.stall >= FOLLOW
+
+    @property
+    def may_advance(self):
+        return self.freq_lock & (self.balanced | (self.following & self.reversing))
+
+    @property
+    def settled(self):
+        """The sequencer's lock: balanced in tracking, or following in any gear but 0."""
+        return self.freq_lock & (((self.gear == TRACKING) & self.balanced)
+                                 | ((self.gear != 0) & self.following & self.reversing))
 
     def request(self, lanes, edge, factor, band, integral, gear, latency, hop=False, up=False,
                 carry=False, scale=0, step=0, runs=False):
@@ -261,6 +291,9 @@ class Service(Lanes):
         self.target_hop[lanes] = hop
         self.target_up[lanes] = up
         self.target_carry[lanes] = carry
+        # only a band hop keeps the lock flag
+        if not carry:
+            self.locked[lanes] = False
         # a scale turns on the open run after the load
         self.target_scale[lanes] = scale
         self.target_step[lanes] = step
@@ -275,8 +308,13 @@ class Service(Lanes):
 
         # Everything below reads the registers as they were before this edge:
         # the lock detector's windows and history, I, the gear.
-        lock = self.freq_lock & self.balanced
-        in_lock = (self.gear == TRACKING) & self.freq_lock
+        lock = self.may_advance
+        settled = self.settled
+        freq_lock = self.freq_lock
+        in_lock = (self.gear == TRACKING) & freq_lock
+        timed_out = self.timed_out.copy()
+        in_service = self.running & ~self.pending & ~self.opening & (self.close_at < 0)
+        self.pinned[:] = False
         gear = self.gear.copy()
         before = self.integral.copy()
         rails = self._rails(before, gear, in_lock) if hops else None
@@ -311,6 +349,7 @@ class Service(Lanes):
             self._hops(*rails)
         self._refine(running, before)
         self._trend(running, before)
+        self._lock_flag(in_service, freq_lock, settled, timed_out)
 
         # the next cycle, switching at the fourth feedback edge after the toggle
         if not self.pending.any():
@@ -507,6 +546,22 @@ class Service(Lanes):
         self.reached = reached
         self.gear = gear
         self.timeouts += running & (gear != TRACKING) & (self.stall == TIMEOUT)
+        self.timed_out = (gear != TRACKING) & (self.stall == TIMEOUT)
+
+    def _lock_flag(self, in_service, freq_lock, settled, timed_out):
+        """The sequencer's lock flag and LOL, from the registers before this edge.
+
+        In service a miscount or a pinned code with no band left raises LOL, and
+        so does a time-out before the loop has locked, as a relock that fails. A
+        time-out while locked, with every window exact, is a loop held in a
+        faster gear by a supply slope. A band hop keeps the flag while the
+        windows are exact; any other switch clears it.
+        """
+        lost = in_service & (self.miscounted | self.pinned | (timed_out & ~self.locked))
+        self.lol += lost
+        service = ~lost & freq_lock & (settled | self.locked)
+        switching = self.locked & self.target_carry & freq_lock
+        self.locked = np.where(in_service, service, switching)
 
     def _decisions(self, running):
         # the decision the filter used on this edge
@@ -532,6 +587,7 @@ class Service(Lanes):
         miscount.
         """
         counted = self.edges + (self.phase >= self.modulus / 2)
+        self.miscounted = np.zeros(self.lanes, dtype=bool)
         leading = self.lead > 0
         if leading.any():
             self.window_start = np.where(leading, counted, self.window_start)
@@ -540,7 +596,8 @@ class Service(Lanes):
         self.window_phase = np.where(leading, self.window_phase, (self.window_phase + 1) % W)
         if ended.any():
             exact = counted - self.window_start == W
-            self.miscounts += ended & (gear != 0) & ~exact
+            self.miscounted = ended & (gear != 0) & ~exact
+            self.miscounts += self.miscounted
             self.slips += ended & ~exact
             self.exact[ended] = np.column_stack([self.exact[ended, 1], exact[ended]])
             self.windows[ended] = np.minimum(self.windows[ended] + 1, 2)
@@ -555,8 +612,9 @@ class Service(Lanes):
         enabled = self.running & ~self.pending & near
         up = enabled & (whole < 32) & (self.band != 127)
         down = enabled & (whole >= 224) & (self.band != 0)
-        self.no_band |= enabled & (((whole == 0) & (self.band == 127))
-                                   | ((whole == 255) & (self.band == 0)))
+        self.pinned = enabled & (((whole == 0) & (self.band == 127))
+                                 | ((whole == 255) & (self.band == 0)))
+        self.no_band |= self.pinned
         return up, down, integral, gear, in_lock
 
     def _hops(self, up, down, integral, gear, in_lock):
@@ -609,7 +667,7 @@ class Service(Lanes):
 
 
 def settle(loop, cycles):
-    """Run until every lane has locked (tracking, frequency lock, balanced) or failed.
+    """Run until every lane has locked, as Service.settled has it, or failed.
 
     A lane fails, as the sequencer's lock does, on a miscount or a gear
     time-out, and also when its I pins at either end of the fine range. Returns
@@ -622,8 +680,7 @@ def settle(loop, cycles):
         whole = loop.integral >> 16
         failed |= (locked_at < 0) & ((loop.miscounts > 0) | (loop.timeouts > 0)
                                      | (whole == 0) | (whole == 255))
-        good = ((loop.gear == TRACKING) & loop.freq_lock & loop.balanced & (locked_at < 0)
-                & ~failed)
+        good = loop.settled & (locked_at < 0) & ~failed
         locked_at[good] = loop.k
         if np.all((locked_at >= 0) | failed):
             break

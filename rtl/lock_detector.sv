@@ -1,10 +1,11 @@
 // Frequency and phase lock, loss of lock, and band-hop requests.
 // Feedback edges are counted in back-to-back windows of W reference cycles whose
 // counts come from falling-edge samples. Frequency lock needs exactly W edges in
-// each of the last two windows, and lock also needs the last 64 decisions to sum
-// within +-16 with at least 8 reversals among them. Near either rail of I it
-// asks for a hop to the neighbouring band with the stored band-hop offset, which
-// is refined from the correction that the integrator makes after each hop.
+// each of the last two windows. The last 64 decisions are reversing when at
+// least 8 of them change sign, and balanced when they also sum within +-16. Near
+// either rail of I it asks for a hop to the neighbouring band with the stored
+// band-hop offset, which is refined from the correction that the integrator
+// makes after each hop.
 module lock_detector #(
   parameter int W          = 128,
   parameter int SUM_WINDOW = 64,
@@ -26,6 +27,7 @@ module lock_detector #(
   input  logic        clear_decisions,
   output logic        freq_lock,
   output logic        balanced,
+  output logic        reversing,
   output logic        miscount,
   output logic [11:0] last_count,
 
@@ -135,10 +137,11 @@ module lock_detector #(
       sum_next = sum_next - (oldest ? MINUS : PLUS);
   end
 
-  // A slow swing through balance also sums near zero, so lock also needs the
-  // decisions to reverse often, as a limit cycle's do.
-  assign balanced = filled == FULL && sum <= LIMIT && sum >= -LIMIT
-                    && reversals >= FILL_BITS'(REVERSALS);
+  // A slow swing through balance also sums near zero, so balance also needs the
+  // decisions to reverse often, as a limit cycle's do. A gear that follows a
+  // supply slope reverses without summing near zero.
+  assign reversing = filled == FULL && reversals >= FILL_BITS'(REVERSALS);
+  assign balanced  = reversing && sum <= LIMIT && sum >= -LIMIT;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

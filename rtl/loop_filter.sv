@@ -9,12 +9,15 @@
 // ARM_DELAY + 1 or later, or after a run of STEP_UP_LONG (STEP_UP_LONG_GEAR1 in
 // gear 1, whose pull-in after gear 0 runs longer), while tracking is armed as
 // soon as it is entered. A loop that spends TIMEOUT updates outside tracking
-// without reaching a new gear times out.
+// without reaching a new gear times out. After FOLLOW such updates it is taken
+// to be following a supply slope that the slower gear can't hold, and it may
+// then advance on exact windows with reversing decisions alone.
 // The gear 0 gains and the step-up settings have no defaults here, so that
 // pll_ctrl holds the only ones.
 module loop_filter #(
   parameter int          MIN_DWELL = 64,
   parameter int          TIMEOUT   = 2048,
+  parameter int          FOLLOW    = 1024,
   parameter logic [23:0] GEAR0_BETA,
   parameter logic [23:0] GEAR0_ALPHA,
   parameter int          STEP_UP_RUN,
@@ -27,6 +30,7 @@ module loop_filter #(
   input  logic        run,
   input  logic        early,
   input  logic        advance,
+  input  logic        holding,
   input  logic        timed,
   input  logic [7:0]  gear_length,
   input  logic [23:0] tracking_beta,
@@ -41,6 +45,7 @@ module loop_filter #(
   output logic [6:0]  band,
   output logic [1:0]  gear,
   output logic        decision,
+  output logic        following,
   output logic        gear_timeout
 );
 
@@ -117,11 +122,15 @@ module loop_filter #(
   // Gear sequencing
   // The update at a changing edge still uses the old gear, so comparing the
   // dwell with the length minus one gives every gear exactly that many updates.
+  // Following a slope s needs a decision bias of s / alpha, which keeps the sum
+  // of a slower gear away from balance for as long as the slope lasts.
+  assign following = stall >= DWELL_BITS'(FOLLOW);
+
   always_comb begin
     if (timed)
       dwell_done = dwell + 1'b1 >= DWELL_BITS'(gear_length);
     else
-      dwell_done = advance && dwell >= DWELL_BITS'(MIN_DWELL - 1);
+      dwell_done = (advance || (holding && following)) && dwell >= DWELL_BITS'(MIN_DWELL - 1);
 
     // A hop's load can carry a run past R into an armed gear, hence >=
     step_up   = run && !load && !timed && gear != 2'd0

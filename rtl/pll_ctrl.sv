@@ -106,6 +106,7 @@ module pll_ctrl #(
   logic [6:0]  loop_band;
   logic [7:0]  loop_fine;
   logic        gear_timeout;
+  logic        following;
 
   // Lock detector
   logic        detector_restart;
@@ -113,6 +114,7 @@ module pll_ctrl #(
   logic        detector_armed;
   logic        freq_lock;
   logic        balanced;
+  logic        reversing;
   logic        miscount;
   logic        hop_enable;
   logic        hop_request;
@@ -242,6 +244,7 @@ module pll_ctrl #(
     .band             (loop_band),
     .gear             (gear),
     .gear_timeout     (gear_timeout),
+    .following        (following),
     .detector_restart (detector_restart),
     .detector_active  (detector_active),
     .detector_armed   (detector_armed),
@@ -253,6 +256,7 @@ module pll_ctrl #(
     .offset_value     (offset_value),
     .freq_lock        (freq_lock),
     .balanced         (balanced),
+    .reversing        (reversing),
     .miscount         (miscount),
     .hop_request      (hop_request),
     .hop_up           (hop_up),
@@ -311,6 +315,7 @@ module pll_ctrl #(
     .run            (filter_run),
     .early          (early),
     .advance        (freq_lock && balanced),
+    .holding        (freq_lock && reversing),
     .timed          (filter_timed),
     .gear_length    (gear_length),
     .tracking_beta  (tracking_beta),
@@ -325,6 +330,7 @@ module pll_ctrl #(
     .band           (loop_band),
     .gear           (gear),
     .decision       (decision),
+    .following      (following),
     .gear_timeout   (gear_timeout)
   );
 
@@ -351,6 +357,7 @@ module pll_ctrl #(
     .clear_decisions  (filter_load),
     .freq_lock        (freq_lock),
     .balanced         (balanced),
+    .reversing        (reversing),
     .miscount         (miscount),
     .last_count       (),
     .hop_enable       (hop_enable),

@@ -87,6 +87,7 @@ module startup_sequencer #(
   input  logic [6:0]  band,
   input  logic [1:0]  gear,
   input  logic        gear_timeout,
+  input  logic        following,
 
   // Lock detector
   output logic        detector_restart,
@@ -100,6 +101,7 @@ module startup_sequencer #(
   output logic [23:0] offset_value,
   input  logic        freq_lock,
   input  logic        balanced,
+  input  logic        reversing,
   input  logic        miscount,
   input  logic        hop_request,
   input  logic        hop_up,
@@ -283,9 +285,15 @@ module startup_sequencer #(
   assign detector_active  = running || state == OFFSET_HOP || state == HOP || state == SWITCH;
   assign detector_armed   = detector_active && gear != 2'd0;
 
-  assign lock_good   = gear == TRACKING && freq_lock && balanced;
+  // Lock is balance in tracking, or a loop past gear 0 that has followed a supply
+  // slope with exact windows for FOLLOW updates, so a calibration step and a
+  // relock complete under a slope. In service a time-out after lock, with every
+  // window exact since, is such a slope and no loss of lock. Before lock it
+  // fails the relock.
+  assign lock_good   = freq_lock && ((gear == TRACKING && balanced)
+                                     || (gear != 2'd0 && following && reversing));
   assign lock_failed = gear_timeout || miscount;
-  assign lost        = miscount || gear_timeout || no_band;
+  assign lost        = miscount || no_band || (gear_timeout && !locked_flag);
   assign factor_ok   = factor < 3'd6 && cal_valid[factor];
 
   // A recalibration is taken only in service or parked, and waits otherwise

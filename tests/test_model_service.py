@@ -5,9 +5,10 @@ from model.dco import DCO
 from model.figures import setting_for
 from model.loop import T_REF, TRACKING, Gains, Noise
 from model.params import load
-from model.service import (CLOSE_EDGES, CLOSE_GEAR, FACTORS, HOP_LATENCY, LEAD, OFFSET_DEFAULT,
-                           OPEN_LIMIT, RUN_RECIPROCAL, SUM_WINDOW, TIMEOUT, W, Calibration,
-                           Service, close_codes, slip_scale)
+from model.service import (CHANGE_LATENCY, CLOSE_EDGES, CLOSE_GEAR, FACTORS, FOLLOW, HOP_LATENCY,
+                           LEAD, OFFSET_DEFAULT, OPEN_LIMIT, RUN_RECIPROCAL, SUM_WINDOW, TIMEOUT,
+                           W, Calibration, Service, calibrate, close_codes, corrected_target,
+                           slip_scale)
 
 SMALL = __import__("pathlib").Path(__file__).parent / "cases" / "model_params_small.toml"
 LSB = 65536
@@ -250,6 +251,113 @@ def test_timeout_restarts_on_a_step_up_out_of_tracking_and_a_load(dco):
     loop.request(np.array([0]), loop.k, FACTORS.index(16), loop.band[0], loop.integral[0], 1, 2)
     loop._load(np.array([0]))
     assert loop.stall[0] == 0 and loop.reached[0] == 1
+
+
+# Lock and LOL under a supply slope
+def biased(loop):
+    """Exact windows and decisions one in eight early: 15 reversals, a sum of +48."""
+    loop.windows[:] = 2
+    loop.exact[:] = True
+    loop.filled[:] = SUM_WINDOW
+    loop.history[:] = np.where(np.arange(SUM_WINDOW) % 8 == 7, -1, 1).astype(np.int8)
+
+
+def test_a_biased_gear_advances_and_locks_once_following(dco):
+    loop = service(dco, lanes=3, gear=np.array([2, 1, 0]))
+    biased(loop)
+    assert loop.reversing.all() and not loop.balanced.any()
+    loop.dwell[:] = 100
+    loop.stall[:] = FOLLOW - 1
+    assert not loop.may_advance.any() and not loop.settled.any()
+    loop.stall[:] = FOLLOW
+    assert loop.following.all() and loop.may_advance.all()
+    # gear 0 still pulls in, so it advances but does not lock
+    assert loop.settled.tolist() == [True, True, False]
+    loop._gears(np.ones(3, dtype=bool), loop.may_advance)
+    assert loop.gear.tolist() == [TRACKING, 2, 1] and (loop.stall == 0).all()
+
+
+def test_lock_in_tracking_needs_balance_until_following(dco):
+    loop = service(dco, lanes=2)
+    biased(loop)
+    loop.stall[:] = [FOLLOW - 1, FOLLOW]
+    assert loop.settled.tolist() == [False, True]
+    balanced(loop)
+    assert loop.settled.all()
+    # windows that miscount never lock
+    loop.exact[:, 1] = False
+    assert not loop.settled.any() and not loop.may_advance.any()
+
+
+def test_time_out_raises_lol_only_before_lock(dco):
+    loop = service(dco, lanes=4, gear=2)
+    biased(loop)
+    loop.locked[:] = [True, False, True, True]
+    loop.miscounted[:] = [False, False, True, False]
+    loop.pinned[:] = [False, False, False, True]
+    timed_out = np.array([True, True, False, False])
+    loop._lock_flag(np.ones(4, dtype=bool), loop.freq_lock, loop.settled, timed_out)
+    assert loop.lol.tolist() == [0, 1, 1, 1]
+    assert loop.locked.tolist() == [True, False, False, False]
+    # a band hop keeps the flag while the windows are exact, any other switch clears it
+    loop.locked[:] = True
+    loop.target_carry[:] = [True, False, True, False]
+    freq_lock = np.array([True, True, False, True])
+    loop._lock_flag(np.zeros(4, dtype=bool), freq_lock, loop.settled, np.zeros(4, dtype=bool))
+    assert loop.locked.tolist() == [True, False, False, False]
+    assert loop.lol.tolist() == [0, 1, 1, 1]
+
+
+def ramp(loop, base, rate, first, last):
+    """Edges first to last with the supply moving at rate (V/s); the gear on each."""
+    gears = []
+    for k in range(first, last):
+        loop.vdd[:] = base + rate * k * T_REF
+        loop.refresh(loop.everyone)
+        loop.step()
+        gears.append(loop.gear.copy())
+    return np.array(gears)
+
+
+def test_a_slope_in_lock_raises_no_lol(dco):
+    # 30 mV/ms needs a bias of about 0.5 in gear 2 here, so the sum never balances
+    band, exact = setting_for(dco, 16 / T_REF)
+    loop = Service(dco, np.full(2, FACTORS.index(16)), band, exact, TRACKING, Gains(), Noise(),
+                   8000, vdd=np.full(2, 0.7), temp=np.full(2, 25.0))
+    biased(loop)
+    balanced(loop)
+    gears = ramp(loop, 0.7, np.array([30.0, -30.0]), 0, 7000)
+    advances = ((gears[1:] == TRACKING) & (gears[:-1] == 2)).sum(axis=0)
+    assert (loop.lol == 0).all() and (loop.slips == 0).all() and loop.locked.all()
+    assert ((gears == 2).mean(axis=0) > 0.8).all() and (advances >= 3).all()
+
+
+def test_a_change_during_a_steep_slope_locks(dco):
+    # 100 mV/ms is past what gear 2 follows here, so the relock ends in gear 1
+    cal = calibrate(dco, Gains(), Noise(), cycles=3000, offset_cycles=3000)
+    lanes = FACTORS.index(16), FACTORS.index(8)
+    active = np.array([lanes[0], lanes[1], lanes[0], lanes[1]])
+    target = np.array([lanes[1], lanes[0], lanes[1], lanes[0]])
+    rate = np.array([100.0, 100.0, -100.0, -100.0])
+    loop = Service(dco, active, cal.band[active], cal.integral[active], TRACKING, Gains(), Noise(),
+                   3000, vdd=np.full(4, 0.7), temp=np.full(4, 25.0), offset=cal.offset)
+    balanced(loop)
+    loop.windows[:] = 2
+    loop.exact[:] = True
+    ramp(loop, 0.7, rate, 0, 400)
+    band, integral, moves, gear = corrected_target(cal, loop.factor, target, loop.band,
+                                                   loop.integral)
+    # the drift that the slope left at N = 16 takes the change to 8 through an open run
+    scales = slip_scale(cal)
+    assert gear.tolist() == [CLOSE_GEAR, 1, CLOSE_GEAR, 1]
+    for lane in range(4):
+        scale = scales[FACTORS[target[lane]]] if gear[lane] == CLOSE_GEAR else 0
+        loop.request(np.array([lane]), loop.k - 1, target[lane], band[lane], integral[lane],
+                     gear[lane], CHANGE_LATENCY + moves[lane], scale=scale, step=cal.offset)
+    gears = ramp(loop, 0.7, rate, 400, 2800)
+    assert (loop.open_runs[[0, 2]] >= 0).all()
+    assert loop.locked.all() and (loop.lol == 0).all() and (loop.slips == 0).all()
+    assert (gears[-1] != 0).all()
 
 
 # Rail rule at calibration

@@ -50,9 +50,14 @@ def test_balance_needs_eight_reversals(dco):
     assert loop.history.sum(axis=1).tolist() == [0, 8, -8, 0]
     assert loop.reversals.tolist() == [7, 8, 9, 1]
     assert loop.balanced.tolist() == [False, True, True, False]
+    assert loop.reversing.tolist() == [False, True, True, False]
     # the same pattern in reverse order counts alike
     loop.history[:] = loop.history[:, ::-1]
     assert loop.reversals.tolist() == [7, 8, 9, 1]
+    # reversals without balance, as under a supply slope
+    loop.history[3] = blocks([8, 1] * 7 + [1])
+    assert loop.history[3].sum() == 50 and loop.reversals[3] == 14
+    assert loop.reversing[3] and not loop.balanced[3]
     # one short of a full window is never balanced
     loop.filled[1] = SUM_WINDOW - 1
     assert not loop.balanced[1]

@@ -9,7 +9,7 @@ import numpy as np
 
 from model.loop import Gains, Noise
 from model.params import load
-from model.service import CHANGE_LATENCY, calibrate
+from model.service import CHANGE_LATENCY, TIMEOUT, calibrate
 from plant import FACTORS, RATIOS, REF_PERIOD_PS, Plant
 
 CTRL, STATUS, CODES, GAINS, CAL = 0x00, 0x04, 0x08, 0x0C, 0x10
@@ -37,6 +37,20 @@ OPEN_RELOCK_CYCLES = 375
 SUPPLY_STEP_V = 0.003
 SUPPLY_SETTLE = 4000
 
+# Supply slopes in lock: a load-step droop of 10 mV that comes on over 10 us
+# and recovers over 100 us, and the 100 mV/ms that the recovery is, run for
+# 10 us before a change. The supply moves every RAMP_EVERY cycles, in steps of
+# 64 uV on the droop's onset and 6.4 uV at 100 mV/ms.
+SLOPE_V_PER_S = 100.0
+DROOP_V = 0.010
+DROOP_FALL_CYCLES = 2500
+DROOP_RISE_CYCLES = 25000
+SLOPE_LEAD_CYCLES = 2500
+RAMP_EVERY = 16
+
+# A truly stuck loop raises LOL within these cycles
+STUCK_LIMIT = 4000
+
 # Fine codes near the low hop rail: where the factor change lands, a step that
 # gear 2 takes, and a last step under tracking's beta that crosses the rail
 RAIL_START = 32.6
@@ -54,6 +68,9 @@ ALPHA = {1: 0x1000, 2: 0x100}
 
 PARAMS = load(os.environ["LOGIC_PARAMS"])
 COLD_STARTS = int(os.environ.get("LOGIC_COLD_STARTS", "2"))
+# Icarus runs at about half Verilator's speed, so the cases of 100 us or more
+# run only where the bench asks for cold starts
+LONG_RUNS = COLD_STARTS > 0
 
 
 # Register words
@@ -235,6 +252,26 @@ class Watch:
     def column(self, name):
         index = self.names.index(name) + 1
         return np.array([row[index] for row in self.rows])
+
+
+class SupplyRamp:
+    """Moves the plant's supply at a fixed rate (V/s) from the present cycle on,
+    every RAMP_EVERY cycles as a rising edge is taken."""
+
+    def __init__(self, plant, rate):
+        self.plant = plant
+        self.rate = rate
+        self.first = plant.cycle
+        self.start = plant.vdd if plant.vdd is not None else plant.params.vdd
+        plant.rise_watchers.append(self)
+
+    def __call__(self, plant):
+        if (plant.cycle - self.first) % RAMP_EVERY == 0:
+            elapsed = (plant.cycle - self.first) * REF_PERIOD_PS * 1e-12
+            plant.set_conditions(self.start + self.rate * elapsed, plant.temp)
+
+    def stop(self):
+        self.plant.rise_watchers.remove(self)
 
 
 def eulerian_pairs():
@@ -759,6 +796,177 @@ async def supply_step(dut):
             failures.append(f"{name}: not back in tracking")
             break
     assert not failures, "; ".join(failures)
+
+
+async def lock_at_16(dut, seed):
+    plant = await start(dut, seed=seed)
+    await load_codes(plant)
+    await plant.write(CTRL, ctrl_word(factor=5, skip_cal=1))
+    assert await wait_settled(plant, 3000) is not None, "no lock in tracking"
+    return plant
+
+
+@cocotb.test(skip=not LONG_RUNS)
+async def droop_in_lock(dut):
+    """A 10 mV droop over 10 us that recovers linearly over 100 us, held in lock at 4.0 GHz (E3)."""
+    plant = await lock_at_16(dut, 48)
+    nominal = plant.params.vdd
+    # LOL is sticky and any miscounted window shows in the count of feedback
+    # edges, so only a drop of the lock flag needs watching on every edge
+    dropped = []
+
+    def drop(plant):
+        if not dut.locked.value:
+            dropped.append(plant.cycle)
+
+    plant.watchers.append(drop)
+    plant.fb_log = []
+    start_cycle = plant.cycle
+    start_error = len(plant.phase_errors)
+
+    ramp = SupplyRamp(plant, -DROOP_V / (DROOP_FALL_CYCLES * REF_PERIOD_PS * 1e-12))
+    await plant.cycles(DROOP_FALL_CYCLES)
+    ramp.stop()
+    plant.set_conditions(nominal - DROOP_V, None)
+    ramp = SupplyRamp(plant, DROOP_V / (DROOP_RISE_CYCLES * REF_PERIOD_PS * 1e-12))
+    await plant.cycles(DROOP_RISE_CYCLES)
+    ramp.stop()
+    plant.set_conditions(nominal, None)
+    slips = len(plant.fb_log) - (plant.cycle - start_cycle)
+    plant.fb_log = None
+    plant.watchers.remove(drop)
+    back = await wait_tracking(plant, 3000)
+
+    errors = np.asarray(plant.phase_errors[start_error:])
+    hops = (await plant.read(STATUS)) >> 16 & 0xFF
+    cocotb.log.info(f"phase peak {np.max(np.abs(errors[np.isfinite(errors)])):.0f} ps, {hops} hops")
+    failures = []
+    if dut.lol.value:
+        failures.append("LOL")
+    if slips:
+        failures.append(f"{slips:+d} feedback edges against the reference")
+    if dropped:
+        failures.append(f"locked dropped at cycle {dropped[0] - start_cycle}")
+    if back is None:
+        failures.append("not back in tracking after the droop")
+    assert not failures, "; ".join(failures)
+
+
+@cocotb.test()
+async def change_during_slope(dut):
+    """Changes from 16 to 8 on a falling and back on a rising 100 mV/ms slope relock without LOL (F4)."""
+    plant = await lock_at_16(dut, 49)
+    failures = []
+    for target, sign in ((0, -1), (5, 1)):
+        name = f"N = {RATIOS[target]} on a {'rising' if sign > 0 else 'falling'} slope"
+        ramp = SupplyRamp(plant, sign * SLOPE_V_PER_S)
+        await plant.cycles(SLOPE_LEAD_CYCLES)
+        await plant.write(CTRL, ctrl_word(factor=target, skip_cal=1))
+        await plant.cycles(4)
+        if dut.locked.value:
+            failures.append(f"{name}: still locked after the change")
+        waited = await wait_for(plant, lambda: dut.locked.value == 1, TIMEOUT, step=8)
+        cocotb.log.info(f"{name}: locked {waited} cycles after the change, gear {int(dut.gear.value)}")
+        ramp.stop()
+        if waited is None:
+            failures.append(f"{name}: no lock within {TIMEOUT} cycles")
+    plant.set_conditions(plant.vdd, None)
+    back = await wait_tracking(plant, 3000)
+    if dut.lol.value:
+        failures.append("LOL")
+    if back is None:
+        failures.append("not back in tracking once the slope stopped")
+    assert not failures, "; ".join(failures)
+
+
+@cocotb.test(skip=not LONG_RUNS)
+async def recalibration_during_slope(dut):
+    """A recalibration during a 100 mV/ms slope completes without cal_error and locks (F4)."""
+    plant = await lock_at_16(dut, 50)
+    # towards the middle of the supply range
+    ramp = SupplyRamp(plant, SLOPE_V_PER_S if plant.params.vdd < 0.7 else -SLOPE_V_PER_S)
+    start_cycle = plant.cycle
+    await plant.write(CTRL, ctrl_word(factor=5, recalibrate=1, skip_cal=1))
+    taken = await wait_for(plant, lambda: dut.cal_done.value == 0, 200, step=1)
+    assert taken is not None, "the recalibration was not taken"
+    done = await wait_for(plant, lambda: dut.cal_done.value == 1, 60000, step=256)
+    finished = plant.cycle
+    locked = await wait_for(plant, lambda: dut.locked.value == 1, TIMEOUT, step=8)
+    ramp.stop()
+    status = await plant.read(STATUS)
+    cocotb.log.info(f"calibration took {(finished - start_cycle) * REF_PERIOD_PS / 1e6:.1f} us, "
+                    f"supply {1e3 * (plant.vdd - plant.params.vdd):+.1f} mV at the end")
+    failures = []
+    if done is None:
+        failures.append("calibration did not finish")
+    if status >> 4 & 0x3F:
+        failures.append(f"cal_error mask {status >> 4 & 0x3F:06b}")
+    if locked is None:
+        failures.append("no lock at the selected factor")
+    if dut.lol.value:
+        failures.append("LOL")
+    assert not failures, "; ".join(failures)
+
+
+# Stuck loops, which must still raise LOL
+@cocotb.test()
+async def stuck_detector(dut):
+    """A detector that holds one decision in lock raises LOL (E3)."""
+    plant = await lock_at_16(dut, 51)
+    start_cycle = plant.cycle
+    plant.forced_decisions = itertools.repeat(0)
+    raised = await wait_for(plant, lambda: dut.lol.value == 1, STUCK_LIMIT, step=4)
+    plant.forced_decisions = None
+    cocotb.log.info(f"LOL {plant.cycle - start_cycle} cycles after the decision stuck at late")
+    assert raised is not None, f"no LOL within {STUCK_LIMIT} cycles"
+
+
+@cocotb.test()
+async def stopped_dco(dut):
+    """A DCO that stops in lock raises LOL (E3)."""
+    plant = await lock_at_16(dut, 52)
+    start_cycle = plant.cycle
+    plant.set_scale(0.0)
+    raised = await wait_for(plant, lambda: dut.lol.value == 1, STUCK_LIMIT, step=4)
+    cocotb.log.info(f"LOL {plant.cycle - start_cycle} cycles after the DCO stopped")
+    assert raised is not None, f"no LOL within {STUCK_LIMIT} cycles"
+
+
+@cocotb.test()
+async def fine_code_pinned_in_band_0(dut):
+    """A drift that pins the fine code at 255 in band 0 raises LOL without a miscount (E3)."""
+    plant = await start(dut, seed=53)
+    factor = 5
+    fine = 215.0
+    plant.set_scale(scale_for(plant, factor, 0, fine))
+    await enter_service(plant, factor, 0, int(round(fine * LSB)), true_offset(plant, factor))
+    assert await wait_settled(plant, 4000) is not None, "no lock in tracking in band 0"
+
+    # The DCO slows until band 0 falls 0.3% short, slowly enough for gear 1 to follow
+    first = plant.scale
+    last = scale_for(plant, factor, 0, 255.0) * 0.997
+    steps = STUCK_LIMIT // (2 * RAMP_EVERY)
+    watch = Watch(plant, ["lol", "view", "integ"])
+    windows = Watch(plant, ["ctrl.miscount"], rising=True)
+    raised = None
+    for step in range(1, steps + 1):
+        plant.set_scale(first + step / steps * (last - first))
+        await plant.cycles(RAMP_EVERY)
+        if dut.lol.value:
+            raised = step
+            break
+    if raised is None:
+        raised = await wait_for(plant, lambda: dut.lol.value == 1, STUCK_LIMIT // 2, step=4)
+    watch.stop()
+    windows.stop()
+    assert raised is not None, "no LOL with the fine code pinned in band 0"
+    lol = watch.column("lol")
+    at = int(np.argmax(lol == 1))
+    band = watch.column("view")[at - 1] & 0x7F
+    whole = watch.column("integ")[at - 1] >> 16
+    cocotb.log.info(f"LOL at band {band}, fine {whole}")
+    assert band == 0 and whole == 255, f"LOL at band {band} and fine {whole}"
+    assert not windows.column("ctrl.miscount").max(), "a window miscounted before the LOL"
 
 
 @cocotb.test()

@@ -19,6 +19,7 @@ module tb_lock_detector;
   logic        clear_decisions = 1'b0;
   logic        freq_lock;
   logic        balanced;
+  logic        reversing;
   logic        miscount;
   logic [11:0] last_count;
   logic        hop_enable = 1'b0;
@@ -76,7 +77,7 @@ module tb_lock_detector;
 
   lock_detector detector (
     .clk (ref_clk), .rst_n, .restart, .active, .armed, .edges, .update, .early,
-    .clear_decisions, .freq_lock, .balanced, .miscount, .last_count, .hop_enable,
+    .clear_decisions, .freq_lock, .balanced, .reversing, .miscount, .last_count, .hop_enable,
     .integ, .band, .hop_request, .hop_up, .no_band, .hop_applied, .hop_applied_up,
     .hop_applied_i, .offset_load, .offset_value, .offset
   );
@@ -185,6 +186,17 @@ module tb_lock_detector;
     check(balanced, "a sum of -16 is balanced");
     decisions(32, 32, 1'b1);
     check(!balanced, "a slow swing summing to 0 is not");
+    check(!reversing, "nor is it reversing");
+
+    // Reversals alone, as a gear following a supply slope makes them
+    decisions(56, 8);
+    check(reversing && !balanced, "a sum of +48 with 15 reversals is reversing, not balanced");
+    decisions(8, 56);
+    check(reversing && !balanced, "a sum of -48 with 15 reversals is reversing, not balanced");
+    decisions(61, 3);
+    check(!reversing, "5 reversals are not reversing");
+    decisions(32, 32);
+    check(reversing && balanced, "a balanced window is reversing");
 
     // Hop requests near the rails of I
     hop_enable = 1'b1;

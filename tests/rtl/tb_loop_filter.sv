@@ -7,6 +7,7 @@ module tb_loop_filter;
 
   localparam int MIN_DWELL = 64;
   localparam int TIMEOUT   = 2048;
+  localparam int FOLLOW    = 1024;
   localparam int R         = 16;
   localparam int LONG      = 64;
   localparam int LONG1     = 128;
@@ -23,6 +24,7 @@ module tb_loop_filter;
   logic        run = 1'b0;
   logic        early = 1'b0;
   logic        advance = 1'b0;
+  logic        holding = 1'b0;
   logic        timed = 1'b0;
   logic [7:0]  gear_length = 8'd0;
   logic        load = 1'b0;
@@ -36,6 +38,7 @@ module tb_loop_filter;
   logic [6:0]  band;
   logic [1:0]  gear;
   logic        decision;
+  logic        following;
   logic        gear_timeout;
   logic [7:0]  fine;
 
@@ -51,10 +54,10 @@ module tb_loop_filter;
     .STEP_UP_RUN (R), .STEP_UP_LONG (LONG), .STEP_UP_LONG_GEAR1 (LONG1),
     .ARM_DELAY (ARM_DELAY)
   ) filter (
-    .clk, .rst_n, .run, .early, .advance, .timed, .gear_length,
+    .clk, .rst_n, .run, .early, .advance, .holding, .timed, .gear_length,
     .tracking_beta (TRACK_BETA), .tracking_alpha (TRACK_ALPHA),
     .load, .load_keep_run, .load_gear, .load_band, .load_i, .code, .integ, .band, .gear, .decision,
-    .gear_timeout
+    .following, .gear_timeout
   );
 
   dsm modulator (
@@ -539,6 +542,47 @@ module tb_loop_filter;
     expect_eq(gear_timeout, 1'b0, "no timeout 2047 updates after leaving tracking");
     alternate(1);
     expect_eq(gear_timeout, 1'b1, "timeout 2048 updates after leaving tracking");
+
+    // Exact windows with reversing decisions advance only after FOLLOW updates
+    // without a new gear, as in a supply slope that keeps the sum from balance
+    holding = 1'b1;
+    do_load(MID_SCALE, 2, 7'd9);
+    alternate(FOLLOW - 1);
+    expect_eq(following, 1'b0, "not following 1023 updates after the load");
+    alternate(1);
+    expect_eq(following, 1'b1, "following 1024 updates after the load");
+    expect_eq(gear, 2'd2, "no advance on holding alone before following");
+    alternate(1);
+    expect_eq(gear, 2'd3, "advance on holding once following");
+    expect_eq(following, 1'b0, "a new gear ends following");
+    alternate(FOLLOW);
+    expect_eq(following, 1'b1, "following counts in tracking too");
+
+    // A step-up from gear 2 keeps the count, so the advance out of gear 2 comes
+    // FOLLOW updates after gear 2 was first reached, well before the time-out
+    do_load(MID_SCALE, 1, 7'd9);
+    advance = 1'b1;
+    updates_in_gear(count, 4 * MIN_DWELL);
+    advance = 1'b0;
+    expect_eq(gear, 2'd2, "advance to gear 2 on balance");
+    count = 0;
+    ping_pong = 0;
+    while (gear != 2'd3 && count < TIMEOUT) begin
+      if (gear == 2'd2 && count % 200 == 150) begin
+        feed(~early, R);
+        count += R;
+        if (gear == 2'd1)
+          ping_pong++;
+      end else begin
+        alternate(1);
+        count++;
+      end
+    end
+    check(ping_pong > 0, "a step-up from gear 2 before following");
+    check(gear == 2'd3 && count >= FOLLOW && count < FOLLOW + 200,
+          $sformatf("advance to tracking %0d updates after reaching gear 2, gear %0d", count, gear));
+    expect_eq(gear_timeout, 1'b0, "no timeout when following advances");
+    holding = 1'b0;
 
     // A hop's load keeps the run and its last decision, any other load restarts it
     do_load(MID_SCALE, 2, 7'd9);

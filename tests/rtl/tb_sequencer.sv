@@ -1,5 +1,6 @@
 // Whole controller in service: the lock flag, a recalibration asked for during a
-// change, a disable in mid-change, and the rail rule of the calibration's search
+// change, a disable in mid-change, the rail rule of the calibration's search, and
+// lock and LOL while the decisions never balance
 `timescale 1ns / 1ps
 
 // verilator lint_off WIDTHEXPAND
@@ -10,6 +11,8 @@ module tb_sequencer;
   localparam logic [4:0] STATUS = 5'h04;
   localparam logic [4:0] CAL    = 5'h10;
   localparam int PENDING_BIT = 26;
+  localparam int FOLLOW      = 1024;
+  localparam int TIMEOUT     = 2048;
 
   logic        ref_clk = 1'b0;
   logic        fb_clk = 1'b0;
@@ -18,6 +21,9 @@ module tb_sequencer;
 
   logic [31:0] status;
   logic        one_sided = 1'b0;
+  logic        biased = 1'b0;
+  logic        swinging = 1'b0;
+  int          decided = 0;
   int          cycles = 0;
   int          waited;
 
@@ -96,9 +102,21 @@ module tb_sequencer;
   always @(posedge div_rst)
     cut_busy = switch_busy;
 
-  // Decisions reverse every cycle unless a run is asked for
-  always @(negedge ref_clk)
-    early <= one_sided ? 1'b1 : ~early;
+  // Decisions reverse every cycle unless a run is asked for. Biased decisions
+  // are early one cycle in eight, as in a gear that follows a supply slope, and
+  // a swing has runs of 15, short of a step-up, with 4 reversals in 64.
+  always @(negedge ref_clk) begin
+    decided++;
+    early <= one_sided ? 1'b1
+           : biased    ? decided % 8 == 0
+           : swinging  ? (decided / 15) % 2 == 1
+           : ~early;
+  end
+
+  bit timed_out = 1'b0;
+  always @(posedge ref_clk)
+    if (dut.gear_timeout)
+      timed_out = 1'b1;
 
   // Checks
   `include "checks.svh"
@@ -139,6 +157,23 @@ module tb_sequencer;
 
   task automatic read_status();
     bus_cycle(STATUS, 32'd0, 1'b0);
+  endtask
+
+  // Loads of the filter, counted as each rising edge takes one
+  int loads = 0;
+  always @(posedge ref_clk)
+    if (dut.filter_load)
+      loads++;
+
+  // Until the falling edge after the next load, at most limit cycles
+  task automatic wait_for_load(input int limit);
+    int seen;
+    seen = loads;
+    waited = 0;
+    while (loads == seen && waited < limit) begin
+      @(negedge ref_clk);
+      waited++;
+    end
   endtask
 
   // Fine searches of each attempt and the codes the loop closes with
@@ -236,6 +271,7 @@ module tb_sequencer;
 
   initial begin
     bit foreign;
+    bit strayed;
 
     #1 rst_n = 1'b0;
     #5 rst_n = 1'b1;
@@ -313,6 +349,64 @@ module tb_sequencer;
     // fine 240 in band 4 again in band 3 (exact 56)
     calibrate_on_model(4 * GAIN, GAIN, 4, 16.0, 5, "low rail");
     calibrate_on_model(GAIN, 4 * GAIN, 4, 240.0, 3, "high rail");
+
+    // A change relocks in gear 1 on reversing decisions that never balance, once
+    // FOLLOW updates have passed without a new gear. The stored codes at the
+    // present I keep the correction under 2 LSB, so the change relocks from gear 1.
+    store_codes();
+    bus_cycle(CTRL, ctrl_word(5, 1'b0), 1'b1);
+    wait_until_locked("start before the biased decisions");
+    bus_cycle(CAL, {1'b1, 5'd0, 3'd5, integ[23:8], band}, 1'b1);
+    bus_cycle(CTRL, ctrl_word(4, 1'b0), 1'b1);
+    wait_for_load(100);
+    biased = 1'b1;
+    check(gear == 2'd1, $sformatf("the change relocks from gear %0d", gear));
+    waited = 0;
+    strayed = 1'b0;
+    while (!locked && waited < TIMEOUT) begin
+      @(negedge ref_clk);
+      waited++;
+      if (!locked && gear != 2'd1)
+        strayed = 1'b1;
+    end
+    check(locked && !strayed && waited >= FOLLOW - 2 && waited <= FOLLOW + 2,
+          $sformatf("locked %0d updates into gear 1 on biased decisions", waited));
+    check(!lol, "no LOL in the biased relock");
+    waited = 0;
+    while (gear != 2'd3 && waited < TIMEOUT) begin
+      @(negedge ref_clk);
+      waited++;
+    end
+    check(gear == 2'd3 && waited <= FOLLOW + 4,
+          $sformatf("gear 2 advances to tracking after %0d biased updates", waited));
+    check(locked && !lol, "locked without LOL in tracking");
+
+    // In lock a time-out with every window exact raises no LOL
+    biased = 1'b0;
+    one_sided = 1'b1;
+    repeat (20) @(negedge ref_clk);
+    one_sided = 1'b0;
+    decided = 0;
+    swinging = 1'b1;
+    timed_out = 1'b0;
+    repeat (TIMEOUT + 100) @(negedge ref_clk);
+    check(timed_out && gear == 2'd2, $sformatf("gear 2 timed out, gear %0d", gear));
+    check(locked && !lol, "a time-out in lock keeps lock and raises no LOL");
+
+    // Before lock a time-out fails the relock
+    bus_cycle(CAL, {1'b1, 5'd0, 3'd4, integ[23:8], band}, 1'b1);
+    bus_cycle(CTRL, ctrl_word(3, 1'b0), 1'b1);
+    wait_for_load(100);
+    check(gear == 2'd1 && !locked, "relock from gear 1 after the change");
+    timed_out = 1'b0;
+    waited = 0;
+    while (!lol && waited < TIMEOUT + 100) begin
+      @(negedge ref_clk);
+      waited++;
+    end
+    check(lol && timed_out && waited >= TIMEOUT - 2,
+          $sformatf("LOL %0d updates into a relock that never locks", waited));
+    swinging = 1'b0;
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)

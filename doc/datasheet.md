@@ -145,15 +145,24 @@ When the integrator nears a rail of the fine range, the lock detector asks for
 a hop to the neighbouring band with the band-hop offset moved into I, and the
 loop restarts in gear 1, or stays in gear 0. A hop taken in tracking refines the
 offset. STATUS counts the hops. `lol` is raised when a window of 128 reference
-cycles miscounts the feedback edges, when no band is left, or when a gear runs
-past 2048 updates without advancing. A loss of lock searches the active factor
-again and leaves the other stored codes alone.
+cycles miscounts the feedback edges, when no band is left, or when a relock
+runs past 2048 updates outside tracking before it has locked. Once locked, a
+loop that stays out of tracking with every window exact is following a supply
+slope and raises no LOL. A loop that is truly stuck still does: a detector
+that holds one decision or a DCO that stops miscounts a window, and a fine
+code at a rail with no band left is caught as such. A loss of lock searches
+the active factor again and leaves the other stored codes alone.
 
 ### Gears and the step-up
 
 The loop filter has four gears. A gear advances on the lock detector after at
 least 64 updates, once the feedback count is exact in two windows of 128 cycles
 and the last 64 decisions are balanced (within ±16, with at least 8 reversals).
+Under a supply slope the decisions carry a bias that balance does not allow,
+so a loop that has gone 1024 updates without reaching a new gear advances on
+exact windows and 8 reversals alone, and a calibration step or a relock
+completes in any gear but 0 on the same terms. The model holds a supply slope
+of 100 mV/ms at every corner with this rule (row `supply_slope`).
 
 | gear | beta (LSB) | alpha (LSB) | entered by |
 |---|---|---|---|
@@ -324,7 +333,12 @@ from `.noise` at 32 bias points of the cycle, each device counted once and
 coherently (`model/README.md`). The ideal ring's bound, L(Δf) = 7.33 kT/P
 (f0/Δf)², with P the DCO's own power and T the corner's temperature, is the
 floor that a ring can't beat, and the model bench fails a white FM below it.
-These figures are estimates, from the same run as the table above.
+That bound takes long-channel channel noise (γ = 2/3), while one `.noise` run
+of the kit's nmos_rvt gives γ of 0.96 to 1.04 over the corners
+(`nmos_channel_gamma` of the model bench). With that γ the bound would lie 1.6
+to 1.9 dB higher, above the white FM counted here, so the phase noise below may
+be optimistic by about 1.5 to 3 dB. These figures are estimates, from the same
+run as the table above.
 
 | estimate at 4.0 GHz | typical | slow | fast | slow, wire 2 |
 |---|---|---|---|---|
@@ -625,8 +639,8 @@ sign-off prints as unmet.
 |---|---|
 | logic bench | In the clean-clone run of commit 910dc0d the supply steps of the logic bench passed at every corner (RTL around the model, which has flipped with ps-level changes before), and 2 of 99 cases failed: the case of a change after the far drift at typical saw no band hop in its drift sweep with the parameter sets that gained the rows measured at the drift cases. |
 | CPU and the flow's short test | The same run took 205.4 core-minutes against 200, and the flow's short test, which catches the planted constraint slip, gave −0.022 ns at slow on the clean tree while the routed block meets timing. |
-| loss of lock under a supply slope | In service a gear that runs past 2048 updates raises LOL. In the model a supply slope of 30 mV/ms held for 100 µs at 4.0 GHz keeps the loop in gear 2 or 1 and raises LOL at typical and fast without a miscounted window, while 10 mV/ms holds (model with the shipped logic, in a run made at the design review of revision 3 and not repeated here). A factor change or a recalibration during such a slope can fail. |
+| supply droop onset | The logic bench's 10 mV droop falls over 10 µs and recovers over 100 µs. A droop that falls in 1 µs or less is a supply step past the 3 mV that the loop holds, and in the model it slipped one or two cycles in gear 0, where the windows are not judged (model runs by hand, 2026-12-22). |
 | whole closed run at fast | `make lock CORNER=fast` on a clean clone of commit a8a2158 stopped on a time step too small at 245 ns of the closed run (schematic, run at the design review of revision 3). The sign-off's two-run form locks at every corner. |
-| phase-noise basis | The DCO's white FM lands 0.1 to 0.4 dB above the ideal ring's bound, which assumes long-channel noise; `.noise` of the kit's nmos_rvt (10 fins, 0.5 V gate, 0.35 V drain, 25 °C, run at the design review of revision 3) gives a channel-noise factor of 0.99. The jitter figures are estimates and keep a margin of six times. |
+| phase-noise basis | The DCO's white FM lands 0.1 to 0.4 dB above the ideal ring's bound, which assumes long-channel noise, while the kit's nmos_rvt gives a channel-noise factor of 0.96 to 1.04 (`nmos_channel_gamma`), so the phase noise may be optimistic by about 1.5 to 3 dB. The jitter figures are estimates and keep a margin of six times. |
 | supply | The ring pushes about 250 %/V. With 100 µV rms of white supply noise up to 100 MHz the random jitter at slow rises from 0.80 to 2.67 ps (model), so the DCO's supply needs a regulator or a filter that holds its noise to that level or below. |
 | logic LVS | The flow's `make lvs` fails as installed, so no LVS of the routed logic was run. |

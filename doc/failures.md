@@ -313,6 +313,36 @@ case failed at typical under Icarus and Verilator (clean-clone run of 910dc0d).
 The case now expects a hop only where the far end puts the stored band's code
 past a rail (`signoff sim signoff/bbpll.toml logic`, 99 of 99 cases pass).
 
+**A supply slope in lock timed out into LOL.** The sequencer raised LOL on any
+gear time-out in service. A supply slope steeper than tracking follows (about
+8 mV/ms at 4.0 GHz) keeps the loop in gear 2 or 1, and in the model 30 mV/ms
+held for 100 µs timed out without a miscounted window at typical and fast, and
+60 mV/ms at slow too. In service a time-out now raises LOL only before the loop
+has locked, which is a failed relock. After lock the flag drops at the first
+inexact window, so a time-out with every window exact since lock is the slope
+and nothing is lost. The model then holds ±10 to ±100 mV/ms for 100 µs at every
+corner without LOL (model runs by hand, 2026-12-22, seed 13), and the logic
+bench's `droop_in_lock` case covers it.
+
+**Gear 2 could neither follow a slope nor advance.** Following a slope s needs
+a decision bias of s/α, while balance allows 1/4. Between about 17 and
+69 mV/ms gear 2 followed but never balanced, and above that it could not follow
+at all (a bias of 1.35 at typical at 4.0 GHz). A factor change or a calibration
+step then timed out. At 100 mV/ms only 18 of 60 changes at typical locked, and
+102 of 144 calibration locks failed. A loop that has gone 1024 updates without
+a new gear, with exact windows and at least 8 reversals in 64 decisions, now
+advances without balance and counts as locked in any gear but 0. Every change
+and calibration lock then completes at 10 to 100 mV/ms at every corner, within
+6.0 and 9.0 µs (model runs by hand, 2026-12-22).
+
+**Reversals alone slowed the relock.** Advancing on exact windows with 8
+reversals and no sum let gear 2 hand tracking an error it could not hold. The
+worst relock with noise rose from 1.19, 1.04 and 1.13 µs to 1.65, 1.62 and
+1.50 µs at typical, slow and fast, and dropping the sum only from gear 2 on
+still gave 1.68 µs at slow. The relaxed rule waits 1024 updates without a new
+gear. The latest advance in the relock, supply-step and jitter runs comes 605
+updates after a new gear, so those figures did not move.
+
 ## Model
 
 **Wrong detector noise.** One bias point gave 25 ps, because the inputs sat below

@@ -27,7 +27,11 @@ The filter has four gears, with (β, α) in fine LSB:
 | 2 | 1 | 1/256 | advance or step-up |
 | 3, tracking | 1/4 | 1/4096 | step-up |
 
-Gear 0 is one constant pair (`GEAR0` in `model/loop.py`). A gear advances on the lock detector after at least 64 updates: frequency lock (exactly 128 feedback edges in each of the last two windows) and balance, which needs 64 decisions summing within ±16 with at least 8 reversals among them. The time-out counts updates and restarts only at a load, at a step-up out of tracking and at an advance into a gear not reached since the last load, so gears that trade places cannot hide a stall. When it reaches 2048 outside tracking the loop has lost lock.
+Gear 0 is one constant pair (`GEAR0` in `model/loop.py`). A gear advances on the lock detector after at least 64 updates: frequency lock (exactly 128 feedback edges in each of the last two windows) and balance, which needs 64 decisions summing within ±16 with at least 8 reversals among them. The time-out counts updates and restarts only at a load, at a step-up out of tracking and at an advance into a gear not reached since the last load, so gears that trade places cannot hide a stall. It trips at 2048 updates outside tracking.
+
+A supply slope keeps the sum away from balance. Following a slope s needs a decision bias of s/α, and at 4.0 GHz 100 mV/ms needs 1.35 in gear 2 at typical, more than gear 2 can give. So once the count reaches 1024 (`FOLLOW`) the loop is taken to be following a slope, and exact windows with at least 8 reversals are enough to advance. The sequencer's lock is balance in tracking, or following in any gear but 0 (`Service.settled`). In service a time-out after lock is no loss of lock, because the lock flag drops at the first inexact window. Before lock it fails the relock. `Service.locked` and `Service.lol` keep the sequencer's flag and the edges on which it raises LOL.
+
+We chose 1024 because the latest advance in the runs that set the signed-off figures comes 605 updates after a new gear (supply steps at fast). Calibration reaches 303, the relock with noise 387 and the jitter run 586, so those figures do not change, and 1024 updates are left before the time-out. Advancing on reversals alone, in every gear, let gear 2 hand tracking an error it could not hold and raised the worst relock with noise to 1.65, 1.62 and 1.50 µs at typical, slow and fast (runs by hand, 2026-12-22, before the loop ran through the factor change's arithmetic).
 
 The step-up counts equal decisions in a row among the filter's updates, and a reversal sets the count to 1. When the count reaches R (16, `STEP_UP`), the filter drops one gear on that edge, never past gear 0, and the update on that edge still uses the old gear. The count then restarts from 0, so another step-up needs R more one-sided decisions, and the dwell restarts too. A step-up wins over an advance on the same edge. A gear entered by a step-up or a load (close, factor change, band hop) is armed at once, and so is tracking when an advance enters it. Gears 1 and 2 entered by an advance are armed by a reversal on their update 3 or later (`ARM_DELAY` = 2), where update 1 is the first update in the new gear, on the edge after the advancing edge, and a reversal on update n means that the decision used there differs from the one used on update n - 1. A run of 64 (`STEP_UP_LONG`) steps up a gear that is not armed, counted across the advance, and in gear 1 the run is 128 (`STEP_UP_LONG_GEAR1`), because gear 1's pull-in after gear 0 can run one-sided for about 50 decisions. The count saturates at the longest of these runs, as the RTL's counter does.
 
@@ -37,7 +41,7 @@ We use the step-up because the ring's pushing is about 250 %/V at typical, so 1 
 
 A band hop restarts the filter in gear min(gear, 1), so a pull-in in gear 0 stays in gear 0 and nothing restarts in gear 2 or tracking. The sequencer sees the rail in the registered I, one edge after the update that crossed it, and the filter still updates on that edge. The hop's I (the registered I moved by the offset) and gear are taken from before that update, which the load later overwrites. The hop's load keeps the step-up's count and its last decision, while every other load clears them. Only a hop taken in tracking with frequency lock refines the offset. The default offset is 0x87 LSB, as in the RTL's registers.
 
-Calibration closes each factor in gear 0 from the fine search's code in its nearest band. A code outside the hop rails [32, 224) LSB is searched once more in the neighbouring band on that side (one band up below 32, one down from 224), if that band exists, and the loop closes with whichever code lies nearer 128, the first on a tie. I is stored on the locking edge. While the offset is not measured, the loop then moves to the neighbouring band on the side where I sits (up when I < 128 LSB or in band 0, never past 127) with I moved by the default offset. If that I lies in [16, 240) LSB and the loop locks there, the offset is the change of I. A lock fails on a miscount, a gear time-out or I pinned at 0 or 255 LSB, and then the next factor is tried. With no factor in reach the default stays until the first hop in tracking refines it.
+Calibration closes each factor in gear 0 from the fine search's code in its nearest band. A code outside the hop rails [32, 224) LSB is searched once more in the neighbouring band on that side (one band up below 32, one down from 224), if that band exists, and the loop closes with whichever code lies nearer 128, the first on a tie. I is stored on the locking edge. While the offset is not measured, the loop then moves to the neighbouring band on the side where I sits (up when I < 128 LSB or in band 0, never past 127) with I moved by the default offset. If that I lies in [16, 240) LSB and the loop locks there, the offset is the change of I. A lock is `Service.settled` (balanced in tracking, or following in any gear but 0), and it fails on a miscount, a gear time-out or I pinned at 0 or 255 LSB, and then the next factor is tried. With no factor in reach the default stays until the first hop in tracking refines it.
 
 ### Drift correction and the open run
 
@@ -55,9 +59,13 @@ While the loop is open, and through the close, the filter does not update, no ho
 | `rj_supply_noise_ps` | the same run with 100 µV rms of white supply noise up to 100 MHz added to all sources, acting on the DCO through the measured pushing; the mean over each reference cycle weights the noise by sinc²(f·T_ref). It is an estimate for the datasheet's supply requirement, not a limit |
 | `supply_step_mv` | the loop locked at 4.0 GHz with the corner's noise settles for 1,024 cycles, then the supply steps by 0.5, 1, 2, 3, 5 or 10 mV of either sign through the DCO's measured supply sensitivity; a step is held when for 8,000 cycles no window miscounts (in any gear) and nothing times out or runs out of bands. The figure is the largest step held at both signs with every smaller step held too |
 | `supply_step_swing_ps` | the peak of the phase error over those 8,000 cycles after a 1 mV step, the larger of the two signs, noise included |
+| `supply_slope_mv_per_ms` | the loop locked at 4.0 GHz with the corner's noise settles for 1,024 cycles, then the supply ramps for 100 µs (25,000 cycles) at 3, 10, 30, 100, 300 or 1,000 mV/ms of either sign, acting on the DCO through the drift ratio of the band it is in, so a hop sees its new band's sensitivity. Each slope and sign runs three lanes with their own noise draws. A slope is held when on every lane no window miscounts and no LOL is raised over the ramp (`Service.lol`), hops allowed and counted (`supply_slope_hops`). The figure is the steepest slope held at both signs with every gentler one held too, 0 when 3 mV/ms fails, and `supply_slope_held_rise_N` and `_fall_N` give each slope |
+| `supply_slope_phase_ps`, `supply_slope_dj_ps` | the worst \|t_fb − t_ref\| and the worst peak-to-peak of t_fb − t_ref over the ramps of the held slopes, noise included |
 | tracking bandwidth | 0.5 ps sinusoidal reference modulation, one frequency a lane with the corner's own noise, the tracking gear held, the last fall of the jitter transfer through -3 dB |
 | relock | all 30 ordered pairs, 20 start phases, calibrated at the corner's own point and then at each far end of supply and temperature, alone and together; time from the request to the edge after which the phase error stays within ±10 ps. It runs without noise and with the corner's own noise at seeds 1, 2 and 3, and the figures are the worst of the noisy runs; with noise the tracking loop stays within about 5 ps, so the window still marks the end of the relock. A cycle slip, a drift past the last band, a band not measured at the lane's supply and temperature, or no settling within 2.5 µs is a failure. `relock_same_max_ns` is the worst at the calibration's own conditions, `relock_drift_max_ns` the worst in the drift cases, `relock_failed_lanes` the failures of the 5,400 lanes (the worst seed), `relock_unmeasured_lanes` those that reached an unmeasured band, `relock_noiseless_max_ns` the noiseless worst, and `relock_max_ns` the worst of all, with a failure counted as 2.5 µs |
 | landing | the code error of each relock lane where its loop closes for the pull-in (after the open run, or at the switch), in fine LSB at the lane's supply and temperature; `relock_landing_lsb_nN` is the worst at target factor N, `gear0_pull_in_lsb_nN` gear 0's slip-free pull-in there (`figures.pull_in`: every factor closed in gear 0 at its true code moved by ±20 to ±300 LSB in steps of 20, four start phases, the corner's noise, the largest magnitude that no lane at or below it slipped), and `relock_landing_share` the worst landing times 1.5 over the pull-in at its factor, which must stay below 1 |
+
+The slopes run from what tracking follows at 4.0 GHz (about 8 mV/ms at α = 1/4096 LSB), through the range where gear 2 could neither follow nor balance (about 17 to 69 mV/ms), to a 10 mV load-step droop that recovers in 100 µs (100 mV/ms) and beyond. The ramp lasts 100 µs so that the gear time-out of 2,048 updates falls well inside it. At slow, 4.0 GHz already sits in band 0 at 0.665 V, and the ring's top frequency falls below 4.0 GHz about 20 mV lower, so a falling ramp of 300 mV/ms or more runs out of bands there whatever the loop does. Where a held ramp hops a band the phase is thrown out by up to a few hundred ps before the loop pulls it back, which `supply_slope_phase_ps` shows.
 
 The drift state before a factor change is found quasi-statically: the loop is taken as settled at each small move of supply and temperature, it hops at a rail of I, and the offset is refined to the settled change. The loop does not track a fast drift, so this is the slow drift of service.
 
@@ -72,6 +80,8 @@ The DCO's coefficients come from the ISF of three nodes and from device noise at
 Two parts are left out. The hold devices of stage 1 are off while the ring runs and have no copy at `outp`. The drivers of the band and fine lines act on every node through the banks' gates, and with the ring held their noise goes into the holds; they move the frequency by far less than the ring's own devices.
 
 A ring oscillator can't do better than the ideal ring, S_y = 14.66 kT/P (L = 7.33 kT/P (f0/Δf)²), with P the DCO's own power from the reference transient at the noise setting and T the corner's temperature. A white FM below it means a source was not counted, so the bench fails there (`model.noise.check_bound`). The bench prints the white and flicker FM, the power, the bound and the margin over it, L(1 MHz) of the free-running DCO at 4.0 GHz, the usual FoM (L - 20 log(f0/Δf) + 10 log(P / 1 mW), from that L) and the shares of the white FM from the ring nodes and from each rail.
+
+The bound takes long-channel channel noise, S_id = 4kTγ·g_m with γ = 2/3, and counts the ring's own devices only. The kit's fin devices are noisier. The model bench prints `nmos_channel_gamma` from one `.noise` run of a single nmos_rvt (10 fins, L = 20 nm, 0.5 V gate, 0.35 V drain, the corner's models and temperature), which gave 0.99 at typical, 0.96 at slow (105 °C) and 1.04 at fast (0 °C) in runs by hand of `channel_gamma` on 2026-12-22. With the kit's γ the bound would sit 1.6 to 1.9 dB higher, above the white FM we count (0.1 to 0.4 dB over the long-channel bound). The phase noise and the random jitter are therefore estimates that may be optimistic by about 1.5 to 3 dB. The random jitter row keeps about six times its margin even so.
 
 ### Detector noise and offset
 
