@@ -40,7 +40,7 @@ and those marked model from the z-domain model with parameters measured on the
 schematic at the same corner. Nothing analog is drawn on ASAP7, so no analog
 figure is from an extracted layout. The worst figure over the typical, slow and
 fast corners is given, from the whole `signoff run` of `.ci/run` on a clean
-clone of commit c1ab1b7 on 2026-12-22 (SIGNOFF OPEN, 180.1 core-minutes of its
+clone of commit 5dd2826 on 2026-12-22 (SIGNOFF PASS, 192.0 core-minutes of its
 budget of 200). The table was written by `benches/datasheet_figures.py
 --summary` from that run. The logic, driver and flow benches have no corner,
 and the four planted faults were caught.
@@ -53,8 +53,8 @@ and the four planted faults were caught.
 | dco_startup | 1 | ≥ 1 | schematic |
 | divider_ratios | 6 | ≥ 6 | schematic |
 | detector_offset | 2.512 ps at slow | ≤ 6 ps | schematic, mismatch seeds |
-| relock | 1064 ns at typical | ≤ 2000 ns | model |
-| random_jitter | 0.798 ps | ≤ 5 ps | model |
+| relock | 1232 ns at typical | ≤ 2000 ns | model |
+| random_jitter | 0.8059 ps | ≤ 5 ps | model |
 | tracking_bandwidth | 18.79 MHz at fast | ≤ 25 MHz | model |
 | lock_typical | 1 | ≥ 1 | schematic |
 | lock_corners | 1 | ≥ 1 | schematic |
@@ -62,26 +62,32 @@ and the four planted faults were caught.
 | limit_cycle_jitter | 0.88 ps at slow | ≤ 10 ps | schematic |
 | power | 2.395 mW | ≤ 30 mW | schematic |
 | model_agreement | 14.55 % at fast | ≤ 20 % | schematic |
-| logic_bench | 2 | ≤ 0 | RTL around the model |
+| logic_bench | 0 | ≤ 0 | RTL around the model |
 | logic_reset | 0 | ≤ 0 | RTL around the model |
 | driver_lock | 6 | ≥ 6 | C driver, RTL around the model |
 | driver_saturation | 3 | ≥ 1 | C driver, RTL around the model |
 | driver_bench | 0 | ≤ 0 | C driver, RTL around the model |
 | flow_violations | 0 | ≤ 0 | routed logic |
-| setup_slack_slow | 0.111 ns | ≥ 0 ns | routed logic |
-| hold_slack_slow | 0.0597 ns | ≥ 0 ns | routed logic |
-| setup_slack_fast | 0.3249 ns | ≥ 0 ns | routed logic |
-| hold_slack_fast | 0.0207 ns | ≥ 0 ns | routed logic |
+| setup_slack_slow | 0.1312 ns | ≥ 0 ns | routed logic |
+| hold_slack_slow | 0.0534 ns | ≥ 0 ns | routed logic |
+| setup_slack_fast | 0.3378 ns | ≥ 0 ns | routed logic |
+| hold_slack_fast | 0.0173 ns | ≥ 0 ns | routed logic |
 | tracking_reversals | 3 | ≥ 3 | schematic |
 | fb_half_share | 44.68 % at typical | ≥ 40 % | schematic |
 | fb_share_model | 0.341 % at slow | ≤ 1 % | schematic |
+| detector_flip_point | 1.497 ps at typical | ≥ -5 and ≤ 5 ps | schematic, mismatch seeds |
+| relock_same_conditions | 332 ns at slow | ≤ 500 ns | model |
+| relock_after_drift | 1232 ns at typical | ≤ 1500 ns | model |
+| relock_failing_lanes | 0 | ≤ 0 | model |
+| relock_landing | 0.7523 at typical | ≤ 1 | model |
 | supply_step | 3 mV | ≥ 3 mV | model |
 
-Relock is met on the model bench's slice of measured bands. On the whole band
-table one factor change at fast takes 2.43 µs (model), and the logic bench's
-−3 mV supply step at slow slips one cycle; the datasheet's open items give
-these and the other known limits. What is not met or not built yet is listed,
-with its reason, in `signoff/pending`, which CI prints.
+Relock is figured with the corner's own noise over three seeds, on bands
+measured at every drift case, and no lane fails. On the whole band table
+(`make model-relock`, model, 2026-12-22) the worst relock was 1.16, 1.08 and
+1.13 µs at typical, slow and fast. The datasheet's open items give the known
+limits. What is not met or not built yet is listed, with its reason, in
+`signoff/pending`, which CI prints.
 
 ## Running it
 

@@ -388,10 +388,11 @@ A 3 mV supply step is held at every corner by the model bench's figure
 (`supply_step_mv`, a row of our own, model, the clean-clone run of c1ab1b7), but
 without margin. Over ten noise seeds it slipped in one lane of 20 at slow and at
 fast (model, `make model-supply-seeds` on the parameter sets before the DCO's
-hold change), and in the same clean-clone run the logic bench's -3 mV step back
-to nominal at slow (the RTL around the model) peaks at 2.01 ns and slips one
-cycle, which is listed in `signoff/pending`. With the parameter sets before the
-program counter's output stage changed it was the +3 mV step at fast instead.
+hold change). In the clean-clone run of c1ab1b7 the logic bench's -3 mV step
+back to nominal at slow (the RTL around the model) peaked at 2.01 ns and slipped
+one cycle, and with older parameter sets it was the +3 mV step at fast. In the
+clean-clone runs of 910dc0d and 5dd2826 every supply step of the logic bench
+held, but a step this size has no margin.
 With 100 uV rms of white supply noise up to 100 MHz the random jitter at slow
 rises from 0.80 to 2.67 ps (`rj_supply_noise_ps`, model, same run), so the
 DCO's supply needs a regulator or a filter that keeps its noise at that level
@@ -637,8 +638,6 @@ sign-off prints as unmet.
 
 | item | state |
 |---|---|
-| logic bench | In the clean-clone run of commit 910dc0d the supply steps of the logic bench passed at every corner (RTL around the model, which has flipped with ps-level changes before), and 2 of 99 cases failed: the case of a change after the far drift at typical saw no band hop in its drift sweep with the parameter sets that gained the rows measured at the drift cases. |
-| CPU and the flow's short test | The same run took 205.4 core-minutes against 200, and the flow's short test, which catches the planted constraint slip, gave −0.022 ns at slow on the clean tree while the routed block meets timing. |
 | supply droop onset | The logic bench's 10 mV droop falls over 10 µs and recovers over 100 µs. A droop that falls in 1 µs or less is a supply step past the 3 mV that the loop holds, and in the model it slipped one or two cycles in gear 0, where the windows are not judged (model runs by hand, 2026-12-22). |
 | whole closed run at fast | `make lock CORNER=fast` on a clean clone of commit a8a2158 stopped on a time step too small at 245 ns of the closed run (schematic, run at the design review of revision 3). The sign-off's two-run form locks at every corner. |
 | phase-noise basis | The DCO's white FM lands 0.1 to 0.4 dB above the ideal ring's bound, which assumes long-channel noise, while the kit's nmos_rvt gives a channel-noise factor of 0.96 to 1.04 (`nmos_channel_gamma`), so the phase noise may be optimistic by about 1.5 to 3 dB. The jitter figures are estimates and keep a margin of six times. |

@@ -128,32 +128,37 @@ patched copy, run by hand).
 
 CI prints the CPU of the whole `signoff run` in core-minutes against a budget of
 200, so that CI ends inside its 120 minutes on a 2-core machine. The clean-clone
-run of commit c1ab1b7 on 2026-12-22 took 180.1 core-minutes in 42.5 minutes on
-8 cores. By bench and corner, in CPU minutes:
+run of commit 5dd2826 on 2026-12-22 took 192.0 core-minutes in 50.7 minutes on
+8 cores, which other jobs shared. By bench and corner, in CPU minutes:
 
 | bench | typical | slow | fast | slow, wire 2 | all |
 |---|---|---|---|---|---|
-| dco | 2.5 | 2.5 | 2.7 | 2.5 | 10.2 |
-| detector | 0.8 | 0.8 | 0.9 | 0.9 | 3.3 |
-| divider | 1.5 | 1.0 | 2.4 | 1.0 | 5.9 |
-| loop | 14.6 | 13.8 | 17.8 | 14.3 | 60.5 |
-| model | 3.9 | 3.6 | 4.4 | 3.5 | 15.4 |
-| logic, no corner | | | | | 2.2 |
+| dco | 2.4 | 2.3 | 2.4 | 2.5 | 9.7 |
+| detector | 0.8 | 0.8 | 0.8 | 0.8 | 3.2 |
+| divider | 1.4 | 1.0 | 2.1 | 0.9 | 5.4 |
+| loop | 14.1 | 13.4 | 17.0 | 13.7 | 58.2 |
+| model | 11.3 | 6.4 | 8.4 | 6.4 | 32.6 |
+| logic, no corner | | | | | 2.5 |
 | driver, no corner | | | | | 0.8 |
-| flow, no corner | | | | | 51.5 |
-| all benches | | | | | 149.8 |
+| flow, no corner | | | | | 57.2 |
+| all benches | | | | | 169.6 |
 
-The remaining 30 core-minutes are the four planted faults (561 s of the run)
+The remaining 22 core-minutes are the four planted faults (608 s of the run)
 and signoff's own work. A fault reruns its row's bench at every corner of the
-row on a patched copy: the detector slip reruns the model bench at three
-corners (about 12 CPU minutes), the swallow-counter slip the divider bench
-(about 4), the logic slip the driver bench (about 1), and the constraint slip
-runs the flow's short test on a clean copy and on the patched one (about 5
-each). The same benches took 81.2 core-minutes in the clean-clone run of commit
-0eb922d, where the loop bench took 49.3, so the machine moves the total by
-about 20% between runs.
+row on a patched copy: the detector slip reruns the detector bench at three
+corners (about 3 CPU minutes), the swallow-counter slip the divider bench at
+four (about 5), the logic slip the driver bench (about 1.5), and the constraint
+slip runs the flow's short test on a clean copy and on the patched one (about 5
+each). The model bench grew from 15.4 to 32.6 CPU minutes with the bands
+measured at every drift case (`cpu_drift_table_s`, 3 to 8 minutes a corner)
+and relock over three noise seeds. The run of commit fd104d5 took the flow to
+63 CPU minutes, 47 of them in detailed routing, before the sequencer's
+multiplier went from a whole array to four bits a cycle (see
+`doc/failures.md`). The same benches took 81.2 core-minutes in the clean-clone
+run of commit 0eb922d, where the loop bench took 49.3, so the machine moves the
+total by about 20% between runs.
 
-The flow and the loop bench are the costliest. The flow spends 31 to 39 of its
+The flow and the loop bench are the costliest. The flow spends 31 to 47 of its
 CPU minutes in detailed routing (see `doc/failures.md`). The loop bench's
 preset search takes about 3 CPU minutes a corner, its settling run about 1.5,
 and its run on transistors about 7 (the core costs about 3 CPU seconds a
