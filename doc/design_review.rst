@@ -509,6 +509,15 @@ by arithmetic (the F rows).
        of a single device (0.96 to 1.04 over the corners), and the model's
        notes and the datasheet call the phase noise an estimate with that
        caveat. The random jitter keeps about six times its margin.
+   * - E6
+     - The whole closed run on transistors stopped at fast on a time step too
+       small at 245 ns, and ``make lock`` ran on into its plot script.
+     - main job fails at one corner
+     - A stalled whole run is repeated with trap at the next step (2.2 then
+       2.0 ps), preset search included, because gear moved the ring 15 LSB
+       from the preset and that run did not lock. ``make lock`` runs the bench
+       under ``pipefail``. ``make lock`` at typical, slow and fast, recorded in
+       the README and the datasheet.
    * - F1
      - A count of feedback edges over a fixed window at every change would
        open the loop, miscount the windows and raise LOL, and put 0.5 us at the

@@ -40,7 +40,7 @@ and those marked model from the z-domain model with parameters measured on the
 schematic at the same corner. Nothing analog is drawn on ASAP7, so no analog
 figure is from an extracted layout. The worst figure over the typical, slow and
 fast corners is given, from the whole `signoff run` of `.ci/run` on a clean
-clone of commit 5dd2826 on 2026-12-22 (SIGNOFF PASS, 192.0 core-minutes of its
+clone of commit 4e3c966 on 2026-12-22 (SIGNOFF PASS, 187.7 core-minutes of its
 budget of 200). The table was written by `benches/datasheet_figures.py
 --summary` from that run. The logic, driver and flow benches have no corner,
 and the four planted faults were caught.
@@ -68,10 +68,10 @@ and the four planted faults were caught.
 | driver_saturation | 3 | ≥ 1 | C driver, RTL around the model |
 | driver_bench | 0 | ≤ 0 | C driver, RTL around the model |
 | flow_violations | 0 | ≤ 0 | routed logic |
-| setup_slack_slow | 0.1312 ns | ≥ 0 ns | routed logic |
-| hold_slack_slow | 0.0534 ns | ≥ 0 ns | routed logic |
-| setup_slack_fast | 0.3378 ns | ≥ 0 ns | routed logic |
-| hold_slack_fast | 0.0173 ns | ≥ 0 ns | routed logic |
+| setup_slack_slow | 0.11 ns | ≥ 0 ns | routed logic |
+| hold_slack_slow | 0.0574 ns | ≥ 0 ns | routed logic |
+| setup_slack_fast | 0.3363 ns | ≥ 0 ns | routed logic |
+| hold_slack_fast | 0.0208 ns | ≥ 0 ns | routed logic |
 | tracking_reversals | 3 | ≥ 3 | schematic |
 | fb_half_share | 44.68 % at typical | ≥ 40 % | schematic |
 | fb_share_model | 0.341 % at slow | ≤ 1 % | schematic |
@@ -81,6 +81,20 @@ and the four planted faults were caught.
 | relock_failing_lanes | 0 | ≤ 0 | model |
 | relock_landing | 0.7523 at typical | ≤ 1 | model |
 | supply_step | 3 mV | ≥ 3 mV | model |
+| supply_slope | 100 mV/ms at slow | ≥ 100 mV/ms | model |
+
+The whole closed run on transistors, the sign-off's two runs in one, locked at
+every corner (`make lock`, schematic, by hand on 2026-12-22 at commit e6d6bfb).
+
+| whole closed run | typical | slow | fast | limit |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| static phase error (ps) | 1.77 | 1.00 | 1.33 | ≤ 10 |
+| limit-cycle DJ, peak-to-peak (ps) | 0.77 | 1.16 | 1.07 | ≤ 10 |
+| core power at 4.0 GHz (mW) | 2.39 | 1.55 | 3.66 | ≤ 30 |
+
+At fast the run stalls on a time step too small at 2.5 ps and runs whole again
+with a 2.2 ps step, as the datasheet describes.
 
 Relock is figured with the corner's own noise over three seeds, on bands
 measured at every drift case, and no lane fails. On the whole band table

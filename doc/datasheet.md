@@ -188,16 +188,15 @@ and the reasons are in `model/README.md`.
 
 ## Characteristics
 
-Unless a table says otherwise, its figures come from the whole `signoff run` of
-`.ci/run` on a clean clone of commit c1ab1b7 on 2026-12-22, whose bench logs name the run.
-Its circuits, model and benches were those of the runs of commits 0eb922d and
-e032f91, and every analog and model figure came out the same. The table below
-has every row of the specification and every row of our own, at each corner,
-with the least margin over the corners that the row binds. It was written by
-`benches/datasheet_figures.py` from that run's `spec/values.csv`. The logic,
-driver and flow benches have no corner, and signoff files their figures under
-typical. The only row missed is the logic bench's, which "Open items"
-describes.
+The table below comes from the whole `signoff run` of `.ci/run` on a clean clone
+of commit 4e3c966 on 2026-12-22 (SIGNOFF PASS, 187.7 core-minutes), whose bench
+logs name the run. It has every row of the specification and every row of our
+own, at each corner, with the least margin over the corners that the row binds,
+and was written by `benches/datasheet_figures.py` from that run's
+`spec/values.csv`. The logic, driver and flow benches have no corner, and
+signoff files their figures under typical. Every row is met. Unless a table
+below says otherwise, its figures come from the clean-clone run of commit
+c1ab1b7 on the same circuits.
 
 | row | figure | limit | typical | slow | fast | slow, wire 2 | least margin | bench | source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -207,8 +206,8 @@ describes.
 | dco_startup | `dco.starts` | ≥ 1 | 1 | 1 | 1 | 1 | 0 | dco | schematic |
 | divider_ratios | `divider.factors_correct` | ≥ 6 | 6 | 6 | 6 | 6 | 0 | divider | schematic |
 | detector_offset | `detector.offset_3sigma_ps` | ≤ 6 ps | 1.966 | 2.512 | 1.772 | 2.94 | 3.488 ps at slow | detector | schematic, mismatch seeds |
-| relock | `model.relock_max_ns` | ≤ 2000 ns | 1064 | 928 | 880 | 984 | 936 ns at typical | model | model |
-| random_jitter | `model.rj_rms_ps` | ≤ 5 ps |  | 0.798 |  | 0.8078 | 4.202 ps | model | model |
+| relock | `model.relock_max_ns` | ≤ 2000 ns | 1232 | 1080 | 1176 | 1096 | 768 ns at typical | model | model |
+| random_jitter | `model.rj_rms_ps` | ≤ 5 ps |  | 0.8059 |  | 0.8072 | 4.194 ps | model | model |
 | tracking_bandwidth | `model.tracking_bw_mhz` | ≤ 25 MHz | 16.1 | 14.98 | 18.79 | 15.89 | 6.208 MHz at fast | model | model |
 | lock_typical | `loop.locked` | ≥ 1 | 1 |  |  | 1 | 0 | loop | schematic |
 | lock_corners | `loop.locked` | ≥ 1 | 1 | 1 | 1 | 1 | 0 | loop | schematic |
@@ -216,20 +215,26 @@ describes.
 | limit_cycle_jitter | `loop.dj_pp_ps` | ≤ 10 ps | 0.634 | 0.88 | 0.57 | 1.257 | 9.12 ps at slow | loop | schematic |
 | power | `loop.power_mw` | ≤ 30 mW | 2.395 |  |  |  | 27.61 mW | loop | schematic |
 | model_agreement | `loop.model_error_pct` | ≤ 20 % | 6.54 | 11.63 | 14.55 | 6.91 | 5.45 % at fast | loop | schematic |
-| logic_bench | `logic.failures` | ≤ 0 | 2 |  |  |  | -2 | logic | RTL around the model |
+| logic_bench | `logic.failures` | ≤ 0 | 0 |  |  |  | 0 | logic | RTL around the model |
 | logic_reset | `logic.reset_unknown_outputs` | ≤ 0 | 0 |  |  |  | 0 | logic | RTL around the model |
 | driver_lock | `driver.factors_locked` | ≥ 6 | 6 |  |  |  | 0 | driver | C driver, RTL around the model |
 | driver_saturation | `driver.saturation_errors_reported` | ≥ 1 | 3 |  |  |  | 2 | driver | C driver, RTL around the model |
 | driver_bench | `driver.failures` | ≤ 0 | 0 |  |  |  | 0 | driver | C driver, RTL around the model |
 | flow_violations | `flow.route_violations` | ≤ 0 | 0 |  |  |  | 0 | flow | routed logic |
-| setup_slack_slow | `flow.setup_slack_slow_ns` | ≥ 0 ns | 0.111 |  |  |  | 0.111 ns | flow | routed logic |
-| hold_slack_slow | `flow.hold_slack_slow_ns` | ≥ 0 ns | 0.0597 |  |  |  | 0.0597 ns | flow | routed logic |
-| setup_slack_fast | `flow.setup_slack_fast_ns` | ≥ 0 ns | 0.3249 |  |  |  | 0.3249 ns | flow | routed logic |
-| hold_slack_fast | `flow.hold_slack_fast_ns` | ≥ 0 ns | 0.0207 |  |  |  | 0.0207 ns | flow | routed logic |
+| setup_slack_slow | `flow.setup_slack_slow_ns` | ≥ 0 ns | 0.11 |  |  |  | 0.11 ns | flow | routed logic |
+| hold_slack_slow | `flow.hold_slack_slow_ns` | ≥ 0 ns | 0.0574 |  |  |  | 0.0574 ns | flow | routed logic |
+| setup_slack_fast | `flow.setup_slack_fast_ns` | ≥ 0 ns | 0.3363 |  |  |  | 0.3363 ns | flow | routed logic |
+| hold_slack_fast | `flow.hold_slack_fast_ns` | ≥ 0 ns | 0.0208 |  |  |  | 0.0208 ns | flow | routed logic |
 | tracking_reversals (our own) | `loop.reversals_tracking` | ≥ 3 | 3 | 3 | 3 |  | 0 | loop | schematic |
 | fb_half_share (our own) | `divider.fb_half_min_pct` | ≥ 40 % | 44.68 | 44.73 | 44.7 |  | 4.682 % at typical | divider | schematic |
 | fb_share_model (our own) | `divider.fb_share_model_gap_pct` | ≤ 1 % | 0.291 | 0.341 | 0.294 |  | 0.659 % at slow | divider | schematic |
+| detector_flip_point (our own) | `detector.offset_nominal_ps` | ≥ -5 and ≤ 5 ps | 1.497 | 0.53 | 1.142 |  | 3.503 ps at typical | detector | schematic, mismatch seeds |
+| relock_same_conditions (our own) | `model.relock_same_max_ns` | ≤ 500 ns | 0 | 332 | 0 |  | 168 ns at slow | model | model |
+| relock_after_drift (our own) | `model.relock_drift_max_ns` | ≤ 1500 ns | 1232 | 1080 | 1176 |  | 268 ns at typical | model | model |
+| relock_failing_lanes (our own) | `model.relock_failed_lanes` | ≤ 0 | 0 | 0 | 0 |  | 0 | model | model |
+| relock_landing (our own) | `model.relock_landing_share` | ≤ 1 | 0.7523 | 0.7341 | 0.2916 |  | 0.2477 at typical | model | model |
 | supply_step (our own) | `model.supply_step_mv` | ≥ 3 mV | 3 | 3 | 3 |  | 0 mV | model | model |
+| supply_slope (our own) | `model.supply_slope_mv_per_ms` | ≥ 100 mV/ms | 1000 | 100 | 1000 |  | 0 mV/ms at slow | model | model |
 
 ### DCO (schematic)
 
@@ -310,7 +315,7 @@ and the step-up live.
 
 | figure | typical | slow | fast | slow, wire 2 | limit |
 |---|---|---|---|---|---|
-| random jitter at 4.0 GHz, 100 kHz to 100 MHz (ps rms) | 0.56 | 0.80 | 0.43 | 0.81 | ≤ 5 at slow |
+| random jitter at 4.0 GHz, 100 kHz to 100 MHz (ps rms) ¹ | 0.57 | 0.81 | 0.43 | 0.81 | ≤ 5 at slow |
 | from DCO white noise alone (ps) | 0.55 | 0.80 | 0.41 | 0.80 | |
 | from DCO flicker noise alone (ps) | 0.32 | 0.52 | 0.27 | 0.54 | |
 | from detector noise alone (ps) | 0.33 | 0.50 | 0.28 | 0.51 | |
@@ -322,11 +327,18 @@ and the step-up live.
 | DCO supply pushing at 4.0 GHz (%/V) | 256 | 238 | 237 | 239 | |
 | detector offset at its pins (ps) | 1.58 | 0.68 | 1.22 | 0.81 | |
 | detector timing noise, sampler and edges (ps rms) | 0.086, 0.087 | 0.134, 0.140 | 0.053, 0.064 | 0.146, 0.148 | |
-| relock, worst of 30 pairs and 20 phases with the drift cases (ns) | 1064 | 928 | 880 | 984 | ≤ 2000 |
-| relock at the calibration's own conditions (ns) | 56 | 276 | 0 | 308 | |
-| lanes that fail to relock, of 5400 | 0 | 0 | 0 | 0 | |
-| largest supply step held at 4.0 GHz, either sign (mV) | 3 | 3 | 3 | 3 | ≥ 3 (our own) |
-| phase swing of a 1 mV step (ps) | 460 | 373 | 409 | 382 | |
+| relock with the corner's noise, worst of 30 pairs, 20 phases and 3 seeds with the drift cases (ns) ¹ | 1232 | 1080 | 1176 | 1096 | ≤ 2000 |
+| relock at the calibration's own conditions (ns) ¹ | 0 | 332 | 0 | 340 | ≤ 500 (our own) |
+| lanes that fail to relock, or reach an unmeasured band ¹ | 0 | 0 | 0 | 0 | 0 (our own) |
+| largest supply step held at 4.0 GHz, either sign (mV) ¹ | 3 | 3 | 3 | 3 | ≥ 3 (our own) |
+| phase swing of a 1 mV step (ps) ¹ | 427 | 365 | 423 | 373 | |
+| steepest supply slope held for 100 µs, either sign (mV/ms) ¹ | 1000 | 100 | 1000 | 100 | ≥ 100 (our own) |
+| worst phase error over the held slopes (ps) ¹ | 302 | 67 | 245 | 15 | |
+| channel-noise factor γ of one nmos_rvt, 10 fins ¹ | 0.99 | 0.96 | 1.04 | 0.96 | |
+
+¹ From the clean-clone run of commit 4e3c966 on 2026-12-22. The other rows are
+from the run of c1ab1b7, on the same circuits. Tracking has since been armed
+at once, which moved the total random jitter by less than 0.01 ps.
 
 The DCO's noise is estimated from the ISFs of `outp` and of both ring rails and
 from `.noise` at 32 bias points of the cycle, each device counted once and
@@ -393,6 +405,14 @@ back to nominal at slow (the RTL around the model) peaked at 2.01 ns and slipped
 one cycle, and with older parameter sets it was the +3 mV step at fast. In the
 clean-clone runs of 910dc0d and 5dd2826 every supply step of the logic bench
 held, but a step this size has no margin.
+
+A supply slope is a different matter, because the gears follow it. The model
+holds a ramp of either sign for 100 µs at 4.0 GHz without a miscount or LOL up
+to 1,000 mV/ms at typical and fast and 100 mV/ms at slow (`supply_slope`, a row
+of our own, at least 100 mV/ms). At slow a falling ramp of 300 mV/ms takes the
+supply below the point where band 0 still reaches 4.0 GHz. A ramp that hops a
+band throws the phase out by up to a few hundred ps before the loop pulls it
+back, while below 30 mV/ms it stays within about 12 ps.
 With 100 uV rms of white supply noise up to 100 MHz the random jitter at slow
 rises from 0.80 to 2.67 ps (`rj_supply_noise_ps`, model, same run), so the
 DCO's supply needs a regulator or a filter that keeps its noise at that level
@@ -474,23 +494,30 @@ and the run stops ten edges after the third, which leaves 9 measured cycles.
 The power covers the DCO, divider, detector and spine driver with its 100 fF
 spine, and not the logic.
 
-The whole closed run on transistors (`make lock`, or `python3 benches/loop.py
---form full`) ran once at typical by hand on 2026-12-21, on the circuits and
-logic of commit af55e53. It locked, with the static phase error and DJ taken
-over its last 16 cycles.
+The whole closed run on transistors (`make lock CORNER=...`, or `python3
+benches/loop.py --form full`) ran at typical, slow and fast by hand on
+2026-12-22 on the circuits and logic of commit e6d6bfb. It locked at every
+corner, with the static phase error and DJ taken over its last 16 cycles. At
+fast the run with trap at 2.5 ps stopped on a time step too small at 245 ns,
+where ref and fb meet within a picosecond, and the bench ran the preset search
+and the closed run again with trap at 2.2 ps.
 
-| figure | typical | limit |
-|---|---|---|
-| locked | 1 | 1 |
-| decision reversals in tracking before the measured cycles | 7 | ≥ 3 |
-| static phase error at the detector inputs (ps) | 1.77 (fb late) | ≤ 10 |
-| worst phase error in the measured cycles (ps) | 2.19 | |
-| limit-cycle DJ of the spine, peak-to-peak (ps) | 0.77 | ≤ 10 |
-| model agreement, share of the phase step (%) | 3.9 | ≤ 20 |
-| initial phase error, and step from the detector's balance (ps) | 22.3, 20.9 | |
-| preset error, from the lock code (fine LSB) | 0.092 | |
-| core power at 4.0 GHz (mW) | 2.39 | ≤ 30 |
-| CPU of the run with its preset search (min) | 16.3 | |
+| figure | typical | slow | fast | limit |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| largest time step (ps) | 2.5 | 2.5 | 2.2 | |
+| decision reversals in tracking before the measured cycles | 7 | 10 | 4 | ≥ 3 |
+| static phase error at the detector inputs (ps, fb late) | 1.77 | 1.00 | 1.33 | ≤ 10 |
+| worst phase error in the measured cycles (ps) | 2.19 | 1.55 | 2.03 | |
+| limit-cycle DJ of the spine, peak-to-peak (ps) | 0.77 | 1.16 | 1.07 | ≤ 10 |
+| model agreement, share of the phase step (%) | 3.9 | 4.9 | 3.9 | ≤ 20 |
+| initial phase error, and step from the detector's balance (ps) | 22.3, 20.9 | 22.7, 22.2 | 23.2, 22.0 | |
+| preset error, from the lock code (fine LSB) | 0.092 | 0.002 | 0.023 | |
+| core power at 4.0 GHz (mW) | 2.39 | 1.55 | 3.66 | ≤ 30 |
+| CPU of the run with its preset search (min) | 18.6 | 18.1 | 35.8 | |
+
+The CPU figures were taken while other jobs shared the machine, and the one
+at fast includes the run that stopped.
 
 With the preset moved by 8 fine LSB (`make loop-offset8`, the whole closed run
 on the schematic at typical, run by hand on 2026-12-22 on the circuits, logic
@@ -639,7 +666,6 @@ sign-off prints as unmet.
 | item | state |
 |---|---|
 | supply droop onset | The logic bench's 10 mV droop falls over 10 µs and recovers over 100 µs. A droop that falls in 1 µs or less is a supply step past the 3 mV that the loop holds, and in the model it slipped one or two cycles in gear 0, where the windows are not judged (model runs by hand, 2026-12-22). |
-| whole closed run at fast | `make lock CORNER=fast` on a clean clone of commit a8a2158 stopped on a time step too small at 245 ns of the closed run (schematic, run at the design review of revision 3). The sign-off's two-run form locks at every corner. |
 | phase-noise basis | The DCO's white FM lands 0.1 to 0.4 dB above the ideal ring's bound, which assumes long-channel noise, while the kit's nmos_rvt gives a channel-noise factor of 0.96 to 1.04 (`nmos_channel_gamma`), so the phase noise may be optimistic by about 1.5 to 3 dB. The jitter figures are estimates and keep a margin of six times. |
 | supply | The ring pushes about 250 %/V. With 100 µV rms of white supply noise up to 100 MHz the random jitter at slow rises from 0.80 to 2.67 ps (model), so the DCO's supply needs a regulator or a filter that holds its noise to that level or below. |
 | logic LVS | The flow's `make lvs` fails as installed, so no LVS of the routed logic was run. |

@@ -610,6 +610,16 @@ ramps the supply from 0 V in 200 ps and starts with `uic`.
 30 mW limit as a possible unit slip and failed the row. The figure is right, so
 the loop bench lists `power_mw` under `as_printed`.
 
+**The whole closed run stalled at fast.** With trap at 2.5 ps the run stopped
+on a time step too small at 245 ns, where ref and fb meet within a picosecond
+and the sampler resolves slowly, and `make lock` piped the failure into `tee`
+and ran on into the plot script. Running it again with gear, as the settling
+run does, moved the ring 15 fine LSB from the preset timed with trap, and the
+run ended 688 ps off without locking (`make lock CORNER=fast`, by hand,
+2026-12-22). A stalled whole run now repeats the preset search and the run with
+trap at 2.2 ps, which locked with 1.33 ps of static phase error, and `make
+lock` runs the bench under `pipefail`.
+
 ## Driver
 
 **cocotb's bridge was not where 1.x kept it.** In cocotb 2.1 `bridge` and

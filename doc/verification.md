@@ -128,30 +128,32 @@ patched copy, run by hand).
 
 CI prints the CPU of the whole `signoff run` in core-minutes against a budget of
 200, so that CI ends inside its 120 minutes on a 2-core machine. The clean-clone
-run of commit 5dd2826 on 2026-12-22 took 192.0 core-minutes in 50.7 minutes on
+run of commit 4e3c966 on 2026-12-22 took 187.7 core-minutes in 46.2 minutes on
 8 cores, which other jobs shared. By bench and corner, in CPU minutes:
 
 | bench | typical | slow | fast | slow, wire 2 | all |
 |---|---|---|---|---|---|
-| dco | 2.4 | 2.3 | 2.4 | 2.5 | 9.7 |
-| detector | 0.8 | 0.8 | 0.8 | 0.8 | 3.2 |
-| divider | 1.4 | 1.0 | 2.1 | 0.9 | 5.4 |
-| loop | 14.1 | 13.4 | 17.0 | 13.7 | 58.2 |
-| model | 11.3 | 6.4 | 8.4 | 6.4 | 32.6 |
-| logic, no corner | | | | | 2.5 |
-| driver, no corner | | | | | 0.8 |
-| flow, no corner | | | | | 57.2 |
-| all benches | | | | | 169.6 |
+| dco | 2.4 | 2.4 | 2.5 | 2.4 | 9.8 |
+| detector | 0.8 | 0.8 | 0.8 | 0.8 | 3.3 |
+| divider | 1.6 | 1.0 | 2.2 | 0.9 | 5.6 |
+| loop | 13.3 | 12.6 | 17.0 | 13.8 | 56.7 |
+| model | 11.2 | 6.5 | 8.2 | 6.0 | 32.0 |
+| logic, no corner | | | | | 3.2 |
+| driver, no corner | | | | | 0.7 |
+| flow, no corner | | | | | 55.9 |
+| all benches | | | | | 167.2 |
 
-The remaining 22 core-minutes are the four planted faults (608 s of the run)
+The remaining 20 core-minutes are the four planted faults (558 s of the run)
 and signoff's own work. A fault reruns its row's bench at every corner of the
 row on a patched copy: the detector slip reruns the detector bench at three
 corners (about 3 CPU minutes), the swallow-counter slip the divider bench at
 four (about 5), the logic slip the driver bench (about 1.5), and the constraint
 slip runs the flow's short test on a clean copy and on the patched one (about 5
-each). The model bench grew from 15.4 to 32.6 CPU minutes with the bands
+each). The model bench grew from 15.4 to 32.0 CPU minutes with the bands
 measured at every drift case (`cpu_drift_table_s`, 3 to 8 minutes a corner)
-and relock over three noise seeds. The run of commit fd104d5 took the flow to
+and relock over three noise seeds, and the supply-slope figure adds about
+0.1 a corner. The run of 5dd2826, before the logic bench's slope and stuck
+cases, took 192.0 core-minutes. The run of commit fd104d5 took the flow to
 63 CPU minutes, 47 of them in detailed routing, before the sequencer's
 multiplier went from a whole array to four bits a cycle (see
 `doc/failures.md`). The same benches took 81.2 core-minutes in the clean-clone
@@ -178,7 +180,7 @@ in `doc/margins.md` and in `model/README.md`.
 
 | target | what it does |
 |---|---|
-| `make lock` | the whole closed run on transistors at typical (or `CORNER=slow`), about 16 CPU minutes at typical, and `doc/lock_transient.png`, failing unless the loop locked |
+| `make lock` | the whole closed run on transistors at typical (or `CORNER=slow` or `CORNER=fast`), about 16 CPU minutes at typical and 36 at fast, where it stalls at 2.5 ps and runs again at 2.2 ps, and `doc/lock_transient.png`, failing with the bench's own message unless the loop locked |
 | `make loop-offset8` | the same with the preset moved by 8 fine LSB |
 | `make dco-plots` | the dco bench at three corners and `doc/dco_tuning_*.png` |
 | `make crossings` | each block's shortest bench (DCO start-up and end bands, divider, detector offset without mismatch, spine driver) at the four crossings of the supply, temperature and passive ranges, about 6 CPU minutes, into `build/crossings/results.txt` |

@@ -163,4 +163,4 @@ The tracking gear's arming came out of the same runs. With the corner's noise, a
 
 ## Agreement with the RTL
 
-The mirror test runs the RTL in cocotb and the model side by side without noise, from the same state at a release, and compares I, gear and band on every edge. Its first case runs through drift, a factor change, a band hop and a supply step with step-ups. With the model's defaults equal to the RTL's (gear 0 at (32, 2), R = 16, arming delay 2, unarmed runs of 64 and of 128 in gear 1, tracking armed at once), all 98,830 edges agreed, including the hop and the three step-ups after the supply step. That case moves its temperature so that the target factor sits 8 LSB above the low rail in its band, because whether a band puts it there at the corner's own temperature depends on the band table (`tests/test_model_mirror.py`). The second case runs on the fast whole-table set: calibration, a drift to 0.735 V and 105 °C at factor 16 with nine hops, then the change to factor 8, whose open run slips after 36 cycles and closes in band 102 with I at 76.4 LSB. All 50,648 edges agreed (`pytest tests/test_model_mirror.py`, 2026-12-22, with the multiplier and the running loop below). The model's open run follows the RTL's timing: the count that shows a slip reaches the sequencer two edges later, the corrected code is loaded one edge before the release, and the release comes ten edges after that count (two for the count, four for the multiplier, one to apply the move, then hold, close and release), one more for each band that the normalisation moves. The request of a factor change reaches the feedback domain 13 edges after the sequencer sees the new factor: drift, scale, four edges of the multiplier for the correction, the correction, four more for the open run's scale, normalisation and the request register. The loop keeps running through that arithmetic and is frozen only from the request register to the load, as the model's `request(..., runs=True)` has it. The sequencer has one multiplier, which takes four bits of its 16-bit operand a cycle, because a whole 40 by 16 array took about a quarter of the logic's cells (generic Yosys synthesis) and detailed routing is the flow's largest cost. A switch whose third and fourth feedback edges fall in one reference cycle switches on the fourth, as the feedback domain does. The bench places a feedback edge that lies within half a picosecond of a reference edge on its own side of it, since its edges land on whole picoseconds and the RTL would otherwise take the two as simultaneous.
+The mirror test runs the RTL in cocotb and the model side by side without noise, from the same state at a release, and compares I, gear and band on every edge. Its first case runs through drift, a factor change, a band hop and a supply step with step-ups. With the model's defaults equal to the RTL's (gear 0 at (32, 2), R = 16, arming delay 2, unarmed runs of 64 and of 128 in gear 1, tracking armed at once), all 98,830 edges agreed, including the hop and the three step-ups after the supply step. That case moves its temperature so that the target factor sits 8 LSB above the low rail in its band, because whether a band puts it there at the corner's own temperature depends on the band table (`tests/test_model_mirror.py`). The second case runs on the fast whole-table set: calibration, a drift to 0.735 V and 105 °C at factor 16 with nine hops, then the change to factor 8, whose open run slips after 36 cycles and closes in band 102 with I at 76.4 LSB. All 50,648 edges agreed (`pytest tests/test_model_mirror.py`, 2026-12-22, with the multiplier and the running loop below), and both cases agree on every edge again with the rule of following a slope (same test, same day). The model's open run follows the RTL's timing: the count that shows a slip reaches the sequencer two edges later, the corrected code is loaded one edge before the release, and the release comes ten edges after that count (two for the count, four for the multiplier, one to apply the move, then hold, close and release), one more for each band that the normalisation moves. The request of a factor change reaches the feedback domain 13 edges after the sequencer sees the new factor: drift, scale, four edges of the multiplier for the correction, the correction, four more for the open run's scale, normalisation and the request register. The loop keeps running through that arithmetic and is frozen only from the request register to the load, as the model's `request(..., runs=True)` has it. The sequencer has one multiplier, which takes four bits of its 16-bit operand a cycle, because a whole 40 by 16 array took about a quarter of the logic's cells (generic Yosys synthesis) and detailed routing is the flow's largest cost. A switch whose third and fourth feedback edges fall in one reference cycle switches on the fourth, as the feedback domain does. The bench places a feedback edge that lies within half a picosecond of a reference edge on its own side of it, since its edges land on whole picoseconds and the RTL would otherwise take the two as simultaneous.
