@@ -134,10 +134,10 @@ they are held and gives no short pulse. LOL is not raised during the open
 run. The open run needs the stored codes of factors 8 and 16, and without them a
 large correction goes straight to gear 0.
 
-With the corner's own noise (model bench, three seeds, runs by hand of
-`signoff sim` at each corner on 2026-12-22) relock took at most 0.31 µs at the
-calibration's own conditions and at most 1.14 µs after the drift cases, with
-every landing within two thirds of gear 0's slip-free pull-in (see "Model").
+With the corner's own noise (model bench, three seeds, clean-clone run of
+4e3c966) relock took at most 0.33 µs at the calibration's own conditions and at
+most 1.23 µs after the drift cases, with every landing within two thirds of
+gear 0's slip-free pull-in (see "Model").
 
 ### Band hops and loss of lock
 
@@ -403,7 +403,7 @@ fast (model, `make model-supply-seeds` on the parameter sets before the DCO's
 hold change). In the clean-clone run of c1ab1b7 the logic bench's -3 mV step
 back to nominal at slow (the RTL around the model) peaked at 2.01 ns and slipped
 one cycle, and with older parameter sets it was the +3 mV step at fast. In the
-clean-clone runs of 910dc0d and 5dd2826 every supply step of the logic bench
+clean-clone runs of 910dc0d, 5dd2826 and 4e3c966 every supply step of the logic bench
 held, but a step this size has no margin.
 
 A supply slope is a different matter, because the gears follow it. The model
@@ -423,30 +423,36 @@ or below.
 From the `logic` bench: the cocotb cases in Icarus and Verilator around the
 model with each corner's committed parameter set (`model/params/*.toml`, written
 by `make model-params`), and the Icarus reset test, in the clean-clone sign-off
-run of commit c1ab1b7. The controller runs with its shipped defaults, GAINS
+run of commit 4e3c966. The controller runs with its shipped defaults, GAINS
 included; a case that needs other gear lengths writes them over the bus.
 
 | figure | value | limit |
 |---|---|---|
-| cases run, both simulators, three corners | 87 | |
-| cases failed | 2 (`supply_step` at slow, both simulators), listed | 0 |
+| cases run, both simulators, three corners | 129 | |
+| cases failed | 0 | 0 |
 | outputs unknown after reset | 0 | 0 |
-| cold start of all six factors (Verilator case logs) | 140 to 159 µs | |
+| cold start of all six factors (Verilator case logs, run of c1ab1b7) | 140 to 159 µs | |
 
 Beside the factor changes, drift, dither, slip and cold-start cases, the bench
 takes band hops in tracking with the true offset and with another factor's, a
 hop during a gear-0 pull-in, supply steps of ±3 mV in lock, a disable in the
 middle of a factor change, a recalibration written while the sequencer is busy,
-a cold start with every factor at a band centre and a long one-sided run in
-gear 0. The temperature sweep holds still while the loop is out of tracking.
+a cold start with every factor at a band centre, a long one-sided run in
+gear 0, the change from 16 to 8 after 0.735 V and 105 °C with its open run, a
+10 mV supply droop in lock, a factor change and a recalibration during a
+100 mV/ms supply slope, and three stuck loops that must raise LOL (a detector
+that holds one decision, a DCO that stops, a fine code pinned in band 0). The
+temperature sweep holds still while the loop is out of tracking.
 The cold start of 159 µs (start 1 with the slow parameter set) is over the
 150 µs target; its cause has not been traced yet, and the other starts
 took 140 µs.
 
-`tests/test_model_mirror.py` runs one scenario (drift, a factor change, a band
-hop in tracking and a supply step with three step-ups) through the RTL in
-cocotb and through the model, without noise, and compares gear, band and I on
-every one of 98,862 reference edges. They agree on every edge.
+`tests/test_model_mirror.py` runs two scenarios through the RTL in cocotb and
+through the model, without noise, and compares gear, band and I on every
+reference edge: drift, a factor change, a band hop in tracking and a supply
+step with three step-ups (98,830 edges), and the change from 16 to 8 after the
+far drift on the fast whole-table set with its open run (50,648 edges). They
+agree on every edge.
 
 ### Closed loop (schematic, with a behavioural DCO and divider where marked)
 
