@@ -153,7 +153,9 @@ each). The model bench grew from 15.4 to 32.0 CPU minutes with the bands
 measured at every drift case (`cpu_drift_table_s`, 3 to 8 minutes a corner)
 and relock over three noise seeds, and the supply-slope figure adds about
 0.1 a corner. The run of 5dd2826, before the logic bench's slope and stuck
-cases, took 192.0 core-minutes. The run of commit fd104d5 took the flow to
+cases, took 192.0 core-minutes, and a run of 11fd648, whose code is that of
+4e3c966, took 196.0. The budget therefore has about 4 to 12 core-minutes
+left, and the flow's detailed routing is the first place to look for more. The run of commit fd104d5 took the flow to
 63 CPU minutes, 47 of them in detailed routing, before the sequencer's
 multiplier went from a whole array to four bits a cycle (see
 `doc/failures.md`). The same benches took 81.2 core-minutes in the clean-clone
