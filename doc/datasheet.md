@@ -162,7 +162,8 @@ Under a supply slope the decisions carry a bias that balance does not allow,
 so a loop that has gone 1024 updates without reaching a new gear advances on
 exact windows and 8 reversals alone, and a calibration step or a relock
 completes in any gear but 0 on the same terms. The model holds a supply slope
-of 100 mV/ms at every corner with this rule (row `supply_slope`).
+of 100 mV/ms at every corner with this rule (row `supply_slope`, model,
+clean-clone run of 4e3c966).
 
 | gear | beta (LSB) | alpha (LSB) | entered by |
 |---|---|---|---|
@@ -406,17 +407,21 @@ one cycle, and with older parameter sets it was the +3 mV step at fast. In the
 clean-clone runs of 910dc0d, 5dd2826 and 4e3c966 every supply step of the logic bench
 held, but a step this size has no margin.
 
+With 100 uV rms of white supply noise up to 100 MHz the random jitter at slow
+rises from 0.80 to 2.67 ps (`rj_supply_noise_ps`, model, clean-clone run of
+c1ab1b7), so the
+DCO's supply needs a regulator or a filter that keeps its noise at that level
+or below.
+
 A supply slope is a different matter, because the gears follow it. The model
 holds a ramp of either sign for 100 µs at 4.0 GHz without a miscount or LOL up
 to 1,000 mV/ms at typical and fast and 100 mV/ms at slow (`supply_slope`, a row
-of our own, at least 100 mV/ms). At slow a falling ramp of 300 mV/ms takes the
-supply below the point where band 0 still reaches 4.0 GHz. A ramp that hops a
-band throws the phase out by up to a few hundred ps before the loop pulls it
-back, while below 30 mV/ms it stays within about 12 ps.
-With 100 uV rms of white supply noise up to 100 MHz the random jitter at slow
-rises from 0.80 to 2.67 ps (`rj_supply_noise_ps`, model, same run), so the
-DCO's supply needs a regulator or a filter that keeps its noise at that level
-or below.
+of our own, at least 100 mV/ms, model, clean-clone run of 4e3c966). At slow a
+falling ramp of 300 mV/ms takes the supply below the point where band 0 still
+reaches 4.0 GHz. A ramp that hops a band throws the phase out by up to 302 ps
+before the loop pulls it back (same run), while at 30 mV/ms and below it stayed
+within about 12 ps (model, runs by hand of `figures.supply_slope` on the
+committed parameter sets, 2026-12-22).
 
 ### Logic
 
