@@ -767,6 +767,24 @@ generic Yosys synthesis. Its band product (hops times the band step, 9 by 25
 bits in one cycle) takes 1,544 cells and the multiplier's four-bit step 1,347,
 and 17 of its adders are 40 bits wide.
 
+**Fewer cells did not shorten routing.** The stock flow maps every adder's
+carry chain to a Kogge-Stone tree unless its synthesis arguments are set. Run
+H, by hand on 2026-12-23, gave synthesis `-top pll_ctrl` as its argument, which
+keeps Yosys's own Brent-Kung chains, with the committed logic and settings
+otherwise: 13,624 cells after synthesis against 15,368, and 13,464 and
+1,724 µm² after the flow against 15,256 and 1,882. It routed with no violation
+but took 45.5 CPU minutes, inside the 40.1 to 48.4 of the committed flow in
+clean-clone runs. Its first pass started from 2,450 violations and took 9.6
+CPU minutes, its second 10.9, and pin access 4.1, so the detailed router took
+27.9 CPU minutes against 25.1 in the clean-clone run of b1837c3. Cutting 12% of
+the cells moved none of the router's passes, so the third fewer cells estimated
+above would not by itself bring the flow under 30 either; the router's time
+here follows the die and its pin access more than the cell count. Each
+sequencer change was also measured by synthesis alone, by hand: writing the
+two products with their true widths saved 100 cells, and the multiplier's
+step as four shifted sums 214. The committed logic and settings were kept,
+since neither changes the flow's time.
+
 **Drift times N was four adders.** The case that scales the drift by N had a
 sum of its own in each arm, so synthesis built four 40-bit adders where the
 comment meant one. The arms now only pick the two operands and the sign, and

@@ -175,8 +175,10 @@ minutes down to 41.3 to 48.4, with the synchronous reset, the router settings
 of the design-failure notes and one adder for drift times N. The budget has
 about 14 to 36 core-minutes left, which is short of the 30 that the DCO's
 regulated rail and the port clock are expected to need when a run comes out
-high. The flow would need about a third fewer cells to go under 30 CPU minutes
-(see the design-failure notes), which is the next place to look. The same
+high. A run by hand with 12% fewer cells took as long (see the design-failure
+notes), so the flow's CPU stays near 40 and the room has to come from the new
+benches being short. The clean-clone run of b1837c3 took 156.1 core-minutes,
+with the flow at 40.1. The same
 benches took 81.2 core-minutes in the clean-clone run of commit 0eb922d, where
 the loop bench took 49.3.
 
