@@ -761,8 +761,9 @@ route every net, the second on shifted tiles, and took 9.7 and 12.7 CPU
 minutes in run C. Pin access runs twice, once for global routing and once for
 detailed routing, at 3.5 CPU minutes each. With about 7 minutes for synthesis,
 placement, clock tree and reports, the flow cannot go much below 35 CPU
-minutes at this cell count, whatever its settings, and under 30 needs about a
-third fewer cells. The sequencer holds most of them, 9,249 of about 13,000 in a
+minutes at this cell count, whatever its settings, and we first took under 30 to need
+about a third fewer cells (the next note shows that fewer cells alone do not
+get there). The sequencer holds most of them, 9,249 of about 13,000 in a
 generic Yosys synthesis. Its band product (hops times the band step, 9 by 25
 bits in one cycle) takes 1,544 cells and the multiplier's four-bit step 1,347,
 and 17 of its adders are 40 bits wide.

@@ -173,12 +173,13 @@ the total by about 12% between runs, as the runs of 4e3c966 and 11fd648 did
 (187.7 and 196.0). Against those runs the flow went from 51.5 to 55.9 CPU
 minutes down to 41.3 to 48.4, with the synchronous reset, the router settings
 of the design-failure notes and one adder for drift times N. The budget has
-about 14 to 36 core-minutes left, which is short of the 30 that the DCO's
-regulated rail and the port clock are expected to need when a run comes out
-high. A run by hand with 12% fewer cells took as long (see the design-failure
+about 13 to 47 core-minutes left over the four clean-clone runs of this logic
+(below), which is short of the 30 that the DCO's regulated rail and the port
+clock are expected to need when a run comes out high. A run by hand with 12% fewer cells took as long (see the design-failure
 notes), so the flow's CPU stays near 40 and the room has to come from the new
-benches being short. The clean-clone run of b1837c3 took 156.1 core-minutes,
-with the flow at 40.1. The same
+benches being short. The clean-clone runs of b1837c3 and 792bdba took 156.1
+and 153.4 core-minutes, with the flow at 40.1 and 38.9, and every figure as in
+the run of 64847aa. The same
 benches took 81.2 core-minutes in the clean-clone run of commit 0eb922d, where
 the loop bench took 49.3.
 
