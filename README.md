@@ -28,7 +28,7 @@ their cost, and [`driver/README.md`](driver/README.md) the C driver.
 | `rtl/` | the logic in SystemVerilog, top `pll_ctrl` |
 | `driver/` | the C driver: bring-up, factor selection, errors and the frequency policy |
 | `model/` | the sampled z-domain model of the loop and its committed parameter sets |
-| `measure/` | measurement code for edges, jitter, overlap and relock |
+| `measure/` | measurement code for edges, jitter, overlap, relock and the DCO's pushing from the supply |
 | `benches/` | the sign-off benches and the scripts behind the plots |
 | `flow/` | the logic's OpenROAD flow |
 | `doc/` | datasheet, verification, margins, design review and design-failure notes |
