@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["dco", "prescaler23", "swallow_counter", "program_counter", "bbpd", "spine_driver"]
+LEAVES = ["dco", "prescaler23", "swallow_counter", "program_counter", "bbpd", "spine_driver",
+          "dco_supply"]
 WIRE = re.compile(r"\{\s*0\.15f\s*\*\s*wire\s*\*\s*cscale\s*\}")
 
 
