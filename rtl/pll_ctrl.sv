@@ -33,6 +33,7 @@ module pll_ctrl #(
   output logic [1:0]  s,
   output logic        dco_en,
   output logic        div_rst,
+  output logic        rail_bypass,
 
   output logic        locked,
   output logic        lol,
@@ -142,6 +143,7 @@ module pll_ctrl #(
   logic [1:0]  switch_out_s;
   logic        sequencer_dco_en;
   logic        sequencer_div_rst;
+  logic        sequencer_rail_bypass;
 
   assign cal_error = |cal_errors;
 
@@ -228,6 +230,7 @@ module pll_ctrl #(
     .recalibrate_pending (recalibrate_pending),
     .dco_en           (sequencer_dco_en),
     .div_rst          (sequencer_div_rst),
+    .rail_bypass      (sequencer_rail_bypass),
     .p                (ref_p),
     .s                (ref_s),
     .source           (source),
@@ -415,12 +418,13 @@ module pll_ctrl #(
   // Every reference-domain flop takes its reset on a reference edge, so these
   // lines are forced from rst_n itself. The ring is off, the dividers are held
   // and the codes are the reset codes from the moment reset is asserted, even
-  // before the reference runs.
-  assign dco_en  = rst_n && sequencer_dco_en;
-  assign div_rst = !rst_n || sequencer_div_rst;
-  assign band    = rst_n ? switch_out_band : 7'd64;
-  assign fine    = rst_n ? switch_out_fine : 8'd128;
-  assign p       = rst_n ? switch_out_p : 4'd4;
-  assign s       = rst_n ? switch_out_s : 2'd0;
+  // before the reference runs. The regulator's bypass is closed over the same span.
+  assign dco_en      = rst_n && sequencer_dco_en;
+  assign div_rst     = !rst_n || sequencer_div_rst;
+  assign rail_bypass = !rst_n || sequencer_rail_bypass;
+  assign band        = rst_n ? switch_out_band : 7'd64;
+  assign fine        = rst_n ? switch_out_fine : 8'd128;
+  assign p           = rst_n ? switch_out_p : 4'd4;
+  assign s           = rst_n ? switch_out_s : 2'd0;
 
 endmodule

@@ -1,7 +1,7 @@
 // Loop logic top for ngspice d_cosim, with one input and one output vector.
 // The d_cosim shim walks each vector from its MSB, so the first node of the
 // instance's input list is din[42] and the last one is din[0] (ref_clk). The
-// output list likewise runs from dout[53] down to dout[0] (band[0]).
+// output list likewise runs from dout[54] down to dout[0] (band[0]).
 //
 //   din[0]      ref_clk             dout[6:0]    band
 //   din[1]      fb_clk              dout[14:7]   fine
@@ -16,9 +16,10 @@
 //                                   dout[28]     cal_error
 //                                   dout[52:29]  I (8.16)
 //                                   dout[53]     decision (1 = early)
+//                                   dout[54]     rail_bypass
 module pll_ctrl_cosim (
   input  logic [42:0] din,
-  output logic [53:0] dout
+  output logic [54:0] dout
 );
 
   logic [31:0] bus_rdata;
@@ -28,6 +29,7 @@ module pll_ctrl_cosim (
   logic [1:0]  s;
   logic        dco_en;
   logic        div_rst;
+  logic        rail_bypass;
   logic        locked;
   logic        lol;
   logic        cal_done;
@@ -37,31 +39,32 @@ module pll_ctrl_cosim (
   logic        decision;
 
   pll_ctrl ctrl (
-    .ref_clk   (din[0]),
-    .fb_clk    (din[1]),
-    .rst_n     (din[2]),
-    .early     (din[3]),
-    .bus_addr  (din[8:4]),
-    .bus_wdata (din[40:9]),
-    .bus_write (din[41]),
-    .bus_read  (din[42]),
-    .bus_rdata (bus_rdata),
-    .band      (band),
-    .fine      (fine),
-    .p         (p),
-    .s         (s),
-    .dco_en    (dco_en),
-    .div_rst   (div_rst),
-    .locked    (locked),
-    .lol       (lol),
-    .cal_done  (cal_done),
-    .cal_error (cal_error),
-    .gear      (gear),
-    .integ     (integ),
-    .decision  (decision)
+    .ref_clk     (din[0]),
+    .fb_clk      (din[1]),
+    .rst_n       (din[2]),
+    .early       (din[3]),
+    .bus_addr    (din[8:4]),
+    .bus_wdata   (din[40:9]),
+    .bus_write   (din[41]),
+    .bus_read    (din[42]),
+    .bus_rdata   (bus_rdata),
+    .band        (band),
+    .fine        (fine),
+    .p           (p),
+    .s           (s),
+    .dco_en      (dco_en),
+    .div_rst     (div_rst),
+    .rail_bypass (rail_bypass),
+    .locked      (locked),
+    .lol         (lol),
+    .cal_done    (cal_done),
+    .cal_error   (cal_error),
+    .gear        (gear),
+    .integ       (integ),
+    .decision    (decision)
   );
 
-  assign dout = {decision, integ, cal_error, cal_done, lol, locked, gear, div_rst, dco_en,
-                 s, p, fine, band};
+  assign dout = {rail_bypass, decision, integ, cal_error, cal_done, lol, locked, gear, div_rst,
+                 dco_en, s, p, fine, band};
 
 endmodule

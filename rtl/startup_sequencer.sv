@@ -1,5 +1,7 @@
 // Start-up, calibration and service sequencing of the loop.
-// At enable each factor gets a band and a fine search, the loop closes with the
+// After reset the first enable runs the DCO for RAIL_SETTLE cycles with the
+// regulator's reference filter bypassed, then opens the bypass until the next
+// reset. Each factor then gets a band and a fine search, the loop closes with the
 // DCO and the counters released on one reference edge, and the settled band and
 // I are stored. A fine result beyond the hop rails is searched once more in the
 // neighbouring band, and the result nearer mid-scale is kept. The first factor
@@ -17,6 +19,7 @@
 module startup_sequencer #(
   parameter int RETRIES        = 2,
   parameter int SWITCH_TIMEOUT = 255,
+  parameter int RAIL_SETTLE    = 512,
   parameter logic [1:0] CLOSE_GEAR  = 2'd0,
   parameter logic [1:0] RELOCK_GEAR = 2'd1,
   parameter logic [23:0] OFFSET_DEFAULT = 24'h87_0000
@@ -61,6 +64,7 @@ module startup_sequencer #(
   // DCO and counters
   output logic        dco_en,
   output logic        div_rst,
+  output logic        rail_bypass,
   output logic [3:0]  p,
   output logic [1:0]  s,
   output logic [1:0]  source,
@@ -118,7 +122,7 @@ module startup_sequencer #(
 );
 
   typedef enum logic [4:0] {
-    IDLE, PRESET_RUN, PREPARE, SEARCH_BAND, SEARCH_FINE, CLOSE, RELEASE, LOCK,
+    IDLE, RAIL, PRESET_RUN, PREPARE, SEARCH_BAND, SEARCH_FINE, CLOSE, RELEASE, LOCK,
     OFFSET_HOP, OFFSET_LOCK, NEXT, ENTER, SERVICE, DRIFT, SCALE, CORRECT,
     NORMALIZE, HOP, SWITCH, OPEN, LAND, MULTIPLY, PARKED
   } state_t;
@@ -197,6 +201,7 @@ module startup_sequencer #(
   logic        prepared;
   logic [23:0] target_code;
   logic        rail_retried;
+  logic [$clog2(RAIL_SETTLE)-1:0] rail_count;
   logic [6:0]  first_band;
   logic [7:0]  first_fine;
   logic        fine_low;
@@ -436,6 +441,8 @@ module startup_sequencer #(
       factor_active       <= 3'd0;
       dco_en              <= 1'b0;
       div_rst             <= 1'b1;
+      rail_bypass         <= 1'b1;
+      rail_count          <= '0;
       p                   <= 4'd4;
       s                   <= 2'd0;
       search_band         <= 7'd64;
@@ -523,7 +530,8 @@ module startup_sequencer #(
         if (state == IDLE)
           lol <= 1'b0;
         recalibrate_pending <= 1'b0;
-        state               <= PREPARE;
+        state               <= state_t'(rail_bypass ? RAIL : PREPARE);
+        rail_count          <= '0;
         cal_factor          <= 3'd0;
         attempts            <= 2'd0;
         single              <= 1'b0;
@@ -546,8 +554,21 @@ module startup_sequencer #(
               state         <= RELEASE;
               after_release <= PRESET_RUN;
             end else if (skip_cal) begin
-              cal_done <= 1'b1;
-              state    <= ENTER;
+              cal_done   <= 1'b1;
+              state      <= state_t'(rail_bypass ? RAIL : ENTER);
+              rail_count <= '0;
+            end
+          end
+
+          // The DCO runs on the bypassed rail with the counters held, and the
+          // bypass opens before the first search so that the search takes in
+          // the step it leaves. Only the skipped calibration has set cal_done.
+          RAIL: begin
+            dco_en     <= 1'b1;
+            rail_count <= rail_count + 1'b1;
+            if (rail_count == $bits(rail_count)'(RAIL_SETTLE - 1)) begin
+              rail_bypass <= 1'b0;
+              state       <= state_t'(cal_done ? ENTER : PREPARE);
             end
           end
 
@@ -624,11 +645,13 @@ module startup_sequencer #(
           // The DCO and the counters restart together on the next edge
           CLOSE: state <= RELEASE;
 
+          // A preset run comes here straight from enable, so the bypass opens here too
           RELEASE: begin
-            dco_en  <= 1'b1;
-            div_rst <= 1'b0;
-            closing <= 1'b0;
-            state   <= after_release;
+            dco_en      <= 1'b1;
+            div_rst     <= 1'b0;
+            rail_bypass <= 1'b0;
+            closing     <= 1'b0;
+            state       <= after_release;
           end
 
           LOCK: begin

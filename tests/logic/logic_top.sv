@@ -1,5 +1,5 @@
-// Test top for the cocotb bench: the plant reads band, fine, P, S, dco_en and
-// div_rst as one vector after each edge. The controller keeps every default,
+// Test top for the cocotb bench: the plant reads band, fine, P, S, dco_en, div_rst
+// and rail_bypass as one vector after each edge. The controller keeps every default,
 // the reset values of GAINS included.
 module logic_top (
   input  logic        ref_clk,
@@ -11,7 +11,7 @@ module logic_top (
   input  logic        bus_write,
   input  logic        bus_read,
   output logic [31:0] bus_rdata,
-  output logic [22:0] view,
+  output logic [23:0] view,
   output logic        locked,
   output logic        lol,
   output logic        cal_done,
@@ -27,9 +27,10 @@ module logic_top (
   logic [1:0] s;
   logic       dco_en;
   logic       div_rst;
+  logic       rail_bypass;
 
   pll_ctrl ctrl (.*);
 
-  assign view = {div_rst, dco_en, s, p, fine, band};
+  assign view = {rail_bypass, div_rst, dco_en, s, p, fine, band};
 
 endmodule

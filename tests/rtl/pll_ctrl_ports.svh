@@ -14,6 +14,7 @@
   logic [1:0]  s;
   logic        dco_en;
   logic        div_rst;
+  logic        rail_bypass;
   logic        locked;
   logic        lol;
   logic        cal_done;

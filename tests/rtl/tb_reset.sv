@@ -8,23 +8,23 @@ module tb_reset;
   logic        rst_n;
   `include "pll_ctrl_ports.svh"
 
-  logic [95:0] outputs;
-  logic [95:0] unknown_bits = '0;
-  logic [22:0] lines;
-  logic [22:0] unknown_lines = '0;
+  logic [96:0] outputs;
+  logic [96:0] unknown_bits = '0;
+  logic [23:0] lines;
+  logic [23:0] unknown_lines = '0;
 
   pll_ctrl dut (.*);
 
-  assign outputs = {bus_rdata, band, fine, p, s, dco_en, div_rst, locked, lol, cal_done,
-                    cal_error, gear, integ, decision};
-  assign lines   = {band, fine, p, s, dco_en, div_rst};
+  assign outputs = {bus_rdata, band, fine, p, s, dco_en, div_rst, rail_bypass, locked, lol,
+                    cal_done, cal_error, gear, integ, decision};
+  assign lines   = {band, fine, p, s, dco_en, div_rst, rail_bypass};
 
   always #2 ref_clk = ~ref_clk;
   always #1.3 fb_clk = ~fb_clk;
 
   // Collect every bit that has been X or Z at a check
   task automatic check();
-    for (int i = 0; i < 96; i++)
+    for (int i = 0; i < 97; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         unknown_bits[i] = 1'b1;
   endtask
@@ -40,19 +40,19 @@ module tb_reset;
     bus_read  = 1'b0;
   endtask
 
-  // The lines to the DCO and the dividers must hold their reset values
+  // The lines to the DCO, the dividers and the regulator must hold their reset values
   task automatic check_lines();
-    for (int i = 0; i < 23; i++)
+    for (int i = 0; i < 24; i++)
       if (lines[i] !== 1'b0 && lines[i] !== 1'b1)
         unknown_lines[i] = 1'b1;
-    if (lines !== {7'd64, 8'd128, 4'd4, 2'd0, 1'b0, 1'b1})
-      $fatal(1, "lines to the DCO and dividers in reset are %b at %0t", lines, $time);
+    if (lines !== {7'd64, 8'd128, 4'd4, 2'd0, 1'b0, 1'b1, 1'b1})
+      $fatal(1, "lines to the DCO, dividers and regulator in reset are %b at %0t", lines, $time);
   endtask
 
   initial begin
     int count;
 
-    // Before any clock edge only the lines to the DCO and the dividers are known
+    // Before any clock edge only the lines to the analog core are known
     rst_n = 1'b0;
     #0.5;
     check_lines();
@@ -81,9 +81,9 @@ module tb_reset;
     end
 
     count = 0;
-    for (int i = 0; i < 96; i++)
+    for (int i = 0; i < 97; i++)
       count += unknown_bits[i];
-    for (int i = 0; i < 23; i++)
+    for (int i = 0; i < 24; i++)
       count += unknown_lines[i];
     $display("reset_unknown_outputs = %0d", count);
     $finish(0);

@@ -1,6 +1,7 @@
-// Whole controller in service: the lock flag, a recalibration asked for during a
-// change, a disable in mid-change, the rail rule of the calibration's search, and
-// lock and LOL while the decisions never balance
+// Whole controller from reset and in service: the regulator's bypass, the lock
+// flag, a recalibration asked for during a change, a disable in mid-change, the
+// rail rule of the calibration's search, and lock and LOL while the decisions
+// never balance
 `timescale 1ns / 1ps
 
 // verilator lint_off WIDTHEXPAND
@@ -13,6 +14,7 @@ module tb_sequencer;
   localparam int PENDING_BIT = 26;
   localparam int FOLLOW      = 1024;
   localparam int TIMEOUT     = 2048;
+  localparam int RAIL_SETTLE = 512;
 
   logic        ref_clk = 1'b0;
   logic        fb_clk = 1'b0;
@@ -118,6 +120,24 @@ module tb_sequencer;
     if (dut.gear_timeout)
       timed_out = 1'b1;
 
+  // Regulator bypass since the last reset
+  int bypassed_running = 0;
+  int bypass_closings = 0;
+  int bypass_faults = 0;
+  bit bypass_held = 1'b1;
+  always @(negedge ref_clk) begin
+    if (!rst_n)
+      bypassed_running = 0;
+    else if (rail_bypass && dco_en)
+      bypassed_running++;
+    if (rst_n && rail_bypass && !bypass_held)
+      bypass_closings++;
+    if (rst_n && rail_bypass && (!div_rst || dut.source != 2'd0 || dut.band_start
+                                 || dut.fine_start || dut.filter_run))
+      bypass_faults++;
+    bypass_held = rail_bypass || !rst_n;
+  end
+
   // Checks
   `include "checks.svh"
 
@@ -153,6 +173,12 @@ module tb_sequencer;
       waited++;
     end
     check(locked && gear == 2'd3, {what, ": locked in tracking"});
+  endtask
+
+  task automatic check_bypass_opened(input string what);
+    check(!rail_bypass && bypassed_running == RAIL_SETTLE - 1,
+          $sformatf("%s: bypass open after %0d cycles of the DCO on the bypassed rail",
+                    what, bypassed_running));
   endtask
 
   task automatic read_status();
@@ -274,12 +300,20 @@ module tb_sequencer;
     bit strayed;
 
     #1 rst_n = 1'b0;
-    #5 rst_n = 1'b1;
+    #2 check(rail_bypass === 1'b1 && dco_en === 1'b0 && div_rst === 1'b1,
+             "DCO off, counters held and bypass closed in reset");
+    #3 rst_n = 1'b1;
 
-    // Lock in tracking, held through a step-up
+    // The first enable runs the DCO on the bypassed rail, then closes at the
+    // stored codes with the bypass open
     store_codes();
+    repeat (20) @(negedge ref_clk);
+    check(rail_bypass && !dco_en, "bypass held and DCO off until enable");
     bus_cycle(CTRL, ctrl_word(5, 1'b0), 1'b1);
     wait_until_locked("first start");
+    check_bypass_opened("first start");
+
+    // Lock in tracking, held through a step-up
     // Tracking was entered by an advance, and only a reversal from its third
     // update on arms the step-up
     repeat (4) @(negedge ref_clk);
@@ -345,9 +379,19 @@ module tb_sequencer;
     check(cal_done && !status[10] && !status[PENDING_BIT], "no recalibration after the restart");
     wait_until_locked("restart at N = 12");
 
+    check(bypassed_running == RAIL_SETTLE - 1 && !rail_bypass,
+          "bypass open through changes, disables and restarts");
+
     // Rail rule: fine 16 in band 4 is searched again in band 5 (exact 200), and
-    // fine 240 in band 4 again in band 3 (exact 56)
+    // fine 240 in band 4 again in band 3 (exact 56). The first calibration
+    // follows a reset, so its search starts after the bypass opens.
+    @(negedge ref_clk);
+    rst_n = 1'b0;
+    repeat (3) @(negedge ref_clk);
+    check(rail_bypass, "bypass closed by a second reset");
+    rst_n = 1'b1;
     calibrate_on_model(4 * GAIN, GAIN, 4, 16.0, 5, "low rail");
+    check_bypass_opened("calibration after reset");
     calibrate_on_model(GAIN, 4 * GAIN, 4, 240.0, 3, "high rail");
 
     // A change relocks in gear 1 on reversing decisions that never balance, once
@@ -407,6 +451,11 @@ module tb_sequencer;
     check(lol && timed_out && waited >= TIMEOUT - 2,
           $sformatf("LOL %0d updates into a relock that never locks", waited));
     swinging = 1'b0;
+
+    check(bypass_closings == 0, $sformatf("bypass closed %0d times after opening",
+                                          bypass_closings));
+    check(bypass_faults == 0,
+          $sformatf("%0d cycles of search, filter or counters on the bypassed rail", bypass_faults));
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
