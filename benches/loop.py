@@ -383,7 +383,7 @@ def cosim_nodes():
     dout += [f"d_p{bit}" for bit in range(4)] + [f"d_s{bit}" for bit in range(2)]
     dout += ["d_dco_en", "d_div_rst", "d_gear0", "d_gear1", "d_locked", "d_lol",
              "d_cal_done", "d_cal_error"]
-    dout += [f"d_i{bit}" for bit in range(24)] + ["d_decision"]
+    dout += [f"d_i{bit}" for bit in range(24)] + ["d_decision", "d_rail_bypass"]
     return din, dout
 
 

@@ -41,8 +41,8 @@ set_false_path -from [get_ports rst_n] -to [get_clocks fb_clk]
 set_input_delay -clock ref_clk -clock_fall -max 300 [get_ports early]
 set_input_delay -clock ref_clk -clock_fall -min 30 [get_ports early]
 
-# Codes to the DCO and the dividers, which take them as levels
-set analog_outputs [get_ports {band[*] fine[*] p[*] s[*] dco_en div_rst}]
+# Codes to the DCO and the dividers, and the regulator's bypass, all taken as levels
+set analog_outputs [get_ports {band[*] fine[*] p[*] s[*] dco_en div_rst rail_bypass}]
 set_output_delay -clock ref_clk -max 500 $analog_outputs
 set_output_delay -clock ref_clk -min 0 $analog_outputs
 

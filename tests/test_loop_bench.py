@@ -158,3 +158,15 @@ def test_stop_comes_ten_edges_after_the_third_tracking_reversal(tmp_path):
     text = loop.spicerun.run(deck, tmp_path)
     stopped = float(text.split("stopped =")[1].split()[0])
     assert stopped == approx(1e-9 + 4e-9 * 23, abs=20e-12)
+
+
+# d_cosim node lists
+
+def test_cosim_nodes_match_the_wrapper():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "pll_ctrl_cosim.sv").read_text()
+    din, dout = loop.cosim_nodes()
+    assert f"input  logic [{len(din) - 1}:0] din" in text
+    assert f"output logic [{len(dout) - 1}:0] dout" in text
+    assert dout[21:23] == ["d_dco_en", "d_div_rst"]
+    assert dout[53:] == ["d_decision", "d_rail_bypass"]
+    assert len(set(din)) == len(din) and len(set(dout)) == len(dout)

@@ -2,7 +2,7 @@ Loop logic d_cosim smoke test: preset load of I = 100.5 in gear 2 at N = 16, the
 
 * Run from the repository root after make cosim.
 * The node lists are MSB first, so din[42] (bus_read) is the first input node and
-* din[0] (ref_clk) the last, and dout[53] (decision) is the first output node.
+* din[0] (ref_clk) the last, and dout[54] (rail_bypass) is the first output node.
 
 * d_cosim, the gates and the bridges default to 1 ns of delay, which is a
 * quarter of the reference period, so every delay is set to 10 ps.
@@ -42,17 +42,17 @@ adig [clk_a fb_a rstn_a write_a addr3_a early_a wd0_a wd1_a wd2_a wd3_a wd5_a wd
 alo lo pulldown
 
 * Inputs: bus_read, bus_write, wdata[31:0], addr[4:0], early, rst_n, fb_clk, ref_clk
-* Outputs: decision, I[23:0], cal_error, cal_done, lol, locked, gear, div_rst, dco_en, S, P, fine, band
+* Outputs: rail_bypass, decision, I[23:0], cal_error, cal_done, lol, locked, gear, div_rst, dco_en, S, P, fine, band
 actrl [lo write lo lo wd29 wd28 lo lo wd25 lo lo wd22 lo lo lo lo lo lo lo lo lo
 +      lo lo lo lo lo wd7 lo wd5 lo wd3 wd2 wd1 wd0 lo addr3 lo lo lo early rstn
 +      fb clk]
-+     [decision i23 i22 i21 i20 i19 i18 i17 i16 i15 i14 i13 i12 i11 i10 i9 i8 i7
++     [bypass decision i23 i22 i21 i20 i19 i18 i17 i16 i15 i14 i13 i12 i11 i10 i9 i8 i7
 +      i6 i5 i4 i3 i2 i1 i0 cal_error cal_done lol locked g1 g0 div_rst dco_en
 +      s1 s0 p3 p2 p1 p0 f7 f6 f5 f4 f3 f2 f1 f0 b6 b5 b4 b3 b2 b1 b0] ctrl
 
 * Outputs back to 0 V / 1 V levels
-aout [decision i23 i22 i21 i20 i19 i18 i17 i16 i15 i14 i13 i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0 cal_error cal_done lol locked g1 g0 div_rst dco_en s1 s0 p3 p2 p1 p0 f7 f6 f5 f4 f3 f2 f1 f0 b6 b5 b4 b3 b2 b1 b0]
-+    [decision_a i23_a i22_a i21_a i20_a i19_a i18_a i17_a i16_a i15_a i14_a i13_a i12_a i11_a i10_a i9_a i8_a i7_a i6_a i5_a i4_a i3_a i2_a i1_a i0_a cal_error_a cal_done_a lol_a locked_a g1_a g0_a div_rst_a dco_en_a s1_a s0_a p3_a p2_a p1_a p0_a f7_a f6_a f5_a f4_a f3_a f2_a f1_a f0_a b6_a b5_a b4_a b3_a b2_a b1_a b0_a] to_analog
+aout [bypass decision i23 i22 i21 i20 i19 i18 i17 i16 i15 i14 i13 i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0 cal_error cal_done lol locked g1 g0 div_rst dco_en s1 s0 p3 p2 p1 p0 f7 f6 f5 f4 f3 f2 f1 f0 b6 b5 b4 b3 b2 b1 b0]
++    [bypass_a decision_a i23_a i22_a i21_a i20_a i19_a i18_a i17_a i16_a i15_a i14_a i13_a i12_a i11_a i10_a i9_a i8_a i7_a i6_a i5_a i4_a i3_a i2_a i1_a i0_a cal_error_a cal_done_a lol_a locked_a g1_a g0_a div_rst_a dco_en_a s1_a s0_a p3_a p2_a p1_a p0_a f7_a f6_a f5_a f4_a f3_a f2_a f1_a f0_a b6_a b5_a b4_a b3_a b2_a b1_a b0_a] to_analog
 
 * Bus values in volts
 bband band 0 v = 64*v(b6_a) + 32*v(b5_a) + 16*v(b4_a) + 8*v(b3_a) + 4*v(b2_a) + 2*v(b1_a) + v(b0_a)
@@ -76,12 +76,14 @@ tran 10p 46n
 * next one, so every value must have changed at that edge and held for the
 * whole cycle. Up to the edge at 14 ns, which takes CTRL, the outputs keep
 * their reset values. The load at 18 ns sets band 45, P = 8, gear 2 and fine
-* 100, the edge at 22 ns starts the DCO and releases the counters together, and
+* 100, the edge at 22 ns starts the DCO, releases the counters and opens the
+* regulator's bypass together, and
 * from 26 ns fine is 102 / 99 with I 100.50390625 / 100.5 from the decision
 * taken at the same edge.
 compose t_slot   values 2n 6n 10n 14n 18n 22n 26n 30n 34n 38n 42n
 compose en_exp   values 0 0 0 0 0 1 1 1 1 1 1
 compose rst_exp  values 1 1 1 1 1 0 0 0 0 0 0
+compose byp_exp  values 1 1 1 1 1 0 0 0 0 0 0
 compose band_exp values 64 64 64 64 45 45 45 45 45 45 45
 compose p_exp    values 4 4 4 4 8 8 8 8 8 8 8
 compose gear_exp values 0 0 0 0 2 2 2 2 2 2 2
@@ -96,6 +98,7 @@ while k < length(t_slot)
     let t_now = t_slot[k] + $offset
     meas tran en_m find v(dco_en_a) at=$&t_now
     meas tran rst_m find v(div_rst_a) at=$&t_now
+    meas tran byp_m find v(bypass_a) at=$&t_now
     meas tran band_m find v(band) at=$&t_now
     meas tran p_m find v(pval) at=$&t_now
     meas tran s_m find v(sval) at=$&t_now
@@ -104,12 +107,13 @@ while k < length(t_slot)
     meas tran i_m find v(integ) at=$&t_now
     meas tran dec_m find v(decision_a) at=$&t_now
     meas tran flags_m find v(flags) at=$&t_now
-    let err = abs(en_m - en_exp[k]) + abs(rst_m - rst_exp[k]) + abs(band_m - band_exp[k])
+    let err = abs(en_m - en_exp[k]) + abs(rst_m - rst_exp[k]) + abs(byp_m - byp_exp[k])
+    let err = err + abs(band_m - band_exp[k])
     let err = err + abs(p_m - p_exp[k]) + abs(s_m) + abs(gear_m - gear_exp[k])
     let err = err + abs(fine_m - fine_exp[k]) + abs(i_m - i_exp[k])
     let err = err + abs(dec_m - dec_exp[k]) + abs(flags_m)
     let i_lsb = i_m / 65536
-    echo at $&t_now s: dco_en $&en_m div_rst $&rst_m band $&band_m P $&p_m gear $&gear_m fine $&fine_m I $&i_lsb decision $&dec_m
+    echo at $&t_now s: dco_en $&en_m div_rst $&rst_m bypass $&byp_m band $&band_m P $&p_m gear $&gear_m fine $&fine_m I $&i_lsb decision $&dec_m
     if err > 0.01
       echo mismatch at $&t_now s
       let ok = 0
