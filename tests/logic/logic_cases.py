@@ -1088,6 +1088,7 @@ async def cold_start(dut, seed, ref_start_ps, scale, factor, modulus_scales=None
     if modulus_scales:
         plant.set_modulus_scales(modulus_scales)
     closings = {"together": 0, "apart": 0, "last": (0, 1)}
+    rail = {"held": plant.rail_bypass, "running": 0, "closed": 0, "busy": 0}
 
     # Each start of the DCO should release the counters on the same edge
     def closing(plant):
@@ -1096,10 +1097,34 @@ async def cold_start(dut, seed, ref_start_ps, scale, factor, modulus_scales=None
             closings["together" if dco_en == 0 and div_rst and not plant.div_rst else "apart"] += 1
         closings["last"] = (plant.dco_en, plant.div_rst)
 
-    plant.watchers.append(closing)
+    # The regulator's bypass, held from reset until it opens for good
+    def bypass(plant):
+        if plant.rail_bypass:
+            rail["running"] += plant.dco_en
+            rail["closed"] += rail["last"] == 0
+            rail["busy"] += not plant.div_rst or int(plant.dut.ctrl.band_start.value)
+        rail["last"] = plant.rail_bypass
+
+    rail["last"] = plant.rail_bypass
+    plant.watchers += [closing, bypass]
     await plant.write(CTRL, ctrl_word(factor=factor))
     waited = await wait_for(plant, lambda: dut.cal_done.value == 1, 45000, step=256)
-    return plant, closings, waited
+    return plant, closings, rail, waited
+
+
+def rail_faults(plant, rail):
+    """What the start did wrong with the regulator's bypass, as messages."""
+    settle = int(plant.dut.ctrl.sequencer.RAIL_SETTLE.value)
+    faults = []
+    if not rail["held"]:
+        faults.append("bypass open after reset")
+    if rail["running"] != settle - 1:
+        faults.append(f"DCO ran {rail['running']} cycles on the bypassed rail, not {settle - 1}")
+    if rail["closed"] or plant.rail_bypass:
+        faults.append(f"bypass closed {rail['closed']} times after opening, now {plant.rail_bypass}")
+    if rail["busy"]:
+        faults.append(f"{rail['busy']} cycles of search or running counters on the bypassed rail")
+    return faults
 
 
 def midway_scale(plant, factor):
@@ -1122,8 +1147,10 @@ async def cold_start_all_factors(dut):
         scale = midway_scale(reference, factor)
         if run:
             plant.task.cancel()
-        plant, closings, waited = await cold_start(dut, 20 + run, 1000 + 1337 * run, scale, factor)
+        plant, closings, rail, waited = await cold_start(dut, 20 + run, 1000 + 1337 * run, scale,
+                                                         factor)
         name = f"start {run}"
+        failures += [f"{name}: {fault}" for fault in rail_faults(plant, rail)]
         if waited is None:
             failures.append(f"{name}: calibration did not finish")
             continue
@@ -1154,7 +1181,7 @@ async def cold_start_all_factors(dut):
         if not word >> 26 & 1 or not min(expected) - 4 <= offset <= max(expected) + 4:
             failures.append(f"{name}: band-hop offset {offset:.1f} LSB against "
                             f"{min(expected):.1f} to {max(expected):.1f}")
-        # The search starts the DCO once with the counters held
+        # The DCO starts once with the counters held, on the bypassed rail
         if closings["together"] < 7 or closings["apart"] > 1:
             failures.append(f"{name}: {closings['together']} closings on one edge, "
                             f"{closings['apart']} DCO starts apart from the release")
@@ -1167,7 +1194,7 @@ async def unreachable_factor(dut):
     """Bands that cannot reach 4.0 GHz give cal_error for N = 16 and no lock (R2)."""
     reference = Plant(dut, PARAMS)
     scale = 3.9e9 / reference.dco.frequency(0, 255)
-    plant, _, waited = await cold_start(dut, 30, 1500, scale, 5)
+    plant, _, _, waited = await cold_start(dut, 30, 1500, scale, 5)
     watch = Watch(plant, ["locked"])
     await plant.cycles(500)
     watch.stop()
@@ -1188,9 +1215,9 @@ async def cold_start_band_centres(dut):
         band = reference.dco.band_for(target, 128)
         scales[RATIOS[index]] = target / float(reference.dco.frequency(band, 128.0))
     factor = 5
-    plant, _, waited = await cold_start(dut, 47, 1700, 1.0, factor, scales)
+    plant, _, rail, waited = await cold_start(dut, 47, 1700, 1.0, factor, scales)
     assert waited is not None, "calibration did not finish"
-    failures = []
+    failures = rail_faults(plant, rail)
     if dut.cal_error.value != 0:
         failures.append("cal_error")
     for index in range(6):

@@ -116,7 +116,8 @@ class MirrorPlant(Plant):
             super()._ref_rise(t)
             return
         self.states[self.cycle] = (int(dut.integ.value), int(dut.gear.value), self.band,
-                                   self.fine, self.dco_en, int(ctrl.modulator.residue.value))
+                                   self.fine, self.dco_en, int(ctrl.modulator.residue.value),
+                                   self.div_rst)
         edge = self.cycle + 1
         conditions = self.schedule.pop(edge, None)
         if conditions is not None:
@@ -283,8 +284,13 @@ async def stored_codes(plant):
 
 
 def released_at(plant, written):
-    """The first edge after cycle `written` with the DCO running."""
-    return min(cycle for cycle in plant.states if cycle > written and plant.states[cycle][4])
+    """The first edge after cycle `written` with the DCO and the counters running.
+
+    The DCO also runs before that with the counters held, while the regulator's
+    reference settles on its bypass.
+    """
+    return min(cycle for cycle in plant.states
+               if cycle > written and plant.states[cycle][4] and not plant.states[cycle][6])
 
 
 def rtl_edges(plant, release, last):

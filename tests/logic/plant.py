@@ -82,6 +82,7 @@ class Plant:
         self.s = 0
         self.dco_en = 0
         self.div_rst = 1
+        self.rail_bypass = 1
 
         # Records
         self.phase_errors = []
@@ -287,6 +288,7 @@ class Plant:
         s = (view >> 19) & 0x3
         dco_en = (view >> 21) & 1
         div_rst = (view >> 22) & 1
+        self.rail_bypass = (view >> 23) & 1
         rescaled = bool(self.modulus_scales) and (p, s) != (self.p, self.s)
         if rescaled and band == self.band and fine == self.fine:
             # P and S alone move on the feedback edge that presents them
