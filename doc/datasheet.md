@@ -64,6 +64,7 @@ Between the core and the logic, inside the IP:
 | `fine[7:0]` | logic | DCO | fine code from the delta-sigma modulator, higher is faster |
 | `en` | logic (`dco_en`) | DCO | DCO enable; low holds stage 1 apart and turns the rails off |
 | `divrst` | logic (`div_rst`) | divider | holds the counters, released on a reference edge |
+| `rail_bypass` | logic | not connected yet | bypass of a regulated rail's reference filter, high from reset until 512 reference cycles after the first enable, then low until the next reset (see "Bring-up") |
 | `p[3:0]`, `s[1:0]` | logic | divider | program and swallow counts, N = 2P + S |
 | `fb` | divider | detector, logic (`fb_clk`) | feedback clock, about 50% duty |
 | `early` | detector | logic | decision, retimed on the falling reference edge |
@@ -100,14 +101,16 @@ Most of the logic's registers take their reset on the rising edge of `ref`, so
 `rst_n` must be held low while the reference runs for at least two cycles, and
 it must be released by the SoC's synchroniser on the reference. The lines to
 the analog core do not wait for that edge. From the moment `rst_n` falls the
-DCO is held, the counters are held and band, fine, P and S carry their reset
-values (64, 128, 4 and 0), so a supply that comes up before the reference
-leaves the ring off. The feedback counter and the factor switch keep an
-asynchronous clear, because the feedback clock stops while the counters are
-held.
+DCO and the counters are held, band, fine, P and S carry their reset values
+(64, 128, 4 and 0) and `rail_bypass` is high, so a supply that comes up before
+the reference leaves the ring off. The feedback counter and the factor switch
+keep an asynchronous clear, because the feedback clock stops while the counters
+are held.
 
 After reset the DCO is held and the divider is stopped. Software writes the
-factor with `enable` set in CTRL, and the sequencer calibrates every factor in
+factor with `enable` set in CTRL. The sequencer first runs the DCO for 512
+reference cycles (`RAIL_SETTLE`, about 2 µs) with the counters held and
+`rail_bypass` high, then drops `rail_bypass` and calibrates every factor in
 turn: a 7-step band search that counts feedback edges for 128 reference cycles,
 a check of the two nearest bands, an 8-step fine search over 512 cycles, and a
 closed-loop lock whose settled band and integrator are stored in CAL. At the
@@ -115,9 +118,19 @@ first factor whose code also lies in a neighbouring band, the loop locks in
 that band as well, and the difference of the two integrators becomes the
 band-hop offset. The sequencer then moves to the selected factor, sets
 `cal_done` and, once the detector sees lock, `locked`. Calibration of all six
-factors took 140 to 159 µs in the logic bench's cold starts (RTL around the
-model). A factor that the bands cannot reach after two re-searches sets its bit
+factors took 141 to 161 µs in the logic bench's cold starts (RTL around the
+model, run of 3f4f545 by hand). A factor that the bands cannot reach after two re-searches sets its bit
 of `cal_error`, and the others are still calibrated.
+
+The `rail_bypass` line is there to short the resistor of the reference filter
+of a regulated DCO rail, so that the reference settles within the wait and the
+band search already sees the step that opening the bypass leaves. No regulator
+is in `pll_core` yet, so the line is not connected, and today the wait only adds
+about 2 µs to bring-up. Once low, `rail_bypass` stays low until the next reset,
+so a later enable, a recalibration and the re-search after a loss of lock start
+without the wait. With calibration skipped the wait comes before the loop closes
+at the stored codes. A preset run has no wait and drops `rail_bypass` on the
+edge that starts the DCO and releases the counters.
 
 The C driver in `driver/` does this bring-up, selects factors and reports each
 error with its own code (see "Software").
@@ -447,13 +460,13 @@ included; a case that needs other gear lengths writes them over the bus.
 | cases run, both simulators, three corners | 129 | |
 | cases failed | 0 | 0 |
 | outputs unknown after reset | 0 | 0 |
-| cold start of all six factors (Verilator case logs, run of c1ab1b7) | 140 to 159 µs | |
+| cold start of all six factors (Verilator case logs, run of 3f4f545 by hand) | 141 to 161 µs | |
 
 The reset test holds `rst_n` low with the reference running and counts every
 output bit that is unknown at any check, through three reference edges in
 reset, the release, bus reads and an enable. The lines to the analog core
-(band, fine, P, S, `dco_en` and `div_rst`) are checked before the first edge
-as well, and must carry their reset values there.
+(band, fine, P, S, `dco_en`, `div_rst` and `rail_bypass`) are checked before
+the first edge as well, and must carry their reset values there.
 
 Beside the factor changes, drift, dither, slip and cold-start cases, the bench
 takes band hops in tracking with the true offset and with another factor's, a
@@ -464,10 +477,13 @@ gear 0, the change from 16 to 8 after 0.735 V and 105 °C with its open run, a
 10 mV supply droop in lock, a factor change and a recalibration during a
 100 mV/ms supply slope, and three stuck loops that must raise LOL (a detector
 that holds one decision, a DCO that stops, a fine code pinned in band 0). The
-temperature sweep holds still while the loop is out of tracking.
-The cold start of 159 µs (start 1 with the slow parameter set) is over the
+temperature sweep holds still while the loop is out of tracking. Every cold
+start also checks `rail_bypass`: high from reset, exactly 511 cycles of the DCO
+on the bypassed rail with the counters held and no search, and never high again
+once it has dropped.
+The cold start of 161 µs (start 1 with the slow parameter set) is over the
 150 µs target; its cause has not been traced yet, and the other starts
-took 140 µs.
+took 141 to 143 µs.
 
 `tests/test_model_mirror.py` runs two scenarios through the RTL in cocotb and
 through the model, without noise, and compares gear, band and I on every
@@ -699,9 +715,11 @@ around the model):
 | cases failed | 0 of 7 | 0 |
 
 A factor counts as locked only if the driver reported lock and the plant's
-phase error at the detector then stayed within ±10 ps for 128 cycles. The
-bring-ups took 141 to 148 µs and each factor change locked 204 reference cycles
-after its request (bench logs of a run by hand on the same sources).
+phase error at the detector then stayed within ±10 ps for 128 cycles. In the
+bench's logs of a run at commit 3f4f545 (`signoff sim`), the bring-ups took 143
+to 148 µs and each factor change locked 204 reference cycles after its request,
+except the first change (16 to 8), which took 270 and 336 cycles with the typical
+and slow parameter sets.
 
 ## Open items
 

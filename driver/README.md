@@ -29,8 +29,8 @@ at the old factor, because the sequencer sees the write one cycle later. Lock
 therefore counts only with the new factor in STATUS's active factor field.
 
 The defaults from `pll_default_limits` poll every 64 reference cycles and allow
-1024 polls for calibration (262 µs, where the driver bench's bring-ups took 141
-to 148 µs with the three corners' parameter sets) and 256 polls for lock (65 µs).
+1024 polls for calibration (262 µs, where the driver bench's bring-ups took 143
+to 148 µs with the three corners' parameter sets in a run at commit 3f4f545) and 256 polls for lock (65 µs).
 
 | function | does |
 |---|---|
