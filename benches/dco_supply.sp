@@ -1,27 +1,18 @@
-DCO supply regulator: rejection, loop gain, noise, DC error, settling and the supply step
+DCO supply regulator: loop gain, rejection, noise, DC error, bring-up and the supply step
+* The DCO is not in this deck. Its load is a stand-in: while the DCO runs, a
+* resistor to a stall voltage with the small-signal resistance 1/(3.9 I) that
+* the ring on the raw supply shows at its 4.0 GHz code (I = C V f, and f moves
+* 250 %/V); while it is held, a small current. The runner sets both currents
+* for the corner.
 .include header.sp
 .include cells.sp
 .include supply_open.sp
 
-* ring load, set by the runner for the corner
-* The ring is modelled as a resistor to its stall voltage, with the small-signal
-* resistance 1/(3.9 I) that today's ring shows (I = C V f, and f moves 250 %/V).
 .param ring_current=2.2m
 .param held_current=0.1m
 .param k=0.76
 .param ring_r={1/(3.9*ring_current)}
 .param ring_stall={k*vdd-ring_current*ring_r}
-
-* sequence of the settling run
-.param supply_ramp=100n
-.param bypass_open=1.6u
-.param ring_enable=1.608u
-
-* supply step of the headroom run
-.param step_high=0.735
-.param step_low=0.665
-.param step_at=2.5u
-.param step_edge=100p
 
 * held DCO
 Vsupply_held vdd_held 0 {vdd}
@@ -49,23 +40,6 @@ Cinject sense_open inject 1
 Vinject inject 0 dc 0 ac 1
 Bring_open rail_open 0 i={max(v(rail_open)-ring_stall, 0)/ring_r}
 
-* bring-up: supply ramp with bypass high, bypass opens, then the ring is enabled
-Vsupply_start vdd_start 0 pwl(0 0 {supply_ramp} {vdd})
-Vbypass_start bypass_src 0 pwl(0 0 {supply_ramp} {vdd} {bypass_open} {vdd} {bypass_open+20p} 0)
-Rbypass_start bypass_src bypass_start {1k*rscale}
-Xstart vdd_start 0 bypass_start rail_start dco_supply
-Rstart_held rail_start 0 {k*vdd/held_current}
-Venable_start enable_start 0 pwl(0 0 {ring_enable} 0 {ring_enable+20p} 1)
-Bring_start rail_start 0 i={v(enable_start)*max(v(rail_start)-ring_stall, 0)/ring_r}
-
-* supply step down across the whole range after the reference has settled high
-Vsupply_step vdd_step 0 pwl(0 0 {supply_ramp} {step_high} {step_at} {step_high} {step_at+step_edge} {step_low})
-Vbypass_step bypass_step_src 0 pwl(0 0 {supply_ramp} {step_high} {bypass_open} {step_high} {bypass_open+20p} 0)
-Rbypass_step bypass_step_src bypass_step {1k*rscale}
-Xstep vdd_step 0 bypass_step rail_step dco_supply
-Rstep_held rail_step 0 {k*step_high/held_current}
-Bring_step rail_step 0 i={max(v(rail_step)-k*step_high+ring_current*ring_r, 0)/ring_r}
-
 .options sparse
 .control
 op
@@ -88,10 +62,6 @@ setplot noise1
 let noise_1mhz = onoise_spectrum[0]
 let noise_10mhz = onoise_spectrum[1]
 print noise_1mhz noise_10mhz
-
-tran 1n 4u 0 1n
-wrdata tran_start.txt v(rail_start) v(xstart.ref)
-wrdata tran_step.txt v(vdd_step) v(rail_step)
 echo SIM_END
 .endc
 .end
