@@ -23,14 +23,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import spicerun  # noqa: E402
+from rail import HELD_CURRENT, K, RING_CURRENT  # noqa: E402
 
 SMALL_SIGNAL = ROOT / "benches" / "dco_supply.sp"
 TRANSIENT = ROOT / "benches" / "dco_supply_tran.sp"
-K = 0.76
-
-# The DCO's mean current at its 4.0 GHz code, and while held (en low)
-RING_CURRENT = {"typical": 2.2e-3, "slow": 1.6e-3, "fast": 3.3e-3}
-HELD_CURRENT = 0.1e-3
 SETTLE_SHARE = 0.01             # the rail is settled within 1% of its running value
 REJECTION_BAND = (1e4, 1e9)     # worst rejection taken over this band
 

@@ -1,4 +1,5 @@
-"""Settled operating point of the DCO supply regulator, for the .ic lines of benches that use it."""
+"""Settled operating point of the DCO supply regulator: the rail for benches that hold
+the DCO on an ideal source, and the .ic lines for benches that run it behind the regulator."""
 
 import argparse
 import re
@@ -6,6 +7,12 @@ import sys
 from pathlib import Path
 
 import spicerun
+
+K = 0.76
+
+# The DCO's mean current at its 4.0 GHz code, the load at which the rail is settled
+RING_CURRENT = {"typical": 2.2e-3, "slow": 1.6e-3, "fast": 3.3e-3}
+HELD_CURRENT = 0.1e-3
 
 DECK = """DCO supply regulator settled at a DC load
 .include {header}
@@ -49,6 +56,23 @@ def settled(header, netlist, load_current, run_dir, instance="supply"):
     if rail is None or not nodes:
         raise spicerun.SimulationError(f"no settled rail in {run_dir / 'rail_op.log'}")
     return rail, nodes
+
+
+def static_rail(header, netlist, corner, run_dir, supply=None):
+    """The rail that the regulator settles to at the corner's DCO current, for
+    benches whose staircases of codes would otherwise measure its transients.
+
+    supply overrides the header's vdd (the drift cases at the supply's ends).
+    """
+    run_dir = spicerun.prepare(run_dir)
+    if supply is not None:
+        text = Path(header).read_text()
+        text = re.sub(r"^(\s*\.param\s+vdd\s*=\s*)\S+", lambda m: f"{m.group(1)}{supply:g}",
+                      text, flags=re.M | re.I)
+        header = run_dir / "rail_header.sp"
+        header.write_text(text)
+    rail, _ = settled(header, netlist, RING_CURRENT[corner], run_dir)
+    return rail
 
 
 def ic_lines(nodes, instance):
