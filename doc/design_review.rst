@@ -570,3 +570,68 @@ by arithmetic (the F rows).
        in staircases at the three fine codes, fails a lane that reaches any
        other band, and keeps the whole table as ``make model-params``. CPU in
        the verification notes and the README.
+
+Review of the regulated rail and the port clock
+-----------------------------------------------
+
+The plan's revision for the DCO's own rail and the port clock was worked
+through by arithmetic on the committed netlists, with one run of the DCO cell
+with only its stage devices moved to slvt on a lowered rail. The regulator now
+stands as a block with its own bench, while the DCO on its rail, the pushing
+row and the port clock are still open (see the pending list).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - case
+     - failing case
+     - severity
+     - fix and cover
+   * - G1
+     - The fine loads are MOS capacitors on their code lines. With the line
+       drivers left on the raw supply, a line's level moves each load's
+       capacitance by about 2.2/V of itself, which at the 4.0 GHz code pushes
+       the frequency by about 12 %/V past any regulator. A ratio measured at
+       the rail cannot see it.
+     - blocks the pushing row
+     - Every device inside the DCO cell sits on its rail pin, the code and
+       enable drivers included, and the regulator is judged by the DCO's
+       pushing from the ``vdd`` pin on the running ring. Pending: the DCO on
+       the rail and the pushing row are not built yet.
+   * - G2
+     - The reference is k times the supply behind a 1 ms filter, so it does
+       not come down with a fast step. With k = 0.85 a ramp from 0.735 to
+       0.665 V leaves the pass device 40 mV, in deep triode where the supply
+       reaches the ring directly.
+     - blocks the whole-range ramp
+     - k = 0.76, so the pass device keeps 100 mV at 0.665 V just after a step
+       from 0.735 V. Row ``rail_headroom`` (at least 100 mV after a 100 ps step
+       across the whole range, stand-in load). Pending: the ramp on
+       transistors with the running ring as load, and the model's ramp
+       through the regulator.
+   * - G3
+     - A landing after drift can run about 1.4% fast for a while, so a port
+       ceiling just above f_N/M would be crossed at every factor change.
+     - blocks the port clock's ceiling
+     - Pending with the port clock: the driver picks M for the loop's worst
+       over-frequency, which the model prints.
+   * - G4
+     - Supply noise adds about 2.55 ps at slow per 100 uV rms on the ring as
+       it stands, so 1 mV rms at the pin needs about -36 dB to meet a 1 ps
+       row, and the regulator's own noise adds to it.
+     - sets the rejection and noise targets
+     - Targets of -30 dB (7.5 %/V) on the pushing from the pin, a jitter row
+       with 1 mV rms of supply noise, and the ring's own power kept on the
+       lower rail. The regulator bench prints its output noise at 1 and
+       10 MHz. Pending: the pushing row and the jitter through the regulator.
+   * - G5
+     - A ring has no operating point like its running load, so ``.ac`` and
+       ``.noise`` with the ring as load read wrong or fail, and one 10 kHz
+       tone on the running ring costs hours.
+     - blocks the pushing row and the CPU budget
+     - The regulator's own bench uses a stand-in load (a resistor to a stall
+       voltage at the ring's current), and costs about 5 CPU seconds a
+       corner. The pushing row is planned as a short step and a few tones on
+       the running ring, with the regulator's ``.ac`` below a few MHz. Pending
+       with the pushing row.

@@ -447,6 +447,33 @@ before the loop pulls it back (same run), while at 30 mV/ms and below it stayed
 within about 12 ps (model, runs by hand of `figures.supply_slope` on the
 committed parameter sets, 2026-12-22).
 
+The DCO's own regulator (`dco_supply`) is drawn and has a bench of its own, but
+it is not wired into `pll_core` yet and the DCO still runs from `vdd`. Its
+reference is 0.76 of the supply behind a 1 ms filter whose resistor the
+`rail_bypass` line shorts during bring-up, and a five-transistor error amplifier
+drives a 4,000-fin slvt PMOS pass device into a 3 nF output capacitor. The bench
+loads it with a stand-in for the DCO (a resistor to a stall voltage at the
+ring's current at its 4.0 GHz code, 2.2, 1.6 and 3.3 mA, and 0.1 mA while held),
+so the rejection below is the regulator's own and not yet the DCO's pushing from
+the pin (schematic, `dco_supply` bench, runs by hand of 79058ff).
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| phase margin (row `rail_phase_margin`, at least 45°) | 67.4° | 87.0° | 55.1° |
+| unity-gain frequency | 69 MHz | 17 MHz | 132 MHz |
+| rail within 1% after the enable, bypass opening included (row `rail_settle`, at most 2 µs) | 0.87 µs | 1.33 µs | 0.53 µs |
+| pass device's headroom after 0.735 to 0.665 V in 100 ps (row `rail_headroom`, at least 100 mV) | 105.5 mV | 104.4 mV | 105.9 mV |
+| worst rejection from 10 kHz to 1 GHz, at 10 kHz | -38.2 dB | -37.7 dB | -34.4 dB |
+| output noise at 1 MHz | 3.1 nV/√Hz | 4.3 nV/√Hz | 2.5 nV/√Hz |
+| quiescent current | 293 µA | 221 µA | 406 µA |
+| rail error against 0.76 vdd, running and held | -0.1 and +5.6 mV | +1.4 and +44 mV | -0.6 and +3.8 mV |
+
+The worst rejection sits at the bottom of the band, where the filtered
+reference still follows the supply. Above it the loop and the output capacitor
+hold the rail. While the DCO is held at slow the load is too small for the
+amplifier to shut the pass device, so the rail rises by 44 mV and comes back
+when the ring starts, within the settling time above.
+
 ### Logic
 
 From the `logic` bench: the cocotb cases in Icarus and Verilator around the
@@ -730,5 +757,5 @@ sign-off prints as unmet.
 |---|---|
 | supply droop onset | The logic bench's 10 mV droop falls over 10 µs and recovers over 100 µs. A droop that falls in 1 µs or less is a supply step past the 3 mV that the loop holds, and in the model it slipped one or two cycles in gear 0, where the windows are not judged (model runs by hand, 2026-12-22). |
 | phase-noise basis | The DCO's white FM lands 0.1 to 0.4 dB above the ideal ring's bound, which assumes long-channel noise, while the kit's nmos_rvt gives a channel-noise factor of 0.96 to 1.04 (`nmos_channel_gamma`), so the phase noise may be optimistic by about 1.5 to 3 dB. The jitter figures are estimates and keep a margin of six times. |
-| supply | The ring pushes about 250 %/V. With 100 µV rms of white supply noise up to 100 MHz the random jitter at slow rises from 0.80 to 2.67 ps (model), so the DCO's supply needs a regulator or a filter that holds its noise to that level or below. |
+| supply | The DCO's regulator is drawn and has its own bench, but the DCO still runs from `vdd`, where the ring pushes about 250 %/V. With 100 µV rms of white supply noise up to 100 MHz the random jitter at slow rises from 0.80 to 2.67 ps (model), so the DCO's supply needs a regulator or a filter that holds its noise to that level or below. |
 | logic LVS | The flow's `make lvs` fails as installed, so no LVS of the routed logic was run. |

@@ -96,6 +96,25 @@ are 1/6 of the driver.
 two-period reading at fast gave a 0.054% fine step against about 0.03%. Band 0
 carries are averaged over 7 periods.
 
+## Regulator
+
+**The bench crawled at fast after the supply step.** With the op, `.ac` copies
+and both transients in one deck and a 1 ns step limit, the fast corner's
+transient went on in steps of about 0.2 ns from the 100 ps supply step at
+2.5 µs and had reached only 2.9 µs after 10 CPU minutes. The same deck with a 0.2 ns limit ran its
+transient to 2.7 µs in 12 CPU seconds, and the rail had settled within 10 ns of
+the step with no ringing, so the crawl was the solver's and not the
+regulator's. The transients now run in a deck of their own with a 0.2 ns
+limit, beside the small-signal deck, and the bench takes about 5 CPU seconds a
+corner (runs by hand of 79058ff).
+
+**The held rail rises 44 mV at slow.** With the DCO held, its 0.1 mA stand-in
+load is too small for the amplifier to shut the 4,000-fin pass device at
+105 °C, so the rail sits at 0.55 V instead of 0.505 V. It comes back within the
+settling row when the ring starts (1.33 µs at slow with the bypass's opening),
+so the pass device was left at the size that the running load and the headroom
+need (runs by hand of 79058ff).
+
 ## Divider
 
 **No operating point for the divider.** The TSPC storage and stack nodes have no

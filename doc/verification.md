@@ -12,6 +12,7 @@ point of the ring and the TSPC nodes fails at some corners.
 | `dco` | f at fine codes 0, 128 and 255 in all 128 bands, every bit carry, the drift ends and a start-up from a ramped supply | reach, band overlap, fine step, start-up |
 | `divider` | the DCO at its fastest setting into the divider at each factor | factors divided, fb's high and low times |
 | `detector` | 30 fixed mismatch seeds, the offset bisected at the pins | offset at 3 sigma |
+| `dco_supply` | the DCO's regulator with a stand-in load: op, loop gain, rejection, output noise, bring-up in the sequencer's order and a supply step across the whole range | phase margin, rail settling, pass device's headroom |
 | `model` | a slice of the band table, drift, the DCO's ISF and `.noise`, the detector, then the z-domain model | relock, random jitter, tracking bandwidth, supply step |
 | `loop` | the preset search, the settling run and the run on transistors with the whole logic in d_cosim, and the model from the same start | lock, static phase error, DJ, power, model agreement |
 | `logic` | cocotb cases in Icarus and Verilator around the model with each corner's committed parameter set, and the Icarus reset test | failures, unknown outputs after reset |
@@ -109,7 +110,7 @@ about a picosecond against a 10 ps limit.
 
 ## Planted faults
 
-Four slips that a designer could make are kept as patches in `tests/faults/`.
+Five slips that a designer could make are kept as patches in `tests/faults/`.
 signoff applies each to a copy of the project and reruns the check named in its
 `[[fault]]` entry, which must then fail. In the clean-clone runs of commits
 c1ab1b7 and aaca90d every one was caught. The figures below are from the run
@@ -120,7 +121,12 @@ of c1ab1b7, but for the constraint slip, which is from aaca90d.
 | `weak_fb_delay_pair` | the detector's fb delay pair drawn with 1 fin where 8 were meant, so the detector's offset moves to −12 to −27 ps | `detector_flip_point` (schematic) at every corner | −17.2 ps at typical, against ±5 ps |
 | `swallow_bit0_reads_s1` | the swallow counter's bit 0 loading from s1, so N = 9 divides by 8 | `divider_ratios` (schematic) at every corner | 5 factors divided, against 6 |
 | `feedback_count_rising_edge` | the feedback count sampled on the rising reference edge, where a locked feedback edge sits, so windows miscount | `driver_lock` (RTL around the model) | 0 factors locked, against 6 |
+| `regulator_inputs_swapped` | the regulator's error amplifier with its inputs swapped, so its loop is positive feedback | `rail_phase_margin` (schematic) at every corner | 0° at every corner, the loop's DC gain at −49 to −55 dB, against at least 45° (runs by hand of the bench on a patched copy of 79058ff, not yet in a clean-clone run) |
 | `fb_period_dropped_zero` | the feedback clock constrained at 100 ps where 1000 ps was meant | the flow's short test, `flow/run.py --early` | setup slack −0.494 ns at slow and −0.270 ns at fast on the placed block |
+
+The regulator's slip is caught by its own bench, which costs about 5 CPU
+seconds a corner, rather than by a row on the running DCO. Under the slip the
+rail also never settles within the 3 µs of the bring-up run.
 
 The detector slip used to be caught by the relock row, which reruns the model
 bench at three corners. With the bands measured at the drift cases that bench
@@ -182,6 +188,9 @@ and 153.4 core-minutes, with the flow at 40.1 and 38.9, and every figure as in
 the run of 64847aa. The same
 benches took 81.2 core-minutes in the clean-clone run of commit 0eb922d, where
 the loop bench took 49.3.
+
+The regulator's bench took 4 to 5 CPU seconds a corner in runs by hand of
+79058ff, and is not yet in a clean-clone run.
 
 The flow and the loop bench are the costliest. The flow spends 28 to 42 of its
 CPU minutes in detailed routing (see `doc/failures.md`). The loop bench's
