@@ -96,6 +96,30 @@ are 1/6 of the driver.
 two-period reading at fast gave a 0.054% fine step against about 0.03%. Band 0
 carries are averaged over 7 periods.
 
+**Spine duty cycle of 35 to 38% on the rail's swing (open).** On its regulated
+rail the ring swings from about 0.04 V to 0.47 V at typical (0.44 V at slow),
+while the spine driver's first stage on `vdd` switches near half the supply, so
+it sees the ring high for a shorter part of each period. With the DCO at its
+fastest setting the spine was high for 36.8, 35.0 and 38.0% of the period at
+typical, slow and fast, against 48.1% at typical and 47.8% at slow with the
+previous cell on `vdd`. The prescaler counts rising edges only and divided all
+six factors right at every corner, with fb's shorter half at 44.7% as before.
+The divider and spine drew 0.41 mW at typical and 0.31 mW at slow from `vdd`,
+against 0.41 and 0.29 mW with the previous cell. A level shifter from outp and
+outn, or a first spine stage on the rail, would restore the duty cycle. Either
+changes the spine driver and the core, so neither is in yet (the divider bench
+with the DCO's pin on an ideal rail at 0.76 of the supply and the spine driver
+with its 100 fF on outp, schematic).
+
+**Band 127 read a negative fine step at typical.** On the rail, band 127's fine
+LSB is about 0.0054% of f, and its carries are read over two periods, whose
+scatter is about as large. The 127 to 128 step read -0.0011% at typical. Read
+over eight periods, the 63 to 64 and 127 to 128 steps are +0.0013% and
++0.0027%, so the bank is monotonic there, though both steps are under one LSB
+(band 127 at typical with the DCO's pin on an ideal rail at 0.76 of the supply,
+schematic). The largest step, which sets the row,
+is in band 0 and is averaged over seven periods.
+
 ## Divider
 
 **No operating point for the divider.** The TSPC storage and stack nodes have no
