@@ -2,8 +2,12 @@
 .subckt spine_driver vdd vss in out
 
 * stage 1, the only load on the ring
-Ns1n stage1 in vss vss nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ 4-fin input keeps the ring node load small
-Ns1p stage1 in vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ equal fins, rvt pmos nearly as strong as the nmos
+* The ring swings on its own rail, from about 0.04 V to 0.47 V at typical,
+* while this stage sits on vdd. An slvt nmos against an sram pmos puts the
+* switching point near the middle of that swing, so the spine keeps the ring's
+* duty cycle.
+Ns1n stage1 in vss vss nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ slvt turns on low in the ring's swing, 4 fins keep the ring node load small
+Ns1p stage1 in vdd vdd pmos_sram l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ highest threshold, nearly off at the ring's high level, so no crowbar current
 
 * stage 2
 Ns2n stage2 stage1 vss vss nmos_rvt l=20n nfin=12 aseo=1.4256e-14 adeo=1.4256e-14 pseo=7.36e-07 pdeo=7.36e-07  $ taper of 3
