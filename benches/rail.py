@@ -10,8 +10,11 @@ import spicerun
 
 K = 0.76
 
-# The DCO's mean current at its 4.0 GHz code, the load at which the rail is settled
-RING_CURRENT = {"typical": 2.2e-3, "slow": 1.6e-3, "fast": 3.3e-3}
+# The DCO's mean current at its 4.0 GHz code, the load at which the rail is settled.
+# From the dco bench's dco_current_ma_4ghz at each corner, run by hand on the
+# schematic with the DCO's pin on an ideal source at the rail settled for the
+# previous 2.2, 1.6 and 3.3 mA (3.671, 2.455 and 5.541 mA).
+RING_CURRENT = {"typical": 3.67e-3, "slow": 2.46e-3, "fast": 5.54e-3}
 HELD_CURRENT = 0.1e-3
 
 DECK = """DCO supply regulator settled at a DC load
@@ -82,14 +85,15 @@ def ic_lines(nodes, instance):
 def main():
     parser = argparse.ArgumentParser(description="settle the regulator at one corner and load")
     parser.add_argument("--corner", default="typical")
-    parser.add_argument("--load", type=float, default=2.2e-3, help="DC load current in A")
+    parser.add_argument("--load", type=float, help="DC load current in A (default the corner's RING_CURRENT)")
     args = parser.parse_args()
     run_dir = spicerun.ROOT / "build" / "rail" / args.corner
     run_dir.mkdir(parents=True, exist_ok=True)
     spicerun.write_header(run_dir / "header.sp", args.corner)
     spicerun.write_netlist(run_dir / "cells.sp", ["dco_supply"])
     try:
-        rail, nodes = settled(run_dir / "header.sp", run_dir / "cells.sp", args.load, run_dir)
+        load = args.load if args.load is not None else RING_CURRENT[args.corner]
+        rail, nodes = settled(run_dir / "header.sp", run_dir / "cells.sp", load, run_dir)
     except spicerun.SimulationError as error:
         print(error, file=sys.stderr)
         return 1
