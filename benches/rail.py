@@ -2,6 +2,7 @@
 the DCO on an ideal source, and the .ic lines for benches that run it behind the regulator."""
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -16,6 +17,11 @@ K = 0.76
 # previous 2.2, 1.6 and 3.3 mA (3.671, 2.455 and 5.541 mA).
 RING_CURRENT = {"typical": 3.67e-3, "slow": 2.46e-3, "fast": 5.54e-3}
 HELD_CURRENT = 0.1e-3
+
+# Corners outside the locked table (the crossings) take the current of the
+# locked corner of their process. The rail moves by under 2 mV a mA of load
+# (the settled rail at the old and new currents above, by hand).
+PROCESS_CORNERS = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
 DECK = """DCO supply regulator settled at a DC load
 .include {header}
@@ -61,6 +67,18 @@ def settled(header, netlist, load_current, run_dir, instance="supply"):
     return rail, nodes
 
 
+def ring_current(corner, process=None):
+    """The DCO's current at its 4.0 GHz code at a locked corner, or at a crossing of the
+    given process ($SIGNOFF_PROCESS when not given)."""
+    if corner in RING_CURRENT:
+        return RING_CURRENT[corner]
+    process = (process or os.environ.get("SIGNOFF_PROCESS", "")).lower()
+    if process not in PROCESS_CORNERS:
+        raise spicerun.SimulationError(f"no DCO current for corner {corner} "
+                                       f"of process '{process}'")
+    return RING_CURRENT[PROCESS_CORNERS[process]]
+
+
 def static_rail(header, netlist, corner, run_dir, supply=None):
     """The rail that the regulator settles to at the corner's DCO current, for
     benches whose staircases of codes would otherwise measure its transients.
@@ -74,7 +92,7 @@ def static_rail(header, netlist, corner, run_dir, supply=None):
                       text, flags=re.M | re.I)
         header = run_dir / "rail_header.sp"
         header.write_text(text)
-    rail, _ = settled(header, netlist, RING_CURRENT[corner], run_dir)
+    rail, _ = settled(header, netlist, ring_current(corner), run_dir)
     return rail
 
 
