@@ -282,7 +282,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--wire", type=float)
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("DIVIDER_JOBS", "2")),
+                        help="ngspice runs at once")
     args = parser.parse_args()
 
     # run folder and views
