@@ -125,9 +125,9 @@ Nsw3_a1 sw3_a1 band_line3 vss vss nmos_rvt l=20n nfin=256 aseo=3.04128e-13 adeo=
 Cb4_a1 a1 sw4_a1 {89.81f*cscale}
 Nsw4_a1 sw4_a1 band_line4 vss vss nmos_rvt l=20n nfin=512 aseo=6.08256e-13 adeo=6.08256e-13 pseo=2.7736e-05 pdeo=2.7736e-05 $ scaled with its capacitor
 Cb5_a1 a1 sw5_a1 {179.2f*cscale}
-Nsw5_a1 sw5_a1 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.21651e-12 adeo=1.21651e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
+Nsw5_a1 sw5_a1 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.216512e-12 adeo=1.216512e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
 Cb6_a1 a1 sw6_a1 {358.2f*cscale}
-Nsw6_a1 sw6_a1 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.43302e-12 adeo=2.43302e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
+Nsw6_a1 sw6_a1 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.433024e-12 adeo=2.433024e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
 Cb0_b1 b1 sw0_b1 {5.944f*cscale}
 Nsw0_b1 sw0_b1 band_line0 vss vss nmos_rvt l=20n nfin=32 aseo=3.8016e-14 adeo=3.8016e-14 pseo=1.816e-06 pdeo=1.816e-06 $ scaled with its capacitor
 Cb1_b1 b1 sw1_b1 {11.61f*cscale}
@@ -139,9 +139,9 @@ Nsw3_b1 sw3_b1 band_line3 vss vss nmos_rvt l=20n nfin=256 aseo=3.04128e-13 adeo=
 Cb4_b1 b1 sw4_b1 {89.81f*cscale}
 Nsw4_b1 sw4_b1 band_line4 vss vss nmos_rvt l=20n nfin=512 aseo=6.08256e-13 adeo=6.08256e-13 pseo=2.7736e-05 pdeo=2.7736e-05 $ scaled with its capacitor
 Cb5_b1 b1 sw5_b1 {179.2f*cscale}
-Nsw5_b1 sw5_b1 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.21651e-12 adeo=1.21651e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
+Nsw5_b1 sw5_b1 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.216512e-12 adeo=1.216512e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
 Cb6_b1 b1 sw6_b1 {358.2f*cscale}
-Nsw6_b1 sw6_b1 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.43302e-12 adeo=2.43302e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
+Nsw6_b1 sw6_b1 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.433024e-12 adeo=2.433024e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
 Cb0_a2 a2 sw0_a2 {5.944f*cscale}
 Nsw0_a2 sw0_a2 band_line0 vss vss nmos_rvt l=20n nfin=32 aseo=3.8016e-14 adeo=3.8016e-14 pseo=1.816e-06 pdeo=1.816e-06 $ scaled with its capacitor
 Cb1_a2 a2 sw1_a2 {11.61f*cscale}
@@ -153,9 +153,9 @@ Nsw3_a2 sw3_a2 band_line3 vss vss nmos_rvt l=20n nfin=256 aseo=3.04128e-13 adeo=
 Cb4_a2 a2 sw4_a2 {89.81f*cscale}
 Nsw4_a2 sw4_a2 band_line4 vss vss nmos_rvt l=20n nfin=512 aseo=6.08256e-13 adeo=6.08256e-13 pseo=2.7736e-05 pdeo=2.7736e-05 $ scaled with its capacitor
 Cb5_a2 a2 sw5_a2 {179.2f*cscale}
-Nsw5_a2 sw5_a2 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.21651e-12 adeo=1.21651e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
+Nsw5_a2 sw5_a2 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.216512e-12 adeo=1.216512e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
 Cb6_a2 a2 sw6_a2 {358.2f*cscale}
-Nsw6_a2 sw6_a2 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.43302e-12 adeo=2.43302e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
+Nsw6_a2 sw6_a2 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.433024e-12 adeo=2.433024e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
 Cb0_b2 b2 sw0_b2 {5.944f*cscale}
 Nsw0_b2 sw0_b2 band_line0 vss vss nmos_rvt l=20n nfin=32 aseo=3.8016e-14 adeo=3.8016e-14 pseo=1.816e-06 pdeo=1.816e-06 $ scaled with its capacitor
 Cb1_b2 b2 sw1_b2 {11.61f*cscale}
@@ -167,9 +167,9 @@ Nsw3_b2 sw3_b2 band_line3 vss vss nmos_rvt l=20n nfin=256 aseo=3.04128e-13 adeo=
 Cb4_b2 b2 sw4_b2 {89.81f*cscale}
 Nsw4_b2 sw4_b2 band_line4 vss vss nmos_rvt l=20n nfin=512 aseo=6.08256e-13 adeo=6.08256e-13 pseo=2.7736e-05 pdeo=2.7736e-05 $ scaled with its capacitor
 Cb5_b2 b2 sw5_b2 {179.2f*cscale}
-Nsw5_b2 sw5_b2 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.21651e-12 adeo=1.21651e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
+Nsw5_b2 sw5_b2 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.216512e-12 adeo=1.216512e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
 Cb6_b2 b2 sw6_b2 {358.2f*cscale}
-Nsw6_b2 sw6_b2 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.43302e-12 adeo=2.43302e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
+Nsw6_b2 sw6_b2 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.433024e-12 adeo=2.433024e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
 Cb0_a3 a3 sw0_a3 {5.944f*cscale}
 Nsw0_a3 sw0_a3 band_line0 vss vss nmos_rvt l=20n nfin=32 aseo=3.8016e-14 adeo=3.8016e-14 pseo=1.816e-06 pdeo=1.816e-06 $ scaled with its capacitor
 Cb1_a3 a3 sw1_a3 {11.61f*cscale}
@@ -181,9 +181,9 @@ Nsw3_a3 sw3_a3 band_line3 vss vss nmos_rvt l=20n nfin=256 aseo=3.04128e-13 adeo=
 Cb4_a3 a3 sw4_a3 {89.81f*cscale}
 Nsw4_a3 sw4_a3 band_line4 vss vss nmos_rvt l=20n nfin=512 aseo=6.08256e-13 adeo=6.08256e-13 pseo=2.7736e-05 pdeo=2.7736e-05 $ scaled with its capacitor
 Cb5_a3 a3 sw5_a3 {179.2f*cscale}
-Nsw5_a3 sw5_a3 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.21651e-12 adeo=1.21651e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
+Nsw5_a3 sw5_a3 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.216512e-12 adeo=1.216512e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
 Cb6_a3 a3 sw6_a3 {358.2f*cscale}
-Nsw6_a3 sw6_a3 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.43302e-12 adeo=2.43302e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
+Nsw6_a3 sw6_a3 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.433024e-12 adeo=2.433024e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
 Cb0_b3 b3 sw0_b3 {5.944f*cscale}
 Nsw0_b3 sw0_b3 band_line0 vss vss nmos_rvt l=20n nfin=32 aseo=3.8016e-14 adeo=3.8016e-14 pseo=1.816e-06 pdeo=1.816e-06 $ scaled with its capacitor
 Cb1_b3 b3 sw1_b3 {11.61f*cscale}
@@ -195,9 +195,9 @@ Nsw3_b3 sw3_b3 band_line3 vss vss nmos_rvt l=20n nfin=256 aseo=3.04128e-13 adeo=
 Cb4_b3 b3 sw4_b3 {89.81f*cscale}
 Nsw4_b3 sw4_b3 band_line4 vss vss nmos_rvt l=20n nfin=512 aseo=6.08256e-13 adeo=6.08256e-13 pseo=2.7736e-05 pdeo=2.7736e-05 $ scaled with its capacitor
 Cb5_b3 b3 sw5_b3 {179.2f*cscale}
-Nsw5_b3 sw5_b3 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.21651e-12 adeo=1.21651e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
+Nsw5_b3 sw5_b3 band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.216512e-12 adeo=1.216512e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
 Cb6_b3 b3 sw6_b3 {358.2f*cscale}
-Nsw6_b3 sw6_b3 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.43302e-12 adeo=2.43302e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
+Nsw6_b3 sw6_b3 band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.433024e-12 adeo=2.433024e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
 Cb0_outp outp sw0_outp {5.944f*cscale}
 Nsw0_outp sw0_outp band_line0 vss vss nmos_rvt l=20n nfin=32 aseo=3.8016e-14 adeo=3.8016e-14 pseo=1.816e-06 pdeo=1.816e-06 $ scaled with its capacitor
 Cb1_outp outp sw1_outp {11.61f*cscale}
@@ -209,9 +209,9 @@ Nsw3_outp sw3_outp band_line3 vss vss nmos_rvt l=20n nfin=256 aseo=3.04128e-13 a
 Cb4_outp outp sw4_outp {89.81f*cscale}
 Nsw4_outp sw4_outp band_line4 vss vss nmos_rvt l=20n nfin=512 aseo=6.08256e-13 adeo=6.08256e-13 pseo=2.7736e-05 pdeo=2.7736e-05 $ scaled with its capacitor
 Cb5_outp outp sw5_outp {179.2f*cscale}
-Nsw5_outp sw5_outp band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.21651e-12 adeo=1.21651e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
+Nsw5_outp sw5_outp band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.216512e-12 adeo=1.216512e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
 Cb6_outp outp sw6_outp {358.2f*cscale}
-Nsw6_outp sw6_outp band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.43302e-12 adeo=2.43302e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
+Nsw6_outp sw6_outp band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.433024e-12 adeo=2.433024e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
 Cb0_outn outn sw0_outn {5.944f*cscale}
 Nsw0_outn sw0_outn band_line0 vss vss nmos_rvt l=20n nfin=32 aseo=3.8016e-14 adeo=3.8016e-14 pseo=1.816e-06 pdeo=1.816e-06 $ scaled with its capacitor
 Cb1_outn outn sw1_outn {11.61f*cscale}
@@ -223,9 +223,9 @@ Nsw3_outn sw3_outn band_line3 vss vss nmos_rvt l=20n nfin=256 aseo=3.04128e-13 a
 Cb4_outn outn sw4_outn {89.81f*cscale}
 Nsw4_outn sw4_outn band_line4 vss vss nmos_rvt l=20n nfin=512 aseo=6.08256e-13 adeo=6.08256e-13 pseo=2.7736e-05 pdeo=2.7736e-05 $ scaled with its capacitor
 Cb5_outn outn sw5_outn {179.2f*cscale}
-Nsw5_outn sw5_outn band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.21651e-12 adeo=1.21651e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
+Nsw5_outn sw5_outn band_line5 vss vss nmos_rvt l=20n nfin=1024 aseo=1.216512e-12 adeo=1.216512e-12 pseo=5.5384e-05 pdeo=5.5384e-05 $ scaled with its capacitor
 Cb6_outn outn sw6_outn {358.2f*cscale}
-Nsw6_outn sw6_outn band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.43302e-12 adeo=2.43302e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
+Nsw6_outn sw6_outn band_line6 vss vss nmos_rvt l=20n nfin=2048 aseo=2.433024e-12 adeo=2.433024e-12 pseo=0.00011068 pdeo=0.00011068 $ scaled with its capacitor
 
 * fine lines
 * The loads pump charge into their line at twice the ring frequency. Every
@@ -267,7 +267,7 @@ Nfn5_a3 fine_line5 a3 fine_line5 vdd pmos_slvt l=20n nfin=214 aseo=2.54232e-13 a
 Nfn5_b3 fine_line5 b3 fine_line5 vdd pmos_slvt l=20n nfin=215 aseo=2.5542e-13 adeo=2.5542e-13 pseo=1.1698e-05 pdeo=1.1698e-05 $ bit 5, half on each side
 Nfn6_a3 fine_line6 a3 fine_line6 vdd pmos_slvt l=20n nfin=427 aseo=5.07276e-13 adeo=5.07276e-13 pseo=2.3146e-05 pdeo=2.3146e-05 $ 855 fins, 3 under 64 LSB to even the 63 to 64 step
 Nfn6_b3 fine_line6 b3 fine_line6 vdd pmos_slvt l=20n nfin=428 aseo=5.08464e-13 adeo=5.08464e-13 pseo=2.32e-05 pdeo=2.32e-05 $ 855 fins, 3 under 64 LSB to even the 63 to 64 step
-Nfn7_a2 fine_line7 a2 fine_line7 vdd pmos_slvt l=20n nfin=854 aseo=1.01455e-12 adeo=1.01455e-12 pseo=4.6204e-05 pdeo=4.6204e-05 $ 1709 fins, 6 under 128 LSB to even the 127 to 128 step
+Nfn7_a2 fine_line7 a2 fine_line7 vdd pmos_slvt l=20n nfin=854 aseo=1.014552e-12 adeo=1.014552e-12 pseo=4.6204e-05 pdeo=4.6204e-05 $ 1709 fins, 6 under 128 LSB to even the 127 to 128 step
 Nfn7_b2 fine_line7 b2 fine_line7 vdd pmos_slvt l=20n nfin=855 aseo=1.01574e-12 adeo=1.01574e-12 pseo=4.6258e-05 pdeo=4.6258e-05 $ 1709 fins, 6 under 128 LSB to even the 127 to 128 step
 
 * wire loads
