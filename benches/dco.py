@@ -90,9 +90,9 @@ LOADS = """* spine driver input on outp, dummy and prescaler inputs on outn
 * about the ring's own. Lighter loads switch in a few ps and stall ngspice at
 * the long steps of the slow bands, and 20 fF moves f by under 0.01%.
 Nspn spine1 outp 0 0 nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
-Nspp spine1 outp vload vload pmos_sram l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nspp spine1 outp vload vload pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
 Ndmn dummy outn 0 0 nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
-Ndmp dummy outn vload vload pmos_sram l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Ndmp dummy outn vload vload pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
 Nckn prescaler_ckb outn 0 0 nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07
 Nckp prescaler_ckb outn vload vload pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07
 Cspine1 spine1 0 {20f*cscale}

@@ -40,7 +40,8 @@ STEPS_PER_CYCLE = 50
 # through, so a failed run is repeated with these factors on the step.
 STEP_RETRIES = [1.0, 0.85, 0.7]
 PERIOD_MARGIN = 1.02            # on the probed ring period, for the windows
-SPINE_INPUT = ("slvt", "sram")  # the spine driver's input stage, on the ring's rail-level swing
+# the spine driver's input stage, on the ring's rail-level swing
+SPINE_INPUT = {"flavours": ("slvt", "rvt"), "pmos_nfin": 3}
 
 
 def device(name, drain, gate, source, kind, nfin, flavour="rvt"):
@@ -51,9 +52,9 @@ def device(name, drain, gate, source, kind, nfin, flavour="rvt"):
             f"aseo={area} adeo={area} pseo={perimeter} pdeo={perimeter}")
 
 
-def inverter(name, out, inp, nfin, flavours=("rvt", "rvt")):
+def inverter(name, out, inp, nfin, flavours=("rvt", "rvt"), pmos_nfin=None):
     return [device(f"N{name}n", out, inp, "0", "n", nfin, flavours[0]),
-            device(f"N{name}p", out, inp, "vdd", "p", nfin, flavours[1]),
+            device(f"N{name}p", out, inp, "vdd", "p", pmos_nfin or nfin, flavours[1]),
             f"Cw{name} {out} 0 {{0.15f*wire*cscale}}"]
 
 
@@ -108,9 +109,9 @@ def deck(path, header, netlist, events, stop, step, rail):
               "Cwoutp outp 0 {0.15f*wire*cscale}", "Cwoutn outn 0 {0.15f*wire*cscale}", ""]
 
     # ring loads as in the core: spine driver input on outp, its dummy on outn
-    lines += (inverter("spine1", "spine1", "outp", 4, SPINE_INPUT)
+    lines += (inverter("spine1", "spine1", "outp", 4, **SPINE_INPUT)
               + inverter("spine2", "spine2", "spine1", 12))
-    lines += inverter("dummy", "dummy", "outn", 4, SPINE_INPUT) + [""]
+    lines += inverter("dummy", "dummy", "outn", 4, **SPINE_INPUT) + [""]
 
     # reset on reference-like edges, factors changed while it is high
     reset = [(0, 1)]

@@ -40,7 +40,7 @@ Cspine out 0 {100f*cscale}
 
 * outn carries a copy of the spine's input stage and the prescaler's clock input
 Ndumn dummy outn 0 0 nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
-Ndump dummy outn vdd vdd pmos_sram l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Ndump dummy outn vdd vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
 Ndivn divider outn 0 0 nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07
 Ndivp divider outn vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07
 Cdummy dummy 0 {20f*cscale}
