@@ -120,18 +120,19 @@ over eight periods, the 63 to 64 and 127 to 128 steps are +0.0013% and
 schematic). The largest step, which sets the row,
 is in band 0 and is averaged over seven periods.
 
-**Spine duty cycle back to 48% with an slvt and sram input stage.** The spine
-driver's first stage now pairs a 4-fin slvt nmos with a 4-fin sram pmos. It
-switches near the middle of the ring's swing, and the pmos stays nearly off at
-the ring's high level. With the DCO at band 13, fine 169 (4.0 GHz at typical,
-2.69 at slow and 5.70 at fast) on an ideal rail at 0.76 of the supply, the
-spine was high for 48.0, 48.3 and 47.8% of the period at typical, slow and
-fast, against 39.1, 38.0 and 39.6% with the rvt stage, and the ring's own outp
-was high for 47.7 to 47.8% at half the rail. The driver drew 0.252, 0.173 and
-0.340 mW with its 100 fF, against 0.249, 0.173 and 0.339 mW. At the four
-crossings the duty was 47.9 to 48.4% (the spine driver's block deck on the
-running DCO, schematic). The dco and divider benches load outp and outn with
-the new stage.
+**Spine duty cycle back to 48% with an slvt input stage.** The spine driver's
+first stage now pairs a 4-fin slvt nmos with a 3-fin rvt pmos. It switches near
+the middle of the ring's swing, and the pmos stays nearly off at the ring's high
+level. With the DCO at band 13, fine 169 (4.0 GHz at typical, 2.69 at slow and
+5.70 at fast) on an ideal rail at 0.76 of the supply, the spine was high for
+47.9, 48.1 and 47.8% of the period at typical, slow and fast, against 39.1, 38.0
+and 39.6% with the rvt stage, and the ring's own outp was high for 47.7 to 47.8%
+at half the rail. The driver drew 0.249, 0.173 and 0.340 mW with its 100 fF,
+against 0.249, 0.173 and 0.339 mW, and at the four crossings the duty was 47.9
+to 48.2% (the spine driver's block deck on the running DCO, schematic). A 4-fin
+sram pmos gave 48.0, 48.3 and 47.8%, but the circuit tests allow rvt, lvt and
+slvt devices only. The dco and divider benches load outp and outn with the new
+stage.
 
 **Regulator judged at too light a load.** The DCO on its rail draws 3.66, 2.43
 and 5.51 mA at its 4.0 GHz code at typical, slow and fast (dco bench, schematic,
@@ -145,11 +146,11 @@ degrees over its row. The DCO held by en draws 1.82, 1.20 and 2.74 mA, far
 more than the 0.1 mA stand-in of the regulator bench's held state.
 
 **Fine step over its target at fast.** On the settled rail the largest fine
-step at fast is 0.0362% (band 0, code 2 to 3), 0.0358% with doubled wires,
+step at fast is 0.0364% (band 0, code 2 to 3), 0.0359% with doubled wires,
 against the 0.035% target and the 0.05% limit (dco bench at fast, schematic).
 Band 0's fine range at fast is 9.12%, so its mean step is already 0.034%. A
 fine LSB 4% smaller would meet the target, but we estimate that it would take
-the band overlap at slow from 31.0% to about 28%, below its own 30% target, so
+the band overlap at slow from 30.9% to about 28%, below its own 30% target, so
 the cell is unchanged.
 
 ## Divider
