@@ -2,6 +2,7 @@
 the DCO on an ideal source, and the .ic lines for benches that run it behind the regulator."""
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -10,9 +11,17 @@ import spicerun
 
 K = 0.76
 
-# The DCO's mean current at its 4.0 GHz code, the load at which the rail is settled
-RING_CURRENT = {"typical": 2.2e-3, "slow": 1.6e-3, "fast": 3.3e-3}
+# The DCO's mean current at its 4.0 GHz code, the load at which the rail is settled.
+# From the dco bench's dco_current_ma_4ghz at each corner, run by hand on the
+# schematic with the DCO's pin on an ideal source at the rail settled for the
+# previous 2.2, 1.6 and 3.3 mA (3.671, 2.455 and 5.541 mA).
+RING_CURRENT = {"typical": 3.67e-3, "slow": 2.46e-3, "fast": 5.54e-3}
 HELD_CURRENT = 0.1e-3
+
+# Corners outside the locked table (the crossings) take the current of the
+# locked corner of their process. The rail moves by under 2 mV a mA of load
+# (the settled rail at the old and new currents above, by hand).
+PROCESS_CORNERS = {"tt": "typical", "ss": "slow", "ff": "fast"}
 
 DECK = """DCO supply regulator settled at a DC load
 .include {header}
@@ -58,6 +67,18 @@ def settled(header, netlist, load_current, run_dir, instance="supply"):
     return rail, nodes
 
 
+def ring_current(corner, process=None):
+    """The DCO's current at its 4.0 GHz code at a locked corner, or at a crossing of the
+    given process ($SIGNOFF_PROCESS when not given)."""
+    if corner in RING_CURRENT:
+        return RING_CURRENT[corner]
+    process = (process or os.environ.get("SIGNOFF_PROCESS", "")).lower()
+    if process not in PROCESS_CORNERS:
+        raise spicerun.SimulationError(f"no DCO current for corner {corner} "
+                                       f"of process '{process}'")
+    return RING_CURRENT[PROCESS_CORNERS[process]]
+
+
 def static_rail(header, netlist, corner, run_dir, supply=None):
     """The rail that the regulator settles to at the corner's DCO current, for
     benches whose staircases of codes would otherwise measure its transients.
@@ -71,7 +92,7 @@ def static_rail(header, netlist, corner, run_dir, supply=None):
                       text, flags=re.M | re.I)
         header = run_dir / "rail_header.sp"
         header.write_text(text)
-    rail, _ = settled(header, netlist, RING_CURRENT[corner], run_dir)
+    rail, _ = settled(header, netlist, ring_current(corner), run_dir)
     return rail
 
 
@@ -82,14 +103,15 @@ def ic_lines(nodes, instance):
 def main():
     parser = argparse.ArgumentParser(description="settle the regulator at one corner and load")
     parser.add_argument("--corner", default="typical")
-    parser.add_argument("--load", type=float, default=2.2e-3, help="DC load current in A")
+    parser.add_argument("--load", type=float, help="DC load current in A (default the corner's RING_CURRENT)")
     args = parser.parse_args()
     run_dir = spicerun.ROOT / "build" / "rail" / args.corner
     run_dir.mkdir(parents=True, exist_ok=True)
     spicerun.write_header(run_dir / "header.sp", args.corner)
     spicerun.write_netlist(run_dir / "cells.sp", ["dco_supply"])
     try:
-        rail, nodes = settled(run_dir / "header.sp", run_dir / "cells.sp", args.load, run_dir)
+        load = args.load if args.load is not None else RING_CURRENT[args.corner]
+        rail, nodes = settled(run_dir / "header.sp", run_dir / "cells.sp", load, run_dir)
     except spicerun.SimulationError as error:
         print(error, file=sys.stderr)
         return 1

@@ -96,6 +96,63 @@ are 1/6 of the driver.
 two-period reading at fast gave a 0.054% fine step against about 0.03%. Band 0
 carries are averaged over 7 periods.
 
+**Spine duty cycle of 35 to 38% on the rail's swing.** On its regulated
+rail the ring swings from about 0.04 V to 0.47 V at typical (0.44 V at slow),
+while the spine driver's first stage on `vdd` switches near half the supply, so
+it sees the ring high for a shorter part of each period. With the DCO at its
+fastest setting the spine was high for 36.8, 35.0 and 38.0% of the period at
+typical, slow and fast, against 48.1% at typical and 47.8% at slow with the
+previous cell on `vdd`. The prescaler counts rising edges only and divided all
+six factors right at every corner, with fb's shorter half at 44.7% as before.
+The divider and spine drew 0.41 mW at typical and 0.31 mW at slow from `vdd`,
+against 0.41 and 0.29 mW with the previous cell. A level shifter from outp and
+outn, or a first spine stage on the rail, would restore the duty cycle. Either
+changes the spine driver and the core, so neither is in yet (the divider bench
+with the DCO's pin on an ideal rail at 0.76 of the supply and the spine driver
+with its 100 fF on outp, schematic).
+
+**Band 127 read a negative fine step at typical.** On the rail, band 127's fine
+LSB is about 0.0054% of f, and its carries are read over two periods, whose
+scatter is about as large. The 127 to 128 step read -0.0011% at typical. Read
+over eight periods, the 63 to 64 and 127 to 128 steps are +0.0013% and
++0.0027%, so the bank is monotonic there, though both steps are under one LSB
+(band 127 at typical with the DCO's pin on an ideal rail at 0.76 of the supply,
+schematic). The largest step, which sets the row,
+is in band 0 and is averaged over seven periods.
+
+**Spine duty cycle back to 48% with an slvt input stage.** The spine driver's
+first stage now pairs a 4-fin slvt nmos with a 3-fin rvt pmos. It switches near
+the middle of the ring's swing, and the pmos stays nearly off at the ring's high
+level. With the DCO at band 13, fine 169 (4.0 GHz at typical, 2.69 at slow and
+5.70 at fast) on an ideal rail at 0.76 of the supply, the spine was high for
+47.9, 48.1 and 47.8% of the period at typical, slow and fast, against 39.1, 38.0
+and 39.6% with the rvt stage, and the ring's own outp was high for 47.7 to 47.8%
+at half the rail. The driver drew 0.249, 0.173 and 0.340 mW with its 100 fF,
+against 0.249, 0.173 and 0.339 mW, and at the four crossings the duty was 47.9
+to 48.2% (the spine driver's block deck on the running DCO, schematic). A 4-fin
+sram pmos gave 48.0, 48.3 and 47.8%, but the circuit tests allow rvt, lvt and
+slvt devices only. The dco and divider benches load outp and outn with the new
+stage.
+
+**Regulator judged at too light a load.** The DCO on its rail draws 3.66, 2.43
+and 5.51 mA at its 4.0 GHz code at typical, slow and fast (dco bench, schematic,
+the DCO's pin on an ideal source at the settled rail), while the regulator was
+settled and judged at 2.2, 1.6 and 3.3 mA. With the measured load its phase
+margin fell from 67.4, 87.0 and 55.1 degrees to 60.4, 82.5 and 49.2, settling
+stayed at 0.87, 1.32 and 0.53 us, and the headroom went from 105.5, 104.4 and
+105.9 mV to 106.4, 106.0 and 106.6 mV (regulator bench at each corner), so
+every row holds and the regulator is unchanged. Note that fast keeps only 4
+degrees over its row. The DCO held by en draws 1.82, 1.20 and 2.74 mA, far
+more than the 0.1 mA stand-in of the regulator bench's held state.
+
+**Fine step over its target at fast.** On the settled rail the largest fine
+step at fast is 0.0364% (band 0, code 2 to 3), 0.0359% with doubled wires,
+against the 0.035% target and the 0.05% limit (dco bench at fast, schematic).
+Band 0's fine range at fast is 9.12%, so its mean step is already 0.034%. A
+fine LSB 4% smaller would meet the target, but we estimate that it would take
+the band overlap at slow from 30.9% to about 28%, below its own 30% target, so
+the cell is unchanged.
+
 ## Regulator
 
 **The bench crawled at fast after the supply step.** With the op, `.ac` copies
