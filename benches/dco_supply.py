@@ -3,7 +3,7 @@
 bring-up with the bypass, and the pass device's headroom after a supply step.
 
 The DCO is not in this bench; its load is the stand-in of the decks (a resistor
-to a stall voltage while it runs, a small current while it is held), so the
+to a stall voltage while it runs, its measured current while it is held), so the
 rejection printed here is the regulator's, not the DCO's pushing from the pin.
 Two decks run side by side, one ngspice thread each: op, .ac and .noise in
 benches/dco_supply.sp, the transients in benches/dco_supply_tran.sp.
@@ -60,10 +60,10 @@ def opened_cell(text):
     return "\n".join(lines) + "\n"
 
 
-def with_currents(path, ring_current):
+def with_currents(path, ring_current, held_current):
     text = path.read_text()
     text = re.sub(r"^\.param ring_current=.*$", f".param ring_current={ring_current:g}", text, flags=re.M)
-    return re.sub(r"^\.param held_current=.*$", f".param held_current={HELD_CURRENT:g}", text, flags=re.M)
+    return re.sub(r"^\.param held_current=.*$", f".param held_current={held_current:g}", text, flags=re.M)
 
 
 def deck_params(text):
@@ -134,7 +134,7 @@ def characterise(corner, run_dir, header, netlist):
     (run_dir / "supply_open.sp").write_text(opened_cell(cell_text(netlist, "dco_supply")))
     decks = {}
     for source in (SMALL_SIGNAL, TRANSIENT):
-        text = with_currents(source, ring_current)
+        text = with_currents(source, ring_current, HELD_CURRENT[corner])
         text = text.replace(".include header.sp", f".include {header}")
         text = text.replace(".include cells.sp", f".include {netlist}")
         deck = run_dir / source.name

@@ -2,14 +2,14 @@ DCO supply regulator: loop gain, rejection, noise, DC error, bring-up and the su
 * The DCO is not in this deck. Its load is a stand-in: while the DCO runs, a
 * resistor to a stall voltage with the small-signal resistance 1/(3.9 I) that
 * the ring on the raw supply shows at its 4.0 GHz code (I = C V f, and f moves
-* 250 %/V); while it is held, a small current. The runner sets both currents
-* for the corner.
+* 250 %/V); while it is held, the current it draws then. The runner sets both
+* currents for the corner.
 .include header.sp
 .include cells.sp
 .include supply_open.sp
 
 .param ring_current=2.2m
-.param held_current=0.1m
+.param held_current=1.82m
 .param k=0.76
 .param ring_r={1/(3.9*ring_current)}
 .param ring_stall={k*vdd-ring_current*ring_r}

@@ -6,7 +6,7 @@ DCO supply regulator: bring-up with the bypass, and a step down across the suppl
 .include cells.sp
 
 .param ring_current=2.2m
-.param held_current=0.1m
+.param held_current=1.82m
 .param k=0.76
 .param ring_r={1/(3.9*ring_current)}
 .param ring_stall={k*vdd-ring_current*ring_r}

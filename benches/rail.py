@@ -16,7 +16,10 @@ K = 0.76
 # schematic with the DCO's pin on an ideal source at the rail settled for the
 # previous 2.2, 1.6 and 3.3 mA (3.671, 2.455 and 5.541 mA).
 RING_CURRENT = {"typical": 3.67e-3, "slow": 2.46e-3, "fast": 5.54e-3}
-HELD_CURRENT = 0.1e-3
+
+# The DCO's current while en holds it, from the same runs (1.82, 1.20 and 2.74 mA):
+# the slvt cell's leakage on the rail
+HELD_CURRENT = {"typical": 1.82e-3, "slow": 1.20e-3, "fast": 2.74e-3}
 
 # Corners outside the locked table (the crossings) take the current of the
 # locked corner of their process. The rail moves by under 2 mV a mA of load
