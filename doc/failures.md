@@ -165,12 +165,12 @@ regulator's. The transients now run in a deck of their own with a 0.2 ns
 limit, beside the small-signal deck, and the bench takes about 5 CPU seconds a
 corner (runs by hand of 79058ff).
 
-**The held rail rises 44 mV at slow.** With the DCO held, its 0.1 mA stand-in
-load is too small for the amplifier to shut the 4,000-fin pass device at
-105 °C, so the rail sits at 0.55 V instead of 0.505 V. It comes back within the
-settling row when the ring starts (1.33 µs at slow with the bypass's opening),
-so the pass device was left at the size that the running load and the headroom
-need (runs by hand of 79058ff).
+**The held rail rose 44 mV at slow.** With a 0.1 mA stand-in for the held DCO
+the amplifier could not shut the 4,000-fin pass device at 105 °C, so the rail
+sat at 0.55 V instead of 0.505 V (runs by hand of 79058ff). The DCO on its rail
+draws 1.82, 1.20 and 2.74 mA while en holds it, the leakage of its slvt cell,
+and with that load the held rail sits within 2.6 mV of its target at every
+corner (runs by hand of 233497a), so the pass device stays as it is.
 
 ## Divider
 
