@@ -99,20 +99,21 @@ def code_lines(corner, band, fine):
 
 
 def dco_lines(corner, pin):
-    """The DCO on its pin with the first stages of the spine, dummy and prescaler on vdd."""
+    """The DCO on its pin, with the spine driver's, dummy's and prescaler's input
+    stages on vdd as the dco bench has them, their next stages lumped into 20 fF."""
     bands = " ".join(f"band{bit}" for bit in reversed(range(corner.band_bits)))
     fines = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
     return [
         f"Xdco {pin} 0 en {bands} {fines} outp outn dco",
-        f"Nspn spine1 outp 0 0 nmos_rvt l=20n nfin=4 {junction(4)}",
-        f"Nspp spine1 outp vdd vdd pmos_rvt l=20n nfin=4 {junction(4)}",
-        f"Ndmn dummy outn 0 0 nmos_rvt l=20n nfin=4 {junction(4)}",
-        f"Ndmp dummy outn vdd vdd pmos_rvt l=20n nfin=4 {junction(4)}",
+        f"Nspn spine1 outp 0 0 nmos_slvt l=20n nfin=4 {junction(4)}",
+        f"Nspp spine1 outp vdd vdd pmos_sram l=20n nfin=4 {junction(4)}",
+        f"Ndmn dummy outn 0 0 nmos_slvt l=20n nfin=4 {junction(4)}",
+        f"Ndmp dummy outn vdd vdd pmos_sram l=20n nfin=4 {junction(4)}",
         f"Nckn prescaler_ckb outn 0 0 nmos_rvt l=20n nfin=2 {junction(2)}",
         f"Nckp prescaler_ckb outn vdd vdd pmos_rvt l=20n nfin=2 {junction(2)}",
-        "Cspine1 spine1 0 {1.5f*cscale}",
-        "Cdummy dummy 0 {0.5f*cscale}",
-        "Cprescaler_ckb prescaler_ckb 0 {1f*cscale}",
+        "Cspine1 spine1 0 {20f*cscale}",
+        "Cdummy dummy 0 {20f*cscale}",
+        "Cprescaler_ckb prescaler_ckb 0 {20f*cscale}",
         "Cwoutp outp 0 {0.15f*wire*cscale}",
         "Cwoutn outn 0 {0.15f*wire*cscale}",
         "Cwspine1 spine1 0 {0.15f*wire*cscale}",
@@ -643,9 +644,6 @@ def main():
                         help="corner for a run by hand (under signoff, $SIGNOFF_CORNER)")
     args = parser.parse_args()
     name = args.corner or os.environ.get("SIGNOFF_CORNER", "typical")
-    if name not in rail.RING_CURRENT:
-        print(f"pushing bench: no ring current for corner {name}", file=sys.stderr)
-        return 1
     run_dir, header, netlist = spicerun.views("pushing", name, None, ["dco", "dco_supply"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
