@@ -850,3 +850,48 @@ one adder takes them, which removed 425 generic cells (9,674 to 9,249 in the
 sequencer alone). A Yosys SAT proof on a miter of the two forms, run by hand,
 found them equal for every 40-bit drift and every select, and the logic
 bench's cases and the mirror test passed on the new form.
+
+## DCO pushing from the pin
+
+**The regulated run started with a jolt.** The pushing bench starts the ring
+behind its regulator from a snapshot of the running ring on an ideal rail. With
+`uic`, the devices' own inner nodes (BSIM-CMG's drain and thermal nodes, which
+take no `.ic`) began at 0 V, and the first step pulled the amplifier's tail to
+-20 mV and the pass gate to 1.03 V. The input pair's gate capacitance moved the
+filtered reference by 0.4 mV, and the rail rang by 1.6 mV for 15 ns, so the
+frequency still drifted by 30 ppm where the step's baseline was taken. The run
+now starts from an operating point with every named node held at its initial
+condition (no `uic`), and the rail settles within 4 ns with the frequency flat
+to 1 ppm (`python3 benches/pushing.py --corner typical`, schematic).
+
+**Cycle frequencies followed the time grid.** Trap integration places each
+edge with an error that depends on where it falls between time points. With a
+grid of 50 steps of a neighbouring code's period, the edges crept round the
+grid, and the frequency wobbled by 3 ppm near 260 MHz against a step response
+of about 100 ppm, so the first run read 11.5 %/V at 260 MHz where the `.ac`
+gave 3.5. A grid of 50.5 steps a cycle moved the error to single periods, which
+then scattered by 30 ppm. Each regulated run now takes exactly a fiftieth of
+the period predicted from its own setting's ideal-rail run and the settled
+rail, the ideal-rail runs of one band share one step, and edges are placed on
+a cubic through four points. At typical the step then agrees with the `.ac`
+within 0.8 dB from 75 to 400 MHz and reads 0.7 to 1.8 dB under it below 75 MHz
+(`signoff sim signoff/bbpll.toml pushing --corner typical` on 4db6f44,
+schematic).
+
+**A boundary cycle read 1 %/V from the pin.** In the ideal-rail runs the last
+timed cycle of a level could overlap the next level's 100 ps ramp. At the
+4.0 GHz code at typical (band 13, fine 170 then) it read -0.98 %/V past the
+rail against about -0.1 at fine 0 and 255. Each level is now timed up to 0.6
+of a period before its end.
+
+**The pushing goal is missed at 10 kHz.** The row holds at every corner, but
+the worst pushing from the pin is 4.42, 4.71 and 5.92 %/V at typical, slow and
+fast, against the goal of 4, each at 10 kHz and at fine 255 of the 4.0 GHz
+code's band. The reference filter sets it. A step at the pin reaches the rail
+as k/(1 + sτ), which is -38 dB at 10 kHz for τ = 1 ms and -35 dB at fast,
+where the filter's passives are 20% low (τ = 0.64 ms), and the ring pushes 290
+to 330 %/V from its rail. From 100 kHz to 10 MHz the loop sets it at 1.5 to
+3.5 %/V, with a peak of 3.3 to 5.1 %/V between 5 and 190 MHz (the step at fast reads
+5.1 %/V at 190 MHz, the `.ac` 4.4), so at fast a longer filter alone would not
+reach the goal. Neither a longer filter nor more loop gain has been tried
+(the pushing bench at the three corners on 4db6f44, schematic).
