@@ -869,13 +869,13 @@ edge with an error that depends on where it falls between time points. With a
 grid of 50 steps of a neighbouring code's period, the edges crept round the
 grid, and the frequency wobbled by 3 ppm near 260 MHz against a step response
 of about 100 ppm, so the first run read 11.5 %/V at 260 MHz where the `.ac`
-gave 3.5. A grid of 50.5 steps a cycle moved the error to single periods, which
+gave about 2. A grid of 50.5 steps a cycle moved the error to single periods, which
 then scattered by 30 ppm. Each regulated run now takes exactly a fiftieth of
 the period predicted from its own setting's ideal-rail run and the settled
 rail, the ideal-rail runs of one band share one step, and edges are placed on
 a cubic through four points. At typical the step then agrees with the `.ac`
-within 0.8 dB from 75 to 400 MHz and reads 0.7 to 1.8 dB under it below 75 MHz
-(`signoff sim signoff/bbpll.toml pushing --corner typical` on 4db6f44,
+within 0.8 dB from 75 to 400 MHz and within 1.8 dB below 75 MHz, mostly under
+it (`signoff sim signoff/bbpll.toml pushing --corner typical` on 4db6f44,
 schematic).
 
 **A boundary cycle read 1 %/V from the pin.** In the ideal-rail runs the last
@@ -891,7 +891,7 @@ code's band. The reference filter sets it. A step at the pin reaches the rail
 as k/(1 + sτ), which is -38 dB at 10 kHz for τ = 1 ms and -35 dB at fast,
 where the filter's passives are 20% low (τ = 0.64 ms), and the ring pushes 290
 to 330 %/V from its rail. From 100 kHz to 10 MHz the loop sets it at 1.5 to
-3.5 %/V, with a peak of 3.3 to 5.1 %/V between 5 and 190 MHz (the step at fast reads
-5.1 %/V at 190 MHz, the `.ac` 4.4), so at fast a longer filter alone would not
-reach the goal. Neither a longer filter nor more loop gain has been tried
+3.5 %/V, with a peak of 3.3 to 5.1 %/V between 5 and 190 MHz (the step at
+fast reads 5.1 %/V at 190 MHz, the `.ac` 4.4), so at fast a longer filter alone
+would not reach the goal. Neither a longer filter nor more loop gain has been tried
 (the pushing bench at the three corners on 4db6f44, schematic).
