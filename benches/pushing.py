@@ -17,7 +17,8 @@ sys.path.insert(0, str(ROOT))
 
 import rail  # noqa: E402
 import spicerun  # noqa: E402
-from block_runs import dco_band_bits, junction, parallel  # noqa: E402
+import dco as dco_bench  # noqa: E402
+from block_runs import dco_band_bits, parallel  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.pushing import (TRANSFER_LIMIT, mean_frequency, step_response,  # noqa: E402
@@ -99,27 +100,11 @@ def code_lines(corner, band, fine):
 
 
 def dco_lines(corner, pin):
-    """The DCO on its pin, with the spine driver's, dummy's and prescaler's input
-    stages on vdd as the dco bench has them, their next stages lumped into 20 fF."""
+    """The DCO on its pin with the dco bench's loads, their supply on vdd."""
     bands = " ".join(f"band{bit}" for bit in reversed(range(corner.band_bits)))
     fines = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
-    return [
-        f"Xdco {pin} 0 en {bands} {fines} outp outn dco",
-        f"Nspn spine1 outp 0 0 nmos_slvt l=20n nfin=4 {junction(4)}",
-        f"Nspp spine1 outp vdd vdd pmos_sram l=20n nfin=4 {junction(4)}",
-        f"Ndmn dummy outn 0 0 nmos_slvt l=20n nfin=4 {junction(4)}",
-        f"Ndmp dummy outn vdd vdd pmos_sram l=20n nfin=4 {junction(4)}",
-        f"Nckn prescaler_ckb outn 0 0 nmos_rvt l=20n nfin=2 {junction(2)}",
-        f"Nckp prescaler_ckb outn vdd vdd pmos_rvt l=20n nfin=2 {junction(2)}",
-        "Cspine1 spine1 0 {20f*cscale}",
-        "Cdummy dummy 0 {20f*cscale}",
-        "Cprescaler_ckb prescaler_ckb 0 {20f*cscale}",
-        "Cwoutp outp 0 {0.15f*wire*cscale}",
-        "Cwoutn outn 0 {0.15f*wire*cscale}",
-        "Cwspine1 spine1 0 {0.15f*wire*cscale}",
-        "Cwdummy dummy 0 {0.15f*wire*cscale}",
-        "Cwprescaler_ckb prescaler_ckb 0 {0.15f*wire*cscale}",
-    ]
+    loads = re.sub(r"\bvload\b", "vdd", dco_bench.LOADS)
+    return [f"Xdco {pin} 0 en {bands} {fines} outp outn dco"] + loads.strip().splitlines()
 
 
 def pwl(points):

@@ -167,3 +167,11 @@ def test_snapshot_leaves_out_currents_and_device_nodes():
     assert pushing.snapshot_nodes(data) == {"xdco.a1": 0.2}
     with pytest.raises(MeasurementError):
         pushing.snapshot_nodes({"time": np.array([0.0, 1.0]), "v(outp)": np.array([0.0, 1.0])})
+
+
+def test_loads_are_the_dco_bench_loads_on_vdd():
+    lines = pushing.dco_lines(FakeCorner(), "rail")
+    assert lines[0].startswith("Xdco rail 0 en band6 ")
+    assert not any(re.search(r"\bvload\b", line) for line in lines)
+    devices = [line for line in lines if line.startswith("N")]
+    assert devices and all(" vdd vdd " in line or " 0 0 " in line for line in devices)
