@@ -874,9 +874,9 @@ then scattered by 30 ppm. Each regulated run now takes exactly a fiftieth of
 the period predicted from its own setting's ideal-rail run and the settled
 rail, the ideal-rail runs of one band share one step, and edges are placed on
 a cubic through four points. At typical the step then agrees with the `.ac`
-within 0.8 dB from 75 to 400 MHz and within 1.8 dB below 75 MHz, mostly under
-it (`signoff sim signoff/bbpll.toml pushing --corner typical` on 4db6f44,
-schematic).
+within 1.7 dB from 75 to 400 MHz and within 2.4 dB from 1 to 75 MHz, mostly
+under it (`signoff sim signoff/bbpll.toml pushing --corner typical` on
+fab6e64, schematic).
 
 **A boundary cycle read 1 %/V from the pin.** In the ideal-rail runs the last
 timed cycle of a level could overlap the next level's 100 ps ramp. At the
@@ -885,13 +885,13 @@ rail against about -0.1 at fine 0 and 255. Each level is now timed up to 0.6
 of a period before its end.
 
 **The pushing goal is missed at 10 kHz.** The row holds at every corner, but
-the worst pushing from the pin is 4.42, 4.71 and 5.92 %/V at typical, slow and
+the worst pushing from the pin is 4.43, 4.72 and 5.93 %/V at typical, slow and
 fast, against the goal of 4, each at 10 kHz and at fine 255 of the 4.0 GHz
 code's band. The reference filter sets it. A step at the pin reaches the rail
 as k/(1 + sτ), which is -38 dB at 10 kHz for τ = 1 ms and -35 dB at fast,
 where the filter's passives are 20% low (τ = 0.64 ms), and the ring pushes 290
 to 330 %/V from its rail. From 100 kHz to 10 MHz the loop sets it at 1.5 to
-3.5 %/V, with a peak of 3.3 to 5.1 %/V between 5 and 190 MHz (the step at
-fast reads 5.1 %/V at 190 MHz, the `.ac` 4.4), so at fast a longer filter alone
+3.5 %/V, with a peak of 3.3 to 5.2 %/V between 5 and 210 MHz (the step at
+fast reads 5.2 %/V at 210 MHz, the `.ac` 4.4), so at fast a longer filter alone
 would not reach the goal. Neither a longer filter nor more loop gain has been tried
-(the pushing bench at the three corners on 4db6f44, schematic).
+(the pushing bench at the three corners on fab6e64, schematic).
