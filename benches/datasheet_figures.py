@@ -22,6 +22,8 @@ SOURCES = {
     "dco": "schematic",
     "divider": "schematic",
     "detector": "schematic, mismatch seeds",
+    "dco_supply": "schematic, stand-in load",
+    "pushing": "schematic",
     "loop": "schematic",
     "model": "model",
     "logic": "RTL around the model",
