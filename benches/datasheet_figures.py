@@ -23,7 +23,6 @@ SOURCES = {
     "divider": "schematic",
     "detector": "schematic, mismatch seeds",
     "dco_supply": "schematic, stand-in load",
-    "pushing": "schematic",
     "loop": "schematic",
     "model": "model",
     "logic": "RTL around the model",

@@ -16,7 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-import rail as regulator  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
@@ -70,8 +69,6 @@ TABLE_PERIODS = 1
 # fine step, so the carries of band 0 average seven.
 CARRY_PERIODS = {0: 7, BANDS - 1: 2}
 DRIFT_PERIODS = 1
-CURRENT_TARGET_HZ = 4.0e9
-CURRENT_PERIODS = 8
 # Periods are estimated linearly in the band code from the two start-up runs,
 # with the fine range scaling as the period. The dwells allow this margin.
 ESTIMATE_MARGIN = 1.03
@@ -89,10 +86,10 @@ LOADS = """* spine driver input on outp, dummy and prescaler inputs on outn
 * Their next stages are lumped 20 fF capacitors, which slows their edges to
 * about the ring's own. Lighter loads switch in a few ps and stall ngspice at
 * the long steps of the slow bands, and 20 fF moves f by under 0.01%.
-Nspn spine1 outp 0 0 nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
-Nspp spine1 outp vload vload pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
-Ndmn dummy outn 0 0 nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
-Ndmp dummy outn vload vload pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
+Nspn spine1 outp 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nspp spine1 outp vload vload pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Ndmn dummy outn 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Ndmp dummy outn vload vload pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
 Nckn prescaler_ckb outn 0 0 nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07
 Nckp prescaler_ckb outn vload vload pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07
 Cspine1 spine1 0 {20f*cscale}
@@ -116,10 +113,10 @@ def code_sources(name, bits, values, starts):
 def instance():
     bands = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
     fines = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
-    return f"Xdco rail 0 en {bands} {fines} outp outn dco"
+    return f"Xdco vdd 0 en {bands} {fines} outp outn dco"
 
 
-def deck_text(title, header, netlist, settings, starts, stop, max_step, rail, enable=T_ENABLE,
+def deck_text(title, header, netlist, settings, starts, stop, max_step, enable=T_ENABLE,
               probes=()):
     bands = [band for band, _ in settings]
     turn_on = [start for start, before, after in zip(starts[1:], bands, bands[1:])
@@ -131,10 +128,8 @@ def deck_text(title, header, netlist, settings, starts, stop, max_step, rail, en
     lines = [title, f".include {header}", f".include {netlist}",
              ".options method=trap rshunt=1e12 xmu=0.45",
              "",
-             "* rail and supply ramps, enable after them",
-             "* The DCO's pin sits on an ideal source at the regulator's settled rail, so",
-             "* the staircases do not measure the regulator's own transients.",
-             f"Vrail rail 0 pwl(0 0 {T_RAMP:.6g} {rail:.6g})",
+             "* supply ramp, enable after it",
+             f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})",
              f"Vload vload 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})",
              f"Ven en_source 0 pwl(0 0 {enable:.6g} 0 {enable + CODE_EDGE:.6g} {{vdd}})",
              "Ren en_source en {1k*rscale}",
@@ -150,7 +145,7 @@ def deck_text(title, header, netlist, settings, starts, stop, max_step, rail, en
     lines += ["", instance(), "", LOADS,
               f".tran 0.5p {stop:.7g} 0 {max_step:.4g} uic",
               ".control", "set filetype=binary", "run",
-              " ".join(["write run.raw v(outp) v(outn) i(vrail)", *probes]),
+              " ".join(["write run.raw v(outp) v(outn) i(vdd)", *probes]),
               "echo SIM_END", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -181,7 +176,6 @@ class Job:
     periods: int = TABLE_PERIODS
     vdd: float = None
     temp: float = None
-    rail: float = None
     starts: np.ndarray = field(init=False)
     stop: float = field(init=False)
 
@@ -194,49 +188,36 @@ class Job:
 class Result:
     freq: dict
     power: dict
-    rail: float
 
 
 class Bench:
-    def __init__(self, run_dir, header_text, netlist, corner, jobs):
+    def __init__(self, run_dir, header_text, netlist, vdd, jobs):
         self.run_dir = Path(run_dir)
         self.header_text = header_text
         self.netlist = Path(netlist).resolve()
-        self.corner = corner
+        self.vdd = vdd
         self.jobs = jobs
         self.points = 0
-        self.rail = self.static_rail(self.run_dir / "rail", header_text)
-
-    def static_rail(self, folder, text, supply=None):
-        folder = spicerun.prepare(folder)
-        header = folder / "header.sp"
-        header.write_text(text)
-        return regulator.static_rail(header, self.netlist, self.corner, folder, supply=supply)
 
     def run(self, job):
         folder = spicerun.prepare(self.run_dir / job.name)
-        text = header_at(self.header_text, job.vdd, job.temp)
-        if job.vdd is not None or job.temp is not None:
-            job.rail = self.static_rail(folder / "rail", text, supply=job.vdd)
-        else:
-            job.rail = self.rail
         header = folder / "header.sp"
-        header.write_text(text)
+        header.write_text(header_at(self.header_text, job.vdd, job.temp))
         deck = folder / "dco.sp"
         deck.write_text(deck_text(f"DCO staircase {job.name}", header.resolve(), self.netlist,
-                                  job.settings, job.starts, job.stop, job.max_step, job.rail))
+                                  job.settings, job.starts, job.stop, job.max_step))
         spicerun.run(deck, folder)
         _, data = read_raw(folder / "run.raw")
-        require(data, ["time", "v(outp)", "v(outn)", "i(vrail)"])
+        require(data, ["time", "v(outp)", "v(outn)", "i(vdd)"])
         self.points += len(data["time"])
         return self.measure(job, data)
 
     def measure(self, job, data):
-        rail = job.rail
+        vdd = job.vdd or self.vdd
         time_axis = data["time"]
         if time_axis[-1] < job.stop * 0.999:
             raise MeasurementError(f"{job.name}: waveform ends at {time_axis[-1]:.4g} s")
-        families = [crossings(time_axis, data[node], rail / 2, direction)
+        families = [crossings(time_axis, data[node], vdd / 2, direction)
                     for node in ("v(outp)", "v(outn)") for direction in ("rise", "fall")]
         freq, power = {}, {}
         for setting, start, settle, dwell in zip(job.settings, job.starts, job.settles,
@@ -247,9 +228,9 @@ class Bench:
             except MeasurementError as error:
                 raise MeasurementError(f"{job.name}: setting {setting} gave {error}") from None
             window = (time_axis >= first) & (time_axis <= last)
-            current = -np.trapezoid(data["i(vrail)"][window], time_axis[window]) / (last - first)
-            power[setting] = current * rail
-        return Result(freq, power, rail)
+            current = -np.trapezoid(data["i(vdd)"][window], time_axis[window]) / (last - first)
+            power[setting] = current * vdd
+        return Result(freq, power)
 
     def run_all(self, jobs):
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
@@ -311,11 +292,11 @@ def startup(bench, name, setting, longest, step):
     header.write_text(bench.header_text)
     deck = folder / "dco.sp"
     deck.write_text(deck_text(f"DCO start-up {name}", header.resolve(), bench.netlist,
-                              [setting], [0.0], stop, step, bench.rail, enable=T_START_ENABLE,
+                              [setting], [0.0], stop, step, enable=T_START_ENABLE,
                               probes=("v(xdco.a1)", "v(xdco.b1)")))
     spicerun.run(deck, folder)
     _, data = read_raw(folder / "run.raw")
-    require(data, ["time", "v(outp)", "v(outn)", "i(vrail)", "v(xdco.a1)", "v(xdco.b1)"])
+    require(data, ["time", "v(outp)", "v(outn)", "i(vdd)", "v(xdco.a1)", "v(xdco.b1)"])
     bench.points += len(data["time"])
     time_axis = data["time"]
     if time_axis[-1] < stop * 0.999:
@@ -323,14 +304,14 @@ def startup(bench, name, setting, longest, step):
 
     enable = T_START_ENABLE + CODE_EDGE / 2
     held = (data["v(xdco.a1)"], data["v(xdco.b1)"])
-    apart, gap = held_apart(time_axis, *held, bench.rail, enable)
-    held_power = 1e-3 * mean_power_mw(time_axis, data["i(vrail)"], bench.rail,
+    apart, gap = held_apart(time_axis, *held, bench.vdd, enable)
+    held_power = 1e-3 * mean_power_mw(time_axis, data["i(vdd)"], bench.vdd,
                                       T_START_ENABLE - HELD_WINDOW[0],
                                       T_START_ENABLE - HELD_WINDOW[1])
-    period = settled_period(time_axis, data["v(outp)"], bench.rail, T_START_ENABLE)
+    period = settled_period(time_axis, data["v(outp)"], bench.vdd, T_START_ENABLE)
     delay = None
     if period is not None:
-        delay = startup_delay(time_axis, data["v(outp)"], data["v(outn)"], bench.rail,
+        delay = startup_delay(time_axis, data["v(outp)"], data["v(outn)"], bench.vdd,
                               enable, period, held=held)
     return Startup(delay, period, apart, gap, held_power)
 
@@ -349,7 +330,7 @@ def fine_code_for(points, target):
     return roots[0]
 
 
-def figures(table, carries, drift, startups, rail):
+def figures(table, power, carries, drift, startups, vdd):
     out = {}
     check_table(table)
     out["band0_top_ghz"] = fine_range(table, 0)[1] / 1e9
@@ -393,6 +374,12 @@ def figures(table, carries, drift, startups, rail):
         out[f"band_{label}"] = band
         out[f"fine_{label}"] = fine_code_for(table[band], target)
 
+    # power at the setting nearest 4.0 GHz
+    nearest = min(power, key=lambda setting: abs(table[setting[0]][setting[1]] - 4.0e9))
+    out["dco_power_mw_4ghz"] = 1e3 * power[nearest]
+    out["dco_power_band"] = nearest[0]
+    out["dco_power_fine"] = nearest[1]
+
     # drift at the mid band
     middle = table[DRIFT_BAND][FINE_MID]
     out["dfdv_pct_per_v"] = 100 * (drift["vdd_high"] - drift["vdd_low"]) / middle / (
@@ -400,31 +387,11 @@ def figures(table, carries, drift, startups, rail):
     out["dfdt_pct_per_c"] = 100 * (drift["temp_high"] - drift["temp_low"]) / middle / (
         TEMPERATURE_RANGE[1] - TEMPERATURE_RANGE[0])
 
-    out.update(startup_figures(startups, rail))
+    out.update(startup_figures(startups, vdd))
     return out
 
 
-def current_setting(table, target=CURRENT_TARGET_HZ):
-    """Band and whole fine code nearest the target, in the band that holds it nearest its middle."""
-    bands = reach(table, target)
-    if not bands:
-        raise MeasurementError(f"no band reaches {target / 1e9:.3f} GHz")
-    band = min(bands, key=lambda b: abs(sum(fine_range(table, b)) / 2 - target))
-    fine = int(round(min(max(fine_code_for(table[band], target), 0), FINE_TOP)))
-    return band, fine
-
-
-def current_figures(result, setting):
-    """Mean rail current and power of the ring at its 4.0 GHz code."""
-    power = result.power[setting]
-    return {"dco_current_ma_4ghz": 1e3 * power / result.rail,
-            "dco_power_mw_4ghz": 1e3 * power,
-            "dco_current_ghz": result.freq[setting] / 1e9,
-            "dco_current_band": setting[0],
-            "dco_current_fine": setting[1]}
-
-
-def startup_figures(startups, rail):
+def startup_figures(startups, vdd):
     """Start-up, and the held state before it."""
     out = {}
     delays = [run.delay for run in startups.values()]
@@ -433,10 +400,10 @@ def startup_figures(startups, rail):
     if all(d is not None for d in delays):
         out["startup_ns"] = max(delays) * 1e9
     out["held_apart"] = 1 if all(run.apart for run in startups.values()) else 0
-    out["held_apart_pct"] = 100 * min(run.gap for run in startups.values()) / rail
+    out["held_apart_pct"] = 100 * min(run.gap for run in startups.values()) / vdd
     held_power = max(run.held_power for run in startups.values())
     out["held_power_mw"] = 1e3 * held_power
-    out["held_current_ua"] = 1e6 * held_power / rail
+    out["held_current_ua"] = 1e6 * held_power / vdd
     return out
 
 
@@ -522,13 +489,13 @@ def main():
         header_text = (run_dir / "header.sp").read_text()
         netlist = run_dir / "cells.sp"
         if args.cells:
-            netlist.write_text(Path(args.cells).read_text() + "\n"
-                               + (ROOT / "circuits" / "dco_supply.sp").read_text())
+            netlist.write_text(Path(args.cells).read_text())
         else:
-            spicerun.write_netlist(netlist, ["dco", "dco_supply"])
+            spicerun.write_netlist(netlist, ["dco"])
+    vdd = float(re.search(r"(?im)^\s*\.param\s+vdd\s*=\s*(\S+)", header_text).group(1))
+    bench = Bench(run_dir, header_text, netlist, vdd, args.jobs)
 
     try:
-        bench = Bench(run_dir, header_text, netlist, args.corner, args.jobs)
         # start-up at the end settings, which also times the end bands
         ends = {"startup_fast": ((0, FINE_TOP), 0.25e-9, 3e-12),
                 "startup_slow": ((BANDS - 1, 0), 2.5e-9, 10e-12)}
@@ -556,7 +523,7 @@ def main():
             if "ends" in args.only:
                 out.update(end_figures(bench.run_all(end_jobs(period_of))))
             if "startup" in args.only:
-                out.update(startup_figures(started, bench.rail))
+                out.update(startup_figures(started, vdd))
             report(out, bench, cpu_before, wall_before)
             return 0
 
@@ -583,34 +550,29 @@ def main():
             jobs.append(staircase(f"drift_{name}", [(DRIFT_BAND, FINE_MID)],
                                   lambda b, f: 1.3 * period_of(b, f), DRIFT_PERIODS, **moved))
         results = bench.run_all(jobs)
-
-        # collect
-        table, carries = {}, {}
-        for name, result in results.items():
-            if name.startswith("table"):
-                for (band, fine), freq in result.freq.items():
-                    add_point(table, band, fine, freq)
-            elif name.startswith("carries"):
-                carries.update(result.freq)
-        drift = {name: results[f"drift_{name}"].freq[(DRIFT_BAND, FINE_MID)]
-                 for name in drift_cases}
-        write_table(run_dir / "dco_table.csv", table)
-        carry_table = {}
-        for (band, fine), freq in carries.items():
-            add_point(carry_table, band, fine, freq)
-        write_table(run_dir / "dco_carries.csv", carry_table)
-
-        # rail current at the 4.0 GHz code, the regulator's running load
-        setting = current_setting(table)
-        current = bench.run(staircase("current_4ghz", [setting], period_of, CURRENT_PERIODS,
-                                      CARRY_SETTLE_PERIODS))
-
-        out = figures(table, carries, drift, started, bench.rail)
-        out.update(current_figures(current, setting))
-        out["rail_v"] = bench.rail
-        for name in drift_cases:
-            out[f"rail_{name}_v"] = results[f"drift_{name}"].rail
     except (spicerun.SimulationError, MeasurementError) as error:
+        print(f"dco bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # collect
+    table, power, carries = {}, {}, {}
+    for name, result in results.items():
+        if name.startswith("table"):
+            for (band, fine), freq in result.freq.items():
+                add_point(table, band, fine, freq)
+            power.update(result.power)
+        elif name.startswith("carries"):
+            carries.update(result.freq)
+    drift = {name: results[f"drift_{name}"].freq[(DRIFT_BAND, FINE_MID)] for name in drift_cases}
+    write_table(run_dir / "dco_table.csv", table)
+    carry_table = {}
+    for (band, fine), freq in carries.items():
+        add_point(carry_table, band, fine, freq)
+    write_table(run_dir / "dco_carries.csv", carry_table)
+
+    try:
+        out = figures(table, power, carries, drift, started, vdd)
+    except MeasurementError as error:
         print(f"dco bench failed: {error}", file=sys.stderr)
         return 1
     report(out, bench, cpu_before, wall_before)

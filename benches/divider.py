@@ -15,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-import rail as regulator  # noqa: E402
 import spicerun  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
@@ -40,21 +39,19 @@ STEPS_PER_CYCLE = 50
 # through, so a failed run is repeated with these factors on the step.
 STEP_RETRIES = [1.0, 0.85, 0.7]
 PERIOD_MARGIN = 1.02            # on the probed ring period, for the windows
-# the spine driver's input stage, on the ring's rail-level swing
-SPINE_INPUT = {"flavours": ("slvt", "rvt"), "pmos_nfin": 3}
 
 
-def device(name, drain, gate, source, kind, nfin, flavour="rvt"):
+def device(name, drain, gate, source, kind, nfin):
     bulk = "vdd" if kind == "p" else "0"
     area = f"{nfin * 1.188e-15:.6g}"
     perimeter = f"{(nfin * 54 + 88) * 1e-9:.6g}"
-    return (f"{name} {drain} {gate} {source} {bulk} {kind}mos_{flavour} l=20n nfin={nfin} "
+    return (f"{name} {drain} {gate} {source} {bulk} {kind}mos_rvt l=20n nfin={nfin} "
             f"aseo={area} adeo={area} pseo={perimeter} pdeo={perimeter}")
 
 
-def inverter(name, out, inp, nfin, flavours=("rvt", "rvt"), pmos_nfin=None):
-    return [device(f"N{name}n", out, inp, "0", "n", nfin, flavours[0]),
-            device(f"N{name}p", out, inp, "vdd", "p", pmos_nfin or nfin, flavours[1]),
+def inverter(name, out, inp, nfin):
+    return [device(f"N{name}n", out, inp, "0", "n", nfin),
+            device(f"N{name}p", out, inp, "vdd", "p", nfin),
             f"Cw{name} {out} 0 {{0.15f*wire*cscale}}"]
 
 
@@ -86,13 +83,11 @@ def schedule(factors, period):
     return events
 
 
-def deck(path, header, netlist, events, stop, step, rail):
+def deck(path, header, netlist, events, stop, step):
     lines = ["Divider on the DCO at its fastest setting",
              f".include {header}", f".include {netlist}",
              ".options method=trap",
-             f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})",
-             "* the DCO's pin on an ideal source at the regulator's settled rail",
-             f"Vrail rail 0 pwl(0 0 {T_RAMP:.6g} {rail:.6g})", ""]
+             f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})", ""]
 
     # Ring enable through a driver like the logic's output stage. Through a bare 1k
     # the pin's large hold devices stalled the kit's model on a time step too small.
@@ -104,14 +99,13 @@ def deck(path, header, netlist, events, stop, step, rail):
         lines += [f"Vband{bit} band{bit}_src 0 0", f"Rband{bit} band{bit}_src band{bit} {{1k*rscale}}"]
     for bit in range(8):
         lines += code_source(f"fine{bit}", [(0, 1)], "1k")
-    lines += ["Xdco rail 0 en band6 band5 band4 band3 band2 band1 band0 "
+    lines += ["Xdco vdd 0 en band6 band5 band4 band3 band2 band1 band0 "
               "fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn dco",
               "Cwoutp outp 0 {0.15f*wire*cscale}", "Cwoutn outn 0 {0.15f*wire*cscale}", ""]
 
     # ring loads as in the core: spine driver input on outp, its dummy on outn
-    lines += (inverter("spine1", "spine1", "outp", 4, **SPINE_INPUT)
-              + inverter("spine2", "spine2", "spine1", 12))
-    lines += inverter("dummy", "dummy", "outn", 4, **SPINE_INPUT) + [""]
+    lines += inverter("spine1", "spine1", "outp", 4) + inverter("spine2", "spine2", "spine1", 12)
+    lines += inverter("dummy", "dummy", "outn", 4) + [""]
 
     # reset on reference-like edges, factors changed while it is high
     reset = [(0, 1)]
@@ -144,13 +138,13 @@ def deck(path, header, netlist, events, stop, step, rail):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def simulate(run_dir, name, header, netlist, events, stop, period, rail):
+def simulate(run_dir, name, header, netlist, events, stop, period):
     """Run one deck, repeating it with a shorter step if it stalls; the data and the repeats."""
     base = period / STEPS_PER_CYCLE
     for attempt, factor in enumerate(STEP_RETRIES):
         stem = name if attempt == 0 else f"{name}_retry{attempt}"
         path = Path(run_dir) / f"{stem}.sp"
-        deck(path, header, netlist, events, stop, base * factor, rail)
+        deck(path, header, netlist, events, stop, base * factor)
         try:
             spicerun.run(path, run_dir)
             break
@@ -250,17 +244,17 @@ def share_figures(halves):
     return 100 * smallest, 100 * gap
 
 
-def ring_period(data, rail, start):
-    edges = crossings(data[0], data[1], rail / 2, "rise", hysteresis=0.1 * rail, min_count=3)
+def ring_period(data, vdd, start):
+    edges = crossings(data[0], data[1], vdd / 2, "rise", hysteresis=0.1 * vdd, min_count=3)
     edges = edges[edges > start]
     if edges.size < 3:
         raise MeasurementError(f"the ring gave {edges.size} edges after {start * 1e9:g} ns")
     return float(np.mean(np.diff(edges)))
 
 
-def judge(data, vdd, rail, events):
+def judge(data, vdd, events):
     time, outn, pclk, fb, rst = data
-    dco = crossings(time, outn, rail / 2, "rise", hysteresis=0.1 * rail)
+    dco = crossings(time, outn, vdd / 2, "rise", hysteresis=0.1 * vdd)
     clock = crossings(time, pclk, vdd / 2, "rise", hysteresis=0.1 * vdd)
     feedback = crossings(time, fb, vdd / 2, "rise", hysteresis=0.1 * vdd, min_count=0)
     feedback_falls = crossings(time, fb, vdd / 2, "fall", hysteresis=0.1 * vdd, min_count=0)
@@ -272,10 +266,10 @@ def judge(data, vdd, rail, events):
             for (p, s, _, _, t_end), t_release in zip(events, releases)]
 
 
-def run_worker(run_dir, header, netlist, factors, period, rail):
+def run_worker(run_dir, header, netlist, factors, period):
     events = schedule(factors, period)
     name = "divider_" + "_".join(f"{p}{s}" for p, s in factors)
-    data, retries = simulate(run_dir, name, header, netlist, events, events[-1][4], period, rail)
+    data, retries = simulate(run_dir, name, header, netlist, events, events[-1][4], period)
     return events, data, retries
 
 
@@ -283,28 +277,23 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--wire", type=float)
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("DIVIDER_JOBS", "2")),
-                        help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
 
     # run folder and views
-    run_dir, header, netlist = spicerun.views(
-        "divider", args.corner, args.wire,
-        ["dco", "prescaler23", "swallow_counter", "program_counter", "dco_supply"])
+    run_dir, header, netlist = spicerun.views("divider", args.corner, args.wire, ["dco", "prescaler23", "swallow_counter", "program_counter"])
     vdd = spicerun.header_params(header)["vdd"]
-    rail = regulator.static_rail(header, netlist, args.corner, Path(run_dir) / "rail")
-    print(f"rail_v = {rail:.5f}")
 
     # ring period with the divider held in reset
     probe_dir = spicerun.prepare(Path(run_dir) / "probe")
     probe = [(4, 0, 0.0, T_PROBE + 1e-9, T_PROBE)]
-    data, retries = simulate(probe_dir, "probe", header, netlist, probe, T_PROBE, 1 / 7e9, rail)
-    period = ring_period(data, rail, 0.35e-9)
+    data, retries = simulate(probe_dir, "probe", header, netlist, probe, T_PROBE, 1 / 7e9)
+    period = ring_period(data, vdd, 0.35e-9)
 
     # factors, two workers
     folders = [spicerun.prepare(Path(run_dir) / f"worker{k}") for k in range(len(WORKERS))]
     with ThreadPoolExecutor(args.jobs) as pool:
-        runs = list(pool.map(lambda job: run_worker(job[0], header, netlist, job[1], period, rail),
+        runs = list(pool.map(lambda job: run_worker(job[0], header, netlist, job[1], period),
                              zip(folders, WORKERS)))
 
     correct = released = 0
@@ -312,8 +301,8 @@ def main():
     halves = {}
     for events, data, retried in runs:
         retries += retried
-        frequencies.append(1 / ring_period(data, rail, T_FIRST_RELEASE))
-        for p, s, counts, times in judge(data, vdd, rail, events):
+        frequencies.append(1 / ring_period(data, vdd, T_FIRST_RELEASE))
+        for p, s, counts, times in judge(data, vdd, events):
             n = 2 * p + s
             if times is not None:
                 halves[n] = times

@@ -11,14 +11,12 @@ import spicerun
 
 K = 0.76
 
-# The DCO's mean current at its 4.0 GHz code, the load at which the rail is settled.
-# From the dco bench's dco_current_ma_4ghz at each corner, run by hand on the
-# schematic with the DCO's pin on an ideal source at the rail settled for the
-# previous 2.2, 1.6 and 3.3 mA (3.671, 2.455 and 5.541 mA).
+# The DCO's mean current at its 4.0 GHz code, the load at which the rail is settled,
+# and its current while en holds it (the slvt cell's leakage). Both are from the
+# DCO cell drawn for the rail, run by hand on the schematic with its pin on an
+# ideal source at the settled rail (dco bench of a655e1d); that cell is not in
+# the core yet.
 RING_CURRENT = {"typical": 3.67e-3, "slow": 2.46e-3, "fast": 5.54e-3}
-
-# The DCO's current while en holds it, from the same runs (1.82, 1.20 and 2.74 mA):
-# the slvt cell's leakage on the rail
 HELD_CURRENT = {"typical": 1.82e-3, "slow": 1.20e-3, "fast": 2.74e-3}
 
 # Corners outside the locked table (the crossings) take the current of the

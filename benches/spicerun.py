@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bbpll.limits.toml"
 LEAF_CELLS = ["dco", "prescaler23", "swallow_counter", "program_counter",
-              "bbpd", "spine_driver", "dco_supply"]
+              "bbpd", "spine_driver"]
 
 
 class SimulationError(RuntimeError):

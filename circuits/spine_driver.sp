@@ -2,12 +2,8 @@
 .subckt spine_driver vdd vss in out
 
 * stage 1, the only load on the ring
-* The ring swings on its own rail, from about 0.04 V to 0.47 V at typical,
-* while this stage sits on vdd. An slvt nmos against a smaller rvt pmos puts
-* the switching point near the middle of that swing, so the spine keeps the
-* ring's duty cycle.
-Ns1n stage1 in vss vss nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ slvt turns on low in the ring's swing, 4 fins keep the ring node load small
-Ns1p stage1 in vdd vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ 3 fins pull the switching point down, and rvt stays nearly off at the ring's high level
+Ns1n stage1 in vss vss nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ 4-fin input keeps the ring node load small
+Ns1p stage1 in vdd vdd pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07  $ equal fins, rvt pmos nearly as strong as the nmos
 
 * stage 2
 Ns2n stage2 stage1 vss vss nmos_rvt l=20n nfin=12 aseo=1.4256e-14 adeo=1.4256e-14 pseo=7.36e-07 pdeo=7.36e-07  $ taper of 3

@@ -4,35 +4,33 @@ DCO start-up from a supply ramp, no initial conditions
 
 .param enable_at=2.8n
 
-* supply and rail ramps, enable well after the held state has settled
-* The DCO's pin sits on an ideal source at 0.76 of the supply, the regulator's rail.
+* supply ramp, enable well after the held state has settled
 Vdd vdd 0 pwl(0 0 200p {vdd})
-Vrail rail 0 pwl(0 0 200p {0.76*vdd})
 Vload vddl 0 pwl(0 0 200p {vdd})
 Ven enable 0 pwl(0 0 {enable_at} 0 {enable_at+20p} {vdd})
 Ren enable en {1k*rscale}
 
 * slowest setting: band 127, fine 0
-Xslow rail 0 en vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 outp_slow outn_slow dco
+Xslow vdd 0 en vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 outp_slow outn_slow dco
 
 * fastest setting: band 0, fine 255
-Xfast rail 0 en 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd outp_fast outn_fast dco
+Xfast vdd 0 en 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd outp_fast outn_fast dco
 
 * spine driver and prescaler inputs
-Nlpn1 loadp_slow outp_slow 0 0 nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
-Nlpp1 loadp_slow outp_slow vddl vddl pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
-Nlnn1 loadn_slow outn_slow 0 0 nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
-Nlnp1 loadn_slow outn_slow vddl vddl pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
-Nlpn2 loadp_fast outp_fast 0 0 nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
-Nlpp2 loadp_fast outp_fast vddl vddl pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
-Nlnn2 loadn_fast outn_fast 0 0 nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
-Nlnp2 loadn_fast outn_fast vddl vddl pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
+Nlpn1 loadp_slow outp_slow 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlpp1 loadp_slow outp_slow vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnn1 loadn_slow outn_slow 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnp1 loadn_slow outn_slow vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlpn2 loadp_fast outp_fast 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlpp2 loadp_fast outp_fast vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnn2 loadn_fast outn_fast 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnp2 loadn_fast outn_fast vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
 Clp1 loadp_slow 0 {1f*cscale}
 Cln1 loadn_slow 0 {1f*cscale}
 Clp2 loadp_fast 0 {1f*cscale}
 Cln2 loadn_fast 0 {1f*cscale}
 
-Vhalf half 0 {0.38*vdd}
+Vhalf half 0 {vdd/2}
 Vtest enable_test 0 {enable_at}
 
 .options method=trap

@@ -22,10 +22,9 @@ DECK_HEAD = """DCO tuning points
 .include header.sp
 .include cells.sp
 
-* the DCO's pin on an ideal source at 0.76 of the supply, the regulator's rail
-Vrail rail 0 {{0.76*vdd}}
+Vdd vdd 0 {{vdd}}
 Vload vddl 0 {{vdd}}
-Vhalf half 0 {{0.38*vdd}}
+Vhalf half 0 {{vdd/2}}
 
 * enable through a real edge
 Ven enable 0 pulse(0 {{vdd}} 20p 20p 20p 1 2)
@@ -34,13 +33,13 @@ Ren enable en {{1k*rscale}}
 * static code levels
 {code_sources}
 
-Xdco rail 0 en band6 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn dco
+Xdco vdd 0 en band6 band5 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn dco
 
 * spine driver and prescaler inputs
-Nlpn loadp outp 0 0 nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
-Nlpp loadp outp vddl vddl pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
-Nlnn loadn outn 0 0 nmos_slvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
-Nlnp loadn outn vddl vddl pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07
+Nlpn loadp outp 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlpp loadp outp vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnn loadn outn 0 0 nmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
+Nlnp loadn outn vddl vddl pmos_rvt l=20n nfin=4 aseo=4.752e-15 adeo=4.752e-15 pseo=3.04e-07 pdeo=3.04e-07
 Clp loadp 0 {{1f*cscale}}
 Cln loadn 0 {{1f*cscale}}
 
@@ -57,8 +56,8 @@ tran 0.5p {tstop:.4g}p 0 1p
 meas tran tstart when v(outp)=v(half) rise={start}
 meas tran tend when v(outp)=v(half) rise={last}
 let freq = {periods}/(tend-tstart)
-meas tran isupply avg i(vrail) from=$&tstart to=$&tend
-let power = -isupply*{rail}
+meas tran isupply avg i(vdd) from=$&tstart to=$&tend
+let power = -isupply*{vdd}
 echo "f_{band}_{fine} = $&freq"
 echo "p_{band}_{fine} = $&power"
 destroy all
@@ -84,8 +83,7 @@ def deck_text(points, vdd, period_guess):
         alters = "\nalter ".join(f"v{name} dc={level:g}" for name, level in levels.items())
         tstop = 60 + (LAST_CYCLE + 1.5) * period_guess(band) * 1e12
         runs.append(RUN.format(alters=alters, tstop=tstop, start=START_CYCLE, last=LAST_CYCLE,
-                               periods=LAST_CYCLE - START_CYCLE, band=band, fine=fine,
-                               rail=0.76 * vdd))
+                               periods=LAST_CYCLE - START_CYCLE, band=band, fine=fine, vdd=vdd))
     return DECK_HEAD.format(code_sources=sources, runs="\n".join(runs))
 
 

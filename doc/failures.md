@@ -96,70 +96,13 @@ are 1/6 of the driver.
 two-period reading at fast gave a 0.054% fine step against about 0.03%. Band 0
 carries are averaged over 7 periods.
 
-**Spine duty cycle of 35 to 38% on the rail's swing.** On its regulated
-rail the ring swings from about 0.04 V to 0.47 V at typical (0.44 V at slow),
-while the spine driver's first stage on `vdd` switches near half the supply, so
-it sees the ring high for a shorter part of each period. With the DCO at its
-fastest setting the spine was high for 36.8, 35.0 and 38.0% of the period at
-typical, slow and fast, against 48.1% at typical and 47.8% at slow with the
-previous cell on `vdd`. The prescaler counts rising edges only and divided all
-six factors right at every corner, with fb's shorter half at 44.7% as before.
-The divider and spine drew 0.41 mW at typical and 0.31 mW at slow from `vdd`,
-against 0.41 and 0.29 mW with the previous cell. A level shifter from outp and
-outn, or a first spine stage on the rail, would restore the duty cycle. Either
-changes the spine driver and the core, so neither is in yet (the divider bench
-with the DCO's pin on an ideal rail at 0.76 of the supply and the spine driver
-with its 100 fF on outp, schematic).
-
-**Band 127 read a negative fine step at typical.** On the rail, band 127's fine
-LSB is about 0.0054% of f, and its carries are read over two periods, whose
-scatter is about as large. The 127 to 128 step read -0.0011% at typical. Read
-over eight periods, the 63 to 64 and 127 to 128 steps are +0.0013% and
-+0.0027%, so the bank is monotonic there, though both steps are under one LSB
-(band 127 at typical with the DCO's pin on an ideal rail at 0.76 of the supply,
-schematic). The largest step, which sets the row,
-is in band 0 and is averaged over seven periods.
-
-**Spine duty cycle back to 48% with an slvt input stage.** The spine driver's
-first stage now pairs a 4-fin slvt nmos with a 3-fin rvt pmos. It switches near
-the middle of the ring's swing, and the pmos stays nearly off at the ring's high
-level. With the DCO at band 13, fine 169 (4.0 GHz at typical, 2.69 at slow and
-5.70 at fast) on an ideal rail at 0.76 of the supply, the spine was high for
-47.9, 48.1 and 47.8% of the period at typical, slow and fast, against 39.1, 38.0
-and 39.6% with the rvt stage, and the ring's own outp was high for 47.7 to 47.8%
-at half the rail. The driver drew 0.249, 0.173 and 0.340 mW with its 100 fF,
-against 0.249, 0.173 and 0.339 mW, and at the four crossings the duty was 47.9
-to 48.2% (the spine driver's block deck on the running DCO, schematic). A 4-fin
-sram pmos gave 48.0, 48.3 and 47.8%, but the circuit tests allow rvt, lvt and
-slvt devices only. The dco and divider benches load outp and outn with the new
-stage.
-
-**Regulator judged at too light a load.** The DCO on its rail draws 3.66, 2.43
-and 5.51 mA at its 4.0 GHz code at typical, slow and fast (dco bench, schematic,
-the DCO's pin on an ideal source at the settled rail), while the regulator was
-settled and judged at 2.2, 1.6 and 3.3 mA. With the measured load its phase
-margin fell from 67.4, 87.0 and 55.1 degrees to 60.4, 82.5 and 49.2, settling
-stayed at 0.87, 1.32 and 0.53 us, and the headroom went from 105.5, 104.4 and
-105.9 mV to 106.4, 106.0 and 106.6 mV (regulator bench at each corner), so
-every row holds and the regulator is unchanged. Note that fast keeps only 4
-degrees over its row. The DCO held by en draws 1.82, 1.20 and 2.74 mA, far
-more than the 0.1 mA stand-in of the regulator bench's held state.
-
-**Fine step over its target at fast.** On the settled rail the largest fine
-step at fast is 0.0364% (band 0, code 2 to 3), 0.0359% with doubled wires,
-against the 0.035% target and the 0.05% limit (dco bench at fast, schematic).
-Band 0's fine range at fast is 9.12%, so its mean step is already 0.034%. A
-fine LSB 4% smaller would meet the target, but we estimate that it would take
-the band overlap at slow from 30.9% to about 28%, below its own 30% target, so
-the cell is unchanged.
-
 ## Regulator
 
 **The bench crawled at fast after the supply step.** With the op, `.ac` copies
 and both transients in one deck and a 1 ns step limit, the fast corner's
 transient went on in steps of about 0.2 ns from the 100 ps supply step at
-2.5 µs and had reached only 2.9 µs after 10 CPU minutes. The same deck with a 0.2 ns limit ran its
-transient to 2.7 µs in 12 CPU seconds, and the rail had settled within 10 ns of
+2.5 µs and had reached only 2.9 µs after 10 CPU minutes. The same deck with
+a 0.2 ns limit ran its transient to 2.7 µs in 12 CPU seconds, and the rail had settled within 10 ns of
 the step with no ringing, so the crawl was the solver's and not the
 regulator's. The transients now run in a deck of their own with a 0.2 ns
 limit, beside the small-signal deck, and the bench takes about 5 CPU seconds a
@@ -167,10 +110,18 @@ corner (runs by hand of 79058ff).
 
 **The held rail rose 44 mV at slow.** With a 0.1 mA stand-in for the held DCO
 the amplifier could not shut the 4,000-fin pass device at 105 °C, so the rail
-sat at 0.55 V instead of 0.505 V (runs by hand of 79058ff). The DCO on its rail
-draws 1.82, 1.20 and 2.74 mA while en holds it, the leakage of its slvt cell,
-and with that load the held rail sits within 2.6 mV of its target at every
-corner (runs by hand of 233497a), so the pass device stays as it is.
+sat at 0.55 V instead of 0.505 V (runs by hand of 79058ff). The DCO cell drawn
+for the rail draws 1.82, 1.20 and 2.74 mA while en holds it, the leakage of its
+slvt cell (dco bench of a655e1d by hand), and with that load the held rail sits
+within 2.6 mV of its target at every corner (runs by hand of 233497a), so the pass device stays as it is.
+
+**Regulator first judged at too light a load.** The stand-in first drew 2.2,
+1.6 and 3.3 mA, the old ring's current, while the DCO cell drawn for the rail
+draws 3.67, 2.46 and 5.54 mA at its 4.0 GHz code (dco bench of a655e1d by hand).
+With that load the phase margin fell from 67.4, 87.0 and 55.1 degrees to 60.4,
+82.5 and 49.2 at typical, slow and fast, and settling and headroom stayed
+within their rows (runs by hand of 233497a). Fast keeps only 4 degrees over its
+row, so the regulator was left as it is but has no room for more load.
 
 ## Divider
 
@@ -869,48 +820,3 @@ one adder takes them, which removed 425 generic cells (9,674 to 9,249 in the
 sequencer alone). A Yosys SAT proof on a miter of the two forms, run by hand,
 found them equal for every 40-bit drift and every select, and the logic
 bench's cases and the mirror test passed on the new form.
-
-## DCO pushing from the pin
-
-**The regulated run started with a jolt.** The pushing bench starts the ring
-behind its regulator from a snapshot of the running ring on an ideal rail. With
-`uic`, the devices' own inner nodes (BSIM-CMG's drain and thermal nodes, which
-take no `.ic`) began at 0 V, and the first step pulled the amplifier's tail to
--20 mV and the pass gate to 1.03 V. The input pair's gate capacitance moved the
-filtered reference by 0.4 mV, and the rail rang by 1.6 mV for 15 ns, so the
-frequency still drifted by 30 ppm where the step's baseline was taken. The run
-now starts from an operating point with every named node held at its initial
-condition (no `uic`), and the rail settles within 4 ns with the frequency flat
-to 1 ppm (`python3 benches/pushing.py --corner typical`, schematic).
-
-**Cycle frequencies followed the time grid.** Trap integration places each
-edge with an error that depends on where it falls between time points. With a
-grid of 50 steps of a neighbouring code's period, the edges crept round the
-grid, and the frequency wobbled by 3 ppm near 260 MHz against a step response
-of about 100 ppm, so the first run read 11.5 %/V at 260 MHz where the `.ac`
-gave about 2. A grid of 50.5 steps a cycle moved the error to single periods, which
-then scattered by 30 ppm. Each regulated run now takes exactly a fiftieth of
-the period predicted from its own setting's ideal-rail run and the settled
-rail, the ideal-rail runs of one band share one step, and edges are placed on
-a cubic through four points. At typical the step then agrees with the `.ac`
-within 1.7 dB from 75 to 400 MHz and within 2.4 dB from 1 to 75 MHz, mostly
-under it (`signoff sim signoff/bbpll.toml pushing --corner typical` on
-fab6e64, schematic).
-
-**A boundary cycle read 1 %/V from the pin.** In the ideal-rail runs the last
-timed cycle of a level could overlap the next level's 100 ps ramp. At the
-4.0 GHz code at typical (band 13, fine 170 then) it read -0.98 %/V past the
-rail against about -0.1 at fine 0 and 255. Each level is now timed up to 0.6
-of a period before its end.
-
-**The pushing goal is missed at 10 kHz.** The row holds at every corner, but
-the worst pushing from the pin is 4.43, 4.72 and 5.93 %/V at typical, slow and
-fast, against the goal of 4, each at 10 kHz and at fine 255 of the 4.0 GHz
-code's band. The reference filter sets it. A step at the pin reaches the rail
-as k/(1 + sτ), which is -38 dB at 10 kHz for τ = 1 ms and -35 dB at fast,
-where the filter's passives are 20% low (τ = 0.64 ms), and the ring pushes 290
-to 330 %/V from its rail. From 100 kHz to 10 MHz the loop sets it at 1.5 to
-3.5 %/V, with a peak of 3.3 to 5.2 %/V between 5 and 210 MHz (the step at
-fast reads 5.2 %/V at 210 MHz, the `.ac` 4.4), so at fast a longer filter alone
-would not reach the goal. Neither a longer filter nor more loop gain has been tried
-(the pushing bench at the three corners on fab6e64, schematic).
