@@ -452,27 +452,28 @@ it is not wired into `pll_core` yet and the DCO still runs from `vdd`. Its
 reference is 0.76 of the supply behind a 1 ms filter whose resistor the
 `rail_bypass` line shorts during bring-up, and a five-transistor error amplifier
 drives a 4,000-fin slvt PMOS pass device into a 3 nF output capacitor. The bench
-loads it with a stand-in for the DCO (a resistor to a stall voltage at the
-ring's current at its 4.0 GHz code, 2.2, 1.6 and 3.3 mA, and 0.1 mA while held),
-so the rejection below is the regulator's own and not yet the DCO's pushing from
-the pin (schematic, `dco_supply` bench, runs by hand of 79058ff).
+loads it with a stand-in for the DCO cell drawn for the rail: a resistor to a
+stall voltage at that cell's current at its 4.0 GHz code (3.67, 2.46 and
+5.54 mA at typical, slow and fast) while it runs, and its current while held
+(1.82, 1.20 and 2.74 mA). The rejection below is therefore the regulator's own
+and not the DCO's pushing from the pin (schematic, `dco_supply` bench, runs by
+hand of 233497a).
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| phase margin (row `rail_phase_margin`, at least 45°) | 67.4° | 87.0° | 55.1° |
-| unity-gain frequency | 69 MHz | 17 MHz | 132 MHz |
-| rail within 1% after the enable, bypass opening included (row `rail_settle`, at most 2 µs) | 0.87 µs | 1.33 µs | 0.53 µs |
-| pass device's headroom after 0.735 to 0.665 V in 100 ps (row `rail_headroom`, at least 100 mV) | 105.5 mV | 104.4 mV | 105.9 mV |
-| worst rejection from 10 kHz to 1 GHz, at 10 kHz | -38.2 dB | -37.7 dB | -34.4 dB |
+| phase margin (row `rail_phase_margin`, at least 45°) | 60.4° | 82.5° | 49.2° |
+| unity-gain frequency | 91 MHz | 28 MHz | 162 MHz |
+| rail within 1% after the enable, bypass opening included (row `rail_settle`, at most 2 µs) | 0.90 µs | 1.40 µs | 0.54 µs |
+| pass device's headroom after 0.735 to 0.665 V in 100 ps (row `rail_headroom`, at least 100 mV) | 107.1 mV | 107.3 mV | 107.4 mV |
+| worst rejection from 10 kHz to 1 GHz, at 10 kHz | -37.3 dB | -36.1 dB | -34.0 dB |
 | output noise at 1 MHz | 3.1 nV/√Hz | 4.3 nV/√Hz | 2.5 nV/√Hz |
-| quiescent current | 293 µA | 221 µA | 406 µA |
-| rail error against 0.76 vdd, running and held | -0.1 and +5.6 mV | +1.4 and +44 mV | -0.6 and +3.8 mV |
+| quiescent current | 293 µA | 219 µA | 406 µA |
+| rail error against 0.76 vdd, running and held | -1.0 and +0.2 mV | -0.3 and +2.6 mV | -1.4 and -0.4 mV |
 
 The worst rejection sits at the bottom of the band, where the filtered
 reference still follows the supply. Above it the loop and the output capacitor
-hold the rail. While the DCO is held at slow the load is too small for the
-amplifier to shut the pass device, so the rail rises by 44 mV and comes back
-when the ring starts, within the settling time above.
+hold the rail. The phase margin at fast keeps 4° over its row, so the
+regulator has no room for a heavier DCO.
 
 ### Logic
 
