@@ -1,5 +1,5 @@
-* PLL core: DCO, divider, detector and spine driver
-.subckt pll_core vdd vss ref en divrst band6 band5 band4 band3 band2 band1 band0
+* PLL core: DCO on its regulated rail, divider, detector and spine driver
+.subckt pll_core vdd vss ref en divrst bypass band6 band5 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 p3 p2 p1 p0 s1 s0 spine fb early
 
 * enable driver
@@ -13,8 +13,12 @@ Nenbp en_dco en_b vdd vdd pmos_rvt l=20n nfin=16 aseo=1.9008e-14 adeo=1.9008e-14
 Cwen_b en_b vss {0.15f*wire*cscale}
 Cwen_dco en_dco vss {0.15f*wire*cscale}
 
+* DCO rail
+* Only the DCO sits on the rail. Everything else in the core stays on vdd.
+Xsupply vdd vss bypass rail dco_supply
+
 * oscillator and spine
-Xdco vdd vss en_dco band6 band5 band4 band3 band2 band1 band0
+Xdco rail vss en_dco band6 band5 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 outp outn dco
 Xspine vdd vss outp spine spine_driver
 Cspine spine vss {100f*cscale}                    $ the fabric clock spine
