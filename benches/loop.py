@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import detector  # noqa: E402
+import rail  # noqa: E402
 import spicerun  # noqa: E402
 from model.loop import preset_run  # noqa: E402
 from measure import MeasurementError  # noqa: E402
@@ -148,11 +149,31 @@ def level_sources(name, bits, value):
     return lines
 
 
-def core_instance():
+def core_lines(supply):
+    """The transistor core, its DCO regulator started from the settled (rail, nodes)."""
+    rail_voltage, nodes = supply
     bands = " ".join(f"band{bit}" for bit in reversed(range(BAND_BITS)))
-    return (f"Xcore vdd 0 ref en divrst {bands} "
+    return [f"Xcore vdd 0 ref en divrst bypass {bands} "
             "fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 "
-            "p3 p2 p1 p0 s1 s0 spine fb early pll_core")
+            "p3 p2 p1 p0 s1 s0 spine fb early pll_core",
+            f".ic v(xcore.rail)={rail_voltage:.6g}", *rail.ic_lines(nodes, "core.xsupply")]
+
+
+def settled_supply(run_dir, header, netlist, corner):
+    """The regulator's settled rail and nodes at the DCO's mean current at 4.0 GHz.
+
+    The logic holds the reference filter's bypass from reset until the release,
+    so the filtered reference starts at the divider's level. Left at its settled
+    value, about 1 mV lower through the filter's leakage, it would move by an
+    amount that depends on how long each run holds the bypass, and 1 mV on the
+    rail is about 9 fine LSB.
+    """
+    if corner not in rail.RING_CURRENT:
+        raise MeasurementError(f"no DCO current for corner {corner}")
+    voltage, nodes = rail.settled(header, netlist, rail.RING_CURRENT[corner],
+                                  Path(run_dir) / "rail")
+    nodes["ref"] = nodes["ref_raw"]
+    return voltage, nodes
 
 
 TRANSISTOR_SAVES = ["v(spine)", "v(xcore.outp)", "i(vdd)"]
@@ -193,7 +214,7 @@ def reference_source(edges, edge=20e-12):
 
 # open-loop staircase runs
 
-def staircase(run_dir, header, netlist, name, settings, dwells, vdd, min_edges=3,
+def staircase(run_dir, header, netlist, core, name, settings, dwells, vdd, min_edges=3,
               release=False):
     """DCO period at each (band, fine) setting of one transient, on the core.
 
@@ -217,12 +238,14 @@ def staircase(run_dir, header, netlist, name, settings, dwells, vdd, min_edges=3
               "Ren en_src en {1k*rscale}",
               f"Vdivrst divrst_src 0 pwl(0 {{vdd}} {t_on:.6g} {{vdd}} {t_on + 20e-12:.6g} 0)",
               "Rdivrst divrst_src divrst {1k*rscale}",
+              f"Vbypass bypass_src 0 pwl(0 {{vdd}} {t_on:.6g} {{vdd}} {t_on + 20e-12:.6g} 0)",
+              "Rbypass bypass_src bypass {1k*rscale}",
               "Vref ref_src 0 0", "Rref ref_src ref {200*rscale}"]
     lines += level_sources("p", 4, P_CODE) + level_sources("s", 2, S_CODE)
     lines += spicerun.code_bus("band", BAND_BITS, [band for band, _ in values], changes)
     lines += spicerun.code_bus("fine", 8, [fine for _, fine in values], changes)
-    lines += [core_instance(),
-              ".save v(xcore.outp) v(en) v(fb)",
+    lines += core
+    lines += [".save v(xcore.outp) v(en) v(fb)",
               f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
               ".control", "set filetype=binary", "run",
               f"write {name}.raw v(xcore.outp) v(en) v(fb)", "echo SIM_END", ".endc", ".end"]
@@ -286,13 +309,13 @@ class Preset:
         return fit["p0"] + fit["p1"] * (np.asarray(fine, dtype=float) - fit["c0"])
 
 
-def find_preset(run_dir, header, netlist, vdd):
+def find_preset(run_dir, header, netlist, core, vdd):
     target = T_REF / N_RATIO
 
     # band at mid-scale fine; 4.0 GHz lies in band 0 at slow and near 40 at fast
     # Each dwell holds two periods of its band at slow, where band 48 runs near 1.3 GHz.
     bands = list(range(0, 56, 8))
-    periods = staircase(run_dir, header, netlist, "preset_band", [(b, 128) for b in bands],
+    periods = staircase(run_dir, header, netlist, core, "preset_band", [(b, 128) for b in bands],
                         [1.2e-9 + 0.03e-9 * b for b in bands], vdd, min_edges=2)
     if target > periods[-1]:
         raise MeasurementError(f"bands {bands[0]} to {bands[-1]} at mid-scale fine reach down "
@@ -302,7 +325,7 @@ def find_preset(run_dir, header, netlist, vdd):
 
     # fine curve in that band
     coarse = [0, 64, 128, 192, 255]
-    coarse_periods = staircase(run_dir, header, netlist, "preset_fine",
+    coarse_periods = staircase(run_dir, header, netlist, core, "preset_fine",
                                [(band, c) for c in coarse], [1.2e-9] * len(coarse), vdd)
     if not coarse_periods[-1] < target < coarse_periods[0]:
         raise MeasurementError(f"band {band} does not reach {1 / target / 1e9:.3f} GHz "
@@ -321,7 +344,7 @@ def find_preset(run_dir, header, netlist, vdd):
     codes = list(range(first, first + 6))
     settings = [(band, nearest)] * 2 + [(band, c) for c in codes]
     dwells = [T_RELEASE_DWELL, T_SETTLE] + [2.4e-9] * len(codes)
-    measured, feedback = staircase(run_dir, header, netlist, "preset_exact", settings, dwells,
+    measured, feedback = staircase(run_dir, header, netlist, core, "preset_exact", settings, dwells,
                                    vdd, release=True)
     exact = measured[2:]
 
@@ -496,7 +519,7 @@ def closed_loop_deck(path, header, netlist, preset, ref_edges, stop, core, saved
     driven = [(f"d_band{b}", f"band{b}") for b in range(BAND_BITS)]
     driven += [(f"d_fine{b}", f"fine{b}") for b in range(8)]
     driven += [(f"d_p{b}", f"p{b}") for b in range(4)] + [(f"d_s{b}", f"s{b}") for b in range(2)]
-    driven += [("d_dco_en", "en"), ("d_div_rst", "divrst")]
+    driven += [("d_dco_en", "en"), ("d_div_rst", "divrst"), ("d_rail_bypass", "bypass")]
     for digital, node in driven:
         lines.append(f"A{node} [{digital}] [{node}_drv] to_analog")
         lines.append(f"R{node} {node}_drv {node} {{1k*rscale}}")
@@ -784,10 +807,10 @@ SETTLING_SOURCE = ("  settling_*: settling run (behavioural DCO and divider, fb 
 TRANSISTOR_SOURCE = "  {}: {} (the whole core on transistors with the logic)"
 
 
-def full_run(run_dir, header, netlist, vdd, preset, detector_offset_s):
+def full_run(run_dir, header, netlist, core, vdd, preset, detector_offset_s):
     """The whole closed run on transistors, as printed lines."""
     data, ref, step, stop, first = closed_run(
-        run_dir, "loop_closed", header, netlist, vdd, preset, [core_instance()],
+        run_dir, "loop_closed", header, netlist, vdd, preset, core,
         TRANSISTOR_SAVES, INITIAL_ERROR, CLOSED_CYCLES, START_GEAR, ((TRAP, LOOP_STEP),))
     report, figures, _ = transistor_figures(run_dir, data, ref, stop, first, vdd, preset,
                                             detector_offset_s, START_GEAR, window=WINDOW)
@@ -797,7 +820,7 @@ def full_run(run_dir, header, netlist, vdd, preset, detector_offset_s):
         f"detector_offset_ps = {detector_offset_s * 1e12:.3f}"]
 
 
-def two_runs(run_dir, header, netlist, vdd, preset, detector_offset_s):
+def two_runs(run_dir, header, netlist, core, vdd, preset, detector_offset_s):
     """The settling run and the run on transistors, as printed lines."""
     # settling run: behavioural DCO and divider, fb stages, detector and logic as built
     delay = stage_delay(run_dir, header, netlist, vdd)
@@ -816,7 +839,7 @@ def two_runs(run_dir, header, netlist, vdd, preset, detector_offset_s):
     # run on transistors: a phase step in the pull gear, then tracking
     phase_step, pull_cycle, gear_length, cycles = plan_transistor_run(preset, detector_offset_s)
     data, ref, _, stop, first = closed_run(
-        run_dir, "loop_locked", header, netlist, vdd, preset, [core_instance()],
+        run_dir, "loop_locked", header, netlist, vdd, preset, core,
         TRANSISTOR_SAVES, detector_offset_s + phase_step, cycles + RUN_CAP, PULL_GEAR,
         gear_length=gear_length, stop_after=MEASURED_MIN + RUN_MARGIN)
     run_cycles = int(np.searchsorted(ref, stop, side="right")) - 1 - first
@@ -851,7 +874,8 @@ def main():
     args = parser.parse_args()
 
     # run folder and views
-    run_dir, header, netlist = spicerun.views("loop", args.corner, args.wire)
+    run_dir, header, netlist = spicerun.views("loop", args.corner, args.wire,
+                                              spicerun.LEAF_CELLS + ["dco_supply"])
     spicerun.prepare(run_dir)
     if not COSIM.exists():
         raise spicerun.SimulationError(f"missing {COSIM}: run make first")
@@ -862,15 +886,17 @@ def main():
     if args.form == "full":
         steps += [step for step in FULL_STEPS if float(step[:-1]) < float(LOOP_STEP[:-1])]
     offset = detector_offset(run_dir, header, netlist, vdd)
+    supply = settled_supply(run_dir, header, netlist, args.corner)
+    core = core_lines(supply)
     for index, LOOP_STEP in enumerate(steps):
         # preset on this netlist, at the run's own step
-        preset = find_preset(run_dir, header, netlist, vdd)
+        preset = find_preset(run_dir, header, netlist, core, vdd)
         preset.code += args.offset_lsb
         try:
             if args.form == "full":
-                lines = full_run(run_dir, header, netlist, vdd, preset, offset)
+                lines = full_run(run_dir, header, netlist, core, vdd, preset, offset)
             else:
-                lines = two_runs(run_dir, header, netlist, vdd, preset, offset)
+                lines = two_runs(run_dir, header, netlist, core, vdd, preset, offset)
             break
         except spicerun.SimulationError as error:
             if index == len(steps) - 1 or "timestep too small" not in str(error).lower() + \
@@ -879,6 +905,7 @@ def main():
             print(f"loop_closed: time step too small at {LOOP_STEP}, preset and run again "
                   f"at {steps[index + 1]}", file=sys.stderr)
     print(f"loop_step_ps = {float(LOOP_STEP[:-1]):g}")
+    print(f"rail_settled_v = {supply[0]:.5f}")
     print(f"preset_band = {preset.band}")
     print(f"preset_fine = {preset.code:.4f}")
     print(f"fine_lsb_ps = {preset.lsb_period * 1e12:.5f}")

@@ -170,3 +170,41 @@ def test_cosim_nodes_match_the_wrapper():
     assert dout[21:23] == ["d_dco_en", "d_div_rst"]
     assert dout[53:] == ["d_decision", "d_rail_bypass"]
     assert len(set(din)) == len(din) and len(set(dout)) == len(dout)
+
+
+# the core on its regulated rail
+
+SUPPLY = (0.532, {"gate": 0.517, "ref": 0.532, "ref_raw": 0.532, "tail": 0.337})
+
+
+def test_core_pins_follow_the_subcircuit():
+    text = (Path(__file__).resolve().parent.parent / "circuits" / "pll_core.sp").read_text()
+    header = text.split(".subckt pll_core", 1)[1].split("\n*", 1)[0]
+    ports = " ".join(line.lstrip("+") for line in header.splitlines()).split()
+    instance = loop.core_lines(SUPPLY)[0].split()
+    assert instance[-1] == "pll_core"
+    nodes = instance[1:-1]
+    assert len(nodes) == len(ports)
+    assert nodes[ports.index("bypass")] == "bypass"
+    assert nodes[ports.index("vdd")] == "vdd"
+
+
+def test_regulator_starts_settled_inside_the_core():
+    lines = loop.core_lines(SUPPLY)[1:]
+    assert ".ic v(xcore.rail)=0.532" in lines
+    assert ".ic v(xcore.xsupply.gate)=0.517" in lines
+    assert all(line.startswith(".ic v(xcore.") for line in lines)
+    assert len(lines) == 1 + len(SUPPLY[1])
+
+
+def test_logic_drives_the_bypass(tmp_path):
+    codes = np.arange(0, 256, 8.0)
+    preset = loop.Preset(13, 87.85, 0.0457 * PS, codes, 250 * PS - (codes - 87.85) * 0.0457 * PS,
+                         np.array([1 * NS, 5 * NS]))
+    edges = loop.reference_edges(12)
+    deck = tmp_path / "closed.sp"
+    loop.closed_loop_deck(deck, "header.sp", "cells.sp", preset, edges, edges[-1],
+                          loop.core_lines(SUPPLY), [])
+    text = deck.read_text()
+    assert "Abypass [d_rail_bypass] [bypass_drv] to_analog" in text
+    assert "Rbypass bypass_drv bypass" in text
