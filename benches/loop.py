@@ -83,14 +83,20 @@ FIRST_DECISION_EDGE = RELEASE_EDGE + STRETCHED
 # the release, as the logic does. Released 0.4 ns after the supply ramp, or with
 # its codes in place from the start, the ring started 20 to 34 ps earlier than
 # in the closed run, because the band switches that turn off leave their plates
-# pumped below ground.
+# pumped below ground. It releases on e5 exactly, because the regulator's rail
+# creeps up while the ring is held and the ring's start pulls it back, so the
+# start's phase depends on how long the ring was held.
 T_LEAD = 0.6e-9                 # ring start before the first open-loop setting
-T_IDLE = 6.4e-9
+T_RELEASE = T_FIRST_REF + (RELEASE_EDGE - 1) * SETUP_PERIOD + T_REF
 RESET_CODES = (64, 128)         # band and fine of the logic out of reset
 T_RELEASE_DWELL = 9.5e-9        # two feedback periods after the release
-# After a start the ring's period shortens by 0.016 ps (a third of a fine LSB)
-# over about 30 ns, so the exact codes are timed only after that.
-T_SETTLE = 20e-9
+# The rail recovers from the supply ramp and the ring's start within about 20 ns
+# at slow, where its period then still moves by 0.02 ps, and 1 mV on the rail is
+# about 9 fine LSB. So the fine curve is timed after RAIL_LEAD, and after a
+# release the exact codes wait T_SETTLE (the period settles from 1.2 ps short
+# over about 30 ns at slow; core at band 4, schematic, by hand on d7f559b).
+RAIL_LEAD = 20e-9
+T_SETTLE = 30e-9
 
 # 100 steps a DCO cycle at 4.0 GHz, half the usual count for jitter, because
 # the whole core costs about 3 CPU seconds a simulated ns even so. At 4 ps
@@ -215,16 +221,18 @@ def reference_source(edges, edge=20e-12):
 # open-loop staircase runs
 
 def staircase(run_dir, header, netlist, core, name, settings, dwells, vdd, min_edges=3,
-              release=False):
+              release=False, lead=T_LEAD):
     """DCO period at each (band, fine) setting of one transient, on the core.
 
-    Each setting is held for its dwell and timed over its last two thirds. With
+    Each setting is held for its dwell and timed over its last two thirds, the
+    first from lead on, with the ring running from the supply ramp. With
     release, the core idles first at the logic's reset codes, takes the first
     setting one reference period before the release, and then the DCO's enable
     and the divider's reset switch together, as the logic does it. The
     feedback edges after the release are returned too.
     """
-    lead = T_LEAD + (T_IDLE if release else 0.0)
+    if release:
+        lead = T_RELEASE
     starts = lead + np.concatenate([[0.0], np.cumsum(dwells)[:-1]])
     stop = lead + float(np.sum(dwells))
     t_on = lead if release else T_RAMP + 100e-12
@@ -326,7 +334,8 @@ def find_preset(run_dir, header, netlist, core, vdd):
     # fine curve in that band
     coarse = [0, 64, 128, 192, 255]
     coarse_periods = staircase(run_dir, header, netlist, core, "preset_fine",
-                               [(band, c) for c in coarse], [1.2e-9] * len(coarse), vdd)
+                               [(band, c) for c in coarse], [1.2e-9] * len(coarse), vdd,
+                               lead=RAIL_LEAD)
     if not coarse_periods[-1] < target < coarse_periods[0]:
         raise MeasurementError(f"band {band} does not reach {1 / target / 1e9:.3f} GHz "
                                f"({1 / coarse_periods[0] / 1e9:.3f} to "

@@ -208,3 +208,7 @@ def test_logic_drives_the_bypass(tmp_path):
     text = deck.read_text()
     assert "Abypass [d_rail_bypass] [bypass_drv] to_analog" in text
     assert "Rbypass bypass_drv bypass" in text
+
+
+def test_release_run_releases_on_the_closed_runs_release_edge():
+    assert loop.T_RELEASE == approx(loop.reference_edges(loop.RELEASE_EDGE + 1)[loop.RELEASE_EDGE])
