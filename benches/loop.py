@@ -174,15 +174,19 @@ def settled_supply(run_dir, header, netlist, corner):
     amount that depends on how long each run holds the bypass, and 1 mV on the
     rail is about 9 fine LSB.
     """
-    if corner not in rail.RING_CURRENT:
-        raise MeasurementError(f"no DCO current for corner {corner}")
-    voltage, nodes = rail.settled(header, netlist, rail.RING_CURRENT[corner],
+    voltage, nodes = rail.settled(header, netlist, rail.ring_current(corner),
                                   Path(run_dir) / "rail")
     nodes["ref"] = nodes["ref_raw"]
     return voltage, nodes
 
 
-TRANSISTOR_SAVES = ["v(spine)", "v(xcore.outp)", "i(vdd)"]
+TO_ANALOG = (".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} "
+             "t_rise=20p t_fall=20p input_load=1e-15")
+COSIM_DELAY = 5e-12
+
+# the rail and the filtered reference, to check runs against each other by hand
+RAIL_SAVES = ["v(xcore.rail)", "v(xcore.xsupply.ref)", "v(bypass)"]
+TRANSISTOR_SAVES = ["v(spine)", "v(xcore.outp)", "i(vdd)"] + RAIL_SAVES
 
 
 def behavioural_core(fit):
@@ -246,17 +250,29 @@ def staircase(run_dir, header, netlist, core, name, settings, dwells, vdd, min_e
               "Ren en_src en {1k*rscale}",
               f"Vdivrst divrst_src 0 pwl(0 {{vdd}} {t_on:.6g} {{vdd}} {t_on + 20e-12:.6g} 0)",
               "Rdivrst divrst_src divrst {1k*rscale}",
-              f"Vbypass bypass_src 0 pwl(0 {{vdd}} {t_on:.6g} {{vdd}} {t_on + 20e-12:.6g} 0)",
-              "Rbypass bypass_src bypass {1k*rscale}",
               "Vref ref_src 0 0", "Rref ref_src ref {200*rscale}"]
+
+    # The supply ramp couples into the filtered reference through the bypass
+    # switches, so the bypass must rise exactly as the logic's does in the
+    # closed run: low at first, up through the same bridge once d_cosim's delay
+    # has passed. A PWL bypass high from t = 0 left the reference 38 uV lower
+    # (loop bench at typical, schematic), which the closed run saw as a preset
+    # 0.6 LSB off.
+    bypass_file = Path(run_dir) / f"{name}_bypass.txt"
+    bypass_file.write_text(f"0 0s\n{COSIM_DELAY:.6e} 1s\n{t_on:.6e} 0s\n")
+    lines += [TO_ANALOG, f'.model bypass_source d_source input_file="{bypass_file.name}"',
+              "Abypass_source [d_rail_bypass] bypass_source",
+              "Abypass [d_rail_bypass] [bypass_drv] to_analog",
+              "Rbypass bypass_drv bypass {1k*rscale}"]
     lines += level_sources("p", 4, P_CODE) + level_sources("s", 2, S_CODE)
     lines += spicerun.code_bus("band", BAND_BITS, [band for band, _ in values], changes)
     lines += spicerun.code_bus("fine", 8, [fine for _, fine in values], changes)
     lines += core
-    lines += [".save v(xcore.outp) v(en) v(fb)",
+    saved = " ".join(["v(xcore.outp)", "v(en)", "v(fb)"] + RAIL_SAVES)
+    lines += [f".save {saved}",
               f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
-              ".control", "set filetype=binary", "run",
-              f"write {name}.raw v(xcore.outp) v(en) v(fb)", "echo SIM_END", ".endc", ".end"]
+              ".control", "set filetype=binary", "set xtrtol=7", "run",
+              f"write {name}.raw {saved}", "echo SIM_END", ".endc", ".end"]
     deck = Path(run_dir) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     spicerun.run(deck, run_dir)
@@ -506,9 +522,8 @@ def closed_loop_deck(path, header, netlist, preset, ref_edges, stop, core, saved
     # bridges
     lines += [".model to_digital adc_bridge in_low={vdd*0.45} in_high={vdd*0.55} "
               "rise_delay=1p fall_delay=1p",
-              ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} "
-              "t_rise=20p t_fall=20p input_load=1e-15",
-              f".model ctrl d_cosim simulation=\"{COSIM}\" delay=5p"]
+              TO_ANALOG,
+              f".model ctrl d_cosim simulation=\"{COSIM}\" delay={COSIM_DELAY:g}"]
     lines.append("Aref [ref] [d_ref] to_digital")
     lines.append("Afb [fb] [d_fb] to_digital")
     lines.append("Aearly [early] [d_early] to_digital")
@@ -883,8 +898,7 @@ def main():
     args = parser.parse_args()
 
     # run folder and views
-    run_dir, header, netlist = spicerun.views("loop", args.corner, args.wire,
-                                              spicerun.LEAF_CELLS + ["dco_supply"])
+    run_dir, header, netlist = spicerun.views("loop", args.corner, args.wire)
     spicerun.prepare(run_dir)
     if not COSIM.exists():
         raise spicerun.SimulationError(f"missing {COSIM}: run make first")
