@@ -849,3 +849,31 @@ one adder takes them, which removed 425 generic cells (9,674 to 9,249 in the
 sequencer alone). A Yosys SAT proof on a miter of the two forms, run by hand,
 found them equal for every 40-bit drift and every select, and the logic
 bench's cases and the mirror test passed on the new form.
+
+## Loop bench on the regulated rail
+
+**The preset's fine curve was timed inside the rail's start.** Every core deck
+starts the regulator at its settled operating point, but the supply ramp and
+the ring's start still pull the rail about 1.5 mV down, and it takes about
+10 ns at typical and 20 ns at slow to recover (the regulator's loop crosses
+unity at 69 and 17 MHz). The coarse fine curve was timed from 0.6 ns, and
+since 1 mV on the rail moves the ring by about 9 fine LSB, it put the target
+near code 162 where the exact run found it at 158. The exact codes 160 to 165
+then did not bracket 250 ps and the bench stopped (loop bench at typical, the
+first run with the regulator, schematic). The fine curve is now timed from
+20 ns, the exact codes from 30 ns after the release, and the release run
+releases on e5 like the closed run, because how long the ring is held sets the
+rail's excursion at its start.
+
+**The closed run saw a preset 0.6 LSB off.** With the preset found, the
+transistor run held a frequency error of about 0.36 LSB, more than the
+tracking beta of 1/4 LSB, so its phase drifted to one side and never reversed
+three times (preset error 0.60 LSB, 0 reversals, model agreement 26.7% at
+typical; 0.29 LSB, 1 reversal and 28.1% at slow before the DCO and spine
+changes of the dco-rail branch). The rail in the closed run sat 38 uV above
+the one in the preset runs, and the filtered reference by the same amount. The
+supply ramp couples into the reference through the bypass switches, and the
+preset runs raised the bypass from t = 0 while the logic's bridge raises it
+about 30 ps later, which left the 1 ms filter holding different charges. The
+preset runs now drive the bypass from a digital source through the same bridge
+after d_cosim's delay, with `xtrtol=7` as in the closed run.
