@@ -253,17 +253,16 @@ def staircase(run_dir, header, netlist, core, name, settings, dwells, vdd, min_e
               "Vref ref_src 0 0", "Rref ref_src ref {200*rscale}"]
 
     # The supply ramp couples into the filtered reference through the bypass
-    # switches, so the bypass must rise exactly as the logic's does in the
-    # closed run: low at first, up through the same bridge once d_cosim's delay
-    # has passed. A PWL bypass high from t = 0 left the reference 38 uV lower
-    # (loop bench at typical, schematic), which the closed run saw as a preset
-    # 0.6 LSB off.
-    bypass_file = Path(run_dir) / f"{name}_bypass.txt"
-    bypass_file.write_text(f"0 0s\n{COSIM_DELAY:.6e} 1s\n{t_on:.6e} 0s\n")
-    lines += [TO_ANALOG, f'.model bypass_source d_source input_file="{bypass_file.name}"',
-              "Abypass_source [d_rail_bypass] bypass_source",
-              "Abypass [d_rail_bypass] [bypass_drv] to_analog",
-              "Rbypass bypass_drv bypass {1k*rscale}"]
+    # switches, so the bypass must rise as the logic's does in the closed run,
+    # from 0 V once d_cosim's delay has passed and through its bridge's 20 ps
+    # edge. A bypass high from t = 0 left the reference 38 uV lower (loop bench
+    # at typical, schematic), which the closed run saw as a preset 0.6 LSB off.
+    # A d_source can't stand in for d_cosim here, since it drops an event this
+    # early in the run.
+    rise = COSIM_DELAY + 20e-12
+    lines += [f"Vbypass bypass_src 0 pwl(0 0 {COSIM_DELAY:.6g} 0 {rise:.6g} {{vdd}} "
+              f"{t_on:.6g} {{vdd}} {t_on + 20e-12:.6g} 0)",
+              "Rbypass bypass_src bypass {1k*rscale}"]
     lines += level_sources("p", 4, P_CODE) + level_sources("s", 2, S_CODE)
     lines += spicerun.code_bus("band", BAND_BITS, [band for band, _ in values], changes)
     lines += spicerun.code_bus("fine", 8, [fine for _, fine in values], changes)
@@ -271,7 +270,7 @@ def staircase(run_dir, header, netlist, core, name, settings, dwells, vdd, min_e
     saved = " ".join(["v(xcore.outp)", "v(en)", "v(fb)"] + RAIL_SAVES)
     lines += [f".save {saved}",
               f".tran 0.5p {stop:.6g} 0 {LOOP_STEP} uic",
-              ".control", "set filetype=binary", "set xtrtol=7", "run",
+              ".control", "set filetype=binary", "run",
               f"write {name}.raw {saved}", "echo SIM_END", ".endc", ".end"]
     deck = Path(run_dir) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")

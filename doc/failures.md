@@ -874,6 +874,9 @@ changes of the dco-rail branch). The rail in the closed run sat 38 uV above
 the one in the preset runs, and the filtered reference by the same amount. The
 supply ramp couples into the reference through the bypass switches, and the
 preset runs raised the bypass from t = 0 while the logic's bridge raises it
-about 30 ps later, which left the 1 ms filter holding different charges. The
-preset runs now drive the bypass from a digital source through the same bridge
-after d_cosim's delay, with `xtrtol=7` as in the closed run.
+from 5 to 25 ps, after d_cosim's delay and through its 20 ps edge, which left
+the 1 ms filter holding different charges. The preset runs now raise the bypass
+with a PWL that follows the bridge's output, and their reference then matches
+the closed run's to the microvolt over the ramp. A `d_source` through the same
+bridge was tried first, but it drops an event at 5 ps, so the bypass stayed
+open and the reference sat 170 uV high.
