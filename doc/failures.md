@@ -880,3 +880,7 @@ with a PWL that follows the bridge's output, and their reference then matches
 the closed run's to the microvolt over the ramp. A `d_source` through the same
 bridge was tried first, but it drops an event at 5 ps, so the bypass stayed
 open and the reference sat 170 uV high.
+With that, the loop bench locks at typical and fast on 205bf67 (preset error
+0.019 and 0.040 LSB, 3 reversals in tracking, model agreement 13.1% and 11.7%;
+`signoff sim signoff/bbpll.toml loop --corner C --at wire=1`, schematic). Slow
+was not run again after the fix.
