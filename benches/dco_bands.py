@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+import rail
 import spicerun
 from block_runs import T_RAMP, chunks, junction, parallel
 from measure import MeasurementError
@@ -30,6 +31,35 @@ DRIFT_TEMP = (0.0, 105.0)
 RAILS = ("vdd_ring", "vss_ring")  # the ring's own rails, ports of the probe copy
 
 
+# Settled rails by supply and temperature, one regulator .op each
+RAIL_LEVELS = {}
+RAIL_LOCK = threading.Lock()
+
+
+def rail_level(corner, vdd=None, temp=None):
+    """The regulator's settled output at the corner's DCO current, at the corner's own
+    supply and temperature or at moved ones.
+
+    The DCO's vdd pin sits on an ideal source at this level in every run here,
+    because a staircase of codes behind the regulator would time its transients.
+    The drift points keep their supply's name, so a ratio measured at 0.735 V is
+    per volt at the vdd pin, through the regulator's DC ratio.
+    """
+    vdd = corner.vdd if vdd is None else float(vdd)
+    temp = corner.temp if temp is None else float(temp)
+    key = (str(corner.header), str(corner.netlist), round(vdd, 6), round(temp, 6))
+    with RAIL_LOCK:
+        if key not in RAIL_LEVELS:
+            folder = spicerun.prepare(corner.run_dir / f"rail_v{vdd:g}_t{temp:g}")
+            header = corner.header
+            if abs(temp - corner.temp) > model_params.MATCH:
+                header = corner.shifted_header(folder, temp=temp)
+            supply = None if abs(vdd - corner.vdd) <= model_params.MATCH else vdd
+            RAIL_LEVELS[key] = rail.static_rail(header, corner.netlist, corner.name, folder,
+                                                supply=supply)
+        return RAIL_LEVELS[key]
+
+
 def bit_sources(name, bits, values, starts):
     """PWL sources for a code bus; a high bit rises with the supply ramp."""
     return spicerun.code_bus(name, bits, values, starts, CODE_EDGE, ramp=T_RAMP)
@@ -37,7 +67,8 @@ def bit_sources(name, bits, values, starts):
 
 def dco_with_loads(band_bits, probe=False):
     """The DCO with the first stages of the spine driver, the dummy and the
-    prescaler on its outputs, their own next gates lumped into capacitors.
+    prescaler on its outputs, their own next gates lumped into capacitors. The
+    DCO runs from the node `rail`, the loads from `vload` at the supply.
 
     With the whole spine driver and prescaler here, steps longer than 2 ps stopped
     on "timestep too small"; the lumped gates keep every edge slow enough for a
@@ -47,7 +78,7 @@ def dco_with_loads(band_bits, probe=False):
     fines = " ".join(f"fine{bit}" for bit in reversed(range(8)))
     cell = f"{' '.join(RAILS)} dco_probe" if probe else "dco"
     return [
-        f"Xdco vdd 0 en {bands} {fines} outp outn {cell}",
+        f"Xdco rail 0 en {bands} {fines} outp outn {cell}",
         f"Nspn spine1 outp 0 0 nmos_rvt l=20n nfin=4 {junction(4)}",
         f"Nspp spine1 outp vload vload pmos_rvt l=20n nfin=4 {junction(4)}",
         f"Ndmn dummy outn 0 0 nmos_rvt l=20n nfin=4 {junction(4)}",
@@ -65,10 +96,15 @@ def dco_with_loads(band_bits, probe=False):
     ]
 
 
-def supply_and_enable(max_step=None):
-    """Supply ramp, enable after it, and breakpoints that hold the step through the start."""
+def supply_and_enable(level, max_step=None):
+    """Supply and rail ramps, enable after them, and breakpoints that hold the step
+    through the start.
+
+    The rail is an ideal source at `level` (V), so the regulator's own noise is
+    not in any run here.
+    """
     lines = [".options method=trap rshunt=1e12",
-             f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})",
+             f"Vrail rail 0 pwl(0 0 {T_RAMP:.6g} {level:.6g})",
              f"Vload vload 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})"]
     if max_step is not None and max_step > START_STEP:
         pace = " ".join(f"{t:.4g} 0" for t in np.arange(0.0, T_LEAD, START_STEP))
@@ -78,8 +114,9 @@ def supply_and_enable(max_step=None):
             "Ren en_src en {1k*rscale}"]
 
 
-def staircase(corner, folder, name, settings, guesses, header=None, cycles=3.6, step=None):
-    """DCO period at each (band, fine) setting of one transient.
+def staircase(corner, folder, name, settings, guesses, level, header=None, cycles=3.6,
+              step=None):
+    """DCO period at each (band, fine) setting of one transient, on a rail at `level`.
 
     Each setting is held for `cycles` guessed periods and timed from one period
     after its codes change, or two after a change of band, which moves the
@@ -97,7 +134,7 @@ def staircase(corner, folder, name, settings, guesses, header=None, cycles=3.6, 
         step = min(float(guesses.min()) / STEPS_PER_CYCLE, LONGEST_STEP)
     lines = [f"DCO periods ({name})", f".include {header or corner.header}",
              f".include {corner.netlist}"]
-    lines += supply_and_enable(step)
+    lines += supply_and_enable(level, step)
     lines += bit_sources("band", corner.band_bits, [b for b, _ in settings], starts)
     lines += bit_sources("fine", 8, [f for _, f in settings], starts)
     lines += dco_with_loads(corner.band_bits)
@@ -112,11 +149,12 @@ def staircase(corner, folder, name, settings, guesses, header=None, cycles=3.6, 
         log = (Path(folder) / f"{name}.log").read_text(errors="replace").lower()
         if "timestep too small" not in log or step < 1e-12:
             raise
-        return staircase(corner, folder, name, settings, guesses, header, cycles, step / 2)
+        return staircase(corner, folder, name, settings, guesses, level, header, cycles,
+                         step / 2)
 
     _, data = read_raw(Path(folder) / f"{name}.raw")
     outp, = require(data, ["v(outp)"])
-    edges = crossings(data["time"], outp, corner.vdd / 2, "rise")
+    edges = crossings(data["time"], outp, level / 2, "rise")
     periods = []
     for setting, start, dwell, wait in zip(settings, starts, dwells, settle):
         settled = start + wait
@@ -161,12 +199,13 @@ def band_table(corner, bands, coarse_periods=None, group_size=18):
     # A transient's step is set by its fastest setting, so similar periods go together.
     settings = [(b, f) for b in sorted(bands, key=coarse_periods) for f in (0, 128, 255)]
     groups = chunks(settings, max(len(corner.workers), math.ceil(len(settings) / group_size)))
+    level = rail_level(corner)
     jobs = []
     for index, group in enumerate(groups):
         guesses = [coarse_periods(b) * (1.08 if f == 0 else 1.04) for b, f in group]
         jobs.append(lambda folder, g=group, q=guesses, k=index:
                     retried(lambda scale: staircase(corner, folder, f"table{k}", g,
-                                                    np.array(q) * scale)))
+                                                    np.array(q) * scale, level)))
     found = {}
     for group, periods in zip(groups, parallel(corner, jobs)):
         found.update(dict(zip(group, periods)))
@@ -186,11 +225,14 @@ def coarse_bands(corner, tries=3):
     probe = [0, (top + 1) // 4, (top + 1) // 2, 3 * (top + 1) // 4]
     guesses = np.array([1 / (4.5e9 * 0.2 ** (b / top)) for b in probe])
     half = len(probe) // 2
+    level = rail_level(corner)
     for attempt in range(tries):
         jobs = [lambda folder, g=guesses: staircase(corner, folder, "coarse0",
-                                                    [(b, 128) for b in probe[:half]], g[:half]),
+                                                    [(b, 128) for b in probe[:half]], g[:half],
+                                                    level),
                 lambda folder, g=guesses: staircase(corner, folder, "coarse1",
-                                                    [(b, 128) for b in probe[half:]], g[half:])]
+                                                    [(b, 128) for b in probe[half:]], g[half:],
+                                                    level)]
         try:
             periods = np.concatenate(parallel(corner, jobs))
             break
@@ -212,7 +254,8 @@ def drift(corner, bands, periods_now):
     """Frequency ratios at the far ends of supply and temperature, fine at mid-scale.
 
     The corner's own point is run again in the same way, so that every ratio
-    comes from runs at one time step.
+    comes from runs at one time step. At each point the DCO sits on the rail
+    that the regulator settles to there.
     """
     vdd_points = sorted(set([corner.vdd, *DRIFT_VDD]))
     temp_points = sorted(set([corner.temp, *DRIFT_TEMP]))
@@ -224,13 +267,15 @@ def drift(corner, bands, periods_now):
 
     def job(case, index):
         kind, value = case
+        vdd = value if kind == "v" else None
+        temp = value if kind == "t" else None
+        level = rail_level(corner, vdd, temp)
 
         def run(folder):
-            header = corner.shifted_header(folder, vdd=value if kind == "v" else None,
-                                           temp=value if kind == "t" else None)
+            header = corner.shifted_header(folder, vdd=vdd, temp=temp)
             return retried(lambda scale: staircase(corner, folder, f"drift{index}",
                                                    [(b, 128) for b in bands], guesses * scale,
-                                                   header=header))
+                                                   level, header=header))
         return run
 
     results = parallel(corner, [job(case, k) for k, case in enumerate(cases)])
@@ -317,7 +362,7 @@ def relock_bands(params, gains, lanes=True):
 
 def drift_table(corner, wanted, dco, label="relock", group_size=18):
     """Rows of vdd, temp, band and the periods at fine 0, 128 and 255, from
-    staircases on headers moved to each point.
+    staircases on headers moved to each point and the rail settled there.
 
     The dwells come from the model's period at the point, and settings of
     similar period share a transient, as in band_table.
@@ -331,16 +376,17 @@ def drift_table(corner, wanted, dco, label="relock", group_size=18):
                     for fine in (0, 128, 255)]
         for index, group in enumerate(chunks(settings, math.ceil(len(settings) / group_size))):
             guesses = np.array([dco.period(band, fine, vdd, temp) for band, fine in group])
+            level = rail_level(corner, vdd, temp)
 
             def job(folder, point=(vdd, temp), group=group, guesses=guesses,
-                    name=f"{label}_{number}_{index}", own=(own_vdd, own_temp)):
+                    name=f"{label}_{number}_{index}", own=(own_vdd, own_temp), level=level):
                 header = None
                 if not all(own):
                     header = corner.shifted_header(folder, vdd=None if own[0] else point[0],
                                                    temp=None if own[1] else point[1])
                 periods = retried(lambda scale: staircase(
                     corner, folder, name, group,
-                    guesses * DRIFT_TABLE_MARGIN * scale, header=header,
+                    guesses * DRIFT_TABLE_MARGIN * scale, level, header=header,
                     cycles=DRIFT_TABLE_CYCLES))
                 return {(*point, *setting): period for setting, period in zip(group, periods)}
             jobs.append(job)

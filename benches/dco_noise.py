@@ -7,7 +7,7 @@ import numpy as np
 
 import spicerun
 from block_runs import T_RAMP, parallel, probe_copy
-from dco_bands import RAILS, T_LEAD, dco_with_loads, supply_and_enable
+from dco_bands import RAILS, T_LEAD, dco_with_loads, rail_level, supply_and_enable
 from measure import MeasurementError
 from measure.edges import crossings
 from measure.rawfile import read_raw, require
@@ -19,7 +19,7 @@ ISF_STEP = 2e-12                # 125 steps a cycle at 4.0 GHz
 ISF_KICKS = 32
 ISF_SPACING = 2                 # cycles from one kick to the next
 KICK_SHARE = 0.02               # kick charge as a share of one node's swing charge
-KICK_LIMIT = 0.05               # of the supply for a kicked node's step, of a cycle for the shift
+KICK_LIMIT = 0.05               # of the rail for a kicked node's step, of a cycle for the shift
 RAIL_KICKS = 8
 # A rail holds far more charge than a ring node, and a kick of a ring node's
 # size moved the edges by only 85 fs at typical, against a period that wanders
@@ -42,9 +42,10 @@ def code_levels(band_bits, band, fine, ramp=True):
     return lines
 
 
-def ring_run(corner, folder, name, band, fine, stop, node="outp", kicks=(), save_all=False):
-    """The DCO at one setting from a supply ramp, its rails brought out as ports,
-    with optional charge kicks into one node.
+def ring_run(corner, folder, name, band, fine, stop, level, node="outp", kicks=(),
+             save_all=False):
+    """The DCO at one setting from a supply ramp on a rail at `level`, its inner
+    rails brought out as ports, with optional charge kicks into one node.
 
     kicks are (time, charge) pairs, each a 2 ps triangle of current. save_all
     keeps every named node of the DCO rather than every vector, whose raw file
@@ -52,7 +53,7 @@ def ring_run(corner, folder, name, band, fine, stop, node="outp", kicks=(), save
     """
     lines = [f"DCO ring run ({name})", f".include {corner.header}", f".include {corner.netlist}",
              probe_copy(corner.netlist, "dco", RAILS)]
-    lines += supply_and_enable(ISF_STEP)
+    lines += supply_and_enable(level, ISF_STEP)
     lines += code_levels(corner.band_bits, band, fine)
     lines += dco_with_loads(corner.band_bits, probe=True)
     if kicks:
@@ -61,7 +62,7 @@ def ring_run(corner, folder, name, band, fine, stop, node="outp", kicks=(), save
             peak = charge / 1e-12
             points += [f"{when - 1e-12:.6g} 0", f"{when:.6g} {peak:.6g}", f"{when + 1e-12:.6g} 0"]
         lines.append(f"Ikick 0 {node} pwl({' '.join(points)})")
-    saved = [f"v({node})" for node in ("outp", *RAILS)] + ["i(vdd)"]
+    saved = [f"v({node})" for node in ("outp", *RAILS)] + ["i(vrail)"]
     if save_all:
         inner = [f"v(xdco.{node})" for node in dco_inner_nodes(corner.netlist)]
         saved = inner + ["v(outn)"] + saved
@@ -76,8 +77,8 @@ def ring_run(corner, folder, name, band, fine, stop, node="outp", kicks=(), save
     return data
 
 
-def ring_nodes(data, vdd, start):
-    """DCO nodes that swing over most of the supply after start: the ring itself."""
+def ring_nodes(data, level, start):
+    """DCO nodes that swing over most of the rail after start: the ring itself."""
     late = data["time"] >= start
     nodes = []
     for name, values in data.items():
@@ -87,7 +88,7 @@ def ring_nodes(data, vdd, start):
         if "#" in bare:
             continue
         swing = values[late].max() - values[late].min()
-        if swing > 0.5 * vdd:
+        if swing > 0.5 * level:
             nodes.append((bare, values))
     if len(nodes) < 4:
         raise MeasurementError(f"only {len(nodes)} DCO nodes swing, the ring is not running")
@@ -163,7 +164,7 @@ def noise_owners(elements, ring, stops):
     return owners
 
 
-def bias_noise(corner, folder, band, fine, nodes, rails, times, period, edge):
+def bias_noise(corner, folder, band, fine, nodes, rails, times, period, edge, level):
     """Device noise currents into outp and into each rail with the ring held at
     each bias point.
 
@@ -188,10 +189,10 @@ def bias_noise(corner, folder, band, fine, nodes, rails, times, period, edge):
     fines = " ".join(f"fine{bit}" for bit in reversed(range(8)))
     lines = ["DCO device noise at bias points", f".include {corner.header}",
              f".include {corner.netlist}", probe_copy(corner.netlist, "dco", inner + list(RAILS)),
-             ".options rshunt=1e9 sparse gminsteps=0 itl1=400", "Vdd vdd 0 {vdd}",
+             ".options rshunt=1e9 sparse gminsteps=0 itl1=400", f"Vrail rail 0 {level:.6g}",
              "Vload vload 0 {vdd}", "Ven en 0 {vdd}"]
     lines += code_levels(corner.band_bits, band, fine, ramp=False)
-    lines.append(f"Xdco vdd 0 en {bands} {fines} outp outn "
+    lines.append(f"Xdco rail 0 en {bands} {fines} outp outn "
                  + " ".join(ports[f"xdco.{name}"] for name in inner)
                  + " " + " ".join(ports[rail] for rail in RAILS) + " dco_probe")
     lines += dco_with_loads(corner.band_bits)[1:]
@@ -244,7 +245,7 @@ def kick_size(times, values, kick_times, period):
     return float(max(steps))
 
 
-def node_lags(data, ring, vdd, edge, period):
+def node_lags(data, ring, level, edge, period):
     """Share of a cycle by which each ring node's rising edge follows outp's."""
     lags = {}
     for node in ring:
@@ -252,7 +253,7 @@ def node_lags(data, ring, vdd, edge, period):
                           "v(outn)" if node == "outn" else f"v(xdco.{node})")
         if values is None:
             raise MeasurementError(f"ring node {node} was not saved")
-        rises = crossings(data["time"], values, vdd / 2, "rise")
+        rises = crossings(data["time"], values, level / 2, "rise")
         rises = rises[rises >= edge - 0.01 * period]
         if rises.size == 0:
             raise MeasurementError(f"ring node {node} never rises after {edge:.4g} s")
@@ -265,22 +266,25 @@ def fm_noise(corner, band, fine, guess):
 
     Ring devices are counted at outp once for each of the eight ring nodes, and
     shared devices (header, footer, their gate drivers) once, each with the ISFs
-    of the held nodes that its current enters.
+    of the held nodes that its current enters. The DCO's vdd pin is held on the
+    regulator's settled rail, and its power is the current from that rail times
+    the rail. The regulator's own output noise is not a source here yet.
     """
     folder = corner.workers[0]
+    level = rail_level(corner)
     settle = T_LEAD + 0.8e-9
     reference = ring_run(corner, folder, "isf_reference", band, fine,
-                         settle + 9 * guess, save_all=True)
-    outp, current = require(reference, ["v(outp)", "i(vdd)"])
+                         settle + 9 * guess, level, save_all=True)
+    outp, current = require(reference, ["v(outp)", "i(vrail)"])
     rails = dict(zip(RAILS, require(reference, [f"v({rail})" for rail in RAILS])))
-    edges = crossings(reference["time"], outp, corner.vdd / 2, "rise")
+    edges = crossings(reference["time"], outp, level / 2, "rise")
     edges = edges[edges > settle]
     if edges.size < 5:
         raise MeasurementError(f"isf reference gave {edges.size} edges")
     period = (edges[-1] - edges[0]) / (edges.size - 1)
     window = (reference["time"] >= edges[0]) & (reference["time"] <= edges[-1])
     supply = -np.trapezoid(current[window], reference["time"][window]) / (edges[-1] - edges[0])
-    nodes = ring_nodes(reference, corner.vdd, edges[0])
+    nodes = ring_nodes(reference, level, edges[0])
 
     # ring nodes: those that swing and reach a rail through a channel
     elements = dco_elements(corner.netlist)
@@ -290,7 +294,7 @@ def fm_noise(corner, band, fine, guess):
             if node in swinging and other in RAILS}
     if len(ring) != RING_NODES or "outp" not in ring:
         raise MeasurementError(f"found ring nodes {sorted(ring)}, expected {RING_NODES} with outp")
-    lags = node_lags(reference, ring, corner.vdd, edges[-3], period)
+    lags = node_lags(reference, ring, level, edges[-3], period)
 
     # Kicks, each ISF_SPACING cycles after the last, at phases across the cycle.
     # The period has settled to a few fs a cycle two cycles after `settle`.
@@ -310,17 +314,17 @@ def fm_noise(corner, band, fine, guess):
         def run(folder):
             times = kick_times[node]
             stop = times[-1] + (ISF_SPACING + 0.5) * period
-            data = ring_run(corner, folder, f"isf_kicked_{node}", band, fine, stop, node=node,
-                            kicks=[(t, charges[node]) for t in times])
+            data = ring_run(corner, folder, f"isf_kicked_{node}", band, fine, stop, level,
+                            node=node, kicks=[(t, charges[node]) for t in times])
             outp, = require(data, ["v(outp)"])
-            edges = crossings(data["time"], outp, corner.vdd / 2, "rise")
+            edges = crossings(data["time"], outp, level / 2, "rise")
             kicked_node, = require(data, [f"v({node})"])
             return edges, kick_size(data["time"], kicked_node, times, period)
         return run
 
     def biased(folder):
         return bias_noise(corner, folder, band, fine, nodes, rails, reference["time"], period,
-                          edges[-2])
+                          edges[-2], level)
 
     kick_nodes = ("outp",) + RAILS
     *runs, (bias_phases, tables) = parallel(corner, [kicked(node) for node in kick_nodes]
@@ -331,10 +335,10 @@ def fm_noise(corner, band, fine, guess):
         isfs[node] = noise.isf_from_edges(kicked_edges, period, kick_times[node], charges[node],
                                           after=ISF_SPACING)
         steps[node] = step
-        # A kick must move its node by a few percent of the supply at most, as a
+        # A kick must move its node by a few percent of the rail at most, as a
         # ring node's kick of 2% of its swing charge does, and the next edges by a
         # small part of a cycle.
-        if step > KICK_LIMIT * corner.vdd:
+        if step > KICK_LIMIT * level:
             raise MeasurementError(f"a kick moved {node} by {step * 1e3:.1f} mV, "
                                    "too far for a linear response")
         if np.max(np.abs(isfs[node][1])) * charges[node] > KICK_LIMIT * period:
@@ -342,8 +346,9 @@ def fm_noise(corner, band, fine, guess):
                                    f"{KICK_LIMIT:.0%} of a cycle")
 
     result = count_noise(elements, ring, lags, isfs, bias_phases, tables)
-    power = supply * corner.vdd
-    return {"period": period, "supply_a": supply, "power_w": power, "nodes": len(nodes),
+    power = supply * level
+    return {"period": period, "supply_a": supply, "power_w": power, "rail_v": level,
+            "nodes": len(nodes),
             "charges": charges, "isfs": isfs, "kick_step_v": steps, "lags": lags, **result}
 
 

@@ -67,6 +67,13 @@ def measure_blocks(corner, gains, full_table=False):
     stage("detector")
 
     steps = 100 * (p0 / p255 - 1) / 255
+    rails = rail_points(corner, vdd_points, temp_points)
+    notes = ["DCO on an ideal source at the regulator's settled rail: "
+             + ", ".join(f"{level:.4f} V at {vdd:g} V and {temp:g} C"
+                         for (vdd, temp), level in rails.items())]
+    if not full_table:
+        notes.append("band table slice: bands between the measured ones are interpolated "
+                     "in log period")
     params = model_params.ParameterSet(
         corner=corner.name, process=corner.process, vdd=corner.vdd, temp=corner.temp,
         cscale=corner.params.get("cscale", 1.0), wire=corner.params.get("wire", 1.0),
@@ -75,21 +82,28 @@ def measure_blocks(corner, gains, full_table=False):
         temp_points=temp_points, temp_ratio=temp_ratio, detector_offset_s=offset,
         detector_noise_s=detector_sigma, white_fm=dco["white_fm"], flicker_fm=dco["flicker_fm"],
         fine_step_max_pct=float(steps.max()),
-        time_step_s=float(min(p255) / dco_bands.STEPS_PER_CYCLE),
-        notes=[] if full_table else
-        ["band table slice: bands between the measured ones are interpolated in log period"])
+        time_step_s=float(min(p255) / dco_bands.STEPS_PER_CYCLE), notes=notes)
 
     # bands of the relock lanes at each drift case, until the check finds none missing
     rows, passes, missing = dco_bands.relock_rows(corner, params, gains)
     stage("drift_table")
 
     details = {"stages": stages, "dco": dco, "noise_band": band, "noise_fine": fine,
+               "rails": rails,
                "drift_table_rows": len(rows), "drift_table_passes": passes,
                "drift_table_missing": missing,
                "detector_after_early_s": after_early, "detector_after_late_s": after_late,
                "detector_flip_runs": flip_runs, "detector_sampler_s": sampler_sigma,
                "detector_buffer_s": buffer_sigma, **detector_details}
     return params, details
+
+
+def rail_points(corner, vdd_points, temp_points):
+    """Rail of every supply and temperature point that the drift ratios name."""
+    points = [(vdd, corner.temp) for vdd in vdd_points]
+    points += [(corner.vdd, temp) for temp in temp_points if temp != corner.temp]
+    return {(float(vdd), float(temp)): dco_bands.rail_level(corner, vdd, temp)
+            for vdd, temp in points}
 
 
 def block_figures(corner, details):
@@ -99,7 +113,9 @@ def block_figures(corner, details):
     white, flicker, power = dco["white_fm"], dco["flicker_fm"], dco["power_w"]
     bound = noise.ring_bound(power, corner.temp)
     level = noise.phase_noise_dbc(white, flicker, 1e6, figures.F_OUT)
-    figures_out = [
+    figures_out = [(f"dco_rail_v_{round(vdd * 1000)}mv_{temp:g}c", level)
+                   for (vdd, temp), level in details["rails"].items()]
+    figures_out += [
         ("dco_white_fm", white),
         ("dco_flicker_fm", flicker),
         ("dco_power_mw", power * 1e3),
@@ -212,7 +228,8 @@ def main():
     args = parser.parse_args()
     start = cpu_seconds()
 
-    run_dir, header, netlist = spicerun.views("model", args.corner, args.wire)
+    run_dir, header, netlist = spicerun.views("model", args.corner, args.wire,
+                                              cells=[*spicerun.LEAF_CELLS, "dco_supply"])
     corner = Corner(args.corner, header, netlist, run_dir, args.workers)
 
     params, details = measure_blocks(corner, figures.Gains(args.beta),
@@ -249,7 +266,7 @@ def main():
 def circuit_versions():
     """Git blob hashes of the leaf cells, so a parameter file names its circuits."""
     names = []
-    for cell in spicerun.LEAF_CELLS:
+    for cell in [*spicerun.LEAF_CELLS, "dco_supply"]:
         path = ROOT / "circuits" / f"{cell}.sp"
         try:
             blob = subprocess.run(["git", "hash-object", str(path)], capture_output=True,
