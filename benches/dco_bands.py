@@ -77,12 +77,13 @@ def dco_with_loads(band_bits, probe=False):
     bands = " ".join(f"band{bit}" for bit in reversed(range(band_bits)))
     fines = " ".join(f"fine{bit}" for bit in reversed(range(8)))
     cell = f"{' '.join(RAILS)} dco_probe" if probe else "dco"
+    # spine and dummy inputs drawn like the spine driver's first stage
     return [
         f"Xdco rail 0 en {bands} {fines} outp outn {cell}",
-        f"Nspn spine1 outp 0 0 nmos_rvt l=20n nfin=4 {junction(4)}",
-        f"Nspp spine1 outp vload vload pmos_rvt l=20n nfin=4 {junction(4)}",
-        f"Ndmn dummy outn 0 0 nmos_rvt l=20n nfin=4 {junction(4)}",
-        f"Ndmp dummy outn vload vload pmos_rvt l=20n nfin=4 {junction(4)}",
+        f"Nspn spine1 outp 0 0 nmos_slvt l=20n nfin=4 {junction(4)}",
+        f"Nspp spine1 outp vload vload pmos_sram l=20n nfin=4 {junction(4)}",
+        f"Ndmn dummy outn 0 0 nmos_slvt l=20n nfin=4 {junction(4)}",
+        f"Ndmp dummy outn vload vload pmos_sram l=20n nfin=4 {junction(4)}",
         f"Nckn prescaler_ckb outn 0 0 nmos_rvt l=20n nfin=2 {junction(2)}",
         f"Nckp prescaler_ckb outn vload vload pmos_rvt l=20n nfin=2 {junction(2)}",
         "Cspine1 spine1 0 {1.5f*cscale}",

@@ -228,8 +228,7 @@ def main():
     args = parser.parse_args()
     start = cpu_seconds()
 
-    run_dir, header, netlist = spicerun.views("model", args.corner, args.wire,
-                                              cells=[*spicerun.LEAF_CELLS, "dco_supply"])
+    run_dir, header, netlist = spicerun.views("model", args.corner, args.wire)
     corner = Corner(args.corner, header, netlist, run_dir, args.workers)
 
     params, details = measure_blocks(corner, figures.Gains(args.beta),
@@ -266,7 +265,7 @@ def main():
 def circuit_versions():
     """Git blob hashes of the leaf cells, so a parameter file names its circuits."""
     names = []
-    for cell in [*spicerun.LEAF_CELLS, "dco_supply"]:
+    for cell in spicerun.LEAF_CELLS:
         path = ROOT / "circuits" / f"{cell}.sp"
         try:
             blob = subprocess.run(["git", "hash-object", str(path)], capture_output=True,
