@@ -6,8 +6,8 @@ MODEL_BUILD   := build/model-params
 .PHONY: model-params model-gains model-gear0 model-step-up model-supply-seeds model-relock phase-noise model-bench
 
 # All 128 bands at each corner, and the bands of the relock lanes at each drift case
-# at that supply and temperature; about 20 CPU minutes a corner on two ngspice runs
-# at a time
+# at that supply and temperature, with the DCO on the regulator's settled rail;
+# 25 to 27 CPU minutes a corner on two ngspice runs at a time (the run of 002d869)
 model-params:
 	@mkdir -p $(MODEL_BUILD)
 	for corner in $(MODEL_CORNERS); do \
