@@ -10,6 +10,8 @@ The DCO comes from a parameter set (`model/params.py`). In each band the period 
 
 The committed sets in `model/params/` measure all 128 bands at the corner's own point (`make model-params`). The signoff bench measures only the bands nearest each factor and their neighbours, to stay within its CPU budget, and the model fills the other bands linearly in period, since the period of a capacitor bank is close to linear in its code. Both measure, at every drift case, the band that each factor sits in after the drift and its two neighbours (`drift_table` in `benches/dco_bands.py`), check with those rows which bands the factors reach and which bands a noiseless relock run visits, and measure any missing ones in a further pass. A relock lane that runs in a band not measured at its supply and temperature fails, so no relock figure rests on a filled band. The rows cost 2.5 to 6.6 CPU minutes a corner in the bench (155 rows at typical, whose nine drift cases are the most). A staircase that falls back to half its time step reads a period up to 0.6% differently, about 60 LSB, which is the spread between repeated runs of the same row.
 
+The DCO's `vdd` pin is its own regulated rail (`dco_supply`, about 0.76 of the supply). In every block run of the model bench that pin sits on an ideal source at the rail that the regulator settles to with the DCO's current at its 4.0 GHz code as a DC load (`static_rail` in `benches/rail.py`, one `.op` of `dco_supply` a point). The codes, the enable and the gates on the DCO's outputs stay at the supply. We keep the regulator itself out of these runs because a staircase of codes behind it would time its response to each change of current rather than the ring. At each drift case the rail is the one settled at that supply and temperature, and the points keep the supply's name, so the drift ratios and rows, and the model's supply sensitivity with them, are per volt at the `vdd` pin through the regulator's DC ratio. The model thus takes a supply step or slope to the ring at once and at the full DC ratio, while the regulator's 1 ms reference filter turns a step into a slope. That is pessimistic for steps, and it stays so until the model takes the transfer measured on the running ring.
+
 ## Service mode
 
 `model/service.py` follows the RTL's sequencer, lock detector and factor switch edge by edge, and a noiseless run agrees with the RTL on every edge (see "Agreement with the RTL" below). A factor change corrects the target's stored codes by the drift seen at the active factor (below) while the loop keeps running, freezes the filter at the request, and switches the codes and the divider's modulus on the fourth feedback edge after the request reaches the feedback domain. The filter takes the held codes on the rising edge after two falling-edge samples of the acknowledgement. The modulator keeps the fraction of the loaded code as its residue, and the fine code on the load edge is the loaded code's integer part.
@@ -73,15 +75,17 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 ### DCO noise
 
-The DCO's coefficients come from the ISF of three nodes and from device noise at bias points of the cycle. Charge kicks give the ISF, the timing shift of `outp` per unit charge against the phase of the cycle: 32 kicks into `outp` and 8 into each of the rails `vdd_ring` and `vss_ring`, each node in its own transient. Both the ISF and the noise peak at the ring's edges, and 16 kicks and bias points a cycle left the white FM 0.4 dB lower than 32 at typical. The rails are brought out as ports of a probe copy of the `dco` subcircuit. A rail holds far more charge than a ring node, so its kicks carry four times the charge (a step of about 12 mV at typical), and the bench fails if a kick moves its node by more than 5% of the supply or the edges by more than 5% of a cycle. In trial runs at typical the rails' ISF was nearly flat, about -45 s/C on `vdd_ring` and +28 s/C on `vss_ring` against peaks of ±290 s/C on `outp`, and kicks of one and of four times the charge gave the same rail ISF within 10%, the accuracy of the smaller kick.
+The DCO's coefficients come from the ISF of three nodes and from device noise at bias points of the cycle. Charge kicks give the ISF, the timing shift of `outp` per unit charge against the phase of the cycle: 32 kicks into `outp` and 8 into each of the rails `vdd_ring` and `vss_ring`, each node in its own transient. Both the ISF and the noise peak at the ring's edges, and 16 kicks and bias points a cycle left the white FM 0.4 dB lower than 32 at typical. The rails are brought out as ports of a probe copy of the `dco` subcircuit. A rail holds far more charge than a ring node, so its kicks carry four times the charge (a step of about 12 mV at typical), and the bench fails if a kick moves its node by more than 5% of the rail or the edges by more than 5% of a cycle. In trial runs at typical the rails' ISF was nearly flat, about -45 s/C on `vdd_ring` and +28 s/C on `vss_ring` against peaks of ±290 s/C on `outp`, and kicks of one and of four times the charge gave the same rail ISF within 10%, the accuracy of the smaller kick.
 
 `.noise` then runs with the eight ring nodes, the bank nodes that swing and both rails held at their transient values through noiseless 1 Ω resistors, at 32 bias points, and reads the noise current into `outp` and into each rail. We count coherently. A device's channel noise between two held nodes A and B enters A and leaves B, so its timing effect is (h_A - h_B) i. A device that carries one ring node's noise (its channel touches that node, or reaches it through a bank capacitor) is counted at `outp`, once for each of the eight ring nodes, with `outp`'s ISF and the rail's ISF read at that node's lag behind `outp`. We assume the eight nodes are alike, not that the rails' ISF repeats every eighth of a cycle. The bench prints how far the rails are from that symmetry (`dco_rail_isf_spread`, the rms spread of a rail's ISF over the eight lags against its own rms), which was 5% at typical and 6% at slow in the bench runs below. A device that touches no ring node (the header, the footer, their gate drivers) is one source shared by all stages and is counted once, with the ISFs of the nodes its current reaches. Where the direction of its current at two nodes is not set by its channel, the worse of the two is taken. White noise enters through the mean of h² S over the cycle and flicker noise, one slow source that follows the bias, through the mean of h √K.
 
 Two parts are left out. The hold devices of stage 1 are off while the ring runs and have no copy at `outp`. The drivers of the band and fine lines act on every node through the banks' gates, and with the ring held their noise goes into the holds; they move the frequency by far less than the ring's own devices.
 
-A ring oscillator can't do better than the ideal ring, S_y = 14.66 kT/P (L = 7.33 kT/P (f0/Δf)²), with P the DCO's own power from the reference transient at the noise setting and T the corner's temperature. A white FM below it means a source was not counted, so the bench fails there (`model.noise.check_bound`). The bench prints the white and flicker FM, the power, the bound and the margin over it, L(1 MHz) of the free-running DCO at 4.0 GHz, the usual FoM (L - 20 log(f0/Δf) + 10 log(P / 1 mW), from that L) and the shares of the white FM from the ring nodes and from each rail.
+The regulator's own output noise is not yet a source of the model, and this is an open item. The DCO's `vdd` pin sits on an ideal source in every run here, so the white and flicker FM, the random jitter and the phase-noise plot hold only the DCO's own devices. The rail's noise is to come from `.noise` of `dco_supply` at the same bias points and enter as a source of its own, counted once.
 
-The bound takes long-channel channel noise, S_id = 4kTγ·g_m with γ = 2/3, and counts the ring's own devices only. The kit's fin devices are noisier. The model bench prints `nmos_channel_gamma` from one `.noise` run of a single nmos_rvt (10 fins, L = 20 nm, 0.5 V gate, 0.35 V drain, the corner's models and temperature), which gave 0.99 at typical, 0.96 at slow (105 °C) and 1.04 at fast (0 °C) in runs by hand of `channel_gamma` (now in `benches/dco_noise.py`) on 2026-12-22. With the kit's γ the bound would sit 1.6 to 1.9 dB higher, above the white FM we count (0.1 to 0.4 dB over the long-channel bound). The phase noise and the random jitter are therefore estimates that may be optimistic by about 1.5 to 3 dB. The random jitter row keeps about six times its margin even so.
+A ring oscillator can't do better than the ideal ring, S_y = 14.66 kT/P (L = 7.33 kT/P (f0/Δf)²), with P the DCO's own power from the reference transient at the noise setting (the mean current drawn from the rail source times the rail) and T the corner's temperature. A white FM below it means a source was not counted, so the bench fails there (`model.noise.check_bound`). The bench prints the white and flicker FM, the power, the bound and the margin over it, L(1 MHz) of the free-running DCO at 4.0 GHz, the usual FoM (L - 20 log(f0/Δf) + 10 log(P / 1 mW), from that L) and the shares of the white FM from the ring nodes and from each rail.
+
+The bound takes long-channel channel noise, S_id = 4kTγ·g_m with γ = 2/3, and counts the ring's own devices only. The kit's fin devices are noisier. The model bench prints `nmos_channel_gamma` from one `.noise` run of a single nmos_rvt (10 fins, L = 20 nm, 0.5 V gate, 0.35 V drain, the corner's models and temperature), which gave 0.99 at typical, 0.96 at slow (105 °C) and 1.04 at fast (0 °C) in runs by hand of `channel_gamma` (now in `benches/dco_noise.py`) on 2026-12-22. With the kit's γ the bound would sit 1.6 to 1.9 dB higher, above the white FM we count (0.59 to 0.75 dB over the long-channel bound on the regulated rail, table below). The phase noise and the random jitter are therefore estimates that may be optimistic by about 1 to 3 dB. That γ is of an nmos_rvt, while the ring's stages are now slvt at l = 40n, and we have not run their γ. The random jitter row keeps about six times its margin even so.
 
 ### Detector noise and offset
 
@@ -89,21 +93,22 @@ The detector's timing noise is the sampler's, from `.noise` across its integrati
 
 The offset is the flip point at the detector's pins, bisected to 0.08 ps (the fb source from -60 to +20 ps in 10 steps) with the detector bench's own bisection, once after an early and once after a late decision, and is their mean. As in the loop and in the detector bench, fb reaches the detector through the program counter's last two stages. Each step is a short transient with the prior decision on the first reference edge and the test on the next, at a 0.5 ns period and a 2 ps step. The noise run is balanced at the source delay of the flip.
 
-The committed parameter sets (`make model-params`, full band table, schematic, 2026-12-21) and the model bench at slow with doubled wires (`signoff sim signoff/bbpll.toml model --corner slow`, same day) gave:
+The committed parameter sets (`make model-params` at commit 002d869, full band table, schematic, 2026-12-23) and the model bench at slow with doubled wires (`signoff sim signoff/bbpll.toml model --corner slow` at 89f5bb9, the same benches and circuits) gave these figures, with the DCO on an ideal source at the regulator's settled rail:
 
 | figure | typical | slow | fast | slow, wire 2 |
 |---|---|---|---|---|
-| white FM (1/Hz) | 3.08e-17 | 6.19e-17 | 1.79e-17 | 6.31e-17 |
-| ideal ring's bound, 14.66 kT/P (1/Hz) | 2.85e-17 | 6.04e-17 | 1.63e-17 | 6.04e-17 |
-| margin over the bound (dB) | 0.34 | 0.11 | 0.39 | 0.19 |
-| DCO power at the noise setting (mW) | 2.12 | 1.27 | 3.38 | 1.27 |
-| free-running L(1 MHz) at 4.0 GHz (dBc/Hz) | -95.5 | -92.7 | -97.7 | -92.6 |
-| FoM at 1 MHz (dB) | -164.2 | -163.7 | -164.5 | -163.6 |
-| share of the white FM from the rails (%) | 7.2 | 7.3 | 6.5 | 7.1 |
-| detector noise, sampler and edges (ps) | 0.087, 0.087 | 0.134, 0.139 | 0.057, 0.064 | 0.152, 0.147 |
-| detector offset (ps) | 1.66 | 0.89 | 1.38 | 1.12 |
+| rail at the corner's supply and temperature (V) | 0.531 | 0.505 | 0.557 | 0.505 |
+| white FM (1/Hz) | 3.57e-17 | 7.39e-17 | 2.13e-17 | 7.14e-17 |
+| ideal ring's bound, 14.66 kT/P (1/Hz) | 3.11e-17 | 6.23e-17 | 1.80e-17 | 6.24e-17 |
+| margin over the bound (dB) | 0.60 | 0.74 | 0.73 | 0.59 |
+| DCO power from its rail at the noise setting (mW) | 1.94 | 1.23 | 3.07 | 1.23 |
+| free-running L(1 MHz) at 4.0 GHz (dBc/Hz) | -95.0 | -92.0 | -97.2 | -92.2 |
+| FoM at 1 MHz (dB) | -164.2 | -163.2 | -164.4 | -163.3 |
+| share of the white FM from the ring's rails (%) | 8.1 | 7.0 | 6.9 | 7.3 |
+| detector noise, sampler and edges (ps) | 0.086, 0.087 | 0.134, 0.140 | 0.053, 0.064 | 0.146, 0.148 |
+| detector offset (ps) | 1.58 | 0.68 | 1.22 | 0.81 |
 
-The detector bench's nominal flip point was 1.58, 0.76 and 1.38 ps at typical, slow and fast in runs of the same day, within 0.13 ps of these.
+On the supply before the rail (the sets of 2026-12-21) the DCO drew 2.12, 1.27 and 3.38 mW at typical, slow and fast and its white FM sat 0.34, 0.11 and 0.39 dB over the bound. On the rail the ring draws more current from a lower voltage, so its power fell by 3 to 9% and its white FM rose by 16 to 19%.
 
 ## Choice of gear 0 and R
 
