@@ -817,3 +817,18 @@ one adder takes them, which removed 425 generic cells (9,674 to 9,249 in the
 sequencer alone). A Yosys SAT proof on a miter of the two forms, run by hand,
 found them equal for every 40-bit drift and every select, and the logic
 bench's cases and the mirror test passed on the new form.
+
+**Relock at slow with doubled wires fails after the drift to 0 °C (open).**
+With the DCO on an ideal source at the regulator's settled rail, the model
+bench at slow with doubled wires (`signoff sim signoff/bbpll.toml model
+--corner slow` at 89f5bb9, stretch row `relock_2x`) had 26 failing relock lanes
+with noise (worst seed) and 22 without, so `relock_max_ns` read 2540 against
+2000. At wire 1 on the same run no lane failed (1124 ns), and before the rail
+the same stretch case relocked every lane in 1096 ns. A noiseless rerun of the
+relock on that run's parameter set, by hand, put all 22 failures in one drift
+case, 0.665 V and 0 °C, and at one target: 11 lanes each of the changes from
+N = 9 and from N = 12 to N = 14. The bench's worst landing at N = 14 was
+32 LSB (48 with the margin of 1.5), inside gear 0's slip-free pull-in there of
+60 LSB, the smallest of the six factors (80 to 100 at the others). That pull-in
+is measured at the corner's own temperature, not at 0 °C. We have not yet found why the pull-in at N = 14
+shrinks with doubled wires, nor checked it at 0 °C.
