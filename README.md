@@ -11,6 +11,14 @@ through a first-order delta-sigma modulator and changes the factor. At enable
 the logic locks every factor once and stores its codes, so a factor change
 leaves only a short pull-in.
 
+The DCO is to get a regulated rail of its own, because on the raw supply the
+ring pushes about 250 %/V. The regulator (`dco_supply`) is drawn and judged by
+a bench of its own with a stand-in for the DCO's load, and the logic already
+holds its reference filter's bypass during bring-up, but the core does not use
+it yet. The DCO cell for the rail and its benches were built and measured and
+are kept out of the sign-off until they fit its CPU budget (see
+`signoff/pending`).
+
 ```
  ref 250 MHz ──► bbpd ──early──► logic (250 MHz) ──band[6:0], fine[7:0], en──► dco ──► spine_driver ──► spine (100 fF)
                   ▲                  │  P[3:0], S[1:0], divrst                        │

@@ -111,6 +111,7 @@ about a picosecond against a 10 ps limit.
 ## Planted faults
 
 Five slips that a designer could make are kept as patches in `tests/faults/`.
+In the clean-clone run of e44d12a all five were caught.
 signoff applies each to a copy of the project and reruns the check named in its
 `[[fault]]` entry, which must then fail. In the clean-clone runs of commits
 c1ab1b7 and aaca90d every one was caught. The figures below are from the run
@@ -121,7 +122,7 @@ of c1ab1b7, but for the constraint slip, which is from aaca90d.
 | `weak_fb_delay_pair` | the detector's fb delay pair drawn with 1 fin where 8 were meant, so the detector's offset moves to −12 to −27 ps | `detector_flip_point` (schematic) at every corner | −17.2 ps at typical, against ±5 ps |
 | `swallow_bit0_reads_s1` | the swallow counter's bit 0 loading from s1, so N = 9 divides by 8 | `divider_ratios` (schematic) at every corner | 5 factors divided, against 6 |
 | `feedback_count_rising_edge` | the feedback count sampled on the rising reference edge, where a locked feedback edge sits, so windows miscount | `driver_lock` (RTL around the model) | 0 factors locked, against 6 |
-| `regulator_inputs_swapped` | the regulator's error amplifier with its inputs swapped, so its loop is positive feedback | `rail_phase_margin` (schematic) at every corner | 0° at every corner, the loop's DC gain at −49 to −55 dB, against at least 45° (runs by hand of the bench on a patched copy of 79058ff, not yet in a clean-clone run) |
+| `regulator_inputs_swapped` | the regulator's error amplifier with its inputs swapped, so its loop is positive feedback | `rail_phase_margin` (schematic) at every corner | 0° at every corner, the loop's DC gain at −44 to −49 dB, against at least 45° (clean-clone run of e44d12a) |
 | `fb_period_dropped_zero` | the feedback clock constrained at 100 ps where 1000 ps was meant | the flow's short test, `flow/run.py --early` | setup slack −0.494 ns at slow and −0.270 ns at fast on the placed block |
 
 The regulator's slip is caught by its own bench, which costs about 5 CPU
@@ -189,8 +190,14 @@ the run of 64847aa. The same
 benches took 81.2 core-minutes in the clean-clone run of commit 0eb922d, where
 the loop bench took 49.3.
 
-The regulator's bench took 4 to 5 CPU seconds a corner in runs by hand of
-79058ff, and is not yet in a clean-clone run.
+The clean-clone run of e44d12a, with the regulator's bench and its fault
+added, signed off (SIGNOFF PASS, 38 of 38 rows, 5 of 5 faults) but took 324.0
+core-minutes in 68.5 minutes, over the budget, and is listed in the pending
+rows. The benches whose code was unchanged since the run of 792bdba took 1.7
+to 2.1 times their CPU there (dco 4.1 to 4.4 CPU minutes a corner, loop 24.3
+to 31.8, model 12.0 to 20.3, flow 85.4), so that machine gave about half the
+work a CPU second, and the table above stays as the run of 64847aa measured
+it. The regulator's bench took 5.3 to 6.8 CPU seconds a corner in that run.
 
 The flow and the loop bench are the costliest. The flow spends 28 to 42 of its
 CPU minutes in detailed routing (see `doc/failures.md`). The loop bench's
