@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Divider on the DCO at its fastest setting: every factor, fb's high and low times, and the
-restart after divrst."""
+"""Divider on the DCO at its fastest setting: every factor, fb's high and low times, the
+restart after divrst, and factor changes while the counters run."""
 
 import argparse
 import os
@@ -19,7 +19,7 @@ import spicerun  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 from measure.edges import crossings  # noqa: E402
 from measure.rawfile import read_raw, require  # noqa: E402
-from model.feedback import HIGH_SHARE  # noqa: E402
+from model.feedback import HIGH_SHARE, moduli  # noqa: E402
 
 # Three runs of about the same length, so a stalled run costs little to repeat.
 WORKERS = [[(4, 0), (8, 0)], [(4, 1), (7, 0)], [(5, 0), (6, 0)]]
@@ -39,6 +39,16 @@ STEPS_PER_CYCLE = 50
 # through, so a failed run is repeated with these factors on the step.
 STEP_RETRIES = [1.0, 0.85, 0.7]
 PERIOD_MARGIN = 1.02            # on the probed ring period, for the windows
+
+# Factor changes while the counters run. From N = 16, the logic presents the next
+# factor just after each rising fb edge, alternately 60 ps and 300 ps after it.
+CHANGE_START = (8, 0)
+CHANGES = [(4, 0), (8, 0), (4, 1), (7, 0), (5, 0)]
+PRESENT_DELAYS = (60e-12, 300e-12)
+# The state machines that hold the codes are clocked by fb, and their outputs
+# reach the lines through a 20 ps ramp and an inverter pair, about this long.
+PRESENT_LEAD = 25e-12
+CODE_LINES = ("p3", "p2", "p1", "p0", "s1", "s0")
 
 
 def device(name, drain, gate, source, kind, nfin):
@@ -83,7 +93,8 @@ def schedule(factors, period):
     return events
 
 
-def deck(path, header, netlist, events, stop, step):
+def ring_lines(header, netlist):
+    """Supply, the DCO at its fastest setting and the ring's loads as in the core."""
     lines = ["Divider on the DCO at its fastest setting",
              f".include {header}", f".include {netlist}",
              ".options method=trap",
@@ -106,6 +117,21 @@ def deck(path, header, netlist, events, stop, step):
     # ring loads as in the core: spine driver input on outp, its dummy on outn
     lines += inverter("spine1", "spine1", "outp", 4) + inverter("spine2", "spine2", "spine1", 12)
     lines += inverter("dummy", "dummy", "outn", 4) + [""]
+    return lines
+
+
+def divider_lines():
+    """The divider, loaded by the detector input."""
+    lines = ["Xpre vdd 0 outn rst mc pclk prescaler23",
+             "Xswallow vdd 0 pclk rst load s1 s0 mc swallow_counter",
+             "Xprogram vdd 0 pclk rst p3 p2 p1 p0 load fb program_counter"]
+    lines += [f"Cw{net} {net} 0 {{0.15f*wire*cscale}}" for net in ("mc", "pclk", "load", "fb")]
+    lines += inverter("detector1", "detector1", "fb", 8) + inverter("detector2", "detector2", "detector1", 8)
+    return lines
+
+
+def deck(path, header, netlist, events, stop, step):
+    lines = ring_lines(header, netlist)
 
     # reset on reference-like edges, factors changed while it is high
     reset = [(0, 1)]
@@ -124,13 +150,7 @@ def deck(path, header, netlist, events, stop, step):
         lines += code_source(name, points, "1k")
     lines += [""]
 
-    # divider, loaded by the detector input
-    lines += ["Xpre vdd 0 outn rst mc pclk prescaler23",
-              "Xswallow vdd 0 pclk rst load s1 s0 mc swallow_counter",
-              "Xprogram vdd 0 pclk rst p3 p2 p1 p0 load fb program_counter"]
-    lines += [f"Cw{net} {net} 0 {{0.15f*wire*cscale}}" for net in ("mc", "pclk", "load", "fb")]
-    lines += inverter("detector1", "detector1", "fb", 8) + inverter("detector2", "detector2", "detector1", 8)
-
+    lines += divider_lines()
     lines += ["", f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
               ".control", "set filetype=binary", "run",
               f"write {Path(path).stem}.raw v(outn) v(pclk) v(fb) v(rst)",
@@ -266,6 +286,159 @@ def judge(data, vdd, events):
             for (p, s, _, _, t_end), t_release in zip(events, releases)]
 
 
+# factor changes while the counters run
+
+def code_bits(p, s):
+    return [(p >> bit) & 1 for bit in (3, 2, 1, 0)] + [(s >> bit) & 1 for bit in (1, 0)]
+
+
+def machine_states(start, changes):
+    """Outputs of the early and late state machines after each rising fb edge.
+
+    The lines carry the two machines' outputs XORed, so a change made by one of
+    them moves the lines at its own delay. The early one makes the even changes.
+    """
+    early = [code_bits(*start)]
+    late = [[0] * len(CODE_LINES)]
+    before = start
+    for index, after in enumerate(changes):
+        moved = [a ^ b for a, b in zip(code_bits(*before), code_bits(*after))]
+        mover, other = (early, late) if index % 2 == 0 else (late, early)
+        mover.append([a ^ b for a, b in zip(mover[-1], moved)])
+        other.append(other[-1])
+        before = after
+    return early, late
+
+
+def state_file(path, outputs):
+    rows = []
+    for state, bits in enumerate(outputs):
+        following = min(state + 1, len(outputs) - 1)
+        rows.append(f"{state} {' '.join(f'{bit}s' for bit in bits)} 0 -> {following}")
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def change_deck(path, header, netlist, vdd, stop, step):
+    lines = ring_lines(header, netlist)
+    lines += code_source("rst", [(0, 1), (T_FIRST_RELEASE, 0)], "200")
+
+    # code lines from state machines clocked by fb, through the logic's inverter pair
+    run_dir = Path(path).parent
+    early, late = machine_states(CHANGE_START, CHANGES)
+    lines += ["Vzero zero 0 0",
+              "Abridge [fb rst zero] [fb_d rst_d zero_d] adc_codes",
+              f".model adc_codes adc_bridge(in_low={0.45 * vdd:.4g} in_high={0.55 * vdd:.4g} "
+              "rise_delay=1e-12 fall_delay=1e-12)"]
+    for name, outputs, delay in (("early", early, PRESENT_DELAYS[0]),
+                                 ("late", late, PRESENT_DELAYS[1])):
+        state_file(run_dir / f"{name}.txt", outputs)
+        lines += [f"A{name} [zero_d] fb_d rst_d [{' '.join(f'{name}_{line}' for line in CODE_LINES)}] "
+                  f"{name}_machine",
+                  f".model {name}_machine d_state(clk_delay={delay - PRESENT_LEAD:.4g} "
+                  f"reset_delay=1e-12 state_file=\"{name}.txt\" reset_state=0)"]
+    for line in CODE_LINES:
+        lines += [f"Ax{line} [early_{line} late_{line}] {line}_d xor_codes"]
+    lines += [".model xor_codes d_xor(rise_delay=1e-12 fall_delay=1e-12)",
+              f"Adac [{' '.join(f'{line}_d' for line in CODE_LINES)}] "
+              f"[{' '.join(f'{line}_dac' for line in CODE_LINES)}] dac_codes",
+              f".model dac_codes dac_bridge(out_low=0 out_high={vdd:.4g} t_rise=20e-12 t_fall=20e-12)"]
+    for line in CODE_LINES:
+        lines += inverter(f"{line}a", f"{line}_mid", f"{line}_dac", 1)
+        lines += inverter(f"{line}b", line, f"{line}_mid", 2)
+    lines += [""] + divider_lines()
+
+    signals = " ".join(f"v({net})" for net in ("outn", "pclk", "fb", "rst") + CODE_LINES)
+    lines += ["", f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+              ".control", "set filetype=binary", "run",
+              f"write {Path(path).stem}.raw {signals}",
+              "echo SIM_END", ".endc", ".end"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def change_periods():
+    """The model's modulus of each fb period from the first rising edge after the release."""
+    factors = [2 * p + s for p, s in CHANGES]
+    return moduli(2 * CHANGE_START[0] + CHANGE_START[1], factors + [None])
+
+
+def run_changes(run_dir, header, netlist, vdd, period):
+    expected = change_periods()
+    cycles = 2 * CHANGE_START[0] + CHANGE_START[1] + sum(expected)
+    stop = T_FIRST_RELEASE + (cycles + 0.5) * period * PERIOD_MARGIN + 0.12e-9
+    base = period / STEPS_PER_CYCLE
+    for attempt, factor in enumerate(STEP_RETRIES):
+        stem = "changes" if attempt == 0 else f"changes_retry{attempt}"
+        path = Path(run_dir) / f"{stem}.sp"
+        change_deck(path, header, netlist, vdd, stop, base * factor)
+        try:
+            spicerun.run(path, run_dir)
+            break
+        except spicerun.SimulationError as error:
+            if attempt == len(STEP_RETRIES) - 1:
+                raise
+            print(f"{stem}: {error}; repeated with a shorter step", file=sys.stderr)
+    _, data = read_raw(Path(run_dir) / f"{stem}.raw")
+    names = ["time"] + [f"v({net})" for net in ("outn", "pclk", "fb", "rst") + CODE_LINES]
+    return require(data, names), attempt
+
+
+def presentation_delays(rises, moves):
+    """For each move of a code line, in time order, the index of the last rising
+    fb edge before it and the time since that edge."""
+    rises = np.asarray(rises, dtype=float)
+    edges, delays = [], []
+    for time in sorted(moves):
+        before = np.flatnonzero(rises < time)
+        if before.size == 0:
+            raise MeasurementError(f"a code line moved at {time * 1e9:.4f} ns, before any fb edge")
+        edges.append(int(before[-1]))
+        delays.append(float(time - rises[before[-1]]))
+    return edges, delays
+
+
+def change_counts(dco, pclk, fb, t_release, periods):
+    """Ring periods in each of the first `periods` fb periods from the first rising
+    fb edge after the release. Periods that the run does not reach are None."""
+    fb = np.asarray(fb, dtype=float)
+    inside = fb[fb > t_release][:periods + 1]
+    counts = [int(x) for x in np.diff(launch_indices(dco, pclk, inside))] if inside.size > 1 else []
+    return counts + [None] * (periods - len(counts))
+
+
+def judge_changes(data, vdd, period):
+    """Counts of the change run against the model, and the presentation delays."""
+    time, outn, pclk, fb, rst, *codes = data
+    dco = crossings(time, outn, vdd / 2, "rise", hysteresis=0.1 * vdd)
+    clock = crossings(time, pclk, vdd / 2, "rise", hysteresis=0.1 * vdd)
+    rises = crossings(time, fb, vdd / 2, "rise", hysteresis=0.1 * vdd, min_count=0)
+    releases = crossings(time, rst, vdd / 2, "fall", hysteresis=0.1 * vdd, min_count=1)
+    if releases.size != 1:
+        raise MeasurementError(f"{releases.size} releases of rst in the change run, one expected")
+    expected = change_periods()
+    counts = change_counts(dco, clock, rises, releases[0], len(expected))
+
+    # Every change must reach the lines inside the period it was meant for, or the
+    # run tested nothing.
+    moves = []
+    for line in codes:
+        for direction in ("rise", "fall"):
+            edges = crossings(time, line, vdd / 2, direction, hysteresis=0.1 * vdd, min_count=0)
+            moves += [t for t in edges if t > releases[0]]
+    meant = sorted(index for index, (before, after) in enumerate(zip([CHANGE_START] + CHANGES, CHANGES))
+                   for x, y in zip(code_bits(*before), code_bits(*after)) if x != y)
+    first = np.flatnonzero(np.asarray(rises) > releases[0])
+    if first.size == 0:
+        raise MeasurementError("no rising fb edge after the release in the change run")
+    edges, delays = presentation_delays(rises, moves)
+    edges = sorted(edge - int(first[0]) for edge in edges)
+    if edges != meant:
+        raise MeasurementError(f"code lines moved after fb edges {edges}, {meant} meant")
+    if min(delays) < 0.5 * PRESENT_DELAYS[0] or max(delays) > 2 * PRESENT_DELAYS[1]:
+        raise MeasurementError(f"code lines moved {min(delays) * 1e12:.0f} to "
+                               f"{max(delays) * 1e12:.0f} ps after a rising fb edge")
+    return counts, expected, delays
+
+
 def run_worker(run_dir, header, netlist, factors, period):
     events = schedule(factors, period)
     name = "divider_" + "_".join(f"{p}{s}" for p, s in factors)
@@ -292,9 +465,12 @@ def main():
 
     # factors, two workers
     folders = [spicerun.prepare(Path(run_dir) / f"worker{k}") for k in range(len(WORKERS))]
+    change_dir = spicerun.prepare(Path(run_dir) / "changes")
     with ThreadPoolExecutor(args.jobs) as pool:
+        changes = pool.submit(run_changes, change_dir, header, netlist, vdd, period)
         runs = list(pool.map(lambda job: run_worker(job[0], header, netlist, job[1], period),
                              zip(folders, WORKERS)))
+        change_data, change_retries = changes.result()
 
     correct = released = 0
     frequencies = []
@@ -316,6 +492,16 @@ def main():
             released += release_correct(release, n)
             print(f"n_{p}_{s} = {periods[0] if len(set(periods)) == 1 else -1}")
             print(f"release_periods_{p}_{s} = {release:.3f}")
+
+    # factor changes while the counters run, against the model's divider
+    counts, expected, delays = judge_changes(change_data, vdd, period)
+    retries += change_retries
+    for index, (count, modulus) in enumerate(zip(counts, expected)):
+        print(f"change_period{index + 1} = {-1 if count is None else count}")
+        print(f"change_period{index + 1}_model = {modulus}")
+    print(f"change_present_min_ps = {min(delays) * 1e12:.1f}")
+    print(f"change_present_max_ps = {max(delays) * 1e12:.1f}")
+    print(f"change_periods_wrong = {sum(count != modulus for count, modulus in zip(counts, expected))}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"factors_correct = {correct}")

@@ -16,6 +16,28 @@ def halves(p, s):
     return 2 * k + s + p % 2, 2 * k + p % 2
 
 
+# Rising fb edges from the one after which the logic presents P and S to the one
+# at which the counters take them, so the period in between keeps the old modulus.
+TAKE_EDGES = 1
+
+
+def moduli(start, presented):
+    """Ring periods of each fb period, one for each rising fb edge from the first.
+
+    start is the factor in force at the first edge, and presented[j] the factor
+    that the logic presents just after edge j, or None. Each period takes its
+    modulus whole from the factor presented TAKE_EDGES edges before it starts.
+    """
+    taken = start
+    periods = []
+    for edge in range(len(presented)):
+        source = edge - TAKE_EDGES
+        if source >= 0 and presented[source] is not None:
+            taken = presented[source]
+        periods.append(taken)
+    return periods
+
+
 HIGH_SHARE = {n: halves(p, s)[0] / n for n, (p, s) in COUNTER_SETTINGS.items()}
 
 _TABLE = np.full(max(COUNTER_SETTINGS) + 1, np.nan)

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .feedback import TAKE_EDGES
 from .loop import FRACTION, NEVER, T_REF, TRACKING, Lanes, saturate
 
 FACTORS = (8, 9, 10, 12, 14, 16)
@@ -51,7 +52,8 @@ CLOSE_EDGES = 10
 # scale, NORMALIZE, request register
 CHANGE_LATENCY = 13
 HOP_LATENCY = 2                 # HOP, request register
-FEEDBACK_EDGES = 4              # two synchronisers, present P and S, load edge
+PRESENT_EDGE = 3                # two synchronisers, then P and S presented
+FEEDBACK_EDGES = PRESENT_EDGE + TAKE_EDGES      # the counters' load edge
 
 
 @dataclass

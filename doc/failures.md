@@ -167,6 +167,24 @@ The rising edge, which the loop locks on, moved by under 1 ps. The smallest
 share is now N = 9's low half, 44.7% (divider bench at three corners). The
 latch and the gate add 14 devices.
 
+**A factor change mixed two moduli in one fb period.** The program counter
+reloaded K = P/2 from the P pins at the terminal count of each half of the fb
+period and decoded p0 live for the odd extra cycle. The logic presents a new P
+and S just after a rising fb edge, so the counters took the new P at the next
+falling edge, halfway through the period, and that period ran the old high half
+and the new low half. The logic switches band and fine on the next rising edge,
+so the fb edge moved by (N_old − N_new)/2 ring periods at every change that
+moves P, half a reference period for 8 to 16. Our benches missed it because the
+divider bench changed P and S only with the counters held, and the model
+switches modulus and codes together. The divider bench now also runs five
+changes while the counters run, presented 60 and 300 ps after a rising fb edge
+by state machines clocked by fb, and counts the ring periods of every fb period
+against the model's divider (row `factor_change_periods`). On the old counters
+at typical (`python3 benches/divider.py --corner typical`, schematic, the DCO
+at its fastest setting) the periods read 12, 12, 12, 13 and 12 against 16, 8,
+16, 9 and 14 for the changes 16 to 8, 8 to 16, 16 to 9, 9 to 14 and 14 to 10,
+and 10 after the last, as the model has it, so 5 of 6 periods were wrong.
+
 ## Detector
 
 **The pin delay took a crossing of the supply ramp.** With the AOI21 output
