@@ -38,12 +38,16 @@ STEPS_PER_CYCLE = 50
 # node driven through a resistor. The same run with a slightly shorter step goes
 # through, so a failed run is repeated with these factors on the step.
 STEP_RETRIES = [1.0, 0.85, 0.7]
+# The change run stalls the same way at fast, at fb's falling edges, in about
+# half its trap runs at any step, while gear went through. It only counts ring
+# periods, which gear's damping does not move, so it falls back to gear first.
+CHANGE_RETRIES = [("trap", 1.0), ("gear", 1.0), ("gear", 0.85), ("trap", 0.7), ("gear", 0.7)]
 PERIOD_MARGIN = 1.02            # on the probed ring period, for the windows
 
-# Factor changes while the counters run. From N = 16, the logic presents the next
+# Factor changes while the counters run. From N = 8, the logic presents the next
 # factor just after each rising fb edge, alternately 60 ps and 300 ps after it.
-CHANGE_START = (8, 0)
-CHANGES = [(4, 0), (8, 0), (4, 1), (7, 0), (5, 0)]
+CHANGE_START = (4, 0)
+CHANGES = [(8, 0), (4, 0), (4, 1), (7, 0), (5, 0)]
 PRESENT_DELAYS = (60e-12, 300e-12)
 # The state machines that hold the codes are clocked by fb, and their outputs
 # reach the lines through a 20 ps ramp and an inverter pair, about this long.
@@ -93,11 +97,11 @@ def schedule(factors, period):
     return events
 
 
-def ring_lines(header, netlist):
+def ring_lines(header, netlist, method="trap"):
     """Supply, the DCO at its fastest setting and the ring's loads as in the core."""
     lines = ["Divider on the DCO at its fastest setting",
              f".include {header}", f".include {netlist}",
-             ".options method=trap",
+             f".options method={method}",
              f"Vdd vdd 0 pwl(0 0 {T_RAMP:.6g} {{vdd}})", ""]
 
     # Ring enable through a driver like the logic's output stage. Through a bare 1k
@@ -318,8 +322,8 @@ def state_file(path, outputs):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
-def change_deck(path, header, netlist, vdd, stop, step):
-    lines = ring_lines(header, netlist)
+def change_deck(path, header, netlist, vdd, stop, step, method):
+    lines = ring_lines(header, netlist, method)
     lines += code_source("rst", [(0, 1), (T_FIRST_RELEASE, 0)], "200")
 
     # code lines from state machines clocked by fb, through the logic's inverter pair
@@ -366,17 +370,17 @@ def run_changes(run_dir, header, netlist, vdd, period):
     cycles = 2 * CHANGE_START[0] + CHANGE_START[1] + sum(expected)
     stop = T_FIRST_RELEASE + (cycles + 0.5) * period * PERIOD_MARGIN + 0.12e-9
     base = period / STEPS_PER_CYCLE
-    for attempt, factor in enumerate(STEP_RETRIES):
+    for attempt, (method, factor) in enumerate(CHANGE_RETRIES):
         stem = "changes" if attempt == 0 else f"changes_retry{attempt}"
         path = Path(run_dir) / f"{stem}.sp"
-        change_deck(path, header, netlist, vdd, stop, base * factor)
+        change_deck(path, header, netlist, vdd, stop, base * factor, method)
         try:
             spicerun.run(path, run_dir)
             break
         except spicerun.SimulationError as error:
-            if attempt == len(STEP_RETRIES) - 1:
+            if attempt == len(CHANGE_RETRIES) - 1:
                 raise
-            print(f"{stem}: {error}; repeated with a shorter step", file=sys.stderr)
+            print(f"{stem}: {error}; repeated with {CHANGE_RETRIES[attempt + 1]}", file=sys.stderr)
     _, data = read_raw(Path(run_dir) / f"{stem}.raw")
     names = ["time"] + [f"v({net})" for net in ("outn", "pclk", "fb", "rst") + CODE_LINES]
     return require(data, names), attempt

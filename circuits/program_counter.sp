@@ -7,6 +7,11 @@
 * stored inverted (c = NOT count, cb = count), and only K up to 4 is decoded,
 * which covers P from 2 to 9.
 
+* The counters take P whole on the clock edge that starts an fb period. A latch
+* holds P through the period, so the reload at the falling fb edge and the odd-P
+* decode of the low half read the same P as the rising edge did, and a P that
+* the logic presents just after a rising fb edge waits for the next one.
+
 * For odd P the output stage also holds fb high for half a clock period after fbq
 * falls, through a latch that is open while the clock is low. Both halves are then
 * K + 1/2 clock periods (2K + 1 ring periods), and the rising edge, which the loop
@@ -32,12 +37,74 @@ Nfsn first clk vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=
 Nfsbp first_b first vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, drives four gates
 Nfsbn first_b first vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 
+* P latch, open while load is high and the clock is low
+* That is the last clock-low phase of the fb-low half. It closes on the clock edge
+* that starts the period, before fb rises, so the logic may change P from the fb
+* edge on.
+Nldbp loadb load vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, one NOR input
+Nldbn loadb load vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nopa openu loadb vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, two PMOS in series
+Nopb open clk openu vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nona open loadb vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, the clock's rising edge closes the latch
+Nonb open clk vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nobp openb open vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, drives four transmission gates and keepers
+Nobn openb open vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+* bit 3
+Nk3gn p3 open k3 vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, the pin's line has the whole phase
+Nk3gp p3 openb k3 vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nk3ip k3b k3 vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, k3 also drives x2
+Nk3in k3b k3 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nk3fpa k3u k3b vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, keeper off while the latch is open
+Nk3fpb k3 open k3u vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nk3fnb k3 openb k3d vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nk3fna k3d k3b vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+* bit 2
+Nk2gn p2 open k2 vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk2gp p2 openb k2 vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk2ip k2b k2 vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk2in k2b k2 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk2fpa k2u k2b vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk2fpb k2 open k2u vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk2fnb k2 openb k2d vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk2fna k2d k2b vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+* bit 1
+Nk1gn p1 open k1 vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk1gp p1 openb k1 vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk1ip k1b k1 vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk1in k1b k1 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk1fpa k1u k1b vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk1fpb k1 open k1u vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk1fnb k1 openb k1d vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk1fna k1d k1b vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+* bit 0
+Nk0gn p0 open k0 vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk0gp p0 openb k0 vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk0ip k0b k0 vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk0in k0b k0 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk0fpa k0u k0b vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk0fpb k0 open k0u vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk0fnb k0 openb k0d vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+Nk0fna k0d k0b vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as bit 3
+
+* odd, p0 again through a flop on the clock edge that closes the latch
+* The terminal count of the fb-low half reads odd in the very phase in which the
+* latch is open, so it must not see the new P before the period ends.
+Nodpa odu k0b vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, TSPC as the count flops
+Nodpk odx clk odu vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nodn odx k0b vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, k0b only moves while the clock is low
+Nodyp ody clk vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the count flops
+Nodyn ody odx odyb vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nodyk odyb clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nodqp odd ody vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nodqn odd ody odc vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nodqk odc clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+
 * bit 2, count 4 only right after a load
 Nx2pa x2u term vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, NAND stage with the clock in series
-Nx2pb x2u p3 vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx2pb x2u k3 vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nx2pk x2 clk x2u vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nx2na x2 term x2s vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, x2 has the clock-high phase to fall
-Nx2nb x2s p3 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nx2nb x2s k3 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 Nf2pk f2y clk vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, the count flops run at 4 GHz at most
 Nf2na f2y x2 f2b vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nf2nk f2b clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
@@ -45,18 +112,18 @@ Nf2pq c2 f2y vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.
 Nf2nq c2 f2y f2c vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nf2nk2 f2c clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 
-* bit 1, next count = cb2 + cb1 cb0 + term p2
+* bit 1, next count = cb2 + cb1 cb0 + term k2
 Nx1pa x1a cb2 vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, four PMOS deep including the clock
 Nx1pb x1b cb1 x1a vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nx1pc x1b cb0 x1a vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nx1pd x1c term x1b vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
-Nx1pe x1c p2 x1b vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx1pe x1c k2 x1b vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nx1pk x1 clk x1c vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nx1na x1 cb2 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, pull-downs are at most two deep
 Nx1nb x1 cb1 x1m vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 Nx1nc x1m cb0 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 Nx1nd x1 term x1k vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
-Nx1ne x1k p2 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nx1ne x1k k2 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 Nf1pk f1y clk vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
 Nf1na f1y x1 f1b vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
 Nf1nk f1b clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
@@ -64,18 +131,18 @@ Nf1pq c1 f1y vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.
 Nf1nq c1 f1y f1c vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
 Nf1nk2 f1c clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
 
-* bit 0, next count = cb2 + cb1 c0 + term p1
+* bit 0, next count = cb2 + cb1 c0 + term k1
 Nx0pa x0a cb2 vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ same stack as bit 1
 Nx0pb x0b cb1 x0a vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nx0pc x0b c0 x0a vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nx0pd x0c term x0b vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
-Nx0pe x0c p1 x0b vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Nx0pe x0c k1 x0b vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nx0pk x0 clk x0c vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Nx0na x0 cb2 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, like the other pull-downs of this count logic
 Nx0nb x0 cb1 x0m vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, like the other pull-downs of this count logic
 Nx0nc x0m c0 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ c0 only moves after f0y has fallen, so no hold race
 Nx0nd x0 term x0k vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
-Nx0ne x0k p1 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
+Nx0ne x0k k1 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 Nf0pk f0y clk vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
 Nf0na f0y x0 f0b vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
 Nf0nk f0b clk vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, as the bit 2 flop
@@ -95,12 +162,12 @@ Ncb0n cb0 c0 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.
 Ntmpa tma cb2 vdd vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ 3 fins, three PMOS in series and term feeds five gates
 Ntmpb tmb cb1 tma vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
 Ntmpc term cb0 tmb vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
-Ntmpd term p0 tmb vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
+Ntmpd term odd tmb vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
 Ntmpe term fbn tmb vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
 Ntmna term cb2 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, single pull-downs
 Ntmnb term cb1 vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 Ntmnc term cb0 tmm vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, three NMOS in series
-Ntmnd tmm p0 tmk vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
+Ntmnd tmm odd tmk vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Ntmne tmk fbn vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ as above
 Ntbp termb term vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, feeds the fb flop and the load gate only
 Ntbn termb term vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
@@ -138,15 +205,15 @@ Nlqpd late_u late_b vdd vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 
 Nlqpk fbq_late clk late_u vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 Nlqn fbq_late late_b vss vss nmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, the falling fbq_late sets fb's falling edge for odd P
 
-* output stage, fb = fbq + p0 fbq_late
+* output stage, fb = fbq + odd fbq_late
 * fbq's PMOS is placed at the supply. When fbq falls while fbq_late still holds fb
 * high, the node between the stacks then charges from the supply and shares no
 * charge with fb_out_b.
 Nfopa fb_out_u fbq vdd vdd pmos_rvt l=20n nfin=2 aseo=2.376e-15 adeo=2.376e-15 pseo=1.96e-07 pdeo=1.96e-07  $ 2 fins, in series with the pair below
-Nfopb fb_out_b p0 fb_out_u vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, keeps fb_out_b as light as the fbn node was for the rising edge
+Nfopb fb_out_b odd fb_out_u vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, keeps fb_out_b as light as the fbn node was for the rising edge
 Nfopc fb_out_b fbq_late fb_out_u vdd pmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 Nfona fb_out_b fbq vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, as the fbn inverter, so the rising fb edge keeps its timing
-Nfonb fb_out_b p0 fb_out_m vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, only holds fb high, p0 at the output to cut the stack off for even P
+Nfonb fb_out_b odd fb_out_m vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ 1 fin, only holds fb high, odd at the output to cut the stack off for even P
 Nfonc fb_out_m fbq_late vss vss nmos_rvt l=20n nfin=1 aseo=1.188e-15 adeo=1.188e-15 pseo=1.42e-07 pdeo=1.42e-07  $ as above
 Nfbp fb fb_out_b vdd vdd pmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ 3 fins, drives the detector
 Nfbn fb fb_out_b vss vss nmos_rvt l=20n nfin=3 aseo=3.564e-15 adeo=3.564e-15 pseo=2.5e-07 pdeo=2.5e-07  $ as above
@@ -220,4 +287,30 @@ Cwldf ldf vss {0.15f*wire*cscale}
 Cwrstb rstb vss {0.15f*wire*cscale}
 Cwfirst first vss {0.15f*wire*cscale}
 Cwfirst_b first_b vss {0.15f*wire*cscale}
+Cwloadb loadb vss {0.15f*wire*cscale}
+Cwopenu openu vss {0.15f*wire*cscale}
+Cwopen open vss {0.15f*wire*cscale}
+Cwopenb openb vss {0.15f*wire*cscale}
+Cwk3 k3 vss {0.15f*wire*cscale}
+Cwk3b k3b vss {0.15f*wire*cscale}
+Cwk3u k3u vss {0.15f*wire*cscale}
+Cwk3d k3d vss {0.15f*wire*cscale}
+Cwk2 k2 vss {0.15f*wire*cscale}
+Cwk2b k2b vss {0.15f*wire*cscale}
+Cwk2u k2u vss {0.15f*wire*cscale}
+Cwk2d k2d vss {0.15f*wire*cscale}
+Cwk1 k1 vss {0.15f*wire*cscale}
+Cwk1b k1b vss {0.15f*wire*cscale}
+Cwk1u k1u vss {0.15f*wire*cscale}
+Cwk1d k1d vss {0.15f*wire*cscale}
+Cwk0 k0 vss {0.15f*wire*cscale}
+Cwk0b k0b vss {0.15f*wire*cscale}
+Cwk0u k0u vss {0.15f*wire*cscale}
+Cwk0d k0d vss {0.15f*wire*cscale}
+Cwodu odu vss {0.15f*wire*cscale}
+Cwodx odx vss {0.15f*wire*cscale}
+Cwody ody vss {0.15f*wire*cscale}
+Cwodyb odyb vss {0.15f*wire*cscale}
+Cwodd odd vss {0.15f*wire*cscale}
+Cwodc odc vss {0.15f*wire*cscale}
 .ends program_counter

@@ -29,7 +29,8 @@ Review of the architecture
        bench's case of every ordered factor change checks that the counters
        and the codes change on the same feedback edge. The model's divider
        takes its modulus at the load edge, and its relock run covers all 30
-       pairs.
+       pairs. Row ``factor_change_periods`` counts every fb period across five
+       changes made while the transistor counters run against that divider.
    * - R2
      - A 5-step band search could keep a band a whole step too fast, leaving
        16 to 30% of targets out of the fine range, and saturation judged at

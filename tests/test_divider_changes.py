@@ -22,7 +22,7 @@ def test_counters_take_the_factor_one_edge_after_it_is_presented():
 
 
 def test_change_run_expects_old_then_new_modulus():
-    assert divider.change_periods() == [16, 8, 16, 9, 14, 10]
+    assert divider.change_periods() == [8, 16, 8, 9, 14, 10]
 
 
 def test_state_machines_xor_to_each_presented_code():

@@ -108,7 +108,7 @@ with a 2.2 ps step, as the datasheet describes.
 
 Relock is figured with the corner's own noise over three seeds, on bands
 measured at every drift case, and no lane fails. On the whole band table
-(`make model-relock`, model, 2026-12-22) the worst relock was 1.16, 1.08 and
+(`make model-relock`, model, 2026-12-24) the worst relock was 1.16, 1.08 and
 1.13 µs at typical, slow and fast. The datasheet's open items give the known
 limits. What is not met or not built yet is listed, with its reason, in
 `signoff/pending`, which CI prints.

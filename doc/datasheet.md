@@ -142,8 +142,12 @@ integrator and corrects them for the drift that the active factor has seen since
 calibration. Its band hops count at the band step measured at calibration, and
 the drift scales by N_active/N_target, because the fine step in LSB is
 proportional to frequency. This arithmetic takes 12 reference cycles, through
-which the loop keeps running at the active factor. The codes are applied on the
-feedback edge at which the counters start the new modulus, and the loop pulls in from gear 1 when the
+which the loop keeps running at the active factor. The logic then presents the
+new P and S just after a rising feedback edge and applies the codes on the next
+one, which is the edge at which the counters start the new modulus. The program
+counter holds P in a latch that closes on the prescaler edge that starts each
+feedback period, so the period in which a factor is presented keeps the old
+modulus whole, and no period mixes two. The loop pulls in from gear 1 when the
 correction is at most 2 LSB.
 
 A larger correction can't be trusted to gear 0 as it stands, because the two
@@ -157,10 +161,12 @@ they are held and gives no short pulse. LOL is not raised during the open
 run. The open run needs the stored codes of factors 8 and 16, and without them a
 large correction goes straight to gear 0.
 
-With the corner's own noise (model bench, three seeds, clean-clone run of
-4e3c966) relock took at most 0.33 µs at the calibration's own conditions and at
-most 1.23 µs after the drift cases, with every landing within two thirds of
-gear 0's slip-free pull-in (see "Model").
+With the corner's own noise at three seeds, on the whole band table and with
+the divider taking each new modulus whole on the load edge (`make
+model-relock`, model, run by hand on 2026-12-24), relock took at most 0.34 µs
+at the calibration's own conditions and at most 1.16 µs after the drift cases,
+with no failing lane and every landing within 0.54 of gear 0's slip-free
+pull-in (see "Model").
 
 ### Band hops and loss of lock
 
@@ -326,6 +332,20 @@ shares, which are the same in lock. At typical, in ns at the fastest setting:
 | fb high (ns) | 0.670 | 0.839 | 0.845 | 1.007 | 1.183 | 1.344 |
 | fb low (ns) | 0.678 | 0.678 | 0.840 | 1.015 | 1.178 | 1.352 |
 
+The counters take a new P and S whole on the rising fb edge after the one that
+presents them, so a factor change never mixes two moduli in one fb period. The
+divider bench checks this with five changes made while the counters run, from
+N = 8 to 16, 8, 9, 14 and 10, each presented 60 or 300 ps after a rising fb
+edge as the factor switch does. Every fb period holds the ring periods of the
+model's divider, the old modulus in the period in which a factor is presented
+and the new one from the next edge (row `factor_change_periods`, divider bench
+by hand on 2026-12-24, schematic):
+
+| figure | typical | slow | fast | limit |
+|---|---|---|---|---|
+| fb periods across the changes that differ from the model's divider | 0 of 6 | 0 of 6 | 0 of 6 | 0 (our own) |
+| codes moved after a rising fb edge (ps) | 64 to 305 | 69 to 310 | 59 to 300 | |
+
 ### Model
 
 From the `model` bench, which measures a slice of the band table (the bands
@@ -401,7 +421,7 @@ its supply and temperature. Our targets of 0.5 us at the calibration's own
 conditions and 1.5 us after drift are rows of our own (`relock_same_conditions`,
 `relock_after_drift`), and `relock_landing` holds every landing within two
 thirds of gear 0's slip-free pull-in at its factor. On the whole band table
-(`make model-relock`, model, 2026-12-22) the worst relock was 1.16, 1.08 and
+(`make model-relock`, model, 2026-12-24) the worst relock was 1.16, 1.08 and
 1.13 µs at typical, slow and fast, and at most 0.34 µs at the calibration's own
 conditions.
 

@@ -179,11 +179,32 @@ divider bench changed P and S only with the counters held, and the model
 switches modulus and codes together. The divider bench now also runs five
 changes while the counters run, presented 60 and 300 ps after a rising fb edge
 by state machines clocked by fb, and counts the ring periods of every fb period
-against the model's divider (row `factor_change_periods`). On the old counters
-at typical (`python3 benches/divider.py --corner typical`, schematic, the DCO
-at its fastest setting) the periods read 12, 12, 12, 13 and 12 against 16, 8,
-16, 9 and 14 for the changes 16 to 8, 8 to 16, 16 to 9, 9 to 14 and 14 to 10,
-and 10 after the last, as the model has it, so 5 of 6 periods were wrong.
+against the model's divider (row `factor_change_periods`). On the old counters,
+with the bench's first sequence from N = 16, at typical (`python3
+benches/divider.py --corner typical`, schematic, the DCO at its fastest setting)
+the periods read 12, 12, 12, 13 and 12 against 16, 8, 16, 9 and 14 for the
+changes 16 to 8, 8 to 16, 16 to 9, 9 to 14 and 14 to 10, and 10 after the last,
+as the model has it, so 5 of 6 periods were wrong.
+
+The program counter now holds P in a latch that is open only while `load` is
+high and the prescaler clock is low, the last clock-low phase of the fb-low
+half. It closes on the clock edge that starts the period, before fb rises, so
+the logic may change P from the fb edge on. The count logic reloads K from the
+latch at both edges, and the odd-P decode and the output stage read p0 through a
+TSPC flop on that same clock edge, because the terminal count reads p0 in the
+phase in which the latch is open, and a latch alone would let a change from even
+to odd P end the low half one clock late. The fix adds 49 devices (113 to 162).
+The change run then read 8, 16, 8, 9, 14 and 10 ring periods for the changes 8
+to 16, 16 to 8, 8 to 9, 9 to 14 and 14 to 10, as the model has them, at typical,
+slow and fast, with the codes moving 59 to 310 ps after a rising fb edge
+(divider bench by hand, schematic, 2026-12-24). The factors and fb's halves held
+(fb's smallest half 44.68% at any corner). The loop bench by hand locked at
+typical, slow and fast with static phase errors of 2.00, 1.03 and 1.41 ps, DJ of
+0.63, 0.89 and 0.96 ps and model agreements of 11.8, 9.2 and 7.2%, and 2.395 mW
+at typical, against 1.92, 1.01 and 1.27 ps, 0.63, 0.88 and 0.57 ps, 6.5, 11.6
+and 14.6% and 2.395 mW in the clean-clone run of aaca90d. The model's relock on
+the whole band table (`make model-relock`) gave the same figures as before,
+since the model already took each modulus whole on the load edge.
 
 ## Detector
 

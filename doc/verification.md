@@ -10,7 +10,7 @@ point of the ring and the TSPC nodes fails at some corners.
 | bench | runs | figures |
 |---|---|---|
 | `dco` | f at fine codes 0, 128 and 255 in all 128 bands, every bit carry, the drift ends and a start-up from a ramped supply | reach, band overlap, fine step, start-up |
-| `divider` | the DCO at its fastest setting into the divider at each factor | factors divided, fb's high and low times |
+| `divider` | the DCO at its fastest setting into the divider at each factor, and five factor changes while the counters run | factors divided, fb's high and low times, fb periods across the changes |
 | `detector` | 30 fixed mismatch seeds, the offset bisected at the pins | offset at 3 sigma |
 | `dco_supply` | the DCO's regulator with a stand-in load: op, loop gain, rejection, output noise, bring-up in the sequencer's order and a supply step across the whole range | phase margin, rail settling, pass device's headroom |
 | `model` | a slice of the band table, drift, the DCO's ISF and `.noise`, the detector, then the z-domain model | relock, random jitter, tracking bandwidth, supply step |
@@ -31,6 +31,23 @@ corner's header, netlist and two ngspice workers from `block_runs.py`.
 model's figures. The split into modules left every printed figure unchanged at
 typical, slow, fast and slow with doubled wires (runs of `signoff sim` before
 and after, 2026-12-23).
+
+## The divider bench
+
+Each factor is divided from a release of `divrst`, with P and S set while the
+counters are held. A further run changes the factor while the counters run, as
+the factor switch does: two XSPICE state machines clocked by fb hold the codes,
+and their outputs reach the code lines through a 20 ps ramp and an inverter
+pair, 60 ps after a rising fb edge for one change and 300 ps for the next. From
+N = 8 it presents 16, 8, 9, 14 and 10, and the bench counts the ring periods of
+every fb period against `moduli()` of the model's divider, which gives the old
+modulus for the period in which a factor is presented and the new one after.
+The bench also checks that each code line moved in the period meant for it. At
+fast this run stalled on a time step too small, at fb's falling edges, in most
+trap runs by hand at 0.77 to 1 times the bench's step and in none of three gear
+runs, so after a stall it runs again with gear first. The change run took the
+divider bench from 1.5 to 2.8 CPU minutes at typical, and to 1.9 and 5.8 at
+slow and fast, where seven runs were repeated (runs by hand on 2026-12-24).
 
 ## The loop bench
 
