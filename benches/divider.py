@@ -134,6 +134,15 @@ def divider_lines():
     return lines
 
 
+def write_deck(path, lines, step, stop, signals):
+    """The transient, its raw file of the given signals, and the end marker."""
+    lines = lines + ["", f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+                     ".control", "set filetype=binary", "run",
+                     f"write {Path(path).stem}.raw {signals}",
+                     "echo SIM_END", ".endc", ".end"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def deck(path, header, netlist, events, stop, step):
     lines = ring_lines(header, netlist)
 
@@ -155,28 +164,36 @@ def deck(path, header, netlist, events, stop, step):
     lines += [""]
 
     lines += divider_lines()
-    lines += ["", f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
-              ".control", "set filetype=binary", "run",
-              f"write {Path(path).stem}.raw v(outn) v(pclk) v(fb) v(rst)",
-              "echo SIM_END", ".endc", ".end"]
-    Path(path).write_text("\n".join(lines) + "\n")
+    write_deck(path, lines, step, stop, "v(outn) v(pclk) v(fb) v(rst)")
+
+
+def run_with_retries(run_dir, name, write, settings):
+    """Write and run a deck with each setting in turn until one goes through.
+
+    write(path, setting) writes the deck. Returns the data of the run that went
+    through, as a dict, and the number of repeats.
+    """
+    for attempt, setting in enumerate(settings):
+        stem = name if attempt == 0 else f"{name}_retry{attempt}"
+        path = Path(run_dir) / f"{stem}.sp"
+        write(path, setting)
+        try:
+            spicerun.run(path, run_dir)
+            break
+        except spicerun.SimulationError as error:
+            if attempt == len(settings) - 1:
+                raise
+            print(f"{stem}: {error}; repeated with {settings[attempt + 1]}", file=sys.stderr)
+    _, data = read_raw(Path(run_dir) / f"{stem}.raw")
+    return data, attempt
 
 
 def simulate(run_dir, name, header, netlist, events, stop, period):
     """Run one deck, repeating it with a shorter step if it stalls; the data and the repeats."""
     base = period / STEPS_PER_CYCLE
-    for attempt, factor in enumerate(STEP_RETRIES):
-        stem = name if attempt == 0 else f"{name}_retry{attempt}"
-        path = Path(run_dir) / f"{stem}.sp"
-        deck(path, header, netlist, events, stop, base * factor)
-        try:
-            spicerun.run(path, run_dir)
-            break
-        except spicerun.SimulationError as error:
-            if attempt == len(STEP_RETRIES) - 1:
-                raise
-            print(f"{stem}: {error}; repeated with a shorter step", file=sys.stderr)
-    _, data = read_raw(Path(run_dir) / f"{stem}.raw")
+    data, attempt = run_with_retries(
+        run_dir, name, lambda path, factor: deck(path, header, netlist, events, stop, base * factor),
+        STEP_RETRIES)
     return require(data, ["time", "v(outn)", "v(pclk)", "v(fb)", "v(rst)"]), attempt
 
 
@@ -352,11 +369,7 @@ def change_deck(path, header, netlist, vdd, stop, step, method):
     lines += [""] + divider_lines()
 
     signals = " ".join(f"v({net})" for net in ("outn", "pclk", "fb", "rst") + CODE_LINES)
-    lines += ["", f".tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
-              ".control", "set filetype=binary", "run",
-              f"write {Path(path).stem}.raw {signals}",
-              "echo SIM_END", ".endc", ".end"]
-    Path(path).write_text("\n".join(lines) + "\n")
+    write_deck(path, lines, step, stop, signals)
 
 
 def change_periods():
@@ -370,18 +383,10 @@ def run_changes(run_dir, header, netlist, vdd, period):
     cycles = 2 * CHANGE_START[0] + CHANGE_START[1] + sum(expected)
     stop = T_FIRST_RELEASE + (cycles + 0.5) * period * PERIOD_MARGIN + 0.12e-9
     base = period / STEPS_PER_CYCLE
-    for attempt, (method, factor) in enumerate(CHANGE_RETRIES):
-        stem = "changes" if attempt == 0 else f"changes_retry{attempt}"
-        path = Path(run_dir) / f"{stem}.sp"
-        change_deck(path, header, netlist, vdd, stop, base * factor, method)
-        try:
-            spicerun.run(path, run_dir)
-            break
-        except spicerun.SimulationError as error:
-            if attempt == len(CHANGE_RETRIES) - 1:
-                raise
-            print(f"{stem}: {error}; repeated with {CHANGE_RETRIES[attempt + 1]}", file=sys.stderr)
-    _, data = read_raw(Path(run_dir) / f"{stem}.raw")
+    data, attempt = run_with_retries(
+        run_dir, "changes",
+        lambda path, setting: change_deck(path, header, netlist, vdd, stop, base * setting[1], setting[0]),
+        CHANGE_RETRIES)
     names = ["time"] + [f"v({net})" for net in ("outn", "pclk", "fb", "rst") + CODE_LINES]
     return require(data, names), attempt
 
@@ -409,7 +414,7 @@ def change_counts(dco, pclk, fb, t_release, periods):
     return counts + [None] * (periods - len(counts))
 
 
-def judge_changes(data, vdd, period):
+def judge_changes(data, vdd):
     """Counts of the change run against the model, and the presentation delays."""
     time, outn, pclk, fb, rst, *codes = data
     dco = crossings(time, outn, vdd / 2, "rise", hysteresis=0.1 * vdd)
@@ -498,7 +503,7 @@ def main():
             print(f"release_periods_{p}_{s} = {release:.3f}")
 
     # factor changes while the counters run, against the model's divider
-    counts, expected, delays = judge_changes(change_data, vdd, period)
+    counts, expected, delays = judge_changes(change_data, vdd)
     retries += change_retries
     for index, (count, modulus) in enumerate(zip(counts, expected)):
         print(f"change_period{index + 1} = {-1 if count is None else count}")

@@ -206,6 +206,18 @@ and 14.6% and 2.395 mW in the clean-clone run of aaca90d. The model's relock on
 the whole band table (`make model-relock`) gave the same figures as before,
 since the model already took each modulus whole on the load edge.
 
+**The change run stalled at fast.** With the code lines from state machines
+clocked by fb, the change run at fast stopped on a time step too small ("cause
+unrecorded") a few ps after one of fb's falling edges, on the old counters and
+the new alike, in most trap runs by hand at 0.77 to 1 times the bench's step. It
+stalled as well with the code lines from PWL sources instead of the state
+machines, with wider or later thresholds on the bridge, and on a bridge from the
+detector's buffered fb, so we did not find its cause. Three gear runs went
+through. Raising ngspice's trtol back to 7 (`xtrtol`) made it worse: gear then
+stalled too. The change run now keeps the default trtol and, after a stall,
+runs again with gear, which does not move a ring-period count (divider bench by
+hand at fast, 2026-12-24).
+
 ## Detector
 
 **The pin delay took a crossing of the supply ramp.** With the AOI21 output
