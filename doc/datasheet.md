@@ -339,8 +339,8 @@ N = 8 to 16, 8, 9, 14 and 10, each presented 60 or 300 ps after a rising fb
 edge as the factor switch does. Every fb period holds the ring periods of the
 model's divider, the old modulus in the period in which a factor is presented
 and the new one from the next edge (row `factor_change_periods`, divider bench
-by hand on 2026-12-24, schematic; the clean-clone run of f698252 gave the same
-row at every corner):
+by hand on 2026-12-24, schematic; the clean-clone runs of f698252 and 470cdf5
+gave the same row at every corner):
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
